@@ -1,0 +1,35 @@
+source [file join [file dirname [info script]] .. .. tech template.tcl]
+
+namespace eval tap {}
+
+# Substrate tap under VSS and n-well tap under VDD, each on a one-site column.
+# The implants swap locally, PSDM round the substrate tap and NSDM round the
+# well tap, and meet the row's halves edge to edge.
+proc tap::draw {drive} {
+    set cell [template::begin tap_$drive 1]
+    set w [template::width]
+    set h $template::height
+    set x1 $template::side_margin
+    set x2 [expr {$w - $template::side_margin}]
+    set length 0.87
+
+    set ptap [pcell::ptap -x $x1 -y 0.135 -w [expr {$x2 - $x1}] -h $length]
+    set ntap [pcell::ntap -x $x1 -y [expr {$h - 0.135 - $length}] -w [expr {$x2 - $x1}] -h $length]
+
+    # Straps into the rails' li1
+    lassign [dict get $ptap li] lx1 ly1 lx2 ly2
+    pcell::paint li $lx1 0 $lx2 $ly2
+    lassign [dict get $ntap li] lx1 ly1 lx2 ly2
+    pcell::paint li $lx1 $ly1 $lx2 $h
+
+    set swap [expr {0.135 + $length + 0.13}]
+    template::hint psdm 0 0 $w $swap
+    template::hint nsdm 0 $swap $w $template::implant_y
+    template::hint psdm 0 $template::implant_y $w [expr {$h - $swap}]
+    template::hint nsdm 0 [expr {$h - $swap}] $w $h
+
+    template::finish -class "CORE WELLTAP"
+}
+
+# DRIVES
+tap::draw 1
