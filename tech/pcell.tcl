@@ -82,7 +82,9 @@ proc pcell::options {proc_name arguments required defaults} {
     }
     set result $defaults
     foreach {key value} $arguments {
-        set name [string trimleft $key -]
+        if {![regexp {^-([a-z_]+)$} $key -> name]} {
+            error "$proc_name: '$key' is not an option (options are -key value pairs)"
+        }
         if {$name ni $required && ![dict exists $defaults $name]} {
             error "$proc_name: unknown option $key"
         }
@@ -97,7 +99,7 @@ proc pcell::options {proc_name arguments required defaults} {
 }
 
 proc pcell::positive_int {proc_name name value limit} {
-    if {![string is integer -strict $value] || $value < 1 || $value > $limit} {
+    if {![regexp {^[1-9][0-9]*$} $value] || $value > $limit} {
         error "$proc_name: $name must be a whole number from 1 to $limit, not '$value'"
     }
 }
@@ -180,8 +182,16 @@ proc pcell::fet {args} {
 
     set poly_bottom [dict get $o poly_bottom]
     set poly_top [dict get $o poly_top]
-    if {$poly_bottom eq {}} { set poly_bottom [expr {$y - $rule(poly_end)}] }
-    if {$poly_top eq {}} { set poly_top [expr {$y2 + $rule(poly_end)}] }
+    if {$poly_bottom eq {}} {
+        set poly_bottom [expr {$y - $rule(poly_end)}]
+    } else {
+        set poly_bottom [on_grid "pcell::fet: poly_bottom" $poly_bottom]
+    }
+    if {$poly_top eq {}} {
+        set poly_top [expr {$y2 + $rule(poly_end)}]
+    } else {
+        set poly_top [on_grid "pcell::fet: poly_top" $poly_top]
+    }
     if {$poly_bottom > $y - $rule(poly_end) + 1e-9 || $poly_top < $y2 + $rule(poly_end) - 1e-9} {
         error "pcell::fet: gate poly must reach $rule(poly_end) um past the diffusion"
     }
@@ -284,7 +294,7 @@ proc pcell::guard_ring {args} {
     set w [on_grid "pcell::guard_ring: width" [dict get $o width]]
     set gap [on_grid "pcell::guard_ring: gap" [dict get $o gap]]
     if {$w < $rule(cut) + 2 * $rule(cut_tap_end) - 1e-9} {
-        error "pcell::guard_ring: width $w um is under [expr {$rule(cut) + 2 * $rule(cut_tap_end)}] um"
+        error "pcell::guard_ring: width $w um is under [format %g [expr {$rule(cut) + 2 * $rule(cut_tap_end)}]] um"
     }
     set ox1 [expr {$x1 - $gap - $w}]
     set oy1 [expr {$y1 - $gap - $w}]
@@ -375,7 +385,11 @@ proc pcell::pin {args} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "pcell::pin: '$name' is not a port name"
     }
-    box {*}[dict get $o box]
+    set pin_box {}
+    foreach value [dict get $o box] {
+        lappend pin_box [on_grid "pcell::pin: box" $value]
+    }
+    box {*}$pin_box
     magic::label $name c $magic_layer($layer)
     set index [dict get $o index]
     if {$index eq {}} {

@@ -73,4 +73,4 @@ proc inv::draw {drive fingers wn wp} {
 }
 
 # DRIVES
-inv::draw 4 4 0.84 2.00
+inv::draw 4 4 0.84 2.20

@@ -4,7 +4,8 @@ namespace eval tap {}
 
 # Substrate tap under VSS and n-well tap under VDD, each on a one-site column.
 # The implants swap locally, PSDM round the substrate tap and NSDM round the
-# well tap, and meet the row's halves edge to edge.
+# well tap, and reach both side edges so that they meet the neighbours'
+# implants without a gap.
 proc tap::draw {drive} {
     set cell [template::begin tap_$drive 1]
     set w [template::width]
@@ -22,10 +23,11 @@ proc tap::draw {drive} {
     lassign [dict get $ntap li] lx1 ly1 lx2 ly2
     pcell::paint li $lx1 $ly1 $lx2 $h
 
+    # One hint box per implant. With two boxes in one MASKHINTS property,
+    # Magic 8.3.629 drops the second in some cells, so the band between the
+    # taps is left without implant, which is legal as it holds no diffusion.
     set swap [expr {0.135 + $length + 0.13}]
     template::hint psdm 0 0 $w $swap
-    template::hint nsdm 0 $swap $w $template::implant_y
-    template::hint psdm 0 $template::implant_y $w [expr {$h - $swap}]
     template::hint nsdm 0 [expr {$h - $swap}] $w $h
 
     template::finish -class "CORE WELLTAP"

@@ -1,0 +1,208 @@
+Design review findings
+======================
+
+The library plan was reviewed before any design work, and every finding was
+worked through on a concrete case before the plan was changed. We keep this
+table as our own record of each finding, the fix we took and the test or run
+that covers it. A row is updated as its finding is closed.
+
+Two parts exist so far: the row template with ``tap_1`` and ``inv_4``, and the
+PCell layer. For the template cells, ``drc``, ``abutment``, ``lvs``, ``pex``,
+``lef``, ``original`` and ``rebuilt`` pass in
+``signoff run signoff/sky130_bl_sc_t16.toml``. Where the covering test is not
+built yet, the table gives the key of its row in ``signoff/pending``. Keys of
+the form ``sky130_bl_sc_t16:CHECK`` name a signoff check, and ``plan:`` keys
+are our own.
+
+Design review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Magic grows NSDM 0.125 um round the diffusion. With the diffusion
+       0.135 um from the side edge, two abutted cells leave a 0.02 um NSDM
+       slot that the kit deck flags under nsdm.1 (0.38 um), and no diffusion
+       offset from 0.125 to 0.315 um meets both rules.
+     - high
+     - NSDM and PSDM run from side edge to side edge over their halves, set
+       by MASKHINTS_NSDM and MASKHINTS_PSDM in ``template::finish``.
+       ``tap_1`` swaps them locally with its own hints.
+     - ``drc`` of each cell and the ``abutment`` check, which lays every pair
+       and flip of the row cells in rows that share rails.
+   * - O2
+     - In the 8-bit Sklansky graph the upper operand skips a level (columns 2
+       and 6 of level 2, column 5 of level 3). Alternating AOI and OAI by
+       level then gives wrong sums for 64,096 of the 65,536 input pairs, and
+       the ``routed`` check judges only DRC and LVS.
+     - high
+     - The prefix generator tracks the polarity of each signal and places an
+       inverter on each upper G and P that skipped a level.
+     - Exhaustive simulation of the generated and the routed netlist, not
+       built. Pending ``plan:prefix_exhaustive_sim``.
+   * - O3
+     - A 0.60 um rail leaves the met1 pads of M1M2_PR and L1M1_PR on track
+       j = 1 (y = 0.51) only 0.08 and 0.095 um from the rail, where m1.2 needs
+       0.14 um. A rail of 0.48 um is the widest that keeps j = 1.
+     - medium
+     - Tracks j = 0, 1, 14 and 15 carry no pin access, and the rail is
+       1.10 um, which leaves 0.03 um to a via pad on j = 2.
+       ``template::access`` refuses any row outside 2 to 13.
+     - The ``lef`` check, and the access cases of ``tests/test_template.tcl``
+       (rows 2 and 13 pass, rows 1 and 14 are refused). The ``routed`` check
+       is pending as ``sky130_bl_sc_t16:routed``.
+   * - O4
+     - With 0.84 and 2.2 um devices a schematic FO4 run differed by 6% between
+       rise and fall at tt and 15% at ss, while a ratio of 2.0 gave 3% and 6%.
+       Other loads gave smaller misses, so one ratio cannot serve every cell.
+     - medium
+     - The plan fixes no ratio. Each cell is tuned on its extracted netlist
+       until tt and ss are both within 10%, and misses go to
+       ``doc/balance.md``.
+     - The locked FO4 rows at every corner of the limits file. The benches
+       are not written yet. Pending ``sky130_bl_sc_t16:spec:*_fo4_skew``.
+   * - O5
+     - The GU arc of ``gray_aoi_2`` ran from 73 to 91 ps rising and from 89
+       to 103 ps falling over its three side states, and the slowest state
+       was not the same for both edges. Tables from a single state cannot
+       match signoff, which reruns the slowest state that the ``when``
+       allows.
+     - medium
+     - The characteriser simulates every sensitising side state. Since case
+       S1 below, each state gets its own arc and ``when``, which meets the
+       signoff rule as well.
+     - The ``arcs`` check and a characteriser test with unequal states in
+       both orders. Pending ``sky130_bl_sc_t16:arcs`` and
+       ``plan:characteriser``.
+   * - L1
+     - A configuration of kind analog with no ``[[spec]]`` row and no bench
+       ends in FAIL, so CI would fail on every landing.
+     - high
+     - ``signoff/pcell.toml`` has tt, ss and ff corners and a bench whose
+       binding rows hold the saturation current of each test device and the
+       resistance of each via stack.
+     - The signoff run of ``pcell.toml`` in CI. The configuration has its
+       corners but no bench yet. Pending ``pcell:spec``.
+   * - L2
+     - The output of ``pulsegen_2`` reads 0 in every settled state, so
+       P = CLK fails the logic check and P = 0 fails as an output that never
+       changes. A plain CLK-to-P arc would let OpenSTA treat the pulsed
+       latches as open for half a period.
+     - high (release 2)
+     - ``bench`` and ``reason`` in signoff with binding pulse-width rows,
+       ``pulse_clock : rise_triggered_high_pulse`` in Liberty, our own check
+       of the CLK-to-P tables against ngspice, and a ``tool:`` row for the
+       part that signoff does not re-simulate.
+     - The pulse-width rows and the tests of that check, not built. Pending
+       ``plan:pulsegen_width_rows`` and ``plan:pulse_clock_check``.
+   * - L3
+     - signoff patches a copy that keeps the clean ``build/``, so without a
+       ``build`` command LVS reads the unpatched GDS and finds nothing. A
+       pulse patch on the layout alone fails LVS before the margin row runs,
+       and a margin measure with no crossing voids the run instead of failing
+       it.
+     - medium
+     - ``build = "make gds"`` on every layout fault, the pulse patch on layout
+       and schematic together, a margin figure that is printed on a missed
+       capture (the final Q level), and a margin row limited to ss.
+     - The ``faults`` check on every landing. No fault is planted yet.
+       Pending ``sky130_bl_sc_t16:faults``.
+   * - L4
+     - With the clock stopped high and a 1 stored, the output of
+       ``dff_tspc_2`` flipped after 0.65 us at ss and 100 C (4.6 us at tt).
+       The logic and arcs runs last a few nanoseconds and never see it.
+     - medium
+     - A bench holds the longest clock pause in each phase to at least
+       200 ns at every corner, the lowest clock frequency is stated, and
+       keepers are added if the bench misses. Case S2 adds a corner.
+     - The spec rows of that bench, not built. Pending
+       ``plan:tspc_pause_bench``.
+   * - L5
+     - ORFS adds a tie cell only for a constant net, and inverters and
+       buffers only where repair or the clock tree pick them. The ``routed``
+       check then fails for every row cell the block leaves out.
+     - medium
+     - The generator gives every row cell a role: ``inv_1`` and ``inv_2`` as
+       polarity inverters, ``tie_1`` on the carry-in, ``buf_8`` at the clock
+       root and ``buf_4`` on the outputs.
+     - The ``routed`` check. Pending ``sky130_bl_sc_t16:routed``.
+   * - B1
+     - Each sky130 transistor expands the binned model set (about 1.05 MB,
+       with setup time growing faster than linear, 49.5 s at 990
+       transistors). ``black_aoi_2`` with every state and grid point as an
+       instance comes to about 10,000 transistors, 11 GB and at least
+       17 minutes a corner, and ``make -j8`` would need over 40 GB.
+     - high
+     - One instance per deck, with a ``.control`` loop that alters the ramp,
+       load and side inputs and reruns ``tran`` (35 runs in about 2 s after
+       the 7.5 s model load, 79 MB). No deck holds more than about 300
+       transistors.
+     - The CI time table in ``doc/ci.md``, not written. Pending
+       ``plan:ci_times``.
+   * - B2
+     - The O3 fault, found from the budget side. It also showed that current
+       alone does not force a wide rail, because a 0.48 um rail carries
+       1.34 mA against about 0.2 mA drawn between straps 27 um apart.
+     - medium
+     - The 1.10 um rail stays for the simultaneous switching of a wide prefix
+       tree, and its current and IR drop are stated.
+     - The rail section of ``doc/template.md``, estimated from one ngspice run
+       of ``tests/cases/template/rail_current.sp``. The figure for the
+       densest routed row is pending as ``plan:rail_current_block``.
+   * - B3
+     - signoff lays at most 500 junctions per run, from a fixed shuffle, and
+       N row cells need N(2N+1). Release 1 needs 528 and release 2 needs
+       1,081, so 581 junctions would never be laid.
+     - medium
+     - Fixed abutment configurations in ``signoff/abut/``, each of at most 15
+       cells and chosen so that every pair meets, run with
+       ``--only abutment`` in CI.
+     - Those runs, not built. With two row cells the full run lays all 10
+       junctions today. Pending ``plan:abutment_sets``.
+
+The review also noted that ngspice exits 0 when a measure finds no crossing.
+The characteriser reads back every measure and stops on an empty value.
+
+Second review of the plan
+-------------------------
+
+Both cases concern parts that are not built yet, so each row states the rule
+the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A Liberty table that keeps only the slowest side state gives hold
+       checks a delay that is too long. A GU arc of ``gray_aoi_2`` takes
+       62 ps in its slow state and 50 ps with PU = GL = 0, so STA reports
+       +7 ps of hold slack on a path where the fast state arrives 12 ps
+       earlier and fails.
+     - high
+     - The characteriser writes one timing arc per sensitising side state,
+       each with its own ``when`` and tables, so STA sees both the shortest
+       and the longest delay.
+     - Pending ``plan:side_state_arcs``.
+   * - S2
+     - No corner tests the dynamic flop where leakage is worst. The ss corner
+       is hot but slow and the ff corner is cold, so the clock-pause bench
+       can pass while ``dff_tspc_2`` loses its charge fastest at fast
+       process and high temperature.
+     - high
+     - The TSPC clock-pause bench also runs at ff, 100 C and 1.95 V as a
+       binding row. The published lowest clock frequency and the keeper
+       decision take the worst result over all corners.
+     - Pending ``plan:tspc_pause_ff_hot``.
