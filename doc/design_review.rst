@@ -66,8 +66,10 @@ Design review
      - The plan fixes no ratio. Each cell is tuned on its extracted netlist
        until tt and ss are both within 10%, and misses go to
        ``doc/balance.md``.
-     - The locked FO4 rows at every corner of the limits file. The benches
-       are not written yet. Pending ``sky130_bl_sc_t16:spec:*_fo4_skew``.
+     - The locked FO4 rows at every corner of the limits file.
+       ``benches/fo4_inv_4.sp`` passes on the extracted ``inv_4`` (3.9% at
+       tt, 8.1% at ss). The other cells' rows are pending as
+       ``sky130_bl_sc_t16:spec:*_fo4_skew``.
    * - O5
      - The GU arc of ``gray_aoi_2`` ran from 73 to 91 ps rising and from 89
        to 103 ps falling over its three side states, and the slowest state
@@ -113,7 +115,8 @@ Design review
        and schematic together, a margin figure that is printed on a missed
        capture (the final Q level), and a margin row limited to ss.
      - The ``faults`` check on every landing. No fault is planted yet.
-       Pending ``sky130_bl_sc_t16:faults``.
+       Pending ``plan:fault:gray_gu_gl_swap``,
+       ``plan:fault:black_pulldown_finger`` and ``plan:fault:pulse_narrow``.
    * - L4
      - With the clock stopped high and a 1 stored, the output of
        ``dff_tspc_2`` flipped after 0.65 us at ss and 100 C (4.6 us at tt).
@@ -144,8 +147,8 @@ Design review
        load and side inputs and reruns ``tran`` (35 runs in about 2 s after
        the 7.5 s model load, 79 MB). No deck holds more than about 300
        transistors.
-     - The CI time table in ``doc/ci.md``, not written. Pending
-       ``plan:ci_times``.
+     - The CI time table in ``doc/ci.md``, which has no characterisation
+       stage yet. Pending ``plan:characteriser``.
    * - B2
      - The O3 fault, found from the budget side. It also showed that current
        alone does not force a wide rail, because a 0.48 um rail carries
@@ -165,7 +168,7 @@ Design review
        cells and chosen so that every pair meets, run with
        ``--only abutment`` in CI.
      - Those runs, not built. With two row cells the full run lays all 10
-       junctions today. Pending ``plan:abutment_sets``.
+       junctions today. Pending ``plan:abut_configs``.
 
 The review also noted that ngspice exits 0 when a measure finds no crossing.
 The characteriser reads back every measure and stops on an empty value.
@@ -200,7 +203,12 @@ the part must follow.
      - No corner tests the dynamic flop where leakage is worst. The ss corner
        is hot but slow and the ff corner is cold, so the clock-pause bench
        can pass while ``dff_tspc_2`` loses its charge fastest at fast
-       process and high temperature.
+       process and high temperature. The case holds on a schematic run of
+       ``tests/cases/review/retention_leak.sp`` (a stored 1 on the gate of a
+       unit inverter, discharged by an off 0.84 um nfet): over the first
+       1 us the node drooped 18.2 mV at ff, 100 C, 1.95 V against 1.37 mV at
+       ss, 100 C, 1.6 V, 0.64 mV at tt, 25 C and 0.62 mV at ff, -40 C, so
+       the hot fast die leaks about 13 times faster than the hot slow one.
      - high
      - The TSPC clock-pause bench also runs at ff, 100 C and 1.95 V as a
        binding row. The published lowest clock frequency and the keeper

@@ -17,7 +17,7 @@ The numbers below are read from tech/template.tcl, cells/inv/inv.tcl and cells/t
 | li1 strap | 0.34 um wide, centred on each boundary (y = -0.17 to 0.17 and 5.27 to 5.61) |
 | mcon on the rails | one 0.17 um cut per site at x = 0.23 + 0.46 i, a pitch of 0.46 um |
 | n-well | from y = 2.50 to 5.63, and 0.19 um past the left and right edges |
-| implants | NSDM from y = 0 to 2.50 and PSDM from 2.50 to 5.44, edge to edge, by the MASKHINTS_NSDM and MASKHINTS_PSDM cell properties |
+| implants | NSDM from y = 0 to 2.50 and PSDM from 2.50 to 5.44, edge to edge, by the MASKHINTS_NSDM and MASKHINTS_PSDM cell properties (the tap cell differs, below) |
 | diffusion to side edge | at least 0.135 um |
 | NMOS device area | y = 0.40 to 1.915, fingers up to 1.515 um |
 | PMOS device area | y = 2.68 to 5.06, fingers up to 2.38 um |
@@ -36,9 +36,7 @@ The PMOS area starts 0.18 um inside the n-well edge, and the NMOS area ends 0.21
 
 ## Tap cell
 
-`tap_1` holds a substrate tap under VSS (y = 0.135 to 1.005) and an n-well tap under VDD (y = 4.435 to 5.305), each 0.19 um wide and strapped in li1 to its rail strap. The implants swap locally, with PSDM from y = 0 to 1.135 round the substrate tap and NSDM from 4.305 to 5.44 round the well tap. NSDM fills 1.135 to 2.50 as in the other cells. The block's tap placement (block/platform/tapcell.tcl) is not written yet.
-
-Note that tap.tcl also asks for PSDM from y = 2.50 to 4.305, but the GDS written by Magic has no implant there. The cell passes drc and abutment as it is, because no diffusion lies in that band.
+`tap_1` holds a substrate tap under VSS (y = 0.135 to 1.005) and an n-well tap under VDD (y = 4.435 to 5.305), each 0.19 um wide and strapped in li1 to its rail strap. The implants swap locally, with PSDM from y = 0 to 1.135 round the substrate tap and NSDM from 4.305 to 5.44 round the well tap, each from side edge to side edge. The band from 1.135 to 4.305 has no implant, because it holds no diffusion and because Magic 8.3.629 drops the second box of a two-box MASKHINTS property in some cells (seen in tap_1, where a second PSDM box from 2.50 to 4.305 never reached the GDS). The neighbours' implants stay 0.46 um apart across the band, above the 0.38 um spacing rule. The block's tap placement (block/platform/tapcell.tcl) is not written yet.
 
 ## Supply rails
 
@@ -63,7 +61,7 @@ The met4 straps of the block are 27.14 um apart, so a rail is fed from both ends
 - both rows on a rail drawing at that density, each cell's current spread evenly along its width
 - wiring capacitance left out, because the schematic has none
 
-The schematic at the time of the run had four fingers of 0.84 um NMOS and 2.2 um PMOS. The deck is tests/cases/template/rail_current.sp. It measures the stage's supply charge over two periods on a supply of its own, and ends with exit code 1 if any measure finds nothing. It was run once, from an empty run folder, with ROOT set to the project's root:
+The schematic at the time of the run had four fingers of 0.84 um NMOS and 2.2 um PMOS. The deck is tests/cases/template/rail_current.sp. It measures the stage's supply charge over two periods on a supply of its own, and ends with exit code 1 if any measure finds nothing. It was run once on the tree of commit 3bef97f, from an empty run folder, with ROOT set to the project's root:
 
 ```
 cd "$(mktemp -d)"

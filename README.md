@@ -1,0 +1,48 @@
+# sky130_bl_sc_t16
+
+sky130_bl_sc_t16 is a tall (5.44 um, 16-track) high-drive standard-cell library for the SKY130 process (sky130A, 1.8 V devices), aimed at wide-fanout prefix-adder datapaths. Every cell is painted by our own Magic Tcl procedures (tech/pcell.tcl on the row template of tech/template.tcl) and judged by the `signoff` command.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+| command | does |
+|---|---|
+| `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted |
+| `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml, and prints signoff/pending |
+
+`.ci/run` installs the Debian packages it needs and calls `make check`.
+
+## Required tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off; only a run whose last line is SIGNOFF PASS is signed off |
+| Magic 8.3 | layout, LEF, extraction (through signoff) |
+| Netgen, KLayout | LVS and DRC, called by signoff |
+| ngspice 45 | benches |
+| Tcl 8.6 (`tclsh`), GNU make | build and unit tests |
+| sky130A under `$PDK_ROOT` | device models, Magic technology, DRC decks |
+
+A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pending holds rows, which means that every failure it found is a listed, unmet item. It is not signed off. signoff/pcell.toml, which judges the PCell layer on its test structures, must end in SIGNOFF PASS.
+
+## Cells
+
+| cell | function | width (sites) | area (um2) |
+|---|---|---|---|
+| sky130_bl_sc_t16__tap_1 | substrate and n-well tap | 1 | 2.5024 |
+| sky130_bl_sc_t16__inv_4 | Y = !A | 5 | 12.512 |
+
+The rest of the plan (prefix cells, flip-flops, template cells, characterisation, the routed block) is listed, row by row, in signoff/pending.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| tech/ | the PCell procedures, the row template and the Magic scripts that drive them |
+| cells/FUNCTION/ | one layout script per function, and each cell's SPICE schematic and Verilog |
+| lef/ | the site definition and the committed LEF abstracts (held equal to the rebuilt ones) |
+| benches/ | ngspice benches that signoff runs on the extracted cells |
+| signoff/ | the signoff configurations, the locked limits and the pending list |
+| tests/ | unit tests of our own Tcl code, and the PCell test structures in tests/cases/pcell/ |
+| doc/ | the row template, the design review table and the CI times |
