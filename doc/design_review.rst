@@ -90,8 +90,10 @@ Design review
      - ``signoff/pcell.toml`` has tt, ss and ff corners and a bench whose
        binding rows hold the saturation current of each test device and the
        resistance of each via stack.
-     - The signoff run of ``pcell.toml`` in CI. The configuration has its
-       corners but no bench yet. Pending ``pcell:spec``.
+     - The signoff run of ``pcell.toml`` in CI, which ends in SIGNOFF PASS
+       with five binding rows (nfet and pfet saturation current, and the
+       resistance of the li1-met1, met1-met2 and li1-met2 stacks) at tt, ss
+       and ff.
    * - L2
      - The output of ``pulsegen_2`` reads 0 in every settled state, so
        P = CLK fails the logic check and P = 0 fails as an output that never
@@ -204,7 +206,7 @@ the part must follow.
        is hot but slow and the ff corner is cold, so the clock-pause bench
        can pass while ``dff_tspc_2`` loses its charge fastest at fast
        process and high temperature. The case holds on a schematic run of
-       ``tests/cases/review/retention_leak.sp`` (a stored 1 on the gate of a
+       ``tests/cases/review/retention_leak.sp`` at commit 3911273 (a stored 1 on the gate of a
        unit inverter, discharged by an off 0.84 um nfet): over the first
        1 us the node drooped 18.2 mV at ff, 100 C, 1.95 V against 1.37 mV at
        ss, 100 C, 1.6 V, 0.64 mV at tt, 25 C and 0.62 mV at ff, -40 C, so

@@ -309,6 +309,17 @@ proc pcell::guard_ring {args} {
     tap $type -w $long -h $w -x $ox1 -y $iy2
     tap $type -w $w -h [expr {$iy2 - $iy1}] -x $ox1 -y $iy1
     tap $type -w $w -h [expr {$iy2 - $iy1}] -x $ix2 -y $iy1
+
+    # Close the li1 straps into one ring along the bars' centre lines
+    set half [expr {$rule(li_w) / 2.0}]
+    set bottom [expr {$oy1 + $w / 2.0}]
+    set top [expr {$oy2 - $w / 2.0}]
+    set left [expr {$ox1 + $w / 2.0}]
+    set right [expr {$ox2 - $w / 2.0}]
+    paint li [expr {$left - $half}] [expr {$bottom - $half}] [expr {$right + $half}] [expr {$bottom + $half}]
+    paint li [expr {$left - $half}] [expr {$top - $half}] [expr {$right + $half}] [expr {$top + $half}]
+    paint li [expr {$left - $half}] [expr {$bottom - $half}] [expr {$left + $half}] [expr {$top + $half}]
+    paint li [expr {$right - $half}] [expr {$bottom - $half}] [expr {$right + $half}] [expr {$top + $half}]
     return [dict create outer [list $ox1 $oy1 $ox2 $oy2] inner [list $ix1 $iy1 $ix2 $iy2]]
 }
 
@@ -352,7 +363,12 @@ proc pcell::via_stack {args} {
         if {$lower eq "li1"} {
             paint li $x1 $y1 $x2 $y2
         }
-        paint $cut $x1 $y1 $x2 $y2
+        if {$cut eq "via"} {
+            # Magic's via type holds its own 0.055 um of metal round the cut
+            paint via [expr {$x1 - $rule(m1_via)}] [expr {$y1 - $rule(m1_via)}] [expr {$x2 + $rule(m1_via)}] [expr {$y2 + $rule(m1_via)}]
+        } else {
+            paint $cut $x1 $y1 $x2 $y2
+        }
         set top [list [expr {$x1 - $side}] [expr {$y1 - $end}] [expr {$x2 + $side}] [expr {$y2 + $end}]]
         paint $above {*}$top
     }

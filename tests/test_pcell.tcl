@@ -134,6 +134,20 @@ passes "guard ring outline" {
     expect_equal "psd bars" [llength [stub::rects psd]] 4
 }
 
+# The bars' straps must meet at every corner, or li.3 fails between them
+passes "guard ring li1 closed at the corners" {
+    pcell::guard_ring -box {0 0 2 1} -type ntap
+    foreach corner {{-0.475 -0.31} {2.475 -0.31} {-0.475 1.31} {2.475 1.31}} {
+        lassign $corner x y
+        set covered 0
+        foreach rect [stub::rects li] {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2} { set covered 1 }
+        }
+        expect_equal "li1 at corner $x $y" $covered 1
+    }
+}
+
 # VIA STACKS
 
 passes "via stack li1 to met1" {pcell::via_stack -from li1 -to met1 -box {0 0 0.17 0.17}}
@@ -148,6 +162,15 @@ refuses "via stack mcon box 0.165" {*smaller than one mcon cut*} {pcell::via_sta
 refuses "via stack via box 0.145" {*smaller than one via cut*} {pcell::via_stack -from met1 -to met2 -box {0 0 0.15 0.145}}
 refuses "via stack box of five numbers" {*-box needs four numbers} {pcell::via_stack -from li1 -to met1 -box {0 0 0.17 0.17 0}}
 refuses "via stack box off grid" {*off the 0.005 um grid} {pcell::via_stack -from li1 -to met1 -box {0 0 0.171 0.17}}
+
+# Magic cuts via1 only where its via area leaves 0.055 um of metal round the cut
+passes "via stack via area grown round the cut" {
+    pcell::via_stack -from met1 -to met2 -box {0 0 0.15 0.15}
+    set area [lindex [stub::rects via] 0]
+    foreach what {x1 y1 x2 y2} value $area expected {-0.055 -0.055 0.205 0.205} {
+        expect_near "via $what" $value $expected
+    }
+}
 
 passes "via stack li1 to met2 layers" {
     set top [pcell::via_stack -from li1 -to met2 -box {0 0 0.17 0.17}]
