@@ -45,4 +45,4 @@ The rest of the plan (prefix cells, flip-flops, template cells, characterisation
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/ | unit tests of our own Tcl code, and the PCell test structures in tests/cases/pcell/ |
-| doc/ | the row template, the design review table and the CI times |
+| doc/ | the row template, the cells, the design review table and the CI times |

@@ -85,4 +85,6 @@ It exited 0 and printed:
 
 The drop is that of a line fed at one end with its load spread evenly, I L / 2 with I the rail current and L the resistance of 13.6 um of rail (1.55 ohm). VDD and VSS drop by the same amount, so a cell midway between straps sees at most 1.13 mV less supply. The __max.tlef sheet resistance raises the drop to 0.65 mV per rail. A 0.48 um rail would carry the same current with 1.8 times margin and drop 1.29 mV.
 
+The energy figure was set against a hand calculation. Each inv_4 input has 4 x (0.84 + 2.2) x 0.15 = 1.82 um2 of gate, which at the 1.8 V devices' oxide capacitance of about 8.3 fF/um2 (4.15 nm of oxide) gives 15.2 fF, so the four loads take 4 x 15.2 fF x (1.8 V)^2 = 197 fJ per rise and fall. The simulated 221.7 fJ is 12% higher, which the stage's own drain capacitance, gate overlap and short-circuit current account for. A factor of 2 in the deck's charge integral or a swapped supply would stand out against this.
+
 These figures are an estimate. They take every cell switching on every cycle at fanout four, which is well above what a prefix tree draws on average, but they leave out wiring and the clock buffers. They cover the average current only, and peak current in a burst is not estimated here. The figure for the densest row of the routed block is pending as `plan:rail_current_block`.
