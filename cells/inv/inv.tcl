@@ -29,7 +29,8 @@ proc inv::draw {drive fingers wn wp} {
         -poly_top [expr {$py - 0.13}]]
     set p [pcell::fet -type pfet_01v8 -w $wp -fingers $fingers -x $x0 -y $py]
 
-    # SUPPLY STRAPS
+    # COLUMN STRAPS
+    # Sources run to their rails, drains from the NMOS to the PMOS diffusion
     lassign [dict get $n li] nl1 nl2
     lassign [dict get $p li] pl1 pl2
     set column 0
@@ -50,13 +51,16 @@ proc inv::draw {drive fingers wn wp} {
     set left [expr {min([lindex $gates 0] - 0.075, $pad_x - 0.165)}]
     set right [expr {max([lindex $gates end] + 0.075, $pad_x + 0.165)}]
     pcell::paint poly $left [expr {$gy - 0.075}] $right [expr {$gy + 0.075}]
-    set pad [pcell::polycon -x $pad_x -y $gy]
+    pcell::polycon -x $pad_x -y $gy
     set landing [template::access $pad_track 6]
     template::pin A input $landing
 
     # OUTPUT
     # Drain columns meet in one li1 bar just above the NMOS sources
-    set drains [lmap {s d} [dict get $n columns] {if {$d eq {}} continue; set d}]
+    set drains {}
+    foreach {source drain} [dict get $n columns] {
+        if {$drain ne {}} { lappend drains $drain }
+    }
     if {[llength $drains] > 1} {
         set bar [expr {$nl2 + 0.17}]
         if {$bar + 0.17 > $template::gate_y - 0.085 - 0.17 + 1e-9} {
