@@ -8,7 +8,6 @@ namespace eval pcell {
         poly_w      0.15
         poly_sp     0.21
         poly_end    0.13
-        diff_w      0.15
         fet_wmin    0.42
         fet_wmax    100.0
         fet_lmax    20.0
@@ -21,7 +20,6 @@ namespace eval pcell {
         cut_poly    0.05
         cut_poly_end 0.08
         li_w        0.17
-        li_sp       0.17
         li_end      0.08
         mcon        0.17
         m1_mcon     0.03
@@ -31,8 +29,6 @@ namespace eval pcell {
         m1_via_end  0.085
         m2_via      0.055
         m2_via_end  0.085
-        m1_w        0.14
-        m2_w        0.14
     }
 
     variable devices {nfet_01v8 pfet_01v8}
