@@ -94,6 +94,14 @@ proc pcell::options {proc_name arguments required defaults} {
     return $result
 }
 
+# New top cell, edited on Magic's internal 0.005 um grid
+proc pcell::cell {name} {
+    magic::cellname create $name
+    magic::load $name
+    magic::units internal
+    magic::snap internal
+}
+
 proc pcell::positive_int {proc_name name value limit} {
     if {![regexp {^[1-9][0-9]*$} $value] || $value > $limit} {
         error "$proc_name: $name must be a whole number from 1 to $limit, not '$value'"
@@ -344,10 +352,10 @@ proc pcell::via_stack {args} {
         set lower [lindex $stack_layers $level]
         if {$lower eq "li1"} {
             # mcon needs 0.03 um of met1 round it and 0.06 um at two ends
-            set cut mcon; set size $rule(mcon); set below 0.0; set side $rule(m1_mcon); set end $rule(m1_mcon_end)
+            set cut mcon; set size $rule(mcon); set side $rule(m1_mcon); set end $rule(m1_mcon_end)
             set above met1
         } else {
-            set cut via; set size $rule(via); set below $rule(m1_via); set side $rule(m2_via); set end $rule(m2_via_end)
+            set cut via; set size $rule(via); set side $rule(m2_via); set end $rule(m2_via_end)
             set above met2
         }
         if {$x2 - $x1 < $size - 1e-9 || $y2 - $y1 < $size - 1e-9} {

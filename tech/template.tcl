@@ -52,10 +52,7 @@ proc template::begin {name sites} {
     set cell ${library}__$name
     set template::sites $sites
     set hints {}
-    magic::cellname create $cell
-    magic::load $cell
-    magic::units internal
-    magic::snap internal
+    pcell::cell $cell
     pcell::rails -sites $sites
     return $cell
 }

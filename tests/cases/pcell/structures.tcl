@@ -8,10 +8,7 @@ namespace eval structure {
 proc structure::begin {name} {
     variable cell
     set cell $name
-    magic::cellname create $name
-    magic::load $name
-    magic::units internal
-    magic::snap internal
+    pcell::cell $name
 }
 
 proc structure::finish {} {
@@ -27,12 +24,15 @@ proc structure::port {name box args} {
     return [pcell::pin -name $name -layer met1 -box $top {*}$args]
 }
 
-# Gate poly bar under the fingers, with its contact to the left of the device
-proc structure::gate_bar {fet y contact_x} {
+# Gate poly bar under the fingers, contacted to the left of the device and
+# strapped in li1 down to its port G at pad_y
+proc structure::gate_port {fet y contact_x pad_y} {
     set gates [dict get $fet gates]
     set half_l [expr {[dict get $fet l] / 2.0}]
     pcell::paint poly [expr {$contact_x - 0.165}] $y [expr {[lindex $gates end] + $half_l}] [expr {$y + 0.15}]
-    return [pcell::polycon -x $contact_x -y [expr {$y + 0.075}]]
+    set pad [pcell::polycon -x $contact_x -y [expr {$y + 0.075}]]
+    pcell::paint li [expr {$contact_x - 0.085}] $pad_y [expr {$contact_x + 0.085}] [lindex $pad 3]
+    port G [list [expr {$contact_x - 0.085}] $pad_y [expr {$contact_x + 0.085}] [expr {$pad_y + 0.41}]] -class input
 }
 
 # Strap every source and drain column in met1 over its full length and
@@ -88,9 +88,7 @@ proc structure::nfet_guarded {} {
     pcell::pin -name D -layer met1 -box [list $x1 $pad_y $x2 $y2]
 
     set contact_x -0.55
-    set pad [gate_bar $fet -0.45 $contact_x]
-    pcell::paint li [expr {$contact_x - 0.085}] $pad_y [expr {$contact_x + 0.085}] [lindex $pad 3]
-    port G [list [expr {$contact_x - 0.085}] $pad_y [expr {$contact_x + 0.085}] [expr {$pad_y + 0.41}]] -class input
+    gate_port $fet -0.45 $contact_x $pad_y
 
     set ring [pcell::guard_ring -type ptap -box [list -0.715 $pad_y 1.105 [lindex $bar 3]]]
     lassign [dict get $ring outer] x1 y1 x2 y2
@@ -113,9 +111,7 @@ proc structure::pfet_4f {} {
 
     set pad_y -1.50
     set contact_x -0.55
-    set pad [gate_bar $fet -0.75 $contact_x]
-    pcell::paint li [expr {$contact_x - 0.085}] $pad_y [expr {$contact_x + 0.085}] [lindex $pad 3]
-    port G [list [expr {$contact_x - 0.085}] $pad_y [expr {$contact_x + 0.085}] [expr {$pad_y + 0.41}]] -class input
+    gate_port $fet -0.75 $contact_x $pad_y
 
     lassign [dict get $fet diff] dx1 dy1 dx2 dy2
     set tap_y [expr {[lindex $source 3] + 0.34}]
