@@ -7,7 +7,7 @@ CONFIG   := signoff/sky130_bl_sc_t16.toml
 PCELL    := signoff/pcell.toml
 
 FUNCTIONS := $(notdir $(wildcard cells/*))
-TECH      := tech/pcell.tcl tech/template.tcl tech/magic_run.tcl
+TECH      := tech/pcell.tcl tech/template.tcl tech/band.tcl tech/magic_run.tcl
 STAMPS    := $(FUNCTIONS:%=build/gds/.%.done)
 
 .PHONY: all gds lef extract test check clean

@@ -118,13 +118,17 @@ proc pcell::positive_int {proc_name name value limit} {
 #              between two series gates
 #   -poly_bottom / -poly_top  where the gate poly ends (default: 0.13 past the
 #              diffusion)
+#   -cuts      list of fingers+1 entries, {} for a cut over the whole finger
+#              or {y1 y2} for a shorter one, which leaves room for a wire
+#              of another net to pass over the diffusion's end
 # Returns a dict with diff {x1 y1 x2 y2}, columns {x ...}, gates {x ...},
-# contacted {flag ...} and li {y1 y2} of the column straps.
+# contacted {flag ...}, li {y1 y2} of the full column straps and
+# column_li {{y1 y2} ...} of each column's own strap.
 proc pcell::fet {args} {
     variable rule
     variable devices
     set o [options pcell::fet $args {type w fingers x y} \
-        {l 0.15 contacts {} poly_bottom {} poly_top {}}]
+        {l 0.15 contacts {} poly_bottom {} poly_top {} cuts {}}]
 
     set type [dict get $o type]
     if {$type ni $devices} {
@@ -210,30 +214,68 @@ proc pcell::fet {args} {
     set c2 [expr {$y2 - $rule(cut_diff)}]
     set l1 [expr {$c1 - $rule(li_end)}]
     set l2 [expr {$c2 + $rule(li_end)}]
-    foreach column_x $columns flag $contacts {
-        if {!$flag} continue
-        paint $cont [expr {$column_x - $half_cut}] $c1 [expr {$column_x + $half_cut}] $c2
-        paint li [expr {$column_x - $half_cut}] $l1 [expr {$column_x + $half_cut}] $l2
+    set cuts [dict get $o cuts]
+    if {$cuts eq {}} {
+        set cuts [lrepeat [expr {$fingers + 1}] {}]
+    }
+    if {[llength $cuts] != $fingers + 1} {
+        error "pcell::fet: -cuts needs [expr {$fingers + 1}] entries, got [llength $cuts]"
+    }
+    set column_li {}
+    foreach column_x $columns flag $contacts span $cuts {
+        if {!$flag} {
+            if {$span ne {}} {
+                error "pcell::fet: an uncontacted column cannot take a cut span"
+            }
+            lappend column_li {}
+            continue
+        }
+        if {$span eq {}} {
+            set span [list $c1 $c2]
+        } elseif {[llength $span] != 2} {
+            error "pcell::fet: cut span '$span' is not {y1 y2}"
+        }
+        lassign $span s1 s2
+        set s1 [on_grid "pcell::fet: cut span" $s1]
+        set s2 [on_grid "pcell::fet: cut span" $s2]
+        if {$s1 < $c1 - 1e-9 || $s2 > $c2 + 1e-9 || $s2 - $s1 < $rule(cut) - 1e-9} {
+            error "pcell::fet: cut span $s1 to $s2 must be at least $rule(cut) um and lie within $c1 to $c2"
+        }
+        paint $cont [expr {$column_x - $half_cut}] $s1 [expr {$column_x + $half_cut}] $s2
+        paint li [expr {$column_x - $half_cut}] [expr {$s1 - $rule(li_end)}] \
+            [expr {$column_x + $half_cut}] [expr {$s2 + $rule(li_end)}]
+        lappend column_li [list [expr {$s1 - $rule(li_end)}] [expr {$s2 + $rule(li_end)}]]
     }
 
     return [dict create diff [list $x1 $y $x2 $y2] columns $columns gates $gates \
-        contacted $contacts li [list $l1 $l2] type $type w $w l $l]
+        contacted $contacts li [list $l1 $l2] column_li $column_li type $type w $w l $l]
 }
 
 # Poly contact centred on (x, y) with its poly and li1 pads, long along
-# -direction h (default) or v. Returns the li1 pad.
+# -direction h (default) or v. The li1 pad may run the other way (-li h or
+# v), so that a narrow poly pad between close gates can feed a horizontal
+# li1 wire. Returns the li1 pad.
 proc pcell::polycon {args} {
     variable rule
-    set o [options pcell::polycon $args {x y} {direction h}]
+    set o [options pcell::polycon $args {x y} {direction h li {}}]
     set x [on_grid "pcell::polycon: x" [dict get $o x]]
     set y [on_grid "pcell::polycon: y" [dict get $o y]]
     set h [expr {$rule(cut) / 2.0}]
     set short [expr {$h + $rule(cut_poly)}]
     set long [expr {$h + $rule(cut_poly_end)}]
+    set li [dict get $o li]
+    if {$li eq {}} {
+        set li [dict get $o direction]
+    }
     switch -- [dict get $o direction] {
-        h { set px $long; set py $short; set lx [expr {$h + $rule(li_end)}]; set ly $h }
-        v { set px $short; set py $long; set lx $h; set ly [expr {$h + $rule(li_end)}] }
+        h { set px $long; set py $short }
+        v { set px $short; set py $long }
         default { error "pcell::polycon: direction must be h or v" }
+    }
+    switch -- $li {
+        h { set lx [expr {$h + $rule(li_end)}]; set ly $h }
+        v { set lx $h; set ly [expr {$h + $rule(li_end)}] }
+        default { error "pcell::polycon: li must be h or v" }
     }
     paint poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
     paint pc [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]

@@ -91,11 +91,46 @@ passes "fet poly_top 0.95" {fet nfet_01v8 -poly_top 0.95}
 refuses "fet poly_top 0.945" {*gate poly must reach 0.13 um past the diffusion} {fet nfet_01v8 -poly_top 0.945}
 refuses "fet poly_top off grid" {*off the 0.005 um grid} {fet nfet_01v8 -poly_top 0.953}
 
+# SHORT CUTS
+
+# Diffusion of the default fet runs from y = 0.40 to 0.82, so a full cut runs
+# from 0.44 to 0.78
+passes "fet short cut on one column" {
+    set f [fet nfet_01v8 -fingers 2 -cuts {{} {0.60 0.78} {}}]
+    set cuts [stub::rects ndc]
+    expect_equal "cuts" [llength $cuts] 3
+    expect_near "short cut bottom" [lindex $cuts 1 1] 0.60
+    expect_near "short cut top" [lindex $cuts 1 3] 0.78
+    expect_near "full cut bottom" [lindex $cuts 0 1] 0.44
+    expect_equal "column li" [dict get $f column_li] {{0.36 0.86} {0.52 0.86} {0.36 0.86}}
+}
+passes "fet cut span of 0.17" {fet nfet_01v8 -fingers 1 -cuts {{0.44 0.61} {}}}
+refuses "fet cut span of 0.165" {*at least 0.17 um*} {fet nfet_01v8 -fingers 1 -cuts {{0.44 0.605} {}}}
+refuses "fet cut span below the diffusion" {*lie within 0.44 to 0.78} {fet nfet_01v8 -fingers 1 -cuts {{0.435 0.78} {}}}
+refuses "fet cut span above the diffusion" {*lie within 0.44 to 0.78} {fet nfet_01v8 -fingers 1 -cuts {{} {0.44 0.785}}}
+refuses "fet two cut spans for 2 fingers" {*-cuts needs 3 entries, got 2} {fet nfet_01v8 -fingers 2 -cuts {{} {}}}
+refuses "fet cut span of one number" {*cut span '0.5' is not {y1 y2}} {fet nfet_01v8 -fingers 1 -cuts {0.5 {}}}
+refuses "fet cut span not a number" {*cut span 'a' is not a number} {fet nfet_01v8 -fingers 1 -cuts {{a 0.7} {}}}
+refuses "fet cut span on a bare column" {*uncontacted column cannot take a cut span} {
+    fet nfet_01v8 -fingers 2 -contacts {1 0 1} -cuts {{} {0.5 0.7} {}}
+}
+
 # POLY CONTACT
 
 passes "polycon horizontal" {pcell::polycon -x 1.0 -y 2.21}
 passes "polycon vertical" {pcell::polycon -x 1.0 -y 2.21 -direction v}
 refuses "polycon direction d" {*direction must be h or v} {pcell::polycon -x 1.0 -y 2.21 -direction d}
+passes "polycon vertical with a horizontal li1 pad" {
+    set pad [pcell::polycon -x 1.0 -y 2.21 -direction v -li h]
+    foreach what {x1 y1 x2 y2} value $pad expected {0.835 2.125 1.165 2.295} {
+        expect_near "li1 $what" $value $expected
+    }
+    set poly [lindex [stub::rects poly] 0]
+    foreach what {x1 y1 x2 y2} value $poly expected {0.865 2.045 1.135 2.375} {
+        expect_near "poly $what" $value $expected
+    }
+}
+refuses "polycon li d" {*li must be h or v} {pcell::polycon -x 1.0 -y 2.21 -li d}
 refuses "polycon x off grid" {*x 1.002 um is off the 0.005 um grid} {pcell::polycon -x 1.002 -y 2.21}
 refuses "polycon without -y" {*missing option -y} {pcell::polycon -x 1.0}
 

@@ -1,6 +1,6 @@
 * FO4 rise and fall of the inv_4 schematic over PMOS finger width
 * CORNER, SUPPLY, HALF and TEMP are replaced before the run, for example
-* sed 's/CORNER/ss/; s/SUPPLY/1.6/; s/HALF/0.8/; s/TEMP/100/' inv_4_fo4_sweep.sp > run.sp
+* sed 's/CORNER/ss/; s/SUPPLY/1.6/; s/HALF/0.8/g; s/TEMP/100/' inv_4_fo4_sweep.sp > run.sp
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .param wp=2.2 wn=0.84 supply=SUPPLY

@@ -1,0 +1,35 @@
+source [file join [file dirname [info script]] .. .. tech template.tcl]
+source [file join [file dirname [info script]] .. .. tech band.tcl]
+
+namespace eval black_aoi {}
+
+# The AOI21 core on the left and the NAND2 core on the right share the PU
+# wire. gu_nmos lists the GU gates of the AOI21 that carry an NMOS finger.
+proc black_aoi::draw {drive wn wp wq gu_nmos} {
+    set x0 0.28
+    set aoi_gates [expr {6 * $drive}]
+    set nand_gates [expr {4 * $drive}]
+
+    # The two PMOS strips keep 0.27 um between their diffusions
+    set nand_x [expr {$x0 + $aoi_gates * $band::pitch + 0.56}]
+    set right [expr {$nand_x + $nand_gates * $band::pitch + 0.205 + 0.085}]
+    set sites [expr {int(ceil(($right + 0.085) / $template::site_w - 1e-9))}]
+    template::begin black_aoi_$drive $sites
+
+    set aoi [band::aoi21 -x $x0 -units $drive -wn $wn -wp $wp -gu_nmos $gu_nmos]
+    set nand [band::nand2 -x $nand_x -units $drive -wn $wn -wp $wq]
+    band::wire low [lindex [dict get $aoi pu] 1] [lindex [dict get $nand pu] 0]
+
+    # PINS
+    template::pin GU input [template::access [dict get $aoi gu_track] 6]
+    template::pin PU input [band::landing [band::middle [dict get $aoi pu]] 5]
+    template::pin GL input [band::landing [band::middle [dict get $aoi gl]] 6]
+    template::pin PL input [band::landing [band::middle [dict get $nand pl]] 6]
+    template::pin GN output [band::landing [band::middle [dict get $aoi gn]] 4]
+    template::pin PN output [band::landing [band::middle [dict get $nand pn]] 4]
+
+    template::finish
+}
+
+# DRIVES
+black_aoi::draw 2 0.84 2.16 1.3 {1 12}
