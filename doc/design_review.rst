@@ -6,9 +6,10 @@ worked through on a concrete case before the plan was changed. We keep this
 table as our own record of each finding, the fix we took and the test or run
 that covers it. A row is updated as its finding is closed.
 
-Two parts exist so far: the row template with ``tap_1`` and ``inv_4``, and the
-PCell layer. For the template cells, ``drc``, ``abutment``, ``lvs``, ``pex``,
-``lef``, ``original`` and ``rebuilt`` pass in
+Three parts exist so far: the row template with ``tap_1`` and ``inv_4``, the
+PCell layer, and the AOI prefix cells ``gray_aoi_2`` and ``black_aoi_2``. For
+these four cells, ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
+``original`` and ``rebuilt`` pass in
 ``signoff run signoff/sky130_bl_sc_t16.toml``. Where the covering test is not
 built yet, the table gives the key of its row in ``signoff/pending``. Keys of
 the form ``sky130_bl_sc_t16:CHECK`` name a signoff check, and ``plan:`` keys
@@ -68,8 +69,11 @@ Design review
        ``doc/balance.md``.
      - The locked FO4 rows at every corner of the limits file.
        ``benches/fo4_inv_4.sp`` passes on the extracted ``inv_4`` (3.9% at
-       tt, 8.1% at ss). The other cells' rows are pending as
-       ``sky130_bl_sc_t16:spec:*_fo4_skew``.
+       tt, 8.1% at ss). The AOI prefix cells miss (28.2% at tt and 42.8% at
+       ss on the GU arc with PU = GL = 0, whose rise depends on the side
+       state), and their rows are pending with those figures, as are the
+       rows of the cells not drawn yet
+       (``sky130_bl_sc_t16:spec:*_fo4_skew``).
    * - O5
      - The GU arc of ``gray_aoi_2`` ran from 73 to 91 ps rising and from 89
        to 103 ps falling over its three side states, and the slowest state
@@ -116,9 +120,15 @@ Design review
      - ``build = "make gds"`` on every layout fault, the pulse patch on layout
        and schematic together, a margin figure that is printed on a missed
        capture (the final Q level), and a margin row limited to ss.
-     - The ``faults`` check on every landing. No fault is planted yet.
-       Pending ``plan:fault:gray_gu_gl_swap``,
-       ``plan:fault:black_pulldown_finger`` and ``plan:fault:pulse_narrow``.
+     - The ``faults`` check on every landing. Two layout faults are planted,
+       each with ``build = "make gds"``: ``gray_gu_gl_swap`` (GU and GL pin
+       labels of ``gray_aoi_2`` trade places), which LVS of ``gray_aoi_2``
+       fails because port GU gains three NMOS gates and GL loses them, and
+       ``black_pulldown_finger`` (the GU pull-down of ``black_aoi_2`` loses
+       one of its two fingers), which LVS of ``black_aoi_2`` fails on XNG at
+       W = 0.84 against 1.68 um. Both were caught in
+       ``signoff run signoff/sky130_bl_sc_t16.toml`` at commit 39e0d4d. The
+       pulse fault is pending as ``plan:fault:pulse_narrow``.
    * - L4
      - With the clock stopped high and a 1 stored, the output of
        ``dff_tspc_2`` flipped after 0.65 us at ss and 100 C (4.6 us at tt).
@@ -169,8 +179,8 @@ Design review
      - Fixed abutment configurations in ``signoff/abut/``, each of at most 15
        cells and chosen so that every pair meets, run with
        ``--only abutment`` in CI.
-     - Those runs, not built. With two row cells the full run lays all 10
-       junctions today. Pending ``plan:abut_configs``.
+     - Those runs, not built. With four row cells the full run lays all 36
+       side-by-side junctions today. Pending ``plan:abut_configs``.
 
 The review also noted that ngspice exits 0 when a measure finds no crossing.
 The characteriser reads back every measure and stops on an empty value.

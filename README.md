@@ -32,17 +32,19 @@ A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pendin
 |---|---|---|---|
 | sky130_bl_sc_t16__tap_1 | substrate and n-well tap | 1 | 2.5024 |
 | sky130_bl_sc_t16__inv_4 | Y = !A | 5 | 12.512 |
+| sky130_bl_sc_t16__gray_aoi_2 | GN = !(GU \| (PU & GL)) | 13 | 32.531 |
+| sky130_bl_sc_t16__black_aoi_2 | GN = !(GU \| (PU & GL)), PN = !(PU & PL) | 22 | 55.053 |
 
-The rest of the plan (prefix cells, flip-flops, template cells, characterisation, the routed block) is listed, row by row, in signoff/pending.
+The rest of the plan (the OAI prefix cells, flip-flops, template cells, characterisation, the routed block) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the AOI prefix cells miss.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| tech/ | the PCell procedures, the row template and the Magic scripts that drive them |
+| tech/ | the PCell procedures, the row template, the prefix-cell cores and the Magic scripts that drive them |
 | cells/FUNCTION/ | one layout script per function, and each cell's SPICE schematic and Verilog |
 | lef/ | the site definition and the committed LEF abstracts (held equal to the rebuilt ones) |
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
-| tests/ | unit tests of our own Tcl code, and the PCell test structures in tests/cases/pcell/ |
+| tests/ | unit tests of our own Tcl code and benches, the PCell test structures in tests/cases/pcell/, and the planted faults in tests/faults/ |
 | doc/ | the row template, the cells, the design review table and the CI times |
