@@ -8,7 +8,6 @@ namespace eval band {
     variable pmos_bottom 2.68
     variable pmos_top 4.84
     variable gate_bar {5.18 5.33}
-    variable strap_row 11
     variable rows {nbar 4 low 5 high 6 pbar 7}
 
     # A cut that stops short of the PMOS diffusion's lower edge leaves room
@@ -131,27 +130,107 @@ proc band::columns_of {fet nets net} {
     return $result
 }
 
+# PREFIX INPUTS
+
+# Gate wiring shared by the AOI21 and OAI21 cores, whose units of six gates
+# run U P L L P U (U the upper generate, P the upper propagate, L the lower
+# generate). Gates listed in both run from the NMOS row to the PMOS row, and
+# gates listed in barred rise to the poly bar above the PMOS row, which joins
+# the U gates because three inputs cannot all cross in two li1 rows. P is
+# contacted on each gate and wired on row low, L between each pair and
+# wired on row high, and U once, right of the last gate. Returns the wires'
+# spans and the U contact's track column.
+proc band::inputs21 {x0 units both barred} {
+    variable nmos_top
+    variable pmos_bottom
+    variable pmos_top
+    variable gate_bar
+    set gates [expr {6 * $units}]
+
+    foreach k $both {
+        stripe [gate $x0 $k] [expr {$nmos_top + 0.13}] [expr {$pmos_bottom - 0.13}]
+    }
+    lassign $gate_bar bar1 bar2
+    foreach k $barred {
+        stripe [gate $x0 $k] [expr {$pmos_top + 0.13}] $bar2
+    }
+    pcell::paint poly [expr {[gate $x0 1] - 0.075}] $bar1 [expr {[gate $x0 $gates] + 0.075}] $bar2
+
+    set p {}
+    set l {}
+    for {set u 0} {$u < $units} {incr u} {
+        set k [expr {6 * $u}]
+        foreach g [list [expr {$k + 2}] [expr {$k + 5}]] {
+            set x [gate $x0 $g]
+            gate_contact $x low
+            lappend p $x
+        }
+        pair_contact $x0 [expr {$k + 3}] high
+        lappend l [column $x0 [expr {$k + 3}]]
+    }
+    wire low [expr {[lindex $p 0] - 0.165}] [expr {[lindex $p end] + 0.165}]
+    wire high [expr {[lindex $l 0] - 0.165}] [expr {[lindex $l end] + 0.165}]
+
+    # U contact
+    # Placed on the nearest track column right of the last gate, at least
+    # 0.05 um out so that its poly pad keeps 0.21 um from the P pad beside it.
+    set last_gate [gate $x0 $gates]
+    set track [expr {int(ceil(($last_gate + 0.05 - $template::first_x) / $template::pitch_x - 1e-9))}]
+    set u_x [template::grid_x $track]
+    set y [row_y high]
+    pcell::paint poly $last_gate [expr {$y - 0.075}] $u_x [expr {$y + 0.075}]
+    if {$gates ni $both} {
+        stripe $last_gate [expr {$y - 0.075}] [expr {$pmos_bottom - 0.13}]
+    }
+    gate_contact $u_x high
+
+    return [dict create u_track $track p [list [lindex $p 0] [lindex $p end]] \
+        l [list [lindex $l 0] [lindex $l end]]]
+}
+
+# Output columns inside a row joined by a met1 strap on a track row
+proc band::output_strap {columns row} {
+    set y [template::grid_y $row]
+    foreach x $columns {
+        pcell::paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    pcell::paint metal1 [expr {[lindex $columns 0] - 0.145}] [expr {$y - 0.115}] \
+        [expr {[lindex $columns end] + 0.145}] [expr {$y + 0.115}]
+}
+
+# Gates 1 to n whose input is in inputs, or whose number is in extra
+proc band::gates_of {inputs names extra} {
+    set result {}
+    for {set k 1} {$k <= [llength $inputs]} {incr k} {
+        if {[lindex $inputs $k-1] in $names || $k in $extra} {
+            lappend result $k
+        }
+    }
+    return $result
+}
+
+proc band::check_upper {inputs listed upper core} {
+    foreach k $listed {
+        if {[lindex $inputs $k-1] ne $upper} {
+            error "band::$core: gate $k is not a $upper gate"
+        }
+    }
+}
+
 # AOI21
 
 # GN = !(GU | (PU & GL)) over units of six gates, GU PU GL GL PU GU, each
 # unit one unit drive. The PMOS row is PU and GL in parallel into x, in
 # series with GU into GN. The NMOS row holds PU-GL stacks and the GU gates
 # listed in gu_nmos; the other GU gates are PMOS only and the NMOS row is
-# broken under them. GU is joined by a poly bar above the PMOS row, and GN
-# by the nbar wire below and a met1 strap across the PMOS row's GN columns.
-# Returns the pin shapes and the core's right edge.
+# broken under them. GN is joined by the nbar wire and by a met1 strap
+# across the PMOS row's GN columns on track row 11. Returns the pin shapes.
 proc band::aoi21 {args} {
-    variable nmos_top
-    variable pmos_bottom
-    variable pmos_top
-    variable gate_bar
-    variable strap_row
     set o [pcell::options band::aoi21 $args {x units wn wp gu_nmos} {}]
     set x0 [dict get $o x]
     set units [dict get $o units]
     pcell::positive_int band::aoi21 units $units 16
     set gates [expr {6 * $units}]
-    set gu_nmos [lsort -integer -unique [dict get $o gu_nmos]]
 
     set inputs {}
     set pmos_nets {GN}
@@ -161,31 +240,15 @@ proc band::aoi21 {args} {
         lappend pmos_nets x VDD x VDD x GN
         lappend nmos_nets GN y VSS y GN VSS
     }
-    set nmos_gates {}
-    for {set k 1} {$k <= $gates} {incr k} {
-        set input [lindex $inputs $k-1]
-        if {$input ne "GU" || $k in $gu_nmos} {
-            lappend nmos_gates $k
-        }
-    }
-    foreach k $gu_nmos {
-        if {[lindex $inputs $k-1] ne "GU"} {
-            error "band::aoi21: gate $k is not a GU gate"
-        }
-    }
+    check_upper $inputs [dict get $o gu_nmos] GU aoi21
+    set nmos_gates [gates_of $inputs {PU GL} [dict get $o gu_nmos]]
 
     # PMOS ROW
     set p [strip pfet_01v8 $x0 1 $gates [dict get $o wp] $pmos_nets {x}]
     strap_columns $p $pmos_nets VDD $template::height
     strap_columns $p $pmos_nets x [expr {[row_y pbar] - 0.085}]
     wire pbar [expr {[column $x0 1] - 0.085}] [expr {[column $x0 [expr {$gates - 1}]] + 0.085}]
-    set strap_y [template::grid_y $strap_row]
-    set gn_columns [columns_of $p $pmos_nets GN]
-    foreach x $gn_columns {
-        pcell::paint mcon [expr {$x - 0.085}] [expr {$strap_y - 0.085}] [expr {$x + 0.085}] [expr {$strap_y + 0.085}]
-    }
-    pcell::paint metal1 [expr {[lindex $gn_columns 0] - 0.145}] [expr {$strap_y - 0.115}] \
-        [expr {[lindex $gn_columns end] + 0.145}] [expr {$strap_y + 0.115}]
+    output_strap [columns_of $p $pmos_nets GN] 11
 
     # NMOS ROW
     set gn_x {}
@@ -197,127 +260,175 @@ proc band::aoi21 {args} {
         strap_columns $n $nets GN [expr {[row_y nbar] + 0.085}]
         lappend gn_x {*}[columns_of $n $nets GN]
     }
+    set gn_last [lindex [lsort -real $gn_x] end]
 
     # GN
     # The column 0 strap carries GN from the PMOS row down to the nbar wire,
     # left of every input contact.
     set left [column $x0 0]
-    wire nbar [expr {$left - 0.085}] [expr {[lindex [lsort -real $gn_x] end] + 0.085}]
+    wire nbar [expr {$left - 0.085}] [expr {$gn_last + 0.085}]
     drop $left [row_y nbar] [lindex [dict get $p column_li] 0 0]
 
-    # GATES
-    set nmos_poly_top [expr {$nmos_top + 0.13}]
-    set pmos_poly_bottom [expr {$pmos_bottom - 0.13}]
-    foreach k $nmos_gates {
-        stripe [gate $x0 $k] $nmos_poly_top $pmos_poly_bottom
-    }
-    set pmos_poly_top [expr {$pmos_top + 0.13}]
-    lassign $gate_bar bar1 bar2
-    set gu_gates {}
-    for {set k 1} {$k <= $gates} {incr k} {
-        if {[lindex $inputs $k-1] eq "GU"} {
-            lappend gu_gates $k
-            stripe [gate $x0 $k] $pmos_poly_top $bar2
-        }
-    }
-    pcell::paint poly [expr {[gate $x0 1] - 0.075}] $bar1 [expr {[gate $x0 $gates] + 0.075}] $bar2
-
-    set pu {}
-    set gl {}
-    for {set u 0} {$u < $units} {incr u} {
-        set k [expr {6 * $u}]
-        foreach g [list [expr {$k + 2}] [expr {$k + 5}]] {
-            set x [gate $x0 $g]
-            gate_contact $x low
-            lappend pu $x
-        }
-        pair_contact $x0 [expr {$k + 3}] high
-        lappend gl [column $x0 [expr {$k + 3}]]
-    }
-    wire low [expr {[lindex $pu 0] - 0.165}] [expr {[lindex $pu end] + 0.165}]
-    wire high [expr {[lindex $gl 0] - 0.165}] [expr {[lindex $gl end] + 0.165}]
-
-    # GU contact
-    # Placed on the nearest track column right of the last gate, at least
-    # 0.05 um out so that its poly pad keeps 0.21 um from the PU pad beside it.
-    set last_gate [gate $x0 $gates]
-    set track [expr {int(ceil(($last_gate + 0.05 - $template::first_x) / $template::pitch_x - 1e-9))}]
-    set gu_x [template::grid_x $track]
-    set y [row_y high]
-    pcell::paint poly $last_gate [expr {$y - 0.075}] $gu_x [expr {$y + 0.075}]
-    if {$gates ni $nmos_gates} {
-        stripe $last_gate [expr {$y - 0.075}] $pmos_poly_bottom
-    }
-    gate_contact $gu_x high
-
-    set right [expr {[column $x0 $gates] + 0.145}]
-    return [dict create gu_track $track pu [list [lindex $pu 0] [lindex $pu end]] \
-        gl [list [lindex $gl 0] [lindex $gl end]] gn [list $left [lindex [lsort -real $gn_x] end]] \
-        right $right gu_pad_right [expr {$gu_x + 0.165}]]
+    set in [inputs21 $x0 $units $nmos_gates [gates_of $inputs GU {}]]
+    return [dict create gu_track [dict get $in u_track] pu [dict get $in p] gl [dict get $in l] \
+        gn [list $left $gn_last]]
 }
 
-# NAND2
+# OAI21
 
-# PN = !(PU & PL) over units of four gates, PU PL PL PU. The PMOS row is PU
-# and PL in parallel into PN, the NMOS row PU-PL stacks. PN is joined by
-# the nbar and pbar wires and one strap right of the last gate.
-proc band::nand2 {args} {
-    set o [pcell::options band::nand2 $args {x units wn wp} {}]
+# G = !(GUN & (PUN | GLN)), the AOI21 core with its rows exchanged. The
+# NMOS row is PUN and GLN in parallel into x, in series with GUN into G. The
+# PMOS row holds PUN-GLN stacks and the GUN gates listed in gun_pmos; the
+# other GUN gates are NMOS only and the PMOS row is broken under them, where
+# each pair is joined above the NMOS row and carried up between the PMOS
+# strips to the gate bar. G is joined by the pbar wire and by a met1 strap
+# across the NMOS row's G columns on track row 2. Returns the pin shapes.
+proc band::oai21 {args} {
+    variable nmos_top
+    variable gate_bar
+    set o [pcell::options band::oai21 $args {x units wn wp gun_pmos} {}]
     set x0 [dict get $o x]
     set units [dict get $o units]
-    pcell::positive_int band::nand2 units $units 16
-    set gates [expr {4 * $units}]
+    pcell::positive_int band::oai21 units $units 16
+    set gates [expr {6 * $units}]
 
+    set inputs {}
+    set nmos_nets {G}
     set pmos_nets {VDD}
-    set nmos_nets {PN}
     for {set u 0} {$u < $units} {incr u} {
-        lappend pmos_nets PN VDD PN VDD
-        lappend nmos_nets z VSS z PN
+        lappend inputs GUN PUN GLN GLN PUN GUN
+        lappend nmos_nets x VSS x VSS x G
+        lappend pmos_nets G y VDD y G VDD
     }
-
-    # PMOS ROW
-    set p [strip pfet_01v8 $x0 1 $gates [dict get $o wp] $pmos_nets {PN}]
-    strap_columns $p $pmos_nets VDD $template::height
-    strap_columns $p $pmos_nets PN [expr {[row_y pbar] - 0.085}]
+    check_upper $inputs [dict get $o gun_pmos] GUN oai21
+    set pmos_gates [gates_of $inputs {PUN GLN} [dict get $o gun_pmos]]
 
     # NMOS ROW
     set n [strip nfet_01v8 $x0 1 $gates [dict get $o wn] $nmos_nets {}]
     strap_columns $n $nmos_nets VSS 0
-    strap_columns $n $nmos_nets PN [expr {[row_y nbar] + 0.085}]
+    strap_columns $n $nmos_nets x [expr {[row_y nbar] + 0.085}]
+    wire nbar [expr {[column $x0 1] - 0.085}] [expr {[column $x0 [expr {$gates - 1}]] + 0.085}]
+    output_strap [columns_of $n $nmos_nets G] 2
 
-    # PN
-    # The strap sits 0.205 um right of the last column, clear of the last PU
-    # contact's li1 pad.
+    # PMOS ROW
+    set g_x {}
+    foreach island [islands $pmos_gates] {
+        lassign $island first last
+        set nets [lrange $pmos_nets [expr {$first - 1}] $last]
+        set p [strip pfet_01v8 $x0 $first $last [dict get $o wp] $nets {G}]
+        strap_columns $p $nets VDD $template::height
+        strap_columns $p $nets G [expr {[row_y pbar] - 0.085}]
+        lappend g_x {*}[columns_of $p $nets G]
+    }
+    set g_last [lindex [lsort -real $g_x] end]
+
+    # G
+    # The column 0 strap carries G from the NMOS row up to the pbar wire,
+    # left of every input contact.
+    set left [column $x0 0]
+    wire pbar [expr {$left - 0.085}] [expr {$g_last + 0.085}]
+    drop $left [lindex [dict get $n column_li] 0 1] [row_y pbar]
+
+    # NMOS-only GUN pairs
+    set lone {}
+    foreach k [gates_of $inputs GUN {}] {
+        if {$k ni $pmos_gates} { lappend lone $k }
+    }
+    set bar_y [expr {$nmos_top + 0.13}]
+    foreach island [islands $lone] {
+        lassign $island first last
+        if {$last != $first + 1} {
+            error "band::oai21: NMOS-only GUN gates $first to $last are not one pair"
+        }
+        pcell::paint poly [expr {[gate $x0 $first] - 0.075}] $bar_y [expr {[gate $x0 $last] + 0.075}] [expr {$bar_y + 0.15}]
+        stripe [column $x0 $first] $bar_y [lindex $gate_bar 1]
+    }
+
+    set barred {}
+    foreach k [gates_of $inputs GUN {}] {
+        if {$k in $pmos_gates} { lappend barred $k }
+    }
+    set in [inputs21 $x0 $units $pmos_gates $barred]
+    return [dict create gun_track [dict get $in u_track] pun [dict get $in p] gln [dict get $in l] \
+        g [list $left $g_last]]
+}
+
+# NAND2 AND NOR2
+
+# PN = !(PU & PL) (form nand) or P = !(PUN | PLN) (form nor) over units of
+# four gates, upper lower lower upper. The parallel devices sit in one row
+# and the stacks in the other. The output is joined by the nbar and pbar
+# wires and one strap right of the last gate.
+proc band::pair2 {args} {
+    variable nmos_top
+    variable pmos_bottom
+    set o [pcell::options band::pair2 $args {x units wn wp form} {}]
+    set x0 [dict get $o x]
+    set units [dict get $o units]
+    pcell::positive_int band::pair2 units $units 16
+    set gates [expr {4 * $units}]
+
+    set parallel {}
+    set stack {}
+    for {set u 0} {$u < $units} {incr u} {
+        lappend parallel out rail out rail
+        lappend stack node rail node out
+    }
+    switch -- [dict get $o form] {
+        nand {
+            set pmos_nets [linsert $parallel 0 rail]
+            set nmos_nets [linsert $stack 0 out]
+        }
+        nor {
+            set nmos_nets [linsert $parallel 0 rail]
+            set pmos_nets [linsert $stack 0 out]
+        }
+        default { error "band::pair2: form must be nand or nor" }
+    }
+
+    # ROWS
+    set p [strip pfet_01v8 $x0 1 $gates [dict get $o wp] $pmos_nets {out}]
+    strap_columns $p $pmos_nets rail $template::height
+    strap_columns $p $pmos_nets out [expr {[row_y pbar] - 0.085}]
+    set n [strip nfet_01v8 $x0 1 $gates [dict get $o wn] $nmos_nets {}]
+    strap_columns $n $nmos_nets rail 0
+    strap_columns $n $nmos_nets out [expr {[row_y nbar] + 0.085}]
+
+    # OUTPUT
+    # The strap sits 0.205 um right of the last column, clear of the last
+    # upper contact's li1 pad.
     set last [column $x0 $gates]
     set strap_x [expr {$last + 0.205}]
-    wire nbar [expr {[column $x0 0] - 0.085}] [expr {$strap_x + 0.085}]
-    wire pbar [expr {[column $x0 1] - 0.085}] [expr {$strap_x + 0.085}]
+    set first_n [lindex [columns_of $n $nmos_nets out] 0]
+    set first_p [lindex [columns_of $p $pmos_nets out] 0]
+    wire nbar [expr {$first_n - 0.085}] [expr {$strap_x + 0.085}]
+    wire pbar [expr {$first_p - 0.085}] [expr {$strap_x + 0.085}]
     drop $strap_x [row_y nbar] [row_y pbar]
 
     # GATES
     for {set k 1} {$k <= $gates} {incr k} {
-        stripe [gate $x0 $k] [expr {$band::nmos_top + 0.13}] [expr {$band::pmos_bottom - 0.13}]
+        stripe [gate $x0 $k] [expr {$nmos_top + 0.13}] [expr {$pmos_bottom - 0.13}]
     }
-    set pu {}
-    set pl {}
+    set upper {}
+    set lower {}
     for {set u 0} {$u < $units} {incr u} {
         set k [expr {4 * $u}]
         pair_contact $x0 [expr {$k + 2}] high
-        lappend pl [column $x0 [expr {$k + 2}]]
+        lappend lower [column $x0 [expr {$k + 2}]]
     }
     gate_contact [gate $x0 1] low
-    lappend pu [gate $x0 1]
+    lappend upper [gate $x0 1]
     for {set k 4} {$k < $gates} {incr k 4} {
         pair_contact $x0 $k low
-        lappend pu [column $x0 $k]
+        lappend upper [column $x0 $k]
     }
     set x [gate $x0 $gates]
     gate_contact $x low
-    lappend pu $x
-    wire low [expr {[lindex $pu 0] - 0.165}] [expr {$x + 0.165}]
-    wire high [expr {[lindex $pl 0] - 0.165}] [expr {[lindex $pl end] + 0.165}]
+    lappend upper $x
+    wire low [expr {[lindex $upper 0] - 0.165}] [expr {$x + 0.165}]
+    wire high [expr {[lindex $lower 0] - 0.165}] [expr {[lindex $lower end] + 0.165}]
 
-    return [dict create pu [list [lindex $pu 0] [lindex $pu end]] \
-        pl [list [lindex $pl 0] [lindex $pl end]] pn [list [column $x0 0] $strap_x] \
+    return [dict create upper [list [lindex $upper 0] [lindex $upper end]] \
+        lower [list [lindex $lower 0] [lindex $lower end]] out [list $first_n $strap_x] \
         right [expr {$strap_x + 0.085}]]
 }

@@ -162,9 +162,11 @@ proc template::finish {args} {
             }
         }
     }
-    magic::property MASKHINTS_NSDM [hint_value $nsdm]
-    magic::property MASKHINTS_PSDM [hint_value $psdm]
-    magic::property MASKHINTS_STDCELL [hint_value [list [list 0 0 $w $height]]]
+    # Magic 8.3.629 keeps only the first box of a mask hint whose values
+    # come as one word, so every value is passed as a word of its own.
+    magic::property MASKHINTS_NSDM {*}[hint_value $nsdm]
+    magic::property MASKHINTS_PSDM {*}[hint_value $psdm]
+    magic::property MASKHINTS_STDCELL {*}[hint_value [list [list 0 0 $w $height]]]
     magic::property FIXED_BBOX [hint_value [list [list 0 0 $w $height]]]
     magic::property LEFclass [dict get $o class]
     magic::property LEFsite $site

@@ -1,103 +1,24 @@
 # FO4 BENCH HARNESS
 
+source [file join $::root tests bench_run.tcl]
+
 namespace eval fo4 {
     variable stand_ins [file join $::root tests cases fo4 stand_ins.sp]
-    variable runs 0
     variable defaults {
         gn_gu_rise 50p gn_gu_fall 50p gn_pu_rise 50p gn_pu_fall 50p gn_gl_rise 50p gn_gl_fall 50p
         pn_pu_rise 50p pn_pu_fall 50p pn_pl_rise 50p pn_pl_fall 50p
         gn_low_from 1 pn_low_from 1
+        g_gun_rise 50p g_gun_fall 50p g_pun_rise 50p g_pun_fall 50p g_gln_rise 50p g_gln_fall 50p
+        p_pun_rise 50p p_pun_fall 50p p_pln_rise 50p p_pln_fall 50p
+        g_low_from 1 p_low_from 1
+        q_clk_rise 50p q_clk_fall 50p q_low_from 1 q_high_from 1
     }
 }
 
-proc fo4::find_program {name} {
-    foreach folder [split $::env(PATH) :] {
-        set path [file join $folder $name]
-        if {$folder ne {} && [file isfile $path] && [file executable $path]} {
-            return $path
-        }
-    }
-    error "$name is not on the PATH, so the FO4 bench cannot run"
-}
-
-# Runs benches/BENCH.sp with its cells replaced by the stand-ins, whose
-# parameters (fo4::defaults) SETTINGS may change. Returns the printed figures.
 proc fo4::run {bench settings} {
     variable stand_ins
-    variable runs
     variable defaults
-
-    set ngspice [fo4::find_program ngspice]
-    set timeout [fo4::find_program timeout]
-
-    set values $defaults
-    dict for {name value} $settings {
-        if {![dict exists $defaults $name]} {
-            error "unknown stand-in parameter '$name'"
-        }
-        dict set values $name $value
-    }
-
-    set channel [open [file join $::root benches $bench.sp]]
-    set lines [split [read $channel] \n]
-    close $channel
-    set params [join [dict map {name value} $values {string cat $name = $value}]]
-    set deck [join [list [lindex $lines 0] \
-        ".param vdd=1.8" \
-        ".param $params" \
-        ".include \"$stand_ins\"" \
-        {*}[lrange $lines 1 end]] \n]
-
-    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $temporary fo4_bench_[pid]_[incr runs]]
-    file mkdir $folder
-    set here [pwd]
-    try {
-        set channel [open [file join $folder run.sp] w]
-        puts $channel $deck
-        close $channel
-
-        # signoff runs sky130 decks in HSPICE compatibility mode
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set ngbehavior=hsa\nset num_threads=1"
-        close $channel
-
-        cd $folder
-        set status 0
-        if {[catch {exec env SPICE_USERINIT_DIR=$folder $timeout 60 $ngspice -b run.sp 2>@1} output options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                error "ngspice did not run: $output"
-            }
-            set status [lindex $code 2]
-        }
-    } finally {
-        cd $here
-        file delete -force $folder
-    }
-
-    if {$status == 124} {
-        error "ngspice timed out on $bench"
-    }
-    set errors [regexp -all -inline -line {^\s*Error.*$} $output]
-    if {$status != 0 || $errors ne {}} {
-        set printed [expr {[regexp -line {^skew_pct =} $output] ? ", after printing skew_pct" : ""}]
-        error "ngspice failed on $bench (exit $status)$printed: [join [lmap line $errors {string trim $line}] {; }]"
-    }
-
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^([A-Za-z_]\w*) = (\S*)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "$bench printed '$line', which is not a number"
-            }
-            dict set figures $name $value
-        }
-    }
-    if {![dict exists $figures skew_pct]} {
-        error "$bench printed no skew_pct"
-    }
-    return $figures
+    return [bench::run $bench $stand_ins $defaults $settings skew_pct]
 }
 
 proc fo4::expect_arc {figures arc rise fall} {
@@ -179,4 +100,93 @@ passes "black_aoi_2 arcs print their own delays" {
 refuses "black_aoi_2 PN never falls" \
     {ngspice failed on fo4_black_aoi_2 (exit 1): *arc pu_pn_pl1 found no output crossing*} {
     fo4::run fo4_black_aoi_2 {pn_pu_fall 1u}
+}
+
+# GRAY_OAI_2
+
+passes "gray_oai_2 skew just past 10 %" {
+    set figures [fo4::run fo4_gray_oai_2 {g_pun_rise 55.1p}]
+    expect_near skew_pct [dict get $figures skew_pct] 10.2 0.05
+    foreach arc {gun_g_pun1_gln1 gun_g_pun1_gln0 gun_g_pun0_gln1 gln_g_gun1_pun0} {
+        fo4::expect_arc $figures $arc 50 50
+    }
+    fo4::expect_arc $figures pun_g_gun1_gln0 55.1 50
+}
+
+passes "gray_oai_2 larger skew on the first arcs" {
+    set figures [fo4::run fo4_gray_oai_2 {g_gun_rise 60p g_gln_fall 52.5p}]
+    expect_near skew_pct [dict get $figures skew_pct] 20 0.05
+    fo4::expect_arc $figures gun_g_pun1_gln1 60 50
+    fo4::expect_arc $figures gln_g_gun1_pun0 50 52.5
+}
+
+passes "gray_oai_2 larger skew on the last arc" {
+    set figures [fo4::run fo4_gray_oai_2 {g_gun_rise 52.5p g_gln_fall 60p}]
+    expect_near skew_pct [dict get $figures skew_pct] 20 0.05
+    fo4::expect_arc $figures gun_g_pun0_gln1 52.5 50
+    fo4::expect_arc $figures gln_g_gun1_pun0 50 60
+}
+
+refuses "gray_oai_2 G never falls on the last arc" \
+    {ngspice failed on fo4_gray_oai_2 (exit 1): *arc gln_g_gun1_pun0 found no output crossing*} {
+    fo4::run fo4_gray_oai_2 {g_gln_fall 1u}
+}
+
+refuses "gray_oai_2 G falls but never rises" \
+    {ngspice failed on fo4_gray_oai_2 (exit 1): *arc gun_g_pun1_gln1 found no output crossing*} {
+    fo4::run fo4_gray_oai_2 {g_low_from 0.6n}
+}
+
+# BLACK_OAI_2
+
+passes "black_oai_2 arcs print their own delays" {
+    set figures [fo4::run fo4_black_oai_2 {
+        g_gun_rise 51p g_pun_rise 52p g_gln_rise 53p p_pun_fall 54.5p p_pln_fall 57p
+    }]
+    foreach arc {gun_g_pun1_gln1 gun_g_pun1_gln0 gun_g_pun0_gln1} {
+        fo4::expect_arc $figures $arc 51 50
+    }
+    fo4::expect_arc $figures pun_g_gun1_gln0 52 50
+    fo4::expect_arc $figures gln_g_gun1_pun0 53 50
+    fo4::expect_arc $figures pun_p_pln0 50 54.5
+    fo4::expect_arc $figures pln_p_pun0 50 57
+    expect_near skew_pct [dict get $figures skew_pct] 14 0.05
+}
+
+passes "black_oai_2 G skew above the P skew" {
+    set figures [fo4::run fo4_black_oai_2 {g_gun_fall 58p p_pln_rise 55p}]
+    fo4::expect_arc $figures gun_g_pun1_gln0 50 58
+    fo4::expect_arc $figures pln_p_pun0 55 50
+    expect_near skew_pct [dict get $figures skew_pct] 16 0.05
+}
+
+refuses "black_oai_2 P never falls" \
+    {ngspice failed on fo4_black_oai_2 (exit 1): *arc pun_p_pln0 found no output crossing*} {
+    fo4::run fo4_black_oai_2 {p_pun_fall 1u}
+}
+
+# DFF_TSPC_2
+
+passes "dff_tspc_2 rise slower than fall" {
+    set figures [fo4::run fo4_dff_tspc_2 {q_clk_rise 60p}]
+    expect_near clk_q_rise_ps [dict get $figures clk_q_rise_ps] 60 0.05
+    expect_near clk_q_fall_ps [dict get $figures clk_q_fall_ps] 50 0.05
+    expect_near skew_pct [dict get $figures skew_pct] 20 0.05
+}
+
+passes "dff_tspc_2 fall slower than rise" {
+    set figures [fo4::run fo4_dff_tspc_2 {q_clk_fall 57.5p}]
+    expect_near clk_q_rise_ps [dict get $figures clk_q_rise_ps] 50 0.05
+    expect_near clk_q_fall_ps [dict get $figures clk_q_fall_ps] 57.5 0.05
+    expect_near skew_pct [dict get $figures skew_pct] 15 0.05
+}
+
+refuses "dff_tspc_2 Q never rises" \
+    {ngspice failed on fo4_dff_tspc_2 (exit 1): *Q found no crossing after its clock edge*} {
+    fo4::run fo4_dff_tspc_2 {q_low_from 0}
+}
+
+refuses "dff_tspc_2 Q never falls" \
+    {ngspice failed on fo4_dff_tspc_2 (exit 1): *Q found no crossing after its clock edge*} {
+    fo4::run fo4_dff_tspc_2 {q_high_from 4n}
 }

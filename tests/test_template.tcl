@@ -96,3 +96,39 @@ passes "begin names the cell" {
     expect_near "width" [template::width] 1.38
 }
 refuses "begin with 0 sites" {*sites must be a whole number*} {template::begin inv_4 0}
+
+# MASK HINTS
+
+proc property_call {name} {
+    foreach call $stub::calls {
+        if {[lrange $call 0 1] eq [list property $name]} {
+            return [lrange $call 2 end]
+        }
+    }
+    error "no property $name was set"
+}
+
+passes "two hint boxes reach Magic as eight words" {
+    template::begin hints 1
+    template::hint nsdm 0 0 0.46 0.38
+    template::hint psdm 0 0.38 0.46 1.505
+    template::hint nsdm 0 3.935 0.46 5.06
+    template::hint psdm 0 5.06 0.46 5.44
+    template::finish
+    set nsdm [property_call MASKHINTS_NSDM]
+    expect_equal "NSDM words" [llength $nsdm] 8
+    foreach value $nsdm expected {0 0 0.46 0.38 0 3.935 0.46 5.06} {
+        expect_near "NSDM value" [string map {um {}} $value] $expected
+    }
+    expect_equal "PSDM words" [llength [property_call MASKHINTS_PSDM]] 8
+}
+
+passes "default halves reach Magic as four words each" {
+    template::begin halves 2
+    template::finish
+    set nsdm [property_call MASKHINTS_NSDM]
+    expect_equal "NSDM words" [llength $nsdm] 4
+    foreach value $nsdm expected {0 0 0.92 2.50} {
+        expect_near "NSDM value" [string map {um {}} $value] $expected
+    }
+}

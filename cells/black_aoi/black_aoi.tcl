@@ -17,16 +17,16 @@ proc black_aoi::draw {drive wn wp wq gu_nmos} {
     template::begin black_aoi_$drive $sites
 
     set aoi [band::aoi21 -x $x0 -units $drive -wn $wn -wp $wp -gu_nmos $gu_nmos]
-    set nand [band::nand2 -x $nand_x -units $drive -wn $wn -wp $wq]
-    band::wire low [lindex [dict get $aoi pu] 1] [lindex [dict get $nand pu] 0]
+    set nand [band::pair2 -x $nand_x -units $drive -wn $wn -wp $wq -form nand]
+    band::wire low [lindex [dict get $aoi pu] 1] [lindex [dict get $nand upper] 0]
 
     # PINS
     template::pin GU input [template::access [dict get $aoi gu_track] 6]
     template::pin PU input [band::landing [band::middle [dict get $aoi pu]] 5]
     template::pin GL input [band::landing [band::middle [dict get $aoi gl]] 6]
-    template::pin PL input [band::landing [band::middle [dict get $nand pl]] 6]
+    template::pin PL input [band::landing [band::middle [dict get $nand lower]] 6]
     template::pin GN output [band::landing [band::middle [dict get $aoi gn]] 4]
-    template::pin PN output [band::landing [band::middle [dict get $nand pn]] 4]
+    template::pin PN output [band::landing [band::middle [dict get $nand out]] 4]
 
     template::finish
 }

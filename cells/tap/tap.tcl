@@ -14,8 +14,15 @@ proc tap::draw {drive} {
     set x2 [expr {$w - $template::side_margin}]
     set length 0.87
 
-    set ptap [pcell::ptap -x $x1 -y 0.135 -w [expr {$x2 - $x1}] -h $length]
-    set ntap [pcell::ntap -x $x1 -y [expr {$h - 0.135 - $length}] -w [expr {$x2 - $x1}] -h $length]
+    # The rail edges keep the implant of the neighbouring cells, NSDM under
+    # VSS and PSDM under VDD, in strips 0.38 um deep, so that two taps meeting
+    # corner to corner across a shared rail leave no checkerboard of implant.
+    set strip 0.38
+    set enclosure 0.125
+    set tap_y [expr {$strip + $enclosure}]
+
+    set ptap [pcell::ptap -x $x1 -y $tap_y -w [expr {$x2 - $x1}] -h $length]
+    set ntap [pcell::ntap -x $x1 -y [expr {$h - $tap_y - $length}] -w [expr {$x2 - $x1}] -h $length]
 
     # Straps into the rails' li1
     lassign [dict get $ptap li] lx1 ly1 lx2 ly2
@@ -23,12 +30,13 @@ proc tap::draw {drive} {
     lassign [dict get $ntap li] lx1 ly1 lx2 ly2
     pcell::paint li $lx1 $ly1 $lx2 $h
 
-    # One hint box per implant. With two boxes in one MASKHINTS property,
-    # Magic 8.3.629 drops the second in some cells, so the band between the
-    # taps is left without implant, which is legal as it holds no diffusion.
-    set swap [expr {0.135 + $length + 0.13}]
-    template::hint psdm 0 0 $w $swap
-    template::hint nsdm 0 [expr {$h - $swap}] $w $h
+    # The band between the taps is left without implant, which is legal as
+    # it holds no diffusion.
+    set swap [expr {$tap_y + $length + 0.13}]
+    template::hint nsdm 0 0 $w $strip
+    template::hint psdm 0 $strip $w $swap
+    template::hint nsdm 0 [expr {$h - $swap}] $w [expr {$h - $strip}]
+    template::hint psdm 0 [expr {$h - $strip}] $w $h
 
     template::finish -class "CORE WELLTAP"
 }

@@ -39,3 +39,41 @@ XPNU PU pu_pn_late VDD VSS edge_delay up={pn_pu_fall} down={pn_pu_rise}
 XPNL PL pl_pn_late VDD VSS edge_delay up={pn_pl_fall} down={pn_pl_rise}
 BPN PN VSS V = (time < {pn_low_from}) ? v(VDD, VSS) * (1 - v(pu_pn_late)*v(pl_pn_late)/v(VDD)^2) : 0
 .ends
+
+* The OAI gates are linear in each input in the same way, and every arc
+* inverts, so up is again the fall delay of its arc. From g_low_from
+* (p_low_from) on, the output is held low.
+.subckt sky130_bl_sc_t16__gray_oai_2 GUN PUN GLN G VDD VSS
+XGUN GUN gun_late VDD VSS edge_delay up={g_gun_fall} down={g_gun_rise}
+XPUN PUN pun_late VDD VSS edge_delay up={g_pun_fall} down={g_pun_rise}
+XGLN GLN gln_late VDD VSS edge_delay up={g_gln_fall} down={g_gln_rise}
+BG G VSS V = (time < {g_low_from}) ? v(VDD, VSS) * (1 - v(gun_late)/v(VDD) * (1 - (1 - v(pun_late)/v(VDD)) * (1 - v(gln_late)/v(VDD)))) : 0
+.ends
+
+.subckt sky130_bl_sc_t16__black_oai_2 GUN PUN GLN PLN G P VDD VSS
+XGUN GUN gun_late VDD VSS edge_delay up={g_gun_fall} down={g_gun_rise}
+XPUN PUN pun_late VDD VSS edge_delay up={g_pun_fall} down={g_pun_rise}
+XGLN GLN gln_late VDD VSS edge_delay up={g_gln_fall} down={g_gln_rise}
+BG G VSS V = (time < {g_low_from}) ? v(VDD, VSS) * (1 - v(gun_late)/v(VDD) * (1 - (1 - v(pun_late)/v(VDD)) * (1 - v(gln_late)/v(VDD)))) : 0
+XPPUN PUN pun_p_late VDD VSS edge_delay up={p_pun_fall} down={p_pun_rise}
+XPPLN PLN pln_p_late VDD VSS edge_delay up={p_pln_fall} down={p_pln_rise}
+BP P VSS V = (time < {p_low_from}) ? v(VDD, VSS) * (1 - v(pun_p_late)/v(VDD)) * (1 - v(pln_p_late)/v(VDD)) : 0
+.ends
+
+* The master follows D while CLK is below a fifth of the supply and the
+* slave follows the output while CLK is above four fifths. In between, the
+* output blends the two linearly in CLK, so a new level passes half the
+* supply exactly when CLK does and edge_delay shifts it by the clock-to-Q
+* delay. From q_low_from (q_high_from) on, Q is held low (high).
+.subckt sky130_bl_sc_t16__dff_tspc_2 D CLK Q VDD VSS
+BPHASE phase VSS V = v(CLK, VSS) / v(VDD, VSS)
+BMASTER VSS master I = (v(phase) < 0.2) ? (v(D, VSS) - v(master, VSS)) / 1k : 0
+CMASTER master VSS 1f
+RMASTER master VSS 1e12
+BSLAVE VSS slave I = (v(phase) > 0.8) ? (v(blend, VSS) - v(slave, VSS)) / 1k : 0
+CSLAVE slave VSS 1f
+RSLAVE slave VSS 1e12
+BBLEND blend VSS V = min(1, max(0, 2*v(phase) - 0.5)) * v(master, VSS) + (1 - min(1, max(0, 2*v(phase) - 0.5))) * v(slave, VSS)
+XQ blend q_late VDD VSS edge_delay up={q_clk_rise} down={q_clk_fall}
+BQ Q VSS V = (time >= {q_high_from}) ? v(VDD, VSS) : (time >= {q_low_from}) ? 0 : v(q_late)
+.ends

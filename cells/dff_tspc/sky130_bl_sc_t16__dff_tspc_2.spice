@@ -1,0 +1,22 @@
+* sky130_bl_sc_t16__dff_tspc_2, Q = D on the rising edge of CLK
+
+.subckt sky130_bl_sc_t16__dff_tspc_2 D CLK Q VDD VSS
+* first stage: X = !D while CLK is low
+XP1 a D VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15
+XP2 X CLK a VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15
+XN3 X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+
+* second stage: Y precharged while CLK is low, Y = !X once CLK is high
+XP4 Y CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15
+XN5 Y X b VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN6 b CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+
+* third stage: QN = !Y while CLK is high
+XP7 QN Y VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15
+XN8 QN CLK c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN9 c Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+
+* static output driver
+XP10 Q QN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2
+XN11 Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
+.ends

@@ -36,7 +36,13 @@ The PMOS area starts 0.18 um inside the n-well edge, and the NMOS area ends 0.21
 
 ## Tap cell
 
-`tap_1` holds a substrate tap under VSS (y = 0.135 to 1.005) and an n-well tap under VDD (y = 4.435 to 5.305), each 0.19 um wide and strapped in li1 to its rail strap. The implants swap locally, with PSDM from y = 0 to 1.135 round the substrate tap and NSDM from 4.305 to 5.44 round the well tap, each from side edge to side edge. The band from 1.135 to 4.305 has no implant, because it holds no diffusion and because Magic 8.3.629 drops the second box of a two-box MASKHINTS property in some cells (seen in tap_1, where a second PSDM box from 2.50 to 4.305 never reached the GDS). The neighbours' implants stay 0.46 um apart across the band, above the 0.38 um spacing rule. The block's tap placement (block/platform/tapcell.tcl) is not written yet.
+`tap_1` holds a substrate tap under VSS (y = 0.505 to 1.375) and an n-well tap under VDD (y = 4.065 to 4.935), each 0.19 um wide and strapped in li1 to its rail strap. Along each rail edge the tap keeps the implant of the other cells, NSDM from y = 0 to 0.38 and PSDM from 5.06 to 5.44, and the implants swap only round the taps, PSDM from 0.38 to 1.505 and NSDM from 3.935 to 5.06, each from side edge to side edge. Without the edge strips, two taps meeting corner to corner across a shared rail, one in each row, left a checkerboard of NSDM and PSDM at the corner, which `signoff run signoff/sky130_bl_sc_t16.toml --only abutment` reported as nsdm.1, nsdm.2, psdm.1 and psdm.2 once seven row cells filled its rows (on the uncommitted tree that added the OAI cells and dff_tspc_2, before the tap was changed). With the strips, the swapped implants of two such taps stay 0.76 um apart.
+
+The band from 1.505 to 3.935 has no implant, which is legal because it holds no diffusion. The neighbours' implants stay 0.46 um apart across it, above the 0.38 um spacing rule.
+
+Each implant of the tap is two boxes in one MASKHINTS property. Magic 8.3.629 keeps only the first box of such a property when its values reach the `property` command as one word, which an earlier tap drawing took for a fault of Magic that struck some cells at random. `template::finish` passes every value as a word of its own, and the unit test "two hint boxes reach Magic as eight words" holds it to that. The GDS of `tap_1` has all four boxes.
+
+The block's tap placement (block/platform/tapcell.tcl) is not written yet.
 
 ## Supply rails
 
