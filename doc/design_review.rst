@@ -7,9 +7,9 @@ table as our own record of each finding, the fix we took and the test or run
 that covers it. A row is updated as its finding is closed.
 
 Three parts exist so far: the row template with ``tap_1`` and ``inv_4``, the
-PCell layer, and the AOI prefix cells ``gray_aoi_2`` and ``black_aoi_2``. For
-these four cells, ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
-``original`` and ``rebuilt`` pass in
+PCell layer, and the central cells of the first release (the four prefix
+cells and ``dff_tspc_2``). For these seven cells, ``drc``, ``abutment``,
+``lvs``, ``pex``, ``lef``, ``original`` and ``rebuilt`` pass in
 ``signoff run signoff/sky130_bl_sc_t16.toml``. Where the covering test is not
 built yet, the table gives the key of its row in ``signoff/pending``. Keys of
 the form ``sky130_bl_sc_t16:CHECK`` name a signoff check, and ``plan:`` keys
@@ -37,7 +37,11 @@ Design review
        by MASKHINTS_NSDM and MASKHINTS_PSDM in ``template::finish``.
        ``tap_1`` swaps them locally with its own hints.
      - ``drc`` of each cell and the ``abutment`` check, which lays every pair
-       and flip of the row cells in rows that share rails.
+       and flip of the row cells in rows that share rails. With seven row
+       cells that check also set two ``tap_1`` corner to corner across a
+       rail and found a checkerboard of NSDM and PSDM at the corner. The
+       tap now keeps the neighbours' implant along each rail edge, and the
+       check passes on 105 junctions at commit b44e53a.
    * - O2
      - In the 8-bit Sklansky graph the upper operand skips a level (columns 2
        and 6 of level 2, column 5 of level 3). Alternating AOI and OAI by
@@ -69,10 +73,12 @@ Design review
        ``doc/balance.md``.
      - The locked FO4 rows at every corner of the limits file.
        ``benches/fo4_inv_4.sp`` passes on the extracted ``inv_4`` (3.9% at
-       tt, 8.1% at ss). The AOI prefix cells miss (28.2% at tt and 42.8% at
-       ss on the GU arc with PU = GL = 0, whose rise depends on the side
-       state), and their rows are pending with those figures, as are the
-       rows of the cells not drawn yet
+       tt, 8.1% at ss), and ``benches/fo4_dff_tspc_2.sp`` on the extracted
+       ``dff_tspc_2`` (5.5% and 8.7%). The prefix cells miss, the AOI cells
+       on the GU arc (28.2% at tt, 42.8% at ss), whose rise depends on the
+       side state, and the OAI cells on the GUN arc (39.2% and 35.4%),
+       whose fall does. Their rows are pending with those figures, as are
+       the rows of the cells not drawn yet
        (``sky130_bl_sc_t16:spec:*_fo4_skew``).
    * - O5
      - The GU arc of ``gray_aoi_2`` ran from 73 to 91 ps rising and from 89
@@ -137,8 +143,13 @@ Design review
      - A bench holds the longest clock pause in each phase to at least
        200 ns at every corner, the lowest clock frequency is stated, and
        keepers are added if the bench misses. Case S2 adds a corner.
-     - The spec rows of that bench, not built. Pending
-       ``plan:tspc_pause_bench``.
+     - The spec row ``dff_tspc_2_clock_pause`` of
+       ``benches/pause_dff_tspc_2.sp``, which stores each level, stops the
+       clock in each phase and moves D to the other level. On the extracted
+       cell at commit b44e53a it met the row with 1502 ns at ss (a stored 1
+       with the clock held high) and at least 2000 ns, the bench's window,
+       at tt. No keeper is needed at tt and ss. The ff, 100 C corner of case
+       S2 is pending as ``plan:tspc_pause_ff_hot``.
    * - L5
      - ORFS adds a tie cell only for a constant net, and inverters and
        buffers only where repair or the clock tree pick them. The ``routed``
@@ -179,8 +190,8 @@ Design review
      - Fixed abutment configurations in ``signoff/abut/``, each of at most 15
        cells and chosen so that every pair meets, run with
        ``--only abutment`` in CI.
-     - Those runs, not built. With four row cells the full run lays all 36
-       side-by-side junctions today. Pending ``plan:abut_configs``.
+     - Those runs, not built. With seven row cells the full run lays all
+       105 side-by-side junctions today. Pending ``plan:abut_configs``.
 
 The review also noted that ngspice exits 0 when a measure finds no crossing.
 The characteriser reads back every measure and stops on an empty value.

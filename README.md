@@ -34,8 +34,11 @@ A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pendin
 | sky130_bl_sc_t16__inv_4 | Y = !A | 5 | 12.512 |
 | sky130_bl_sc_t16__gray_aoi_2 | GN = !(GU \| (PU & GL)) | 13 | 32.531 |
 | sky130_bl_sc_t16__black_aoi_2 | GN = !(GU \| (PU & GL)), PN = !(PU & PL) | 22 | 55.053 |
+| sky130_bl_sc_t16__gray_oai_2 | G = !(GUN & (PUN \| GLN)) | 13 | 32.531 |
+| sky130_bl_sc_t16__black_oai_2 | G = !(GUN & (PUN \| GLN)), P = !(PUN \| PLN) | 22 | 55.053 |
+| sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 12 | 30.029 |
 
-The rest of the plan (the OAI prefix cells, flip-flops, template cells, characterisation, the routed block) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the AOI prefix cells miss.
+The rest of the plan (template cells, release 2 and 3 cells, characterisation, the routed block) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 holds its state on charge, and its lowest clock frequency at tt and ss is 333 kHz.
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Cells
 
-Each cell is drawn by its function's script in cells/FUNCTION/ on the row template of doc/template.md. Areas are those that `signoff run signoff/sky130_bl_sc_t16.toml` reports as CELL.area_um2 (commit 2d98e68 for tap_1 and inv_4, 39e0d4d for the prefix cells).
+Each cell is drawn by its function's script in cells/FUNCTION/ on the row template (Row template, Final numbers). Areas are those that `signoff run signoff/sky130_bl_sc_t16.toml` reports as CELL.area_um2 (commit 2d98e68 for inv_4, 39e0d4d for the AOI cells, b44e53a for tap_1, the OAI cells and dff_tspc_2).
 
 | cell | function | width (sites) | area (um2) | devices |
 |---|---|---|---|---|
@@ -8,6 +8,9 @@ Each cell is drawn by its function's script in cells/FUNCTION/ on the row templa
 | sky130_bl_sc_t16__inv_4 | Y = !A | 5 | 12.512 | NMOS 4 x 0.84 um, PMOS 4 x 2.2 um, L = 0.15 um |
 | sky130_bl_sc_t16__gray_aoi_2 | GN = !(GU \| (PU & GL)) | 13 | 32.531 | NMOS 10 x 0.84 um, PMOS 12 x 2.16 um |
 | sky130_bl_sc_t16__black_aoi_2 | GN as gray_aoi_2, PN = !(PU & PL) | 22 | 55.053 | NMOS 18 x 0.84 um, PMOS 12 x 2.16 um and 8 x 1.3 um |
+| sky130_bl_sc_t16__gray_oai_2 | G = !(GUN & (PUN \| GLN)) | 13 | 32.531 | NMOS 12 x 0.76 um, PMOS 10 x 2.16 um |
+| sky130_bl_sc_t16__black_oai_2 | G as gray_oai_2, P = !(PUN \| PLN) | 22 | 55.053 | NMOS 12 x 0.76 um and 8 x 0.52 um, PMOS 18 x 2.16 um |
+| sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 12 | 30.029 | NMOS 7 x 0.84 um, PMOS 4 x 2.16 um and 2 x 1.5 um |
 
 ## inv_4
 
@@ -26,7 +29,7 @@ At 2.2 um the schematic differs by 4.8% at tt and 7.7% at ss, and 2.0 um gives 1
 
 ## tap_1
 
-A substrate tap under VSS and an n-well tap under VDD, each 0.19 x 0.87 um and strapped in li1 to its rail. Row cells hold no taps, so tap_1 is placed at most 14 um apart in a checkerboard, which keeps every device within the 15 um tap distance.
+A substrate tap under VSS and an n-well tap under VDD, each 0.19 x 0.87 um and strapped in li1 to its rail. Along each rail edge it keeps the implant of the other cells (Row template, Tap cell). Row cells hold no taps, so tap_1 is placed at most 14 um apart in a checkerboard, which keeps every device within the 15 um tap distance.
 
 ## Prefix cells
 
@@ -53,6 +56,8 @@ The NAND2 core is made of units of four gates, PU PL PL PU, with the PMOS row VD
 | GN | li1 and met1 | on the j = 4 wire, and the met1 strap on j = 11 |
 | PN | li1 | on the j = 4 wire |
 
+The OAI21 core is the AOI21 core with its rows exchanged, for inverted inputs. The NMOS row runs G x VSS x VSS x G, so PUN and GLN feed node x in parallel and GUN takes x to G, and the PMOS row holds one PUN-GLN stack per PUN gate. Its x wire is on j = 4 and its output wire on j = 7. The PMOS row carries GUN only under the outer GUN gates, and each inner GUN pair, which has no PMOS finger, is joined just above the NMOS row and carried up to the gate bar by one poly strap between the PMOS strips. The G columns inside the NMOS row are joined by a met1 strap on track row j = 2, which is part of the G pin. The NOR2 core is the NAND2 core with its rows exchanged.
+
 ### gray_aoi_2
 
 Two AOI21 units, 13 sites wide. The schematic writes the pull-down as the GU branch (two fingers) beside four PU-GL stacks, each with its own node, as drawn. The pull-up is PU and GL (four fingers each) in parallel into x, in series with GU (four fingers).
@@ -60,6 +65,10 @@ Two AOI21 units, 13 sites wide. The schematic writes the pull-down as the GU bra
 ### black_aoi_2
 
 The gray cell's two units with a NAND2 of two units to its right, 22 sites wide. The PMOS diffusions of the two cores keep 0.27 um apart, and the j = 5 wire carries PU across both. Every pull-down branch has at least two fingers (GU two, four PU-GL stacks, four PU-PL stacks), so one finger short is a size error in LVS.
+
+### gray_oai_2 and black_oai_2
+
+The same widths and pin rows as the AOI cells, with G on j = 7 and the met1 strap on j = 2 instead of GN on j = 4 and j = 11. In black_oai_2 the NOR2's PMOS stacks give every pull-up branch at least two fingers (GUN two, four PUN-GLN stacks, four PUN-PLN stacks).
 
 ### Sizing and FO4 balance
 
@@ -90,6 +99,61 @@ On the extracted cells, `signoff sim signoff/sky130_bl_sc_t16.toml fo4_gray_aoi_
 
 The GN arcs of black_aoi_2 lie within 6 ps of gray_aoi_2's. The extracted delays are 20 to 25% above the schematic's, and the extraction adds wiring capacitance only (parasitics "c"). Both FO4 rows stay on the pending list with these figures.
 
+The OAI cells miss for the dual reason. The GUN fall runs through GUN and then PUN and GLN in parallel, so it spreads over the side states while the rise through the GUN PMOS fingers does not. On the schematic the worst arc over tt and ss was 55.2% with 0.84 um NMOS fingers, 41.7% with 0.76 um and 52.5% with 0.70 um, and four GUN PMOS fingers instead of two made it worse (78.9% at tt), from scratch runs of `signoff sim ... fo4_gray_oai_2 --schematic` on edited copies of the schematic. We draw 0.76 um. The NOR2 of black_oai_2 meets 10% at both corners with 0.52 um NMOS fingers (9.7% at tt and 7.3% at ss on the schematic, against 41.7% and 38.7% at the 0.42 um of the first drawing).
+
+On the extracted cells, `signoff sim signoff/sky130_bl_sc_t16.toml fo4_gray_oai_2 --corner tt` (and ss, and fo4_black_oai_2) at commit b44e53a gave:
+
+| arc | tt rise / fall (ps) | tt skew | ss rise / fall (ps) | ss skew |
+|---|---|---|---|---|
+| GUN to G, PUN = 1, GLN = 1 | 67.4 / 48.4 | 39.2% | 88.8 / 76.0 | 16.9% |
+| GUN to G, PUN = 1, GLN = 0 | 67.8 / 57.9 | 17.2% | 89.3 / 93.1 | 4.3% |
+| GUN to G, PUN = 0, GLN = 1 | 68.5 / 74.6 | 8.9% | 90.2 / 122.1 | 35.4% |
+| PUN to G, GUN = 1, GLN = 0 | 82.1 / 72.6 | 13.1% | 109.2 / 117.4 | 7.5% |
+| GLN to G, GUN = 1, PUN = 0 | 93.5 / 86.1 | 8.6% | 125.2 / 141.5 | 13.0% |
+| black_oai_2, PUN to P, PLN = 0 | 71.9 / 66.4 | 8.3% | 97.4 / 101.6 | 4.2% |
+| black_oai_2, PLN to P, PUN = 0 | 78.4 / 72.5 | 8.1% | 105.4 / 113.2 | 7.5% |
+
+The G arcs of black_oai_2 lie within 7 ps of gray_oai_2's. Both FO4 rows stay on the pending list.
+
 ### Against sky130_fd_sc_hd
 
 The kit's a21oi_4 is 16.27 um2 for 19.8 um of gate width (12 NMOS of 0.65 um and 12 PMOS of 1.0 um), 0.82 um2 per um. gray_aoi_2 is 32.53 um2 for 34.3 um, 0.95 um2 per um, and black_aoi_2 55.05 um2 for 51.4 um, 1.07 um2 per um, against 0.87 um2 per um for the kit's a21oi_4 and nand2_4 together. Our x2 has about twice the PMOS width of the kit's x4 in every pull-up path, because our unit inverter is 0.84/2.2 um against the kit's 0.65/1.0 um. The sizes are from the kit's sky130_fd_sc_hd.lef and sky130_fd_sc_hd.spice under $PDK_ROOT/sky130A/libs.ref.
+
+## dff_tspc_2
+
+A positive-edge true single-phase clock flip-flop with a static x2 output inverter. Its three dynamic stages are the classic ones:
+
+| stage | devices (gate) | node | while CLK is low | once CLK is high |
+|---|---|---|---|---|
+| first | P1 (D) and P2 (CLK) in series from VDD, N3 (D) | X | X = !D | X holds |
+| second | P4 (CLK), N5 (X) and N6 (CLK) in series | Y | Y precharged high | Y = !X |
+| third | P7 (Y), N8 (CLK) and N9 (Y) in series | QN | QN holds | QN = !Y |
+| output | P10 (QN), N11 (QN), two fingers each | Q | Q = !QN | Q = !QN |
+
+The D pfet sits at VDD and the clock pfet next to X. With the two pfets the other way round, X shares charge with the node between them when D falls while the clock is high, and the shortest clock pause on the schematic was 27.1 ns at ss.
+
+The layout has three groups from left to right: the output inverter, the third stage with the precharge pfet P4, and the first stage with N5 and N6. Where the NMOS and PMOS rows take the same signal (QN, Y and CLK) one poly line serves both. The first gate of the first stage carries X in the NMOS row and D in the PMOS row, as two pieces of poly, and the NMOS D gate is a third piece, joined to the PMOS one on the j = 6 wire. QN, Y and X leave their groups on li1 straps in the 0.34 um gaps between the groups, fed by short stubs from the strips' end columns, and QN also crosses the third stage's NMOS on a met1 strap on track row j = 3. The two CLK gates are joined by the poly bar above the PMOS row.
+
+| pin | layer | landing (column, row) |
+|---|---|---|
+| D | li1 | (8, 6) |
+| CLK | li1 | (5, 4) |
+| Q | li1 | (1, 6) |
+
+The stages' devices are 0.84 um NMOS and 2.16 um PMOS. The output PMOS fingers are 1.5 um, because Q falls one stage later than it rises after the clock edge. On the schematic, CLK to Q at FO4 was 103.6 ps rise and 121.6 ps fall (17.3%) at tt with 2.16 um fingers, and 1.5% at tt and 5.2% at ss with 1.55 um, from scratch runs of `signoff sim ... fo4_dff_tspc_2 --schematic`.
+
+On the extracted cell at commit b44e53a:
+
+| figure | tt | ss | command |
+|---|---|---|---|
+| CLK to Q, Q rising (ps) | 139.9 | 202.9 | `signoff sim signoff/sky130_bl_sc_t16.toml fo4_dff_tspc_2 --corner tt` (and ss) |
+| CLK to Q, Q falling (ps) | 147.6 | 220.5 | same |
+| FO4 skew | 5.5% | 8.7% | same |
+| clock pause, stored 0, clock held high (ns) | at least 2000 | at least 2000 | `signoff sim signoff/sky130_bl_sc_t16.toml pause_dff_tspc_2 --corner tt` (and ss) |
+| clock pause, stored 1, clock held high (ns) | at least 2000 | 1502.3 | same |
+| clock pause, stored 0, clock held low (ns) | at least 2000 | at least 2000 | same |
+| clock pause, stored 1, clock held low (ns) | at least 2000 | at least 2000 | same |
+
+The pause bench stores a level with two rising edges, stops the clock in one phase, moves D to the other level, and reports the time until Q crosses half the supply, or the 2 us window where Q holds through it. A stored 1 with the clock held high is lost first, because X floats low behind the off clock pfet and leaks up until N5 discharges Y. The shortest pause at tt and ss is 1502 ns, above the 200 ns of the specification, so no keeper is drawn.
+
+A clock phase may last at most the shortest pause, so the lowest clock frequency is 1 / (2 x 1502 ns), 333 kHz, at ss and tt. The hot, fast corner (ff, 1.95 V, 100 C) leaks faster than both: a scratch run of the schematic there held the stored 1 with the clock high for only 15.7 ns. That corner is not in the configuration yet and stays pending as `plan:tspc_pause_ff_hot`, so the 333 kHz holds for tt and ss only.
