@@ -12,4 +12,4 @@
 | PCell sign-off | `signoff run signoff/pcell.toml` | 9.8 s |
 | whole run | `bash .ci/run`, package step included | 100 s |
 
-The package step took a few seconds because Debian's lists were already cached on the machine. The cell sign-off is most of the run, and within it the benches (61 s of spec when run alone in the whole run) and the abutment check (18 s) take the longest. On a machine with 2 cores the same work should take about three times as long, about five minutes, which leaves the 60-minute budget almost untouched. Characterisation, the block and the abutment configurations are not built yet, and they are expected to take most of that budget (about 10, 5 and part of the 30 minutes of signoff runs).
+The package step took a few seconds because Debian's lists were already cached on the machine. The cell sign-off is most of the run, and within it the spec check with its benches (61 s in the CI run, beside the other checks) and the abutment check (18 s) take the longest. On a machine with 2 cores the same work should take about three times as long, about five minutes, which leaves the 60-minute budget almost untouched. Characterisation, the block and the abutment configurations are not built yet, and they are expected to take most of that budget (about 10, 5 and part of the 30 minutes of signoff runs).
