@@ -1,4 +1,4 @@
-# sky130_bl_sc_t16 build. Every target writes under build/.
+# sky130_bl_sc_t16 build. Every target but copy-views writes under build/.
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -10,10 +10,18 @@ FUNCTIONS := $(notdir $(wildcard cells/*))
 TECH      := tech/pcell.tcl tech/template.tcl tech/band.tcl tech/magic_run.tcl
 STAMPS    := $(FUNCTIONS:%=build/gds/.%.done)
 
-.PHONY: all gds lef extract test check clean
+LIBRARY   := sky130_bl_sc_t16
+MODELS    := $(wildcard cells/*/$(LIBRARY)__*.v)
+CELLS     := $(basename $(notdir $(MODELS)))
+CORNERS   := tt ss
+LIB_tt    := build/lib/$(LIBRARY)__tt_025C_1v80.lib
+LIB_ss    := build/lib/$(LIBRARY)__ss_100C_1v60.lib
+CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl,$(wildcard char/*.tcl))
+
+.PHONY: all gds lef extract lib verilog copy-views test check clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract
+all: gds lef extract lib verilog
 
 # LAYOUT
 gds: $(STAMPS) build/pcell/.done
@@ -48,6 +56,43 @@ extract: build/extracted/.done
 build/extracted/.done: $(STAMPS) $(CONFIG) $(wildcard cells/*/*.spice)
 	signoff extract $(CONFIG)
 	@touch $@
+
+# The netlists are written by the extraction above
+$(CELLS:%=build/extracted/%.spice): build/extracted/.done ;
+
+# CHARACTERISATION
+# The tap is run too: char.tcl writes its result without ngspice, and the
+# Liberty file must list it.
+lib: $(foreach corner,$(CORNERS),$(LIB_$(corner)))
+
+define characterise
+build/char/$(1)/$(2)/$(2).tcl: build/extracted/$(2).spice $(CHAR)
+	@mkdir -p build/char/$(1)/$(2) build/log
+	tclsh char/char.tcl $(2) $(1) build/char/$(1)/$(2) >build/log/char_$(1)_$(2).log 2>&1 \
+	  || { tail -20 build/log/char_$(1)_$(2).log; exit 1; }
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call characterise,$(corner),$(cell)))))
+
+define liberty
+$(LIB_$(1)): $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).tcl) char/liberty.tcl $(CELLS:%=lef/%.lef)
+	@mkdir -p build/lib
+	tclsh char/liberty.tcl $(1) $$@ $$(filter build/char/%,$$^)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
+
+# VERILOG WITH SPECIFY DELAYS
+verilog: build/verilog/.done
+
+build/verilog/.done: $(LIB_tt) char/specify.tcl char/libread.tcl $(MODELS)
+	@mkdir -p build/verilog
+	tclsh char/specify.tcl $(LIB_tt) build/verilog $(MODELS)
+	@touch $@
+
+# Copies the built Liberty and Verilog views into the committed lib/ and verilog/
+copy-views: lib verilog
+	@mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # TESTS
 test:

@@ -90,9 +90,10 @@ Design review
      - The characteriser simulates every sensitising side state. Since case
        S1 below, each state gets its own arc and ``when``, which meets the
        signoff rule as well.
-     - The ``arcs`` check and a characteriser test with unequal states in
-       both orders. Pending ``sky130_bl_sc_t16:arcs`` and
-       ``plan:characteriser``.
+     - The ``arcs`` check, which passes on all 433 items at tt and ss, and
+       the characteriser tests in ``tests/test_char.tcl`` with unequal state
+       delays in both orders. The arc of ``gray_aoi_2`` from GU has one
+       table per side state and one that keeps the slowest at every entry.
    * - L1
      - A configuration of kind analog with no ``[[spec]]`` row and no bench
        ends in FAIL, so CI would fail on every landing.
@@ -170,8 +171,10 @@ Design review
        load and side inputs and reruns ``tran`` (35 runs in about 2 s after
        the 7.5 s model load, 79 MB). No deck holds more than about 300
        transistors.
-     - The CI time table in ``doc/ci.md``, which has no characterisation
-       stage yet. Pending ``plan:characteriser``.
+     - The CI time table in ``doc/ci.md``. One ngspice process per cell
+       and corner characterises all seven cells at tt and ss in about
+       70 s on 8 cores and 331 s on 2. The largest deck, ``black_aoi_2``
+       with its load, holds 38 transistors.
    * - B2
      - The O3 fault, found from the budget side. It also showed that current
        alone does not force a wide rail, because a 0.48 um rail carries
@@ -221,7 +224,9 @@ the part must follow.
      - The characteriser writes one timing arc per sensitising side state,
        each with its own ``when`` and tables, so STA sees both the shortest
        and the longest delay.
-     - Pending ``plan:side_state_arcs``.
+     - The characteriser writes one arc per sensitising side state, each
+       with its own ``when``, beside the arc that keeps the slowest state,
+       and the ``arcs`` check passes on every one of them.
    * - S2
      - No corner tests the dynamic flop where leakage is worst. The ss corner
        is hot but slow and the ff corner is cold, so the clock-pause bench

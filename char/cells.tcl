@@ -1,0 +1,85 @@
+# Each output has its Liberty function and the same function as a Tcl
+# expression over $PIN, which the characteriser evaluates to find side states.
+# A dynamic flip-flop also lists the level of each of its floating nodes in
+# every state of its pins, which the characteriser sets through the operating
+# point at the start of each run.
+namespace eval cells {
+    variable table {
+        sky130_bl_sc_t16__tap_1 {
+            ports {VDD VSS}
+            inputs {}
+            outputs {}
+        }
+        sky130_bl_sc_t16__inv_4 {
+            ports {A Y VDD VSS}
+            inputs {A}
+            outputs {
+                Y {function {!A} logic {!$A}}
+            }
+        }
+        sky130_bl_sc_t16__gray_aoi_2 {
+            ports {GU PU GL GN VDD VSS}
+            inputs {GU PU GL}
+            outputs {
+                GN {function {!(GU | (PU & GL))} logic {!($GU || ($PU && $GL))}}
+            }
+        }
+        sky130_bl_sc_t16__black_aoi_2 {
+            ports {GU PU GL PL GN PN VDD VSS}
+            inputs {GU PU GL PL}
+            outputs {
+                GN {function {!(GU | (PU & GL))} logic {!($GU || ($PU && $GL))}}
+                PN {function {!(PU & PL)} logic {!($PU && $PL)}}
+            }
+        }
+        sky130_bl_sc_t16__gray_oai_2 {
+            ports {GUN PUN GLN G VDD VSS}
+            inputs {GUN PUN GLN}
+            outputs {
+                G {function {!(GUN & (PUN | GLN))} logic {!($GUN && ($PUN || $GLN))}}
+            }
+        }
+        sky130_bl_sc_t16__black_oai_2 {
+            ports {GUN PUN GLN PLN G P VDD VSS}
+            inputs {GUN PUN GLN PLN}
+            outputs {
+                G {function {!(GUN & (PUN | GLN))} logic {!($GUN && ($PUN || $GLN))}}
+                P {function {!(PUN | PLN)} logic {!($PUN || $PLN)}}
+            }
+        }
+        sky130_bl_sc_t16__dff_tspc_2 {
+            ports {D CLK Q VDD VSS}
+            inputs {D CLK}
+            outputs {
+                Q {function IQ}
+            }
+            ff {clocked_on CLK next_state D}
+            clock CLK
+            data D
+            storage {
+                qn {!$Q}
+                x {$CLK ? ($D ? 0 : !$Q) : !$D}
+                y {$CLK ? $Q : 1}
+            }
+        }
+    }
+}
+
+proc cells::lookup {name} {
+    variable table
+    if {![dict exists $table $name]} {
+        error "unknown cell '$name'"
+    }
+    return [dict get $table $name]
+}
+
+proc cells::names {} {
+    variable table
+    return [dict keys $table]
+}
+
+# LEVELS is a dict of input pin to 0 or 1
+proc cells::evaluate {logic levels} {
+    dict with levels {}
+    return [expr $logic ? 1 : 0]
+}

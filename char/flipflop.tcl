@@ -1,0 +1,469 @@
+namespace eval flipflop {
+    # SEARCHES (s)
+    variable clock_mid 1e-09                ;# clock edge of setup and hold runs, at 50%
+    variable latest 5e-10                   ;# offsets searched from -latest to +latest
+    variable steps 11                       ;# bisection steps after the two bracket runs
+    variable first_window 1e-09             ;# first run of a search, before its window is known
+    variable window_share 2                 ;# capture window, in nominal CLK-to-Q delays
+    variable settle 3e-09                   ;# after the window, Q must still hold its new level
+    variable capture_share 0.1              ;# of the supply, from the new rail
+    variable widest 1e-09                   ;# widest clock pulse searched
+    variable high_flat 1e-09                ;# high phase around the low pulse
+    variable pause 2e-06                    ;# retention window after the clock stops
+
+    # The four searches: stored level of Q, D before and after its edge, and
+    # whether D moves before (setup) or after (hold) the clock edge
+    variable searches {
+        setup_rise {stored 0 from 0 to 1 type setup_rising}
+        hold_fall  {stored 0 from 1 to 0 type hold_rising}
+        setup_fall {stored 1 from 1 to 0 type setup_rising}
+        hold_rise  {stored 1 from 0 to 1 type hold_rising}
+    }
+}
+
+# DECK
+
+proc deck::flipflop {name corner_name corner netlist models cell} {
+    set vdd [dict get $corner vdd]
+    set nodes [dict keys [dict get $cell storage]]
+    set lines [deck::preamble $name $corner_name $corner $netlist $models $cell]
+    set lines [linsert $lines 4 \
+        ".param [join [lmap node $nodes {string cat ic_$node=0}]]" \
+        ".ic [join [lmap node $nodes {string cat "v(xdut.$node)=\{ic_$node\}"}]]"]
+    lappend lines ".control" "set num_threads=1" {*}[deck::tables] \
+        [deck::compose clock_slews $grid::clock_transitions 1e-9] \
+        [deck::compose data_slews $grid::data_transitions 1e-9] \
+        "let window = 0" "let pass = 0" "let fail = 0" "let offset = 0" "let k = 0"
+
+    foreach stored {0 1} {
+        lappend lines {*}[deck::clock_to_q $cell $stored $vdd]
+        dict for {search entry} $flipflop::searches {
+            if {[dict get $entry stored] == $stored} {
+                lappend lines {*}[deck::constraint_search $cell $search $entry $vdd]
+            }
+        }
+        lappend lines {*}[deck::pulse_search $cell high $stored $vdd] \
+            {*}[deck::pulse_search $cell low $stored $vdd] \
+            {*}[deck::retention $cell $stored $vdd]
+    }
+    lappend lines {*}[deck::flipflop_capacitance $cell $vdd] \
+        {*}[deck::flipflop_leakage $cell $vdd] "" "echo CHAR done" ".endc" ".end"
+    return [join [deck::indent $lines] \n]\n
+}
+
+# The floating nodes start each run at their levels for pins D, CLK and Q
+# (all 0 or 1), held through the operating point and let go at time 0
+proc deck::state {cell levels vdd} {
+    set lines {}
+    dict for {node logic} [dict get $cell storage] {
+        lappend lines "alterparam ic_$node=[deck::number [expr {[cells::evaluate $logic $levels] * $vdd}]]"
+    }
+    lappend lines "reset"
+    return $lines
+}
+
+proc deck::clock_to_q {cell stored vdd} {
+    variable start
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set out [deck::node $output]
+    set edge [expr {$stored ? "fall" : "rise"}]
+    set half [expr {$vdd / 2}]
+    return [list "" "* CLK TO Q, Q ${edge}s" \
+        {*}[deck::state $cell [dict create $data [expr {1 - $stored}] $clock 0 $output $stored] $vdd] \
+        [deck::hold $data [expr {1 - $stored}] $vdd] \
+        "foreach i [join [lsearch -all $grid::transitions *]]" \
+        "foreach j [join [lsearch -all $grid::loads *]]" \
+        "let slew = slews\[\$i\]" \
+        "let load = loads\[\$j\]" \
+        {*}[deck::window] \
+        [deck::ramp $clock rise $vdd $start {$&slew}] \
+        "alter [deck::load $output] \$&load" \
+        "tran \$&tmax \$&tstop 0 \$&tmax" \
+        [deck::crossing tin [deck::node $clock] $half rise] \
+        [deck::crossing tout $out $half $edge] \
+        [deck::crossing t20 $out [expr {0.2 * $vdd}] $edge] \
+        [deck::crossing t80 $out [expr {0.8 * $vdd}] $edge] \
+        "meas tran charge integ i(vdd) from=$start to=\$&tend" \
+        "meas tran vend find v($out) at=\$&tend" \
+        "echo CHAR arc 1 $edge \$i \$j \$&tin \$&tout \$&t20 \$&t80 \$&charge \$&vend \$&tend" \
+        "destroy all" \
+        "end" \
+        "end"]
+}
+
+# One run of a search. SOURCES sets the sources and the vectors clock_mid
+# (the capturing edge at 50%) and tstop from offset and window. The first run
+# of a search finds its window from its own CLK-to-Q delay.
+proc deck::probe {cell search target first vdd sources} {
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set out [deck::node $output]
+    set edge [expr {$target ? "rise" : "fall"}]
+    set rail [expr {$target ? "gt [deck::number [expr {(1 - $flipflop::capture_share) * $vdd}]]"
+        : "lt [deck::number [expr {$flipflop::capture_share * $vdd}]]"}]
+    set lines $sources
+    lappend lines "tran \$&tmax \$&tstop 0 \$&tmax"
+    if {$first} {
+        lappend lines "meas tran tq when v($out)=[deck::number [expr {$vdd / 2}]] $edge=1 td=\$&clock_mid" \
+            "let window = $flipflop::window_share * (tq - clock_mid)"
+    }
+    lappend lines \
+        "let tcheck = clock_mid + window" \
+        "let tlast = tstop - 1e-13" \
+        "meas tran qwindow find v($out) at=\$&tcheck" \
+        "meas tran qend find v($out) at=\$&tlast" \
+        "echo CHAR step $search \$ci \$dj \$&k \$&offset \$&qwindow \$&qend \$&window" \
+        "if (qwindow $rail) & (qend $rail)" \
+        "let pass = offset" \
+        "else" \
+        "let fail = offset" \
+        "end" \
+        "let k = k + 1" \
+        "destroy all"
+    return $lines
+}
+
+# Bisection from the two bracket runs, a fixed number of steps
+proc deck::search {cell search target vdd sources low high} {
+    set lines [list "let pass = [deck::number $high]" "let fail = [deck::number $low]" "let k = 0" \
+        "let window = $flipflop::first_window" "let offset = pass"]
+    lappend lines {*}[deck::probe $cell $search $target 1 $vdd $sources] \
+        "let offset = [deck::number $low]" \
+        {*}[deck::probe $cell $search $target 0 $vdd $sources] \
+        "repeat $flipflop::steps" \
+        "let offset = (pass + fail) / 2" \
+        {*}[deck::probe $cell $search $target 0 $vdd $sources] \
+        "end"
+    return $lines
+}
+
+proc deck::step_limit {} {
+    return [list "let tmax = $deck::step + $deck::step_per_farad * load + slew / $deck::step_share"]
+}
+
+proc deck::constraint_search {cell search entry vdd} {
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set target [dict get $entry to]
+    if {[dict get $entry type] eq "hold_rising"} {
+        set target [dict get $entry from]
+        set data_mid "clock_mid + offset"
+    } else {
+        set data_mid "clock_mid - offset"
+    }
+    set from [expr {[dict get $entry from] * $vdd}]
+    set to [expr {[dict get $entry to] * $vdd}]
+    set sources [list \
+        "let clock_mid = $flipflop::clock_mid" \
+        "let tstop = clock_mid + window + $flipflop::settle" \
+        "let clock_start = clock_mid - cslew / 2" \
+        "let data_start = $data_mid - dslew / 2" \
+        "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd \$&clock_start \$&cslew \$&cslew 1 2 \]" \
+        "alter @[deck::source $data]\[pulse\] = \[ $from $to \$&data_start \$&dslew \$&dslew 1 2 \]"]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set initial [dict create $data [dict get $entry from] $clock 0 $output [dict get $entry stored]]
+    set lines [list "" "* [string toupper [string map {_ { D }} $search]], Q captures $target" \
+        {*}[deck::state $cell $initial $vdd] \
+        "alter [deck::load $output] [deck::number [expr {$grid::constraint_load * 1e-12}]]" \
+        "let load = [deck::number [expr {$grid::constraint_load * 1e-12}]]" \
+        "foreach ci [join [lsearch -all $grid::clock_transitions *]]" \
+        "foreach dj [join [lsearch -all $grid::data_transitions *]]" \
+        "let cslew = clock_slews\[\$ci\]" \
+        "let dslew = data_slews\[\$dj\]" \
+        "let slew = cslew" \
+        "if dslew lt cslew" \
+        "let slew = dslew" \
+        "end" \
+        {*}[deck::step_limit]]
+    lappend lines {*}[deck::search $cell $search $target $vdd $sources \
+        [expr {-$flipflop::latest}] $flipflop::latest] "end" "end"
+    return $lines
+}
+
+# The clock pulse is searched with the sharpest clock transition. A high
+# pulse captures the other level of D; a low pulse first stores the current
+# level, lets D move during the high phase and captures it on the next edge.
+proc deck::pulse_search {cell phase stored vdd} {
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set target [expr {1 - $stored}]
+    set search mpw_${phase}_$stored
+    set slew [deck::number [expr {[lindex $grid::clock_transitions 0] * 1e-9}]]
+    set start $deck::start
+    if {$phase eq "high"} {
+        set sources [list \
+            "let clock_mid = $start + cslew / 2" \
+            "let tstop = clock_mid + $flipflop::widest + 2 * window" \
+            "let flat = offset - cslew" \
+            "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd $start \$&cslew \$&cslew \$&flat 1 \]"]
+        set lines [list [deck::hold $data $target $vdd]]
+    } else {
+        set data_start [deck::number [expr {$start + 3e-10}]]
+        set sources [list \
+            "let period = offset + cslew + $flipflop::high_flat" \
+            "let clock_mid = $start + period + cslew / 2" \
+            "let tstop = clock_mid + window + $flipflop::settle" \
+            "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd $start \$&cslew \$&cslew $flipflop::high_flat \$&period \]"]
+        set lines [list "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {$target * $vdd}] $data_start $slew $slew 1 2 \]"]
+    }
+    set initial [dict create $data [expr {$phase eq "high" ? $target : $stored}] $clock 0 $output $stored]
+    set lines [linsert $lines 0 "" "* CLOCK PULSE $phase, Q captures $target" \
+        {*}[deck::state $cell $initial $vdd] \
+        "alter [deck::load $output] [deck::number [expr {$grid::constraint_load * 1e-12}]]" \
+        "let load = [deck::number [expr {$grid::constraint_load * 1e-12}]]" \
+        "let cslew = $slew" "let slew = cslew" {*}[deck::step_limit]]
+    # one search, keyed as clock and data transition 0
+    lappend lines "foreach ci 0" "foreach dj 0" \
+        {*}[deck::search $cell $search $target $vdd $sources \
+            [expr {[lindex $grid::clock_transitions 0] * 1e-9 + 1e-12}] $flipflop::widest] \
+        "end" "end"
+    return $lines
+}
+
+# Supply current at time 0 of a short run, which is the operating point with
+# the floating nodes held at their levels
+proc deck::flipflop_leakage {cell vdd} {
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set lines [list "" "* LEAKAGE"]
+    foreach state [plan::states [list $data $clock $output]] {
+        lappend lines {*}[deck::state $cell $state $vdd] \
+            [deck::hold $data [dict get $state $data] $vdd] \
+            [deck::hold $clock [dict get $state $clock] $vdd] \
+            "tran 1e-12 1e-11" \
+            "meas tran ileak find i(vdd) at=0" \
+            "echo CHAR leak [join [dict values $state]] \$&ileak" \
+            "destroy all"
+    }
+    return $lines
+}
+
+# As benches/pause_dff_tspc_2.sp: Q stores its level, the clock stops high
+# or low, D moves to the other level, and Q is watched over the window. Only
+# a case whose margin goes negative measures a crossing, so no measure fails
+# on a case that holds.
+proc deck::retention {cell stored vdd} {
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set out [deck::node $output]
+    set start $deck::start
+    set slew 5e-11
+    set half [deck::number [expr {$vdd / 2}]]
+    set initial [dict create $data $stored $clock 0 $output $stored]
+    set lines {}
+    foreach phase {high low} {
+        set case hold${stored}_clk_$phase
+        lappend lines "" "* RETENTION, Q AT $stored, CLOCK STOPPED [string toupper $phase]" \
+            {*}[deck::state $cell $initial $vdd]
+        if {$phase eq "high"} {
+            set stop [expr {$start + $slew}]
+            lappend lines [deck::ramp $clock rise $vdd $start $slew]
+        } else {
+            set stop [expr {$start + 2 * $slew + 5e-10}]
+            lappend lines "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd $start $slew $slew 5e-10 1 \]"
+        }
+        set move [deck::number [expr {$stop + 5e-10}]]
+        lappend lines \
+            "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {(1 - $stored) * $vdd}] $move $slew $slew 1 2 \]" \
+            "tran 1e-09 [deck::number [expr {$stop + $flipflop::pause + 1e-12}]] 0 1e-09" \
+            "let margin = [expr {$stored ? "v($out) - $half" : "$half - v($out)"}] + $vdd * (time lt [deck::number $stop])" \
+            "let least = vecmin(margin)" \
+            "if least lt 0" \
+            "meas tran flip when v($out)=$half cross=1 td=[deck::number $stop]" \
+            "let lost = flip - [deck::number $stop]" \
+            "echo CHAR lost $case \$&least \$&lost" \
+            "else" \
+            "echo CHAR held $case \$&least" \
+            "end" \
+            "destroy all"
+    }
+    return $lines
+}
+
+# D is ramped up and down with the clock low, and the clock with D at the
+# stored level, so Q never moves
+proc deck::flipflop_capacitance {cell vdd} {
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set start $deck::start
+    set slew [deck::number [expr {$grid::pin_transition * 1e-9}]]
+    set flat 1e-09
+    set middle [deck::number [expr {$start + $slew + $flat / 2}]]
+    set stop [deck::number [expr {$start + 2 * $slew + 2 * $flat}]]
+    set lines [list "" "* CAPACITANCE" \
+        {*}[deck::state $cell [dict create $data 0 $clock 0 $output 0] $vdd]]
+    foreach pin [list $data $clock] other [list $clock $data] {
+        lappend lines [deck::hold $other 0 $vdd] \
+            "alter @[deck::source $pin]\[pulse\] = \[ 0 $vdd $start $slew $slew $flat 1 \]" \
+            "tran 1e-11 $stop" \
+            "meas tran charge_rise integ i([deck::source $pin]) from=0 to=$middle" \
+            "meas tran charge_fall integ i([deck::source $pin]) from=$middle to=[deck::number [expr {$stop - 1e-13}]]" \
+            "meas tran vend find v([deck::node $output]) at=[deck::number [expr {$stop - 1e-13}]]" \
+            "echo CHAR cap $pin rise \$&charge_rise \$&vend" \
+            "echo CHAR cap $pin fall \$&charge_fall \$&vend" \
+            "destroy all"
+    }
+    return $lines
+}
+
+# RESULT
+
+# Steps of one search in run order, checked and reduced to the least offset
+# that captures (ns)
+proc results::search {recordsVar search ci dj low high target vdd what} {
+    upvar 1 $recordsVar records
+    set count [expr {$flipflop::steps + 2}]
+    set rail [expr {$target ? $vdd : 0.0}]
+    set passed {}
+    set failed {}
+    set windows {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [results::take records step [list $search $ci $dj $k] "$what, step $k"] offset early late window
+        set captured [expr {abs($early - $rail) < $flipflop::capture_share * $vdd
+            && abs($late - $rail) < $flipflop::capture_share * $vdd}]
+        if {$k == 0 && (abs($offset - $high) > 1e-15 || !$captured)} {
+            error "$what does not capture at the far end of its search ([results::round [expr {$high * 1e9}]] ns)"
+        }
+        if {$k == 1 && (abs($offset - $low) > 1e-15 || $captured)} {
+            error "$what still captures at the near end of its search ([results::round [expr {$low * 1e9}]] ns)"
+        }
+        lappend [expr {$captured ? "passed" : "failed"}] $offset
+        lappend windows $window
+    }
+    set window [lindex $windows 0]
+    results::check "$what capture window (ns)" [expr {$window * 1e9}] delay
+    foreach other $windows {
+        if {$other != $window} {
+            error "$what changed its capture window from $window to $other s"
+        }
+    }
+    set least [tcl::mathfunc::min {*}$passed]
+    set latest_failure [tcl::mathfunc::max {*}$failed]
+    if {$latest_failure >= $least} {
+        error "$what fails at $latest_failure s but captures at $least s, so capture is not monotonic"
+    }
+    set resolution [expr {($high - $low) / (1 << $flipflop::steps)}]
+    if {$least - $latest_failure > 1.01 * $resolution} {
+        error "$what ended $least - $latest_failure s apart, wider than its $resolution s steps"
+    }
+    return [expr {$least * 1e9}]
+}
+
+proc results::flipflop {name corner_name corner cell records} {
+    set vdd [dict get $corner vdd]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set result [results::header $name $corner_name $corner]
+
+    set pins {}
+    foreach pin [list $data $clock] {
+        dict set pins $pin [dict merge {direction input} \
+            [results::capacitance records $pin $output {rise 0.0 fall 0.0} $vdd] \
+            [list clock [expr {$pin eq $clock}]]]
+    }
+    dict set pins $output [dict create direction output function [dict get $cell outputs $output function] \
+        max_capacitance [lindex $grid::loads end]]
+    dict set result pins $pins
+
+    lassign [results::leakage records [list $data $clock $output] $vdd] entries mean currents
+    dict set result leakage $entries
+    dict set result cell_leakage $mean
+
+    # D, CLK and Q before and after each edge of Q
+    set static [dict create \
+        rise [list [dict get $currents {1 0 0}] [dict get $currents {1 1 1}]] \
+        fall [list [dict get $currents {0 0 1}] [dict get $currents {0 1 0}]]]
+    set tables [results::arc_tables records 1 $vdd $static "$clock to $output"]
+    dict set result arcs [list [dict merge \
+        [dict create pin $output related_pin $clock sense non_unate type rising_edge when {}] \
+        [results::round_tables $tables]]]
+    dict set result ff [dict get $cell ff]
+    dict set result constraints [results::constraints records $data $clock $vdd]
+    dict set result min_pulse_width [dict create $clock [results::pulse_widths records $clock $vdd]]
+    dict set result lowest_clock_mhz [results::round [expr {1e3 / (2 * [results::pause records])}]]
+
+    results::leftover $records
+    return $result
+}
+
+proc results::constraints {recordsVar data clock vdd} {
+    upvar 1 $recordsVar records
+    set latest $flipflop::latest
+    set constraints {}
+    foreach type {setup_rising hold_rising} kind {setup hold} {
+        set entry [dict create pin $data related_pin $clock type $type \
+            index_1 $grid::clock_transitions index_2 $grid::data_transitions]
+        foreach edge {rise fall} {
+            set rows {}
+            foreach clock_slew $grid::clock_transitions ci [lsearch -all $grid::clock_transitions *] {
+                set row {}
+                foreach data_slew $grid::data_transitions dj [lsearch -all $grid::data_transitions *] {
+                    set what "$kind of $data ${edge}ing, $clock_slew ns on $clock and $data_slew ns on $data"
+                    set search ${kind}_$edge
+                    set levels [dict get $flipflop::searches $search]
+                    set target [dict get $levels [expr {$kind eq "setup" ? "to" : "from"}]]
+                    set value [results::search records $search $ci $dj [expr {-$latest}] $latest $target $vdd $what]
+                    lappend row [results::round [results::check "$what (ns)" $value constraint]]
+                }
+                lappend rows $row
+            }
+            dict set entry ${edge}_constraint $rows
+        }
+        lappend constraints $entry
+    }
+    return $constraints
+}
+
+# Each phase takes the wider of its two searches, one per level captured
+proc results::pulse_widths {recordsVar clock vdd} {
+    upvar 1 $recordsVar records
+    set narrowest [expr {[lindex $grid::clock_transitions 0] * 1e-9 + 1e-12}]
+    set widths {}
+    foreach phase {high low} {
+        set values {}
+        foreach stored {0 1} {
+            set what "$clock $phase pulse capturing [expr {1 - $stored}]"
+            set value [results::search records mpw_${phase}_$stored 0 0 \
+                $narrowest $flipflop::widest [expr {1 - $stored}] $vdd $what]
+            lappend values [results::check "$what (ns)" $value pulse_width]
+        }
+        dict set widths $phase [results::round [tcl::mathfunc::max {*}$values]]
+    }
+    return $widths
+}
+
+# Shortest pause (ns) over the four retention cases, or the window where
+# every case held through it
+proc results::pause {recordsVar} {
+    upvar 1 $recordsVar records
+    set pause [expr {$flipflop::pause * 1e9}]
+    foreach stored {0 1} {
+        foreach phase {high low} {
+            set case hold${stored}_clk_$phase
+            set held [dict exists $records held [list $case]]
+            set lost [dict exists $records lost [list $case]]
+            if {$held == $lost} {
+                error "ngspice printed [expr {$held ? {both a hold and a loss} : {no result}}] for retention case $case"
+            }
+            if {$held} {
+                lassign [results::take records held [list $case] $case] least
+                if {$least <= 0} {
+                    error "retention case $case held with a least margin of $least V"
+                }
+            } else {
+                lassign [results::take records lost [list $case] $case] least time
+                if {$least >= 0 || $time <= 0 || $time > $flipflop::pause} {
+                    error "retention case $case lost Q after $time s with a least margin of $least V"
+                }
+                set pause [expr {min($pause, $time * 1e9)}]
+            }
+        }
+    }
+    return $pause
+}

@@ -1,0 +1,522 @@
+# CHARACTERISER
+
+source [file join $::root char char.tcl]
+
+namespace eval chartest {
+    variable cases [file join $::root tests cases char]
+    variable small {
+        transitions {0.05 0.2}
+        loads {0.005 0.05}
+        clock_transitions {0.025 0.1}
+        data_transitions {0.025 0.1}
+    }
+    variable runs 0
+    variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] char_test_[pid]]
+}
+
+proc chartest::text {name} {
+    variable cases
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Run folders go under one scratch folder, removed after the last case
+proc chartest::folder {} {
+    variable runs
+    variable scratch
+    set folder [file join $scratch run_[incr runs]]
+    file mkdir $folder
+    return $folder
+}
+
+# Runs BODY in the caller with the small grid and the given flip-flop
+# settings, and puts everything back afterwards
+proc chartest::small {settings body} {
+    variable small
+    set saved {}
+    dict for {name value} $small {
+        dict set saved ::grid::$name [set ::grid::$name]
+        set ::grid::$name $value
+    }
+    dict for {name value} $settings {
+        dict set saved ::$name [set ::$name]
+        set ::$name $value
+    }
+    try {
+        uplevel 1 $body
+    } finally {
+        dict for {name value} $saved {
+            set $name $value
+        }
+    }
+}
+
+# Runs char/char.tcl as a command and returns its output, or raises what it
+# printed when it exits non-zero
+proc chartest::command {args} {
+    if {[catch {exec tclsh [file join $::root char char.tcl] {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "char.tcl did not run: $output"
+        }
+        error "exit [lindex $code 2]: $output"
+    }
+    return $output
+}
+
+proc chartest::stand_ins {} {
+    variable cases
+    return [list ".include \"[file join $cases stand_in_models.sp]\""]
+}
+
+proc chartest::expect_table {what actual expected} {
+    foreach row $actual expected_row $expected {
+        foreach value $row other $expected_row {
+            expect_near $what $value $other 1e-9
+        }
+    }
+}
+
+# Adds the step records of one search, from pairs of offset (s) and whether
+# Q captured
+proc chartest::add_search {recordsVar search target steps} {
+    upvar 1 $recordsVar records
+    set rail [expr {$target ? 1.8 : 0.0}]
+    set other [expr {1.8 - $rail}]
+    set k 0
+    foreach {offset captured} $steps {
+        set level [expr {$captured ? $rail : $other}]
+        dict set records step [list $search 0 0 $k] [list $offset $level $level 3e-10]
+        incr k
+    }
+}
+
+# CORNERS AND CELLS
+
+refuses "char corner nokit" {unknown corner 'nokit'*} {
+    corners::lookup nokit
+}
+
+passes "char corners tt and ss" {
+    expect_equal "tt" [corners::lookup tt] {process tt vdd 1.80 temp 25}
+    expect_equal "ss" [corners::lookup ss] {process ss vdd 1.60 temp 100}
+}
+
+refuses "char cell nokit" {unknown cell 'nokit_inv_4'} {
+    cells::lookup nokit_inv_4
+}
+
+passes "char Liberty functions agree with their logic" {
+    foreach name [cells::names] {
+        set cell [cells::lookup $name]
+        dict for {output entry} [dict get $cell outputs] {
+            if {![dict exists $entry logic]} {
+                continue
+            }
+            set logic [string map {& && | ||} [dict get $entry function]]
+            foreach pin [dict get $cell inputs] {
+                regsub -all "\\m$pin\\M" $logic "\$$pin" logic
+            }
+            foreach state [plan::states [dict get $cell inputs]] {
+                expect_equal "$output of $name with $state" [cells::evaluate $logic $state] \
+                    [cells::evaluate [dict get $entry logic] $state]
+            }
+        }
+    }
+}
+
+passes "char gray_aoi_2 sensitising states" {
+    set arcs [plan::arcs [cells::lookup sky130_bl_sc_t16__gray_aoi_2]]
+    expect_equal "arcs" [lmap arc $arcs {list [dict get $arc input] [dict get $arc when]}] \
+        {{GU {!PU & !GL}} {GU {!PU & GL}} {GU {PU & !GL}} {PU {!GU & GL}} {GL {!GU & PU}}}
+    expect_equal "senses" [lsort -unique [lmap arc $arcs {dict get $arc sense}]] negative_unate
+}
+
+passes "char black cells hold the other output still" {
+    set arcs [plan::arcs [cells::lookup sky130_bl_sc_t16__black_oai_2]]
+    foreach arc $arcs {
+        dict set held [list [dict get $arc input] [dict get $arc output] [dict get $arc when]] [dict get $arc held]
+    }
+    expect_equal "PUN to G" [dict get $held {PUN G {GUN & !GLN}}] {PLN 1}
+    expect_equal "GUN to G" [dict get $held {GUN G {PUN & GLN}}] {PLN 0}
+    expect_equal "PUN to P" [dict get $held {PUN P !PLN}] {GUN 0 GLN 0}
+}
+
+# COMMAND LINE
+
+refuses "char command with an unknown cell" {exit 1: char: nokit at tt: unknown cell 'nokit'*} {
+    chartest::command nokit tt [chartest::folder]
+}
+
+refuses "char command with an unknown corner" {exit 1: *unknown corner 'nokit'*} {
+    chartest::command sky130_bl_sc_t16__inv_4 nokit [chartest::folder]
+}
+
+refuses "char command with two arguments" {exit 2: usage:*} {
+    chartest::command sky130_bl_sc_t16__inv_4 tt
+}
+
+# NETLISTS
+
+refuses "char missing netlist" {*sky130_bl_sc_t16__gray_aoi_2.spice is missing*} {
+    char::characterise sky130_bl_sc_t16__gray_aoi_2 tt [chartest::folder] [list netlists $chartest::cases]
+}
+
+refuses "char netlist with its ports out of order" \
+    {*gives sky130_bl_sc_t16__inv_4 the ports 'Y A VDD VSS', the cell table 'A Y VDD VSS'} {
+    char::characterise sky130_bl_sc_t16__inv_4 tt [chartest::folder] \
+        [list netlists [file join $chartest::cases swapped]]
+}
+
+foreach {count outcome} {300 passes 301 refuses} {
+    set body {
+        set path [file join [chartest::folder] inv.spice]
+        set channel [open $path w]
+        puts $channel ".subckt sky130_bl_sc_t16__inv_4 A Y VDD VSS"
+        for {set k 0} {$k < COUNT} {incr k} {
+            puts $channel "X$k Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15"
+        }
+        puts $channel ".ends"
+        close $channel
+        expect_equal "devices" [char::check_netlist $path sky130_bl_sc_t16__inv_4 \
+            [cells::lookup sky130_bl_sc_t16__inv_4]] COUNT
+    }
+    set body [string map [list COUNT $count] $body]
+    if {$outcome eq "passes"} {
+        passes "char netlist of $count devices" $body
+    } else {
+        refuses "char netlist of $count devices" {*301 devices, more than the 300*} $body
+    }
+}
+
+passes "char tap cell gets a result without logic" {
+    set folder [chartest::folder]
+    set path [char::characterise sky130_bl_sc_t16__tap_1 ss $folder \
+        [list netlists [file join $::root cells tap]]]
+    set result [results::load $path]
+    expect_equal "pins" [dict get $result pins] {}
+    expect_equal "arcs" [dict get $result arcs] {}
+    expect_equal "vdd" [dict get $result vdd] 1.60
+}
+
+# PARSING
+
+passes "char recorded inv_4 output" {
+    chartest::small {} {
+        set records [results::parse [chartest::text inv_4_tt.log]]
+        set cell [cells::lookup sky130_bl_sc_t16__inv_4]
+        set result [results::combinational sky130_bl_sc_t16__inv_4 tt [corners::lookup tt] $cell $records]
+    }
+    set arc [lindex [dict get $result arcs] 0]
+    # A rising at 0.05 ns into 0.005 pF, from its record
+    expect_near "cell_fall" [lindex [dict get $arc cell_fall] 0 0] [expr {(6.68584e-11 - 4.5e-11) * 1e9}] 1e-6
+    expect_near "fall_transition" [lindex [dict get $arc fall_transition] 0 0] \
+        [expr {(7.20924e-11 - 6.08605e-11) / 0.6 * 1e9}] 1e-6
+    expect_equal "when" [dict get $arc when] {}
+    expect_equal "first line" [lindex [split [results::text $result] \n] 0] "# written by char/char.tcl"
+}
+
+refuses "char empty ngspice output" {ngspice output ends before its last record} {
+    results::parse [chartest::text empty.log]
+}
+
+refuses "char garbled ngspice output" {unparsed ngspice line 'CHAR arc 1 fall 0 1 *': 11 fields expected} {
+    results::parse [chartest::text garbled.log]
+}
+
+refuses "char output without its last record" {ngspice output ends before its last record} {
+    results::parse [string map {"CHAR done" ""} [chartest::text inv_4_tt.log]]
+}
+
+refuses "char record printed twice" {ngspice printed leak 1 twice} {
+    results::parse [string map {"CHAR done" "CHAR leak 1 -1e-9\nCHAR done"} [chartest::text inv_4_tt.log]]
+}
+
+refuses "char measure printed as nan" {*'nan' is not a number} {
+    results::parse "CHAR leak 0 nan\nCHAR done\n"
+}
+
+refuses "char record that was not asked for" {ngspice printed arc 2 rise 0 0, which was not asked for} {
+    set extra "CHAR arc 2 rise 0 0 4.5E-11 6.7E-11 6E-11 7.2E-11 -1E-14 1.8 4.3E-10\nCHAR done"
+    chartest::small {} {
+        results::combinational sky130_bl_sc_t16__inv_4 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__inv_4] \
+            [results::parse [string map [list "CHAR done" $extra] [chartest::text inv_4_tt.log]]]
+    }
+}
+
+refuses "char missing record" {ngspice printed no result for A to Y, output rise, 0.2 ns, 0.05 pF} {
+    regsub -line {^CHAR arc 1 rise 1 1 .*$} [chartest::text inv_4_tt.log] {} text
+    chartest::small {} {
+        results::combinational sky130_bl_sc_t16__inv_4 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__inv_4] [results::parse $text]
+    }
+}
+
+# LIMITS
+
+foreach {kind low high} {
+    delay -1 5  transition 0 5  energy -0.5 5  capacitance 0 0.1
+    leakage 0 10000  constraint -1 1  pulse_width 0 1
+} {
+    set below [expr {$low - 1e-6}]
+    set above [expr {$high + 1e-6 * max(1, abs($high))}]
+    refuses "char $kind just under $low" "$kind is $below, outside $low to $high" \
+        [list results::check $kind $below $kind]
+    refuses "char $kind just over $high" "$kind is $above, outside $low to $high" \
+        [list results::check $kind $above $kind]
+    passes "char $kind just inside both ends" [list apply {{kind low high} {
+        results::check $kind [expr {$low + 1e-6}] $kind
+        results::check $kind [expr {$high - 1e-6}] $kind
+    }} $kind $low $high]
+}
+
+# Record of a rising output on a 0.1 ns ramp: 30 ps delay, 50 ps transition
+namespace eval chartest {
+    variable edge {4.5e-11 7.5e-11 6e-11 9e-11 -1e-13 1.8 1e-09}
+}
+
+proc chartest::edge {changes} {
+    variable edge
+    set numbers $edge
+    dict for {index value} $changes {
+        lset numbers $index $value
+    }
+    return [results::edge $numbers 0.05 0.005 rise 1.8 {-1e-10 -1e-10} "edge"]
+}
+
+passes "char output settled within 2%" {
+    lassign [chartest::edge {5 1.7658}] delay transition
+    expect_near delay $delay 0.03
+    expect_near transition $transition 0.05
+}
+
+refuses "char output settled just outside 2%" {edge: the output is at 1.7622 V at the window's end*} {
+    chartest::edge {5 1.7622}
+}
+
+refuses "char input crossing off its ramp" {edge: the input crossed half the supply at 4.6e-11 s*} {
+    chartest::edge {0 4.6e-11}
+}
+
+refuses "char output crossing before its input moved" {edge: the output crossed half the supply at 1.9e-11 s*} {
+    chartest::edge {1 1.9e-11 2 1.8e-11}
+}
+
+refuses "char output crossings out of order" {edge: the output crossings at 20%, 50% and 80% are out of order} {
+    chartest::edge {2 9.5e-11}
+}
+
+refuses "char capacitance of the wrong sign" {rise capacitance of A (pF) is -*, outside 0 to 0.1} {
+    set records {cap {{A rise} {1e-14 0.0} {A fall} {1e-14 1.8}}}
+    results::capacitance records A Y {rise 0.0 fall 1.8} 1.8
+}
+
+# SLOWEST STATE
+
+namespace eval chartest {
+    # A is slower at entry (0 0) and B at (0 1), while B has the slower
+    # transition at (0 0) and A at (0 1)
+    variable state_a {
+        cell_rise {{0.05 0.07}} rise_transition {{0.04 0.10}} rise_power {{0.011 0.012}}
+        cell_fall {{0.03 0.09}} fall_transition {{0.06 0.08}} fall_power {{0.021 0.022}}
+    }
+    variable state_b {
+        cell_rise {{0.04 0.08}} rise_transition {{0.06 0.09}} rise_power {{0.013 0.014}}
+        cell_fall {{0.04 0.05}} fall_transition {{0.05 0.11}} fall_power {{0.023 0.024}}
+    }
+    variable slowest {
+        cell_rise {{0.05 0.08}} rise_transition {{0.06 0.10}} rise_power {{0.011 0.014}}
+        cell_fall {{0.04 0.09}} fall_transition {{0.06 0.11}} fall_power {{0.023 0.022}}
+    }
+}
+
+foreach {name first second} {"A before B" state_a state_b "B before A" state_b state_a} {
+    passes "char slowest state, $name" [list apply {{first second} {
+        set worst [results::slowest [list [set chartest::$first] [set chartest::$second]]]
+        dict for {table expected} $chartest::slowest {
+            chartest::expect_table $table [dict get $worst $table] $expected
+        }
+    }} $first $second]
+}
+
+passes "char slowest state of each entry from recorded arcs" {
+    chartest::small {} {
+        set result [results::combinational sky130_bl_sc_t16__gray_aoi_2 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__gray_aoi_2] [results::parse [chartest::text gray_aoi_2_states.log]]]
+    }
+    set arcs [lmap arc [dict get $result arcs] {
+        expr {[dict get $arc related_pin] eq "GU" ? $arc : [continue]}
+    }]
+    expect_equal "GU arcs" [lmap arc $arcs {dict get $arc when}] {{!PU & !GL} {!PU & GL} {PU & !GL} {}}
+    set worst [lindex $arcs end]
+    chartest::expect_table cell_rise [dict get $worst cell_rise] {{0.05 0.09} {0.07 0.12}}
+    chartest::expect_table rise_transition [dict get $worst rise_transition] {{0.06 0.12} {0.09 0.16}}
+    chartest::expect_table rise_power [dict get $worst rise_power] {{0.012 0.0111} {0.0132 0.0123}}
+    chartest::expect_table cell_fall [dict get $worst cell_fall] {{0.035 0.065} {0.07 0.08}}
+    chartest::expect_table fall_transition [dict get $worst fall_transition] {{0.05 0.11} {0.08 0.13}}
+    chartest::expect_table fall_power [dict get $worst fall_power] {{0.007 0.0061} {0.0052 0.0073}}
+    set single [lmap arc [dict get $result arcs] {
+        expr {[dict get $arc related_pin] eq "PU" ? [dict remove $arc when] : [continue]}
+    }]
+    expect_equal "PU arcs alike" [lindex $single 0] [lindex $single 1]
+}
+
+# FLIP-FLOP SEARCHES
+
+passes "char search takes the least offset that captures" {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        chartest::add_search records setup_rise 1 {
+            5e-10 1  -5e-10 0  0 1  -2.5e-10 0  -1.25e-10 1
+        }
+        expect_near setup [results::search records setup_rise 0 0 -5e-10 5e-10 1 1.8 setup] -0.125 1e-9
+    }
+}
+
+refuses "char search that does not capture at its far end" {setup does not capture at the far end*} {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        chartest::add_search records setup_rise 1 {
+            5e-10 0  -5e-10 0  0 1  -2.5e-10 0  -1.25e-10 1
+        }
+        results::search records setup_rise 0 0 -5e-10 5e-10 1 1.8 setup
+    }
+}
+
+refuses "char search that captures at its near end" {hold still captures at the near end*} {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        chartest::add_search records hold_rise 0 {
+            5e-10 1  -5e-10 1  0 1  -2.5e-10 0  -1.25e-10 1
+        }
+        results::search records hold_rise 0 0 -5e-10 5e-10 0 1.8 hold
+    }
+}
+
+refuses "char search that is not monotonic" {setup fails at 2.5e-10 s but captures at -1.25e-10 s*} {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        chartest::add_search records setup_rise 1 {
+            5e-10 1  -5e-10 0  0 1  2.5e-10 0  -1.25e-10 1
+        }
+        results::search records setup_rise 0 0 -5e-10 5e-10 1 1.8 setup
+    }
+}
+
+refuses "char search that ends wider than its steps" {setup ended * apart, wider than its *} {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        chartest::add_search records setup_rise 1 {
+            5e-10 1  -5e-10 0  0 1  -2.5e-10 0  -1.2e-10 1
+        }
+        results::search records setup_rise 0 0 -5e-10 5e-10 1 1.8 setup
+    }
+}
+
+foreach {name first second} {"0 wider" 3.0e-10 1.5e-10 "1 wider" 1.5e-10 3.0e-10} {
+    passes "char pulse width takes the wider level, $name" [string map [list FIRST $first SECOND $second] {
+        chartest::small {flipflop::steps 1 flipflop::widest 1e-09} {
+            set records {}
+            foreach stored {0 1} width {FIRST SECOND} {
+                foreach phase {high low} {
+                    chartest::add_search records mpw_${phase}_$stored [expr {1 - $stored}] \
+                        [list 1e-09 1 2.6e-11 0 $width 1]
+                }
+            }
+            expect_equal "widths" [results::pulse_widths records CLK 1.8] {high 0.3 low 0.3}
+        }
+    }]
+}
+
+foreach {name first second} {"stored 0 first" 1.2e-06 9e-07 "stored 1 first" 9e-07 1.2e-06} {
+    passes "char retention takes the shortest pause, $name" [string map [list FIRST $first SECOND $second] {
+        set records {
+            held {hold0_clk_high 0.8 hold1_clk_low 0.8}
+            lost {hold0_clk_low {-0.8 FIRST} hold1_clk_high {-0.8 SECOND}}
+        }
+        expect_near pause [results::pause records] 900 1e-6
+    }]
+}
+
+passes "char retention held through the window" {
+    set records {held {hold0_clk_high 0.8 hold0_clk_low 0.8 hold1_clk_high 0.8 hold1_clk_low 0.8}}
+    expect_near pause [results::pause records] 2000 1e-6
+}
+
+refuses "char retention lost just after the window" {retention case hold1_clk_high lost Q after 2.000001e-06 s*} {
+    set records {
+        held {hold0_clk_high 0.8 hold0_clk_low 0.8 hold1_clk_low 0.8}
+        lost {hold1_clk_high {-0.8 2.000001e-06}}
+    }
+    results::pause records
+}
+
+refuses "char retention case missing" {ngspice printed no result for retention case hold0_clk_low} {
+    set records {held {hold0_clk_high 0.8 hold1_clk_high 0.8 hold1_clk_low 0.8}}
+    results::pause records
+}
+
+# NGSPICE RUNS
+
+refuses "char without ngspice on the PATH" {ngspice is not on the PATH} {
+    set path $::env(PATH)
+    set ::env(PATH) /nonexistent
+    try {
+        char::run_ngspice [chartest::folder] [chartest::text no_crossing.sp]
+    } finally {
+        set ::env(PATH) $path
+    }
+}
+
+refuses "char ngspice time-out" {ngspice timed out after 1 s*} {
+    char::run_ngspice [chartest::folder] [chartest::text hang.sp] 1
+}
+
+refuses "char measure without a crossing" {ngspice failed (exit 0, *): *meas tran late when v(out)=2 rise=1 failed!*} {
+    char::run_ngspice [chartest::folder] [chartest::text no_crossing.sp]
+}
+
+refuses "char run aborted by ngspice" {ngspice failed (exit 0, log: aborted.log): doAnalyses: TRAN:  Timestep too small;*tran simulation(s) aborted} {
+    char::check_log [chartest::text aborted.log] 0 1800 aborted.log
+}
+
+passes "char inv_4 output passes the log check" {
+    char::check_log [chartest::text inv_4_tt.log] 0 1800 inv_4_tt.log
+}
+
+passes "char inv_4 on stand-in models" {
+    chartest::small {} {
+        set path [char::characterise sky130_bl_sc_t16__inv_4 tt [chartest::folder] \
+            [list netlists [file join $::root cells inv] models [chartest::stand_ins]]]
+    }
+    set result [results::load $path]
+    expect_equal "index_2" [dict get $result index_2] {0.005 0.05}
+    set arc [lindex [dict get $result arcs] 0]
+    expect_equal "arc" [dict get $arc sense] negative_unate
+    if {[lindex [dict get $arc cell_rise] 0 1] <= [lindex [dict get $arc cell_rise] 0 0]} {
+        error "cell_rise does not grow with the load: [dict get $arc cell_rise]"
+    }
+}
+
+passes "char dff_tspc_2 on stand-in models" {
+    chartest::small {flipflop::steps 3 flipflop::pause 2e-08} {
+        set path [char::characterise sky130_bl_sc_t16__dff_tspc_2 tt [chartest::folder] \
+            [list netlists [file join $::root cells dff_tspc] models [chartest::stand_ins]]]
+    }
+    set result [results::load $path]
+    set keys {cell corner vdd temp index_1 index_2 pins leakage cell_leakage arcs ff constraints}
+    expect_equal "keys" [dict keys $result] [list {*}$keys min_pulse_width lowest_clock_mhz]
+    expect_equal "clock" [dict get $result pins CLK clock] 1
+    foreach entry [dict get $result constraints] type {setup_rising hold_rising} {
+        expect_equal "constraint keys" [dict keys $entry] \
+            {pin related_pin type index_1 index_2 rise_constraint fall_constraint}
+        expect_equal "constraint type" [dict get $entry type] $type
+        expect_equal "constraint rows" [llength [dict get $entry rise_constraint]] 2
+    }
+    expect_near "lowest clock" [dict get $result lowest_clock_mhz] 25 1e-6
+}
+
+file delete -force $chartest::scratch

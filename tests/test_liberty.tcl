@@ -1,0 +1,627 @@
+# LIBERTY WRITER
+
+source [file join $::root char liberty.tcl]
+source [file join $::root char libread.tcl]
+
+namespace eval libtest {
+    variable cases [file join $::root tests cases char]
+    variable lef [file join $::root tests cases char lef]
+    variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] liberty_test_[pid]]
+    variable folders 0
+    variable aoi sky130_bl_sc_t16__demo_aoi_1
+    variable dff sky130_bl_sc_t16__demo_dff_1
+    variable tap sky130_bl_sc_t16__demo_tap_1
+    variable tt_lib sky130_bl_sc_t16__tt_025C_1v80.lib
+    variable ss_lib sky130_bl_sc_t16__ss_100C_1v60.lib
+}
+
+proc libtest::folder {} {
+    variable scratch
+    variable folders
+    set folder [file join $scratch [incr folders]]
+    file mkdir $folder
+    return $folder
+}
+
+proc libtest::case {cell} {
+    variable cases
+    return [file join $cases tt $cell.tcl]
+}
+
+proc libtest::load {cell} {
+    set channel [open [case $cell]]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [join [lrange $lines 1 end] \n]
+}
+
+proc libtest::save {folder result {name {}}} {
+    if {$name eq {}} {
+        set name [dict get $result cell]
+    }
+    set path [file join $folder $name.tcl]
+    set channel [open $path w]
+    puts $channel "# Test variant of a result of char/char.tcl"
+    puts $channel $result
+    close $channel
+    return $path
+}
+
+# Writes a variant of CELL's case, changed by SCRIPT, which sees the result
+# as the variable result.
+proc libtest::variant {folder cell script} {
+    set result [load $cell]
+    eval $script
+    return [save $folder $result]
+}
+
+proc libtest::build {results {corner tt}} {
+    variable lef
+    variable tt_lib
+    variable ss_lib
+    set name [expr {$corner eq "ss" ? $ss_lib : $tt_lib}]
+    return [liberty::write $corner [file join [folder] $name] $results $lef]
+}
+
+proc libtest::both {} {
+    variable aoi
+    variable dff
+    return [list [case $aoi] [case $dff]]
+}
+
+proc libtest::all {} {
+    variable tap
+    return [list {*}[both] [case $tap]]
+}
+
+proc libtest::text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Sets entry ROW COLUMN of table TABLE of arc INDEX.
+proc libtest::set_entry {result_name index table row column value} {
+    upvar 1 $result_name result
+    set arcs [dict get $result arcs]
+    set arc [lindex $arcs $index]
+    set rows [dict get $arc $table]
+    lset rows $row $column $value
+    dict set arc $table $rows
+    lset arcs $index $arc
+    dict set result arcs $arcs
+}
+
+proc libtest::set_constraint {result_name index key value} {
+    upvar 1 $result_name result
+    set constraints [dict get $result constraints]
+    set constraint [lindex $constraints $index]
+    dict set constraint {*}$key $value
+    lset constraints $index $constraint
+    dict set result constraints $constraints
+}
+
+proc libtest::refused_by_cli {arguments} {
+    global root
+    set command [list [info nameofexecutable] [file join $root char liberty.tcl] {*}$arguments]
+    if {![catch {exec {*}$command 2>@1} output]} {
+        error "liberty.tcl exited 0: $output"
+    }
+    return $output
+}
+
+# WRITTEN AND READ BACK
+
+passes "liberty of the two made-up cells reads back" {
+    set path [libtest::build [libtest::both]]
+    set library [libread::read $path]
+    expect_equal "library name" [lindex $library 2 0] sky130_bl_sc_t16__tt_025C_1v80
+    expect_equal time_unit [libread::attribute $library time_unit] 1ns
+    expect_equal capacitive_load_unit [libread::attribute $library capacitive_load_unit] {1 pf}
+    expect_equal leakage_power_unit [libread::attribute $library leakage_power_unit] 1nW
+    expect_equal slew_derate_from_library [libread::attribute $library slew_derate_from_library] 0.6
+    expect_equal slew_lower_threshold_pct_fall [libread::attribute $library slew_lower_threshold_pct_fall] 20.0
+    expect_equal default_max_transition [libread::attribute $library default_max_transition] 1.50000
+    expect_equal nom_voltage [libread::attribute $library nom_voltage] 1.80
+
+    set aoi [libread::named $library cell $libtest::aoi]
+    expect_equal "aoi area" [libread::attribute $aoi area] 20.019200
+    expect_equal "aoi leakage" [libread::attribute $aoi cell_leakage_power] 0.802300
+    expect_equal "aoi leakage states" [llength [libread::groups $aoi leakage_power]] 8
+    expect_equal "aoi A capacitance" [libread::attribute [libread::named $aoi pin A] rise_capacitance] 0.003180
+    set output [libread::named $aoi pin Y]
+    expect_equal "aoi function" [libread::attribute $output function] "!(A | (B & C))"
+    set timings [libread::groups $output timing]
+    expect_equal "aoi timing groups" [llength $timings] 6
+    expect_equal "aoi first when" [libread::attribute [lindex $timings 0] when] "!B & !C"
+    expect_equal "aoi default arc has no when" [libread::has [lindex $timings 3] when] 0
+    set table [libread::table $library [lindex [libread::groups [lindex $timings 1] cell_fall] 0] cell_fall]
+    expect_equal "cell_fall of A when !B & C, row 2 column 3" [lindex [dict get $table values] 1 2] 0.04910
+    expect_equal "internal power groups" [llength [libread::groups $output internal_power]] 6
+
+    set dff [libread::named $library cell $libtest::dff]
+    expect_equal "dff second leakage state" [libread::attribute [lindex [libread::groups $dff leakage_power] 1] when] "!D & !CLK & Q"
+    expect_equal "dff clocked_on" [libread::attribute [lindex [libread::groups $dff ff] 0] clocked_on] CLK
+    set clock [libread::named $dff pin CLK]
+    expect_equal "CLK clock" [libread::attribute $clock clock] true
+    expect_equal "CLK min_pulse_width_low" [libread::attribute $clock min_pulse_width_low] 0.12870
+    set types [lmap timing [libread::groups [libread::named $dff pin D] timing] {libread::attribute $timing timing_type}]
+    expect_equal "D constraints" $types {setup_rising hold_rising}
+    set hold [lindex [libread::groups [libread::named $dff pin D] timing] 1]
+    set table [libread::table $library [lindex [libread::groups $hold rise_constraint] 0] hold]
+    expect_equal "hold rise, row 3 column 1" [lindex [dict get $table values] 2 0] 0.00724
+    expect_equal "Q timing type" [libread::attribute [lindex [libread::groups [libread::named $dff pin Q] timing] 0] timing_type] rising_edge
+    if {![string match "*/\\* lowest clock frequency 0.333 MHz*" [libtest::text $path]]} {
+        error "the lowest clock frequency is not stated"
+    }
+}
+
+passes "liberty cell without logic has only its area and supply pins" {
+    set library [libread::read [libtest::build [libtest::all]]]
+    set tap [libread::named $library cell $libtest::tap]
+    expect_equal "tap items" [lmap item [lindex $tap 3] {lrange $item 0 1}] \
+        {{attribute area} {group pg_pin} {group pg_pin}}
+    expect_equal "tap area" [libread::attribute $tap area] 2.502400
+    expect_equal "tap VSS" [libread::attribute [libread::named $tap pg_pin VSS] pg_type] primary_ground
+}
+
+refuses "liberty cell without pins but a leakage state" {*demo_tap_1.tcl has no pins, but leakage} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::tap {dict lappend result leakage {when {} value 0.1}}]]
+}
+
+refuses "liberty library of cells without logic only" {no result has timing tables} {
+    libtest::build [list [libtest::case $libtest::tap]]
+}
+
+refuses "liberty cell without pins but an arc" {*demo_tap_1.tcl has no pins, but arcs} {
+    set folder [libtest::folder]
+    set arc [lindex [dict get [libtest::load $libtest::aoi] arcs] 3]
+    libtest::build [list [libtest::variant $folder $libtest::tap [list dict set result arcs [list [dict replace $arc pin Y related_pin A]]]]]
+}
+
+refuses "liberty output without an arc" {*demo_aoi_1.tcl output Y has no arc} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result arcs {}}]]
+}
+
+passes "liberty first line names its writer" {
+    set path [libtest::build [libtest::both]]
+    set first [lindex [split [libtest::text $path] \n] 0]
+    if {![string match "/\\* Written by char/liberty.tcl*" $first]} {
+        error "first line is '$first'"
+    }
+}
+
+passes "liberty at ss takes the corner's conditions" {
+    set folder [libtest::folder]
+    set results {}
+    foreach cell [list $libtest::aoi $libtest::dff] {
+        lappend results [libtest::variant $folder $cell {dict set result corner ss; dict set result vdd 1.6; dict set result temp 100}]
+    }
+    set library [libread::read [libtest::build $results ss]]
+    expect_equal "library name" [lindex $library 2 0] sky130_bl_sc_t16__ss_100C_1v60
+    set conditions [lindex [libread::groups $library operating_conditions] 0]
+    expect_equal "conditions name" [lindex $conditions 2 0] ss_100C_1v60
+    expect_equal voltage [libread::attribute $conditions voltage] 1.60
+    expect_equal temperature [libread::attribute $conditions temperature] 100.0
+    expect_equal "VDD voltage_map" [libread::attribute $library voltage_map] {VDD 1.60}
+}
+
+passes "liberty rebuilt from results in either order is the same file" {
+    set first [libtest::text [libtest::build [libtest::both]]]
+    set second [libtest::text [libtest::build [lreverse [libtest::both]]]]
+    expect_equal "second build" [string equal $first $second] 1
+}
+
+passes "liberty figures are printed at their fixed precision" {
+    set folder [libtest::folder]
+    set path [libtest::variant $folder $libtest::aoi {
+        libtest::set_entry result 0 cell_rise 0 0 0.123456789
+        libtest::set_entry result 0 rise_power 0 0 -0.0000001
+        dict set result pins A capacitance 0.0012345678
+        dict set result cell_leakage 0.12345678
+    }]
+    set library [libread::read [libtest::build [list $path]]]
+    set cell [libread::named $library cell $libtest::aoi]
+    expect_equal capacitance [libread::attribute [libread::named $cell pin A] capacitance] 0.001235
+    expect_equal cell_leakage_power [libread::attribute $cell cell_leakage_power] 0.123457
+    set output [libread::named $cell pin Y]
+    set timing [lindex [libread::groups $output timing] 0]
+    set table [libread::table $library [lindex [libread::groups $timing cell_rise] 0] cell_rise]
+    expect_equal "cell_rise" [lindex [dict get $table values] 0 0] 0.12346
+    set power [lindex [libread::groups $output internal_power] 0]
+    set table [libread::table $library [lindex [libread::groups $power rise_power] 0] rise_power]
+    expect_equal "tiny negative energy" [lindex [dict get $table values] 0 0] 0.000000
+}
+
+# Negative internal energy is legal, a negative delay or transition is not
+passes "liberty accepts a delay and a transition of 0" {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        libtest::set_entry result 0 cell_rise 0 0 0
+        libtest::set_entry result 0 fall_transition 0 0 0.0
+    }]]
+}
+
+passes "liberty accepts a negative energy" {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {libtest::set_entry result 2 fall_power 6 6 -0.0042}]]
+}
+
+# TABLES
+
+foreach {table row column value} {
+    cell_rise 0 0 -0.00001
+    cell_fall 6 6 -0.00001
+    rise_transition 3 4 -0.00001
+    fall_transition 0 6 -0.00001
+} {
+    refuses "liberty $table of -0.00001" "*$table is -0.00001, below 0" [list apply {{table row column value} {
+        set folder [libtest::folder]
+        libtest::build [list [libtest::variant $folder $libtest::aoi [list libtest::set_entry result 1 $table $row $column $value]]]
+    }} $table $row $column $value]
+}
+
+foreach {name value pattern} {
+    "text" 0.1x "*not a number: '0.1x'"
+    "NaN" NaN "*not a number: 'NaN'"
+    "Inf" Inf "*not a number: 'Inf'"
+    "hexadecimal" 0x10 "*not a number: '0x10'"
+    "empty" {} "*not a number: ''"
+} {
+    refuses "liberty cell_rise entry $name" $pattern [list apply {{value} {
+        set folder [libtest::folder]
+        libtest::build [list [libtest::variant $folder $libtest::aoi [list libtest::set_entry result 0 cell_rise 3 3 $value]]]
+    }} $value]
+}
+
+refuses "liberty energy entry text" {*rise_power is not a number*} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {libtest::set_entry result 0 rise_power 2 2 high}]]
+}
+
+refuses "liberty table of 6 rows" {*cell_fall has 6 rows, expected 7} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        lset arcs 0 [dict replace [lindex $arcs 0] cell_fall [lrange [dict get [lindex $arcs 0] cell_fall] 0 5]]
+        dict set result arcs $arcs
+    }]]
+}
+
+refuses "liberty table of 8 rows" {*rise_power has 8 rows, expected 7} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        set rows [dict get [lindex $arcs 5] rise_power]
+        lset arcs 5 [dict replace [lindex $arcs 5] rise_power [linsert $rows end [lindex $rows end]]]
+        dict set result arcs $arcs
+    }]]
+}
+
+refuses "liberty row of 8 columns" {*rise_transition row 7 has 8 columns, expected 7} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        libtest::set_entry result 0 rise_transition 6 7 0.9
+    }]]
+}
+
+refuses "liberty row of 6 columns" {*cell_rise row 1 has 6 columns, expected 7} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        set rows [dict get [lindex $arcs 0] cell_rise]
+        lset rows 0 [lrange [lindex $rows 0] 0 5]
+        lset arcs 0 [dict replace [lindex $arcs 0] cell_rise $rows]
+        dict set result arcs $arcs
+    }]]
+}
+
+refuses "liberty index_1 of 8 entries" {*index_1 must hold 7 values} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict lappend result index_1 2.0}]]
+}
+
+refuses "liberty index_2 of 6 entries" {*index_2 must hold 7 values} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result index_2 [lrange [dict get $result index_2] 0 5]}]]
+}
+
+refuses "liberty index_1 not increasing" {*index_1 is not increasing (0.2 then 0.2)} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result index_1 {0.01 0.03 0.08 0.2 0.2 1.0 1.5}}]]
+}
+
+refuses "liberty index_2 starting at 0" {*index_2 entry is 0, it must be positive} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result index_2 {0 0.002 0.005 0.012 0.03 0.07 0.15}}]]
+}
+
+refuses "liberty constraint table of 2 rows" {*setup_rising CLK -> D fall_constraint has 2 rows, expected 3} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {
+        libtest::set_constraint result 0 fall_constraint {{0.05 0.07 0.13} {0.05 0.06 0.12}}
+    }]]
+}
+
+refuses "liberty constraint row of 4 columns" {*hold_rising CLK -> D rise_constraint row 2 has 4 columns, expected 3} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {
+        libtest::set_constraint result 1 rise_constraint {{0.01 0.02 0.03} {0.01 0.02 0.03 0.04} {0.01 0.02 0.03}}
+    }]]
+}
+
+refuses "liberty constraint index of 4 entries" {*hold_rising CLK -> D index_2 must hold 3 values} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {
+        libtest::set_constraint result 1 index_2 {0.03 0.2 0.8 1.2}
+    }]]
+}
+
+refuses "liberty constraint entry text" {*setup_rising CLK -> D rise_constraint is not a number: 'x'} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {
+        libtest::set_constraint result 0 rise_constraint {{0.01 0.02 0.03} {0.01 x 0.03} {0.01 0.02 0.03}}
+    }]]
+}
+
+refuses "liberty cells on two delay grids" {*demo_dff_1 has another delay grid than sky130_bl_sc_t16__demo_aoi_1} {
+    set folder [libtest::folder]
+    set dff [libtest::variant $folder $libtest::dff {dict set result index_2 {0.0005 0.002 0.005 0.012 0.03 0.07 0.16}}]
+    libtest::build [list [libtest::case $libtest::aoi] $dff]
+}
+
+passes "liberty grids equal in value but written otherwise are one grid" {
+    set folder [libtest::folder]
+    set dff [libtest::variant $folder $libtest::dff {dict set result index_1 {0.010 0.03 0.08 0.20 0.5 1 1.50}}]
+    libtest::build [list [libtest::case $libtest::aoi] $dff]
+}
+
+# PIN FIGURES
+
+passes "liberty capacitance of 0.000001 pF" {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result pins B fall_capacitance 0.000001}]]
+}
+
+refuses "liberty capacitance of 0" {*pin B fall_capacitance is 0, it must be positive} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result pins B fall_capacitance 0}]]
+}
+
+refuses "liberty max_capacitance of 0" {*pin Y max_capacitance is 0, it must be positive} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result pins Y max_capacitance 0}]]
+}
+
+passes "liberty leakage of 0" {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result cell_leakage 0}]]
+}
+
+refuses "liberty leakage of -0.000001" {*leakage 'A & B & C' is -0.000001, below 0} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set states [dict get $result leakage]
+        lset states 7 {when "A & B & C" value -0.000001}
+        dict set result leakage $states
+    }]]
+}
+
+refuses "liberty min_pulse_width of 0" {*min_pulse_width high of CLK is 0, it must be positive} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {dict set result min_pulse_width CLK high 0}]]
+}
+
+refuses "liberty lowest clock frequency of 0" {*lowest_clock_mhz is 0, it must be positive} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {dict set result lowest_clock_mhz 0}]]
+}
+
+refuses "liberty function naming no pin" {*pin Y function names 'D', which is not one of: A, B, C} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result pins Y function "!(A | (B & D))"}]]
+}
+
+refuses "liberty function with an open parenthesis" {*function has an unmatched '('*} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result pins Y function "!(A | (B & C)"}]]
+}
+
+refuses "liberty leakage state of a combinational cell naming its output" {*leakage when names 'Y', which is not one of: A, B, C} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set states [dict get $result leakage]
+        lset states 0 {when "!A & !B & !C & Y" value 0.8421}
+        dict set result leakage $states
+    }]]
+}
+
+refuses "liberty when naming the output" {*arc A -> Y when names 'Y'*} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        lset arcs 1 [dict replace [lindex $arcs 1] when "!B & Y"]
+        dict set result arcs $arcs
+    }]]
+}
+
+# ARCS
+
+refuses "liberty side states without a default arc" {*arc A -> Y has no arc with an empty when} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        dict set result arcs [lreplace [dict get $result arcs] 3 3]
+    }]]
+}
+
+refuses "liberty arc given twice" {*arc A -> Y when B & !C is given twice} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        dict set result arcs [linsert $arcs 3 [lindex $arcs 2]]
+    }]]
+}
+
+refuses "liberty arc of unknown sense" {*arc A -> Y: unknown sense 'negative'} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        lset arcs 3 [dict replace [lindex $arcs 3] sense negative]
+        dict set result arcs $arcs
+    }]]
+}
+
+refuses "liberty rising_edge arc from a data pin" {*arc D -> Q: a rising_edge arc must start at a clock pin} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {
+        set arcs [dict get $result arcs]
+        lset arcs 0 [dict replace [lindex $arcs 0] related_pin D]
+        dict set result arcs $arcs
+    }]]
+}
+
+refuses "liberty flip-flop without hold" {*demo_dff_1.tcl has no hold_rising constraint of D against CLK} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {
+        dict set result constraints [lrange [dict get $result constraints] 0 0]
+    }]]
+}
+
+# RESULT FILES
+
+refuses "liberty missing result file" {result file */nothing_here.tcl does not exist} {
+    libtest::build [list [file join [libtest::folder] nothing_here.tcl]]
+}
+
+refuses "liberty result with unbalanced braces" {*demo_aoi_1.tcl is garbled: it is not a Tcl list} {
+    set path [file join [libtest::folder] $libtest::aoi.tcl]
+    set text [libtest::text [libtest::case $libtest::aoi]]
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 end-400]
+    close $channel
+    libtest::build [list $path]
+}
+
+refuses "liberty result of an odd number of words" {*demo_aoi_1.tcl is not a dict} {
+    libtest::build [list [libtest::save [libtest::folder] "[libtest::load $libtest::aoi] stray" $libtest::aoi]]
+}
+
+refuses "liberty result without its comment line" {*the first line is not a comment naming its writer} {
+    set path [file join [libtest::folder] $libtest::aoi.tcl]
+    set channel [open $path w]
+    puts $channel [libtest::load $libtest::aoi]
+    close $channel
+    libtest::build [list $path]
+}
+
+refuses "liberty result without arcs" {*demo_aoi_1.tcl has no 'arcs'} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict unset result arcs}]]
+}
+
+refuses "liberty result with an unknown key" {*demo_aoi_1.tcl has an unknown key 'max_transition'} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result max_transition 1.5}]]
+}
+
+refuses "liberty result of another cell's name" {*holds cell sky130_bl_sc_t16__demo_aoi_1, but the file is named after another cell} {
+    set result [libtest::load $libtest::aoi]
+    libtest::build [list [libtest::save [libtest::folder] $result sky130_bl_sc_t16__demo_aoi_2]]
+}
+
+refuses "liberty two results for one cell" {two results for sky130_bl_sc_t16__demo_aoi_1:*} {
+    set copy [libtest::save [libtest::folder] [libtest::load $libtest::aoi]]
+    libtest::build [list [libtest::case $libtest::aoi] [libtest::case $libtest::dff] $copy]
+}
+
+refuses "liberty cell without a LEF" {no LEF for sky130_bl_sc_t16__demo_nor_1:*} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result cell sky130_bl_sc_t16__demo_nor_1}]]
+}
+
+refuses "liberty without result files" {no result file given} {
+    libtest::build {}
+}
+
+# CORNERS
+
+refuses "liberty result of ss in the tt library" {*is of corner 'ss', not tt} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result corner ss; dict set result vdd 1.6; dict set result temp 100}]]
+}
+
+refuses "liberty tt library named as ss" {sky130_bl_sc_t16__ss_100C_1v60.lib does not match corner tt, *} {
+    liberty::write tt [file join [libtest::folder] sky130_bl_sc_t16__ss_100C_1v60.lib] [libtest::both] $libtest::lef
+}
+
+refuses "liberty unknown corner" {unknown corner 'nokit', expected one of: tt, ss} {
+    liberty::write nokit [file join [libtest::folder] sky130_bl_sc_t16__nokit.lib] [libtest::both] $libtest::lef
+}
+
+refuses "liberty vdd 1.800002 at tt" {*vdd 1.800002 V is not the 1.80 V of corner tt} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result vdd 1.800002}]]
+}
+
+passes "liberty vdd 1.8000005 at tt" {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result vdd 1.8000005}]]
+}
+
+refuses "liberty temp 24.999998 at tt" {*temp 24.999998 C is not the 25 C of corner tt} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result temp 24.999998}]]
+}
+
+# COMMAND LINE
+
+passes "liberty command refuses with a message and no library" {
+    set folder [libtest::folder]
+    set out [file join $folder $libtest::tt_lib]
+    set output [libtest::refused_by_cli [list -lef $libtest::lef tt $out [libtest::case $libtest::aoi] [file join $folder missing.tcl]]]
+    if {![string match "liberty.tcl: result file *missing.tcl does not exist*" $output]} {
+        error "message is '$output'"
+    }
+    if {[file exists $out]} {
+        error "a refused run left $out"
+    }
+}
+
+passes "liberty command writes a library" {
+    set out [file join [libtest::folder] $libtest::tt_lib]
+    exec [info nameofexecutable] [file join $::root char liberty.tcl] -lef $libtest::lef tt $out {*}[libtest::both]
+    libread::read $out
+}
+
+# TOOLS
+
+# Our own reading of the written library, not signoff's liberty check
+passes "liberty read by OpenSTA and Yosys without a warning" {
+    foreach tool {sta yosys} {
+        if {[auto_execok $tool] eq {}} {
+            error "$tool is not on the PATH"
+        }
+    }
+    set path [libtest::build [libtest::all]]
+    set script [file join [file dirname $path] read.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty [list $path]"
+    puts $channel {puts "cells [llength [get_lib_cells */*]]"}
+    close $channel
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    if {[regexp -nocase -line {^.*(warning|error).*$} $output line]} {
+        error "OpenSTA: $line"
+    }
+    if {![string match "*cells 3*" $output]} {
+        error "OpenSTA did not read three cells: $output"
+    }
+    set output [exec yosys -q -p "read_liberty -lib [list $path]" 2>@1]
+    if {[string trim $output] ne {}} {
+        error "Yosys: $output"
+    }
+}
+
+file delete -force $libtest::scratch

@@ -1,0 +1,276 @@
+# SPECIFY WRITER
+
+source [file join $::root char liberty.tcl]
+source [file join $::root char specify.tcl]
+
+namespace eval spectest {
+    variable cases [file join $::root tests cases char]
+    variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] specify_test_[pid]]
+    variable folders 0
+    variable aoi sky130_bl_sc_t16__demo_aoi_1
+    variable dff sky130_bl_sc_t16__demo_dff_1
+    variable tap sky130_bl_sc_t16__demo_tap_1
+}
+
+proc spectest::folder {} {
+    variable scratch
+    variable folders
+    set folder [file join $scratch [incr folders]]
+    file mkdir $folder
+    return $folder
+}
+
+proc spectest::text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spectest::save {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc spectest::models {} {
+    variable cases
+    variable aoi
+    variable dff
+    return [list [file join $cases verilog $aoi.v] [file join $cases verilog $dff.v]]
+}
+
+# Liberty of the made-up cells, from the result files changed by SCRIPT,
+# which sees each result as the variable result.
+proc spectest::library {{script {}}} {
+    variable cases
+    variable aoi
+    variable dff
+    set folder [folder]
+    set results {}
+    foreach cell [list $aoi $dff] {
+        set path [file join $cases tt $cell.tcl]
+        if {$script ne {}} {
+            set lines [split [text $path] \n]
+            set result [join [lrange $lines 1 end] \n]
+            eval $script
+            set path [save [file join $folder $cell.tcl] "# Test variant\n$result\n"]
+        }
+        lappend results $path
+    }
+    return [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results [file join $cases lef]]
+}
+
+proc spectest::expect_line {path line} {
+    set lines [lmap each [split [text $path] \n] {string trim $each}]
+    if {$line ni $lines} {
+        error "[file tail $path] has no line '$line'"
+    }
+}
+
+# WRITTEN MODELS
+
+passes "specify delays are the middle entries of the tables" {
+    set written [specify::write [spectest::library] [spectest::folder] [spectest::models]]
+    set aoi [lindex $written 0]
+    spectest::expect_line $aoi {if (!B & !C) (A => Y) = (0.15200, 0.12000);}
+    spectest::expect_line $aoi {if (!B & C) (A => Y) = (0.15510, 0.12310);}
+    spectest::expect_line $aoi {if (B & !C) (A => Y) = (0.15370, 0.12170);}
+    spectest::expect_line $aoi {(A => Y) = (0.15510, 0.12310);}
+    spectest::expect_line $aoi {(C => Y) = (0.15840, 0.12640);}
+    spectest::expect_line $aoi "// Path delays: Liberty entries at 0.20000 ns input transition (index_1 entry 4 of 7)"
+    spectest::expect_line $aoi "// and 0.012000 pF load (index_2 entry 4 of 7)"
+}
+
+# One entry is made unlike every other, so a neighbour taken instead shows
+passes "specify takes row 4 and column 4 of a 7 x 7 table" {
+    set lib [spectest::library {
+        if {[dict get $result cell] eq $spectest::aoi} {
+            set arcs [dict get $result arcs]
+            set arc [lindex $arcs 4]
+            foreach {table value} {cell_rise 0.43210 cell_fall 0.34560} {
+                set rows [dict get $arc $table]
+                lset rows 3 3 $value
+                dict set arc $table $rows
+            }
+            lset arcs 4 $arc
+            dict set result arcs $arcs
+        }
+    }]
+    set written [specify::write $lib [spectest::folder] [spectest::models]]
+    spectest::expect_line [lindex $written 0] {(B => Y) = (0.43210, 0.34560);}
+}
+
+passes "specify flip-flop path, setup and hold" {
+    set written [specify::write [spectest::library] [spectest::folder] [spectest::models]]
+    set dff [lindex $written 1]
+    spectest::expect_line $dff {(posedge CLK => (Q : D)) = (0.21300, 0.18100);}
+    spectest::expect_line $dff {$setup(posedge D, posedge CLK, 0.05433);}
+    spectest::expect_line $dff {$setup(negedge D, posedge CLK, 0.06598);}
+    spectest::expect_line $dff {$hold(posedge CLK, posedge D, -0.02201);}
+    spectest::expect_line $dff {$hold(posedge CLK, negedge D, 0.02367);}
+    spectest::expect_line $dff "// Setup and hold: entries at 0.20000 ns clock transition (index_1 entry 2 of 3)"
+    spectest::expect_line $dff "// and 0.20000 ns data transition (index_2 entry 2 of 3)"
+}
+
+passes "specify model keeps its source below the writer's line" {
+    set lib [spectest::library]
+    set written [specify::write $lib [spectest::folder] [spectest::models]]
+    foreach path $written model [spectest::models] {
+        set lines [split [spectest::text $path] \n]
+        expect_equal "first line" [lindex $lines 0] "// Written by char/specify.tcl from [file tail $lib]"
+        set text [join [lrange $lines 1 end] \n]
+        regsub {\n[^\n]*// Path delays.*endspecify} $text {} text
+        expect_equal "[file tail $path] without its specify block" $text [spectest::text $model]
+    }
+}
+
+passes "specify model without logic is written without a specify block" {
+    set folder [spectest::folder]
+    set results [lmap cell [list $spectest::aoi $spectest::dff $spectest::tap] {file join $spectest::cases tt $cell.tcl}]
+    set lib [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results [file join $spectest::cases lef]]
+    set model [file join $spectest::cases verilog $spectest::tap.v]
+    set written [specify::write $lib $folder [list $model]]
+    expect_equal "tap model" [spectest::text [lindex $written 0]] \
+        "// Written by char/specify.tcl from [file tail $lib]\n[spectest::text $model]"
+}
+
+passes "specify expressions in Verilog" {
+    set inputs {A B C}
+    expect_equal "implied AND" [specify::expression "A B" $inputs test] "A & B"
+    expect_equal "star and plus" [specify::expression "A*!B+C" $inputs test] "A & !B | C"
+    expect_equal "parentheses" [specify::expression "!(A | B) C" $inputs test] "!(A | B) & C"
+    expect_equal "constant" [specify::expression "A & 1" $inputs test] "A & 1'b1"
+}
+
+refuses "specify expression with a postfix NOT" {*cannot be written in Verilog: 'A' & B'} {
+    specify::expression "A' & B" {A B} test
+}
+
+refuses "specify expression naming no input" {*names 'Y', which is no input of the model} {
+    specify::expression "!A & Y" {A B} test
+}
+
+# Icarus Verilog takes path delays only with -gspecify, and prints a warning
+# for each timing check, which it does not support.
+passes "specify models simulate in Icarus Verilog with their table delays" {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq {}} {
+            error "$tool is not on the PATH"
+        }
+    }
+    set folder [spectest::folder]
+    set written [specify::write [spectest::library] $folder [spectest::models]]
+    set testbench [file join $spectest::cases specify_testbench.v]
+    foreach defines {{} -DUSE_POWER_PINS} {
+        set program [file join $folder testbench.vvp]
+        set output [exec iverilog -gspecify {*}$defines -o $program $testbench {*}$written 2>@1]
+        foreach line [split $output \n] {
+            if {$line ne {} && ![string match "*warning: Timing checks are not supported.*" $line]} {
+                error "iverilog: $line"
+            }
+        }
+        set output [exec vvp -n $program]
+        foreach {name delay} {
+            A_Y_fall_B0_C0 0.120
+            A_Y_rise_B0_C1 0.155
+            A_Y_fall_B1_C0 0.122
+            C_Y_rise 0.158
+            CLK_Q_rise 0.213
+            CLK_Q_fall 0.181
+        } {
+            if {![regexp -line "^$name (\\S+)$" $output -> measured]} {
+                error "the testbench printed no $name: $output"
+            }
+            expect_near "$name ($defines)" $measured $delay 0.0005
+        }
+    }
+}
+
+# INPUTS
+
+refuses "specify missing Liberty file" {Liberty file */none.lib does not exist} {
+    specify::write [file join [spectest::folder] none.lib] [spectest::folder] [spectest::models]
+}
+
+refuses "specify truncated Liberty file" {*.lib ends inside a group} {
+    set text [spectest::text [spectest::library]]
+    set end [string first "    cell (\"$spectest::dff\")" $text]
+    set path [spectest::save [file join [spectest::folder] cut.lib] [string range $text 0 [expr {$end - 1}]]]
+    specify::write $path [spectest::folder] [spectest::models]
+}
+
+refuses "specify Liberty with a stray word" {*.lib line 5: '#' is followed by 'time_unit', not ':' or '('} {
+    set lines [split [spectest::text [spectest::library]] \n]
+    set lines [linsert $lines 4 "    # time_unit"]
+    set path [spectest::save [file join [spectest::folder] stray.lib] [join $lines \n]]
+    specify::write $path [spectest::folder] [spectest::models]
+}
+
+refuses "specify Liberty with a table value that is no number" {*cell_rise values holds '0.1x5', which is not a number} {
+    set text [spectest::text [spectest::library]]
+    regsub {0\.15200} $text {0.1x5} text
+    set path [spectest::save [file join [spectest::folder] bad.lib] $text]
+    specify::write $path [spectest::folder] [spectest::models]
+}
+
+refuses "specify Liberty with an unmatched quote" {*.lib line 5: cannot read '"'} {
+    set lines [split [spectest::text [spectest::library]] \n]
+    set lines [linsert $lines 4 "    \"time_unit : 1ns;"]
+    set path [spectest::save [file join [spectest::folder] quote.lib] [join $lines \n]]
+    specify::write $path [spectest::folder] [spectest::models]
+}
+
+refuses "specify Liberty with a short row" {*cell_rise has a row of 6 values for 7 entries of index_2} {
+    set text [spectest::text [spectest::library]]
+    regsub {0\.15200, } $text {} text
+    set path [spectest::save [file join [spectest::folder] short.lib] $text]
+    specify::write $path [spectest::folder] [spectest::models]
+}
+
+refuses "specify negative delay at the chosen entry" {*cell_fall has a negative delay (-0.12000) at the chosen entry} {
+    set text [spectest::text [spectest::library]]
+    regsub {0\.12000} $text {-0.12000} text
+    set path [spectest::save [file join [spectest::folder] negative.lib] $text]
+    specify::write $path [spectest::folder] [spectest::models]
+}
+
+refuses "specify model of a cell not in the library" {sky130_bl_sc_t16__inv_4 is not a cell of *} {
+    specify::write [spectest::library] [spectest::folder] \
+        [list [file join $::root cells inv sky130_bl_sc_t16__inv_4.v]]
+}
+
+refuses "specify model without a pin of the Liberty" {*demo_aoi_1 pin C is no port of the Verilog model} {
+    set text [spectest::text [lindex [spectest::models] 0]]
+    regsub {,\n    input  C} $text {} text
+    regsub {and \(carry, B, C\)} $text {and (carry, B, 1'b1)} text
+    set model [spectest::save [file join [spectest::folder] $spectest::aoi.v] $text]
+    specify::write [spectest::library] [spectest::folder] [list $model]
+}
+
+refuses "specify missing model" {Verilog model */none.v does not exist} {
+    specify::write [spectest::library] [spectest::folder] [list [file join [spectest::folder] none.v]]
+}
+
+refuses "specify two models of one cell" {two models of sky130_bl_sc_t16__demo_aoi_1} {
+    set model [lindex [spectest::models] 0]
+    specify::write [spectest::library] [spectest::folder] [list $model $model]
+}
+
+passes "specify command refuses a missing Liberty file with a message" {
+    set folder [spectest::folder]
+    set command [list [info nameofexecutable] [file join $::root char specify.tcl] \
+        [file join $folder none.lib] $folder {*}[spectest::models]]
+    if {![catch {exec {*}$command 2>@1} output]} {
+        error "specify.tcl exited 0: $output"
+    }
+    if {![string match "specify.tcl: Liberty file *none.lib does not exist*" $output]} {
+        error "message is '$output'"
+    }
+    if {[glob -nocomplain -directory $folder *.v] ne {}} {
+        error "a refused run wrote a model"
+    }
+}
+
+file delete -force $spectest::scratch

@@ -8,7 +8,8 @@ On a fresh machine, from the project's root:
 
 | command | does |
 |---|---|
-| `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted |
+| `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted, characterises every cell at tt and ss into build/lib, and writes the Verilog models with specify delays into build/verilog |
+| `make copy-views` | copies build/lib/*.lib and build/verilog/*.v into the committed lib/ and verilog/ |
 | `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml, and prints signoff/pending |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
@@ -22,6 +23,7 @@ On a fresh machine, from the project's root:
 | Netgen, KLayout | LVS and DRC, called by signoff |
 | ngspice 45 | benches |
 | Tcl 8.6 (`tclsh`), GNU make | build and unit tests |
+| Icarus Verilog, OpenSTA, Yosys | unit tests of the Liberty and specify writers |
 | sky130A under `$PDK_ROOT` | device models, Magic technology, DRC decks |
 
 A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pending holds rows, which means that every failure it found is a listed, unmet item. It is not signed off. signoff/pcell.toml, which judges the PCell layer on its test structures, must end in SIGNOFF PASS.
@@ -38,7 +40,7 @@ A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pendin
 | sky130_bl_sc_t16__black_oai_2 | G = !(GUN & (PUN \| GLN)), P = !(PUN \| PLN) | 22 | 55.053 |
 | sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 12 | 30.029 |
 
-The rest of the plan (template cells, release 2 and 3 cells, characterisation, the routed block) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 holds its state on charge, and its lowest clock frequency at tt and ss is 333 kHz.
+The rest of the plan (template cells, release 2 and 3 cells, the study, the routed block) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 holds its state on charge, so its clock must run at 0.339 MHz or faster (ss), as its Liberty cell states.
 
 ## Layout of the repository
 
@@ -47,6 +49,8 @@ The rest of the plan (template cells, release 2 and 3 cells, characterisation, t
 | tech/ | the PCell procedures, the row template, the prefix-cell cores and the Magic scripts that drive them |
 | cells/FUNCTION/ | one layout script per function, and each cell's SPICE schematic and Verilog |
 | lef/ | the site definition and the committed LEF abstracts (held equal to the rebuilt ones) |
+| char/ | the characteriser, the Liberty writer and the specify writer (doc/characterisation.md) |
+| lib/, verilog/ | the committed Liberty files and Verilog models with specify delays, copied from build/ by `make copy-views` |
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/ | unit tests of our own Tcl code and benches, the PCell test structures in tests/cases/pcell/, and the planted faults in tests/faults/ |

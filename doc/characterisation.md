@@ -15,6 +15,104 @@ One ngspice process characterises one cell at one corner, with a single instance
 
 Input edges are straight ramps. Delays are taken at 50% of the supply, and transitions between 20% and 80%, scaled by 1/0.6 to the full ramp, which is what the Liberty header states with `slew_derate_from_library : 0.6`. The index of input transitions is therefore the full ramp time.
 
+## Measurement
+
+Every figure is printed by ngspice as a `CHAR` line and read back by char/char.tcl, which fails the run on an `Error` or `failed!` line, a time-out, a missing, repeated, garbled or non-numeric record, or a value outside the ranges below. Nothing is written until the whole cell has passed, so a failed run leaves no result file.
+
+| figure | range (both ends excluded) |
+|---|---|
+| delay | -1 to 5 ns |
+| transition | 0 to 5 ns |
+| internal energy | -0.5 to 5 pJ |
+| pin capacitance | 0 to 0.1 pF |
+| leakage | 0 to 10000 nW |
+| setup and hold | -1 to 1 ns |
+| pulse width | 0 to 1 ns |
+
+### Grid
+
+| table | entries |
+|---|---|
+| input transition (ns) | 0.01, 0.025, 0.05, 0.1, 0.2, 0.5, 1.2 |
+| load (pF) | 0.002, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2 |
+| clock and data transition of setup and hold (ns) | 0.025, 0.1, 0.5 |
+
+The largest output transition over all cells is 1.16 ns (Q of dff_tspc_2 at 0.2 pF and ss), inside the transition index.
+
+### Edges
+
+Each measured ramp starts at 20 ps, from the operating point of the state before it. The window runs to 0.3 ns plus 12.5 ns/pF times the load after the end of the ramp, and the output must be within 2% of its rail at the window's end. The largest time step is 0.5 ps plus 40 ps/pF times the load plus 1% of the ramp. This keeps delays within 0.6 ps and transitions within 1.3 ps of a run with steps five to ten times smaller and reltol at 1e-4 (gray_aoi_2 at tt).
+
+Every combinational input is characterised in every sensitising state of the side inputs that affect its output. Inputs that do not affect the output are held at the first levels, counting up from all low, that keep the cell's other outputs still while the input switches (PL = 0 on the GN arcs of black_aoi_2, GU = GL = 0 on its PN arcs, PLN = 1 on the PUN to G arc of black_oai_2). The other outputs carry 50 fF.
+
+### Energy
+
+The internal energy of an output edge is the charge drawn from VDD over the window times VDD, less leakage and less the load's share:
+
+- Leakage is the mean supply current of the input states before and after the edge, each from its operating point, times VDD and the window.
+- On a rising output the load took C times VDD times its voltage at the window's end. This is C V^2 once settled, and taking off the measured value keeps a tail that the window left out from counting as internal energy.
+
+A falling output can show negative energy with fast inputs, because the gate charge of the turning-off PMOS returns to VDD (inv_4 at tt: -0.014 pJ at 0.1 ns and 50 fF). The rise and fall energies of a pin sum to a positive figure.
+
+### Pin capacitance and leakage
+
+Each input is ramped up and down in 0.1 ns with the side and held levels of its first arc and 50 fF on the outputs, so its output switches and the Miller charge counts. The charge delivered by the input source from time 0 to the window's end, over VDD, is the rise or fall capacitance, and `capacitance` is their mean. The D and CLK ramps of dff_tspc_2 keep Q still: D moves with the clock low, and the clock with D at the stored level.
+
+Combinational leakage is the supply current at the operating point of every input state. The flip-flop's floating nodes have no operating point of their own, so each run sets them through `.ic` to the levels that the cell table gives for the state of D, CLK and Q, and leakage is the supply current at time 0 of a short run. An average of the supply current over the nanoseconds after a clock edge would not do on this cell, because node c between N8 and N9 is still charging in subthreshold there and gave up to 80 nA at tt.
+
+| state | x | y | qn |
+|---|---|---|---|
+| CLK low | !D | 1 | !Q |
+| CLK high, D high | 0 | Q | !Q |
+| CLK high, D low | !Q | Q | !Q |
+
+### Flip-flop timing
+
+The CLK to Q tables start with D at its new level from time 0 and qn at the old level, so D has settled long before the clock edge. Setup, hold and pulse width runs put 50 fF on Q.
+
+A capture counts when Q is within 10% of its new rail at a window after the clock's 50% crossing and still at the end of the run, 3 ns after the window. With the end of the run one window later, the hold time of D falling at tt came out 3 ps short of what `signoff run --only arcs` found, because a late capture slid back after the run had ended. The window is twice the CLK to Q delay of the search's first run, in which D moves 0.5 ns away from the clock edge. Setup is the least D to CLK time, and hold the least CLK to D time, that captures, between 50% crossings. Both are found by bisection from -0.5 to 0.5 ns: the two ends are run first and must capture and fail, and 11 steps follow, to 0.49 ps. A result that does not capture at its far end, captures at its near end, or is not monotonic fails the run.
+
+The minimum pulse widths are searched the same way, with 25 ps clock ramps, from 26 ps to 1 ns between 50% crossings. A high pulse captures the other level of D. For a low pulse the clock first rises to store the current level, D moves during a 1 ns high phase, and the next rising edge captures it. Each phase takes the wider of its results for the two captured levels.
+
+### Lowest clock frequency
+
+char/char.tcl repeats the idea of benches/pause_dff_tspc_2.sp in its own deck: Q stores a level, the clock stops high or low, D moves to the other level, and Q is watched for 2 us. The inputs are 50 ps ramps and Q carries 50 fF, where the bench shapes its inputs through inv_4 stages and loads Q with its FO4 load. `lowest_clock_mhz` is 1 / (2 x the shortest pause), or 0.25 MHz where every case holds for the whole window.
+
+| corner | shortest pause (ns) | lowest_clock_mhz | bench (ns) |
+|---|---|---|---|
+| tt | at least 2000 | 0.25 | at least 2000 |
+| ss | 1476.5 (stored 1, clock high) | 0.339 | 1502.3 |
+
+### Run time
+
+All fourteen runs took 115 s on the 8-core machine, one job per core, and 331 s on two of its cores. black_aoi_2 and black_oai_2 are the longest runs, at about 100 s each, and loading the models takes about 6 s of every run.
+
+### Tap cell
+
+tap_1 has no logic. Its result file holds cell, corner, vdd and temp with empty pins, leakage and arcs, and no cell_leakage. No ngspice run is made, and the run fails if its netlist holds a device.
+
+## Checks against a second simulation
+
+signoff's arcs check simulates our delays, transitions, setup and hold again at one grid point, and our capacitances, leakage and energies within a factor of 1.35. It does not simulate the minimum pulse widths, as its note says, nor the lowest clock frequency, which the Liberty file states only in a comment. Each of those, and one energy and one delay, was set beside a run of its own or a hand calculation, on the results of commit CHARCOMMIT.
+
+| figure | Liberty | second run or hand calculation |
+|---|---|---|
+| dff_tspc_2 min_pulse_width_high, tt | 79.7 ps | fails at 0.6 x (47.8 ps), captures at 0.75 x (59.8 ps) |
+| dff_tspc_2 min_pulse_width_high, ss | 120.6 ps | fails at 0.6 x (72.4 ps), captures at 0.75 x (90.5 ps) |
+| dff_tspc_2 min_pulse_width_low, tt | 39.8 ps | fails at 0.75 x (29.8 ps), captures at 1.25 x (49.7 ps) |
+| dff_tspc_2 min_pulse_width_low, ss | 49.3 ps | fails at 0.75 x (37.0 ps), captures at 1.25 x (61.6 ps) |
+| dff_tspc_2 lowest clock frequency, ss | 0.339 MHz (1476.5 ns) | 1502.3 ns from benches/pause_dff_tspc_2.sp, 1.7% longer |
+| inv_4 energy per output cycle at FO4, tt | 0.251 pJ | 0.222 pJ from tests/cases/template/rail_current.sp on the schematic |
+| inv_4 internal energy of a rising output, tt | 0.047 pJ at 0.05 ns and 0.05 pF | about 0.044 pJ by hand |
+| inv_4 FO4 delay, tt | 61.4 ps rise, 60.8 ps fall | 57.1 and 55.0 ps from benches/fo4_inv_4.sp |
+
+- The pulse widths come from tests/cases/char/mpw_check.sp, a deck of its own that stores 0, raises D and applies one clock pulse of a fraction of the Liberty value, run on the extracted cell as its comments state. The low pulse fails at 0.75 and captures at 1.25 times the Liberty value. The high pulse already captures at 0.75 times it, because char's search also asks that Q stays at its new level for 3 ns after a window of twice CLK to Q, where the check deck only reads Q at 7.9 ns. The Liberty figure is on the safe side by less than 1.7 times, and a value half or twice the real one, or high and low exchanged, would show.
+- The energy per cycle is the Liberty rise and fall energies of inv_4, interpolated at 0.05 ns and 66.5 fF (four inv_4 inputs of 16.6 fF), plus the load's C V^2 of 0.215 pJ. The rail-current deck drew 0.222 pJ per cycle on the schematic, which has no wiring capacitance, and the 13% between them is about what the extracted wiring adds. This sum checks the units and the load term, and the hand figure below checks the internal energy itself.
+- The hand figure for a rising output is the charge of inv_4's own output node: about 0.9 fF of NMOS and 2.4 fF of PMOS drain junction from the extracted areas and perimeters at roughly 1 fF/um2 and 0.1 fF/um, 1.5 fF of wiring and about 6 fF of gate-to-drain overlap counted twice for the Miller swing, 10.8 fF in all, or 0.035 pJ at 1.8 V, plus short-circuit current of the order of 0.01 pJ. The Liberty value is positive on the rising edge and negative on the falling one, as expected for this cell, so exchanged edges would show.
+- The FO4 delay is the Liberty table at 0.05 ns and 66.5 fF, against the bench on the extracted cell, whose input comes through two inv_4 stages and whose loads are real inverters. They agree within 11%.
+
+`max_capacitance` of every output is the largest load of the grid, 0.2 pF. It is a bound of the tables and not a measurement, and the largest output transition there stays inside the transition index.
+
 ## Result files
 
 build/char/CORNER/NAME/NAME.tcl is a Tcl dict, written by char/char.tcl, whose first line is a comment naming that script. The Liberty writer (char/liberty.tcl) reads nothing else. Units are ns, pF, pJ and nW.
@@ -37,3 +135,64 @@ build/char/CORNER/NAME/NAME.tcl is a Tcl dict, written by char/char.tcl, whose f
 An arc is a dict with `pin` (output), `related_pin`, `sense` (positive_unate, negative_unate or non_unate), `type` (combinational or rising_edge), `when` (Liberty expression of the side state, or empty for the arc that keeps the slowest side state at every entry), and the 7 x 7 tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`, `rise_power` and `fall_power`. Each table is a list of rows, one row per entry of index_1, each row one value per entry of index_2. Every combinational input with side inputs gets one arc per sensitising side state, each with its own `when`, and one arc with an empty `when` whose every entry is the slowest of those states. Power tables hold the internal energy of the output edge, that is the energy drawn from the supply less leakage and less the energy that charges the load (C V^2 on a rising output).
 
 A constraint is a dict with `pin`, `related_pin`, `type` (setup_rising or hold_rising), `index_1` (transitions of the related clock pin, ns), `index_2` (transitions of the constrained pin, ns) and the 3 x 3 tables `rise_constraint` and `fall_constraint`.
+
+## Liberty files
+
+char/liberty.tcl turns the result files of one corner into one library:
+
+    tclsh char/liberty.tcl tt build/lib/sky130_bl_sc_t16__tt_025C_1v80.lib build/char/tt/*/*.tcl
+
+The library takes its name from the output file, which must be the corner's Liberty file (table above). Cells are written in the order of their names, with pins and arcs in the order of the result file. Each cell's area is the SIZE of its abstract in lef/. The header states the units (ns, V, mA, kohm, pF, nW), the corner's operating conditions and `voltage_map` of VDD and VSS, thresholds of 50% for delay and 20% and 80% for slew with `slew_derate_from_library : 0.6`, and `default_max_transition` equal to the largest input transition of the grid. The tables use three templates, which every table repeats with its own index:
+
+| template | variable_1 | variable_2 |
+|---|---|---|
+| delay_template_7x7 | input_net_transition | total_output_net_capacitance |
+| energy_template_7x7 (power_lut_template) | input_transition_time | total_output_net_capacitance |
+| constraint_template_3x3 | related_pin_transition | constrained_pin_transition |
+
+Every figure is printed with a fixed number of decimals, so a library rebuilt from the same results is the same file byte for byte:
+
+| figure | unit | decimals |
+|---|---|---|
+| delay, transition, setup, hold, pulse width, input transition index | ns | 5 |
+| capacitance, load index | pF | 6 |
+| internal energy | pJ | 6 |
+| leakage | nW | 6 |
+| area | um2 | 6 |
+| lowest clock frequency | MHz | 3 |
+
+The flip-flop gets an `ff ("IQ", "IQN")` group, `clock : true` and `min_pulse_width_high` and `_low` on its clock pin, and `setup_rising` and `hold_rising` groups on its data pin. Liberty has no attribute for the lowest clock frequency of a dynamic cell, so it is stated in a comment at the top of the cell. A result without pins (char/char.tcl writes one for the tap, with empty `pins`, `leakage` and `arcs` and no grid) gives a cell with only its area and its two pg_pins. OpenSTA and Yosys both read such a cell without a warning.
+
+The writer refuses, with a message and no library written, any of these:
+- a missing result file, one whose first line is not a comment, or one that is not a Tcl dict with the keys above
+- a table whose rows or columns do not match its index (7 x 7, and 3 x 3 for constraints), or an index that is not positive and increasing
+- an entry that is not a plain decimal number, a negative delay or transition, a capacitance or pulse width that is not positive, or a negative leakage
+- a result of another corner, a supply or temperature other than the corner's, or an output file not named after the corner
+- two results of one cell, a cell with no abstract in lef/, or cells on different grids
+- a function or `when` naming a pin the cell does not have, an arc given twice, and side-state arcs without their arc with an empty `when`
+
+## Verilog models
+
+char/specify.tcl copies each functional model of cells/ into build/verilog/, with a first line naming the writer and a specify block taken from the tt library:
+
+    tclsh char/specify.tcl build/lib/sky130_bl_sc_t16__tt_025C_1v80.lib build/verilog cells/*/*.v
+
+Every value is one entry of its Liberty table, copied as printed, so it lies within the table's range. We take the middle entry of each index. With the grid of char/grid.tcl that is 0.1 ns input transition and 0.025 pF load for path delays, and 0.1 ns clock and data transition for setup and hold. Each file states the point in a comment above its specify block.
+
+| Liberty | specify |
+|---|---|
+| combinational arc with `when` | `if (COND) (A => Y) = (cell_rise, cell_fall);` |
+| combinational arc without `when` | `(A => Y) = (cell_rise, cell_fall);` |
+| rising_edge arc | `(posedge CLK => (Q : D)) = (cell_rise, cell_fall);` |
+| setup_rising | `$setup(posedge D, posedge CLK, rise)` and `$setup(negedge D, posedge CLK, fall)` |
+| hold_rising | `$hold(posedge CLK, posedge D, rise)` and `$hold(posedge CLK, negedge D, fall)` |
+
+The unconditional path carries the slowest side state. Where a side state's own condition also holds, the simulator takes the smaller delay, which is that state's. We do not write `ifnone`, because Yosys cannot read it with `read_verilog -specify`.
+
+Negative setup and hold entries (dff_tspc_2 has both at tt) are written as they are. Icarus and Yosys accept them, but IEEE 1364 allows negative limits only in `$setuphold`, so a simulator that enforces timing checks may take them as zero.
+
+Icarus Verilog applies the path delays only with `-gspecify`, and it prints a warning for each timing check, which it does not support. tests/test_specify.tcl compiles the models of the made-up cells in tests/cases/char/ with `iverilog -gspecify`, with and without USE_POWER_PINS, and checks each simulated delay against its table entry.
+
+## Committed views
+
+`make lib` and `make verilog` write build/lib/ and build/verilog/, and `make copy-views` copies them into the committed lib/ and verilog/.
