@@ -93,7 +93,7 @@ tap_1 has no logic. Its result file holds cell, corner, vdd and temp with empty 
 
 ## Checks against a second simulation
 
-signoff's arcs check simulates our delays, transitions, setup and hold again at one grid point, and our capacitances, leakage and energies within a factor of 1.35. It does not simulate the minimum pulse widths, as its note says, nor the lowest clock frequency, which the Liberty file states only in a comment. Each of those, and one energy and one delay, was set beside a run of its own or a hand calculation, on the results of commit CHARCOMMIT.
+signoff's arcs check simulates our delays, transitions, setup and hold again at one grid point, and our capacitances, leakage and energies within a factor of 1.35. It does not simulate the minimum pulse widths, as its note says, nor the lowest clock frequency, which the Liberty file states only in a comment. Each of those, and one energy and one delay, was set beside a run of its own or a hand calculation, on the results of commit 9c5c379.
 
 | figure | Liberty | second run or hand calculation |
 |---|---|---|
