@@ -205,7 +205,7 @@ passes "char tap cell gets a result without logic" {
 
 passes "char recorded inv_4 output" {
     chartest::small {} {
-        set records [results::parse [chartest::text inv_4_tt.log]]
+        set records [results::parse [chartest::text inv_4_tt.out]]
         set cell [cells::lookup sky130_bl_sc_t16__inv_4]
         set result [results::combinational sky130_bl_sc_t16__inv_4 tt [corners::lookup tt] $cell $records]
     }
@@ -219,19 +219,19 @@ passes "char recorded inv_4 output" {
 }
 
 refuses "char empty ngspice output" {ngspice output ends before its last record} {
-    results::parse [chartest::text empty.log]
+    results::parse [chartest::text empty.out]
 }
 
 refuses "char garbled ngspice output" {unparsed ngspice line 'CHAR arc 1 fall 0 1 *': 11 fields expected} {
-    results::parse [chartest::text garbled.log]
+    results::parse [chartest::text garbled.out]
 }
 
 refuses "char output without its last record" {ngspice output ends before its last record} {
-    results::parse [string map {"CHAR done" ""} [chartest::text inv_4_tt.log]]
+    results::parse [string map {"CHAR done" ""} [chartest::text inv_4_tt.out]]
 }
 
 refuses "char record printed twice" {ngspice printed leak 1 twice} {
-    results::parse [string map {"CHAR done" "CHAR leak 1 -1e-9\nCHAR done"} [chartest::text inv_4_tt.log]]
+    results::parse [string map {"CHAR done" "CHAR leak 1 -1e-9\nCHAR done"} [chartest::text inv_4_tt.out]]
 }
 
 refuses "char measure printed as nan" {*'nan' is not a number} {
@@ -243,12 +243,12 @@ refuses "char record that was not asked for" {ngspice printed arc 2 rise 0 0, wh
     chartest::small {} {
         results::combinational sky130_bl_sc_t16__inv_4 tt [corners::lookup tt] \
             [cells::lookup sky130_bl_sc_t16__inv_4] \
-            [results::parse [string map [list "CHAR done" $extra] [chartest::text inv_4_tt.log]]]
+            [results::parse [string map [list "CHAR done" $extra] [chartest::text inv_4_tt.out]]]
     }
 }
 
 refuses "char missing record" {ngspice printed no result for A to Y, output rise, 0.2 ns, 0.05 pF} {
-    regsub -line {^CHAR arc 1 rise 1 1 .*$} [chartest::text inv_4_tt.log] {} text
+    regsub -line {^CHAR arc 1 rise 1 1 .*$} [chartest::text inv_4_tt.out] {} text
     chartest::small {} {
         results::combinational sky130_bl_sc_t16__inv_4 tt [corners::lookup tt] \
             [cells::lookup sky130_bl_sc_t16__inv_4] [results::parse $text]
@@ -345,7 +345,7 @@ foreach {name first second} {"A before B" state_a state_b "B before A" state_b s
 passes "char slowest state of each entry from recorded arcs" {
     chartest::small {} {
         set result [results::combinational sky130_bl_sc_t16__gray_aoi_2 tt [corners::lookup tt] \
-            [cells::lookup sky130_bl_sc_t16__gray_aoi_2] [results::parse [chartest::text gray_aoi_2_states.log]]]
+            [cells::lookup sky130_bl_sc_t16__gray_aoi_2] [results::parse [chartest::text gray_aoi_2_states.out]]]
     }
     set arcs [lmap arc [dict get $result arcs] {
         expr {[dict get $arc related_pin] eq "GU" ? $arc : [continue]}
@@ -479,12 +479,12 @@ refuses "char measure without a crossing" {ngspice failed (exit 0, *): *meas tra
     char::run_ngspice [chartest::folder] [chartest::text no_crossing.sp]
 }
 
-refuses "char run aborted by ngspice" {ngspice failed (exit 0, log: aborted.log): doAnalyses: TRAN:  Timestep too small;*tran simulation(s) aborted} {
-    char::check_log [chartest::text aborted.log] 0 1800 aborted.log
+refuses "char run aborted by ngspice" {ngspice failed (exit 0, log: aborted.out): doAnalyses: TRAN:  Timestep too small;*tran simulation(s) aborted} {
+    char::check_log [chartest::text aborted.out] 0 1800 aborted.out
 }
 
 passes "char inv_4 output passes the log check" {
-    char::check_log [chartest::text inv_4_tt.log] 0 1800 inv_4_tt.log
+    char::check_log [chartest::text inv_4_tt.out] 0 1800 inv_4_tt.out
 }
 
 passes "char inv_4 on stand-in models" {
