@@ -1,6 +1,6 @@
 # CI times
 
-`.ci/run` installs make and Tcl from Debian's packages, checks that the machine's EDA tools and sky130A are present, then runs `make check` from an empty build/ with one make job per core. It counts the cores before it sets OMP_NUM_THREADS=1 for ngspice, because `nproc` obeys that variable. Until commit a65cf5d it counted them after, so every earlier run of .ci/run used one make job, and its whole-run times below those commits were taken that way.
+`.ci/run` installs make and Tcl from Debian's packages, checks that the machine's EDA tools and sky130A are present, then runs `make check` from an empty build/ with one make job per core. It counts the cores before it sets OMP_NUM_THREADS=1 for ngspice, because `nproc` obeys that variable. Until commit a65cf5d it counted them after, so every earlier run of .ci/run used one make job, and the whole-run times recorded for earlier commits were taken that way.
 
 Everything below was measured on a clean clone of commit 0c89ddd on the 8-core development machine, with an empty HOME, one stage at a time, while two other jobs were running on the machine.
 
