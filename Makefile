@@ -5,6 +5,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/sky130_bl_sc_t16.toml
 PCELL    := signoff/pcell.toml
+ABUT     := $(sort $(wildcard signoff/abut/*.toml))
 
 FUNCTIONS := $(notdir $(wildcard cells/*))
 TECH      := tech/pcell.tcl tech/template.tcl tech/band.tcl tech/magic_run.tcl
@@ -21,7 +22,7 @@ CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl,$(w
 .PHONY: all gds lef extract lib verilog copy-views test check clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract lib verilog
+all: gds lef extract lib verilog block
 
 # LAYOUT
 gds: $(STAMPS) build/pcell/.done
@@ -102,8 +103,61 @@ check: all
 	$(MAKE) test
 	signoff run $(CONFIG)
 	signoff run $(PCELL)
+	for config in $(ABUT); do signoff run $$config --only abutment || exit 1; done
+	tclsh block/simulate.tcl routed $(BLOCK_RESULTS)/6_final.v $(BLOCK_DESIGN) 8
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 clean:
 	rm -rf build
+
+# BLOCK
+# ORFS is run from its own work folder, so nothing is written under FLOW_HOME,
+# and with one job, because its own rules race under make -j.
+FLOW_HOME      ?= /opt/orfs/flow
+KIT_PLATFORM   := $(FLOW_HOME)/platforms/sky130hd
+BLOCK_DESIGN   := sklansky8
+BLOCK_NETLIST  := build/block/$(BLOCK_DESIGN).v build/block/$(BLOCK_DESIGN)_network.v
+BLOCK_WORK     := build/block/flow
+BLOCK_RESULTS  := $(BLOCK_WORK)/results/$(LIBRARY)/$(BLOCK_DESIGN)/base
+BLOCK_COPIES   := build/block/3_place.odb build/block/6_final.odb build/block/6_final.gds
+PLATFORM_OWN   := config.mk pdn.tcl tapcell.tcl make_tracks.tcl
+PLATFORM_KIT   := setRC.tcl fastroute.tcl rcx_patterns.rules sky130hd.lyt sky130hd.lyp
+ORFS           := $(MAKE) -j1 -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+                  DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK)
+
+.PHONY: block platform
+
+block: $(BLOCK_COPIES)
+
+platform: build/platform/.done
+
+$(BLOCK_NETLIST) &: block/prefix.tcl block/$(BLOCK_DESIGN).graph
+	@mkdir -p build/block
+	tclsh block/prefix.tcl block/$(BLOCK_DESIGN).graph build/block
+
+# The kit's technology LEF, RC and KLayout files are copied at run time and
+# never committed.
+build/platform/.done: $(PLATFORM_OWN:%=block/platform/%) block/platform/merge_lef.tcl \
+                      $(STAMPS) $(LIB_tt) lef/$(LIBRARY).site.lef $(CELLS:%=lef/%.lef)
+	rm -rf build/platform
+	mkdir -p build/platform/lef build/platform/lib build/platform/gds build/platform/drc
+	cp $(PLATFORM_OWN:%=block/platform/%) build/platform/
+	cp $(PLATFORM_KIT:%=$(KIT_PLATFORM)/%) build/platform/
+	cp $(KIT_PLATFORM)/lef/sky130_fd_sc_hd.tlef build/platform/lef/
+	cp $(KIT_PLATFORM)/drc/sky130hd.lydrc build/platform/drc/
+	tclsh block/platform/merge_lef.tcl build/platform/lef/$(LIBRARY)_merged.lef \
+	  lef/$(LIBRARY).site.lef $(CELLS:%=lef/%.lef)
+	cp $(CELLS:%=build/gds/%.gds) build/platform/gds/
+	cp $(LIB_tt) build/platform/lib/
+	@touch $@
+
+# Every run starts from an empty work folder, because ORFS does not see a
+# change of the design's config.mk.
+$(BLOCK_COPIES:build/block/%=$(BLOCK_RESULTS)/%) &: build/platform/.done $(BLOCK_NETLIST) block/flow/config.mk block/flow/constraint.sdc
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK) build/log
+	$(ORFS) finish >build/log/block.log 2>&1 || { tail -30 build/log/block.log; exit 1; }
+
+$(BLOCK_COPIES): build/block/%: $(BLOCK_RESULTS)/%
+	cp $< $@

@@ -1,5 +1,6 @@
 # Each output has its Liberty function and the same function as a Tcl
 # expression over $PIN, which the characteriser evaluates to find side states.
+# A tie cell has outputs and no inputs, and its functions are constants.
 # A dynamic flip-flop also lists the level of each of its floating nodes in
 # every state of its pins, which the characteriser sets through the operating
 # point at the start of each run.
@@ -10,12 +11,68 @@ namespace eval cells {
             inputs {}
             outputs {}
         }
+        sky130_bl_sc_t16__inv_1 {
+            ports {A Y VDD VSS}
+            inputs {A}
+            outputs {
+                Y {function {!A} logic {!$A}}
+            }
+        }
+        sky130_bl_sc_t16__inv_2 {
+            ports {A Y VDD VSS}
+            inputs {A}
+            outputs {
+                Y {function {!A} logic {!$A}}
+            }
+        }
         sky130_bl_sc_t16__inv_4 {
             ports {A Y VDD VSS}
             inputs {A}
             outputs {
                 Y {function {!A} logic {!$A}}
             }
+        }
+        sky130_bl_sc_t16__buf_4 {
+            ports {A X VDD VSS}
+            inputs {A}
+            outputs {
+                X {function {A} logic {$A}}
+            }
+        }
+        sky130_bl_sc_t16__buf_8 {
+            ports {A X VDD VSS}
+            inputs {A}
+            outputs {
+                X {function {A} logic {$A}}
+            }
+        }
+        sky130_bl_sc_t16__tie_1 {
+            ports {HI LO VDD VSS}
+            inputs {}
+            outputs {
+                HI {function 1 logic 1}
+                LO {function 0 logic 0}
+            }
+        }
+        sky130_bl_sc_t16__fill_1 {
+            ports {VDD VSS}
+            inputs {}
+            outputs {}
+        }
+        sky130_bl_sc_t16__fill_2 {
+            ports {VDD VSS}
+            inputs {}
+            outputs {}
+        }
+        sky130_bl_sc_t16__fill_4 {
+            ports {VDD VSS}
+            inputs {}
+            outputs {}
+        }
+        sky130_bl_sc_t16__fill_8 {
+            ports {VDD VSS}
+            inputs {}
+            outputs {}
         }
         sky130_bl_sc_t16__gray_aoi_2 {
             ports {GU PU GL GN VDD VSS}

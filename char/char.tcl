@@ -130,6 +130,12 @@ proc char::characterise {name corner_name folder {options {}}} {
         }
         set result [dict create cell $name corner $corner_name \
             vdd [dict get $corner vdd] temp [dict get $corner temp] pins {} leakage {} arcs {}]
+    } elseif {[dict get $cell inputs] eq {}} {
+        set models [expr {[dict exists $options models]
+            ? [dict get $options models] : [char::models [dict get $corner process]]}]
+        set deck [deck::constant $name $corner_name $corner $netlist $models $cell]
+        set records [results::parse [char::run_ngspice $folder $deck $seconds]]
+        set result [results::constant $name $corner_name $corner $cell $records]
     } else {
         set models [expr {[dict exists $options models]
             ? [dict get $options models] : [char::models [dict get $corner process]]}]

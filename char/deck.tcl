@@ -231,3 +231,16 @@ proc deck::leakage {cell vdd} {
     }
     return $lines
 }
+
+# TIE CELLS
+
+# One operating point gives the level of every output and the supply current
+proc deck::constant {name corner_name corner netlist models cell} {
+    set lines [deck::preamble $name $corner_name $corner $netlist $models $cell]
+    lappend lines ".control" "set num_threads=1" "" "* LEVELS AND LEAKAGE" "op"
+    foreach pin [dict keys [dict get $cell outputs]] {
+        lappend lines "let level = v([deck::node $pin])" "echo CHAR level $pin \$&level"
+    }
+    lappend lines "let ileak = i(vdd)" "echo CHAR supply vdd \$&ileak" "" "echo CHAR done" ".endc" ".end"
+    return [join [deck::indent $lines] \n]\n
+}

@@ -194,6 +194,11 @@ proc liberty::read_result {path corner} {
         return $result
     }
 
+    if {[dict get $pins inputs] eq {}} {
+        check_constant $result $name
+        return $result
+    }
+
     foreach key {index_1 index_2 cell_leakage} {
         if {![dict exists $result $key]} {
             error "$name has no '$key'"
@@ -204,6 +209,29 @@ proc liberty::read_result {path corner} {
     check_leakage $result $pins $name
     check_arcs $result $pins $name
     return $result
+}
+
+# A tie cell: outputs only, each a constant, and the cell's leakage alone
+proc liberty::check_constant {result name} {
+    dict for {pin settings} [dict get $result pins] {
+        if {[dict get $settings function] ni {0 1}} {
+            error "$name has no inputs, so its pin $pin needs the function 0 or 1, not '[dict get $settings function]'"
+        }
+    }
+    foreach key {leakage arcs} {
+        if {[catch {llength [dict get $result $key]} count] || $count > 0} {
+            error "$name has no inputs, but $key"
+        }
+    }
+    foreach key {ff constraints min_pulse_width lowest_clock_mhz} {
+        if {[dict exists $result $key]} {
+            error "$name has no inputs, but $key"
+        }
+    }
+    if {![dict exists $result cell_leakage]} {
+        error "$name has no 'cell_leakage'"
+    }
+    at_least [dict get $result cell_leakage] 0 "$name cell_leakage"
 }
 
 proc liberty::check_identity {result name corner} {
@@ -277,8 +305,8 @@ proc liberty::check_pins {result name} {
             }
         }
     }
-    if {[dict size $pins] > 0 && ([dict get $found inputs] eq {} || [dict get $found outputs] eq {})} {
-        error "$name needs both inputs and outputs, or no pins for a cell without logic"
+    if {[dict size $pins] > 0 && [dict get $found outputs] eq {}} {
+        error "$name has inputs but no outputs"
     }
     return $found
 }
@@ -592,8 +620,6 @@ proc liberty::write_input {lines_name result pin templates} {
 
 proc liberty::write_output {lines_name result pin templates} {
     upvar 1 $lines_name lines
-    set index_1 [dict get $result index_1]
-    set index_2 [dict get $result index_2]
     set settings [dict get $result pins $pin]
     lappend lines "            function : \"[dict get $settings function]\";"
     lappend lines "            max_capacitance : [figure capacitance [dict get $settings max_capacitance]];"
@@ -601,6 +627,11 @@ proc liberty::write_output {lines_name result pin templates} {
     set arcs [lmap arc [dict get $result arcs] {
         expr {[dict get $arc pin] eq $pin ? $arc : [continue]}
     }]
+    if {$arcs eq {}} {
+        return
+    }
+    set index_1 [dict get $result index_1]
+    set index_2 [dict get $result index_2]
     foreach arc $arcs {
         set when [dict get $arc when]
         lappend lines "            timing () \{"

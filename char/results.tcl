@@ -6,6 +6,7 @@ namespace eval results {
         energy      {-0.5 5}
         capacitance {0 0.1}
         leakage     {0 10000}
+        tie_leakage {-0.001 10000}
         constraint  {-1 1}
         pulse_width {0 1}
     }
@@ -19,6 +20,8 @@ namespace eval results {
         step {4 4}
         held {1 1}
         lost {1 2}
+        level {1 1}
+        supply {1 1}
     }
 }
 
@@ -329,6 +332,36 @@ proc results::combinational {name corner_name corner cell records} {
 
     results::leftover $records
     return $result
+}
+
+# TIE RESULT
+
+# Every output must rest within the settling share of the rail that its
+# constant function names. The result has no grid and no arcs, and its
+# leakage is the cell's alone, with no states.
+proc results::constant {name corner_name corner cell records} {
+    variable settle_share
+    set vdd [dict get $corner vdd]
+    set pins {}
+    dict for {output function} [dict get $cell outputs] {
+        set value [cells::evaluate [dict get $function logic] {}]
+        lassign [results::take records level $output "the level of $output"] level
+        set rail [expr {$value * $vdd}]
+        if {abs($level - $rail) > $settle_share * $vdd} {
+            error "$output rests at $level V, not at its rail of [format %g $rail] V"
+        }
+        dict set pins $output [dict create direction output function [dict get $function function] \
+            max_capacitance [lindex $grid::loads end]]
+    }
+    # A tie has no off device between the rails, so its supply current is
+    # solver noise of either sign round zero (-3.7e-8 nW at tt). A negative
+    # figure within the tie_leakage limit is written as 0.
+    lassign [results::take records supply vdd "the supply current"] current
+    set leakage [results::check "leakage (nW)" [expr {-$current * $vdd * 1e9}] tie_leakage]
+    set leakage [expr {max($leakage, 0.0)}]
+    results::leftover $records
+    return [dict create cell $name corner $corner_name vdd $vdd temp [dict get $corner temp] \
+        pins $pins leakage {} cell_leakage [results::round $leakage] arcs {}]
 }
 
 proc results::header {name corner_name corner} {

@@ -50,8 +50,12 @@ Design review
      - high
      - The prefix generator tracks the polarity of each signal and places an
        inverter on each upper G and P that skipped a level.
-     - Exhaustive simulation of the generated and the routed netlist, not
-       built. Pending ``plan:prefix_exhaustive_sim``.
+     - ``block/prefix.tcl`` places inverters exactly on the upper operands
+       of 2:2, 2:6 and 3:5. Icarus Verilog runs the generated network over
+       all 131,072 vectors (carry-in included) and the routed netlist of the
+       registered block over all 65,536 values of g and p, with no mismatch,
+       while the form chosen by level alone gives 61,696 mismatches in
+       65,536 (``tests/test_prefix.tcl`` and ``make check``).
    * - O3
      - A 0.60 um rail leaves the met1 pads of M1M2_PR and L1M1_PR on track
        j = 1 (y = 0.51) only 0.08 and 0.095 um from the rail, where m1.2 needs
@@ -61,8 +65,9 @@ Design review
        1.10 um, which leaves 0.03 um to a via pad on j = 2.
        ``template::access`` refuses any row outside 2 to 13.
      - The ``lef`` check, and the access cases of ``tests/test_template.tcl``
-       (rows 2 and 13 pass, rows 1 and 14 are refused). The ``routed`` check
-       is pending as ``sky130_bl_sc_t16:routed``.
+       (rows 2 and 13 pass, rows 1 and 14 are refused). The 8-bit block
+       routes with no violation on the 1.10 um follow-pins, and the
+       ``routed`` check passes its DRC and LVS.
    * - O4
      - With 0.84 and 2.2 um devices a schematic FO4 run differed by 6% between
        rise and fall at tt and 15% at ss, while a ratio of 2.0 gave 3% and 6%.
@@ -159,7 +164,10 @@ Design review
      - The generator gives every row cell a role: ``inv_1`` and ``inv_2`` as
        polarity inverters, ``tie_1`` on the carry-in, ``buf_8`` at the clock
        root and ``buf_4`` on the outputs.
-     - The ``routed`` check. Pending ``sky130_bl_sc_t16:routed``.
+     - The ``routed`` check, which passes the block's DRC and LVS and finds
+       every row cell in it but ``inv_4``, which the 8-bit Sklansky block
+       gives no role. That item is pending as
+       ``sky130_bl_sc_t16:routed:uses/sky130_bl_sc_t16__inv_4``.
    * - B1
      - Each sky130 transistor expands the binned model set (about 1.05 MB,
        with setup time growing faster than linear, 49.5 s at 990
@@ -193,8 +201,10 @@ Design review
      - Fixed abutment configurations in ``signoff/abut/``, each of at most 15
        cells and chosen so that every pair meets, run with
        ``--only abutment`` in CI.
-     - Those runs, not built. With seven row cells the full run lays all
-       105 side-by-side junctions today. Pending ``plan:abut_configs``.
+     - Three configurations in ``signoff/abut/``, each of tap_1 and two of
+       three groups of five cells (11 cells, 253 junctions), run with
+       ``--only abutment`` in ``make check``. ``tests/test_abut.tcl`` holds
+       them to at most 15 cells and to every pair of the 16 row cells.
 
 The review also noted that ngspice exits 0 when a measure finds no crossing.
 The characteriser reads back every measure and stops on an empty value.

@@ -259,7 +259,7 @@ refuses "char missing record" {ngspice printed no result for A to Y, output rise
 
 foreach {kind low high} {
     delay -1 5  transition 0 5  energy -0.5 5  capacitance 0 0.1
-    leakage 0 10000  constraint -1 1  pulse_width 0 1
+    leakage 0 10000  tie_leakage -0.001 10000  constraint -1 1  pulse_width 0 1
 } {
     set below [expr {$low - 1e-6}]
     set above [expr {$high + 1e-6 * max(1, abs($high))}]
@@ -517,6 +517,86 @@ passes "char dff_tspc_2 on stand-in models" {
         expect_equal "constraint rows" [llength [dict get $entry rise_constraint]] 2
     }
     expect_near "lowest clock" [dict get $result lowest_clock_mhz] 25 1e-6
+}
+
+# TIE CELLS
+
+namespace eval chartest {
+    variable tie sky130_bl_sc_t16__tie_1
+    variable tie_output "CHAR level HI 1.8\nCHAR level LO 0\nCHAR supply vdd -2e-9\nCHAR done\n"
+}
+
+proc chartest::tie {text} {
+    variable tie
+    return [results::constant $tie tt [corners::lookup tt] [cells::lookup $tie] [results::parse $text]]
+}
+
+passes "char tie_1 on stand-in models" {
+    set path [char::characterise $chartest::tie ss [chartest::folder] \
+        [list netlists [file join $chartest::cases tie] models [chartest::stand_ins]]]
+    set result [results::load $path]
+    expect_equal "keys" [dict keys $result] {cell corner vdd temp pins leakage cell_leakage arcs}
+    expect_equal "HI" [dict get $result pins HI] {direction output function 1 max_capacitance 0.2}
+    expect_equal "LO function" [dict get $result pins LO function] 0
+    expect_equal "arcs" [dict get $result arcs] {}
+    expect_near "cell_leakage" [dict get $result cell_leakage] [expr {1.6 * 1.6 / 1e9 * 1e9}] 1e-3
+}
+
+passes "char tie leakage from its supply current" {
+    expect_near "cell_leakage" [dict get [chartest::tie $chartest::tie_output] cell_leakage] 3.6 1e-9
+}
+
+passes "char tie leakage of solver noise is written as 0" {
+    set text [string map {-2e-9 5e-13} $chartest::tie_output]
+    expect_equal "cell_leakage" [dict get [chartest::tie $text] cell_leakage] 0
+}
+
+refuses "char tie leakage just under its limit" {leakage (nW) is -0.00100*, outside -0.001 to 10000} {
+    chartest::tie [string map {-2e-9 5.56e-13} $chartest::tie_output]
+}
+
+passes "char tie outputs just inside 2% of their rails" {
+    chartest::tie [string map {"HI 1.8" "HI 1.7641" "LO 0" "LO 0.0359"} $chartest::tie_output]
+}
+
+refuses "char tie HI just outside 2% of its rail" {HI rests at 1.7639 V, not at its rail of 1.8 V} {
+    chartest::tie [string map {"HI 1.8" "HI 1.7639"} $chartest::tie_output]
+}
+
+refuses "char tie LO just outside 2% of its rail" {LO rests at 0.0361 V, not at its rail of 0 V} {
+    chartest::tie [string map {"LO 0" "LO 0.0361"} $chartest::tie_output]
+}
+
+refuses "char tie outputs exchanged" {HI rests at 0 V, not at its rail of 1.8 V} {
+    chartest::tie [string map {"HI 1.8" "HI 0" "LO 0" "LO 1.8"} $chartest::tie_output]
+}
+
+refuses "char tie without its LO level" {ngspice printed no result for the level of LO} {
+    chartest::tie [string map {"CHAR level LO 0\n" ""} $chartest::tie_output]
+}
+
+refuses "char tie without its supply current" {ngspice printed no result for the supply current} {
+    chartest::tie [string map {"CHAR supply vdd -2e-9\n" ""} $chartest::tie_output]
+}
+
+refuses "char tie level without its value" {unparsed ngspice line 'CHAR level HI': 2 fields expected} {
+    chartest::tie [string map {"HI 1.8" "HI"} $chartest::tie_output]
+}
+
+refuses "char tie supply current printed as nan" {*'nan' is not a number} {
+    chartest::tie [string map {-2e-9 nan} $chartest::tie_output]
+}
+
+refuses "char tie record that was not asked for" {ngspice printed level X, which was not asked for} {
+    chartest::tie [string map {"CHAR done" "CHAR level X 0\nCHAR done"} $chartest::tie_output]
+}
+
+passes "char fill cell gets a result without logic" {
+    set path [char::characterise sky130_bl_sc_t16__fill_8 tt [chartest::folder] \
+        [list netlists [file join $::root cells fill]]]
+    set result [results::load $path]
+    expect_equal "pins" [dict get $result pins] {}
+    expect_equal "arcs" [dict get $result arcs] {}
 }
 
 file delete -force $chartest::scratch

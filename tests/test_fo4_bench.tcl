@@ -12,6 +12,10 @@ namespace eval fo4 {
         p_pun_rise 50p p_pun_fall 50p p_pln_rise 50p p_pln_fall 50p
         g_low_from 1 p_low_from 1
         q_clk_rise 50p q_clk_fall 50p q_low_from 1 q_high_from 1
+        inv_1_rise 50p inv_1_fall 50p inv_1_low_from 1
+        inv_2_rise 50p inv_2_fall 50p inv_2_low_from 1
+        buf_4_rise 50p buf_4_fall 50p buf_4_low_from 1
+        buf_8_rise 50p buf_8_fall 50p buf_8_low_from 1
     }
 }
 
@@ -189,4 +193,68 @@ refuses "dff_tspc_2 Q never rises" \
 refuses "dff_tspc_2 Q never falls" \
     {ngspice failed on fo4_dff_tspc_2 (exit 1): *Q found no crossing after its clock edge*} {
     fo4::run fo4_dff_tspc_2 {q_high_from 4n}
+}
+
+# INVERTERS AND BUFFERS
+
+proc fo4::expect_edges {figures rise fall skew} {
+    expect_near rise_ps [dict get $figures rise_ps] $rise 0.05
+    expect_near fall_ps [dict get $figures fall_ps] $fall 0.05
+    expect_near skew_pct [dict get $figures skew_pct] $skew 0.05
+}
+
+passes "inv_1 skew just past 10 %" {
+    fo4::expect_edges [fo4::run fo4_inv_1 {inv_1_rise 55.1p}] 55.1 50 10.2
+}
+
+passes "inv_1 skew just under 10 %" {
+    fo4::expect_edges [fo4::run fo4_inv_1 {inv_1_rise 54.9p}] 54.9 50 9.8
+}
+
+passes "inv_1 fall slower than rise" {
+    fo4::expect_edges [fo4::run fo4_inv_1 {inv_1_fall 57.5p}] 50 57.5 15
+}
+
+refuses "inv_1 output falls but never rises" \
+    {ngspice failed on fo4_inv_1 (exit 1): *inv_1 found no output crossing*} {
+    fo4::run fo4_inv_1 {inv_1_low_from 0.6n}
+}
+
+passes "inv_2 rise slower than fall" {
+    fo4::expect_edges [fo4::run fo4_inv_2 {inv_2_rise 60p}] 60 50 20
+}
+
+passes "inv_2 fall slower than rise" {
+    fo4::expect_edges [fo4::run fo4_inv_2 {inv_2_fall 55.1p}] 50 55.1 10.2
+}
+
+refuses "inv_2 output never falls" \
+    {ngspice failed on fo4_inv_2 (exit 1): *inv_2 found no output crossing*} {
+    fo4::run fo4_inv_2 {inv_2_fall 1u}
+}
+
+passes "buf_4 rise slower than fall" {
+    fo4::expect_edges [fo4::run fo4_buf_4 {buf_4_rise 55.1p}] 55.1 50 10.2
+}
+
+passes "buf_4 fall slower than rise" {
+    fo4::expect_edges [fo4::run fo4_buf_4 {buf_4_fall 54.9p}] 50 54.9 9.8
+}
+
+refuses "buf_4 output never rises" \
+    {ngspice failed on fo4_buf_4 (exit 1): *buf_4 found no output crossing*} {
+    fo4::run fo4_buf_4 {buf_4_low_from 0}
+}
+
+passes "buf_8 fall slower than rise" {
+    fo4::expect_edges [fo4::run fo4_buf_8 {buf_8_fall 60p}] 50 60 20
+}
+
+passes "buf_8 rise slower than fall" {
+    fo4::expect_edges [fo4::run fo4_buf_8 {buf_8_rise 57.5p}] 57.5 50 15
+}
+
+refuses "buf_8 output falls but never rises" \
+    {ngspice failed on fo4_buf_8 (exit 1): *buf_8 found no output crossing*} {
+    fo4::run fo4_buf_8 {buf_8_rise 1u}
 }

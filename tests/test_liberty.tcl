@@ -624,4 +624,112 @@ passes "liberty read by OpenSTA and Yosys without a warning" {
     }
 }
 
+# TIE CELLS
+
+namespace eval libtest {
+    variable tie sky130_bl_sc_t16__demo_tie_1
+}
+
+passes "liberty tie cell has constant outputs and its leakage only" {
+    set path [libtest::build [list {*}[libtest::both] [libtest::case $libtest::tie]]]
+    set library [libread::read $path]
+    set tie [libread::named $library cell $libtest::tie]
+    expect_equal "tie items" [lmap item [lindex $tie 3] {lrange $item 0 1}] \
+        {{attribute area} {attribute cell_leakage_power} {group pg_pin} {group pg_pin} {group pin} {group pin}}
+    expect_equal "tie leakage" [libread::attribute $tie cell_leakage_power] 0.012500
+    expect_equal "tie area" [libread::attribute $tie area] 10.009600
+    foreach pin {HI LO} function {1 0} {
+        set group [libread::named $tie pin $pin]
+        expect_equal "$pin function" [libread::attribute $group function] $function
+        expect_equal "$pin direction" [libread::attribute $group direction] output
+        expect_equal "$pin timing groups" [llength [libread::groups $group timing]] 0
+    }
+}
+
+passes "liberty tie leakage of 0" {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::case $libtest::aoi] \
+        [libtest::variant $folder $libtest::tie {dict set result cell_leakage 0}]]
+}
+
+refuses "liberty tie leakage of -0.000001" {*demo_tie_1.tcl cell_leakage is -0.000001, below 0} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::case $libtest::aoi] \
+        [libtest::variant $folder $libtest::tie {dict set result cell_leakage -0.000001}]]
+}
+
+refuses "liberty tie without its leakage" {*demo_tie_1.tcl has no 'cell_leakage'} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::case $libtest::aoi] \
+        [libtest::variant $folder $libtest::tie {dict unset result cell_leakage}]]
+}
+
+refuses "liberty tie output of a function that is no constant" \
+    {*demo_tie_1.tcl has no inputs, so its pin HI needs the function 0 or 1, not 'LO'} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::case $libtest::aoi] \
+        [libtest::variant $folder $libtest::tie {dict set result pins HI function LO}]]
+}
+
+refuses "liberty tie output of function 10" {*its pin LO needs the function 0 or 1, not '10'} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::case $libtest::aoi] \
+        [libtest::variant $folder $libtest::tie {dict set result pins LO function 10}]]
+}
+
+refuses "liberty tie with a leakage state" {*demo_tie_1.tcl has no inputs, but leakage} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::case $libtest::aoi] \
+        [libtest::variant $folder $libtest::tie {dict lappend result leakage {when {} value 0.1}}]]
+}
+
+refuses "liberty tie with an arc" {*demo_tie_1.tcl has no inputs, but arcs} {
+    set folder [libtest::folder]
+    set arc [lindex [dict get [libtest::load $libtest::aoi] arcs] 3]
+    libtest::build [list [libtest::case $libtest::aoi] \
+        [libtest::variant $folder $libtest::tie [list dict set result arcs [list [dict replace $arc pin HI related_pin A]]]]]
+}
+
+refuses "liberty tie with an ff group" {*demo_tie_1.tcl has no inputs, but ff} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::case $libtest::aoi] \
+        [libtest::variant $folder $libtest::tie {dict set result ff {clocked_on CLK next_state D}}]]
+}
+
+refuses "liberty cell with an input and no output" {*demo_tie_1.tcl has inputs but no outputs} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::case $libtest::aoi] [libtest::variant $folder $libtest::tie {
+        dict set result pins [dict create A [dict get [libtest::load $libtest::aoi] pins A]]
+    }]]
+}
+
+refuses "liberty tie result garbled" {*demo_tie_1.tcl is garbled: it is not a Tcl list} {
+    set folder [libtest::folder]
+    set path [libtest::save $folder [libtest::load $libtest::tie]]
+    set channel [open $path a]
+    puts $channel "pins \{HI"
+    close $channel
+    libtest::build [list [libtest::case $libtest::aoi] $path]
+}
+
+passes "liberty tie read by OpenSTA and Yosys without a warning" {
+    set path [libtest::build [list {*}[libtest::both] [libtest::case $libtest::tie]]]
+    set script [file join [file dirname $path] read.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty [list $path]"
+    puts $channel {puts "cells [llength [get_lib_cells */*]]"}
+    close $channel
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    if {[regexp -nocase -line {^.*(warning|error).*$} $output line]} {
+        error "OpenSTA: $line"
+    }
+    if {![string match "*cells 3*" $output]} {
+        error "OpenSTA did not read three cells: $output"
+    }
+    set output [exec yosys -q -p "read_liberty -lib [list $path]" 2>@1]
+    if {[string trim $output] ne {}} {
+        error "Yosys: $output"
+    }
+}
+
 file delete -force $libtest::scratch

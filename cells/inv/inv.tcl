@@ -3,13 +3,15 @@ source [file join [file dirname [info script]] .. .. tech template.tcl]
 namespace eval inv {}
 
 # Leftmost column x such that the input's poly contact, over source column
-# pad_column, lands within 0.08 um of an li1 track column.
+# pad_column, lands within 0.08 um of an li1 track column. The contact keeps
+# 0.32 um from the left edge, so that its NPC stays 0.27 um from the NPC of a
+# mirrored neighbour's contact.
 proc inv::origin {pad_column} {
     set x0 0.28
     while {1} {
         set pad_x [expr {$x0 + 0.43 * $pad_column}]
         set i [expr {round(($pad_x - $template::first_x) / $template::pitch_x)}]
-        if {$i >= 0 && abs([template::grid_x $i] - $pad_x) <= 0.08 + 1e-9} {
+        if {$pad_x >= 0.32 - 1e-9 && $i >= 0 && abs([template::grid_x $i] - $pad_x) <= 0.08 + 1e-9} {
             return [list $x0 $i]
         }
         set x0 [expr {$x0 + 0.005}]
@@ -77,4 +79,6 @@ proc inv::draw {drive fingers wn wp} {
 }
 
 # DRIVES
+inv::draw 1 1 0.84 2.20
+inv::draw 2 2 0.84 2.20
 inv::draw 4 4 0.84 2.20

@@ -77,3 +77,27 @@ BBLEND blend VSS V = min(1, max(0, 2*v(phase) - 0.5)) * v(master, VSS) + (1 - mi
 XQ blend q_late VDD VSS edge_delay up={q_clk_rise} down={q_clk_fall}
 BQ Q VSS V = (time >= {q_high_from}) ? v(VDD, VSS) : (time >= {q_low_from}) ? 0 : v(q_late)
 .ends
+
+* An inverter passes half the supply exactly when its delayed input does, so
+* up is its fall delay and down its rise delay. A buffer follows its delayed
+* input, so up is its rise delay. From CELL_low_from on, the output is held
+* low.
+.subckt sky130_bl_sc_t16__inv_1 A Y VDD VSS
+XA A a_late VDD VSS edge_delay up={inv_1_fall} down={inv_1_rise}
+BY Y VSS V = (time < {inv_1_low_from}) ? v(VDD, VSS) - v(a_late) : 0
+.ends
+
+.subckt sky130_bl_sc_t16__inv_2 A Y VDD VSS
+XA A a_late VDD VSS edge_delay up={inv_2_fall} down={inv_2_rise}
+BY Y VSS V = (time < {inv_2_low_from}) ? v(VDD, VSS) - v(a_late) : 0
+.ends
+
+.subckt sky130_bl_sc_t16__buf_4 A X VDD VSS
+XA A a_late VDD VSS edge_delay up={buf_4_rise} down={buf_4_fall}
+BX X VSS V = (time < {buf_4_low_from}) ? v(a_late) : 0
+.ends
+
+.subckt sky130_bl_sc_t16__buf_8 A X VDD VSS
+XA A a_late VDD VSS edge_delay up={buf_8_rise} down={buf_8_fall}
+BX X VSS V = (time < {buf_8_low_from}) ? v(a_late) : 0
+.ends

@@ -1,0 +1,2 @@
+cells = ["demo_cell_a",
+    "demo_cell_b"]

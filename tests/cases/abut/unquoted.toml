@@ -1,0 +1,1 @@
+cells = [demo_cell_a, "demo_cell_b"]

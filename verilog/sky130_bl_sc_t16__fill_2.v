@@ -1,0 +1,12 @@
+// Written by char/specify.tcl from sky130_bl_sc_t16__tt_025C_1v80.lib
+// Filler of 2 sites, with no logic.
+`timescale 1ns / 1ps
+`celldefine
+module sky130_bl_sc_t16__fill_2 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS
+`endif
+);
+endmodule
+`endcelldefine

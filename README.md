@@ -8,9 +8,9 @@ On a fresh machine, from the project's root:
 
 | command | does |
 |---|---|
-| `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted, characterises every cell at tt and ss into build/lib, and writes the Verilog models with specify delays into build/verilog |
+| `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted, characterises every cell at tt and ss into build/lib, writes the Verilog models with specify delays into build/verilog, and places and routes the 8-bit Sklansky block into build/block with OpenROAD |
 | `make copy-views` | copies build/lib/*.lib and build/verilog/*.v into the committed lib/ and verilog/ |
-| `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml, and prints signoff/pending |
+| `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml and the abutment check on each configuration in signoff/abut/, and prints signoff/pending |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
@@ -23,7 +23,8 @@ On a fresh machine, from the project's root:
 | Netgen, KLayout | LVS and DRC, called by signoff |
 | ngspice 45 | benches |
 | Tcl 8.6 (`tclsh`), GNU make | build and unit tests |
-| Icarus Verilog, OpenSTA, Yosys | unit tests of the Liberty and specify writers |
+| Icarus Verilog, OpenSTA, Yosys | unit tests of the Liberty and specify writers, and the block's simulation |
+| OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | placement and routing of the block |
 | sky130A under `$PDK_ROOT` | device models, Magic technology, DRC decks |
 
 A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pending holds rows, which means that every failure it found is a listed, unmet item. It is not signed off. signoff/pcell.toml, which judges the PCell layer on its test structures, must end in SIGNOFF PASS.
@@ -39,8 +40,14 @@ A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pendin
 | sky130_bl_sc_t16__gray_oai_2 | G = !(GUN & (PUN \| GLN)) | 13 | 32.531 |
 | sky130_bl_sc_t16__black_oai_2 | G = !(GUN & (PUN \| GLN)), P = !(PUN \| PLN) | 22 | 55.053 |
 | sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 12 | 30.029 |
+| sky130_bl_sc_t16__inv_1 | Y = !A | 3 | 7.5072 |
+| sky130_bl_sc_t16__inv_2 | Y = !A | 4 | 10.01 |
+| sky130_bl_sc_t16__buf_4 | X = A | 8 | 20.019 |
+| sky130_bl_sc_t16__buf_8 | X = A | 12 | 30.029 |
+| sky130_bl_sc_t16__tie_1 | HI = 1, LO = 0 | 5 | 12.512 |
+| sky130_bl_sc_t16__fill_1, _2, _4, _8 | none (rails, n-well and implant) | 1, 2, 4, 8 | 2.5024 to 20.019 |
 
-The rest of the plan (template cells, release 2 and 3 cells, the study, the routed block) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 holds its state on charge, so its clock must run at 0.339 MHz or faster (ss), as its Liberty cell states.
+The rest of the plan (release 2 and 3 cells, the study, the block's comparisons) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 holds its state on charge, so its clock must run at 0.339 MHz or faster (ss), as its Liberty cell states.
 
 ## Layout of the repository
 
@@ -50,6 +57,7 @@ The rest of the plan (template cells, release 2 and 3 cells, the study, the rout
 | cells/FUNCTION/ | one layout script per function, and each cell's SPICE schematic and Verilog |
 | lef/ | the site definition and the committed LEF abstracts (held equal to the rebuilt ones) |
 | char/ | the characteriser, the Liberty writer and the specify writer (doc/characterisation.md) |
+| block/ | the prefix-network generator, its graphs and simulation, and the OpenROAD platform and flow of the block (doc/block.md) |
 | lib/, verilog/ | the committed Liberty files and Verilog models with specify delays, copied from build/ by `make copy-views` |
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | the signoff configurations, the locked limits and the pending list |

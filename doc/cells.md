@@ -1,11 +1,20 @@
 # Cells
 
-Each cell is drawn by its function's script in cells/FUNCTION/ on the row template (Row template, Final numbers). Areas are those that `signoff run signoff/sky130_bl_sc_t16.toml` reports as CELL.area_um2 (commit 2d98e68 for inv_4, 39e0d4d for the AOI cells, b44e53a for tap_1, the OAI cells and dff_tspc_2).
+Each cell is drawn by its function's script in cells/FUNCTION/ on the row template (Row template, Final numbers). Areas are those that `signoff run signoff/sky130_bl_sc_t16.toml` reports as CELL.area_um2 (commit 2d98e68 for inv_4, 39e0d4d for the AOI cells, b44e53a for tap_1, the OAI cells and dff_tspc_2, and the uncommitted tree on f803e0a for inv_1, inv_2, buf_4, buf_8, tie_1 and the fill cells).
 
 | cell | function | width (sites) | area (um2) | devices |
 |---|---|---|---|---|
 | sky130_bl_sc_t16__tap_1 | substrate and n-well tap | 1 | 2.5024 | none |
+| sky130_bl_sc_t16__fill_1 | filler | 1 | 2.5024 | none |
+| sky130_bl_sc_t16__fill_2 | filler | 2 | 5.0048 | none |
+| sky130_bl_sc_t16__fill_4 | filler | 4 | 10.01 | none |
+| sky130_bl_sc_t16__fill_8 | filler | 8 | 20.019 | none |
+| sky130_bl_sc_t16__tie_1 | HI = 1, LO = 0 | 5 | 12.512 | NMOS 1 x 0.84 um, PMOS 1 x 2.2 um |
+| sky130_bl_sc_t16__inv_1 | Y = !A | 3 | 7.5072 | NMOS 1 x 0.84 um, PMOS 1 x 2.2 um, L = 0.15 um |
+| sky130_bl_sc_t16__inv_2 | Y = !A | 4 | 10.01 | NMOS 2 x 0.84 um, PMOS 2 x 2.2 um |
 | sky130_bl_sc_t16__inv_4 | Y = !A | 5 | 12.512 | NMOS 4 x 0.84 um, PMOS 4 x 2.2 um, L = 0.15 um |
+| sky130_bl_sc_t16__buf_4 | X = A | 8 | 20.019 | first stage NMOS 1 x 0.84 um, PMOS 1 x 2.2 um, output stage 4 of each |
+| sky130_bl_sc_t16__buf_8 | X = A | 12 | 30.029 | first stage NMOS 2 x 0.84 um, PMOS 2 x 2.2 um, output stage 8 of each |
 | sky130_bl_sc_t16__gray_aoi_2 | GN = !(GU \| (PU & GL)) | 13 | 32.531 | NMOS 10 x 0.84 um, PMOS 12 x 2.16 um |
 | sky130_bl_sc_t16__black_aoi_2 | GN as gray_aoi_2, PN = !(PU & PL) | 22 | 55.053 | NMOS 18 x 0.84 um, PMOS 12 x 2.16 um and 8 x 1.3 um |
 | sky130_bl_sc_t16__gray_oai_2 | G = !(GUN & (PUN \| GLN)) | 13 | 32.531 | NMOS 12 x 0.76 um, PMOS 10 x 2.16 um |
@@ -26,6 +35,65 @@ The PMOS width was chosen with a schematic sweep of FO4 delay (tests/cases/sizin
 | 2.38 | 49.5 | 49.5 | 65.0 | 73.0 |
 
 At 2.2 um the schematic differs by 4.8% at tt and 7.7% at ss, and 2.0 um gives 10.6% and 2.3%, so 2.2 um is the width that keeps both corners under 10%. On the extracted cell, benches/fo4_inv_4.sp gives 57.1 ps rise and 55.0 ps fall at tt (3.9%) and 75.4 ps rise and 81.6 ps fall at ss (8.1%), from `signoff sim signoff/sky130_bl_sc_t16.toml fo4_inv_4 --corner tt` and `--corner ss` at commit 3bef97f.
+
+### inv_1 and inv_2
+
+Both are drawn by the same procedure as inv_4, with one and two fingers of the unit sizes. The gate bar is contacted over a source column, the first one in inv_1 and the right one in inv_2, and neither has a second drain column, so no drain bar is needed.
+
+| cell | A landing | Y landing |
+|---|---|---|
+| inv_1 | (1, 6) | (2, 3) |
+| inv_2 | (2, 6) | (1, 3) |
+
+Every poly contact keeps its centre at least 0.32 um from a side edge. Magic grows NPC 0.1 um round each poly contact, and two cells that meet mirrored must keep their NPC 0.27 um apart (npc.2). With inv_1's contact on the first source column at 0.28 um, as the inv_4 origin search first gave, `signoff run signoff/sky130_bl_sc_t16.toml --only abutment` reported npc.2 where inv_1 and the buffers met mirrored. The search now starts the devices at 0.61 um in inv_1, which keeps it 3 sites wide, and leaves inv_2 and inv_4 as they were.
+
+On the extracted cells, each driven by two stages of itself and loaded by four of itself:
+
+| cell | tt rise / fall (ps) | tt skew | ss rise / fall (ps) | ss skew |
+|---|---|---|---|---|
+| inv_1 | 62.0 / 60.0 | 3.3% | 82.6 / 89.6 | 8.4% |
+| inv_2 | 57.6 / 55.4 | 3.9% | 76.1 / 82.3 | 8.1% |
+
+The figures are from `signoff sim signoff/sky130_bl_sc_t16.toml fo4_inv_1 --corner tt` (and `--corner ss`, and the same for fo4_inv_2) on the uncommitted tree on f803e0a. The skews track those of inv_4, because the P/N ratio is the same and the wiring scales with the fingers.
+
+## buf_4 and buf_8
+
+Two inverting stages of the unit sizes, each on a diffusion strip of its own, 0.27 um apart. We size the first stage for a stage effort of about four at FO4: the output stage of N unit drives sees 4N units, so the first stage takes N/4 (1 finger in buf_4, 2 in buf_8).
+
+Each stage's gate bar is contacted over its first source column. The first stage has one drain column, so the inner node runs from it along the gate row to the output stage's poly contact, over the first stage's gate bar and clear of every source column. The output stage's drains meet in a drain bar as in inv_4.
+
+| pin | layer | landing (column, row) |
+|---|---|---|
+| A | li1 | (0, 6), on the poly contact at 0.32 um |
+| X | li1 | (5, 3) in buf_4, (8, 3) in buf_8, on the output drain nearest a track column |
+
+The output stage's gate bar is fed from one end, so its far gates see the resistance of up to 3.4 um of poly in buf_8. The extraction holds capacitance only, so the FO4 figures below do not include it.
+
+The load of an xN cell is four xN inverters made of the library's own cells (four inv_4 for buf_4, four pairs of inv_4 for buf_8), each loaded in turn by one more of the same. The input is shaped by two stages of the inverter that matches the first stage (inv_1 and inv_2).
+
+| cell | tt rise / fall (ps) | tt skew | ss rise / fall (ps) | ss skew |
+|---|---|---|---|---|
+| buf_4 | 134.4 / 135.7 | 0.9% | 192.8 / 192.7 | 0.1% |
+| buf_8 | 129.2 / 130.8 | 1.2% | 184.4 / 184.9 | 0.3% |
+
+These are from `signoff sim signoff/sky130_bl_sc_t16.toml fo4_buf_4 --corner tt` (and ss, and fo4_buf_8) on the same tree. The rise of the output follows the fall of the inner node, so the stages' own skews cancel.
+
+## tie_1
+
+An nfet holds LO at VSS and a pfet holds HI at VDD. The nfet's gate is HI and the pfet's gate is LO, so no gate is tied straight to a rail, and a short on either output leaves the other gate behind a channel. Both devices sit on the same two columns: the left column is VSS in the NMOS row and HI in the PMOS row, the right one LO and VDD. The two gates are separate poly lines, each bent out to a poly contact of its own, the nfet's to the left of the devices and the pfet's to the right, so HI and LO cross nothing.
+
+| pin | layer | landing (column, row) |
+|---|---|---|
+| HI | li1 | (0, 5), on the nfet's poly contact |
+| LO | li1 | (3, 7), on the pfet's poly contact |
+
+The two poly contacts keep 0.32 um from the side edges for NPC, as in inv_1, and each keeps 0.19 um from the diffusion, which makes the cell 5 sites wide.
+
+Its Liberty cell has the functions "1" and "0", no timing and the cell's leakage alone. char/char.tcl takes one operating point with 50 fF on each output, and each output must rest within 2% of the supply of its rail. Both devices are on, so no channel is off between the rails, and the supply current there is solver noise of either sign (-3.7e-8 nW at tt). The characteriser refuses a figure below -0.001 nW and writes a negative one above it as 0.
+
+## Fill cells
+
+fill_1, fill_2, fill_4 and fill_8 hold the rails, the n-well and the default implant halves of the template and nothing else. They are CLASS CORE SPACER in LEF, so the placer fills gaps in a row with them. The implants reach both side edges, so a gap filled with them leaves no implant notch between its neighbours.
 
 ## tap_1
 

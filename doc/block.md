@@ -1,0 +1,126 @@
+# Prefix block
+
+The first block is an 8-bit Sklansky prefix network between two banks of dff_tspc_2 registers. It is written as structural Verilog by block/prefix.tcl from the graph in block/sklansky8.graph:
+
+```
+tclsh block/prefix.tcl block/sklansky8.graph build/block
+```
+
+This writes build/block/sklansky8_network.v (the network) and build/block/sklansky8.v (the registered block), and prints the inverted operands and the block's cell count. Both files name their generator and graph on the first line.
+
+## Graph format
+
+A graph file has one statement per line, and `#` starts a comment.
+
+| line | meaning |
+|---|---|
+| `width N` | number of bits, 2 to 64 |
+| `carry_in` | the network takes a carry-in (optional) |
+| `node NAME COLUMN UPPER LOWER` | a prefix node in COLUMN that merges the group UPPER with the less significant group LOWER |
+
+Operands are the inputs `in0` to `inN-1` (the bit's g and p) or other nodes. The upper operand must be in the node's own column and the lower operand in a column below it. The level of a node is one more than that of its deeper operand, and the inputs are at level 0. The order of the lines does not matter.
+
+The generator refuses a line it cannot parse, an operand that is missing or undefined, a column or input outside the width, a cycle, a signal taken as the upper operand twice, a gap between the two operands' groups, a node that adds no column, and a column whose last group does not reach bit 0 (or the carry-in).
+
+The carry-in enters as g[-1] of column 0. A gray_aoi_2 merges it ahead of level 1 (GU = g[0], PU = p[0], GL = cin), so `in0` stands for G[0:-1] and the graph's levels are unchanged. No P is ever needed across the carry-in, so no cell takes a p[-1].
+
+## Polarity rule
+
+Every cell inverts, so the generator keeps a polarity for each signal. Inputs and the outputs of OAI cells are true, and the outputs of AOI cells are inverted. For each node, in order of level:
+
+- If both operands arrive in the same polarity, the AOI form is used for true operands and the OAI form for inverted ones.
+- If they differ, the operand from the lower level is inverted and the form follows the other one. The earlier operand has time to spare for the inverter.
+- On a tie in level, the lower operand is inverted, because a gray cell takes only its G.
+
+A node is a gray cell where only its G is used further on and a black cell where its P is used too (as the upper operand of any node, or the lower operand of a black cell). The network's outputs are the group generates of every bit, true, with an inverter where a column ends inverted. One inverter serves every pin that needs the same inverted signal. It is inv_1 for one load and inv_2 for two or more.
+
+Choosing the form from the level number alone (AOI on odd levels, OAI on even ones, no inverters) fails wherever an operand skips a level. On the 8-bit Sklansky graph it gives 61696 mismatches in 65536 vectors, which the unit test `prefix form by level alone is caught by the simulation` reproduces with its own stand-in for the rule.
+
+## The Sklansky network
+
+In the 8-bit Sklansky graph the upper operand skips a level at three nodes, and each gets an inverter on its G and P:
+
+| node | level | column | upper operand | form |
+|---|---|---|---|---|
+| s2_2 | 2 | 2 | in2, level 0, true | gray_oai_2 |
+| s2_6 | 2 | 6 | in6, level 0, true | black_oai_2 |
+| s3_5 | 3 | 5 | s1_5, level 1, inverted | gray_aoi_2 |
+
+Level 1 is AOI, level 2 is OAI and level 3 is AOI. The output inverters are on column 1 and columns 4 to 7. With the carry-in, column 0 comes out of the carry cell inverted at level 0, so s1_1's lower operand is inverted as well. That inverter drives s1_1 and the output of column 0, and it is the block's one inv_2.
+
+## Registered block
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | clock, through buf_8 to every register |
+| g | input | 8 | bit generates, registered |
+| p | input | 8 | bit propagates, registered |
+| group_g | output | 8 | group generates G[i:-1], registered, through buf_4 |
+
+| cell | count | role |
+|---|---|---|
+| dff_tspc_2 | 25 | 16 input registers, the carry-in register, 8 output registers |
+| gray_aoi_2 | 6 | carry-in merge, s1_1 and level 3 |
+| black_aoi_2 | 3 | s1_3, s1_5, s1_7 |
+| gray_oai_2 | 2 | s2_2, s2_3 |
+| black_oai_2 | 2 | s2_6, s2_7 |
+| inv_1 | 11 | 6 operand inverters and 5 output inverters |
+| inv_2 | 1 | column 0, two loads |
+| tie_1 | 1 | holds the carry-in at 0 (LO into the carry-in register) |
+| buf_8 | 1 | clock root |
+| buf_4 | 8 | output ports |
+
+The carry-in is a constant, so it is no port of the block, and it is registered like the other inputs. The inputs are sampled on one rising edge and their group generates appear at group_g after the next. Taps and fill are added at placement.
+
+## Simulation
+
+block/simulate.tcl compiles a netlist with the cells' functional models from cells/ and the reference model block/prefix_reference.v in Icarus Verilog, with USE_POWER_PINS defined. The reference is the ripple G[i:-1] = g[i] | p[i] & G[i-1:-1] from G[-1] = cin. The network testbench (block/prefix_testbench.v) applies every input vector, carry-in included, and the block testbench (block/block_testbench.v) applies 4096 random vectors from seed 1 with the clock running and compares each output two cycles later. A run fails on any mismatch, on a wrong vector count, on a cell with no model, on any iverilog message and on a missing result line.
+
+| netlist | command | vectors | mismatches |
+|---|---|---|---|
+| sklansky8 network with carry-in | `tclsh block/simulate.tcl network build/block/sklansky8_network.v` | 131072 | 0 |
+| sklansky8 block, clocked | `tclsh block/simulate.tcl block build/block/sklansky8.v build/block/sklansky8_network.v` | 4096 | 0 |
+| tests/cases/prefix/sklansky8.graph | `tclsh block/simulate.tcl network build/block/cases/sklansky8_network.v` | 65536 | 0 |
+| tests/cases/prefix/kogge_stone8.graph | `tclsh block/simulate.tcl network build/block/cases/kogge_stone8_network.v` | 65536 | 0 |
+| tests/cases/prefix/brent_kung8.graph | `tclsh block/simulate.tcl network build/block/cases/brent_kung8_network.v` | 65536 | 0 |
+
+The test graphs were generated with `tclsh block/prefix.tcl tests/cases/prefix/NAME.graph build/block/cases`. The graphs in tests/cases/prefix/ have no carry-in. The unit tests (tests/test_prefix.tcl) repeat these runs and the level-only fault in about 3 s.
+
+The routed netlist is simulated over every vector as well. `tclsh block/simulate.tcl routed NETLIST sklansky8 8` runs the flow's flat netlist (build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v, without power pins) through the block testbench with g and p counting through all 65536 values, one per clock cycle. At commit BLOCKCOMMIT it gave 65536 vectors and 0 mismatches. `make check` runs it after `make block`.
+
+## Placement and routing
+
+`make block` assembles an OpenROAD-flow-scripts platform in build/platform/ from block/platform/ (config.mk, pdn.tcl, tapcell.tcl, make_tracks.tcl and merge_lef.tcl), our cells' LEF, GDS and tt Liberty, and the kit platform's technology LEF, RC and KLayout files, which it copies from $FLOW_HOME/platforms/sky130hd at run time. The flow reads the generated netlist through SYNTH_NETLIST_FILES, so nothing is remapped, and runs to 6_final.odb and 6_final.gds, which signoff's routed check reads.
+
+| item | value |
+|---|---|
+| site and rows | unit_t16, 10 rows of 140 sites, core 64.4 x 54.4 um |
+| power | met1 follow-pins 1.10 um wide, met4 straps every 27.14 um, met5 straps every 27.2 um |
+| taps | tap_1 at most 14 um apart in checkerboard |
+| clock | 2.0 ns, port delays of 20% of it, inputs driven by buf_4, 0.02 pF on each output |
+| seed | OR_SEED = 1 |
+
+Timing-driven placement and port buffering are off, because both begin by removing buffers, which would strip the clock root and the output buffers that the generator placed.
+
+At commit BLOCKCOMMIT the flow gave:
+
+| cell | count |
+|---|---|
+| dff_tspc_2 | 25 |
+| gray_aoi_2, black_aoi_2, gray_oai_2, black_oai_2 | 6, 3, 2, 2 |
+| inv_1, inv_2 | 11, 2 (the clock tree added one inv_2 as a dummy load) |
+| buf_4, buf_8 | 9, 3 (the clock tree added one buf_4 and two buf_8) |
+| tie_1 | 1 |
+| tap_1 | 24 |
+| fill_1, fill_2, fill_4, fill_8 | 33, 40, 23, 63 |
+
+The cells take 1732 um2 of the 3503 um2 core (49%, filler not counted), and detailed routing ended with no violation. OpenSTA on 6_final.odb with its SPEF (`openroad -exit` on a script that reads the odb, the Liberty of the corner, 6_final.sdc and 6_final.spef):
+
+| corner | worst setup slack | worst hold slack | slowest register-to-register path |
+|---|---|---|---|
+| tt | +1.06 ns | +0.06 ns | in_cin to out_6, 0.990 ns arrival, +1.240 ns slack |
+| ss | +0.81 ns | -0.09 ns | in_cin to out_5, 1.466 ns arrival, +0.873 ns slack |
+
+The ss hold miss is on the paths from the input ports to the input registers, with the SDC's port delays. The flow repairs timing at tt only, so the miss stands on the pending list.
+
+signoff's routed check passes the block's DRC (Magic and KLayout) and LVS, and finds every row cell in it but inv_4, which has no role in the 8-bit Sklansky block: its polarity inverters are inv_1 and inv_2, no inverted operand of the 8-bit graph drives more than two cells, and the flow adds none. That item is pending.
