@@ -86,7 +86,7 @@ block/simulate.tcl compiles a netlist with the cells' functional models from cel
 
 The test graphs were generated with `tclsh block/prefix.tcl tests/cases/prefix/NAME.graph build/block/cases`. The graphs in tests/cases/prefix/ have no carry-in. The unit tests (tests/test_prefix.tcl) repeat these runs and the level-only fault in about 3 s.
 
-The routed netlist is simulated over every vector as well. `tclsh block/simulate.tcl routed NETLIST sklansky8 8` runs the flow's flat netlist (build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v, without power pins) through the block testbench with g and p counting through all 65536 values, one per clock cycle. At commit BLOCKCOMMIT it gave 65536 vectors and 0 mismatches. `make check` runs it after `make block`.
+The routed netlist is simulated over every vector as well. `tclsh block/simulate.tcl routed NETLIST sklansky8 8` runs the flow's flat netlist (build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v, without power pins) through the block testbench with g and p counting through all 65536 values, one per clock cycle. At commit d344f19 it gave 65536 vectors and 0 mismatches. `make check` runs it after `make block`.
 
 ## Placement and routing
 
@@ -102,7 +102,7 @@ The routed netlist is simulated over every vector as well. `tclsh block/simulate
 
 Timing-driven placement and port buffering are off, because both begin by removing buffers, which would strip the clock root and the output buffers that the generator placed.
 
-At commit BLOCKCOMMIT the flow gave:
+At commit d344f19 the flow gave:
 
 | cell | count |
 |---|---|
