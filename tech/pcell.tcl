@@ -141,7 +141,7 @@ proc pcell::fet {args} {
     set fingers [dict get $o fingers]
     positive_int pcell::fet fingers $fingers $rule(fingers_max)
     if {$w < $rule(fet_wmin) - 1e-9 || $w > $rule(fet_wmax)} {
-        error "pcell::fet: W $w um is outside $rule(fet_wmin) to $rule(fet_wmax) um for sky130_fd_pr__$type"
+        error "pcell::fet: W [format %g $w] um is outside $rule(fet_wmin) to $rule(fet_wmax) um for sky130_fd_pr__$type"
     }
     if {$l < $rule(poly_w) - 1e-9 || $l > $rule(fet_lmax)} {
         error "pcell::fet: L $l um is outside $rule(poly_w) to $rule(fet_lmax) um"

@@ -118,6 +118,33 @@ proc template::pin {name class box args} {
     return [pcell::pin -name $name -layer li1 -box $box -class $class -use signal {*}$args]
 }
 
+# One inverting stage at column x: NMOS and PMOS fingers on shared gates,
+# sources strapped to the rails and drain columns run from the NMOS to the
+# PMOS diffusion. Returns the NMOS and PMOS devices' dicts.
+proc template::stage {x fingers wn wp} {
+    variable pdiff_top
+    variable ndiff_y
+    variable height
+    set py [expr {$pdiff_top - $wp}]
+    set n [pcell::fet -type nfet_01v8 -w $wn -fingers $fingers -x $x -y $ndiff_y \
+        -poly_top [expr {$py - 0.13}]]
+    set p [pcell::fet -type pfet_01v8 -w $wp -fingers $fingers -x $x -y $py]
+
+    lassign [dict get $n li] nl1 nl2
+    lassign [dict get $p li] pl1 pl2
+    set column 0
+    foreach cx [dict get $n columns] {
+        if {$column % 2 == 0} {
+            pcell::paint li [expr {$cx - 0.085}] 0 [expr {$cx + 0.085}] $nl2
+            pcell::paint li [expr {$cx - 0.085}] $pl1 [expr {$cx + 0.085}] $height
+        } else {
+            pcell::paint li [expr {$cx - 0.085}] $nl1 [expr {$cx + 0.085}] $pl2
+        }
+        incr column
+    }
+    return [list $n $p]
+}
+
 # Implant hints other than the default halves, each {layer x1 y1 x2 y2}
 proc template::hint {layer x1 y1 x2 y2} {
     variable hints

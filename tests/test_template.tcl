@@ -132,3 +132,19 @@ passes "default halves reach Magic as four words each" {
         expect_near "NSDM value" [string map {um {}} $value] $expected
     }
 }
+
+# INVERTING STAGE
+
+passes "stage of two fingers straps sources to the rails and the drain across" {
+    template::begin stage 3
+    stub::reset
+    lassign [template::stage 0.28 2 0.84 2.2] n p
+    expect_equal "NMOS columns" [llength [dict get $n columns]] 3
+    expect_near "PMOS bottom" [lindex [dict get $p diff] 1] [expr {5.06 - 2.2}]
+    set straps [lmap rect [stub::rects li] {expr {[lindex $rect 1] == 0 || [lindex $rect 3] == 5.44 ? $rect : [continue]}}]
+    expect_equal "rail straps" [llength $straps] 4
+}
+refuses "stage of W under the minimum" {*W 0.41 um is outside*} {
+    template::begin stage 3
+    template::stage 0.28 1 0.41 2.2
+}

@@ -8,27 +8,10 @@ namespace eval buf {
     variable stage_gap 0.56                 ;# column to column across the 0.27 um diffusion gap
 }
 
-# One inverting stage of the given fingers with its sources strapped to the
-# rails and its drain columns run from the NMOS to the PMOS diffusion.
-# Returns the NMOS device's dict.
+# One inverting stage of the given fingers with its gate bar and poly
+# contact over the first source column. Returns the NMOS device's dict.
 proc buf::stage {x fingers wn wp} {
-    set py [expr {$template::pdiff_top - $wp}]
-    set n [pcell::fet -type nfet_01v8 -w $wn -fingers $fingers -x $x -y $template::ndiff_y \
-        -poly_top [expr {$py - 0.13}]]
-    set p [pcell::fet -type pfet_01v8 -w $wp -fingers $fingers -x $x -y $py]
-
-    lassign [dict get $n li] nl1 nl2
-    lassign [dict get $p li] pl1 pl2
-    set column 0
-    foreach cx [dict get $n columns] {
-        if {$column % 2 == 0} {
-            pcell::paint li [expr {$cx - 0.085}] 0 [expr {$cx + 0.085}] $nl2
-            pcell::paint li [expr {$cx - 0.085}] $pl1 [expr {$cx + 0.085}] $template::height
-        } else {
-            pcell::paint li [expr {$cx - 0.085}] $nl1 [expr {$cx + 0.085}] $pl2
-        }
-        incr column
-    }
+    lassign [template::stage $x $fingers $wn $wp] n
 
     # Gate bar from the poly contact over the first source column
     set gy $template::gate_y

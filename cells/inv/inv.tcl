@@ -26,25 +26,8 @@ proc inv::draw {drive fingers wn wp} {
     set cell [template::begin inv_$drive $sites]
 
     # DEVICES
-    set py [expr {$template::pdiff_top - $wp}]
-    set n [pcell::fet -type nfet_01v8 -w $wn -fingers $fingers -x $x0 -y $template::ndiff_y \
-        -poly_top [expr {$py - 0.13}]]
-    set p [pcell::fet -type pfet_01v8 -w $wp -fingers $fingers -x $x0 -y $py]
-
-    # COLUMN STRAPS
-    # Sources run to their rails, drains from the NMOS to the PMOS diffusion
+    lassign [template::stage $x0 $fingers $wn $wp] n
     lassign [dict get $n li] nl1 nl2
-    lassign [dict get $p li] pl1 pl2
-    set column 0
-    foreach x [dict get $n columns] {
-        if {$column % 2 == 0} {
-            pcell::paint li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $nl2
-            pcell::paint li [expr {$x - 0.085}] $pl1 [expr {$x + 0.085}] $template::height
-        } else {
-            pcell::paint li [expr {$x - 0.085}] $nl1 [expr {$x + 0.085}] $pl2
-        }
-        incr column
-    }
 
     # INPUT
     set gates [dict get $n gates]
