@@ -74,8 +74,8 @@ Design review
        Other loads gave smaller misses, so one ratio cannot serve every cell.
      - medium
      - The plan fixes no ratio. Each cell is tuned on its extracted netlist
-       until tt and ss are both within 10%, and misses go to
-       ``doc/balance.md``.
+       until tt and ss are both within 10%, and misses go to the balance
+       report of the study.
      - The locked FO4 rows at every corner of the limits file.
        ``benches/fo4_inv_4.sp`` passes on the extracted ``inv_4`` (3.9% at
        tt, 8.1% at ss), and ``benches/fo4_dff_tspc_2.sp`` on the extracted
@@ -179,7 +179,7 @@ Design review
        load and side inputs and reruns ``tran`` (35 runs in about 2 s after
        the 7.5 s model load, 79 MB). No deck holds more than about 300
        transistors.
-     - The CI time table in ``doc/ci.md``. One ngspice process per cell
+     - The table of the CI times notes. One ngspice process per cell
        and corner characterises all seven cells at tt and ss in about
        70 s on 8 cores and 331 s on 2. The largest deck, ``black_aoi_2``
        with its load, holds 38 transistors.
@@ -190,7 +190,7 @@ Design review
      - medium
      - The 1.10 um rail stays for the simultaneous switching of a wide prefix
        tree, and its current and IR drop are stated.
-     - The rail section of ``doc/template.md``, estimated from one ngspice run
+     - Row template, Current and IR drop, estimated from one ngspice run
        of ``tests/cases/template/rail_current.sp``. The figure for the
        densest routed row is pending as ``plan:rail_current_block``.
    * - B3

@@ -56,8 +56,8 @@ The rest of the plan (release 2 and 3 cells, the study, the block's comparisons)
 | tech/ | the PCell procedures, the row template, the prefix-cell cores and the Magic scripts that drive them |
 | cells/FUNCTION/ | one layout script per function, and each cell's SPICE schematic and Verilog |
 | lef/ | the site definition and the committed LEF abstracts (held equal to the rebuilt ones) |
-| char/ | the characteriser, the Liberty writer and the specify writer (doc/characterisation.md) |
-| block/ | the prefix-network generator, its graphs and simulation, and the OpenROAD platform and flow of the block (doc/block.md) |
+| char/ | the characteriser, the Liberty writer and the specify writer (notes: Characterisation) |
+| block/ | the prefix-network generator, its graphs and simulation, and the OpenROAD platform and flow of the block (notes: Prefix block) |
 | lib/, verilog/ | the committed Liberty files and Verilog models with specify delays, copied from build/ by `make copy-views` |
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
