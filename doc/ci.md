@@ -16,4 +16,6 @@ Everything below was measured on a clean clone of commit 0c89ddd on the 8-core d
 | PCell sign-off | `signoff run signoff/pcell.toml` | 9.1 s |
 | whole run | `bash .ci/run`, package step included | 239 s |
 
-The package step took a few seconds because Debian's lists were already cached on the machine. The characteriser's runs took 115 s on 8 cores and 331 s on 2 when run alone (Characterisation, Run time), so on a machine with 2 cores the whole run should take about ten minutes, well inside the 60-minute budget. The block and the abutment configurations are not built yet.
+The package step took a few seconds because Debian's lists were already cached on the machine. The characteriser's runs took 115 s on 8 cores and 331 s on 2 when run alone (Characterisation, Run time), so on a machine with 2 cores the whole run should take about ten minutes, well inside the 60-minute budget. The table predates the block and the abutment configurations.
+
+Later runs add the 8-bit block (`make block`, the OpenROAD flow with one job), the `routed` check, the three abutment configurations and the routed netlist's simulation over all 65536 vectors. A whole run of `bash .ci/run` on a clean clone of commit 13aa481, with an empty HOME on the same 8-core machine, took 395 s, of which `make check` took 390 s. Its stages were not timed one by one, and no run was made on fewer cores.
