@@ -69,7 +69,6 @@ proc simulate::run {folder testbench defines sources} {
     variable root
     set iverilog [find_program iverilog]
     set vvp [find_program vvp]
-    set timeout [find_program timeout]
 
     file delete -force $folder
     file mkdir $folder
@@ -81,8 +80,7 @@ proc simulate::run {folder testbench defines sources} {
         error "iverilog: [string trim $output]"
     }
 
-    # The time-out only guards against a hung run
-    if {[catch {exec $timeout 300 $vvp -n $program 2>@1} output]} {
+    if {[catch {exec $vvp -n $program 2>@1} output]} {
         error "vvp: [string trim $output]"
     }
     set results [regexp -all -line -inline {^VECTORS ([0-9]+) MISMATCHES ([0-9]+)$} $output]

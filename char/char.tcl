@@ -1,7 +1,6 @@
 namespace eval char {
     variable folder [file dirname [file normalize [info script]]]
     variable root [file dirname $folder]
-    variable timeout 1800                   ;# s, only a guard against a hung ngspice
     variable most_devices 300
 }
 
@@ -54,12 +53,8 @@ proc char::check_netlist {path name cell} {
 # RUNNING NGSPICE
 
 # Runs DECK in FOLDER and returns what ngspice printed
-proc char::run_ngspice {folder deck {seconds {}}} {
-    if {$seconds eq {}} {
-        set seconds $char::timeout
-    }
+proc char::run_ngspice {folder deck} {
     set ngspice [char::program ngspice]
-    set guard [char::program timeout]
     set folder [file normalize $folder]
     file mkdir $folder
 
@@ -76,7 +71,7 @@ proc char::run_ngspice {folder deck {seconds {}}} {
     cd $folder
     try {
         if {[catch {exec env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder \
-                $guard $seconds $ngspice -b deck.sp >& $log} message options]} {
+                $ngspice -b deck.sp >& $log} message options]} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] ne "CHILDSTATUS"} {
                 error "ngspice did not run: $message"
@@ -90,16 +85,13 @@ proc char::run_ngspice {folder deck {seconds {}}} {
     set channel [open $log]
     set output [read $channel]
     close $channel
-    char::check_log $output $status $seconds $log
+    char::check_log $output $status $log
     return $output
 }
 
 # ngspice exits 0 after a failed measure or an aborted run, so its printout
 # is searched as well as its exit status
-proc char::check_log {output status seconds log} {
-    if {$status == 124} {
-        error "ngspice timed out after $seconds s (log: $log)"
-    }
+proc char::check_log {output status log} {
     set errors [regexp -all -inline -line -nocase {^.*(?:error|failed!|aborted|too small|singular).*$} $output]
     if {$status != 0 || $errors ne {}} {
         set shown [lrange [lmap line $errors {string trim $line}] 0 4]
@@ -109,7 +101,7 @@ proc char::check_log {output status seconds log} {
 
 # CHARACTERISATION
 
-# OPTIONS may give netlists (a folder), models (deck lines) and timeout (s)
+# OPTIONS may give netlists (a folder) and models (deck lines)
 proc char::characterise {name corner_name folder {options {}}} {
     variable root
     set cell [cells::lookup $name]
@@ -117,7 +109,6 @@ proc char::characterise {name corner_name folder {options {}}} {
     set netlists [expr {[dict exists $options netlists]
         ? [dict get $options netlists] : [file join $root build extracted]}]
     set netlist [file normalize [file join $netlists $name.spice]]
-    set seconds [expr {[dict exists $options timeout] ? [dict get $options timeout] : {}}]
 
     file mkdir $folder
     set target [file join $folder $name.tcl]
@@ -134,7 +125,7 @@ proc char::characterise {name corner_name folder {options {}}} {
         set models [expr {[dict exists $options models]
             ? [dict get $options models] : [char::models [dict get $corner process]]}]
         set deck [deck::constant $name $corner_name $corner $netlist $models $cell]
-        set records [results::parse [char::run_ngspice $folder $deck $seconds]]
+        set records [results::parse [char::run_ngspice $folder $deck]]
         set result [results::constant $name $corner_name $corner $cell $records]
     } else {
         set models [expr {[dict exists $options models]
@@ -144,7 +135,7 @@ proc char::characterise {name corner_name folder {options {}}} {
         } else {
             set deck [deck::combinational $name $corner_name $corner $netlist $models $cell]
         }
-        set records [results::parse [char::run_ngspice $folder $deck $seconds]]
+        set records [results::parse [char::run_ngspice $folder $deck]]
         if {[dict exists $cell ff]} {
             set result [results::flipflop $name $corner_name $corner $cell $records]
         } else {

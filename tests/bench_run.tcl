@@ -21,7 +21,6 @@ proc bench::run {bench stand_ins defaults settings required} {
     variable runs
 
     set ngspice [bench::find_program ngspice]
-    set timeout [bench::find_program timeout]
 
     set values $defaults
     dict for {name value} $settings {
@@ -57,7 +56,7 @@ proc bench::run {bench stand_ins defaults settings required} {
 
         cd $folder
         set status 0
-        if {[catch {exec env SPICE_USERINIT_DIR=$folder $timeout 60 $ngspice -b run.sp 2>@1} output options]} {
+        if {[catch {exec env SPICE_USERINIT_DIR=$folder $ngspice -b run.sp 2>@1} output options]} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] ne "CHILDSTATUS"} {
                 error "ngspice did not run: $output"
@@ -69,9 +68,6 @@ proc bench::run {bench stand_ins defaults settings required} {
         file delete -force $folder
     }
 
-    if {$status == 124} {
-        error "ngspice timed out on $bench"
-    }
     set errors [regexp -all -inline -line {^\s*Error.*$} $output]
     if {$status != 0 || $errors ne {}} {
         set printed [expr {[regexp -line "^$required =" $output] ? ", after printing $required" : ""}]

@@ -471,20 +471,16 @@ refuses "char without ngspice on the PATH" {ngspice is not on the PATH} {
     }
 }
 
-refuses "char ngspice time-out" {ngspice timed out after 1 s*} {
-    char::run_ngspice [chartest::folder] [chartest::text hang.sp] 1
-}
-
 refuses "char measure without a crossing" {ngspice failed (exit 0, *): *meas tran late when v(out)=2 rise=1 failed!*} {
     char::run_ngspice [chartest::folder] [chartest::text no_crossing.sp]
 }
 
 refuses "char run aborted by ngspice" {ngspice failed (exit 0, log: aborted.out): doAnalyses: TRAN:  Timestep too small;*tran simulation(s) aborted} {
-    char::check_log [chartest::text aborted.out] 0 1800 aborted.out
+    char::check_log [chartest::text aborted.out] 0 aborted.out
 }
 
 passes "char inv_4 output passes the log check" {
-    char::check_log [chartest::text inv_4_tt.out] 0 1800 inv_4_tt.out
+    char::check_log [chartest::text inv_4_tt.out] 0 inv_4_tt.out
 }
 
 passes "char inv_4 on stand-in models" {

@@ -17,7 +17,7 @@ Input edges are straight ramps. Delays are taken at 50% of the supply, and trans
 
 ## Measurement
 
-Every figure is printed by ngspice as a `CHAR` line and read back by char/char.tcl, which fails the run on an `Error` or `failed!` line, a time-out, a missing, repeated, garbled or non-numeric record, or a value outside the ranges below. Nothing is written until the whole cell has passed, so a failed run leaves no result file.
+Every figure is printed by ngspice as a `CHAR` line and read back by char/char.tcl, which fails the run on an `Error` or `failed!` line, a missing, repeated, garbled or non-numeric record, or a value outside the ranges below. Nothing is written until the whole cell has passed, so a failed run leaves no result file.
 
 | figure | range (both ends excluded) |
 |---|---|
