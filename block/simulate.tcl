@@ -114,72 +114,58 @@ proc simulate::options {arguments} {
     return $options
 }
 
+# Runs TESTBENCH (a file of block/) on NETLISTS and the models of their cells
+# in the -folder of ARGUMENTS, or build/block/sim/FOLDER, and fails unless
+# EXPECTED vectors ran without a mismatch
+proc simulate::check {module folder testbench defines netlists expected arguments} {
+    variable root
+    set options [options $arguments]
+    set models [models [cell_types $netlists]]
+    if {[dict get $options -folder] ne {}} {
+        set folder [dict get $options -folder]
+    } else {
+        set folder [file join $root build block sim $folder]
+    }
+    set result [run $folder [file join $root block $testbench] $defines [concat $netlists $models]]
+    judge $module $result $expected
+    return [dict merge $result [dict create module $module]]
+}
+
 # Every input vector of a prefix network, carry-in included
 proc simulate::network {netlist args} {
-    variable root
-    set options [options $args]
     set header [header $netlist]
     set module [dict get $header module]
     set width [dict get $header width]
     set carry [dict get $header carry]
-
-    set models [models [cell_types [list $netlist]]]
-    set folder [dict get $options -folder]
-    if {$folder eq {}} {
-        set folder [file join $root build block sim $module]
-    }
     set defines [list -DDUT=$module -DWIDTH=$width]
     if {$carry} {
         lappend defines -DCARRY
     }
-    set result [run $folder [file join $root block prefix_testbench.v] $defines \
-        [concat [list $netlist] $models]]
-    judge $module $result [expr {1 << (2 * $width + $carry)}]
-    return [dict merge $result [dict create module $module]]
+    return [check $module $module prefix_testbench.v $defines [list $netlist] \
+        [expr {1 << (2 * $width + $carry)}] $args]
 }
 
 # A fixed-seed sample of vectors through the registered block
 proc simulate::block {block_netlist network_netlist args} {
-    variable root
     variable samples
     variable seed
-    set options [options $args]
     set header [header $block_netlist]
     set module [dict get $header module]
-    set netlists [list $block_netlist $network_netlist]
-
-    set models [models [cell_types $netlists]]
-    set folder [dict get $options -folder]
-    if {$folder eq {}} {
-        set folder [file join $root build block sim $module]
-    }
     set defines [list -DDUT=$module -DWIDTH=[dict get $header width] -DSAMPLES=$samples -DSEED=$seed]
-    set result [run $folder [file join $root block block_testbench.v] $defines \
-        [concat $netlists $models]]
-    judge $module $result $samples
-    return [dict merge $result [dict create module $module]]
+    return [check $module $module block_testbench.v $defines \
+        [list $block_netlist $network_netlist] $samples $args]
 }
 
 # Every vector through a routed netlist of the registered block, which the
 # flow writes flat, without power pins and without the generator's header,
 # so the module and width are given
 proc simulate::routed {netlist module width args} {
-    variable root
-    set options [options $args]
     if {![string is integer -strict $width] || $width < 2 || $width > 8} {
         error "width '$width' must be a whole number from 2 to 8 for every vector to run"
     }
-    set models [models [cell_types [list $netlist]]]
-    set folder [dict get $options -folder]
-    if {$folder eq {}} {
-        set folder [file join $root build block sim routed_$module]
-    }
     set count [expr {1 << (2 * $width)}]
     set defines [list -DDUT=$module -DWIDTH=$width -DSAMPLES=$count -DSEED=1 -DEXHAUSTIVE -DNO_BLOCK_POWER]
-    set result [run $folder [file join $root block block_testbench.v] $defines \
-        [concat [list $netlist] $models]]
-    judge $module $result $count
-    return [dict merge $result [dict create module $module]]
+    return [check $module routed_$module block_testbench.v $defines [list $netlist] $count $args]
 }
 
 proc simulate::main {arguments} {

@@ -121,26 +121,19 @@ proc char::characterise {name corner_name folder {options {}}} {
         }
         set result [dict create cell $name corner $corner_name \
             vdd [dict get $corner vdd] temp [dict get $corner temp] pins {} leakage {} arcs {}]
-    } elseif {[dict get $cell inputs] eq {}} {
-        set models [expr {[dict exists $options models]
-            ? [dict get $options models] : [char::models [dict get $corner process]]}]
-        set deck [deck::constant $name $corner_name $corner $netlist $models $cell]
-        set records [results::parse [char::run_ngspice $folder $deck]]
-        set result [results::constant $name $corner_name $corner $cell $records]
     } else {
         set models [expr {[dict exists $options models]
             ? [dict get $options models] : [char::models [dict get $corner process]]}]
-        if {[dict exists $cell ff]} {
-            set deck [deck::flipflop $name $corner_name $corner $netlist $models $cell]
+        if {[dict get $cell inputs] eq {}} {
+            set kind constant
+        } elseif {[dict exists $cell ff]} {
+            set kind flipflop
         } else {
-            set deck [deck::combinational $name $corner_name $corner $netlist $models $cell]
+            set kind combinational
         }
+        set deck [deck::$kind $name $corner_name $corner $netlist $models $cell]
         set records [results::parse [char::run_ngspice $folder $deck]]
-        if {[dict exists $cell ff]} {
-            set result [results::flipflop $name $corner_name $corner $cell $records]
-        } else {
-            set result [results::combinational $name $corner_name $corner $cell $records]
-        }
+        set result [results::$kind $name $corner_name $corner $cell $records]
     }
 
     set channel [open $target.part w]

@@ -1,17 +1,10 @@
 # BENCH RUNS ON STAND-INS
 
+# char::program finds ngspice on the PATH
+source [file join $::root char char.tcl]
+
 namespace eval bench {
     variable runs 0
-}
-
-proc bench::find_program {name} {
-    foreach folder [split $::env(PATH) :] {
-        set path [file join $folder $name]
-        if {$folder ne {} && [file isfile $path] && [file executable $path]} {
-            return $path
-        }
-    }
-    error "$name is not on the PATH, so the bench cannot run"
 }
 
 # Runs benches/BENCH.sp with its cells replaced by those of STAND_INS, whose
@@ -20,7 +13,7 @@ proc bench::find_program {name} {
 proc bench::run {bench stand_ins defaults settings required} {
     variable runs
 
-    set ngspice [bench::find_program ngspice]
+    set ngspice [char::program ngspice]
 
     set values $defaults
     dict for {name value} $settings {
