@@ -139,12 +139,39 @@ proc deck::outputs_at_rest {cell} {
     return [lmap pin [dict keys [dict get $cell outputs]] {string cat "alter [deck::load $pin] $load"}]
 }
 
+# One arc over the whole grid: INPUT ramps by INPUT_EDGE into every slew
+# while OUTPUT, loaded by every load, moves by OUTPUT_EDGE. Each run prints a
+# CHAR arc record under ID.
+proc deck::arc_sweep {id input input_edge output output_edge vdd} {
+    variable start
+    set half [expr {$vdd / 2}]
+    set in [deck::node $input]
+    set out [deck::node $output]
+    return [list \
+        "foreach i [join [lsearch -all $grid::transitions *]]" \
+        "foreach j [join [lsearch -all $grid::loads *]]" \
+        "let slew = slews\[\$i\]" \
+        "let load = loads\[\$j\]" \
+        {*}[deck::window] \
+        [deck::ramp $input $input_edge $vdd $start {$&slew}] \
+        "alter [deck::load $output] \$&load" \
+        "tran \$&tmax \$&tstop 0 \$&tmax" \
+        [deck::crossing tin $in $half $input_edge] \
+        [deck::crossing tout $out $half $output_edge] \
+        [deck::crossing t20 $out [expr {0.2 * $vdd}] $output_edge] \
+        [deck::crossing t80 $out [expr {0.8 * $vdd}] $output_edge] \
+        "meas tran charge integ i(vdd) from=$start to=\$&tend" \
+        "meas tran vend find v($out) at=\$&tend" \
+        "echo CHAR arc $id $output_edge \$i \$j \$&tin \$&tout \$&t20 \$&t80 \$&charge \$&vend \$&tend" \
+        "destroy all" \
+        "end" \
+        "end"]
+}
+
 # COMBINATIONAL CELLS
 
 proc deck::combinational {name corner_name corner netlist models cell} {
-    variable start
     set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2}]
     set lines [deck::preamble $name $corner_name $corner $netlist $models $cell]
     lappend lines ".control" "set num_threads=1" {*}[deck::tables]
     set arcs [plan::arcs $cell]
@@ -153,8 +180,6 @@ proc deck::combinational {name corner_name corner netlist models cell} {
         set id [dict get $arc id]
         set input [dict get $arc input]
         set output [dict get $arc output]
-        set in [deck::node $input]
-        set out [deck::node $output]
         foreach input_edge {rise fall} {
             set output_edge [plan::output_edge $arc $input_edge]
             set settings [join [lmap {pin level} [dict merge [dict get $arc side] [dict get $arc held]] {
@@ -165,24 +190,7 @@ proc deck::combinational {name corner_name corner netlist models cell} {
                 lappend lines [deck::hold $pin $level $vdd]
             }
             lappend lines {*}[deck::outputs_at_rest $cell] \
-                "foreach i [join [lsearch -all $grid::transitions *]]" \
-                "foreach j [join [lsearch -all $grid::loads *]]" \
-                "let slew = slews\[\$i\]" \
-                "let load = loads\[\$j\]" \
-                {*}[deck::window] \
-                [deck::ramp $input $input_edge $vdd $start {$&slew}] \
-                "alter [deck::load $output] \$&load" \
-                "tran \$&tmax \$&tstop 0 \$&tmax" \
-                [deck::crossing tin $in $half $input_edge] \
-                [deck::crossing tout $out $half $output_edge] \
-                [deck::crossing t20 $out [expr {0.2 * $vdd}] $output_edge] \
-                [deck::crossing t80 $out [expr {0.8 * $vdd}] $output_edge] \
-                "meas tran charge integ i(vdd) from=$start to=\$&tend" \
-                "meas tran vend find v($out) at=\$&tend" \
-                "echo CHAR arc $id $output_edge \$i \$j \$&tin \$&tout \$&t20 \$&t80 \$&charge \$&vend \$&tend" \
-                "destroy all" \
-                "end" \
-                "end"
+                {*}[deck::arc_sweep $id $input $input_edge $output $output_edge $vdd]
         }
     }
 

@@ -63,34 +63,14 @@ proc deck::state {cell levels vdd} {
 }
 
 proc deck::clock_to_q {cell stored vdd} {
-    variable start
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set output [lindex [dict keys [dict get $cell outputs]] 0]
-    set out [deck::node $output]
     set edge [expr {$stored ? "fall" : "rise"}]
-    set half [expr {$vdd / 2}]
     return [list "" "* CLK TO Q, Q ${edge}s" \
         {*}[deck::state $cell [dict create $data [expr {1 - $stored}] $clock 0 $output $stored] $vdd] \
         [deck::hold $data [expr {1 - $stored}] $vdd] \
-        "foreach i [join [lsearch -all $grid::transitions *]]" \
-        "foreach j [join [lsearch -all $grid::loads *]]" \
-        "let slew = slews\[\$i\]" \
-        "let load = loads\[\$j\]" \
-        {*}[deck::window] \
-        [deck::ramp $clock rise $vdd $start {$&slew}] \
-        "alter [deck::load $output] \$&load" \
-        "tran \$&tmax \$&tstop 0 \$&tmax" \
-        [deck::crossing tin [deck::node $clock] $half rise] \
-        [deck::crossing tout $out $half $edge] \
-        [deck::crossing t20 $out [expr {0.2 * $vdd}] $edge] \
-        [deck::crossing t80 $out [expr {0.8 * $vdd}] $edge] \
-        "meas tran charge integ i(vdd) from=$start to=\$&tend" \
-        "meas tran vend find v($out) at=\$&tend" \
-        "echo CHAR arc 1 $edge \$i \$j \$&tin \$&tout \$&t20 \$&t80 \$&charge \$&vend \$&tend" \
-        "destroy all" \
-        "end" \
-        "end"]
+        {*}[deck::arc_sweep 1 $clock rise $output $edge $vdd]]
 }
 
 # One run of a search. SOURCES sets the sources and the vectors clock_mid

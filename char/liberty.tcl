@@ -181,16 +181,7 @@ proc liberty::read_result {path corner} {
 
     # A cell without logic has no pins, leakage states, arcs or flip-flop
     if {[dict get $pins outputs] eq {}} {
-        foreach key {leakage arcs} {
-            if {[catch {llength [dict get $result $key]} count] || $count > 0} {
-                error "$name has no pins, but $key"
-            }
-        }
-        foreach key {ff constraints min_pulse_width lowest_clock_mhz} {
-            if {[dict exists $result $key]} {
-                error "$name has no pins, but $key"
-            }
-        }
+        check_no_logic $result $name pins
         return $result
     }
 
@@ -211,6 +202,21 @@ proc liberty::read_result {path corner} {
     return $result
 }
 
+# A cell with no WHAT (pins or inputs) has no leakage states, arcs or
+# flip-flop figures
+proc liberty::check_no_logic {result name what} {
+    foreach key {leakage arcs} {
+        if {[catch {llength [dict get $result $key]} count] || $count > 0} {
+            error "$name has no $what, but $key"
+        }
+    }
+    foreach key {ff constraints min_pulse_width lowest_clock_mhz} {
+        if {[dict exists $result $key]} {
+            error "$name has no $what, but $key"
+        }
+    }
+}
+
 # A tie cell: outputs only, each a constant, and the cell's leakage alone
 proc liberty::check_constant {result name} {
     dict for {pin settings} [dict get $result pins] {
@@ -218,16 +224,7 @@ proc liberty::check_constant {result name} {
             error "$name has no inputs, so its pin $pin needs the function 0 or 1, not '[dict get $settings function]'"
         }
     }
-    foreach key {leakage arcs} {
-        if {[catch {llength [dict get $result $key]} count] || $count > 0} {
-            error "$name has no inputs, but $key"
-        }
-    }
-    foreach key {ff constraints min_pulse_width lowest_clock_mhz} {
-        if {[dict exists $result $key]} {
-            error "$name has no inputs, but $key"
-        }
-    }
+    check_no_logic $result $name inputs
     if {![dict exists $result cell_leakage]} {
         error "$name has no 'cell_leakage'"
     }
