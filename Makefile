@@ -58,16 +58,15 @@ build/extracted/.done: $(STAMPS) $(CONFIG) $(wildcard cells/*/*.spice)
 	signoff extract $(CONFIG)
 	@touch $@
 
-# The netlists are written by the extraction above
-$(CELLS:%=build/extracted/%.spice): build/extracted/.done ;
-
 # CHARACTERISATION
 # The tap is run too: char.tcl writes its result without ngspice, and the
 # Liberty file must list it.
 lib: $(foreach corner,$(CORNERS),$(LIB_$(corner)))
 
 define characterise
-build/char/$(1)/$(2)/$(2).tcl: build/extracted/$(2).spice $(CHAR)
+# The stamp stands for the netlist, which signoff extract writes before it,
+# so an unchanged extraction never reruns a characterisation.
+build/char/$(1)/$(2)/$(2).tcl: build/extracted/.done $(CHAR)
 	@mkdir -p build/char/$(1)/$(2) build/log
 	tclsh char/char.tcl $(2) $(1) build/char/$(1)/$(2) >build/log/char_$(1)_$(2).log 2>&1 \
 	  || { tail -20 build/log/char_$(1)_$(2).log; exit 1; }

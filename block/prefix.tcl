@@ -327,12 +327,17 @@ proc prefix::build {graph} {
     }
 
     # OUTPUTS
+    # An output takes the true group generate only where an operand already
+    # needs it. The others are registered inverted and the block's port driver
+    # is then inv_4, so no inverter is added to the end of the network.
     set outputs {}
     foreach end [dict get $graph ends] {
-        if {[dict get $sources $end polarity] ne "true"} {
+        set polarity [dict get $sources $end polarity]
+        if {[dict exists $uses [list $end g true]]} {
+            set polarity true
             dict incr uses [list $end g true]
         }
-        lappend outputs [net $end g true $carry]
+        lappend outputs [dict create net [net $end g $polarity $carry] polarity $polarity]
     }
 
     # INVERTERS
@@ -389,7 +394,9 @@ proc prefix::network_verilog {network} {
     if {[dict get $network carry]} {
         lappend lines "[port input {} cin],"
     }
-    lappend lines [port output \[$top:0\] group_g] {*}[power_ports] ");"
+    lappend lines [port output \[$top:0\] group] {*}[power_ports] ");"
+    # The flow's Verilog reader takes no parameter, so the mask is a comment
+    lappend lines "    // inverted outputs $width'b[inverted_mask $network] (group\[i\] is the inverted group generate where bit i is 1)"
 
     set wires {}
     foreach cell [dict get $network cells] {
@@ -418,15 +425,23 @@ proc prefix::network_verilog {network} {
     lappend lines "" "    // GROUP GENERATES"
     set column 0
     foreach output [dict get $network outputs] {
-        lappend lines "    assign group_g\[$column\] = $output;"
+        lappend lines "    assign group\[$column\] = [dict get $output net];"
         incr column
     }
     lappend lines endmodule
     return [join $lines \n]\n
 }
 
+# The INVERTED bits of the network's outputs, column 0 last
+proc prefix::inverted_mask {network} {
+    return [join [lreverse [lmap output [dict get $network outputs] {
+        expr {[dict get $output polarity] eq "true" ? 0 : 1}
+    }]] {}]
+}
+
 # Registers on both sides of the network, a tied-off carry-in, a buffered
-# clock root and buffered output ports
+# clock root, and output ports driven by buf_4 or, where the network's output
+# is inverted, by inv_4
 proc prefix::block_cells {network} {
     variable library
     set width [dict get $network width]
@@ -442,11 +457,19 @@ proc prefix::block_cells {network} {
                 pins [list D "$signal\[$column\]" CLK clk_root Q "${signal}_q\[$column\]"]]
         }
     }
-    for {set column 0} {$column < $width} {incr column} {
+    set column 0
+    foreach output [dict get $network outputs] {
         lappend cells [dict create instance out_$column cell $dff \
             pins [list D "group_d\[$column\]" CLK clk_root Q "group_q\[$column\]"]]
-        lappend cells [dict create instance port_$column cell ${library}__buf_4 \
-            pins [list A "group_q\[$column\]" X "group_g\[$column\]"]]
+        if {[dict get $output polarity] eq "true"} {
+            set driver [list buf_4 X]
+        } else {
+            set driver [list inv_4 Y]
+        }
+        lassign $driver cell output_pin
+        lappend cells [dict create instance port_$column cell ${library}__$cell \
+            pins [list A "group_q\[$column\]" $output_pin "group_g\[$column\]"]]
+        incr column
     }
     return $cells
 }
@@ -482,9 +505,9 @@ proc prefix::block_verilog {network} {
     if {$carry} {
         lappend pins cin cin_q
     }
-    lappend pins group_g group_d
+    lappend pins group group_d
     lappend lines [instance [dict create instance network cell ${name}_network pins $pins]]
-    lappend lines "" "    // OUTPUT REGISTERS AND PORT BUFFERS"
+    lappend lines "" "    // OUTPUT REGISTERS AND PORT DRIVERS"
     foreach cell $cells {
         if {[regexp {^(out|port)_} [dict get $cell instance]]} {
             lappend lines [instance $cell]

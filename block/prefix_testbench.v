@@ -9,7 +9,7 @@ module testbench;
 
     reg  [`WIDTH-1:0] g, p;
     reg               cin;
-    wire [`WIDTH-1:0] network_g, reference_g;
+    wire [`WIDTH-1:0] network_out, network_g, reference_g;
     supply1 VDD;
     supply0 VSS;
 
@@ -19,11 +19,13 @@ module testbench;
 `ifdef CARRY
         .cin(cin),
 `endif
-        .group_g(network_g)
+        .group(network_out)
 `ifdef USE_POWER_PINS
         , .VDD(VDD), .VSS(VSS)
 `endif
     );
+
+    assign network_g = network_out ^ `INVERTED;
 
     prefix_reference #(.WIDTH(`WIDTH)) reference (.g(g), .p(p), .cin(cin), .group_g(reference_g));
 

@@ -137,7 +137,10 @@ proc simulate::network {netlist args} {
     set module [dict get $header module]
     set width [dict get $header width]
     set carry [dict get $header carry]
-    set defines [list -DDUT=$module -DWIDTH=$width]
+    if {![regexp -line "^\\s*// inverted outputs ${width}'b(\[01\]{$width}) " [text $netlist] -> mask]} {
+        error "[file tail $netlist] states no $width-bit mask of inverted outputs"
+    }
+    set defines [list -DDUT=$module -DWIDTH=$width -DINVERTED=${width}'b$mask]
     if {$carry} {
         lappend defines -DCARRY
     }

@@ -106,7 +106,7 @@ passes "prefix sklansky8 inverts the skipped upper operands at 2:2, 2:6 and 3:5"
     expect_equal "inverted operands" [prefixtest::places $network [dict get $network inverted_operands]] \
         {{2:2 upper} {2:6 upper} {3:5 upper}}
     expect_equal "inverter outputs" [lsort [lmap inverter [dict get $network inverters] {dict get $inverter net}]] \
-        {in2_g_n in2_p_n in6_g_n in6_p_n s1_1_g s1_5_g s1_5_p s3_4_g s3_5_g s3_6_g s3_7_g}
+        {in2_g_n in2_p_n in6_g_n in6_p_n s1_5_g s1_5_p}
     foreach inverter [dict get $network inverters] {
         expect_equal "drive of [dict get $inverter net]" [dict get $inverter drive] 1
     }
@@ -165,10 +165,24 @@ passes "prefix sklansky8 uses black cells only where P is needed further on" {
 passes "prefix sklansky8 block cell count" {
     set network [prefixtest::generate [file join $::root block sklansky8.graph]]
     expect_equal "cells" [dict get $network block_counts] [list \
-        sky130_bl_sc_t16__black_aoi_2 3 sky130_bl_sc_t16__black_oai_2 2 sky130_bl_sc_t16__buf_4 8 \
+        sky130_bl_sc_t16__black_aoi_2 3 sky130_bl_sc_t16__black_oai_2 2 sky130_bl_sc_t16__buf_4 3 \
         sky130_bl_sc_t16__buf_8 1 sky130_bl_sc_t16__dff_tspc_2 25 sky130_bl_sc_t16__gray_aoi_2 6 \
-        sky130_bl_sc_t16__gray_oai_2 2 sky130_bl_sc_t16__inv_1 11 sky130_bl_sc_t16__inv_2 1 \
-        sky130_bl_sc_t16__tie_1 1]
+        sky130_bl_sc_t16__gray_oai_2 2 sky130_bl_sc_t16__inv_1 6 sky130_bl_sc_t16__inv_2 1 \
+        sky130_bl_sc_t16__inv_4 5 sky130_bl_sc_t16__tie_1 1]
+}
+
+passes "prefix block registers inverted outputs and drives their ports with inv_4" {
+    set network [prefix::build [prefix::read_graph [file join $::root block sklansky8.graph]]]
+    expect_equal "output nets" [lmap output [dict get $network outputs] {dict get $output net}] \
+        {in0_g s1_1_g_n s2_2_g s2_3_g s3_4_g_n s3_5_g_n s3_6_g_n s3_7_g_n}
+    expect_equal "mask" [prefix::inverted_mask $network] 11110010
+    set drivers [lmap cell [prefix::block_cells $network] {
+        if {![string match port_* [dict get $cell instance]]} continue
+        string cat [dict get $cell instance] " " [dict get $cell cell]
+    }]
+    expect_equal "port drivers" $drivers [lmap {column cell} {0 buf_4 1 inv_4 2 buf_4 3 buf_4 4 inv_4 5 inv_4 6 inv_4 7 inv_4} {
+        string cat port_$column " " sky130_bl_sc_t16__$cell
+    }]
 }
 
 passes "prefix generated files name their generator on the first line" {
@@ -204,6 +218,24 @@ refuses "prefix block with its carry-in tied high is caught by the simulation" {
     set network [prefixtest::generate [file join $::root block sklansky8.graph]]
     prefixtest::edit [dict get $network block_path] {.HI(), .LO(cin_d)} {.HI(cin_d), .LO()}
     simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix block with a port driver of the wrong sense is caught by the simulation" {sklansky8: * of 4096 vectors mismatch*} {
+    set network [prefixtest::generate [file join $::root block sklansky8.graph]]
+    prefixtest::edit [dict get $network block_path] {__inv_4 port_7 (.A(group_q[7]), .Y(} {__buf_4 port_7 (.A(group_q[7]), .X(}
+    simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with a wrong INVERTED bit is caught by the simulation" {sklansky8_network: * of 65536 vectors mismatch*} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network network_path] "8'b11110010" "8'b11110011"
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with a mask one bit short" {sklansky8_network.v states no 8-bit mask of inverted outputs} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network network_path] "8'b11110010" "8'b1111001"
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
 }
 
 refuses "prefix simulation of a cell with no model" {no model for sky130_bl_sc_t16__inv_3 in cells/} {
