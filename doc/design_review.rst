@@ -163,11 +163,10 @@ Design review
      - medium
      - The generator gives every row cell a role: ``inv_1`` and ``inv_2`` as
        polarity inverters, ``tie_1`` on the carry-in, ``buf_8`` at the clock
-       root and ``buf_4`` on the outputs.
+       root, and ``buf_4`` and ``inv_4`` as the port drivers of true and
+       inverted outputs.
      - The ``routed`` check, which passes the block's DRC and LVS and finds
-       every row cell in it but ``inv_4``, which the 8-bit Sklansky block
-       gives no role. That item is pending as
-       ``sky130_bl_sc_t16:routed:uses/sky130_bl_sc_t16__inv_4``.
+       every row cell in it (commit e6711a5).
    * - B1
      - Each sky130 transistor expands the binned model set (about 1.05 MB,
        with setup time growing faster than linear, 49.5 s at 990

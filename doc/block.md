@@ -32,7 +32,9 @@ Every cell inverts, so the generator keeps a polarity for each signal. Inputs an
 - If they differ, the operand from the lower level is inverted and the form follows the other one. The earlier operand has time to spare for the inverter.
 - On a tie in level, the lower operand is inverted, because a gray cell takes only its G.
 
-A node is a gray cell where only its G is used further on and a black cell where its P is used too (as the upper operand of any node, or the lower operand of a black cell). The network's outputs are the group generates of every bit, true, with an inverter where a column ends inverted. One inverter serves every pin that needs the same inverted signal. It is inv_1 for one load and inv_2 for two or more.
+A node is a gray cell where only its G is used further on and a black cell where its P is used too (as the upper operand of any node, or the lower operand of a black cell). One inverter serves every pin that needs the same inverted signal. It is inv_1 for one load and inv_2 for two or more.
+
+The network's outputs are the group generates of every bit in the polarity of the cell that drives them, or true where an operand inverter already gives the true signal. A comment line in the network netlist states the mask of inverted outputs (`// inverted outputs 8'b11110010 ...`, bit i for column i), because the flow's Verilog reader takes no parameter. The registered block restores the polarity after its output registers, where each port needs a driver anyway: buf_4 for a true output and inv_4 for an inverted one. No inverter is then added at the end of the network, which is the end of the critical path.
 
 Choosing the form from the level number alone (AOI on odd levels, OAI on even ones, no inverters) fails wherever an operand skips a level. On the 8-bit Sklansky graph it gives 61696 mismatches in 65536 vectors, which the unit test `prefix form by level alone is caught by the simulation` reproduces with its own stand-in for the rule.
 
@@ -46,7 +48,7 @@ In the 8-bit Sklansky graph the upper operand skips a level at three nodes, and 
 | s2_6 | 2 | 6 | in6, level 0, true | black_oai_2 |
 | s3_5 | 3 | 5 | s1_5, level 1, inverted | gray_aoi_2 |
 
-Level 1 is AOI, level 2 is OAI and level 3 is AOI. The output inverters are on column 1 and columns 4 to 7. With the carry-in, column 0 comes out of the carry cell inverted at level 0, so s1_1's lower operand is inverted as well. That inverter drives s1_1 and the output of column 0, and it is the block's one inv_2.
+Level 1 is AOI, level 2 is OAI and level 3 is AOI. Columns 1 and 4 to 7 therefore end inverted and are registered so. With the carry-in, column 0 comes out of the carry cell inverted at level 0, so s1_1's lower operand is inverted as well. That inverter drives s1_1 and the output of column 0, and it is the block's one inv_2.
 
 ## Registered block
 
@@ -55,7 +57,7 @@ Level 1 is AOI, level 2 is OAI and level 3 is AOI. The output inverters are on c
 | clk | input | 1 | clock, through buf_8 to every register |
 | g | input | 8 | bit generates, registered |
 | p | input | 8 | bit propagates, registered |
-| group_g | output | 8 | group generates G[i:-1], registered, through buf_4 |
+| group_g | output | 8 | group generates G[i:-1], registered, through buf_4 (columns 0, 2, 3) or inv_4 (columns 1, 4 to 7) |
 
 | cell | count | role |
 |---|---|---|
@@ -64,11 +66,12 @@ Level 1 is AOI, level 2 is OAI and level 3 is AOI. The output inverters are on c
 | black_aoi_2 | 3 | s1_3, s1_5, s1_7 |
 | gray_oai_2 | 2 | s2_2, s2_3 |
 | black_oai_2 | 2 | s2_6, s2_7 |
-| inv_1 | 11 | 6 operand inverters and 5 output inverters |
+| inv_1 | 6 | operand inverters |
 | inv_2 | 1 | column 0, two loads |
 | tie_1 | 1 | holds the carry-in at 0 (LO into the carry-in register) |
 | buf_8 | 1 | clock root |
-| buf_4 | 8 | output ports |
+| buf_4 | 3 | output ports of true outputs |
+| inv_4 | 5 | output ports of inverted outputs |
 
 The carry-in is a constant, so it is no port of the block, and it is registered like the other inputs. The inputs are sampled on one rising edge and their group generates appear at group_g after the next. Taps and fill are added at placement.
 
@@ -86,7 +89,7 @@ block/simulate.tcl compiles a netlist with the cells' functional models from cel
 
 The test graphs were generated with `tclsh block/prefix.tcl tests/cases/prefix/NAME.graph build/block/cases`. The graphs in tests/cases/prefix/ have no carry-in. The unit tests (tests/test_prefix.tcl) repeat these runs and the level-only fault in about 3 s.
 
-The routed netlist is simulated over every vector as well. `tclsh block/simulate.tcl routed NETLIST sklansky8 8` runs the flow's flat netlist (build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v, without power pins) through the block testbench with g and p counting through all 65536 values, one per clock cycle. At commit d344f19 it gave 65536 vectors and 0 mismatches. `make check` runs it after `make block`.
+The routed netlist is simulated over every vector as well. `tclsh block/simulate.tcl routed NETLIST sklansky8 8` runs the flow's flat netlist (build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v, without power pins) through the block testbench with g and p counting through all 65536 values, one per clock cycle. At commit e6711a5 it gave 65536 vectors and 0 mismatches. `make check` runs it after `make block`.
 
 ## Placement and routing
 
@@ -102,25 +105,27 @@ The routed netlist is simulated over every vector as well. `tclsh block/simulate
 
 Timing-driven placement and port buffering are off, because both begin by removing buffers, which would strip the clock root and the output buffers that the generator placed.
 
-At commit d344f19 the flow gave:
+At commit e6711a5 the flow gave:
 
 | cell | count |
 |---|---|
 | dff_tspc_2 | 25 |
 | gray_aoi_2, black_aoi_2, gray_oai_2, black_oai_2 | 6, 3, 2, 2 |
-| inv_1, inv_2 | 11, 2 (the clock tree added one inv_2 as a dummy load) |
-| buf_4, buf_8 | 9, 3 (the clock tree added one buf_4 and two buf_8) |
+| inv_1, inv_2, inv_4 | 6, 1, 6 (the clock tree added one inv_4 as a dummy load) |
+| buf_4, buf_8 | 4, 3 (the clock tree added one buf_4 and two buf_8) |
 | tie_1 | 1 |
 | tap_1 | 24 |
-| fill_1, fill_2, fill_4, fill_8 | 33, 40, 23, 63 |
+| fill_1, fill_2, fill_4, fill_8 | 41, 36, 28, 64 |
 
-The cells take 1732 um2 of the 3503 um2 core (49%, filler not counted), and detailed routing ended with no violation. OpenSTA on 6_final.odb with its SPEF (`openroad -exit` on a script that reads the odb, the Liberty of the corner, 6_final.sdc and 6_final.spef):
+The cells take 1659 um2 of the 3503 um2 core (47%, filler not counted), and detailed routing ended with no violation. The worst paths come from OpenSTA on 6_final.odb with the flow's SPEF and the Liberty of the corner (`CORNER=tt openroad -exit block/timing.tcl`, and the same with ss):
 
 | corner | worst setup slack | worst hold slack | slowest register-to-register path |
 |---|---|---|---|
-| tt | +1.06 ns | +0.06 ns | in_cin to out_6, 0.990 ns arrival, +1.240 ns slack |
-| ss | +0.81 ns | -0.09 ns | in_cin to out_5, 1.466 ns arrival, +0.873 ns slack |
+| tt | +1.063 ns | +0.060 ns | in_p0 to out_5, 0.907 ns arrival, +1.312 ns slack |
+| ss | +0.814 ns | -0.099 ns | in_p0 to out_5, 1.348 ns arrival, +0.977 ns slack |
 
-The ss hold miss is on the paths from the input ports to the input registers, with the SDC's port delays. The flow repairs timing at tt only, so the miss stands on the pending list.
+The register-to-register path runs through u_carry, the inv_2 on column 0, s1_1, s2_3 and s3_5, and ends at out_5 without an output inverter. With the output inverters of the earlier netlist (commit d344f19) the slowest path arrived at 0.990 ns (tt) and 1.466 ns (ss). The worst setup slack is on the path from out_0 through its port driver to the output port, with the SDC's output delay.
 
-signoff's routed check passes the block's DRC (Magic and KLayout) and LVS, and finds every row cell in it but inv_4, which has no role in the 8-bit Sklansky block: its polarity inverters are inv_1 and inv_2, no inverted operand of the 8-bit graph drives more than two cells, and the flow adds none. That item is pending.
+The ss hold miss is on the paths from the input ports to the input registers, with the SDC's port delays (p[0] to in_p0, -0.099 ns). The flow repairs timing at tt only, so the miss stands on the pending list.
+
+signoff's routed check passes the block's DRC (Magic and KLayout) and LVS (537 devices), and finds every row cell in it (`signoff run signoff/sky130_bl_sc_t16.toml --only routed` on the build of commit e6711a5).
