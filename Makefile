@@ -19,10 +19,10 @@ LIB_tt    := build/lib/$(LIBRARY)__tt_025C_1v80.lib
 LIB_ss    := build/lib/$(LIBRARY)__ss_100C_1v60.lib
 CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl,$(wildcard char/*.tcl))
 
-.PHONY: all gds lef extract lib verilog copy-views test check clean
+.PHONY: all gds lef extract lib verilog study copy-views test check clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract lib verilog block
+all: gds lef extract lib verilog block study
 
 # LAYOUT
 gds: $(STAMPS) build/pcell/.done
@@ -87,6 +87,37 @@ build/verilog/.done: $(LIB_tt) char/specify.tcl char/libread.tcl $(MODELS)
 	@mkdir -p build/verilog
 	tclsh char/specify.tcl $(LIB_tt) build/verilog $(MODELS)
 	@touch $@
+
+# STUDY
+# Logical-effort sweeps at tt and the FO4 benches at every corner. Both
+# documents are written into doc/ and name the commit they were made on.
+STUDY_CELLS   := inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2
+BALANCE_CELLS := $(STUDY_CELLS) dff_tspc_2
+SWEEPS        := $(STUDY_CELLS:%=build/study/sweep/$(LIBRARY)__%.tcl)
+BALANCES      := $(foreach corner,$(CORNERS),$(BALANCE_CELLS:%=build/study/balance/%_$(corner).tcl))
+
+study: doc/logical_effort.md doc/balance.md
+
+build/study/sweep/%.tcl: build/extracted/.done study/sweep.tcl study/fit.tcl $(CHAR)
+	@mkdir -p build/study/sweep build/log
+	tclsh study/sweep.tcl $* tt build/study/sweep >build/log/sweep_$*.log 2>&1 \
+	  || { tail -20 build/log/sweep_$*.log; exit 1; }
+
+# The note also reads the tt Liberty file and the extracted netlists, and the
+# hand check runs ngspice on inv_1
+doc/logical_effort.md: $(SWEEPS) study/effort.tcl study/hand.tcl $(LIB_tt) build/extracted/.done $(CHAR) char/libread.tcl
+	tclsh study/effort.tcl build/study/sweep $@
+
+define balance_run
+build/study/balance/$(1)_$(2).tcl: build/extracted/.done benches/fo4_$(1).sp study/balance.tcl $(CHAR)
+	@mkdir -p build/study/balance build/log
+	tclsh study/balance.tcl run $(1) $(2) build/study/balance >build/log/balance_$(1)_$(2).log 2>&1 \
+	  || { tail -20 build/log/balance_$(1)_$(2).log; exit 1; }
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(BALANCE_CELLS),$(eval $(call balance_run,$(cell),$(corner)))))
+
+doc/balance.md: $(BALANCES) signoff/sky130_bl_sc_t16.limits.toml
+	tclsh study/balance.tcl report build/study/balance $@
 
 # Copies the built Liberty and Verilog views into the committed lib/ and verilog/
 copy-views: lib verilog

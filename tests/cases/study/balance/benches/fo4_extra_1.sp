@@ -1,0 +1,2 @@
+* FO4 stand-in bench of a cell outside the list
+.end

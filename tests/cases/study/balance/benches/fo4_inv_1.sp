@@ -1,0 +1,2 @@
+* FO4 stand-in bench of inv_1
+.end

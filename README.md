@@ -8,7 +8,7 @@ On a fresh machine, from the project's root:
 
 | command | does |
 |---|---|
-| `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted, characterises every cell at tt and ss into build/lib, writes the Verilog models with specify delays into build/verilog, and places and routes the 8-bit Sklansky block into build/block with OpenROAD |
+| `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted, characterises every cell at tt and ss into build/lib, writes the Verilog models with specify delays into build/verilog, places and routes the 8-bit Sklansky block into build/block with OpenROAD, and runs the logical-effort sweeps and FO4 benches of the study, which write doc/logical_effort.md and doc/balance.md |
 | `make copy-views` | copies build/lib/*.lib and build/verilog/*.v into the committed lib/ and verilog/ |
 | `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml and the abutment check on each configuration in signoff/abut/, and prints signoff/pending |
 
@@ -47,7 +47,7 @@ A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pendin
 | sky130_bl_sc_t16__tie_1 | HI = 1, LO = 0 | 5 | 12.512 |
 | sky130_bl_sc_t16__fill_1, _2, _4, _8 | none (rails, n-well and implant) | 1, 2, 4, 8 | 2.5024 to 20.019 |
 
-The rest of the plan (release 2 and 3 cells, the study, the block's comparisons) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 holds its state on charge, so its clock must run at 0.339 MHz or faster (ss), as its Liberty cell states.
+The rest of the plan (release 2 and 3 cells, the block's comparisons) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 holds its state on charge, so its clock must run at 0.339 MHz or faster (ss), as its Liberty cell states.
 
 ## Layout of the repository
 
@@ -62,4 +62,5 @@ The rest of the plan (release 2 and 3 cells, the study, the block's comparisons)
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/ | unit tests of our own Tcl code and benches, the PCell test structures in tests/cases/pcell/, and the planted faults in tests/faults/ |
-| doc/ | the row template, the cells, the design review table and the CI times |
+| study/ | the logical-effort sweep and fit, the hand calculation of the inverter, and the writers of the logical-effort and FO4 balance notes |
+| doc/ | the row template, the cells, the block, the study's two generated notes, the design review table and the CI times |
