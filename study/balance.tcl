@@ -6,7 +6,7 @@ namespace eval balance {
     variable writer study/balance.tcl
 }
 
-source [file join $balance::root char char.tcl]
+source [file join $balance::root study revision.tcl]
 
 proc balance::read_text {path} {
     if {![file isfile $path]} {
@@ -395,14 +395,7 @@ proc balance::run {cell corner_name folder {options {}}} {
 
 proc balance::provenance {command} {
     variable root
-    set git [char::program git]
-    set commit [exec $git -C $root rev-parse --short HEAD]
-    set changes [exec $git -C $root status --porcelain]
-    set text "`$command` at commit $commit"
-    if {$changes ne {}} {
-        append text " with uncommitted changes"
-    }
-    return $text
+    return "`$command` at commit [revision::of $root]"
 }
 
 proc balance::figure {value} {

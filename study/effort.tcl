@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] revision.tcl]
+
 namespace eval effort {
     variable folder [file dirname [file normalize [info script]]]
     variable root [file dirname $folder]
@@ -658,31 +660,6 @@ proc effort::table {header rows} {
 
 # REVISION
 
-# The PATH is searched on every call because auto_execok keeps its first answer
-proc effort::git {} {
-    foreach folder [split $::env(PATH) :] {
-        set path [file join $folder git]
-        if {$folder ne {} && [file isfile $path] && [file executable $path]} {
-            return $path
-        }
-    }
-    error "git is not on the PATH"
-}
-
-proc effort::revision {root} {
-    set git [git]
-    if {[catch {exec $git -C $root rev-parse --short HEAD 2>@1} commit]} {
-        error "no git commit for $root: $commit"
-    }
-    if {[catch {exec $git -C $root status --porcelain 2>@1} status]} {
-        error "git status failed in $root: $status"
-    }
-    if {[string trim $status] ne {}} {
-        append commit " with uncommitted changes"
-    }
-    return $commit
-}
-
 # DOCUMENT
 
 # OPTIONS may give netlists (folder of extracted netlists), lib (Liberty file
@@ -1227,7 +1204,7 @@ proc effort::main {arguments} {
     }
     lassign $arguments folder out
     if {[catch {
-        set run "`tclsh study/effort.tcl $folder $out` at [revision $root]"
+        set run "`tclsh study/effort.tcl $folder $out` at [revision::of $root]"
         write $folder $out $run
     } message]} {
         puts stderr "effort.tcl: $message"

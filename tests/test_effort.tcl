@@ -490,22 +490,44 @@ refuses "effort missing Liberty file refused" "0 Liberty files for tt in *" {
 }
 
 passes "effort revision names the commit" {
-    if {![string match {[0-9a-f][0-9a-f][0-9a-f][0-9a-f]*} [effort::revision $::root]]} {
-        error "revision is '[effort::revision $::root]'"
+    if {![string match {[0-9a-f][0-9a-f][0-9a-f][0-9a-f]*} [revision::of $::root]]} {
+        error "revision is '[revision::of $::root]'"
     }
 }
 
 refuses "effort revision outside a repository refused" "no git commit for *" {
     set folder [file join $efforttest::scratch bare]
     file mkdir $folder
-    effort::revision $folder
+    revision::of $folder
+}
+
+passes "effort revision leaves out changes under doc" {
+    set folder [file join $efforttest::scratch repository]
+    file mkdir [file join $folder doc]
+    set git [list git -C $folder -c user.name=test -c user.email=test@localhost]
+    exec {*}$git init -q
+    foreach name {doc/note.md design.tcl} {
+        set channel [open [file join $folder $name] w]
+        puts $channel first
+        close $channel
+    }
+    exec {*}$git add -A
+    exec {*}$git commit -q -m first
+    set channel [open [file join $folder doc note.md] a]
+    puts $channel second
+    close $channel
+    expect_equal "doc changed" [string match "* with uncommitted changes" [revision::of $folder]] 0
+    set channel [open [file join $folder design.tcl] a]
+    puts $channel second
+    close $channel
+    expect_equal "design changed" [string match "* with uncommitted changes" [revision::of $folder]] 1
 }
 
 refuses "effort revision without git refused" "git is not on the PATH" {
     set saved $::env(PATH)
     set ::env(PATH) [file join $efforttest::scratch empty]
     try {
-        effort::revision $::root
+        revision::of $::root
     } finally {
         set ::env(PATH) $saved
     }
