@@ -105,7 +105,7 @@ build/study/sweep/%.tcl: build/extracted/.done study/sweep.tcl study/fit.tcl $(C
 
 # The note also reads the tt Liberty file and the extracted netlists, and the
 # hand check runs ngspice on inv_1
-doc/logical_effort.md: $(SWEEPS) study/effort.tcl study/hand.tcl study/revision.tcl $(LIB_tt) build/extracted/.done $(CHAR) char/libread.tcl
+doc/logical_effort.md: $(SWEEPS) study/effort.tcl study/hand.tcl study/common.tcl $(LIB_tt) build/extracted/.done $(CHAR) char/libread.tcl
 	tclsh study/effort.tcl build/study/sweep $@
 
 define balance_run
@@ -116,7 +116,7 @@ build/study/balance/$(1)_$(2).tcl: build/extracted/.done benches/fo4_$(1).sp stu
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(BALANCE_CELLS),$(eval $(call balance_run,$(cell),$(corner)))))
 
-doc/balance.md: $(BALANCES) study/revision.tcl signoff/sky130_bl_sc_t16.limits.toml
+doc/balance.md: $(BALANCES) study/common.tcl signoff/sky130_bl_sc_t16.limits.toml
 	tclsh study/balance.tcl report build/study/balance $@
 
 # Copies the built Liberty and Verilog views into the committed lib/ and verilog/

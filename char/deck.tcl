@@ -87,6 +87,19 @@ proc deck::indent {lines} {
 
 # PREAMBLE
 
+# Instance LABEL of cell NAME with its supplies on vdd and 0 and every other
+# pin on the node that the command prefix NODE gives
+proc deck::instance {label name cell {node deck::node}} {
+    set ports [lmap port [dict get $cell ports] {
+        switch -- $port {
+            VDD {string cat vdd}
+            VSS {string cat 0}
+            default {{*}$node $port}
+        }
+    }]
+    return "$label $ports $name"
+}
+
 proc deck::preamble {name corner_name corner netlist models cell} {
     set vdd [dict get $corner vdd]
     set lines [list \
@@ -99,14 +112,7 @@ proc deck::preamble {name corner_name corner netlist models cell} {
     foreach pin [dict get $cell inputs] {
         lappend lines "[deck::source $pin] [deck::node $pin] 0 PULSE(0 0 0 1n 1n 1 2)"
     }
-    set ports [lmap port [dict get $cell ports] {
-        switch -- $port {
-            VDD {string cat vdd}
-            VSS {string cat 0}
-            default {deck::node $port}
-        }
-    }]
-    lappend lines "XDUT $ports $name"
+    lappend lines [deck::instance XDUT $name $cell]
     foreach pin [dict keys [dict get $cell outputs]] {
         lappend lines "[deck::load $pin] [deck::node $pin] 0 [deck::number [expr {$grid::pin_load * 1e-12}]]"
     }

@@ -6,17 +6,7 @@ namespace eval balance {
     variable writer study/balance.tcl
 }
 
-source [file join $balance::root study revision.tcl]
-
-proc balance::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $balance::root study common.tcl]
 
 proc balance::write_text {path text} {
     file mkdir [file dirname $path]
@@ -107,7 +97,7 @@ proc balance::deck {bench_text corner_name netlists models} {
         if {![file isfile $path]} {
             error "the netlist $path is missing (make extract writes it)"
         }
-        if {![regexp -line -nocase "^\\.subckt\\s+[string map {. \\.} $name]\\s" [read_text $path]]} {
+        if {![regexp -line -nocase "^\\.subckt\\s+[string map {. \\.} $name]\\s" [study::read $path]]} {
             error "$path holds no subcircuit $name"
         }
         lappend includes ".include \"$path\""
@@ -226,7 +216,7 @@ proc balance::limits {path cells} {
     set table {}
     set row {}
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [study::read $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq {} || [string match #* $line]} continue
@@ -293,7 +283,7 @@ proc balance::result_text {cell corner_name arcs} {
 }
 
 proc balance::read_result {path cell corner_name} {
-    set lines [split [read_text $path] \n]
+    set lines [split [study::read $path] \n]
     if {![string match #* [lindex $lines 0]]} {
         error "$path does not begin with the line naming its writer"
     }
@@ -383,7 +373,7 @@ proc balance::run {cell corner_name folder {options {}}} {
         ? [dict get $options netlists] : [file join $root build extracted]}]
     set models [expr {[dict exists $options models]
         ? [dict get $options models] : [char::models [dict get $corner process]]}]
-    set bench [read_text [file join $root benches fo4_$cell.sp]]
+    set bench [study::read [file join $root benches fo4_$cell.sp]]
     set deck [deck $bench $corner_name $netlists $models]
 
     set output [char::run_ngspice [file join $folder ${cell}_$corner_name] $deck]
@@ -395,7 +385,7 @@ proc balance::run {cell corner_name folder {options {}}} {
 
 proc balance::provenance {command} {
     variable root
-    return "`$command` at commit [revision::of $root]"
+    return "`$command` at commit [study::revision $root]"
 }
 
 proc balance::figure {value} {

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] revision.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval effort {
     variable folder [file dirname [file normalize [info script]]]
@@ -50,23 +50,13 @@ proc effort::number {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
 }
 
-proc effort::text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # One cell's sweep, checked against the cell table and against itself
 proc effort::read_result {path name} {
     variable prefix
     variable result_keys
     variable arc_keys
 
-    set lines [split [text $path] \n]
+    set lines [split [study::read $path] \n]
     if {![string match "#*" [lindex $lines 0]]} {
         error "$path does not start with a comment line"
     }
@@ -465,7 +455,7 @@ proc effort::paper_cell {name} {
 # Devices as drain, gate, source, width and model, and capacitors as two nodes and
 # fF, from one extracted subcircuit
 proc effort::netlist {path name} {
-    set text [string map {"\n+" " "} [text $path]]
+    set text [string map {"\n+" " "} [study::read $path]]
     set inside 0
     set devices {}
     set capacitors {}
@@ -1204,7 +1194,7 @@ proc effort::main {arguments} {
     }
     lassign $arguments folder out
     if {[catch {
-        set run "`tclsh study/effort.tcl $folder $out` at [revision::of $root]"
+        set run "`tclsh study/effort.tcl $folder $out` at [study::revision $root]"
         write $folder $out $run
     } message]} {
         puts stderr "effort.tcl: $message"

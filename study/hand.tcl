@@ -13,7 +13,7 @@ namespace eval hand {
     }
 }
 
-source [file join $hand::root char char.tcl]
+source [file join $hand::root study common.tcl]
 
 # Nominal values of the kit's statistical functions
 namespace eval hand::tcl::mathfunc {
@@ -24,16 +24,6 @@ namespace eval hand::tcl::mathfunc {
 }
 
 # SPICE TEXT
-
-proc hand::contents {path what} {
-    if {![file isfile $path]} {
-        error "the $what $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Lower case, comments dropped and continuations joined, as ngspice reads it
 proc hand::lines {text} {
@@ -142,7 +132,7 @@ proc hand::netlist {path} {
     set parts {}
     set wires {}
     set ended 0
-    foreach line [hand::lines [hand::contents $path netlist]] {
+    foreach line [hand::lines [study::read $path netlist]] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] eq ".subckt"} {
             if {$name ne {}} {
@@ -277,7 +267,7 @@ proc hand::wires {netlist nets} {
 # subcircuit named in hand::devices
 proc hand::kit {library process} {
     variable devices
-    set lines [hand::lines [hand::contents $library "model library"]]
+    set lines [hand::lines [study::read $library "model library"]]
     set first [lsearch -exact $lines ".lib $process"]
     if {$first < 0} {
         error "$library has no section $process"
@@ -297,7 +287,7 @@ proc hand::kit {library process} {
     foreach line [lrange $lines $first+1 $last-1] {
         if {[regexp {^\.include\s+"?([^"]+)"?$} $line -> name]} {
             set path [file join [file dirname $library] $name]
-            lappend sources $path [hand::lines [hand::contents $path "model file"]]
+            lappend sources $path [hand::lines [study::read $path "model file"]]
         }
     }
     foreach {path body} $sources {

@@ -137,26 +137,12 @@ proc sweep::deck {name corner_name corner netlist models cell {load copies}} {
     foreach pin $inputs {
         lappend lines "[deck::source $pin] [deck::node $pin] 0 PULSE(0 0 0 1n 1n 1 2)"
     }
-    set ports [lmap port [dict get $cell ports] {
-        switch -- $port {
-            VDD {string cat vdd}
-            VSS {string cat 0}
-            default {deck::node $port}
-        }
-    }]
-    lappend lines "XDUT $ports $name"
+    lappend lines [deck::instance XDUT $name $cell]
 
     # load copies, every swept pin resting at ground
     set copies [sweep::copies $load]
     foreach copy $copies {
-        set ports [lmap port [dict get $cell ports] {
-            switch -- $port {
-                VDD {string cat vdd}
-                VSS {string cat 0}
-                default {sweep::copy_node $copy $port}
-            }
-        }]
-        lappend lines "" "XLOAD$copy $ports $name"
+        lappend lines "" [deck::instance XLOAD$copy $name $cell [list sweep::copy_node $copy]]
         foreach pin $inputs {
             set node [sweep::copy_node $copy $pin]
             foreach output $outputs {

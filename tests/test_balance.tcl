@@ -22,7 +22,7 @@ proc balancetest::case {name} {
 }
 
 proc balancetest::printout {name {default_arc {}}} {
-    return [balance::parse_printout [balance::read_text [case $name]] $default_arc]
+    return [balance::parse_printout [study::read [case $name]] $default_arc]
 }
 
 proc balancetest::expect_arc {arcs arc rise fall} {
@@ -37,7 +37,7 @@ proc balancetest::report {folder {limits limits.toml}} {
     set out [file join [folder] balance.md]
     balance::report [case $folder] $out [dict create cells {inv_1 gray_aoi_2} \
         limits [case $limits] provenance "`test` at commit 0000000"]
-    return [split [balance::read_text $out] \n]
+    return [split [study::read $out] \n]
 }
 
 # PRINTOUT
@@ -192,7 +192,7 @@ passes "balance result written and read back" {
     set arcs {gu_gn_pu0_gl0 {rise 52.0879 fall 66.7889} gl_gn_gu0_pu1 {rise 93.5528 fall 78.3021}}
     set path [balance::result_path [balancetest::folder] gray_aoi_2 ss]
     balance::write_text $path [balance::result_text gray_aoi_2 ss $arcs]
-    expect_equal "first line" [lindex [split [balance::read_text $path] \n] 0] "# Written by study/balance.tcl"
+    expect_equal "first line" [lindex [split [study::read $path] \n] 0] "# Written by study/balance.tcl"
     expect_equal "arcs" [dict create {*}[balance::read_result $path gray_aoi_2 ss]] $arcs
     expect_equal "part file" [file exists $path.part] 0
 }
@@ -224,7 +224,7 @@ refuses "balance result with other arcs at ss" {*gray_aoi_2 has arcs * at tt and
 # DECK
 
 passes "balance deck adds models, netlists and corner" {
-    set bench [balance::read_text [balancetest::case bench.sp]]
+    set bench [study::read [balancetest::case bench.sp]]
     set netlists [balancetest::case netlists]
     set lines [split [balance::deck $bench ss $netlists {{.lib "models.lib" ss}}] \n]
     expect_equal "title" [lindex $lines 0] "* FO4 test bench of sky130_bl_sc_t16__demo_nand_1"
@@ -238,19 +238,19 @@ passes "balance deck adds models, netlists and corner" {
 }
 
 passes "balance deck at tt" {
-    set bench [balance::read_text [balancetest::case bench.sp]]
+    set bench [study::read [balancetest::case bench.sp]]
     set lines [split [balance::deck $bench tt [balancetest::case netlists] {{.lib "models.lib" tt}}] \n]
     expect_equal "temp" [lindex $lines 4] ".temp 25"
     expect_equal "vdd" [lindex $lines 5] ".param vdd=1.80"
 }
 
 refuses "balance deck with a netlist missing" {*sky130_bl_sc_t16__demo_stranger_1.spice is missing*} {
-    set bench [balance::read_text [balancetest::case bench_stranger.sp]]
+    set bench [study::read [balancetest::case bench_stranger.sp]]
     balance::deck $bench tt [balancetest::case netlists] {}
 }
 
 refuses "balance deck at an unknown corner" {*unknown corner 'ff'*} {
-    set bench [balance::read_text [balancetest::case bench.sp]]
+    set bench [study::read [balancetest::case bench.sp]]
     balance::deck $bench ff [balancetest::case netlists] {}
 }
 

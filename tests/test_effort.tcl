@@ -490,15 +490,15 @@ refuses "effort missing Liberty file refused" "0 Liberty files for tt in *" {
 }
 
 passes "effort revision names the commit" {
-    if {![string match {[0-9a-f][0-9a-f][0-9a-f][0-9a-f]*} [revision::of $::root]]} {
-        error "revision is '[revision::of $::root]'"
+    if {![string match {[0-9a-f][0-9a-f][0-9a-f][0-9a-f]*} [study::revision $::root]]} {
+        error "revision is '[study::revision $::root]'"
     }
 }
 
 refuses "effort revision outside a repository refused" "no git commit for *" {
     set folder [file join $efforttest::scratch bare]
     file mkdir $folder
-    revision::of $folder
+    study::revision $folder
 }
 
 passes "effort revision leaves out changes under doc" {
@@ -516,18 +516,18 @@ passes "effort revision leaves out changes under doc" {
     set channel [open [file join $folder doc note.md] a]
     puts $channel second
     close $channel
-    expect_equal "doc changed" [string match "* with uncommitted changes" [revision::of $folder]] 0
+    expect_equal "doc changed" [string match "* with uncommitted changes" [study::revision $folder]] 0
     set channel [open [file join $folder design.tcl] a]
     puts $channel second
     close $channel
-    expect_equal "design changed" [string match "* with uncommitted changes" [revision::of $folder]] 1
+    expect_equal "design changed" [string match "* with uncommitted changes" [study::revision $folder]] 1
 }
 
 refuses "effort revision without git refused" "git is not on the PATH" {
     set saved $::env(PATH)
     set ::env(PATH) [file join $efforttest::scratch empty]
     try {
-        revision::of $::root
+        study::revision $::root
     } finally {
         set ::env(PATH) $saved
     }
