@@ -45,9 +45,9 @@ proc sweep::copy_node {copy pin} {
 # same side levels and an open output, so h of them draw exactly h * I. The
 # gain is set by alter before each run, and a gain of 0 gives fanout 1.
 #
-# Against real copies, gray_aoi_2 at tt differs by at most 0.01 ps (0.0065%)
-# over every arc, state, edge and fanout, which is the rounding of the
-# results to 5 digits:
+# Against real copies, gray_aoi_2 at tt with the 10 ps ramp differs by at
+# most 0.01 ps (0.024%) over every arc, state, edge and fanout, which is the
+# rounding of the results to 5 digits:
 #   tclsh study/sweep.tcl compare sky130_bl_sc_t16__gray_aoi_2 tt build/study/sweep/compare
 proc sweep::sense {pin output} {
     return vsense_[deck::node $pin]_[deck::node $output]
