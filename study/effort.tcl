@@ -1151,6 +1151,8 @@ proc effort::hand_section {check} {
         pass to the output as they switch, and the on-resistance of its devices (one ngspice\
         run). A figure passes when the fitted value over the hand value lies between\
         [dict get $check least] and [dict get $check most], which catches a factor of 2 either way.\
+        inv_1's own g is 1 by the definition of tau, so tau (ps per unit of h) is the figure that\
+        is checked, and every other g is a multiple of it.\
         Without the channel charge the hand p_inv is [fixed [dict get $check p_without_channel]],\
         so the textbook count of overlap, junction and wiring capacitance alone would fail." ""]
     set table {}

@@ -19,3 +19,5 @@ Everything below was measured on a clean clone of commit 0c89ddd on the 8-core d
 The package step took a few seconds because Debian's lists were already cached on the machine. The characteriser's runs took 115 s on 8 cores and 331 s on 2 when run alone (Characterisation, Run time), so on a machine with 2 cores the whole run should take about ten minutes, well inside the 60-minute budget. The table predates the block and the abutment configurations.
 
 Later runs add the 8-bit block (`make block`, the OpenROAD flow with one job), the `routed` check, the three abutment configurations and the routed netlist's simulation over all 65536 vectors. A whole run of `bash .ci/run` on a clean clone of commit 13aa481, with an empty HOME on the same 8-core machine, took 395 s, of which `make check` took 390 s. Its stages were not timed one by one, and no run was made on fewer cores.
+
+The study (`make study`: nine logical-effort sweeps at tt and twenty FO4 bench runs, with the two notes they write) joined `make check` at commit 477c158. A whole run of `bash .ci/run` on a clean clone of commit bf4523e, with an empty HOME on the same 8-core machine, took 533 s, of which `make check` took 528 s. It printed 665 passed for the unit tests and rewrote doc/logical_effort.md and doc/balance.md identical to the committed copies but for the commit named on their first line. Its stages were not timed one by one, and no run was made on fewer cores.
