@@ -1,4 +1,4 @@
-<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at 9192cbf -->
+<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at f487e9c -->
 
 # Logical effort
 
@@ -188,7 +188,7 @@ The width columns apply the paper's count to the devices of the extracted netlis
 
 ## Hand-calculation check
 
-study/hand.tcl estimates tau and p_inv of inv_1 from the gate, overlap, junction and wiring capacitance of its extracted netlist, the channel charge that its devices pass to the output as they switch, and the on-resistance of its devices (one ngspice run). A figure passes when the fitted value over the hand value lies between 0.67 and 1.5, which catches a factor of 2 either way. Without the channel charge the hand p_inv is 0.52, so the textbook count of overlap, junction and wiring capacitance alone would fail.
+study/hand.tcl estimates tau and p_inv of inv_1 from the gate, overlap, junction and wiring capacitance of its extracted netlist, the channel charge that its devices pass to the output as they switch, and the on-resistance of its devices (one ngspice run). A figure passes when the fitted value over the hand value lies between 0.67 and 1.5, which catches a factor of 2 either way. inv_1's own g is 1 by the definition of tau, so tau (ps per unit of h) is the figure that is checked, and every other g is a multiple of it. Without the channel charge the hand p_inv is 0.52, so the textbook count of overlap, junction and wiring capacitance alone would fail.
 
 | quantity | hand | fitted | fitted / hand | verdict |
 |---|---|---|---|---|
