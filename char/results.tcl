@@ -45,13 +45,16 @@ proc results::check {what value kind} {
 # PARSING
 
 # Returns a dict of kind to a dict of key to numbers. Every line that starts
-# with CHAR must parse, and the last must be CHAR done.
-proc results::parse {text} {
-    variable formats
+# with TAG must parse by FORMATS (kind to words of key and count of numbers,
+# char's own by default), and the last must be TAG done.
+proc results::parse {text {tag CHAR} {formats {}}} {
+    if {$formats eq {}} {
+        set formats $results::formats
+    }
     set records {}
     set done 0
     foreach line [split $text \n] {
-        if {![regexp {^CHAR(\s|$)} $line]} {
+        if {![regexp "^${tag}(\\s|\$)" $line]} {
             continue
         }
         if {$done} {

@@ -612,32 +612,15 @@ proc hand::on_deck {netlist nets corner_name corner models} {
 proc hand::currents {output} {
     variable steps
     set points {nfet {} pfet {}}
-    set done 0
-    foreach line [split $output \n] {
-        if {![regexp {^HAND(\s|$)} $line]} {
-            continue
+    set records [results::parse $output HAND {nfet {1 1} pfet {1 1}}]
+    dict for {type readings} $records {
+        dict for {volts amperes} $readings {
+            set current [expr {$type eq "nfet" ? -$amperes : $amperes}]
+            if {$current <= 0} {
+                error "the $type carries $amperes A at $volts V, the wrong way or none"
+            }
+            dict lappend points $type [list $volts $current]
         }
-        set words [regexp -all -inline {\S+} $line]
-        if {$done} {
-            error "ngspice printed after its last record: '$line'"
-        }
-        if {$words eq {HAND done}} {
-            set done 1
-            continue
-        }
-        lassign $words - type volts amperes
-        if {[llength $words] != 4 || $type ni {nfet pfet}
-                || ![results::is_number $volts] || ![results::is_number $amperes]} {
-            error "unparsed ngspice line '$line'"
-        }
-        set current [expr {$type eq "nfet" ? -$amperes : $amperes}]
-        if {$current <= 0} {
-            error "the $type carries $amperes A at $volts V, the wrong way or none"
-        }
-        dict lappend points $type [list $volts $current]
-    }
-    if {!$done} {
-        error "ngspice stopped before its last record"
     }
     dict for {type list} $points {
         if {[llength $list] != $steps + 1} {

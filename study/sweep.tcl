@@ -232,42 +232,10 @@ proc sweep::run_one {id input input_edge output output_edge fanout vdd} {
 
 # PARSING
 
-# Returns a dict of ID EDGE FANOUT to tin, tout and vend. Every line that
-# starts with SWEEP must parse, and the last must be SWEEP done.
+# Returns a dict of ID EDGE FANOUT to tin, tout and vend
 proc sweep::parse {text} {
-    set records {}
-    set done 0
-    foreach line [split $text \n] {
-        if {![regexp {^SWEEP(\s|$)} $line]} {
-            continue
-        }
-        if {$done} {
-            error "ngspice printed after its last record: '$line'"
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq {SWEEP done}} {
-            set done 1
-            continue
-        }
-        if {[lindex $words 1] ne "delay" || [llength $words] != 8} {
-            error "unparsed ngspice line '$line'"
-        }
-        set key [lrange $words 2 4]
-        set numbers [lrange $words 5 end]
-        foreach number $numbers {
-            if {![results::is_number $number]} {
-                error "unparsed ngspice line '$line': '$number' is not a number"
-            }
-        }
-        if {[dict exists $records $key]} {
-            error "ngspice printed delay $key twice"
-        }
-        dict set records $key $numbers
-    }
-    if {!$done} {
-        error "ngspice output ends before its last record"
-    }
-    return $records
+    set records [results::parse $text SWEEP {delay {3 3}}]
+    return [expr {[dict exists $records delay] ? [dict get $records delay] : {}}]
 }
 
 # Delay (ps) of one record. The input must cross halfway up its ramp and the

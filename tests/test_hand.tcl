@@ -277,7 +277,7 @@ refuses "hand currents with the nfet pushing current" {*nfet carries 1e-3 A*the 
     hand::currents [handtest::records {} {{nfet 3} {HAND nfet 1.05 1e-3}}]
 }
 
-refuses "hand currents without the last record" {*stopped before its last record*} {
+refuses "hand currents without the last record" {*ends before its last record*} {
     hand::currents [string map {"HAND done" ""} [handtest::records]]
 }
 

@@ -456,7 +456,7 @@ passes "sweep result text reads back" {
     }
 }
 
-refuses "sweep garbled ngspice line" {unparsed ngspice line 'SWEEP delay 1 rise 2 7.00000E-11 1.23576E-10'} {
+refuses "sweep garbled ngspice line" {unparsed ngspice line 'SWEEP delay 1 rise 2 7.00000E-11 1.23576E-10': 6 fields expected} {
     sweeptest::recorded {"1.23576E-10 1.79999E+00" "1.23576E-10"}
 }
 
