@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] hand.tcl]
 
 namespace eval effort {
     variable folder [file dirname [file normalize [info script]]]
@@ -453,55 +453,20 @@ proc effort::paper_cell {name} {
 # EXTRACTED WIDTHS AND WIRING
 
 # Devices as drain, gate, source, width and model, and capacitors as two nodes and
-# fF, from one extracted subcircuit
+# fF, from one extracted subcircuit as hand::netlist reads it (in lower case)
 proc effort::netlist {path name} {
-    set text [string map {"\n+" " "} [study::read $path]]
-    set inside 0
-    set devices {}
-    set capacitors {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $name}]
-            continue
-        }
-        if {!$inside || $first eq "" || [string index $first 0] eq "*"} {
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        switch -glob -- $first {
-            x* - m* {
-                set width {}
-                set count 1
-                foreach word [lrange $words 6 end] {
-                    regexp -nocase {^w=(.*)$} $word -> width
-                    regexp -nocase {^m=(.*)$} $word -> count
-                }
-                if {![number $width] || ![number $count]} {
-                    error "$path: no width in '$line'"
-                }
-                lappend devices [list [lindex $words 1] [lindex $words 2] [lindex $words 3] \
-                    [expr {$width * $count}] [lindex $words 5]]
-            }
-            c* {
-                set value [lindex $words 3]
-                if {[llength $words] != 4 || ![number $value]} {
-                    error "$path: cannot read the capacitor '$line'"
-                }
-                lappend capacitors [list [lindex $words 1] [lindex $words 2] [expr {$value * 1e15}]]
-            }
-            default {
-                error "$path: cannot read '$line'"
-            }
-        }
+    set netlist [hand::netlist $path]
+    if {[dict get $netlist name] ne [string tolower $name]} {
+        error "$path holds [dict get $netlist name], not $name"
     }
-    if {$devices eq {}} {
-        error "$path holds no devices of $name"
-    }
+    set devices [lmap device [dict get $netlist devices] {
+        list [dict get $device d] [dict get $device g] [dict get $device s] \
+            [dict get $device size w] [dict get $device model]
+    }]
+    set capacitors [lmap wire [dict get $netlist wires] {
+        lassign $wire - one other value
+        list $one $other [expr {$value * 1e15}]
+    }]
     return [dict create devices $devices capacitors $capacitors]
 }
 
@@ -509,7 +474,7 @@ proc effort::gate_width {netlist pin {model *}} {
     set total 0.0
     foreach device [dict get $netlist devices] {
         lassign $device drain gate source width type
-        if {$gate eq $pin && [string match $model $type]} {
+        if {[string equal -nocase $gate $pin] && [string match $model $type]} {
             set total [expr {$total + $width}]
         }
     }
@@ -520,7 +485,7 @@ proc effort::drain_width {netlist node} {
     set total 0.0
     foreach device [dict get $netlist devices] {
         lassign $device drain gate source width
-        if {$drain eq $node || $source eq $node} {
+        if {[string equal -nocase $drain $node] || [string equal -nocase $source $node]} {
             set total [expr {$total + $width}]
         }
     }
@@ -531,7 +496,7 @@ proc effort::wiring {netlist node} {
     set total 0.0
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor one other value
-        if {$node in [list $one $other] && $one ne $other} {
+        if {[string tolower $node] in [list $one $other] && $one ne $other} {
             set total [expr {$total + $value}]
         }
     }
@@ -1116,16 +1081,6 @@ proc effort::difference_section {fitted layout} {
 proc effort::hand_check {fitted corner netlists} {
     variable root
     variable prefix
-    set script [file join $root study hand.tcl]
-    if {![file isfile $script]} {
-        error "$script is missing"
-    }
-    uplevel #0 [list source $script]
-    foreach name {least_ratio most_ratio} {
-        if {![info exists ::hand::$name]} {
-            error "study/hand.tcl sets no $name"
-        }
-    }
     set estimate [hand::estimate [file join $netlists ${prefix}inv_1.spice] $corner \
         [dict create folder [file join $root build study effort hand $corner]]]
     set rows [hand::compare $estimate [dict create tau_ps [dict get $fitted tau] p_inv [dict get $fitted p_inv]]]

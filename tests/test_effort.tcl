@@ -457,13 +457,13 @@ refuses "effort missing netlist refused" "*sky130_bl_sc_t16__gray_oai_2.spice is
     effort::layout $folder [file join $efforttest::cases stand_in.lib]
 }
 
-refuses "effort device without a width refused" "*no width in 'X1 *" {
+refuses "effort device without a width refused" "*the device x1a has no number for w in 'x1a *" {
     set folder [efforttest::netlists]
     efforttest::edit_file [file join $folder sky130_bl_sc_t16__inv_2.spice] "w=1 l" "l"
     effort::layout $folder [file join $efforttest::cases stand_in.lib]
 }
 
-refuses "effort unknown netlist line refused" "*cannot read 'R0 GN x 5'" {
+refuses "effort unknown netlist line refused" "*unparsed line 'r0 gn x 5'" {
     set folder [efforttest::netlists]
     efforttest::edit_file [file join $folder sky130_bl_sc_t16__gray_aoi_2.spice] "C0 GN VSS 6e-16" "R0 GN x 5"
     effort::layout $folder [file join $efforttest::cases stand_in.lib]

@@ -1,13 +1,13 @@
 * stand-in for the extracted black_oai_2, sized by the paper's method in um
 .subckt sky130_bl_sc_t16__black_oai_2 GUN PUN GLN PLN G P VDD VSS
-X0 x PUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-X1 x GLN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-X2 G GUN x VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-X3 G GUN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-X4 G PUN y VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
-X5 y GLN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
-X6 P PUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-X7 P PLN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-X8 P PUN z VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
-X9 z PLN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
+X0 x PUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0 as=0 pd=0 ps=0
+X1 x GLN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0 as=0 pd=0 ps=0
+X2 G GUN x VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0 as=0 pd=0 ps=0
+X3 G GUN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0 as=0 pd=0 ps=0
+X4 G PUN y VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=0 as=0 pd=0 ps=0
+X5 y GLN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=0 as=0 pd=0 ps=0
+X6 P PUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0 as=0 pd=0 ps=0
+X7 P PLN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0 as=0 pd=0 ps=0
+X8 P PUN z VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=0 as=0 pd=0 ps=0
+X9 z PLN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=0 as=0 pd=0 ps=0
 .ends
