@@ -49,10 +49,6 @@ proc balance::check_benches {folder cells} {
     }
 }
 
-proc balance::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 # DECK
 
 # The benches hold neither models, cells nor a supply value, so the deck adds
@@ -119,7 +115,7 @@ proc balance::parse_printout {output {default_arc {}}} {
     foreach line [split $output \n] {
         set line [string trim $line]
         if {[regexp {^skew_pct\s*=\s*(.*)$} $line -> value]} {
-            if {![number $value]} {
+            if {![results::is_number $value]} {
                 error "skew_pct is '$value', not a number"
             }
             if {$skew_printed ne {}} {
@@ -138,7 +134,7 @@ proc balance::parse_printout {output {default_arc {}}} {
         } elseif {![regexp {^(\w+)_(rise|fall)$} $name -> arc edge]} {
             error "'$line' names no edge"
         }
-        if {![number $value]} {
+        if {![results::is_number $value]} {
             error "$arc $edge delay is '$value', not a number"
         }
         if {$value <= 0} {
@@ -180,7 +176,7 @@ proc balance::parse_printout {output {default_arc {}}} {
 # SKEW
 
 proc balance::skew {rise fall} {
-    if {![number $rise] || ![number $fall] || $rise <= 0 || $fall <= 0} {
+    if {![results::is_number $rise] || ![results::is_number $fall] || $rise <= 0 || $fall <= 0} {
         error "delays '$rise' and '$fall' give no skew"
     }
     return [expr {100.0 * abs($rise - $fall) / min($rise, $fall)}]
@@ -258,7 +254,7 @@ proc balance::limits {path cells} {
         if {![dict exists $row max]} {
             error "row $name in $path has no max"
         }
-        if {![number [dict get $row max]]} {
+        if {![results::is_number [dict get $row max]]} {
             error "row $name in $path has max = [dict get $row max], not a number"
         }
         dict set limits $cell [dict get $row max]
@@ -312,7 +308,7 @@ proc balance::read_result {path cell corner_name} {
                 error "$path: arc $arc has no $edge delay"
             }
             set value [dict get $delays $edge]
-            if {![number $value] || $value <= 0} {
+            if {![results::is_number $value] || $value <= 0} {
                 error "$path: arc $arc has $edge delay '$value'"
             }
         }

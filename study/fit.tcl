@@ -1,10 +1,7 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] char results.tcl]
+
 namespace eval fit {
     variable most_residual_pct 5            ;# of each point's own y
-}
-
-# A decimal number, never nan, inf or hex
-proc fit::is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 # Least-squares line y = slope * x + intercept. Returns slope, intercept and
@@ -20,7 +17,7 @@ proc fit::line {xs ys} {
     }
     foreach x $xs y $ys {
         foreach value [list $x $y] {
-            if {![fit::is_number $value]} {
+            if {![results::is_number $value]} {
                 error "fit: '$value' is not a number"
             }
         }

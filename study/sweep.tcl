@@ -435,7 +435,7 @@ proc sweep::difference {copies mirrored} {
         }
         foreach fanout $fanouts delay $delays again $others {
             foreach value [list $delay $again] {
-                if {![fit::is_number $value] || $value <= 0} {
+                if {![results::is_number $value] || $value <= 0} {
                     error "arc '$what' at fanout $fanout: '$value' is not a delay"
                 }
             }
