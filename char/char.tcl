@@ -18,9 +18,13 @@ proc char::program {name} {
     error "$name is not on the PATH"
 }
 
-proc char::models {process} {
+proc char::model_library {} {
     set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set library [file join $kit sky130A libs.tech combined sky130.lib.spice]
+    return [file join $kit sky130A libs.tech combined sky130.lib.spice]
+}
+
+proc char::models {process} {
+    set library [char::model_library]
     if {![file isfile $library]} {
         error "the model library $library is missing"
     }

@@ -526,7 +526,7 @@ proc hand::device_capacitance {kit device temperature vdd} {
 proc hand::capacitance {netlist_path corner_name {options {}}} {
     variable miller
     set corner [corners::lookup $corner_name]
-    set library [expr {[dict exists $options library] ? [dict get $options library] : [hand::library]}]
+    set library [expr {[dict exists $options library] ? [dict get $options library] : [char::model_library]}]
     set netlist [hand::netlist $netlist_path]
     set nets [hand::inverter $netlist]
     set wires [hand::wires $netlist $nets]
@@ -560,11 +560,6 @@ proc hand::capacitance {netlist_path corner_name {options {}}} {
         c_channel_ff [expr {[dict get $parts channel] * 1e15}] \
         c_junction_ff [expr {[dict get $parts junction] * 1e15}] \
         miller $miller bins $bins drain_shares $shares]
-}
-
-proc hand::library {} {
-    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return [file join $kit sky130A libs.tech combined sky130.lib.spice]
 }
 
 # RESISTANCE
