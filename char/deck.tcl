@@ -100,19 +100,25 @@ proc deck::instance {label name cell {node deck::node}} {
     return "$label $ports $name"
 }
 
-proc deck::preamble {name corner_name corner netlist models cell} {
-    set vdd [dict get $corner vdd]
+# TITLE, the models, the supply, a resting source on every input and the
+# instance XDUT of cell NAME
+proc deck::head {title name corner netlist models cell} {
     set lines [list \
-        "* $name at $corner_name, written by char/char.tcl" \
+        $title \
         {*}$models \
         ".include \"$netlist\"" \
         ".temp [dict get $corner temp]" \
         "" \
-        "VDD vdd 0 $vdd"]
+        "VDD vdd 0 [dict get $corner vdd]"]
     foreach pin [dict get $cell inputs] {
         lappend lines "[deck::source $pin] [deck::node $pin] 0 PULSE(0 0 0 1n 1n 1 2)"
     }
     lappend lines [deck::instance XDUT $name $cell]
+    return $lines
+}
+
+proc deck::preamble {name corner_name corner netlist models cell} {
+    set lines [deck::head "* $name at $corner_name, written by char/char.tcl" $name $corner $netlist $models $cell]
     foreach pin [dict keys [dict get $cell outputs]] {
         lappend lines "[deck::load $pin] [deck::node $pin] 0 [deck::number [expr {$grid::pin_load * 1e-12}]]"
     }

@@ -127,17 +127,7 @@ proc sweep::deck {name corner_name corner netlist models cell {load copies}} {
     if {$load eq "mirrored"} {
         append title " with a mirrored load"
     }
-    set lines [list \
-        "$title written by study/sweep.tcl" \
-        {*}$models \
-        ".include \"$netlist\"" \
-        ".temp [dict get $corner temp]" \
-        "" \
-        "VDD vdd 0 $vdd"]
-    foreach pin $inputs {
-        lappend lines "[deck::source $pin] [deck::node $pin] 0 PULSE(0 0 0 1n 1n 1 2)"
-    }
-    lappend lines [deck::instance XDUT $name $cell]
+    set lines [deck::head "$title written by study/sweep.tcl" $name $corner $netlist $models $cell]
 
     # load copies, every swept pin resting at ground
     set copies [sweep::copies $load]
