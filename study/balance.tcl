@@ -2,7 +2,6 @@ namespace eval balance {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable prefix sky130_bl_sc_t16__
     variable cells {inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2 dff_tspc_2}
-    variable corners {tt ss}
     variable writer study/balance.tcl
 }
 
@@ -21,13 +20,6 @@ proc balance::check_cell {cell} {
     variable cells
     if {$cell ni $cells} {
         error "no FO4 bench for '$cell' (benches: [join $cells {, }])"
-    }
-}
-
-proc balance::check_corner {corner_name} {
-    variable corners
-    if {$corner_name ni $corners} {
-        error "unknown corner '$corner_name' (known: [join $corners {, }])"
     }
 }
 
@@ -318,7 +310,7 @@ proc balance::read_result {path cell corner_name} {
 
 # Reads every cell at every corner, which must list the same arcs
 proc balance::collect {folder {cells {}}} {
-    variable corners
+    set corners [dict keys $::corners::table]
     if {$cells eq {}} {
         set cells $balance::cells
     }
@@ -360,7 +352,6 @@ proc balance::default_arc {cell} {
 proc balance::run {cell corner_name folder {options {}}} {
     variable root
     check_cell $cell
-    check_corner $corner_name
     set corner [corners::lookup $corner_name]
     set target [result_path $folder $cell $corner_name]
     file delete $target
@@ -390,7 +381,7 @@ proc balance::figure {value} {
 
 proc balance::markdown {results limits provenance} {
     variable writer
-    variable corners
+    set corners [dict keys $::corners::table]
 
     # WORST ARCS
     set worst_arcs {}
