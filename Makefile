@@ -109,7 +109,7 @@ doc/logical_effort.md: $(SWEEPS) study/effort.tcl study/hand.tcl study/common.tc
 	tclsh study/effort.tcl build/study/sweep $@
 
 define balance_run
-build/study/balance/$(1)_$(2).tcl: build/extracted/.done benches/fo4_$(1).sp study/balance.tcl $(CHAR)
+build/study/balance/$(1)_$(2).tcl: build/extracted/.done benches/fo4_$(1).sp study/balance.tcl study/common.tcl $(CHAR)
 	@mkdir -p build/study/balance build/log
 	tclsh study/balance.tcl run $(1) $(2) build/study/balance >build/log/balance_$(1)_$(2).log 2>&1 \
 	  || { tail -20 build/log/balance_$(1)_$(2).log; exit 1; }
