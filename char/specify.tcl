@@ -96,6 +96,19 @@ proc specify::check_grid {grid_name table what} {
     }
 }
 
+# The middle entry of the one GROUP table of TIMING, whose index must match
+# the caller's GRID_NAME
+proc specify::middle_entry {library timing group grid_name what} {
+    upvar 1 $grid_name grid
+    set found [libread::groups $timing $group]
+    if {[llength $found] != 1} {
+        error "$what has [llength $found] $group tables"
+    }
+    set table [libread::table $library [lindex $found 0] "$what $group"]
+    check_grid grid $table "$what $group"
+    return [entry $table [middle [dict get $table index_1]] [middle [dict get $table index_2]]]
+}
+
 proc specify::block {library cell model} {
     set name [lindex $cell 2 0]
     set ports [dict get $model ports]
@@ -129,13 +142,7 @@ proc specify::block {library cell model} {
                 combinational - rising_edge - falling_edge {
                     set pair {}
                     foreach group {cell_rise cell_fall} {
-                        set found [libread::groups $timing $group]
-                        if {[llength $found] != 1} {
-                            error "$what has [llength $found] $group tables"
-                        }
-                        set table [libread::table $library [lindex $found 0] "$what $group"]
-                        check_grid delay_grid $table "$what $group"
-                        set value [entry $table [middle [dict get $table index_1]] [middle [dict get $table index_2]]]
+                        set value [middle_entry $library $timing $group delay_grid $what]
                         if {$value < 0} {
                             error "$what $group has a negative delay ($value) at the chosen entry"
                         }
@@ -169,13 +176,7 @@ proc specify::block {library cell model} {
                     }
                     set reference [expr {[string match *_rising $type] ? "posedge" : "negedge"}]
                     foreach group {rise_constraint fall_constraint} edge {posedge negedge} {
-                        set found [libread::groups $timing $group]
-                        if {[llength $found] != 1} {
-                            error "$what has [llength $found] $group tables"
-                        }
-                        set table [libread::table $library [lindex $found 0] "$what $group"]
-                        check_grid constraint_grid $table "$what $group"
-                        set value [entry $table [middle [dict get $table index_1]] [middle [dict get $table index_2]]]
+                        set value [middle_entry $library $timing $group constraint_grid $what]
                         if {[string match setup_* $type]} {
                             lappend checks "\$setup($edge $pin_name, $reference $related, $value);"
                         } else {
