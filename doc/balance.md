@@ -1,4 +1,4 @@
-<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit f487e9c -->
+<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit f25c589 -->
 # FO4 balance
 
 The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the tt and ss corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. The skew limit is missed by 4 of the 10 cells: gray_aoi_2, gray_oai_2, black_aoi_2, black_oai_2.

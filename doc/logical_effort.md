@@ -1,4 +1,4 @@
-<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at f487e9c -->
+<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at f25c589 -->
 
 # Logical effort
 
