@@ -8,9 +8,10 @@ namespace eval bench {
 }
 
 # Runs benches/BENCH.sp with its cells replaced by those of STAND_INS, whose
-# parameters DEFAULTS lists and SETTINGS may change. Returns the printed
-# figures, which must include REQUIRED.
-proc bench::run {bench stand_ins defaults settings required} {
+# parameters DEFAULTS lists and SETTINGS may change, at the supply and
+# temperature of CONDITIONS. Returns the printed figures, which must include
+# REQUIRED.
+proc bench::run {bench stand_ins defaults settings required {conditions {vdd 1.8 temp 27}}} {
     variable runs
 
     set ngspice [char::program ngspice]
@@ -28,7 +29,8 @@ proc bench::run {bench stand_ins defaults settings required} {
     close $channel
     set params [join [dict map {name value} $values {string cat $name = $value}]]
     set deck [join [list [lindex $lines 0] \
-        ".param vdd=1.8" \
+        ".param vdd=[dict get $conditions vdd]" \
+        ".temp [dict get $conditions temp]" \
         ".param $params" \
         ".include \"$stand_ins\"" \
         {*}[lrange $lines 1 end]] \n]

@@ -11,10 +11,10 @@ namespace eval pause {
     variable cases {hold0_clk_high hold1_clk_high hold0_clk_low hold1_clk_low}
 }
 
-proc pause::run {settings} {
+proc pause::run {settings {conditions {vdd 1.8 temp 27}}} {
     variable stand_ins
     variable defaults
-    return [bench::run pause_dff_tspc_2 $stand_ins $defaults $settings pause_ns]
+    return [bench::run pause_dff_tspc_2 $stand_ins $defaults $settings pause_ns $conditions]
 }
 
 # EXPECTED is a list of case and pause in ns, and every other case must
@@ -54,6 +54,19 @@ passes "pause just over 200 ns" {
 passes "pause just under 200 ns" {
     set figures [pause::run {pause_low0 199n}]
     pause::expect_cases $figures {hold0_clk_low 199}
+    expect_near pause_ns [dict get $figures pause_ns] 199 0.5
+}
+
+# At ff_hot (1.95 V, 100 C), where leakage is highest
+passes "pause just over 200 ns at ff_hot" {
+    set figures [pause::run {pause_high1 201n} {vdd 1.95 temp 100}]
+    pause::expect_cases $figures {hold1_clk_high 201}
+    expect_near pause_ns [dict get $figures pause_ns] 201 0.5
+}
+
+passes "pause just under 200 ns at ff_hot" {
+    set figures [pause::run {pause_low1 199n} {vdd 1.95 temp 100}]
+    pause::expect_cases $figures {hold1_clk_low 199}
     expect_near pause_ns [dict get $figures pause_ns] 199 0.5
 }
 
