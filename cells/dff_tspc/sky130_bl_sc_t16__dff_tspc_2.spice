@@ -18,7 +18,7 @@ XN9 c Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
 * keepers, each on only in the phase where its node floats low
 * X low while CLK is high and Y is high, through its own clocked foot
-XK1 X Y k VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XK1 X Y k VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XK2 k CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
 * Y low while CLK is high and QN is high, through N6
 XK3 Y QN b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6

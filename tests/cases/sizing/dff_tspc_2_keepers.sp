@@ -21,7 +21,7 @@ VXW xw 0 {supply/2}
 XP1 xa off vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.15
 XP2 xw off xa vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.15
 VXK xk 0 {supply/2}
-XK1 xk on xf 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XK1 xk on xf 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XK2 xf on 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
 
 VYW yw 0 {supply/2}
