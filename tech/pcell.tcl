@@ -121,6 +121,11 @@ proc pcell::positive_int {proc_name name value limit} {
 #   -cuts      list of fingers+1 entries, {} for a cut over the whole finger
 #              or {y1 y2} for a shorter one, which leaves room for a wire
 #              of another net to pass over the diffusion's end
+#   -orient    v (default) or h. With h the gates run horizontally and the
+#              device is drawn transposed: -x is then the diffusion's left
+#              edge, -y the centre of the lowest column, and every other
+#              position above, in the options and in the result, exchanges
+#              x and y.
 # Returns a dict with diff {x1 y1 x2 y2}, columns {x ...}, gates {x ...},
 # contacted {flag ...}, li {y1 y2} of the full column straps and
 # column_li {{y1 y2} ...} of each column's own strap.
@@ -128,7 +133,7 @@ proc pcell::fet {args} {
     variable rule
     variable devices
     set o [options pcell::fet $args {type w fingers x y} \
-        {l 0.15 contacts {} poly_bottom {} poly_top {} cuts {}}]
+        {l 0.15 contacts {} poly_bottom {} poly_top {} cuts {} orient v}]
 
     set type [dict get $o type]
     if {$type ni $devices} {
@@ -138,6 +143,13 @@ proc pcell::fet {args} {
     set l [on_grid "pcell::fet: L" [dict get $o l]]
     set x [on_grid "pcell::fet: x" [dict get $o x]]
     set y [on_grid "pcell::fet: y" [dict get $o y]]
+    set orient [dict get $o orient]
+    if {$orient ni {v h}} {
+        error "pcell::fet: orient must be v or h, not '$orient'"
+    }
+    if {$orient eq "h"} {
+        lassign [list $y $x] x y
+    }
     set fingers [dict get $o fingers]
     positive_int pcell::fet fingers $fingers $rule(fingers_max)
     if {$w < $rule(fet_wmin) - 1e-9 || $w > $rule(fet_wmax)} {
@@ -186,7 +198,7 @@ proc pcell::fet {args} {
     set x1 [expr {$x - $half_cut - $rule(cut_diff_end)}]
     set x2 [expr {$column + $half_cut + $rule(cut_diff_end)}]
     set y2 [expr {$y + $w}]
-    paint $diff $x1 $y $x2 $y2
+    oriented $orient $diff $x1 $y $x2 $y2
 
     set poly_bottom [dict get $o poly_bottom]
     set poly_top [dict get $o poly_top]
@@ -206,8 +218,8 @@ proc pcell::fet {args} {
     foreach gate_x $gates {
         set g1 [expr {$gate_x - $l / 2.0}]
         set g2 [expr {$gate_x + $l / 2.0}]
-        paint poly $g1 $poly_bottom $g2 $poly_top
-        paint $gate $g1 $y $g2 $y2
+        oriented $orient poly $g1 $poly_bottom $g2 $poly_top
+        oriented $orient $gate $g1 $y $g2 $y2
     }
 
     set c1 [expr {$y + $rule(cut_diff)}]
@@ -241,14 +253,27 @@ proc pcell::fet {args} {
         if {$s1 < $c1 - 1e-9 || $s2 > $c2 + 1e-9 || $s2 - $s1 < $rule(cut) - 1e-9} {
             error "pcell::fet: cut span $s1 to $s2 must be at least $rule(cut) um and lie within $c1 to $c2"
         }
-        paint $cont [expr {$column_x - $half_cut}] $s1 [expr {$column_x + $half_cut}] $s2
-        paint li [expr {$column_x - $half_cut}] [expr {$s1 - $rule(li_end)}] \
+        oriented $orient $cont [expr {$column_x - $half_cut}] $s1 [expr {$column_x + $half_cut}] $s2
+        oriented $orient li [expr {$column_x - $half_cut}] [expr {$s1 - $rule(li_end)}] \
             [expr {$column_x + $half_cut}] [expr {$s2 + $rule(li_end)}]
         lappend column_li [list [expr {$s1 - $rule(li_end)}] [expr {$s2 + $rule(li_end)}]]
     }
 
-    return [dict create diff [list $x1 $y $x2 $y2] columns $columns gates $gates \
+    set diff_box [list $x1 $y $x2 $y2]
+    if {$orient eq "h"} {
+        set diff_box [list $y $x1 $y2 $x2]
+    }
+    return [dict create diff $diff_box columns $columns gates $gates \
         contacted $contacts li [list $l1 $l2] column_li $column_li type $type w $w l $l]
+}
+
+# Paints a box given along and across the gates of a fet drawn with -orient
+proc pcell::oriented {orient layer along1 across1 along2 across2} {
+    if {$orient eq "h"} {
+        paint $layer $across1 $along1 $across2 $along2
+    } else {
+        paint $layer $along1 $across1 $along2 $across2
+    }
 }
 
 # Poly contact centred on (x, y) with its poly and li1 pads, long along

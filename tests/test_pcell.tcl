@@ -288,4 +288,49 @@ passes "2-finger nfet with bare middle column" {
     expect_equal "contacted" [dict get $device contacted] {1 0 1}
 }
 
+# HORIZONTAL GATES
+
+passes "fet orient v draws the default device" {
+    fet nfet_01v8 -fingers 2 -l 0.6
+    set default $stub::painted
+    stub::reset
+    fet nfet_01v8 -fingers 2 -l 0.6 -orient v
+    expect_equal "painted" $stub::painted $default
+}
+
+# Left edge at x = 0.235 and lowest column centred on y = 0.425
+passes "fet orient h runs its gate across the diffusion" {
+    set device [pcell::fet -type nfet_01v8 -w 0.42 -l 0.6 -fingers 1 -x 0.235 -y 0.425 -orient h]
+    foreach layer {ndiff nfet poly} expected {
+        {0.235 0.28 0.655 1.45} {0.235 0.565 0.655 1.165} {0.105 0.565 0.785 1.165}
+    } {
+        set rect [lindex [stub::rects $layer] 0]
+        foreach what {x1 y1 x2 y2} value $rect number $expected {
+            expect_near "$layer $what" $value $number
+        }
+    }
+    set cuts [stub::rects ndc]
+    expect_equal "ndc count" [llength $cuts] 2
+    expect_near "lower cut bottom" [lindex $cuts 0 1] 0.34
+    expect_near "upper cut top" [lindex $cuts 1 3] 1.39
+    expect_near "cut left" [lindex $cuts 0 0] 0.275
+    foreach what {x1 y1 x2 y2} value [dict get $device diff] number {0.235 0.28 0.655 1.45} {
+        expect_near "diff $what" $value $number
+    }
+    foreach y [dict get $device columns] expected {0.425 1.305} {
+        expect_near "column" $y $expected
+    }
+}
+
+passes "fet orient h stacks two gates on a bare column" {
+    pcell::fet -type nfet_01v8 -w 0.42 -l 0.15 -fingers 2 -contacts {1 0 1} -x 0 -y 0.285 -orient h
+    set gates [stub::rects nfet]
+    expect_equal "gate count" [llength $gates] 2
+    expect_near "gate spacing" [expr {[lindex $gates 1 1] - [lindex $gates 0 3]}] 0.21
+    expect_near "gate width" [rect_width [lindex $gates 0]] 0.42
+}
+
+refuses "fet orient d" {*orient must be v or h, not 'd'} {fet nfet_01v8 -orient d}
+refuses "fet orient empty" {*orient must be v or h, not ''} {fet nfet_01v8 -orient {}}
+
 refuses "paint empty box" {*empty box*} {pcell::paint li 0 0 0 0.17}
