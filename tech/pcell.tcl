@@ -112,6 +112,7 @@ proc pcell::positive_int {proc_name name value limit} {
 
 # Draws a fingered MOSFET with its gates running vertically.
 #   -type nfet_01v8|pfet_01v8  -w finger width  -l gate length  -fingers N
+#   -l         one length for every finger, or a list of one per finger
 #   -x centre of the leftmost source/drain column  -y bottom of the diffusion
 #   -contacts  list of fingers+1 flags, 1 where a column is contacted
 #              (default all); an uncontacted column is a shared diffusion
@@ -140,7 +141,10 @@ proc pcell::fet {args} {
         error "pcell::fet: unknown device '$type' (known: $devices)"
     }
     set w [on_grid "pcell::fet: W" [dict get $o w]]
-    set l [on_grid "pcell::fet: L" [dict get $o l]]
+    set lengths {}
+    foreach value [dict get $o l] {
+        lappend lengths [on_grid "pcell::fet: L" $value]
+    }
     set x [on_grid "pcell::fet: x" [dict get $o x]]
     set y [on_grid "pcell::fet: y" [dict get $o y]]
     set orient [dict get $o orient]
@@ -155,8 +159,15 @@ proc pcell::fet {args} {
     if {$w < $rule(fet_wmin) - 1e-9 || $w > $rule(fet_wmax)} {
         error "pcell::fet: W [format %g $w] um is outside $rule(fet_wmin) to $rule(fet_wmax) um for sky130_fd_pr__$type"
     }
-    if {$l < $rule(poly_w) - 1e-9 || $l > $rule(fet_lmax)} {
-        error "pcell::fet: L $l um is outside $rule(poly_w) to $rule(fet_lmax) um"
+    if {[llength $lengths] == 1} {
+        set lengths [lrepeat $fingers [lindex $lengths 0]]
+    } elseif {[llength $lengths] != $fingers} {
+        error "pcell::fet: -l needs one length or $fingers, got [llength $lengths]"
+    }
+    foreach l $lengths {
+        if {$l < $rule(poly_w) - 1e-9 || $l > $rule(fet_lmax)} {
+            error "pcell::fet: L $l um is outside $rule(poly_w) to $rule(fet_lmax) um"
+        }
     }
 
     set contacts [dict get $o contacts]
@@ -187,6 +198,7 @@ proc pcell::fet {args} {
     set gates {}
     set column $x
     for {set i 0} {$i < $fingers} {incr i} {
+        set l [lindex $lengths $i]
         set left [expr {[lindex $contacts $i] ? $half_cut + $rule(cut_gate) : $rule(poly_sp) / 2.0}]
         set right [expr {[lindex $contacts $i+1] ? $half_cut + $rule(cut_gate) : $rule(poly_sp) / 2.0}]
         set gate_x [expr {$column + $left + $l / 2.0}]
@@ -215,7 +227,7 @@ proc pcell::fet {args} {
     if {$poly_bottom > $y - $rule(poly_end) + 1e-9 || $poly_top < $y2 + $rule(poly_end) - 1e-9} {
         error "pcell::fet: gate poly must reach $rule(poly_end) um past the diffusion"
     }
-    foreach gate_x $gates {
+    foreach gate_x $gates l $lengths {
         set g1 [expr {$gate_x - $l / 2.0}]
         set g2 [expr {$gate_x + $l / 2.0}]
         oriented $orient poly $g1 $poly_bottom $g2 $poly_top
@@ -263,8 +275,11 @@ proc pcell::fet {args} {
     if {$orient eq "h"} {
         set diff_box [list $y $x1 $y2 $x2]
     }
+    if {[llength [lsort -unique $lengths]] == 1} {
+        set lengths [lindex $lengths 0]
+    }
     return [dict create diff $diff_box columns $columns gates $gates \
-        contacted $contacts li [list $l1 $l2] column_li $column_li type $type w $w l $l]
+        contacted $contacts li [list $l1 $l2] column_li $column_li type $type w $w l $lengths]
 }
 
 # Paints a box given along and across the gates of a fet drawn with -orient

@@ -330,6 +330,25 @@ passes "fet orient h stacks two gates on a bare column" {
     expect_near "gate width" [rect_width [lindex $gates 0]] 0.42
 }
 
+passes "fet with a length per finger" {
+    set device [fet nfet_01v8 -fingers 2 -contacts {1 0 1} -l {0.15 1.0}]
+    set gates [stub::rects nfet]
+    expect_near "first gate length" [rect_width [lindex $gates 0]] 0.15
+    expect_near "second gate length" [rect_width [lindex $gates 1]] 1.0
+    expect_near "gate spacing" [expr {[lindex $gates 1 0] - [lindex $gates 0 2]}] 0.21
+    expect_equal "lengths" [dict get $device l] {0.15 1.0}
+}
+passes "fet with one length for two fingers" {
+    set device [fet nfet_01v8 -fingers 2 -l 0.5]
+    expect_near "length" [dict get $device l] 0.5
+    expect_equal "gate count" [llength [stub::rects nfet]] 2
+}
+refuses "fet two lengths for three fingers" {*-l needs one length or 3, got 2} {fet nfet_01v8 -fingers 3 -l {0.15 1.0}}
+refuses "fet without a length" {*-l needs one length or 1, got 0} {fet nfet_01v8 -l {}}
+refuses "fet second length 0.145" {*L 0.145 um is outside*} {fet nfet_01v8 -fingers 2 -l {0.15 0.145}}
+refuses "fet second length 20.005" {*L 20.005 um is outside*} {fet nfet_01v8 -fingers 2 -l {0.15 20.005}}
+refuses "fet second length not a number" {*L 'x' is not a number} {fet nfet_01v8 -fingers 2 -l {0.15 x}}
+
 refuses "fet orient d" {*orient must be v or h, not 'd'} {fet nfet_01v8 -orient d}
 refuses "fet orient empty" {*orient must be v or h, not ''} {fet nfet_01v8 -orient {}}
 
