@@ -281,4 +281,4 @@ proc dff_tspc::draw {drive wn wp wq} {
 }
 
 # DRIVES
-dff_tspc::draw 2 0.84 2.16 1.5
+dff_tspc::draw 2 0.84 2.16 1.1

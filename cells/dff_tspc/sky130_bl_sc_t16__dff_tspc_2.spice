@@ -26,6 +26,6 @@ XK3 Y QN b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
 XK4 QN Q c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
 
 * static output driver
-XP10 Q QN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=2
+XP10 Q QN VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 m=2
 XN11 Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
 .ends
