@@ -39,7 +39,7 @@ A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pendin
 | sky130_bl_sc_t16__black_aoi_2 | GN = !(GU \| (PU & GL)), PN = !(PU & PL) | 22 | 55.053 |
 | sky130_bl_sc_t16__gray_oai_2 | G = !(GUN & (PUN \| GLN)) | 13 | 32.531 |
 | sky130_bl_sc_t16__black_oai_2 | G = !(GUN & (PUN \| GLN)), P = !(PUN \| PLN) | 22 | 55.053 |
-| sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 12 | 30.029 |
+| sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 16 | 40.038 |
 | sky130_bl_sc_t16__inv_1 | Y = !A | 3 | 7.5072 |
 | sky130_bl_sc_t16__inv_2 | Y = !A | 4 | 10.01 |
 | sky130_bl_sc_t16__buf_4 | X = A | 8 | 20.019 |

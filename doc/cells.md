@@ -1,6 +1,6 @@
 # Cells
 
-Each cell is drawn by its function's script in cells/FUNCTION/ on the row template (Row template, Final numbers). Areas are those that `signoff run signoff/sky130_bl_sc_t16.toml` reports as CELL.area_um2 (commit 2d98e68 for inv_4, 39e0d4d for the AOI cells, b44e53a for tap_1, the OAI cells and dff_tspc_2, and the uncommitted tree on f803e0a for inv_1, inv_2, buf_4, buf_8, tie_1 and the fill cells).
+Each cell is drawn by its function's script in cells/FUNCTION/ on the row template (Row template, Final numbers). Areas are those that `signoff run signoff/sky130_bl_sc_t16.toml` reports as CELL.area_um2 (commit 2d98e68 for inv_4, 39e0d4d for the AOI cells, b44e53a for tap_1 and the OAI cells, 4ace3bc for dff_tspc_2 with `--only drc,lvs,pex,lef,original,abutment`, and the uncommitted tree on f803e0a for inv_1, inv_2, buf_4, buf_8, tie_1 and the fill cells).
 
 | cell | function | width (sites) | area (um2) | devices |
 |---|---|---|---|---|
@@ -19,7 +19,7 @@ Each cell is drawn by its function's script in cells/FUNCTION/ on the row templa
 | sky130_bl_sc_t16__black_aoi_2 | GN as gray_aoi_2, PN = !(PU & PL) | 22 | 55.053 | NMOS 18 x 0.84 um, PMOS 12 x 2.16 um and 8 x 1.3 um |
 | sky130_bl_sc_t16__gray_oai_2 | G = !(GUN & (PUN \| GLN)) | 13 | 32.531 | NMOS 12 x 0.76 um, PMOS 10 x 2.16 um |
 | sky130_bl_sc_t16__black_oai_2 | G as gray_oai_2, P = !(PUN \| PLN) | 22 | 55.053 | NMOS 12 x 0.76 um and 8 x 0.52 um, PMOS 18 x 2.16 um |
-| sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 12 | 30.029 | NMOS 7 x 0.84 um, PMOS 4 x 2.16 um and 2 x 1.5 um |
+| sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 16 | 40.038 | NMOS 7 x 0.84 um and four keepers of 0.42 um (L = 1.0, 0.6, 0.6 and 0.15 um), PMOS 4 x 2.16 um and 2 x 1.1 um |
 
 ## inv_4
 
@@ -200,13 +200,23 @@ A positive-edge true single-phase clock flip-flop with a static x2 output invert
 
 The D pfet sits at VDD and the clock pfet next to X. With the two pfets the other way round, X shares charge with the node between them when D falls while the clock is high, and the shortest clock pause on the schematic was 27.1 ns at ss.
 
-The layout has three groups from left to right: the output inverter, the third stage with the precharge pfet P4, and the first stage with N5 and N6. Where the NMOS and PMOS rows take the same signal (QN, Y and CLK) one poly line serves both. The first gate of the first stage carries X in the NMOS row and D in the PMOS row, as two pieces of poly, and the NMOS D gate is a third piece, joined to the PMOS one on the j = 6 wire. QN, Y and X leave their groups on li1 straps in the 0.34 um gaps between the groups, fed by short stubs from the strips' end columns, and QN also crosses the third stage's NMOS on a met1 strap on track row j = 3. The two CLK gates are joined by the poly bar above the PMOS row.
+The layout has six groups from left to right: the QN keeper XK4, the output inverter, the third stage with the precharge pfet P4, the X keeper XK1 on its clocked foot XK2, the Y keeper XK3, and the first stage with N5 and N6. Where the NMOS and PMOS rows take the same signal (QN, Y and CLK in the output and third stages, CLK and D in the first) one poly line serves both. The first stage's PMOS sits under its last two gates, so its first gate carries X in the NMOS row only. X is joined inside that stage on the j = 4 wire, to which its PMOS drain column comes down.
+
+Each keeper is a strip of 0.42 um diffusion with horizontal gates, contacted at its two ends and crossed by li1 between its contacts. XK2 and XK1 share one strip, VSS at the bottom, with k as bare diffusion between the 0.15 um and the 1.0 um gate. The keepers' gates are fed by poly risers beside the strips:
+- Q reaches XK4 through a contact on the j = 5 wire, which carries Q from the output inverter over its first QN gate
+- QN reaches XK3 through a contact on row j = 6, fed by a met1 drop from the QN strap described below
+- Y reaches XK1 through a contact at y = 2.35 um, under the third stage's PMOS
+- CLK reaches XK2 through a poly bar under the third stage's NMOS, from that stage's CLK gate
+
+The Y contact has little room to move. Its cut must keep 0.19 um from XK1's diffusion and 0.235 um from the PMOS diffusion, which leaves 0.025 um.
+
+As before, an li1 strap in the 0.34 um gap between the output inverter and the third stage joins the output inverter's gate contact to the third stage's PMOS end column on QN. A met1 strap on track row j = 3 joins that li1 strap, the third stage's NMOS end column, the top of XK4 at the left edge and the met1 drop to XK3's contact. c runs to the bottom of XK4 on met1 along track row j = 2, and b passes under N5's Y column, whose contact is cut short, to the bottom of XK3. X reaches the top of XK1 on the j = 5 wire, and Y crosses XK1 on the j = 4 wire to the top of XK3. The two CLK gates are joined by the poly bar above the PMOS row.
 
 | pin | layer | landing (column, row) |
 |---|---|---|
-| D | li1 | (8, 6) |
-| CLK | li1 | (5, 4) |
-| Q | li1 | (1, 6) |
+| D | li1 | (14, 6) |
+| CLK | li1 | (6, 4) |
+| Q | li1 | (3, 6) |
 
 The stages' devices are 0.84 um NMOS and 2.16 um PMOS. The output PMOS fingers are 1.5 um, because Q falls one stage later than it rises after the clock edge. On the schematic, CLK to Q at FO4 was 103.6 ps rise and 121.6 ps fall (17.3%) at tt with 2.16 um fingers, and 1.5% at tt and 5.2% at ss with 1.55 um, from scratch runs of `signoff sim ... fo4_dff_tspc_2 --schematic`.
 
