@@ -171,7 +171,7 @@ proc dff_tspc::draw {drive wn wp wq} {
     stub [column $p 0] $qn_x $pmos_stub
     band::drop $qn_x [expr {$row3 - 0.085}] $pmos_stub
 
-    # Y from its gate contact and the PMOS end column, on row high
+    # Y from its gate contact on row high
     band::gate_contact [gate $n 0] high
     set y_strap [expr {$x_keeper - 0.19}]
     band::wire high [expr {[gate $n 0] - 0.165}] [expr {$y_strap + 0.085}]
@@ -257,7 +257,7 @@ proc dff_tspc::draw {drive wn wp wq} {
     band::wire low [expr {[lindex $top_cut 0] - 0.08}] [expr {[column $p 0] + 0.085}]
 
     set d [gate $n 2]
-    set d_pad [band::gate_contact $d high]
+    band::gate_contact $d high
     set clock_right [gate $n 1]
 
     # CLOCK BAR
