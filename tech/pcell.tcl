@@ -112,6 +112,7 @@ proc pcell::positive_int {proc_name name value limit} {
 
 # Draws a fingered MOSFET with its gates running vertically.
 #   -type nfet_01v8|pfet_01v8  -w finger width  -l gate length  -fingers N
+#   -l         one length for every finger, or a list of one per finger
 #   -x centre of the leftmost source/drain column  -y bottom of the diffusion
 #   -contacts  list of fingers+1 flags, 1 where a column is contacted
 #              (default all); an uncontacted column is a shared diffusion
@@ -121,6 +122,11 @@ proc pcell::positive_int {proc_name name value limit} {
 #   -cuts      list of fingers+1 entries, {} for a cut over the whole finger
 #              or {y1 y2} for a shorter one, which leaves room for a wire
 #              of another net to pass over the diffusion's end
+#   -orient    v (default) or h. With h the gates run horizontally and the
+#              device is drawn transposed: -x is then the diffusion's left
+#              edge, -y the centre of the lowest column, and every other
+#              position above, in the options and in the result, exchanges
+#              x and y.
 # Returns a dict with diff {x1 y1 x2 y2}, columns {x ...}, gates {x ...},
 # contacted {flag ...}, li {y1 y2} of the full column straps and
 # column_li {{y1 y2} ...} of each column's own strap.
@@ -128,23 +134,40 @@ proc pcell::fet {args} {
     variable rule
     variable devices
     set o [options pcell::fet $args {type w fingers x y} \
-        {l 0.15 contacts {} poly_bottom {} poly_top {} cuts {}}]
+        {l 0.15 contacts {} poly_bottom {} poly_top {} cuts {} orient v}]
 
     set type [dict get $o type]
     if {$type ni $devices} {
         error "pcell::fet: unknown device '$type' (known: $devices)"
     }
     set w [on_grid "pcell::fet: W" [dict get $o w]]
-    set l [on_grid "pcell::fet: L" [dict get $o l]]
+    set lengths {}
+    foreach value [dict get $o l] {
+        lappend lengths [on_grid "pcell::fet: L" $value]
+    }
     set x [on_grid "pcell::fet: x" [dict get $o x]]
     set y [on_grid "pcell::fet: y" [dict get $o y]]
+    set orient [dict get $o orient]
+    if {$orient ni {v h}} {
+        error "pcell::fet: orient must be v or h, not '$orient'"
+    }
+    if {$orient eq "h"} {
+        lassign [list $y $x] x y
+    }
     set fingers [dict get $o fingers]
     positive_int pcell::fet fingers $fingers $rule(fingers_max)
     if {$w < $rule(fet_wmin) - 1e-9 || $w > $rule(fet_wmax)} {
         error "pcell::fet: W [format %g $w] um is outside $rule(fet_wmin) to $rule(fet_wmax) um for sky130_fd_pr__$type"
     }
-    if {$l < $rule(poly_w) - 1e-9 || $l > $rule(fet_lmax)} {
-        error "pcell::fet: L $l um is outside $rule(poly_w) to $rule(fet_lmax) um"
+    if {[llength $lengths] == 1} {
+        set lengths [lrepeat $fingers [lindex $lengths 0]]
+    } elseif {[llength $lengths] != $fingers} {
+        error "pcell::fet: -l needs one length or $fingers, got [llength $lengths]"
+    }
+    foreach l $lengths {
+        if {$l < $rule(poly_w) - 1e-9 || $l > $rule(fet_lmax)} {
+            error "pcell::fet: L $l um is outside $rule(poly_w) to $rule(fet_lmax) um"
+        }
     }
 
     set contacts [dict get $o contacts]
@@ -175,6 +198,7 @@ proc pcell::fet {args} {
     set gates {}
     set column $x
     for {set i 0} {$i < $fingers} {incr i} {
+        set l [lindex $lengths $i]
         set left [expr {[lindex $contacts $i] ? $half_cut + $rule(cut_gate) : $rule(poly_sp) / 2.0}]
         set right [expr {[lindex $contacts $i+1] ? $half_cut + $rule(cut_gate) : $rule(poly_sp) / 2.0}]
         set gate_x [expr {$column + $left + $l / 2.0}]
@@ -186,7 +210,7 @@ proc pcell::fet {args} {
     set x1 [expr {$x - $half_cut - $rule(cut_diff_end)}]
     set x2 [expr {$column + $half_cut + $rule(cut_diff_end)}]
     set y2 [expr {$y + $w}]
-    paint $diff $x1 $y $x2 $y2
+    oriented $orient $diff $x1 $y $x2 $y2
 
     set poly_bottom [dict get $o poly_bottom]
     set poly_top [dict get $o poly_top]
@@ -203,11 +227,11 @@ proc pcell::fet {args} {
     if {$poly_bottom > $y - $rule(poly_end) + 1e-9 || $poly_top < $y2 + $rule(poly_end) - 1e-9} {
         error "pcell::fet: gate poly must reach $rule(poly_end) um past the diffusion"
     }
-    foreach gate_x $gates {
+    foreach gate_x $gates l $lengths {
         set g1 [expr {$gate_x - $l / 2.0}]
         set g2 [expr {$gate_x + $l / 2.0}]
-        paint poly $g1 $poly_bottom $g2 $poly_top
-        paint $gate $g1 $y $g2 $y2
+        oriented $orient poly $g1 $poly_bottom $g2 $poly_top
+        oriented $orient $gate $g1 $y $g2 $y2
     }
 
     set c1 [expr {$y + $rule(cut_diff)}]
@@ -241,14 +265,30 @@ proc pcell::fet {args} {
         if {$s1 < $c1 - 1e-9 || $s2 > $c2 + 1e-9 || $s2 - $s1 < $rule(cut) - 1e-9} {
             error "pcell::fet: cut span $s1 to $s2 must be at least $rule(cut) um and lie within $c1 to $c2"
         }
-        paint $cont [expr {$column_x - $half_cut}] $s1 [expr {$column_x + $half_cut}] $s2
-        paint li [expr {$column_x - $half_cut}] [expr {$s1 - $rule(li_end)}] \
+        oriented $orient $cont [expr {$column_x - $half_cut}] $s1 [expr {$column_x + $half_cut}] $s2
+        oriented $orient li [expr {$column_x - $half_cut}] [expr {$s1 - $rule(li_end)}] \
             [expr {$column_x + $half_cut}] [expr {$s2 + $rule(li_end)}]
         lappend column_li [list [expr {$s1 - $rule(li_end)}] [expr {$s2 + $rule(li_end)}]]
     }
 
-    return [dict create diff [list $x1 $y $x2 $y2] columns $columns gates $gates \
-        contacted $contacts li [list $l1 $l2] column_li $column_li type $type w $w l $l]
+    set diff_box [list $x1 $y $x2 $y2]
+    if {$orient eq "h"} {
+        set diff_box [list $y $x1 $y2 $x2]
+    }
+    if {[llength [lsort -unique $lengths]] == 1} {
+        set lengths [lindex $lengths 0]
+    }
+    return [dict create diff $diff_box columns $columns gates $gates \
+        contacted $contacts li [list $l1 $l2] column_li $column_li type $type w $w l $lengths]
+}
+
+# Paints a box given along and across the gates of a fet drawn with -orient
+proc pcell::oriented {orient layer along1 across1 along2 across2} {
+    if {$orient eq "h"} {
+        paint $layer $across1 $along1 $across2 $along2
+    } else {
+        paint $layer $along1 $across1 $along2 $across2
+    }
 }
 
 # Poly contact centred on (x, y) with its poly and li1 pads, long along
