@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] .. .. tech band.tcl]
 
 namespace eval dff_tspc {
     variable keeper_w 0.42
-    variable x_keeper_l {0.15 1.0}   ;# clocked foot, then the Y gate
+    variable x_keeper_l {1.0 0.15}   ;# clocked foot, then the Y gate
     variable y_keeper_l 0.6
     variable qn_keeper_l 0.6
 }
@@ -210,7 +210,7 @@ proc dff_tspc::draw {drive wn wp wq} {
     # cut keeps 0.19 um from this strip's top and 0.235 um from the PMOS
     # diffusion, which leaves it a window of 0.025 um.
     set y_contact_y 2.35
-    pcell::paint poly $x_riser [expr {$band::nmos_top + $clear}] [expr {$x_riser + $riser}] $y_contact_y
+    pcell::paint poly $x_riser [lindex [gate_span $k1 1] 0] [expr {$x_riser + $riser}] $y_contact_y
     set y_pad [pcell::polycon -x [expr {$x_riser + $riser / 2.0}] -y $y_contact_y -direction v -li h]
 
     # The PMOS end column comes down to the row high wire and the contact's
