@@ -99,9 +99,22 @@ refuses "char corner nokit" {unknown corner 'nokit'*} {
     corners::lookup nokit
 }
 
-passes "char corners tt and ss" {
+passes "char corners of the specification" {
+    expect_equal "corners" [dict keys $corners::table] {tt ss ff ff_hot}
     expect_equal "tt" [corners::lookup tt] {process tt vdd 1.80 temp 25}
     expect_equal "ss" [corners::lookup ss] {process ss vdd 1.60 temp 100}
+    expect_equal "ff" [corners::lookup ff] {process ff vdd 1.95 temp -40}
+    expect_equal "ff_hot" [corners::lookup ff_hot] {process ff vdd 1.95 temp 100}
+}
+
+passes "char corners and Liberty corners agree" {
+    source [file join $::root char liberty.tcl]
+    expect_equal "names" [dict keys $liberty::corners] [dict keys $corners::table]
+    dict for {name corner} $corners::table {
+        set conditions [dict get $liberty::corners $name]
+        expect_near "$name voltage" [dict get $conditions voltage] [dict get $corner vdd]
+        expect_near "$name temperature" [dict get $conditions temperature] [dict get $corner temp]
+    }
 }
 
 refuses "char cell nokit" {unknown cell 'nokit_inv_4'} {
