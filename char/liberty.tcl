@@ -4,6 +4,8 @@ namespace eval liberty {
     variable corners {
         tt {process 1 voltage 1.80 temperature 25 conditions tt_025C_1v80}
         ss {process 1 voltage 1.60 temperature 100 conditions ss_100C_1v60}
+        ff {process 1 voltage 1.95 temperature -40 conditions ff_n40C_1v95}
+        ff_hot {process 1 voltage 1.95 temperature 100 conditions ff_100C_1v95}
     }
     variable delay_points 7         ;# entries of each index of the delay and energy tables
     variable constraint_points 3    ;# entries of each index of the setup and hold tables
@@ -489,6 +491,60 @@ proc liberty::check_arcs {result pins name} {
     }
 }
 
+# RETENTION
+
+# Reads the result files that give a dynamic cell's lowest clock frequency,
+# one per cell and corner, each checked as a result of its own corner.
+# Returns a dict of cell to corner to MHz.
+proc liberty::read_retention {paths} {
+    variable corners
+    set figures {}
+    foreach path $paths {
+        set name [file tail $path]
+        if {![file isfile $path]} {
+            error "retention result $path does not exist"
+        }
+        set channel [open $path]
+        set body [join [lrange [split [read $channel] \n] 1 end] \n]
+        close $channel
+        if {[catch {dict get $body corner} corner]} {
+            error "retention result $name is garbled: it names no corner"
+        }
+        if {![dict exists $corners $corner]} {
+            error "retention result $name is of unknown corner '$corner'"
+        }
+        set result [read_result $path $corner]
+        set cell [dict get $result cell]
+        if {![dict exists $result lowest_clock_mhz]} {
+            error "retention result $name gives no lowest_clock_mhz"
+        }
+        if {[dict exists $figures $cell $corner]} {
+            error "two retention results of $cell at $corner"
+        }
+        dict set figures $cell $corner [dict get $result lowest_clock_mhz]
+    }
+    return $figures
+}
+
+# The highest of CELL's figures over every corner of the table, with its
+# corner. A clock phase may last no longer than the shortest pause at any
+# corner, so the fastest required clock governs. The first corner of the
+# table wins a tie.
+proc liberty::lowest_clock {figures cell} {
+    variable corners
+    set worst {}
+    foreach corner [dict keys $corners] {
+        if {![dict exists $figures $cell $corner]} {
+            error "no retention result of $cell at $corner, so its lowest clock frequency cannot be taken over every corner"
+        }
+        set value [dict get $figures $cell $corner]
+        if {$worst eq {} || $value > [lindex $worst 0]} {
+            set worst [list $value $corner]
+        }
+    }
+    return $worst
+}
+
 # LEF AREA
 
 proc liberty::area {cell lef_folder} {
@@ -530,14 +586,18 @@ proc liberty::write_table {lines_name indent group template kind index_1 kind_1 
     lappend lines "$pad\}"
 }
 
-proc liberty::write_cell {lines_name result area templates} {
+# LOWEST is the cell's lowest clock frequency and the corner that sets it
+proc liberty::write_cell {lines_name result area templates {lowest {}}} {
+    variable corners
     upvar 1 $lines_name lines
     set pins [dict get $result pins]
 
     lappend lines "    cell (\"[dict get $result cell]\") \{"
-    if {[dict exists $result lowest_clock_mhz]} {
-        set frequency [figure frequency [dict get $result lowest_clock_mhz]]
-        lappend lines "        /* lowest clock frequency $frequency MHz, below which the stored state leaks away */"
+    if {$lowest ne {}} {
+        lassign $lowest value corner
+        set names [dict keys $corners]
+        set over "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+        lappend lines "        /* lowest clock frequency [figure frequency $value] MHz, set by corner $corner as the highest over $over, below which the stored state leaks away */"
     }
     lappend lines "        area : [figure area $area];"
 
@@ -660,8 +720,9 @@ proc liberty::write_output {lines_name result pin templates} {
 }
 
 # Writes the Liberty library of CORNER to OUT from the given result files.
-# LEF_FOLDER holds CELL.lef for the area of every cell.
-proc liberty::write {corner out results {lef_folder {}}} {
+# LEF_FOLDER holds CELL.lef for the area of every cell. RETENTION lists the
+# result files of every dynamic cell at every corner.
+proc liberty::write {corner out results {lef_folder {}} {retention {}}} {
     variable root
     variable library
     variable corners
@@ -694,6 +755,27 @@ proc liberty::write {corner out results {lef_folder {}}} {
         dict set cells $cell [dict create path $path result $result area [area $cell $lef_folder]]
     }
     set cells [lsort -stride 2 -index 0 $cells]
+
+    # Lowest clock frequencies over every corner
+    set figures [read_retention $retention]
+    dict for {cell entry} $cells {
+        set result [dict get $entry result]
+        if {![dict exists $result lowest_clock_mhz]} {
+            continue
+        }
+        set lowest [lowest_clock $figures $cell]
+        set own [dict get $result lowest_clock_mhz]
+        set given [dict get $figures $cell $corner]
+        if {abs($own - $given) > 1e-9 * max(abs($own), 1.0)} {
+            error "$cell gives $own MHz at $corner, but its retention result there $given MHz"
+        }
+        dict set cells $cell lowest $lowest
+    }
+    foreach cell [dict keys $figures] {
+        if {![dict exists $cells $cell lowest]} {
+            error "retention results of $cell, which the library has no lowest clock frequency for"
+        }
+    }
 
     # One grid for the whole library
     set grid {}
@@ -791,7 +873,8 @@ proc liberty::write {corner out results {lef_folder {}}} {
 
     # Cells
     dict for {cell entry} $cells {
-        write_cell lines [dict get $entry result] [dict get $entry area] $templates
+        set lowest [expr {[dict exists $entry lowest] ? [dict get $entry lowest] : {}}]
+        write_cell lines [dict get $entry result] [dict get $entry area] $templates $lowest
     }
     lappend lines "\}"
 
@@ -807,16 +890,22 @@ proc liberty::write {corner out results {lef_folder {}}} {
 
 proc liberty::main {arguments} {
     set lef_folder {}
-    if {[lindex $arguments 0] eq "-lef"} {
-        set lef_folder [lindex $arguments 1]
+    set retention {}
+    while {[lindex $arguments 0] in {-lef -retention} && [llength $arguments] >= 2} {
+        lassign $arguments option value
+        if {$option eq "-lef"} {
+            set lef_folder $value
+        } else {
+            lappend retention $value
+        }
         set arguments [lrange $arguments 2 end]
     }
     if {[llength $arguments] < 3} {
-        puts stderr "usage: tclsh char/liberty.tcl ?-lef FOLDER? CORNER OUT.lib RESULT ..."
+        puts stderr "usage: tclsh char/liberty.tcl ?-lef FOLDER? ?-retention RESULT ...? CORNER OUT.lib RESULT ..."
         exit 2
     }
     set results [lassign $arguments corner out]
-    if {[catch {write $corner $out $results $lef_folder} message]} {
+    if {[catch {write $corner $out $results $lef_folder $retention} message]} {
         puts stderr "liberty.tcl: $message"
         exit 1
     }

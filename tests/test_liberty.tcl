@@ -12,7 +12,6 @@ namespace eval libtest {
     variable dff sky130_bl_sc_t16__demo_dff_1
     variable tap sky130_bl_sc_t16__demo_tap_1
     variable tt_lib sky130_bl_sc_t16__tt_025C_1v80.lib
-    variable ss_lib sky130_bl_sc_t16__ss_100C_1v60.lib
 }
 
 proc libtest::folder {} {
@@ -55,12 +54,56 @@ proc libtest::variant {folder cell script} {
     return [save $folder $result]
 }
 
-proc libtest::build {results {corner tt}} {
+proc libtest::library {corner} {
+    return sky130_bl_sc_t16__[dict get $liberty::corners $corner conditions].lib
+}
+
+# Moves a result to CORNER, with the corner's supply and temperature
+proc libtest::at_corner {result corner} {
+    set conditions [dict get $liberty::corners $corner]
+    dict set result corner $corner
+    dict set result vdd [dict get $conditions voltage]
+    dict set result temp [dict get $conditions temperature]
+    return $result
+}
+
+# Writes a result of the made-up flip-flop at each corner of FIGURES (corner
+# to MHz), each in a folder of its own, and returns their paths
+proc libtest::retention {figures} {
+    variable dff
+    set folder [folder]
+    set paths {}
+    dict for {corner mhz} $figures {
+        set result [at_corner [load $dff] $corner]
+        dict set result lowest_clock_mhz $mhz
+        file mkdir [file join $folder $corner]
+        lappend paths [save [file join $folder $corner] $result]
+    }
+    return $paths
+}
+
+# RETENTION auto gives every result with a lowest clock frequency the same
+# figure at the other corners
+proc libtest::build {results {corner tt} {retention auto}} {
     variable lef
-    variable tt_lib
-    variable ss_lib
-    set name [expr {$corner eq "ss" ? $ss_lib : $tt_lib}]
-    return [liberty::write $corner [file join [folder] $name] $results $lef]
+    if {$retention eq "auto"} {
+        set retention {}
+        foreach path $results {
+            if {[catch {liberty::read_result $path $corner} result]
+                    || ![dict exists $result lowest_clock_mhz]} {
+                continue
+            }
+            lappend retention $path
+            set folder [folder]
+            foreach other [dict keys $liberty::corners] {
+                if {$other ne $corner} {
+                    file mkdir [file join $folder $other]
+                    lappend retention [save [file join $folder $other] [at_corner $result $other]]
+                }
+            }
+        }
+    }
+    return [liberty::write $corner [file join [folder] [library $corner]] $results $lef $retention]
 }
 
 proc libtest::both {} {
@@ -152,7 +195,7 @@ passes "liberty of the two made-up cells reads back" {
     set table [libread::table $library [lindex [libread::groups $hold rise_constraint] 0] hold]
     expect_equal "hold rise, row 3 column 1" [lindex [dict get $table values] 2 0] 0.00724
     expect_equal "Q timing type" [libread::attribute [lindex [libread::groups [libread::named $dff pin Q] timing] 0] timing_type] rising_edge
-    if {![string match "*/\\* lowest clock frequency 0.333 MHz*" [libtest::text $path]]} {
+    if {![string match "*/\\* lowest clock frequency 0.333 MHz, set by corner tt as the highest over tt, ss, ff and ff_hot, *" [libtest::text $path]]} {
         error "the lowest clock frequency is not stated"
     }
 }
@@ -557,7 +600,7 @@ refuses "liberty tt library named as ss" {sky130_bl_sc_t16__ss_100C_1v60.lib doe
     liberty::write tt [file join [libtest::folder] sky130_bl_sc_t16__ss_100C_1v60.lib] [libtest::both] $libtest::lef
 }
 
-refuses "liberty unknown corner" {unknown corner 'nokit', expected one of: tt, ss} {
+refuses "liberty unknown corner" {unknown corner 'nokit', expected one of: tt, ss, ff, ff_hot} {
     liberty::write nokit [file join [libtest::folder] sky130_bl_sc_t16__nokit.lib] [libtest::both] $libtest::lef
 }
 
@@ -576,6 +619,132 @@ refuses "liberty temp 24.999998 at tt" {*temp 24.999998 C is not the 25 C of cor
     libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result temp 24.999998}]]
 }
 
+passes "liberty at ff_hot takes the corner's conditions" {
+    set folder [libtest::folder]
+    set results {}
+    foreach cell [list $libtest::aoi $libtest::dff] {
+        set result [libtest::at_corner [libtest::load $cell] ff_hot]
+        lappend results [libtest::save $folder $result]
+    }
+    set library [libread::read [libtest::build $results ff_hot]]
+    expect_equal "library name" [lindex $library 2 0] sky130_bl_sc_t16__ff_100C_1v95
+    set conditions [lindex [libread::groups $library operating_conditions] 0]
+    expect_equal voltage [libread::attribute $conditions voltage] 1.95
+    expect_equal temperature [libread::attribute $conditions temperature] 100.0
+}
+
+passes "liberty at ff is at -40 C" {
+    set folder [libtest::folder]
+    set path [libtest::save $folder [libtest::at_corner [libtest::load $libtest::aoi] ff]]
+    set library [libread::read [libtest::build [list $path] ff]]
+    expect_equal "library name" [lindex $library 2 0] sky130_bl_sc_t16__ff_n40C_1v95
+    expect_equal nom_temperature [libread::attribute $library nom_temperature] -40.0
+}
+
+# LOWEST CLOCK FREQUENCY OVER THE CORNERS
+
+# The comment line of the made-up flip-flop in the library of CORNER, built
+# with the retention results of FIGURES
+proc libtest::lowest_line {figures corner} {
+    set retention [retention $figures]
+    set own [lsearch -inline $retention */$corner/*]
+    set aoi [save [folder] [at_corner [load $libtest::aoi] $corner]]
+    set path [build [list $own $aoi] $corner $retention]
+    set lines [lsearch -all -inline [split [text $path] \n] "*lowest clock frequency*"]
+    if {[llength $lines] != 1} {
+        error "[llength $lines] lines state the lowest clock frequency"
+    }
+    return [string trim [lindex $lines 0]]
+}
+
+foreach {name figures corner expected} {
+    "ss above ff_hot"   {tt 0.25 ss 0.5 ff 0.25 ff_hot 0.4} ss     "0.500 MHz, set by corner ss"
+    "ff_hot above ss"   {tt 0.25 ss 0.4 ff 0.25 ff_hot 0.5} ss     "0.500 MHz, set by corner ff_hot"
+    "tt above ff"       {tt 0.6 ss 0.25 ff 0.5 ff_hot 0.25} ff     "0.600 MHz, set by corner tt"
+    "ff above tt"       {tt 0.5 ss 0.25 ff 0.6 ff_hot 0.25} tt     "0.600 MHz, set by corner ff"
+    "ff_hot just above" {tt 0.25 ss 0.339 ff 0.25 ff_hot 0.3391} ff_hot "0.339 MHz, set by corner ff_hot"
+    "ss just above"     {tt 0.25 ss 0.3391 ff 0.25 ff_hot 0.339} tt "0.339 MHz, set by corner ss"
+    "all equal"         {tt 0.25 ss 0.25 ff 0.25 ff_hot 0.25} ff_hot "0.250 MHz, set by corner tt"
+} {
+    passes "liberty lowest clock frequency, $name, in the $corner library" [list apply {{figures corner expected} {
+        set line [libtest::lowest_line $figures $corner]
+        if {![string match "/\\* lowest clock frequency $expected as the highest over tt, ss, ff and ff_hot, *" $line]} {
+            error "the line is '$line'"
+        }
+    }} $figures $corner $expected]
+}
+
+passes "liberty lowest clock frequency is the same in every corner's library" {
+    set figures {tt 0.25 ss 0.339 ff 0.25 ff_hot 17.241}
+    set lines [lmap corner {tt ss ff ff_hot} {libtest::lowest_line $figures $corner}]
+    expect_equal "distinct lines" [llength [lsort -unique $lines]] 1
+    if {![string match "*17.241 MHz, set by corner ff_hot*" [lindex $lines 0]]} {
+        error "the line is '[lindex $lines 0]'"
+    }
+}
+
+refuses "liberty lowest clock frequency with the ff_hot result missing" \
+        {no retention result of sky130_bl_sc_t16__demo_dff_1 at ff_hot, *} {
+    set retention [libtest::retention {tt 0.333 ss 0.339 ff 0.25}]
+    libtest::build [list [lindex $retention 0]] tt $retention
+}
+
+refuses "liberty lowest clock frequency without retention results" \
+        {no retention result of sky130_bl_sc_t16__demo_dff_1 at tt, *} {
+    libtest::build [libtest::both] tt {}
+}
+
+refuses "liberty lowest clock frequency from a garbled retention result" {retention result *demo_dff_1.tcl is garbled: *} {
+    set retention [libtest::retention {tt 0.333 ss 0.339 ff 0.25 ff_hot 17.2}]
+    set channel [open [lindex $retention 3] w]
+    puts $channel "# Test variant of a result of char/char.tcl\ncell \{unbalanced"
+    close $channel
+    libtest::build [list [lindex $retention 0]] tt $retention
+}
+
+refuses "liberty lowest clock frequency that is not a number at one corner" {*lowest_clock_mhz is not a number: 'fast'} {
+    set retention [libtest::retention {tt 0.333 ss 0.339 ff fast ff_hot 17.2}]
+    libtest::build [list [lindex $retention 0]] tt $retention
+}
+
+refuses "liberty retention result missing on disk" {retention result */missing.tcl does not exist} {
+    set retention [libtest::retention {tt 0.333 ss 0.339 ff 0.25}]
+    lappend retention [file join [libtest::folder] missing.tcl]
+    libtest::build [list [lindex $retention 0]] tt $retention
+}
+
+refuses "liberty retention result of an unknown corner" {retention result *demo_dff_1.tcl is of unknown corner 'nokit'} {
+    set retention [libtest::retention {tt 0.333 ss 0.339 ff 0.25 ff_hot 17.2}]
+    set folder [libtest::folder]
+    set result [liberty::read_result [lindex $retention 0] tt]
+    dict set result corner nokit
+    lappend retention [libtest::save $folder $result]
+    libtest::build [list [lindex $retention 0]] tt $retention
+}
+
+refuses "liberty two retention results at one corner" {two retention results of sky130_bl_sc_t16__demo_dff_1 at ss} {
+    set retention [libtest::retention {tt 0.333 ss 0.339 ff 0.25 ff_hot 17.2}]
+    lappend retention {*}[libtest::retention {ss 0.4}]
+    libtest::build [list [lindex $retention 0]] tt $retention
+}
+
+refuses "liberty retention result without a lowest clock frequency" {retention result *demo_aoi_1.tcl gives no lowest_clock_mhz} {
+    set retention [libtest::retention {tt 0.333 ss 0.339 ff 0.25 ff_hot 17.2}]
+    lappend retention [libtest::case $libtest::aoi]
+    libtest::build [list [lindex $retention 0]] tt $retention
+}
+
+refuses "liberty retention result disagreeing with the library's own" \
+        {sky130_bl_sc_t16__demo_dff_1 gives 0.333 MHz at tt, but its retention result there 0.3331 MHz} {
+    set retention [libtest::retention {tt 0.3331 ss 0.339 ff 0.25 ff_hot 17.2}]
+    libtest::build [libtest::both] tt $retention
+}
+
+refuses "liberty retention results of a cell not in the library" \
+        {retention results of sky130_bl_sc_t16__demo_dff_1, which the library has no lowest clock frequency for} {
+    libtest::build [list [libtest::case $libtest::aoi]] tt [libtest::retention {tt 0.333 ss 0.339 ff 0.25 ff_hot 17.2}]
+}
+
 # COMMAND LINE
 
 passes "liberty command refuses with a message and no library" {
@@ -592,8 +761,26 @@ passes "liberty command refuses with a message and no library" {
 
 passes "liberty command writes a library" {
     set out [file join [libtest::folder] $libtest::tt_lib]
-    exec [info nameofexecutable] [file join $::root char liberty.tcl] -lef $libtest::lef tt $out {*}[libtest::both]
-    libread::read $out
+    set retention [lmap path [libtest::retention {tt 0.333 ss 0.339 ff 0.25 ff_hot 17.241}] {list -retention $path}]
+    exec [info nameofexecutable] [file join $::root char liberty.tcl] -lef $libtest::lef \
+        {*}[join $retention] tt $out [libtest::case $libtest::aoi] [lindex $retention 0 1]
+    if {![string match "*lowest clock frequency 17.241 MHz, set by corner ff_hot*" [libtest::text $out]]} {
+        error "the lowest clock frequency is not stated from ff_hot"
+    }
+}
+
+passes "liberty command refuses a missing corner's retention result" {
+    set folder [libtest::folder]
+    set out [file join $folder $libtest::tt_lib]
+    set retention [lmap path [libtest::retention {tt 0.333 ss 0.339 ff 0.25}] {list -retention $path}]
+    set output [libtest::refused_by_cli [list -lef $libtest::lef {*}[join $retention] tt $out \
+        [libtest::case $libtest::aoi] [lindex $retention 0 1]]]
+    if {![string match "liberty.tcl: no retention result of * at ff_hot*" $output]} {
+        error "message is '$output'"
+    }
+    if {[file exists $out]} {
+        error "a refused run left $out"
+    }
 }
 
 # TOOLS

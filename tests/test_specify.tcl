@@ -41,6 +41,13 @@ proc spectest::models {} {
     return [list [file join $cases verilog $aoi.v] [file join $cases verilog $dff.v]]
 }
 
+# The flip-flop's results at the other corners, for its lowest clock frequency
+proc spectest::retention {dff_path} {
+    variable cases
+    variable dff
+    return [list $dff_path {*}[lmap corner {ss ff ff_hot} {file join $cases retention $corner $dff.tcl}]]
+}
+
 # Liberty of the made-up cells, from the result files changed by SCRIPT,
 # which sees each result as the variable result.
 proc spectest::library {{script {}}} {
@@ -59,7 +66,8 @@ proc spectest::library {{script {}}} {
         }
         lappend results $path
     }
-    return [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results [file join $cases lef]]
+    return [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results \
+        [file join $cases lef] [retention [lindex $results 1]]]
 }
 
 proc spectest::expect_line {path line} {
@@ -129,7 +137,8 @@ passes "specify model keeps its source below the writer's line" {
 passes "specify model without logic is written without a specify block" {
     set folder [spectest::folder]
     set results [lmap cell [list $spectest::aoi $spectest::dff $spectest::tap] {file join $spectest::cases tt $cell.tcl}]
-    set lib [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results [file join $spectest::cases lef]]
+    set lib [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results \
+        [file join $spectest::cases lef] [spectest::retention [lindex $results 1]]]
     set model [file join $spectest::cases verilog $spectest::tap.v]
     set written [specify::write $lib $folder [list $model]]
     expect_equal "tap model" [spectest::text [lindex $written 0]] \
