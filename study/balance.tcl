@@ -197,8 +197,35 @@ proc balance::misses {skew limit} {
 
 # LIMITS
 
-# Reads the max of the CELL_fo4_skew row of every cell from the [[spec]]
-# tables of the limits file
+# Reads a TOML array of corner names. A row without one binds at every
+# corner of the table.
+proc balance::row_corners {value what} {
+    set known [dict keys $::corners::table]
+    if {$value eq {}} {
+        return $known
+    }
+    if {![regexp {^\[(.*)\]$} $value -> items]} {
+        error "$what has corners = $value, not an array of names"
+    }
+    set names {}
+    foreach item [split $items ,] {
+        set item [string trim $item]
+        if {![regexp {^"([^"]+)"$} $item -> name]} {
+            error "$what has corners = $value, not an array of names"
+        }
+        if {$name ni $known} {
+            error "$what names the corner '$name', which is not one of [join $known {, }]"
+        }
+        lappend names $name
+    }
+    if {$names eq {}} {
+        error "$what has an empty corners array"
+    }
+    return [lmap name $known {expr {$name in $names ? $name : [continue]}}]
+}
+
+# Reads the CELL_fo4_skew row of every cell from the [[spec]] tables of the
+# limits file: its max, the corners where it binds and its reason
 proc balance::limits {path cells} {
     set rows {}
     set table {}
@@ -249,7 +276,10 @@ proc balance::limits {path cells} {
         if {![results::is_number [dict get $row max]]} {
             error "row $name in $path has max = [dict get $row max], not a number"
         }
-        dict set limits $cell [dict get $row max]
+        set binding [row_corners [expr {[dict exists $row corners] ? [dict get $row corners] : {}}] \
+            "row $name in $path"]
+        set reason [expr {[dict exists $row reason] ? [dict get $row reason] : {}}]
+        dict set limits $cell [dict create max [dict get $row max] corners $binding reason $reason]
     }
     return $limits
 }
@@ -379,37 +409,58 @@ proc balance::figure {value} {
     return [format %.1f $value]
 }
 
+# Names joined as in a sentence (tt, ss and ff)
+proc balance::sentence {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
 proc balance::markdown {results limits provenance} {
     variable writer
     set corners [dict keys $::corners::table]
 
     # WORST ARCS
+    # A miss binds only at the corners of the cell's row. Elsewhere it is
+    # reported with the row's reason and judged by nothing.
     set worst_arcs {}
     set misses {}
+    set free_misses {}
     set missing_cells {}
     dict for {cell by_corner} $results {
+        set limit [dict get $limits $cell max]
         foreach corner_name $corners {
             lassign [worst [dict get $by_corner $corner_name]] arc value
             dict set worst_arcs $cell $corner_name [list $arc $value]
-            if {[misses $value [dict get $limits $cell]]} {
+            if {![misses $value $limit]} continue
+            if {$corner_name in [dict get $limits $cell corners]} {
                 lappend misses [list $cell $corner_name $arc $value]
                 if {$cell ni $missing_cells} {
                     lappend missing_cells $cell
                 }
+            } else {
+                lappend free_misses [list $cell $corner_name $arc $value]
             }
         }
     }
     set count [dict size $results]
     if {$missing_cells eq {}} {
-        set outcome "All $count cells meet their limit at every corner."
+        set outcome "All $count cells meet their limit at every corner where it binds."
     } else {
-        set outcome "The skew limit is missed by [llength $missing_cells] of the $count cells: [join $missing_cells {, }]."
+        set outcome "The skew limit is missed where it binds by [llength $missing_cells] of the $count cells: [join $missing_cells {, }]."
     }
+
+    # Binding corners and reasons shared by every row, or stated per cell
+    set bindings [lsort -unique [lmap cell [dict keys $limits] {dict get $limits $cell corners}]]
+    set reasons [lsort -unique [lmap cell [dict keys $limits] {dict get $limits $cell reason}]]
+    set shared [expr {[llength $bindings] == 1 ? [lindex $bindings 0] : {}}]
+    set free [lmap corner_name $corners {expr {$corner_name in $shared ? [continue] : $corner_name}}]
 
     set lines [list "<!-- Written by $writer from $provenance -->" \
         "# FO4 balance" \
         "" \
-        "The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the tt and ss corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. $outcome" \
+        "The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the [sentence $corners] corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. $outcome" \
         "" \
         "## Benches" \
         "" \
@@ -423,13 +474,27 @@ proc balance::markdown {results limits provenance} {
         "" \
         "## Limit" \
         "" \
-        "The skew of an arc is 100 |rise - fall| / min(rise, fall) in percent. A cell misses when the skew of any of its arcs exceeds the limit at either corner, and a skew exactly at the limit passes. The limit of each cell is the max of its CELL_fo4_skew row in signoff/sky130_bl_sc_t16.limits.toml, which holds the specification's FO4 rows."]
+        "The skew of an arc is 100 |rise - fall| / min(rise, fall) in percent. A cell misses when the skew of any of its arcs exceeds the limit at a corner where the limit binds, and a skew exactly at the limit passes. The limit of each cell is the max of its CELL_fo4_skew row in signoff/sky130_bl_sc_t16.limits.toml, which holds the specification's FO4 rows, and the row's corners are those where it binds."]
 
-    set values [lsort -unique -real [dict values $limits]]
+    set values [lsort -unique -real [lmap cell [dict keys $limits] {dict get $limits $cell max}]]
     if {[llength $values] == 1} {
         lappend lines "" "Every cell has a limit of [lindex $values 0] %."
     } else {
         lappend lines "" "The limits differ between cells, so each table states its own."
+    }
+    if {$shared eq {}} {
+        lappend lines "" "The corners where the limit binds differ between cells, so each cell states its own."
+    } elseif {$free eq {}} {
+        lappend lines "" "Every row binds at every corner."
+    } else {
+        set text "Every row binds at [sentence $shared] only. The figures at [sentence $free] are reported here but do not bind"
+        if {[llength $reasons] == 1 && [lindex $reasons 0] ne {}} {
+            append text ", for the specification's reason: [lindex $reasons 0]"
+        }
+        lappend lines "" "$text."
+        if {$free eq {ff ff_hot}} {
+            lappend lines "" "At ff the NMOS loses about 16% of its drive between -40 C and 100 C while the PMOS gains about 2%, so no P/N ratio puts both ff corners inside a 10% window (Design review of the library plan, Review of the plan's second round of changes, R1)."
+        }
     }
 
     lappend lines "" "| corner | process | VDD (V) | temperature (C) |" "|---|---|---|---|"
@@ -440,15 +505,25 @@ proc balance::markdown {results limits provenance} {
 
     lappend lines "" "## Delays"
     dict for {cell by_corner} $results {
-        set limit [dict get $limits $cell]
+        set limit [dict get $limits $cell max]
+        set binding [dict get $limits $cell corners]
         lappend lines "" "### $cell" ""
         set verdicts {}
+        set reported {}
         foreach corner_name $corners {
             lassign [dict get $worst_arcs $cell $corner_name] arc value
-            set verdict [expr {[misses $value $limit] ? "misses" : "passes"}]
-            lappend verdicts "$verdict at $corner_name ([figure $value] % on $arc)"
+            if {$corner_name in $binding} {
+                set verdict [expr {[misses $value $limit] ? "misses" : "passes"}]
+                lappend verdicts "$verdict at $corner_name ([figure $value] % on $arc)"
+            } else {
+                lappend reported "[figure $value] % on $arc at $corner_name"
+            }
         }
-        lappend lines "Against its limit of $limit %, the cell [join $verdicts { and }]." ""
+        set text "Against its limit of $limit %, the cell [sentence $verdicts]."
+        if {$reported ne {}} {
+            append text " Where the limit does not bind, its worst skew is [sentence $reported]."
+        }
+        lappend lines $text ""
 
         set header "| arc |"
         set rule "|---|"
@@ -471,12 +546,19 @@ proc balance::markdown {results limits provenance} {
 
     lappend lines "" "## Misses" ""
     if {$misses eq {}} {
-        lappend lines "No cell misses its limit at either corner."
+        lappend lines "No cell misses its limit at a corner where it binds."
     } else {
-        lappend lines "The following cells miss the FO4 skew limit, each with its worst arc:" ""
+        lappend lines "Each binding miss of the FO4 skew limit, with the cell's worst arc at that corner:" ""
         foreach miss $misses {
             lassign $miss cell corner_name arc value
-            lappend lines "- $cell at $corner_name: $arc, skew [figure $value] % against [dict get $limits $cell] %"
+            lappend lines "- $cell at $corner_name: $arc, skew [figure $value] % against [dict get $limits $cell max] %, binding miss"
+        }
+    }
+    if {$free_misses ne {}} {
+        lappend lines "" "Beyond the limit where it does not bind, reported only:" ""
+        foreach miss $free_misses {
+            lassign $miss cell corner_name arc value
+            lappend lines "- $cell at $corner_name: $arc, skew [figure $value] % against [dict get $limits $cell max] %, not binding"
         }
     }
     return [join $lines \n]\n

@@ -158,12 +158,33 @@ refuses "balance listed cell without a bench" {*fo4_inv_2.sp is missing*} {
 
 passes "balance limits read from the spec rows" {
     expect_equal "limits" [balance::limits [balancetest::case limits.toml] {gray_aoi_2 inv_1}] \
-        {gray_aoi_2 30 inv_1 10}
+        {gray_aoi_2 {max 30 corners {tt ss ff ff_hot} reason {}} inv_1 {max 10 corners {tt ss} reason {made-up reason of the inv_1 row}}}
 }
 
-passes "balance limits of the library" {
+passes "balance limit corners in the table's order" {
+    set limits [balance::limits [balancetest::case limits_loose.toml] {inv_1}]
+    expect_equal "corners" [dict get $limits inv_1 corners] {tt ss}
+}
+
+passes "balance limits of the library bind at tt and ss" {
     set limits [balance::limits [file join $::root signoff sky130_bl_sc_t16.limits.toml] $balance::cells]
     expect_equal "cells" [dict keys $limits] $balance::cells
+    foreach cell $balance::cells {
+        expect_equal "$cell corners" [dict get $limits $cell corners] {tt ss}
+        expect_equal "$cell max" [dict get $limits $cell max] 10
+    }
+}
+
+refuses "balance limit corners garbled" {*row inv_1_fo4_skew in * has corners = \["tt", ss\], not an array of names} {
+    balance::limits [balancetest::case limits_garbled_corners.toml] {inv_1}
+}
+
+refuses "balance limit corners not an array" {*row inv_1_fo4_skew in * has corners = tt, not an array of names} {
+    balance::limits [balancetest::case limits_corners_not_array.toml] {inv_1}
+}
+
+refuses "balance limit corner unknown" {*row inv_1_fo4_skew in * names the corner 'nokit', which is not one of tt, ss, ff, ff_hot} {
+    balance::limits [balancetest::case limits_unknown_corner.toml] {inv_1}
 }
 
 refuses "balance limit row missing" {*has no row gray_aoi_2_fo4_skew*} {
@@ -249,9 +270,16 @@ refuses "balance deck with a netlist missing" {*sky130_bl_sc_t16__demo_stranger_
     balance::deck $bench tt [balancetest::case netlists] {}
 }
 
-refuses "balance deck at an unknown corner" {*unknown corner 'ff'*} {
+passes "balance deck at ff_hot" {
     set bench [study::read [balancetest::case bench.sp]]
-    balance::deck $bench ff [balancetest::case netlists] {}
+    set lines [split [balance::deck $bench ff_hot [balancetest::case netlists] {{.lib "models.lib" ff}}] \n]
+    expect_equal "temp" [lindex $lines 4] ".temp 100"
+    expect_equal "vdd" [lindex $lines 5] ".param vdd=1.95"
+}
+
+refuses "balance deck at an unknown corner" {*unknown corner 'nokit'*} {
+    set bench [study::read [balancetest::case bench.sp]]
+    balance::deck $bench nokit [balancetest::case netlists] {}
 }
 
 # RUN
@@ -290,21 +318,33 @@ passes "balance report tables and misses" {
     set lines [balancetest::report results]
     expect_equal "first line" [lindex $lines 0] "<!-- Written by study/balance.tcl from `test` at commit 0000000 -->"
     expect_equal "inv_1 row" [lsearch -inline $lines {| a_y |*}] \
-        "| a_y | 55.0 | 50.0 | 10.0 | 50.0 | 55.0 | 10.0 |"
+        "| a_y | 55.0 | 50.0 | 10.0 | 50.0 | 55.0 | 10.0 | 50.0 | 56.0 | 12.0 | 53.0 | 50.0 | 6.0 |"
     expect_equal "gray row" [lsearch -inline $lines {| gu_gn_pu0_gl0 |*}] \
-        "| gu_gn_pu0_gl0 | 52.0 | 66.8 | 28.5 | 70.3 | 100.3 | 42.7 |"
-    expect_equal "outcome" [llength [lsearch -all $lines {*The skew limit is missed by 2 of the 2 cells: inv_1, gray_aoi_2.}]] 1
-    set misses [lsearch -all -inline $lines {- * at ??: *}]
-    expect_equal "misses" $misses [list \
-        "- inv_1 at ss: a_y, skew 10.0 % against 10 %" \
-        "- gray_aoi_2 at ss: gu_gn_pu0_gl0, skew 42.7 % against 30 %"]
+        "| gu_gn_pu0_gl0 | 52.0 | 66.8 | 28.5 | 70.3 | 100.3 | 42.7 | 40.0 | 50.0 | 25.0 | 45.0 | 60.0 | 33.3 |"
+    expect_equal "outcome" [llength [lsearch -all $lines {*The skew limit is missed where it binds by 2 of the 2 cells: inv_1, gray_aoi_2.}]] 1
+    expect_equal "corners differ" [llength [lsearch -all $lines {The corners where the limit binds differ between cells*}]] 1
+    expect_equal "inv_1 verdict" [lsearch -inline $lines {Against its limit of 10 %*}] \
+        "Against its limit of 10 %, the cell passes at tt (10.0 % on a_y) and misses at ss (10.0 % on a_y). Where the limit does not bind, its worst skew is 12.0 % on a_y at ff and 6.0 % on a_y at ff_hot."
+    expect_equal "gray verdict" [lsearch -inline $lines {Against its limit of 30 %*}] \
+        "Against its limit of 30 %, the cell passes at tt (28.5 % on gu_gn_pu0_gl0), misses at ss (42.7 % on gu_gn_pu0_gl0), passes at ff (25.0 % on gu_gn_pu0_gl0) and misses at ff_hot (33.3 % on gu_gn_pu0_gl0)."
+    expect_equal "binding misses" [lsearch -all -inline $lines {- *, binding miss}] [list \
+        "- inv_1 at ss: a_y, skew 10.0 % against 10 %, binding miss" \
+        "- gray_aoi_2 at ss: gu_gn_pu0_gl0, skew 42.7 % against 30 %, binding miss" \
+        "- gray_aoi_2 at ff_hot: gu_gn_pu0_gl0, skew 33.3 % against 30 %, binding miss"]
+    expect_equal "reported misses" [lsearch -all -inline $lines {- *, not binding}] [list \
+        "- inv_1 at ff: a_y, skew 12.0 % against 10 %, not binding"]
 }
 
 passes "balance report without misses" {
     set lines [balancetest::report results limits_loose.toml]
-    expect_equal "misses" [lsearch -all -inline $lines {- * at ??: *}] {}
-    expect_equal "none" [lsearch -inline $lines {No cell misses*}] "No cell misses its limit at either corner."
-    expect_equal "outcome" [llength [lsearch -all $lines {*All 2 cells meet their limit at every corner.}]] 1
+    expect_equal "misses" [lsearch -all -inline $lines {- * at *: *}] {}
+    expect_equal "none" [lsearch -inline $lines {No cell misses*}] "No cell misses its limit at a corner where it binds."
+    expect_equal "outcome" [llength [lsearch -all $lines {*All 2 cells meet their limit at every corner where it binds.}]] 1
+    expect_equal "binding corners" [lsearch -inline $lines {Every row binds at*}] \
+        "Every row binds at tt and ss only. The figures at ff and ff_hot are reported here but do not bind, for the specification's reason: made-up reason shared by both rows."
+    expect_equal "design review" [llength [lsearch -all $lines {*(Design review of the library plan, *R1).}]] 1
+    expect_equal "inv_1 verdict" [lsearch -inline $lines {Against its limit of 50 %, the cell passes at tt (10.0 %*}] \
+        "Against its limit of 50 %, the cell passes at tt (10.0 % on a_y) and passes at ss (10.0 % on a_y). Where the limit does not bind, its worst skew is 12.0 % on a_y at ff and 6.0 % on a_y at ff_hot."
 }
 
 refuses "balance report with a corner missing" {*no result for inv_1 at ss*} {

@@ -9,6 +9,8 @@ name = "inv_1_fo4_skew"
 figure = "fo4_inv_1.skew_pct"
 max = 10
 unit = "%"
+corners = ["tt", "ss"]
+reason = "made-up reason of the inv_1 row"
 
 [[spec]]
 name = "gray_aoi_2_fo4_skew"

@@ -9,12 +9,16 @@ name = "inv_1_fo4_skew"
 figure = "fo4_inv_1.skew_pct"
 max = 50
 unit = "%"
+corners = ["ss", "tt"]
+reason = "made-up reason shared by both rows"
 
 [[spec]]
 name = "gray_aoi_2_fo4_skew"
 figure = "fo4_gray_aoi_2.skew_pct"
 max = 50
 unit = "%"
+corners = ["ss", "tt"]
+reason = "made-up reason shared by both rows"
 
 [[bench]]
 name = "fo4_inv_1"
