@@ -14,9 +14,12 @@ STAMPS    := $(FUNCTIONS:%=build/gds/.%.done)
 LIBRARY   := sky130_bl_sc_t16
 MODELS    := $(wildcard cells/*/$(LIBRARY)__*.v)
 CELLS     := $(basename $(notdir $(MODELS)))
-CORNERS   := tt ss
+CORNERS   := tt ss ff ff_hot
 LIB_tt    := build/lib/$(LIBRARY)__tt_025C_1v80.lib
 LIB_ss    := build/lib/$(LIBRARY)__ss_100C_1v60.lib
+LIB_ff    := build/lib/$(LIBRARY)__ff_n40C_1v95.lib
+LIB_ff_hot := build/lib/$(LIBRARY)__ff_100C_1v95.lib
+LIBS      := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
 CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl,$(wildcard char/*.tcl))
 
 .PHONY: all gds lef extract lib verilog study copy-views test check clean
@@ -61,7 +64,7 @@ build/extracted/.done: $(STAMPS) $(CONFIG) $(wildcard cells/*/*.spice)
 # CHARACTERISATION
 # The tap is run too: char.tcl writes its result without ngspice, and the
 # Liberty file must list it.
-lib: $(foreach corner,$(CORNERS),$(LIB_$(corner)))
+lib: $(LIBS)
 
 define characterise
 # The stamp stands for the netlist, which signoff extract writes before it,
@@ -73,10 +76,16 @@ build/char/$(1)/$(2)/$(2).tcl: build/extracted/.done $(CHAR)
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call characterise,$(corner),$(cell)))))
 
+# Every library states the dynamic flop's lowest clock frequency from the
+# worst of all corners, so each one waits for that cell's run at every corner.
+RETENTION_CELLS := $(LIBRARY)__dff_tspc_2
+RETENTION       := $(foreach corner,$(CORNERS),$(foreach cell,$(RETENTION_CELLS),build/char/$(corner)/$(cell)/$(cell).tcl))
+
 define liberty
-$(LIB_$(1)): $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).tcl) char/liberty.tcl $(CELLS:%=lef/%.lef)
+$(LIB_$(1)): $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).tcl) $(RETENTION) char/liberty.tcl $(CELLS:%=lef/%.lef)
 	@mkdir -p build/lib
-	tclsh char/liberty.tcl $(1) $$@ $$(filter build/char/%,$$^)
+	tclsh char/liberty.tcl $(RETENTION:%=-retention %) $(1) $$@ \
+	  $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).tcl)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
 
@@ -169,7 +178,7 @@ $(BLOCK_NETLIST) &: block/prefix.tcl block/$(BLOCK_DESIGN).graph
 # The kit's technology LEF, RC and KLayout files are copied at run time and
 # never committed.
 build/platform/.done: $(PLATFORM_OWN:%=block/platform/%) block/platform/merge_lef.tcl \
-                      $(STAMPS) $(LIB_tt) lef/$(LIBRARY).site.lef $(CELLS:%=lef/%.lef)
+                      $(STAMPS) $(LIBS) lef/$(LIBRARY).site.lef $(CELLS:%=lef/%.lef)
 	rm -rf build/platform
 	mkdir -p build/platform/lef build/platform/lib build/platform/gds build/platform/drc
 	cp $(PLATFORM_OWN:%=block/platform/%) build/platform/
@@ -179,7 +188,7 @@ build/platform/.done: $(PLATFORM_OWN:%=block/platform/%) block/platform/merge_le
 	tclsh block/platform/merge_lef.tcl build/platform/lef/$(LIBRARY)_merged.lef \
 	  lef/$(LIBRARY).site.lef $(CELLS:%=lef/%.lef)
 	cp $(CELLS:%=build/gds/%.gds) build/platform/gds/
-	cp $(LIB_tt) build/platform/lib/
+	cp $(LIBS) build/platform/lib/
 	@touch $@
 
 # Every run starts from an empty work folder, because ORFS does not see a
