@@ -3,8 +3,10 @@
 
 set results build/block/flow/results/sky130_bl_sc_t16/sklansky8/base
 set libraries {
-    tt lib/sky130_bl_sc_t16__tt_025C_1v80.lib
-    ss lib/sky130_bl_sc_t16__ss_100C_1v60.lib
+    tt     lib/sky130_bl_sc_t16__tt_025C_1v80.lib
+    ss     lib/sky130_bl_sc_t16__ss_100C_1v60.lib
+    ff     lib/sky130_bl_sc_t16__ff_n40C_1v95.lib
+    ff_hot lib/sky130_bl_sc_t16__ff_100C_1v95.lib
 }
 if {![info exists ::env(CORNER)] || ![dict exists $libraries $::env(CORNER)]} {
     puts stderr "timing.tcl: set CORNER to one of [dict keys $libraries]"

@@ -5,6 +5,17 @@ export TECH_LEF  = $(PLATFORM_DIR)/lef/sky130_fd_sc_hd.tlef
 export SC_LEF    = $(PLATFORM_DIR)/lef/sky130_bl_sc_t16_merged.lef
 export LIB_FILES = $(PLATFORM_DIR)/lib/sky130_bl_sc_t16__tt_025C_1v80.lib \
                    $(ADDITIONAL_LIBS)
+
+# TIMING CORNERS
+# With CORNERS set, OpenROAD reads CORNER_LIB_FILES for each corner in place
+# of LIB_FILES, and repair works on all of them at once. ss is the slowest
+# corner for setup, while ff and ff_hot are each the fastest on some hold
+# paths, so none can be left out.
+export CORNERS          = tt ss ff ff_hot
+export TT_LIB_FILES     = $(PLATFORM_DIR)/lib/sky130_bl_sc_t16__tt_025C_1v80.lib
+export SS_LIB_FILES     = $(PLATFORM_DIR)/lib/sky130_bl_sc_t16__ss_100C_1v60.lib
+export FF_LIB_FILES     = $(PLATFORM_DIR)/lib/sky130_bl_sc_t16__ff_n40C_1v95.lib
+export FF_HOT_LIB_FILES = $(PLATFORM_DIR)/lib/sky130_bl_sc_t16__ff_100C_1v95.lib
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds) \
                    $(ADDITIONAL_GDS)
 
