@@ -8,6 +8,10 @@ namespace eval flipflop {
     variable settle 3e-09                   ;# after the window, Q must still hold its new level
     variable capture_share 0.1              ;# of the supply, from the new rail
     variable widest 1e-09                   ;# widest clock pulse searched
+    # Clock ramp of the pulse searches, the sharpest transition of the grid.
+    # With 25 ps ramps the narrowest pulse they form (26 ps) already captured
+    # a 0 at ff_hot, so that search could not be bracketed.
+    variable pulse_slew 1e-11
     variable high_flat 1e-09                ;# high phase around the low pulse
     variable pause 2e-06                    ;# retention window after the clock stops
 
@@ -161,7 +165,7 @@ proc deck::constraint_search {cell search entry vdd} {
     return $lines
 }
 
-# The clock pulse is searched with the sharpest clock transition. A high
+# The clock pulse is searched with ramps of pulse_slew. A high
 # pulse captures the other level of D; a low pulse first stores the current
 # level, lets D move during the high phase and captures it on the next edge.
 proc deck::pulse_search {cell phase stored vdd} {
@@ -170,7 +174,7 @@ proc deck::pulse_search {cell phase stored vdd} {
     set output [lindex [dict keys [dict get $cell outputs]] 0]
     set target [expr {1 - $stored}]
     set search mpw_${phase}_$stored
-    set slew [deck::number [expr {[lindex $grid::clock_transitions 0] * 1e-9}]]
+    set slew [deck::number $flipflop::pulse_slew]
     set start $deck::start
     if {$phase eq "high"} {
         set sources [list \
@@ -197,7 +201,7 @@ proc deck::pulse_search {cell phase stored vdd} {
     # one search, keyed as clock and data transition 0
     lappend lines "foreach ci 0" "foreach dj 0" \
         {*}[deck::search $cell $search $target $vdd $sources \
-            [expr {[lindex $grid::clock_transitions 0] * 1e-9 + 1e-12}] $flipflop::widest] \
+            [expr {$flipflop::pulse_slew + 1e-12}] $flipflop::widest] \
         "end" "end"
     return $lines
 }
@@ -403,7 +407,7 @@ proc results::constraints {recordsVar data clock vdd} {
 # Each phase takes the wider of its two searches, one per level captured
 proc results::pulse_widths {recordsVar clock vdd} {
     upvar 1 $recordsVar records
-    set narrowest [expr {[lindex $grid::clock_transitions 0] * 1e-9 + 1e-12}]
+    set narrowest [expr {$flipflop::pulse_slew + 1e-12}]
     set widths {}
     foreach phase {high low} {
         set values {}

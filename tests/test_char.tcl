@@ -436,7 +436,7 @@ foreach {name first second} {"0 wider" 3.0e-10 1.5e-10 "1 wider" 1.5e-10 3.0e-10
             foreach stored {0 1} width {FIRST SECOND} {
                 foreach phase {high low} {
                     chartest::add_search records mpw_${phase}_$stored [expr {1 - $stored}] \
-                        [list 1e-09 1 2.6e-11 0 $width 1]
+                        [list 1e-09 1 [expr {$flipflop::pulse_slew + 1e-12}] 0 $width 1]
                 }
             }
             expect_equal "widths" [results::pulse_widths records CLK 1.8] {high 0.3 low 0.3}
