@@ -100,6 +100,20 @@ proc liberty::table {table rows columns minimum what} {
     }
 }
 
+# A slow input ramp into a light load can move the output past half the
+# supply before the input gets there (inv_4 at ff, 1.2 ns and 2 fF), so a
+# delay may be negative. It cannot be earlier than the start of the ramp,
+# which is half the ramp before its middle.
+proc liberty::causal {table index what} {
+    foreach row $table slew $index {
+        foreach value $row {
+            if {$value <= -$slew / 2.0} {
+                error "$what is $value at an input transition of $slew ns, not after the start of the ramp"
+            }
+        }
+    }
+}
+
 # EXPRESSIONS
 
 # Returns the pin names of a Liberty boolean expression and refuses anything
@@ -471,8 +485,12 @@ proc liberty::check_arcs {result pins name} {
             error "$what is given twice"
         }
         lappend seen $key
-        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+        foreach table {rise_transition fall_transition} {
             table [dict get $arc $table] $delay_points $delay_points 0 "$what $table"
+        }
+        foreach table {cell_rise cell_fall} {
+            table [dict get $arc $table] $delay_points $delay_points {} "$what $table"
+            causal [dict get $arc $table] [dict get $result index_1] "$what $table"
         }
         foreach table {rise_power fall_power} {
             table [dict get $arc $table] $delay_points $delay_points {} "$what $table"

@@ -279,7 +279,8 @@ passes "liberty figures are printed at their fixed precision" {
     expect_equal "tiny negative energy" [lindex [dict get $table values] 0 0] 0.000000
 }
 
-# Negative internal energy is legal, a negative delay or transition is not
+# Negative internal energy is legal, and so is a negative delay after the
+# start of the input ramp. A negative transition is not.
 passes "liberty accepts a delay and a transition of 0" {
     set folder [libtest::folder]
     libtest::build [list [libtest::variant $folder $libtest::aoi {
@@ -296,8 +297,6 @@ passes "liberty accepts a negative energy" {
 # TABLES
 
 foreach {table row column value} {
-    cell_rise 0 0 -0.00001
-    cell_fall 6 6 -0.00001
     rise_transition 3 4 -0.00001
     fall_transition 0 6 -0.00001
 } {
@@ -305,6 +304,40 @@ foreach {table row column value} {
         set folder [libtest::folder]
         libtest::build [list [libtest::variant $folder $libtest::aoi [list libtest::set_entry result 1 $table $row $column $value]]]
     }} $table $row $column $value]
+}
+
+# The made-up grid starts at 0.01 ns and ends at 1.5 ns, so the ramps start
+# 0.005 and 0.75 ns before their middle
+foreach {table row column value} {
+    cell_rise 0 0 -0.005
+    cell_fall 6 6 -0.75
+    cell_fall 0 3 -0.0051
+} {
+    refuses "liberty $table of $value at row $row" "*$table is $value at an input transition of *, not after the start of the ramp" \
+        [list apply {{table row column value} {
+            set folder [libtest::folder]
+            libtest::build [list [libtest::variant $folder $libtest::aoi [list libtest::set_entry result 1 $table $row $column $value]]]
+        }} $table $row $column $value]
+}
+
+foreach {table row column value} {
+    cell_rise 0 0 -0.00499
+    cell_fall 6 6 -0.74999
+    cell_fall 6 0 -0.00001
+} {
+    passes "liberty $table of $value at row $row" [list apply {{table row column value} {
+        set folder [libtest::folder]
+        set path [libtest::build [list [libtest::variant $folder $libtest::aoi [list libtest::set_entry result 1 $table $row $column $value]]]]
+        set library [libread::read $path]
+        set timing [lindex [libread::groups [libread::named [libread::named $library cell $libtest::aoi] pin Y] timing] 1]
+        set read [libread::table $library [lindex [libread::groups $timing $table] 0] $table]
+        expect_near "$table entry" [lindex [dict get $read values] $row $column] $value 1e-9
+    }} $table $row $column $value]
+}
+
+refuses "liberty delay that is no number" {*cell_rise is not a number: 'fast'} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {libtest::set_entry result 1 cell_rise 2 2 fast}]]
 }
 
 foreach {name value pattern} {
