@@ -8,6 +8,10 @@ The timing and power views of sky130_bl_sc_t16 come from our own characteriser i
 |---|---|---|---|---|
 | tt | tt | 1.80 V | 25 C | build/lib/sky130_bl_sc_t16__tt_025C_1v80.lib |
 | ss | ss | 1.60 V | 100 C | build/lib/sky130_bl_sc_t16__ss_100C_1v60.lib |
+| ff | ff | 1.95 V | -40 C | build/lib/sky130_bl_sc_t16__ff_n40C_1v95.lib |
+| ff_hot | ff | 1.95 V | 100 C | build/lib/sky130_bl_sc_t16__ff_100C_1v95.lib |
+
+tt is the typical corner and ss the slow one. ff holds the fastest paths and serves hold timing, and ff_hot has the highest leakage, which sets how long the dynamic flip-flop keeps its state. Every cell is characterised at all four.
 
 ## Runs
 
@@ -37,7 +41,7 @@ Every figure is printed by ngspice as a `CHAR` line and read back by char/char.t
 | load (pF) | 0.002, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2 |
 | clock and data transition of setup and hold (ns) | 0.025, 0.1, 0.5 |
 
-The largest output transition over all cells is 1.16 ns (Q of dff_tspc_2 at 0.2 pF and ss), inside the transition index.
+The output transitions of inv_1 at 0.2 pF go beyond the largest input transition of the index (1.2 ns): 1.57 ns rising and 1.62 ns falling at ss, and 1.26 ns rising at tt. Every other output transition at every corner stays inside the index. A net of inv_1 loaded that heavily therefore drives the next cell outside its tables.
 
 ### Edges
 
@@ -72,20 +76,26 @@ The CLK to Q tables start with D at its new level from time 0 and qn at the old 
 
 A capture counts when Q is within 10% of its new rail at a window after the clock's 50% crossing and still at the end of the run, 3 ns after the window. With the end of the run one window later, the hold time of D falling at tt came out 3 ps short of what `signoff run --only arcs` found, because a late capture slid back after the run had ended. The window is twice the CLK to Q delay of the search's first run, in which D moves 0.5 ns away from the clock edge. Setup is the least D to CLK time, and hold the least CLK to D time, that captures, between 50% crossings. Both are found by bisection from -0.5 to 0.5 ns: the two ends are run first and must capture and fail, and 11 steps follow, to 0.49 ps. A result that does not capture at its far end, captures at its near end, or is not monotonic fails the run.
 
-The minimum pulse widths are searched the same way, with 25 ps clock ramps, from 26 ps to 1 ns between 50% crossings. A high pulse captures the other level of D. For a low pulse the clock first rises to store the current level, D moves during a 1 ns high phase, and the next rising edge captures it. Each phase takes the wider of its results for the two captured levels.
+The minimum pulse widths are searched the same way, with 10 ps clock ramps (the sharpest transition of the grid), from 11 ps to 1 ns between 50% crossings. The ramps were 25 ps before, but at ff_hot the narrowest pulse that such ramps form (26 ps) already captured a 0, so the search had no failing end there. A high pulse captures the other level of D. For a low pulse the clock first rises to store the current level, D moves during a 1 ns high phase, and the next rising edge captures it. Each phase takes the wider of its results for the two captured levels.
 
 ### Lowest clock frequency
 
-char/char.tcl repeats the idea of benches/pause_dff_tspc_2.sp in its own deck: Q stores a level, the clock stops high or low, D moves to the other level, and Q is watched for 2 us. The inputs are 50 ps ramps and Q carries 50 fF, where the bench shapes its inputs through inv_4 stages and loads Q with its FO4 load. `lowest_clock_mhz` is 1 / (2 x the shortest pause), or 0.25 MHz where every case holds for the whole window.
+char/char.tcl repeats the idea of benches/pause_dff_tspc_2.sp in its own deck: Q stores a level, the clock stops high or low, D moves to the other level, and Q is watched for 2 us. The inputs are 50 ps ramps and Q carries 50 fF, where the bench shapes its inputs through inv_4 stages and loads Q with its FO4 load. Each corner's `lowest_clock_mhz` is 1 / (2 x the shortest pause), or 0.25 MHz where every case holds for the whole window.
 
-| corner | shortest pause (ns) | lowest_clock_mhz | bench (ns) |
-|---|---|---|---|
-| tt | at least 2000 | 0.25 | at least 2000 |
-| ss | 1476.5 (stored 1, clock high) | 0.339 | 1502.3 |
+A clock phase must not outlast the shortest pause at any corner, so the Liberty file of every corner states the highest of the four figures and names its corner. With the present dff_tspc_2, which has no keepers, that is ff_hot, and every library states 18.147 MHz:
+
+| corner | shortest pause (ns) | other cases lost (ns) | lowest_clock_mhz | bench (ns) |
+|---|---|---|---|---|
+| tt | at least 2000 | none | 0.25 | at least 2000 |
+| ss | 1476.5 (stored 1, clock high) | none | 0.339 | 1502.3 |
+| ff | at least 2000 | none | 0.25 | at least 2000 |
+| ff_hot | 27.6 (stored 1, clock high) | 150.3 (stored 0, clock high), 186.3 (stored 1, clock low) | 18.147 | 28.6 |
+
+The first three columns come from `make -j4 lib` at commit 06d43af, and the bench column from `signoff sim signoff/sky130_bl_sc_t16.toml pause_dff_tspc_2 --corner CORNER` at commit 34b3f34. The bench ranks the cases in the same order at ff_hot (28.6, 152.9 and 189.7 ns) and comes out 3.6% longer than our deck for the first. At ff_hot the stored 1 is lost far short of the 200 ns that the clock-pause row of the configuration asks for, because the off clock PMOS leaks X up about 84 times faster than at ss. Keepers on the storage nodes are expected to move these figures, and the writer will then take the new worst corner with no change.
 
 ### Run time
 
-All fourteen runs took 115 s on the 8-core machine, one job per core, and 331 s on two of its cores. black_aoi_2 and black_oai_2 are the longest runs, at about 100 s each, and loading the models takes about 6 s of every run.
+The 64 runs (16 cells at four corners) took 472 s with `make -j4 lib`, 1736 s in all. dff_tspc_2 at every corner and black_aoi_2 and black_oai_2 at ff and ff_hot are the longest runs, at 96 to 110 s each, and loading the models takes about 6 s of every run.
 
 ### Tap cell
 
@@ -106,6 +116,7 @@ signoff's arcs check simulates our delays, transitions, setup and hold again at 
 | inv_4 internal energy of a rising output, tt | 0.047 pJ at 0.05 ns and 0.05 pF | about 0.044 pJ by hand |
 | inv_4 FO4 delay, tt | 61.4 ps rise, 60.8 ps fall | 57.1 and 55.0 ps from benches/fo4_inv_4.sp |
 
+- The pulse widths in the table were searched with 25 ps clock ramps. The 10 ps ramps of the present search give 77.2 and 33.2 ps (high and low) at tt, 120.6 and 43.4 ps at ss, 54.5 and 28.4 ps at ff and 64.6 and 27.4 ps at ff_hot, and tests/cases/char/mpw_check.sp has not been run on these figures.
 - The pulse widths come from tests/cases/char/mpw_check.sp, a deck of its own that stores 0, raises D and applies one clock pulse of a fraction of the Liberty value, run on the extracted cell as its comments state. The low pulse fails at 0.75 and captures at 1.25 times the Liberty value. The high pulse already captures at 0.75 times it, because char's search also asks that Q stays at its new level for 3 ns after a window of twice CLK to Q, where the check deck only reads Q at 7.9 ns. The Liberty figure is on the safe side by less than 1.7 times, and a value half or twice the real one, or high and low exchanged, would show.
 - The energy per cycle is the Liberty rise and fall energies of inv_4, interpolated at 0.05 ns and 66.5 fF (four inv_4 inputs of 16.6 fF), plus the load's C V^2 of 0.215 pJ. The rail-current deck drew 0.222 pJ per cycle on the schematic, which has no wiring capacitance, and the 13% between them is about what the extracted wiring adds. This sum checks the units and the load term, and the hand figure below checks the internal energy itself.
 - The hand figure for a rising output is the charge of inv_4's own output node: about 0.9 fF of NMOS and 2.4 fF of PMOS drain junction from the extracted areas and perimeters at roughly 1 fF/um2 and 0.1 fF/um, 1.5 fF of wiring and about 6 fF of gate-to-drain overlap counted twice for the Miller swing, 10.8 fF in all, or 0.035 pJ at 1.8 V, plus short-circuit current of the order of 0.01 pJ. The Liberty value is positive on the rising edge and negative on the falling one, as expected for this cell, so exchanged edges would show.
@@ -120,7 +131,7 @@ build/char/CORNER/NAME/NAME.tcl is a Tcl dict, written by char/char.tcl, whose f
 | key | value |
 |---|---|
 | cell | full cell name |
-| corner | tt or ss |
+| corner | tt, ss, ff or ff_hot |
 | vdd, temp | supply in V and temperature in C |
 | index_1 | input transitions of the delay and power tables (ns, full ramp) |
 | index_2 | output loads (pF) |
@@ -130,7 +141,7 @@ build/char/CORNER/NAME/NAME.tcl is a Tcl dict, written by char/char.tcl, whose f
 | ff | only for flip-flops: dict `{clocked_on CLK next_state D}` |
 | constraints | only for flip-flops: list of dicts, below |
 | min_pulse_width | only for flip-flops: dict of clock pin to `{high NS low NS}` |
-| lowest_clock_mhz | only for dynamic flip-flops: the lowest clock frequency, stated as a comment in the Liberty cell |
+| lowest_clock_mhz | only for dynamic flip-flops: the lowest clock frequency at this corner, from which the Liberty writer takes the worst corner's |
 
 An arc is a dict with `pin` (output), `related_pin`, `sense` (positive_unate, negative_unate or non_unate), `type` (combinational or rising_edge), `when` (Liberty expression of the side state, or empty for the arc that keeps the slowest side state at every entry), and the 7 x 7 tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`, `rise_power` and `fall_power`. Each table is a list of rows, one row per entry of index_1, each row one value per entry of index_2. Every combinational input with side inputs gets one arc per sensitising side state, each with its own `when`, and one arc with an empty `when` whose every entry is the slowest of those states. Power tables hold the internal energy of the output edge, that is the energy drawn from the supply less leakage and less the energy that charges the load (C V^2 on a rising output).
 
@@ -138,9 +149,12 @@ A constraint is a dict with `pin`, `related_pin`, `type` (setup_rising or hold_r
 
 ## Liberty files
 
-char/liberty.tcl turns the result files of one corner into one library:
+char/liberty.tcl turns the result files of one corner into one library. Each `-retention` names a result of dff_tspc_2 at one corner, and all four must be given, because every library states the lowest clock frequency of the worst corner:
 
-    tclsh char/liberty.tcl tt build/lib/sky130_bl_sc_t16__tt_025C_1v80.lib build/char/tt/*/*.tcl
+    tclsh char/liberty.tcl -retention build/char/tt/sky130_bl_sc_t16__dff_tspc_2/sky130_bl_sc_t16__dff_tspc_2.tcl \
+        -retention ... (ss, ff and ff_hot) tt build/lib/sky130_bl_sc_t16__tt_025C_1v80.lib build/char/tt/*/*.tcl
+
+The Makefile makes each library wait for the dff_tspc_2 run of every corner.
 
 The library takes its name from the output file, which must be the corner's Liberty file (table above). Cells are written in the order of their names, with pins and arcs in the order of the result file. Each cell's area is the SIZE of its abstract in lef/. The header states the units (ns, V, mA, kohm, pF, nW), the corner's operating conditions and `voltage_map` of VDD and VSS, thresholds of 50% for delay and 20% and 80% for slew with `slew_derate_from_library : 0.6`, and `default_max_transition` equal to the largest input transition of the grid. The tables use three templates, which every table repeats with its own index:
 
@@ -161,15 +175,18 @@ Every figure is printed with a fixed number of decimals, so a library rebuilt fr
 | area | um2 | 6 |
 | lowest clock frequency | MHz | 3 |
 
-The flip-flop gets an `ff ("IQ", "IQN")` group, `clock : true` and `min_pulse_width_high` and `_low` on its clock pin, and `setup_rising` and `hold_rising` groups on its data pin. Liberty has no attribute for the lowest clock frequency of a dynamic cell, so it is stated in a comment at the top of the cell. A result without pins (char/char.tcl writes one for the tap, with empty `pins`, `leakage` and `arcs` and no grid) gives a cell with only its area and its two pg_pins. OpenSTA and Yosys both read such a cell without a warning.
+A delay can be negative where a slow input ramp drives a light load, because the output passes half the supply before the input does. At ff and ff_hot this happens at 1.2 ns and the two lightest loads: inv_4 A to Y falls in -5.7 ps at ff, and GU to GN of gray_aoi_2 and black_aoi_2 with PU and GL low rises in -12.8 and -12.6 ps at ff_hot. No output can move before its input ramp starts, so that is the bound the writer holds.
+
+The flip-flop gets an `ff ("IQ", "IQN")` group, `clock : true` and `min_pulse_width_high` and `_low` on its clock pin, and `setup_rising` and `hold_rising` groups on its data pin. Liberty has no attribute for the lowest clock frequency of a dynamic cell, so it is stated in a comment at the top of the cell. The figure is the highest of the four corners' `lowest_clock_mhz`, the same in every library, and the comment names the corner it comes from. A tie goes to the first corner of the table above. A result without pins (char/char.tcl writes one for the tap, with empty `pins`, `leakage` and `arcs` and no grid) gives a cell with only its area and its two pg_pins. OpenSTA and Yosys both read such a cell without a warning.
 
 The writer refuses, with a message and no library written, any of these:
 - a missing result file, one whose first line is not a comment, or one that is not a Tcl dict with the keys above
 - a table whose rows or columns do not match its index (7 x 7, and 3 x 3 for constraints), or an index that is not positive and increasing
-- an entry that is not a plain decimal number, a negative delay or transition, a capacitance or pulse width that is not positive, or a negative leakage
+- an entry that is not a plain decimal number, a negative transition, a delay at or before the start of its input ramp (minus half the input transition), a capacitance or pulse width that is not positive, or a negative leakage
 - a result of another corner, a supply or temperature other than the corner's, or an output file not named after the corner
 - two results of one cell, a cell with no abstract in lef/, or cells on different grids
 - a function or `when` naming a pin the cell does not have, an arc given twice, and side-state arcs without their arc with an empty `when`
+- a cell with a lowest clock frequency that lacks the retention result of any corner, a retention result that is missing, garbled, of an unknown corner, given twice for one corner, without `lowest_clock_mhz`, or of a cell that the library does not state a frequency for, and a retention result at the library's own corner that disagrees with the cell's result there
 
 ## Verilog models
 
