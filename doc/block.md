@@ -89,11 +89,11 @@ block/simulate.tcl compiles a netlist with the cells' functional models from cel
 
 The test graphs were generated with `tclsh block/prefix.tcl tests/cases/prefix/NAME.graph build/block/cases`. The graphs in tests/cases/prefix/ have no carry-in. The unit tests (tests/test_prefix.tcl) repeat these runs and the level-only fault in about 3 s.
 
-The routed netlist is simulated over every vector as well. `tclsh block/simulate.tcl routed NETLIST sklansky8 8` runs the flow's flat netlist (build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v, without power pins) through the block testbench with g and p counting through all 65536 values, one per clock cycle. At commit e6711a5 it gave 65536 vectors and 0 mismatches. `make check` runs it after `make block`.
+The routed netlist is simulated over every vector as well. `tclsh block/simulate.tcl routed NETLIST sklansky8 8` runs the flow's flat netlist (build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v, without power pins) through the block testbench with g and p counting through all 65536 values, one per clock cycle. `make check` runs it after `make block`.
 
 ## Placement and routing
 
-`make block` assembles an OpenROAD-flow-scripts platform in build/platform/ from block/platform/ (config.mk, pdn.tcl, tapcell.tcl, make_tracks.tcl and merge_lef.tcl), our cells' LEF, GDS and tt Liberty, and the kit platform's technology LEF, RC and KLayout files, which it copies from $FLOW_HOME/platforms/sky130hd at run time. The flow reads the generated netlist through SYNTH_NETLIST_FILES, so nothing is remapped, and runs to 6_final.odb and 6_final.gds, which signoff's routed check reads.
+`make block` assembles an OpenROAD-flow-scripts platform in build/platform/ from block/platform/ (config.mk, pdn.tcl, tapcell.tcl, make_tracks.tcl and merge_lef.tcl), our cells' LEF and GDS, the Liberty files of all four corners, and the kit platform's technology LEF, RC and KLayout files, which it copies from $FLOW_HOME/platforms/sky130hd at run time. The flow reads the generated netlist through SYNTH_NETLIST_FILES, so nothing is remapped, and runs to 6_final.odb and 6_final.gds, which signoff's routed check reads.
 
 | item | value |
 |---|---|
@@ -101,31 +101,46 @@ The routed netlist is simulated over every vector as well. `tclsh block/simulate
 | power | met1 follow-pins 1.10 um wide, met4 straps every 27.14 um, met5 straps every 27.2 um |
 | taps | tap_1 at most 14 um apart in checkerboard |
 | clock | 2.0 ns, port delays of 20% of it, inputs driven by buf_4, 0.02 pF on each output |
+| corners | tt, ss, ff and ff_hot, all loaded for repair |
 | seed | OR_SEED = 1 |
 
 Timing-driven placement and port buffering are off, because both begin by removing buffers, which would strip the clock root and the output buffers that the generator placed.
 
-At commit e6711a5 the flow gave:
+### Corners
+
+The platform's config.mk sets CORNERS to tt, ss, ff and ff_hot and gives each corner its Liberty file in TT_LIB_FILES, SS_LIB_FILES, FF_LIB_FILES and FF_HOT_LIB_FILES. The flow's read_liberty.tcl then calls define_corners and reads each file with `read_liberty -corner`, and every repair_timing of CTS and global routing works on the worst slack over the four corners. LIB_FILES still names the tt file, which ORFS needs only as a make dependency once CORNERS is set. SETUP_SLACK_MARGIN and HOLD_SLACK_MARGIN stay at 0.
+
+ss is the slowest corner and sets setup. For hold, ff and ff_hot give the fastest register-to-register paths, but the input ports are worst at ss. Their data is launched by the SDC's fixed input delay (0.4 ns) from the ideal clock, while the registers capture on the clock tree, which is slowest at ss (0.438 ns against 0.301 ns at tt).
+
+### Results
+
+The build of commit 905ba75 (`make block`, then `CORNER=x openroad -exit block/timing.tcl` for each corner on 6_final.odb with the flow's 6_final.spef) gave:
 
 | cell | count |
 |---|---|
 | dff_tspc_2 | 25 |
 | gray_aoi_2, black_aoi_2, gray_oai_2, black_oai_2 | 6, 3, 2, 2 |
 | inv_1, inv_2, inv_4 | 6, 1, 6 (the clock tree added one inv_4 as a dummy load) |
-| buf_4, buf_8 | 4, 3 (the clock tree added one buf_4 and two buf_8) |
+| buf_4, buf_8 | 20, 3 (16 hold buffers, one on each input port, and one buf_4 and two buf_8 from the clock tree) |
 | tie_1 | 1 |
 | tap_1 | 24 |
-| fill_1, fill_2, fill_4, fill_8 | 41, 36, 28, 64 |
+| fill_1, fill_2, fill_4, fill_8 | 41, 36, 26, 49 |
 
-The cells take 1659 um2 of the 3503 um2 core (47%, filler not counted), and detailed routing ended with no violation. The worst paths come from OpenSTA on 6_final.odb with the flow's SPEF and the Liberty of the corner (`CORNER=tt openroad -exit block/timing.tcl`, and the same with ss):
+The cells take 1979 um2 of the 3503 um2 core (57%, filler not counted), and detailed routing ended with no violation.
 
-| corner | worst setup slack | worst hold slack | slowest register-to-register path |
-|---|---|---|---|
-| tt | +1.063 ns | +0.060 ns | in_p0 to out_5, 0.907 ns arrival, +1.312 ns slack |
-| ss | +0.814 ns | -0.099 ns | in_p0 to out_5, 1.348 ns arrival, +0.977 ns slack |
+| corner | worst setup slack | worst hold slack | worst hold path | slowest register-to-register path |
+|---|---|---|---|---|
+| tt | +1.063 ns | +0.144 ns | g[0] to in_g0 | in_p0 to out_5, 0.911 ns arrival, +1.308 ns slack |
+| ss | +0.813 ns | +0.025 ns | g[0] to in_g0 | in_p0 to out_5, 1.353 ns arrival, +0.972 ns slack |
+| ff | +1.194 ns | +0.121 ns | in_g4 to out_4 | in_p0 to out_5, 0.682 ns arrival, +1.484 ns slack |
+| ff_hot | +1.153 ns | +0.132 ns | in_g4 to out_4 | in_p0 to out_5, 0.754 ns arrival, +1.448 ns slack |
 
-The register-to-register path runs through u_carry, the inv_2 on column 0, s1_1, s2_3 and s3_5, and ends at out_5 without an output inverter. With the output inverters of the earlier netlist (commit d344f19) the slowest path arrived at 0.990 ns (tt) and 1.466 ns (ss). The worst setup slack is on the path from out_0 through its port driver to the output port, with the SDC's output delay.
+Setup and hold are met at every corner. The worst setup slack is on the path from out_0 through its port driver to group_g[0], with the SDC's output delay, at every corner. The worst hold path at tt and ss runs from the input port through its hold buffer (g[0], hold3, in_g0), and at ff and ff_hot from in_g4 through u_s3_4 to out_4.
 
-The ss hold miss is on the paths from the input ports to the input registers, with the SDC's port delays (p[0] to in_p0, -0.099 ns). The flow repairs timing at tt only, so the miss stands on the pending list.
+The register-to-register path runs through u_carry, the inv_2 on column 0, s1_1, s2_3 and s3_5, and ends at out_5 without an output inverter. With the output inverters of an earlier netlist (commit d344f19) the slowest path arrived at 0.990 ns (tt) and 1.466 ns (ss).
 
-signoff's routed check passes the block's DRC (Magic and KLayout) and LVS (537 devices), and finds every row cell in it (`signoff run signoff/sky130_bl_sc_t16.toml --only routed` on the build of commit e6711a5).
+Before the flow loaded every corner (commit e6711a5, tt only), the same block missed hold by 0.099 ns at ss on the paths from the input ports. The 16 hold buffers close that miss and cost 320 um2.
+
+The routed netlist of the same build gave 65536 vectors and 0 mismatches with `tclsh block/simulate.tcl routed build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v sklansky8 8`.
+
+signoff's routed check passes the block's DRC (Magic and KLayout) and LVS (601 devices), and finds every row cell in it (`signoff run signoff/sky130_bl_sc_t16.toml --only routed` on the same build). It does not judge the block's timing, which the table above gives from OpenSTA alone.
