@@ -99,9 +99,22 @@ refuses "char corner nokit" {unknown corner 'nokit'*} {
     corners::lookup nokit
 }
 
-passes "char corners tt and ss" {
+passes "char corners of the specification" {
+    expect_equal "corners" [dict keys $corners::table] {tt ss ff ff_hot}
     expect_equal "tt" [corners::lookup tt] {process tt vdd 1.80 temp 25}
     expect_equal "ss" [corners::lookup ss] {process ss vdd 1.60 temp 100}
+    expect_equal "ff" [corners::lookup ff] {process ff vdd 1.95 temp -40}
+    expect_equal "ff_hot" [corners::lookup ff_hot] {process ff vdd 1.95 temp 100}
+}
+
+passes "char corners and Liberty corners agree" {
+    source [file join $::root char liberty.tcl]
+    expect_equal "names" [dict keys $liberty::corners] [dict keys $corners::table]
+    dict for {name corner} $corners::table {
+        set conditions [dict get $liberty::corners $name]
+        expect_near "$name voltage" [dict get $conditions voltage] [dict get $corner vdd]
+        expect_near "$name temperature" [dict get $conditions temperature] [dict get $corner temp]
+    }
 }
 
 refuses "char cell nokit" {unknown cell 'nokit_inv_4'} {
@@ -423,7 +436,7 @@ foreach {name first second} {"0 wider" 3.0e-10 1.5e-10 "1 wider" 1.5e-10 3.0e-10
             foreach stored {0 1} width {FIRST SECOND} {
                 foreach phase {high low} {
                     chartest::add_search records mpw_${phase}_$stored [expr {1 - $stored}] \
-                        [list 1e-09 1 2.6e-11 0 $width 1]
+                        [list 1e-09 1 [expr {$flipflop::pulse_slew + 1e-12}] 0 $width 1]
                 }
             }
             expect_equal "widths" [results::pulse_widths records CLK 1.8] {high 0.3 low 0.3}
