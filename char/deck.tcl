@@ -101,13 +101,16 @@ proc deck::instance {label name cell {node deck::node}} {
 }
 
 # TITLE, the models, the supply, a resting source on every input and the
-# instance XDUT of cell NAME
+# instance XDUT of cell NAME. Gear integration, because a hold step of
+# dff_tspc_2 at ss stopped on a timestep too small under the trapezoidal
+# rule; gear moved its delays by at most 0.14%.
 proc deck::head {title name corner netlist models cell} {
     set lines [list \
         $title \
         {*}$models \
         ".include \"$netlist\"" \
         ".temp [dict get $corner temp]" \
+        ".option method=gear" \
         "" \
         "VDD vdd 0 [dict get $corner vdd]"]
     foreach pin [dict get $cell inputs] {

@@ -2,6 +2,7 @@
 .lib "/kit/sky130.lib.spice" tt
 .include "/cells/sky130_bl_sc_t16__inv_1.spice"
 .temp 25
+.option method=gear
 
 VDD vdd 0 1.80
 va a 0 PULSE(0 0 0 1n 1n 1 2)
