@@ -615,7 +615,7 @@ proc liberty::write_cell {lines_name result area templates {lowest {}}} {
         lassign $lowest value corner
         set names [dict keys $corners]
         set over "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
-        lappend lines "        /* lowest clock frequency [figure frequency $value] MHz, set by corner $corner as the highest over $over, below which the stored state leaks away */"
+        lappend lines "        /* lowest clock frequency [figure frequency $value] MHz, set by corner $corner as the highest over $over, each corner's being 1 / (2 x the longest clock pause through which every stored state held) */"
     }
     lappend lines "        area : [figure area $area];"
 
