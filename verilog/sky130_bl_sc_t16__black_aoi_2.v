@@ -22,18 +22,18 @@ module sky130_bl_sc_t16__black_aoi_2 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        if (!PU & !GL) (GU => GN) = (0.05982, 0.07295);
-        if (!PU & GL) (GU => GN) = (0.07033, 0.07371);
-        if (PU & !GL) (GU => GN) = (0.07990, 0.07411);
-        (GU => GN) = (0.07990, 0.07411);
-        if (!GU & GL) (PU => GN) = (0.09067, 0.08027);
-        (PU => GN) = (0.09067, 0.08027);
-        if (!GU & PU) (GL => GN) = (0.09904, 0.08279);
-        (GL => GN) = (0.09904, 0.08279);
-        if (PL) (PU => PN) = (0.06428, 0.06019);
-        (PU => PN) = (0.06428, 0.06019);
-        if (PU) (PL => PN) = (0.07099, 0.06275);
-        (PL => PN) = (0.07099, 0.06275);
+        if (!PU & !GL) (GU => GN) = (0.05981, 0.07293);
+        if (!PU & GL) (GU => GN) = (0.07031, 0.07369);
+        if (PU & !GL) (GU => GN) = (0.07988, 0.07410);
+        (GU => GN) = (0.07988, 0.07410);
+        if (!GU & GL) (PU => GN) = (0.09068, 0.08025);
+        (PU => GN) = (0.09068, 0.08025);
+        if (!GU & PU) (GL => GN) = (0.09904, 0.08278);
+        (GL => GN) = (0.09904, 0.08278);
+        if (PL) (PU => PN) = (0.06427, 0.06017);
+        (PU => PN) = (0.06427, 0.06017);
+        if (PU) (PL => PN) = (0.07097, 0.06276);
+        (PL => PN) = (0.07097, 0.06276);
     endspecify
 endmodule
 `endcelldefine

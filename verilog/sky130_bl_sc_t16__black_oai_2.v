@@ -22,18 +22,18 @@ module sky130_bl_sc_t16__black_oai_2 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        if (!PUN & GLN) (GUN => G) = (0.07513, 0.08265);
-        if (PUN & !GLN) (GUN => G) = (0.07387, 0.06607);
-        if (PUN & GLN) (GUN => G) = (0.07349, 0.05795);
-        (GUN => G) = (0.07513, 0.08265);
-        if (GUN & !GLN) (PUN => G) = (0.08456, 0.07633);
-        (PUN => G) = (0.08456, 0.07633);
+        if (!PUN & GLN) (GUN => G) = (0.07512, 0.08262);
+        if (PUN & !GLN) (GUN => G) = (0.07385, 0.06606);
+        if (PUN & GLN) (GUN => G) = (0.07348, 0.05793);
+        (GUN => G) = (0.07512, 0.08262);
+        if (GUN & !GLN) (PUN => G) = (0.08454, 0.07634);
+        (PUN => G) = (0.08454, 0.07634);
         if (GUN & !PUN) (GLN => G) = (0.09743, 0.09087);
         (GLN => G) = (0.09743, 0.09087);
-        if (!PLN) (PUN => P) = (0.07017, 0.06620);
-        (PUN => P) = (0.07017, 0.06620);
-        if (!PUN) (PLN => P) = (0.08309, 0.07979);
-        (PLN => P) = (0.08309, 0.07979);
+        if (!PLN) (PUN => P) = (0.07016, 0.06619);
+        (PUN => P) = (0.07016, 0.06619);
+        if (!PUN) (PLN => P) = (0.08310, 0.07977);
+        (PLN => P) = (0.08310, 0.07977);
     endspecify
 endmodule
 `endcelldefine

@@ -19,12 +19,12 @@ module sky130_bl_sc_t16__gray_aoi_2 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        if (!PU & !GL) (GU => GN) = (0.05978, 0.07289);
-        if (!PU & GL) (GU => GN) = (0.07027, 0.07366);
-        if (PU & !GL) (GU => GN) = (0.07984, 0.07405);
-        (GU => GN) = (0.07984, 0.07405);
-        if (!GU & GL) (PU => GN) = (0.09057, 0.08019);
-        (PU => GN) = (0.09057, 0.08019);
+        if (!PU & !GL) (GU => GN) = (0.05977, 0.07288);
+        if (!PU & GL) (GU => GN) = (0.07025, 0.07364);
+        if (PU & !GL) (GU => GN) = (0.07982, 0.07404);
+        (GU => GN) = (0.07982, 0.07404);
+        if (!GU & GL) (PU => GN) = (0.09057, 0.08016);
+        (PU => GN) = (0.09057, 0.08016);
         if (!GU & PU) (GL => GN) = (0.09897, 0.08273);
         (GL => GN) = (0.09897, 0.08273);
     endspecify

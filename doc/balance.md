@@ -1,4 +1,4 @@
-<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 34b3f34 -->
+<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 834427a -->
 # FO4 balance
 
 The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the tt, ss, ff and ff_hot corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. The skew limit is missed where it binds by 4 of the 10 cells: gray_aoi_2, gray_oai_2, black_aoi_2, black_oai_2.
@@ -126,11 +126,11 @@ Against its limit of 10 %, the cell misses at tt (39.2 % on gun_g_pun1_gln1) and
 
 ### dff_tspc_2
 
-Against its limit of 10 %, the cell passes at tt (5.5 % on clk_q) and passes at ss (8.7 % on clk_q). Where the limit does not bind, its worst skew is 0.2 % on clk_q at ff and 7.9 % on clk_q at ff_hot.
+Against its limit of 10 %, the cell passes at tt (5.9 % on clk_q) and passes at ss (2.7 % on clk_q). Where the limit does not bind, its worst skew is 13.7 % on clk_q at ff and 1.8 % on clk_q at ff_hot.
 
 | arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| clk_q | 139.9 | 147.6 | 5.5 | 202.8 | 220.5 | 8.7 | 109.8 | 109.6 | 0.2 | 118.4 | 127.7 | 7.9 |
+| clk_q | 190.9 | 180.3 | 5.9 | 276.2 | 268.8 | 2.7 | 152.8 | 134.4 | 13.7 | 156.4 | 153.6 | 1.8 |
 
 ## Misses
 
@@ -158,3 +158,4 @@ Beyond the limit where it does not bind, reported only:
 - black_aoi_2 at ff_hot: gu_gn_pu0_gl0, skew 51.5 % against 10 %, not binding
 - black_oai_2 at ff: gun_g_pun1_gln1, skew 69.2 % against 10 %, not binding
 - black_oai_2 at ff_hot: gun_g_pun1_gln1, skew 29.4 % against 10 %, not binding
+- dff_tspc_2 at ff: clk_q, skew 13.7 % against 10 %, not binding

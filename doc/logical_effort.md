@@ -1,4 +1,4 @@
-<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at 34b3f34 -->
+<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at 3fd3320 -->
 
 # Logical effort
 
@@ -10,8 +10,8 @@ A least-squares line d = slope h + intercept is fitted to each arc (input, outpu
 
 | figure | value | in units of tau |
 |---|---|---|
-| tau | 9.84 ps | 1 |
-| p_inv | 12.02 ps | 1.22 |
+| tau | 9.85 ps | 1 |
+| p_inv | 11.69 ps | 1.19 |
 
 As in the paper, g and p of an input are the means over the rise and fall edges of the output. Where an input has several side states, each state is listed, and the one with the greatest mean delay at h = 4 is marked as the slowest.
 
@@ -21,69 +21,69 @@ The paper-method columns are the unit-drive values that the method of "Logical E
 
 | cell | arc | side state | slowest at h = 4 | g | p | paper g | paper p |
 |---|---|---|---|---|---|---|---|
-| inv_1 | A to Y | - | yes | 1.00 | 1.22 | 1 | 1 |
-| inv_2 | A to Y | - | yes | 0.98 | 1.00 | 1 | 1 |
-| inv_4 | A to Y | - | yes | 0.97 | 1.00 | 1 | 1 |
-| buf_4 | A to X | - | yes | 0.37 | 7.76 | two stages | two stages |
-| buf_8 | A to X | - | yes | 0.35 | 7.46 | two stages | two stages |
-| gray_aoi_2 | GU to GN | PU=0 GL=0 |  | 1.49 | 1.92 | 5/3 (1.67) | 7/3 (2.33) |
-| gray_aoi_2 | GU to GN | PU=0 GL=1 |  | 1.76 | 2.06 | 5/3 (1.67) | 7/3 (2.33) |
-| gray_aoi_2 | GU to GN | PU=1 GL=0 | yes | 1.76 | 2.58 | 5/3 (1.67) | 7/3 (2.33) |
-| gray_aoi_2 | PU to GN | GU=0 GL=1 | yes | 1.92 | 3.75 | 2 | 7/3 (2.33) |
-| gray_aoi_2 | GL to GN | GU=0 PU=1 | yes | 1.89 | 4.29 | 2 | 7/3 (2.33) |
-| gray_oai_2 | GUN to G | PUN=0 GLN=1 | yes | 1.36 | 2.91 | 4/3 (1.33) | 8/3 (2.67) |
-| gray_oai_2 | GUN to G | PUN=1 GLN=0 |  | 1.36 | 2.00 | 4/3 (1.33) | 8/3 (2.67) |
-| gray_oai_2 | GUN to G | PUN=1 GLN=1 |  | 1.23 | 1.83 | 4/3 (1.33) | 8/3 (2.67) |
-| gray_oai_2 | PUN to G | GUN=1 GLN=0 | yes | 1.98 | 3.18 | 2 | 8/3 (2.67) |
-| gray_oai_2 | GLN to G | GUN=1 PUN=0 | yes | 1.91 | 4.52 | 2 | 8/3 (2.67) |
-| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 |  | 1.49 | 1.92 | 5/3 (1.67) | 7/3 (2.33) |
-| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 |  | 1.77 | 2.07 | 5/3 (1.67) | 7/3 (2.33) |
-| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 | yes | 1.77 | 2.59 | 5/3 (1.67) | 7/3 (2.33) |
-| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | yes | 3.16 | 3.79 | 10/3 (3.33) | 7/3 (2.33) |
-| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | yes | 1.89 | 4.30 | 2 | 7/3 (2.33) |
-| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | yes | 2.79 | 1.64 | 10/3 (3.33) | 2 |
-| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | yes | 1.23 | 2.19 | 4/3 (1.33) | 2 |
-| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 | yes | 1.37 | 2.92 | 4/3 (1.33) | 8/3 (2.67) |
-| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 |  | 1.36 | 2.01 | 4/3 (1.33) | 8/3 (2.67) |
-| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 |  | 1.24 | 1.83 | 4/3 (1.33) | 8/3 (2.67) |
-| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | yes | 3.22 | 3.21 | 11/3 (3.67) | 8/3 (2.67) |
-| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | yes | 1.91 | 4.52 | 2 | 8/3 (2.67) |
-| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | yes | 3.67 | 1.84 | 11/3 (3.67) | 2 |
-| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | yes | 1.68 | 3.21 | 5/3 (1.67) | 2 |
+| inv_1 | A to Y | - | yes | 1.00 | 1.19 | 1 | 1 |
+| inv_2 | A to Y | - | yes | 0.98 | 0.96 | 1 | 1 |
+| inv_4 | A to Y | - | yes | 0.97 | 0.96 | 1 | 1 |
+| buf_4 | A to X | - | yes | 0.37 | 7.72 | two stages | two stages |
+| buf_8 | A to X | - | yes | 0.36 | 7.42 | two stages | two stages |
+| gray_aoi_2 | GU to GN | PU=0 GL=0 |  | 1.49 | 1.89 | 5/3 (1.67) | 7/3 (2.33) |
+| gray_aoi_2 | GU to GN | PU=0 GL=1 |  | 1.76 | 2.03 | 5/3 (1.67) | 7/3 (2.33) |
+| gray_aoi_2 | GU to GN | PU=1 GL=0 | yes | 1.76 | 2.56 | 5/3 (1.67) | 7/3 (2.33) |
+| gray_aoi_2 | PU to GN | GU=0 GL=1 | yes | 1.92 | 3.72 | 2 | 7/3 (2.33) |
+| gray_aoi_2 | GL to GN | GU=0 PU=1 | yes | 1.89 | 4.27 | 2 | 7/3 (2.33) |
+| gray_oai_2 | GUN to G | PUN=0 GLN=1 | yes | 1.36 | 2.88 | 4/3 (1.33) | 8/3 (2.67) |
+| gray_oai_2 | GUN to G | PUN=1 GLN=0 |  | 1.36 | 1.97 | 4/3 (1.33) | 8/3 (2.67) |
+| gray_oai_2 | GUN to G | PUN=1 GLN=1 |  | 1.23 | 1.79 | 4/3 (1.33) | 8/3 (2.67) |
+| gray_oai_2 | PUN to G | GUN=1 GLN=0 | yes | 1.98 | 3.16 | 2 | 8/3 (2.67) |
+| gray_oai_2 | GLN to G | GUN=1 PUN=0 | yes | 1.91 | 4.49 | 2 | 8/3 (2.67) |
+| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 |  | 1.49 | 1.90 | 5/3 (1.67) | 7/3 (2.33) |
+| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 |  | 1.77 | 2.04 | 5/3 (1.67) | 7/3 (2.33) |
+| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 | yes | 1.77 | 2.56 | 5/3 (1.67) | 7/3 (2.33) |
+| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | yes | 3.16 | 3.76 | 10/3 (3.33) | 7/3 (2.33) |
+| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | yes | 1.89 | 4.27 | 2 | 7/3 (2.33) |
+| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | yes | 2.79 | 1.61 | 10/3 (3.33) | 2 |
+| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | yes | 1.23 | 2.17 | 4/3 (1.33) | 2 |
+| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 | yes | 1.37 | 2.88 | 4/3 (1.33) | 8/3 (2.67) |
+| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 |  | 1.36 | 1.97 | 4/3 (1.33) | 8/3 (2.67) |
+| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 |  | 1.24 | 1.79 | 4/3 (1.33) | 8/3 (2.67) |
+| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | yes | 3.22 | 3.19 | 11/3 (3.67) | 8/3 (2.67) |
+| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | yes | 1.91 | 4.50 | 2 | 8/3 (2.67) |
+| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | yes | 3.67 | 1.82 | 11/3 (3.67) | 2 |
+| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | yes | 1.68 | 3.17 | 5/3 (1.67) | 2 |
 
 Each edge on its own, with the mean delay at h = 4 and the worst residual of the two fits:
 
 | cell | arc | side state | g rise | g fall | p rise | p fall | delay at h = 4 (ps) | worst residual (ps) |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | A to Y | - | 1.09 | 0.91 | 1.11 | 1.34 | 51.2 | 0.3 |
-| inv_2 | A to Y | - | 1.07 | 0.89 | 0.87 | 1.12 | 48.4 | 0.4 |
-| inv_4 | A to Y | - | 1.06 | 0.88 | 0.87 | 1.12 | 47.9 | 0.4 |
-| buf_4 | A to X | - | 0.37 | 0.36 | 7.47 | 8.04 | 91.5 | 1.1 |
-| buf_8 | A to X | - | 0.36 | 0.35 | 7.17 | 7.76 | 88.0 | 1.1 |
-| gray_aoi_2 | GU to GN | PU=0 GL=0 | 1.49 | 1.49 | 1.45 | 2.39 | 77.4 | 0.5 |
-| gray_aoi_2 | GU to GN | PU=0 GL=1 | 2.05 | 1.47 | 1.71 | 2.41 | 89.4 | 0.8 |
-| gray_aoi_2 | GU to GN | PU=1 GL=0 | 2.05 | 1.47 | 2.71 | 2.46 | 94.6 | 0.6 |
-| gray_aoi_2 | PU to GN | GU=0 GL=1 | 2.31 | 1.53 | 3.70 | 3.80 | 112.6 | 0.5 |
-| gray_aoi_2 | GL to GN | GU=0 PU=1 | 2.30 | 1.49 | 4.41 | 4.18 | 116.7 | 0.7 |
-| gray_oai_2 | GUN to G | PUN=0 GLN=1 | 1.45 | 1.27 | 2.27 | 3.56 | 82.3 | 0.2 |
-| gray_oai_2 | GUN to G | PUN=1 GLN=0 | 1.48 | 1.24 | 2.05 | 1.96 | 73.1 | 0.3 |
-| gray_oai_2 | GUN to G | PUN=1 GLN=1 | 1.49 | 0.97 | 2.02 | 1.63 | 66.3 | 0.4 |
-| gray_oai_2 | PUN to G | GUN=1 GLN=0 | 2.33 | 1.64 | 3.23 | 3.13 | 109.0 | 0.9 |
-| gray_oai_2 | GLN to G | GUN=1 PUN=0 | 2.23 | 1.60 | 4.38 | 4.66 | 119.7 | 0.4 |
-| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 | 1.49 | 1.50 | 1.45 | 2.39 | 77.6 | 0.5 |
-| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 | 2.05 | 1.48 | 1.72 | 2.41 | 89.7 | 0.8 |
-| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 | 2.06 | 1.47 | 2.71 | 2.47 | 94.9 | 0.6 |
-| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | 3.90 | 2.42 | 3.70 | 3.88 | 161.7 | 0.5 |
-| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | 2.30 | 1.49 | 4.42 | 4.18 | 116.7 | 0.7 |
-| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | 3.17 | 2.41 | 1.62 | 1.67 | 125.9 | 0.4 |
-| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | 1.31 | 1.15 | 2.27 | 2.11 | 69.8 | 0.4 |
-| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 | 1.46 | 1.28 | 2.27 | 3.56 | 82.5 | 0.2 |
-| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 | 1.48 | 1.25 | 2.06 | 1.96 | 73.3 | 0.3 |
-| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 | 1.49 | 0.98 | 2.02 | 1.63 | 66.5 | 0.4 |
-| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | 3.55 | 2.89 | 3.25 | 3.17 | 157.9 | 0.9 |
-| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | 2.23 | 1.60 | 4.38 | 4.66 | 119.7 | 0.4 |
-| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | 4.48 | 2.86 | 1.65 | 2.04 | 162.3 | 0.9 |
-| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | 2.04 | 1.33 | 2.93 | 3.48 | 97.7 | 0.4 |
+| inv_1 | A to Y | - | 1.09 | 0.91 | 1.07 | 1.31 | 50.9 | 0.3 |
+| inv_2 | A to Y | - | 1.07 | 0.89 | 0.83 | 1.09 | 48.1 | 0.3 |
+| inv_4 | A to Y | - | 1.06 | 0.88 | 0.83 | 1.10 | 47.6 | 0.3 |
+| buf_4 | A to X | - | 0.37 | 0.36 | 7.43 | 8.00 | 91.2 | 1.1 |
+| buf_8 | A to X | - | 0.36 | 0.35 | 7.14 | 7.71 | 87.8 | 1.1 |
+| gray_aoi_2 | GU to GN | PU=0 GL=0 | 1.49 | 1.49 | 1.42 | 2.36 | 77.1 | 0.5 |
+| gray_aoi_2 | GU to GN | PU=0 GL=1 | 2.05 | 1.47 | 1.68 | 2.38 | 89.1 | 0.7 |
+| gray_aoi_2 | GU to GN | PU=1 GL=0 | 2.05 | 1.47 | 2.68 | 2.44 | 94.4 | 0.6 |
+| gray_aoi_2 | PU to GN | GU=0 GL=1 | 2.31 | 1.53 | 3.66 | 3.77 | 112.3 | 0.5 |
+| gray_aoi_2 | GL to GN | GU=0 PU=1 | 2.30 | 1.49 | 4.36 | 4.17 | 116.4 | 0.7 |
+| gray_oai_2 | GUN to G | PUN=0 GLN=1 | 1.45 | 1.27 | 2.23 | 3.53 | 82.0 | 0.3 |
+| gray_oai_2 | GUN to G | PUN=1 GLN=0 | 1.48 | 1.24 | 2.01 | 1.93 | 72.8 | 0.3 |
+| gray_oai_2 | GUN to G | PUN=1 GLN=1 | 1.49 | 0.97 | 1.98 | 1.61 | 66.0 | 0.4 |
+| gray_oai_2 | PUN to G | GUN=1 GLN=0 | 2.32 | 1.64 | 3.19 | 3.13 | 108.8 | 0.9 |
+| gray_oai_2 | GLN to G | GUN=1 PUN=0 | 2.23 | 1.60 | 4.34 | 4.65 | 119.4 | 0.4 |
+| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 | 1.49 | 1.50 | 1.42 | 2.37 | 77.3 | 0.5 |
+| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 | 2.05 | 1.48 | 1.68 | 2.39 | 89.4 | 0.7 |
+| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 | 2.06 | 1.47 | 2.68 | 2.45 | 94.6 | 0.6 |
+| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | 3.90 | 2.41 | 3.67 | 3.85 | 161.3 | 0.5 |
+| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | 2.30 | 1.49 | 4.37 | 4.18 | 116.5 | 0.7 |
+| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | 3.17 | 2.41 | 1.58 | 1.64 | 125.6 | 0.4 |
+| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | 1.31 | 1.15 | 2.24 | 2.11 | 69.7 | 0.4 |
+| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 | 1.46 | 1.28 | 2.23 | 3.54 | 82.2 | 0.3 |
+| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 | 1.48 | 1.25 | 2.01 | 1.93 | 73.0 | 0.3 |
+| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 | 1.49 | 0.98 | 1.98 | 1.61 | 66.2 | 0.4 |
+| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | 3.55 | 2.89 | 3.22 | 3.17 | 157.7 | 0.9 |
+| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | 2.23 | 1.60 | 4.34 | 4.65 | 119.5 | 0.4 |
+| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | 4.48 | 2.86 | 1.62 | 2.01 | 162.0 | 0.9 |
+| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | 2.04 | 1.33 | 2.90 | 3.44 | 97.4 | 0.4 |
 
 ## Paper-method values
 
@@ -119,18 +119,18 @@ For inverting static CMOS the paper quotes the mean of the two polarities, which
 
 | cells | arc | fitted g | fitted p | paper g | paper p |
 |---|---|---|---|---|---|
-| gray_aoi_2 and gray_oai_2 | GU/GUN to GN/G | 1.56 | 2.75 | 1.50 | 2.50 |
-| gray_aoi_2 and gray_oai_2 | PU/PUN to GN/G | 1.95 | 3.47 | 2.00 | 2.50 |
-| gray_aoi_2 and gray_oai_2 | GL/GLN to GN/G | 1.90 | 4.41 | 2.00 | 2.50 |
-| black_aoi_2 and black_oai_2 | GU/GUN to GN/G | 1.57 | 2.75 | 1.50 | 2.50 |
-| black_aoi_2 and black_oai_2 | PU/PUN to GN/G | 3.19 | 3.50 | 3.50 | 2.50 |
-| black_aoi_2 and black_oai_2 | GL/GLN to GN/G | 1.90 | 4.41 | 2.00 | 2.50 |
-| black_aoi_2 and black_oai_2 | PU/PUN to PN/P | 3.23 | 1.74 | 3.50 | 2.00 |
-| black_aoi_2 and black_oai_2 | PL/PLN to PN/P | 1.46 | 2.70 | 1.50 | 2.00 |
+| gray_aoi_2 and gray_oai_2 | GU/GUN to GN/G | 1.56 | 2.72 | 1.50 | 2.50 |
+| gray_aoi_2 and gray_oai_2 | PU/PUN to GN/G | 1.95 | 3.44 | 2.00 | 2.50 |
+| gray_aoi_2 and gray_oai_2 | GL/GLN to GN/G | 1.90 | 4.38 | 2.00 | 2.50 |
+| black_aoi_2 and black_oai_2 | GU/GUN to GN/G | 1.57 | 2.72 | 1.50 | 2.50 |
+| black_aoi_2 and black_oai_2 | PU/PUN to GN/G | 3.19 | 3.47 | 3.50 | 2.50 |
+| black_aoi_2 and black_oai_2 | GL/GLN to GN/G | 1.90 | 4.38 | 2.00 | 2.50 |
+| black_aoi_2 and black_oai_2 | PU/PUN to PN/P | 3.23 | 1.72 | 3.50 | 2.00 |
+| black_aoi_2 and black_oai_2 | PL/PLN to PN/P | 1.46 | 2.67 | 1.50 | 2.00 |
 
 ## Where the fitted values differ
 
-Over the single-stage arcs in their slowest side state, fitted g runs from 16% below the paper-method value (PU to PN of black_aoi_2) to 6% above it (GU to GN of black_aoi_2). Fitted p spreads much further, from 18% below (PU to PN of black_aoi_2) to 84% above (GL to GN of black_aoi_2). The tables below split each figure into the parts that the extracted netlists and the Liberty file can account for.
+Over the single-stage arcs in their slowest side state, fitted g runs from 16% below the paper-method value (PU to PN of black_aoi_2) to 6% above it (GU to GN of black_aoi_2). Fitted p spreads much further, from 19% below (PU to PN of black_aoi_2) to 83% above (GL to GN of black_aoi_2). The tables below split each figure into the parts that the extracted netlists and the Liberty file can account for.
 
 | cell | arc | fitted g | paper g | g by width | g by Liberty capacitance | rise resistance | fall resistance |
 |---|---|---|---|---|---|---|---|
@@ -142,7 +142,7 @@ Over the single-stage arcs in their slowest side state, fitted g runs from 16% b
 | gray_aoi_2 | GL to GN | 1.89 | 2.00 | 1.97 | 1.96 | 1.08 | 0.83 |
 | gray_oai_2 | GUN to G | 1.36 | 1.33 | 1.21 | 1.43 | 0.93 | 0.98 |
 | gray_oai_2 | PUN to G | 1.98 | 2.00 | 1.92 | 2.01 | 1.06 | 0.89 |
-| gray_oai_2 | GLN to G | 1.91 | 2.00 | 1.92 | 1.92 | 1.07 | 0.91 |
+| gray_oai_2 | GLN to G | 1.91 | 2.00 | 1.92 | 1.91 | 1.07 | 0.91 |
 | black_aoi_2 | GU to GN | 1.77 | 1.67 | 1.70 | 1.70 | 1.12 | 0.95 |
 | black_aoi_2 | PU to GN | 3.16 | 3.33 | 3.38 | 3.25 | 1.10 | 0.81 |
 | black_aoi_2 | GL to GN | 1.89 | 2.00 | 1.97 | 1.96 | 1.08 | 0.83 |
@@ -150,7 +150,7 @@ Over the single-stage arcs in their slowest side state, fitted g runs from 16% b
 | black_aoi_2 | PL to PN | 1.23 | 1.33 | 1.41 | 1.50 | 0.81 | 0.84 |
 | black_oai_2 | GUN to G | 1.37 | 1.33 | 1.21 | 1.43 | 0.93 | 0.98 |
 | black_oai_2 | PUN to G | 3.22 | 3.67 | 3.68 | 3.13 | 1.04 | 1.01 |
-| black_oai_2 | GLN to G | 1.91 | 2.00 | 1.92 | 1.92 | 1.07 | 0.91 |
+| black_oai_2 | GLN to G | 1.91 | 2.00 | 1.92 | 1.91 | 1.07 | 0.91 |
 | black_oai_2 | PUN to P | 3.67 | 3.67 | 3.68 | 3.13 | 1.32 | 1.00 |
 | black_oai_2 | PLN to P | 1.68 | 1.67 | 1.76 | 1.74 | 1.08 | 0.84 |
 
@@ -158,33 +158,33 @@ The width columns apply the paper's count to the devices of the extracted netlis
 
 | cell | arc | fitted p | paper p | p by width | wiring in p | width and wiring |
 |---|---|---|---|---|---|---|
-| inv_1 | A to Y | 1.22 | 1.00 | 1.00 | 0.15 | 1.15 |
-| inv_2 | A to Y | 1.00 | 1.00 | 1.00 | 0.09 | 1.09 |
-| inv_4 | A to Y | 1.00 | 1.00 | 1.00 | 0.09 | 1.09 |
-| gray_aoi_2 | GU to GN | 2.58 | 2.33 | 2.25 | 0.37 | 2.62 |
-| gray_aoi_2 | PU to GN | 3.75 | 2.33 | 2.25 | 0.37 | 2.62 |
-| gray_aoi_2 | GL to GN | 4.29 | 2.33 | 2.25 | 0.37 | 2.62 |
-| gray_oai_2 | GUN to G | 2.91 | 2.67 | 2.63 | 0.40 | 3.04 |
-| gray_oai_2 | PUN to G | 3.18 | 2.67 | 2.63 | 0.40 | 3.04 |
-| gray_oai_2 | GLN to G | 4.52 | 2.67 | 2.63 | 0.40 | 3.04 |
-| black_aoi_2 | GU to GN | 2.59 | 2.33 | 2.25 | 0.37 | 2.62 |
-| black_aoi_2 | PU to GN | 3.79 | 2.33 | 2.25 | 0.37 | 2.62 |
-| black_aoi_2 | GL to GN | 4.30 | 2.33 | 2.25 | 0.37 | 2.62 |
-| black_aoi_2 | PU to PN | 1.64 | 2.00 | 2.26 | 0.29 | 2.56 |
-| black_aoi_2 | PL to PN | 2.19 | 2.00 | 2.26 | 0.29 | 2.56 |
-| black_oai_2 | GUN to G | 2.92 | 2.67 | 2.63 | 0.41 | 3.04 |
-| black_oai_2 | PUN to G | 3.21 | 2.67 | 2.63 | 0.41 | 3.04 |
-| black_oai_2 | GLN to G | 4.52 | 2.67 | 2.63 | 0.41 | 3.04 |
-| black_oai_2 | PUN to P | 1.84 | 2.00 | 2.11 | 0.30 | 2.41 |
-| black_oai_2 | PLN to P | 3.21 | 2.00 | 2.11 | 0.30 | 2.41 |
+| inv_1 | A to Y | 1.19 | 1.00 | 1.00 | 0.15 | 1.15 |
+| inv_2 | A to Y | 0.96 | 1.00 | 1.00 | 0.09 | 1.09 |
+| inv_4 | A to Y | 0.96 | 1.00 | 1.00 | 0.09 | 1.09 |
+| gray_aoi_2 | GU to GN | 2.56 | 2.33 | 2.25 | 0.37 | 2.62 |
+| gray_aoi_2 | PU to GN | 3.72 | 2.33 | 2.25 | 0.37 | 2.62 |
+| gray_aoi_2 | GL to GN | 4.27 | 2.33 | 2.25 | 0.37 | 2.62 |
+| gray_oai_2 | GUN to G | 2.88 | 2.67 | 2.63 | 0.40 | 3.04 |
+| gray_oai_2 | PUN to G | 3.16 | 2.67 | 2.63 | 0.40 | 3.04 |
+| gray_oai_2 | GLN to G | 4.49 | 2.67 | 2.63 | 0.40 | 3.04 |
+| black_aoi_2 | GU to GN | 2.56 | 2.33 | 2.25 | 0.37 | 2.62 |
+| black_aoi_2 | PU to GN | 3.76 | 2.33 | 2.25 | 0.37 | 2.62 |
+| black_aoi_2 | GL to GN | 4.27 | 2.33 | 2.25 | 0.37 | 2.62 |
+| black_aoi_2 | PU to PN | 1.61 | 2.00 | 2.26 | 0.29 | 2.56 |
+| black_aoi_2 | PL to PN | 2.17 | 2.00 | 2.26 | 0.29 | 2.56 |
+| black_oai_2 | GUN to G | 2.88 | 2.67 | 2.63 | 0.41 | 3.04 |
+| black_oai_2 | PUN to G | 3.19 | 2.67 | 2.63 | 0.41 | 3.04 |
+| black_oai_2 | GLN to G | 4.50 | 2.67 | 2.63 | 0.41 | 3.04 |
+| black_oai_2 | PUN to P | 1.82 | 2.00 | 2.11 | 0.30 | 2.41 |
+| black_oai_2 | PLN to P | 3.17 | 2.00 | 2.11 | 0.30 | 2.41 |
 
 - Sizing. inv_1's PMOS is 2.62 times as wide as its NMOS, not 2, and the prefix cells' fingers were set by FO4 balance sweeps within the finger heights that the band allows. Where that departs from the unit rule the width g moves off the paper value, most for GUN to G of black_oai_2 (1.21 against 1.33).
 - Edges. inv_1 has a rise g of 1.09 and a fall g of 0.91, so at tt its pull-up is still the slower one. The rise g is the larger in every one of the 19 arcs. The paper, like our first table, quotes the mean of the two edges, which hides this.
 - Stacks. gray_aoi_2 follows the unit rule closely (its width g is within 2% of the paper value). Its two-NMOS stacks fall with a resistance of 0.81 to 0.83 against 0.95 for the single GU NMOS, while its two-PMOS stacks rise with 1.02 to 1.12. An NMOS stack that does better than two resistors in series is what velocity saturation predicts, because each device of the stack works at part of the drain voltage. The PMOS stacks show no such gain. Over every cell the two-NMOS stacks lie at 0.81 to 1.01 and the two-PMOS stacks at 1.02 to 1.32, the highest being PUN to P of black_oai_2. Those ranges also carry the departures from the unit rule listed under sizing.
 - Side states. GU of gray_aoi_2 is 22% slower at h = 4 in PU=1 GL=0 than in PU=0 GL=0, where both devices of the parallel pair conduct (rise and fall resistance 0.81 and 0.97 against 1.12 and 0.95). GUN of gray_oai_2 is 24% slower at h = 4 in PUN=0 GLN=1 than in PUN=1 GLN=1, where both devices of the parallel pair conduct (rise and fall resistance 0.96 and 0.75 against 0.93 and 0.98). The paper gives one value per input, and our tables list every state.
-- Parasitics. The width count plus the output wiring accounts for p of GU and GUN (GU of gray_aoi_2 has 2.58 against 2.62, GUN of gray_oai_2 has 2.91 against 3.04), but the other inputs have a larger p. The order of p holds on every gate: GL over PU over GU on GN of gray_aoi_2, GL over PU over GU on GN of black_aoi_2, PL over PU on PN of black_aoi_2, GLN over PUN over GUN on G of gray_oai_2, GLN over PUN over GUN on G of black_oai_2, PLN over PUN on P of black_oai_2. An internal node adds to p whenever the arc's side state holds a device on between it and the output. In the PU and GL arcs of an AOI cell GU is low, so the GU PMOS joins node x (between it and the PU-GL pair in the schematic) to GN and x swings with the output, and in the GL arc PU is high as well, which joins the y nodes of the NMOS stacks. The OAI, NAND2 and NOR2 gates repeat the pattern with the networks swapped. The paper counts only the output node.
+- Parasitics. The width count plus the output wiring accounts for p of GU and GUN (GU of gray_aoi_2 has 2.56 against 2.62, GUN of gray_oai_2 has 2.88 against 3.04), but the other inputs have a larger p. The order of p holds on every gate: GL over PU over GU on GN of gray_aoi_2, GL over PU over GU on GN of black_aoi_2, PL over PU on PN of black_aoi_2, GLN over PUN over GUN on G of gray_oai_2, GLN over PUN over GUN on G of black_oai_2, PLN over PUN on P of black_oai_2. An internal node adds to p whenever the arc's side state holds a device on between it and the output. In the PU and GL arcs of an AOI cell GU is low, so the GU PMOS joins node x (between it and the PU-GL pair in the schematic) to GN and x swings with the output, and in the GL arc PU is high as well, which joins the y nodes of the NMOS stacks. The OAI, NAND2 and NOR2 gates repeat the pattern with the networks swapped. The paper counts only the output node.
 - Wiring. The output wiring of the tall cells adds 0.29 to 0.41 to p of the prefix cells and 0.09 to 0.15 to the inverters, in units of the cell's own drive. The paper's method has no wire term.
-- Buffers. buf_4 fits g = 0.37 and p = 7.76 and buf_8 fits g = 0.35 and p = 7.46. The slope is that of the output stage alone and the intercept holds the whole first stage, so neither compares with a single gate.
+- Buffers. buf_4 fits g = 0.37 and p = 7.72 and buf_8 fits g = 0.36 and p = 7.42. The slope is that of the output stage alone and the intercept holds the whole first stage, so neither compares with a single gate.
 
 ## Hand-calculation check
 
@@ -192,5 +192,5 @@ study/hand.tcl estimates tau and p_inv of inv_1 from the gate, overlap, junction
 
 | quantity | hand | fitted | fitted / hand | verdict |
 |---|---|---|---|---|
-| tau_ps | 12.88 | 9.84 | 0.76 | pass |
-| p_inv | 0.83 | 1.22 | 1.47 | pass |
+| tau_ps | 12.88 | 9.85 | 0.76 | pass |
+| p_inv | 0.83 | 1.19 | 1.43 | pass |
