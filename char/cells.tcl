@@ -117,6 +117,7 @@ namespace eval cells {
                 qn {!$Q}
                 x {$CLK ? ($D ? 0 : !$Q) : !$D}
                 y {$CLK ? $Q : 1}
+                b {$CLK ? 0 : !$D}
             }
         }
     }
