@@ -47,7 +47,7 @@ A run of signoff/sky130_bl_sc_t16.toml ends in SIGNOFF OPEN while signoff/pendin
 | sky130_bl_sc_t16__tie_1 | HI = 1, LO = 0 | 5 | 12.512 |
 | sky130_bl_sc_t16__fill_1, _2, _4, _8 | none (rails, n-well and implant) | 1, 2, 4, 8 | 2.5024 to 20.019 |
 
-The rest of the plan (release 2 and 3 cells, the block's comparisons) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 holds its state on charge, so its clock must run at 18.147 MHz or faster (set by ff_hot, the worst of the four corners), as its Liberty cell states in every library.
+The rest of the plan (release 2 and 3 cells, the block's comparisons) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix cells miss. dff_tspc_2 is a dynamic flop with weak keepers on its three storage nodes. It holds its state through a clock pause of 2 us in either phase at all four corners, the longest that has been simulated, so every Liberty file states 0.25 MHz as its lowest clock frequency.
 
 ## Layout of the repository
 

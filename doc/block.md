@@ -114,32 +114,34 @@ ss is the slowest corner and sets setup. For hold, ff and ff_hot give the fastes
 
 ### Results
 
-The build of commit 905ba75 (`make block`, then `CORNER=x openroad -exit block/timing.tcl` for each corner on 6_final.odb with the flow's 6_final.spef) gave:
+The build of commit 22243a5 (`make block`, then `CORNER=x openroad -exit block/timing.tcl` for each corner on 6_final.odb with the flow's 6_final.spef) holds the dff_tspc_2 with keepers and gave:
 
 | cell | count |
 |---|---|
 | dff_tspc_2 | 25 |
 | gray_aoi_2, black_aoi_2, gray_oai_2, black_oai_2 | 6, 3, 2, 2 |
-| inv_1, inv_2, inv_4 | 6, 1, 6 (the clock tree added one inv_4 as a dummy load) |
-| buf_4, buf_8 | 20, 3 (16 hold buffers, one on each input port, and one buf_4 and two buf_8 from the clock tree) |
+| inv_1, inv_2, inv_4 | 6, 2, 5 (the clock tree added one inv_2 as a dummy load) |
+| buf_4, buf_8 | 36, 3 (32 hold buffers, two on each input port, and one buf_4 and two buf_8 from the clock tree) |
 | tie_1 | 1 |
 | tap_1 | 24 |
-| fill_1, fill_2, fill_4, fill_8 | 41, 36, 26, 49 |
+| fill_1, fill_2, fill_4, fill_8 | 38, 30, 21, 25 |
 
-The cells take 1979 um2 of the 3503 um2 core (57%, filler not counted), and detailed routing ended with no violation.
+The cells take 2547 um2 of the 3503 um2 core (73%, filler not counted), and detailed routing ended with no violation.
 
 | corner | worst setup slack | worst hold slack | worst hold path | slowest register-to-register path |
 |---|---|---|---|---|
-| tt | +1.063 ns | +0.144 ns | g[0] to in_g0 | in_p0 to out_5, 0.911 ns arrival, +1.308 ns slack |
-| ss | +0.813 ns | +0.025 ns | g[0] to in_g0 | in_p0 to out_5, 1.353 ns arrival, +0.972 ns slack |
-| ff | +1.194 ns | +0.121 ns | in_g4 to out_4 | in_p0 to out_5, 0.682 ns arrival, +1.484 ns slack |
-| ff_hot | +1.153 ns | +0.132 ns | in_g4 to out_4 | in_p0 to out_5, 0.754 ns arrival, +1.448 ns slack |
+| tt | +1.006 ns | +0.195 ns | in_g4 to out_4 | in_p0 to out_6, 0.994 ns arrival, +1.226 ns slack |
+| ss | +0.729 ns | +0.103 ns | g[1] to in_g1 | in_p0 to out_6, 1.470 ns arrival, +0.855 ns slack |
+| ff | +1.151 ns | +0.143 ns | in_g4 to out_4 | in_p0 to out_6, 0.746 ns arrival, +1.419 ns slack |
+| ff_hot | +1.109 ns | +0.155 ns | in_g4 to out_4 | in_p0 to out_6, 0.818 ns arrival, +1.388 ns slack |
 
-Setup and hold are met at every corner. The worst setup slack is on the path from out_0 through its port driver to group_g[0], with the SDC's output delay, at every corner. The worst hold path at tt and ss runs from the input port through its hold buffer (g[0], hold3, in_g0), and at ff and ff_hot from in_g4 through u_s3_4 to out_4.
+Setup and hold are met at every corner. The worst setup slack is on the path from out_0 through its port driver to group_g[0], with the SDC's output delay, at every corner. The worst hold path at ss runs from an input port through its two hold buffers to its input register, and at tt, ff and ff_hot from in_g4 through u_s3_4 to out_4.
 
-The register-to-register path runs through u_carry, the inv_2 on column 0, s1_1, s2_3 and s3_5, and ends at out_5 without an output inverter. With the output inverters of an earlier netlist (commit d344f19) the slowest path arrived at 0.990 ns (tt) and 1.466 ns (ss).
+The keepers made the flop slower and its clock pin heavier. The build of commit 905ba75, with the flop before its keepers and the same four corners loaded, gave +1.063, +0.813, +1.194 and +1.153 ns of setup slack and +0.144, +0.025, +0.121 and +0.132 ns of hold slack at tt, ss, ff and ff_hot, 16 hold buffers (one on each input port) and 57% utilisation. Its slowest register-to-register path ended at out_5 and arrived at 0.911 ns (tt) and 1.353 ns (ss). The flop's longer hold time now takes a second hold buffer on each input port, 320 um2 more, and the register-to-register arrival grew by 83 ps at tt and 117 ps at ss, mostly in the CLK to Q of the launching flop and the clock tree's heavier load.
 
-Before the flow loaded every corner (commit e6711a5, tt only), the same block missed hold by 0.099 ns at ss on the paths from the input ports. The 16 hold buffers close that miss and cost 320 um2.
+The register-to-register path runs from in_p0 through u_carry, the inv_2 on column 0, s1_1, s2_3 and s3_6 to out_6, with 0.319 ns of clock network delay and 0.174 ns of CLK to Q at its start at tt. With the output inverters of an earlier netlist (commit d344f19) the slowest path arrived at 0.990 ns (tt) and 1.466 ns (ss).
+
+Before the flow loaded every corner (commit e6711a5, tt only), the same block missed hold by 0.099 ns at ss on the paths from the input ports. Loading all four corners for repair closes that miss.
 
 The routed netlist of the same build gave 65536 vectors and 0 mismatches with `tclsh block/simulate.tcl routed build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v sklansky8 8`.
 

@@ -198,11 +198,21 @@ A positive-edge true single-phase clock flip-flop with a static x2 output invert
 | third | P7 (Y), N8 (CLK) and N9 (Y) in series | QN | QN holds | QN = !Y |
 | output | P10 (QN), N11 (QN), two fingers each | Q | Q = !QN | Q = !QN |
 
+Each dynamic node that can float low has a weak NMOS keeper. A keeper conducts only in the phase where its node floats, and it reaches VSS through a device that is off whenever the node's writer is on, so no keeper fights a writer in a steady state.
+
+| keeper | drain, gate, source | W / L (um) | holds | conducts while |
+|---|---|---|---|---|
+| XK1 on XK2 | X, Y, k; k, CLK, VSS | 0.42 / 0.15 on 0.42 / 1.0 | X low | CLK and Y are high |
+| XK3 | Y, QN, b (the node of N5 and N6) | 0.42 / 0.6 | Y low | CLK and QN are high |
+| XK4 | QN, Q, c (the node of N8 and N9) | 0.42 / 0.6 | QN low | Y and Q are high |
+
+X's keeper has a foot of its own. Through N6, as XK3 has, it would join X to Y through b while the clock is low, and the precharge of Y would then draw current through N3 whenever D is high.
+
 The D pfet sits at VDD and the clock pfet next to X. With the two pfets the other way round, X shares charge with the node between them when D falls while the clock is high, and the shortest clock pause on the schematic was 27.1 ns at ss.
 
 The layout has six groups from left to right: the QN keeper XK4, the output inverter, the third stage with the precharge pfet P4, the X keeper XK1 on its clocked foot XK2, the Y keeper XK3, and the first stage with N5 and N6. Where the NMOS and PMOS rows take the same signal (QN, Y and CLK in the output and third stages, CLK and D in the first) one poly line serves both. The first stage's PMOS sits under its last two gates, so its first gate carries X in the NMOS row only. X is joined inside that stage on the j = 4 wire, to which its PMOS drain column comes down.
 
-Each keeper is a strip of 0.42 um diffusion with horizontal gates, contacted at its two ends and crossed by li1 between its contacts. XK2 and XK1 share one strip, VSS at the bottom, with k as bare diffusion between the 0.15 um and the 1.0 um gate. The keepers' gates are fed by poly risers beside the strips:
+Each keeper is a strip of 0.42 um diffusion with horizontal gates, contacted at its two ends and crossed by li1 between its contacts. XK2 and XK1 share one strip, VSS at the bottom, with k as bare diffusion between XK2's 1.0 um gate and XK1's 0.15 um gate. The keepers' gates are fed by poly risers beside the strips:
 - Q reaches XK4 through a contact on the j = 5 wire, which carries Q from the output inverter over its first QN gate
 - QN reaches XK3 through a contact on row j = 6, fed by a met1 drop from the QN strap described below
 - Y reaches XK1 through a contact at y = 2.35 um, under the third stage's PMOS
@@ -218,20 +228,62 @@ As before, an li1 strap in the 0.34 um gap between the output inverter and the t
 | CLK | li1 | (6, 4) |
 | Q | li1 | (3, 6) |
 
-The stages' devices are 0.84 um NMOS and 2.16 um PMOS. The output PMOS fingers are 1.5 um, because Q falls one stage later than it rises after the clock edge. On the schematic, CLK to Q at FO4 was 103.6 ps rise and 121.6 ps fall (17.3%) at tt with 2.16 um fingers, and 1.5% at tt and 5.2% at ss with 1.55 um, from scratch runs of `signoff sim ... fo4_dff_tspc_2 --schematic`.
+The stages' devices are 0.84 um NMOS and 2.16 um PMOS. The output PMOS fingers are 1.1 um, because Q falls one stage later than it rises after the clock edge. They were 1.5 um without the keepers. With the keepers and 1.5 um fingers the extracted FO4 skew was 13.3% at tt and 14.6% at ss (Q rising faster), and 1.3, 1.2 and 1.1 um gave 6.5% and 8.9%, 2.6% and 5.6%, and 1.8% and 1.8% (`signoff sim ... fo4_dff_tspc_2` on the drawing of commit 4ace3bc, whose X keeper had its lengths the other way round).
 
-On the extracted cell at commit b44e53a:
+### Keepers
 
-| figure | tt | ss | command |
-|---|---|---|---|
-| CLK to Q, Q rising (ps) | 139.9 | 202.9 | `signoff sim signoff/sky130_bl_sc_t16.toml fo4_dff_tspc_2 --corner tt` (and ss) |
-| CLK to Q, Q falling (ps) | 147.6 | 220.5 | same |
-| FO4 skew | 5.5% | 8.7% | same |
-| clock pause, stored 0, clock held high (ns) | at least 2000 | at least 2000 | `signoff sim signoff/sky130_bl_sc_t16.toml pause_dff_tspc_2 --corner tt` (and ss) |
-| clock pause, stored 1, clock held high (ns) | at least 2000 | 1502.3 | same |
-| clock pause, stored 0, clock held low (ns) | at least 2000 | at least 2000 | same |
-| clock pause, stored 1, clock held low (ns) | at least 2000 | at least 2000 | same |
+Each keeper is sized against the device that writes its node. The sizing deck tests/cases/sizing/dff_tspc_2_keepers.sp runs the schematic once per corner. It first holds each node at half the supply with every gate of the writer's path on and then every gate of the keeper's path on, and gives the ratio of the two currents. In the cell the two paths are never on together outside an edge, so the ratio is a lower bound of the write margin. Then it clocks the flop through 0, 1, 0, 0, 1, 1 and 0 with clock and data ramps of 1.2 ns, the slowest transition of the Liberty grid, and reports the least level of X and Y in the three nanoseconds after each edge where a keeper pulls against them.
 
-The pause bench stores a level with two rising edges, stops the clock in one phase, moves D to the other level, and reports the time until Q crosses half the supply, or the 2 us window where Q holds through it. A stored 1 with the clock held high is lost first, because X floats low behind the off clock pfet and leaks up until N5 discharges Y. The shortest pause at tt and ss is 1502 ns, above the 200 ns of the specification, so no keeper is drawn.
+| figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| X: P1 and P2 against XK1 and XK2 | 3.94 | 5.74 | 2.77 | 4.71 |
+| Y: P4 against XK3 and N6 | 4.73 | 6.50 | 3.34 | 5.47 |
+| QN: P7 against XK4 and N9 | 4.73 | 6.50 | 3.34 | 5.47 |
+| least X while Y evaluates after a captured 0 (share of VDD) | 0.79 | 0.82 | 0.77 | 0.96 |
+| least Y while QN falls after a captured 1 (share of VDD) | 0.77 | 0.78 | 0.81 | 0.97 |
+| Q after each of the seven edges, worst error (share of VDD) | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 
-A clock phase may last at most the shortest pause, so the lowest clock frequency is 1 / (2 x 1502 ns), 333 kHz, at ss and tt. The hot, fast corner (ff, 1.95 V, 100 C) leaks faster than both: a scratch run of the schematic there held the stored 1 with the clock high for only 15.7 ns. That corner is not in the configuration yet and stays pending as `plan:tspc_pause_ff_hot`, so the 333 kHz holds for tt and ss only.
+As the review of the second round expected, every PMOS writer is weakest against its NMOS keeper at ff, -40 C, and the X keeper's 2.77 there is the least margin. The figures come from `sed 's/CORNER/ff/; s/SUPPLY/1.95/; s/TEMP/-40/; s|ROOT|'$PWD'|' tests/cases/sizing/dff_tspc_2_keepers.sp > run.sp; ngspice -b run.sp` (and tt at 1.8 V and 25 C, ss at 1.6 V and 100 C, ff at 1.95 V and 100 C for ff_hot) on the deck of commit 1daa96d and the schematic of commit 3fd3320.
+
+XK1 is short and its foot long. A first sizing had a 1.0 um XK1 on a 0.15 um foot, and X then fell to 52% of the supply at ff while Y evaluated, against 83% in the cell without keepers. A longer XK1 did not help (52% with 2.0 um), because its channel couples Y's fall into X. A 1.0 um foot under a 0.15 um XK1 keeps X at 77% or more at every corner, at the cost of a heavier clock pin (below).
+
+### Clock pause
+
+The pause bench stores a level with two rising edges, stops the clock in one phase, moves D to the other level, and reports the time until Q crosses half the supply, or the 2 us window where Q holds through it.
+
+| case | tt | ss | ff | ff_hot | ff_hot without keepers |
+|---|---|---|---|---|---|
+| stored 0, clock held high (ns) | at least 2000 | at least 2000 | at least 2000 | at least 2000 | 152.9 |
+| stored 1, clock held high (ns) | at least 2000 | at least 2000 | at least 2000 | at least 2000 | 28.6 |
+| stored 0, clock held low (ns) | at least 2000 | at least 2000 | at least 2000 | at least 2000 | at least 2000 |
+| stored 1, clock held low (ns) | at least 2000 | at least 2000 | at least 2000 | at least 2000 | 189.7 |
+
+The figures are from `signoff sim signoff/sky130_bl_sc_t16.toml pause_dff_tspc_2 --corner CORNER` on the build of commit 36c775c, and for the cell without keepers on the build of commit 00f7ac3. Without keepers a stored 1 with the clock held high was lost first, because X floats low behind the off clock PMOS and leaks up until N5 discharges Y. At ff_hot a 2.2 um PMOS leaks about 84 times as much as at ss.
+
+Every case now holds for the whole window at every corner, so the characteriser's own retention run gives 0.25 MHz, the bound of its 2 us window, at each corner, and every Liberty file states 0.250 MHz (set by tt, the first of four equal corners). The cell holds its state for at least 2 us in either clock phase, and a slower clock has not been simulated.
+
+### Cost of the keepers
+
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| CLK to Q at FO4, Q rising (ps) | 139.9 | 190.9 | 202.9 | 276.2 |
+| CLK to Q at FO4, Q falling (ps) | 147.6 | 180.3 | 220.5 | 268.8 |
+| setup, worst of both levels (ps) | 79.1 | 90.8 | 97.7 | 110.8 |
+| hold, worst of both levels (ps) | 38.1 | 45.9 | 53.7 | 67.4 |
+| energy per cycle, D held at 0 (fJ) | 41.8 | 57.9 | 32.9 | 45.5 |
+| energy per cycle, D held at 1 (fJ) | 0.0075 | 0.0000 | 0.0065 | 0.0056 |
+| energy per cycle, D moving every cycle (fJ) | 103.7 | 123.3 | 82.3 | 97.7 |
+| leakage, mean over the eight states (nW) | 1.274 | 1.213 | 6.283 | 6.201 |
+| CLK pin capacitance (fF) | 7.94 | 11.67 | 7.87 | 11.56 |
+| area (um2) | 30.029 | 40.038 | 30.029 | 40.038 |
+
+- CLK to Q is from benches/fo4_dff_tspc_2.sp, as `signoff sim signoff/sky130_bl_sc_t16.toml fo4_dff_tspc_2 --corner tt` (and ss) prints it, on the build of commit b44e53a before and 36c775c after.
+- Setup and hold are the middle entries of the Liberty tables (0.1 ns clock and data ramps), the larger of the two captured levels. Before is the committed Liberty of commit 3f7eaeb, after is `make lib` at commit 22243a5. The characteriser integrates with the gear method since commit 834427a, which moves its delays by at most 0.14%.
+- Energy is drawn from the flop's own supply over eight cycles of a 2 ns clock with the FO4 load, from benches/energy_dff_tspc_2.sp (`signoff sim signoff/sky130_bl_sc_t16.toml energy_dff_tspc_2 --corner tt`, and ss), with the bench of commit 927f46e on the build of commit 3f7eaeb before and 36c775c after. With D held at 1 no node of the flop moves with the clock but k, which sits at X's 0, so the figure is the integration's noise (-0.00006 fJ after). The clock pin's own charge comes from the clock driver and is not in these figures. It is C V^2 = 37.8 fJ per cycle at tt after the change, against 25.7 fJ before.
+- Leakage and pin capacitance are the Liberty figures of the same runs as setup and hold.
+
+The keepers cost a third of the area and 22 to 36% of CLK to Q, and the X keeper's 1.0 um foot adds 47% to the clock pin. The extra CLK to Q comes from the keepers' drains and gates on Y, QN and Q and from the longer wiring of the wider cell. With D held at 0, Y discharges and precharges in every cycle, and so do b, c and now k, so that case costs 38% more.
+
+As a check of the energy bench, its figure with D moving at tt was set beside the Liberty of the same build. The flop's internal energies for Q rising and falling (16.8 and 41.1 fJ at the bench's 31 ps clock ramp and 33.3 fJ, the input capacitance of two inv_4) average 29.0 fJ per cycle, the load takes C V^2 / 2 = 53.9 fJ per cycle, and the Liberty holds no energy for a clock edge that leaves Q where it is, so half the bench's figure with D held at 0 (29.0 fJ) stands in for the precharge of Y after each captured 0. The sum, 111.8 fJ, is 10% under the bench's 123.3 fJ (88.0 against 97.7 fJ at ss), where the load's Miller charge is not in the Liberty input capacitance.
+
+The lowest clock frequency is the Liberty's 0.250 MHz at every corner, the bound of the 2 us retention run. Before the keepers it was set by ff_hot at 18.1 MHz.

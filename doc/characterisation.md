@@ -82,16 +82,18 @@ The minimum pulse widths are searched the same way, with 10 ps clock ramps (the 
 
 char/char.tcl repeats the idea of benches/pause_dff_tspc_2.sp in its own deck: Q stores a level, the clock stops high or low, D moves to the other level, and Q is watched for 2 us. The inputs are 50 ps ramps and Q carries 50 fF, where the bench shapes its inputs through inv_4 stages and loads Q with its FO4 load. Each corner's `lowest_clock_mhz` is 1 / (2 x the shortest pause), or 0.25 MHz where every case holds for the whole window.
 
-A clock phase must not outlast the shortest pause at any corner, so the Liberty file of every corner states the highest of the four figures and names its corner. With the present dff_tspc_2, which has no keepers, that is ff_hot, and every library states 18.147 MHz:
+A clock phase must not outlast the shortest pause at any corner, so the Liberty file of every corner states the highest of the four figures and names its corner. With the keepers of dff_tspc_2 every case holds for the whole window at every corner, so each corner gives 0.25 MHz, and every library states 0.250 MHz, set by tt as the first of four equal corners. The comment says that each corner's figure is 1 / (2 x the longest clock pause through which every stored state held), which is the shortest pause where Q flips and the window where it does not.
 
-| corner | shortest pause (ns) | other cases lost (ns) | lowest_clock_mhz | bench (ns) |
+| corner | shortest pause (ns) | least margin of Q toward its level (V) | lowest_clock_mhz | bench (ns) |
 |---|---|---|---|---|
-| tt | at least 2000 | none | 0.25 | at least 2000 |
-| ss | 1476.5 (stored 1, clock high) | none | 0.339 | 1502.3 |
-| ff | at least 2000 | none | 0.25 | at least 2000 |
-| ff_hot | 27.6 (stored 1, clock high) | 150.3 (stored 0, clock high), 186.3 (stored 1, clock low) | 18.147 | 28.6 |
+| tt | at least 2000 | 0.885 (stored 0, clock high) | 0.25 | at least 2000 |
+| ss | at least 2000 | 0.787 (stored 0, clock high) | 0.25 | at least 2000 |
+| ff | at least 2000 | 0.957 (stored 0, clock high) | 0.25 | at least 2000 |
+| ff_hot | at least 2000 | 0.932 (stored 0, clock high) | 0.25 | at least 2000 |
 
-The first three columns come from `make -j4 lib` at commit 06d43af, and the bench column from `signoff sim signoff/sky130_bl_sc_t16.toml pause_dff_tspc_2 --corner CORNER` at commit 34b3f34. The bench ranks the cases in the same order at ff_hot (28.6, 152.9 and 189.7 ns) and comes out 3.6% longer than our deck for the first. At ff_hot the stored 1 is lost far short of the 200 ns that the clock-pause row of the configuration asks for, because the off clock PMOS leaks X up about 84 times faster than at ss. Keepers on the storage nodes are expected to move these figures, and the writer will then take the new worst corner with no change.
+The first three columns come from `make -j8 lib` at commit 22243a5, and the bench column from `signoff sim signoff/sky130_bl_sc_t16.toml pause_dff_tspc_2 --corner CORNER` on the build of commit 36c775c. The margin is Q's least distance from half the supply over the window, on the stored side, and half the supply is 0.9, 0.8, 0.975 and 0.975 V, so Q stays within 45 mV of its rail.
+
+Before the keepers, the same runs (`make -j4 lib` at commit 06d43af) lost a stored 1 with the clock high after 27.6 ns at ff_hot, a stored 0 with the clock high after 150.3 ns and a stored 1 with the clock low after 186.3 ns, and every library stated 18.147 MHz. The bench gave 28.6, 152.9 and 189.7 ns there, in the same order and 3.6% longer than our deck for the first. At ss the cell without keepers lost a stored 1 with the clock high after 1476.5 ns (1502.3 ns on the bench).
 
 ### Run time
 
@@ -111,12 +113,13 @@ signoff's arcs check simulates our delays, transitions, setup and hold again at 
 | dff_tspc_2 min_pulse_width_high, ss | 120.6 ps | fails at 0.6 x (72.4 ps), captures at 0.75 x (90.5 ps) |
 | dff_tspc_2 min_pulse_width_low, tt | 39.8 ps | fails at 0.75 x (29.8 ps), captures at 1.25 x (49.7 ps) |
 | dff_tspc_2 min_pulse_width_low, ss | 49.3 ps | fails at 0.75 x (37.0 ps), captures at 1.25 x (61.6 ps) |
-| dff_tspc_2 lowest clock frequency, ss | 0.339 MHz (1476.5 ns) | 1502.3 ns from benches/pause_dff_tspc_2.sp, 1.7% longer |
+| dff_tspc_2 lowest clock frequency, ss | 0.339 MHz (1476.5 ns), before the keepers | 1502.3 ns from benches/pause_dff_tspc_2.sp, 1.7% longer |
+| dff_tspc_2 lowest clock frequency, ff_hot | 18.147 MHz (27.6 ns) before the keepers, 0.250 MHz (the 2 us window) after | 28.6 ns before, 3.6% longer, and the whole window after, from benches/pause_dff_tspc_2.sp |
 | inv_4 energy per output cycle at FO4, tt | 0.251 pJ | 0.222 pJ from tests/cases/template/rail_current.sp on the schematic |
 | inv_4 internal energy of a rising output, tt | 0.047 pJ at 0.05 ns and 0.05 pF | about 0.044 pJ by hand |
 | inv_4 FO4 delay, tt | 61.4 ps rise, 60.8 ps fall | 57.1 and 55.0 ps from benches/fo4_inv_4.sp |
 
-- The pulse widths in the table were searched with 25 ps clock ramps. The 10 ps ramps of the present search give 77.2 and 33.2 ps (high and low) at tt, 120.6 and 43.4 ps at ss, 54.5 and 28.4 ps at ff and 64.6 and 27.4 ps at ff_hot, and tests/cases/char/mpw_check.sp has not been run on these figures.
+- The pulse widths in the table were searched with 25 ps clock ramps on the cell without keepers. With the keepers and the 10 ps ramps of the present search (`make -j8 lib` at commit 22243a5) the Liberty gives 107.6 and 56.9 ps (high and low) at tt, 164.6 and 72.3 ps at ss, 78.6 and 50.1 ps at ff and 86.8 and 51.1 ps at ff_hot. tests/cases/char/mpw_check.sp on that build found, at every corner, that the high pulse fails at 0.5 and captures at 0.6 times the Liberty value, and the low pulse fails at 0.75 and captures at 1.25 times it. The low figure is bracketed as before. The high figure is now on the safe side by 1.67 to 2 times, so the check deck would not tell it from a value twice the real one. The deck's 25 ps edges and its single read of Q, against char's 10 ps ramps and its settling window, account for part of the gap, and the rest is not explained.
 - The pulse widths come from tests/cases/char/mpw_check.sp, a deck of its own that stores 0, raises D and applies one clock pulse of a fraction of the Liberty value, run on the extracted cell as its comments state. The low pulse fails at 0.75 and captures at 1.25 times the Liberty value. The high pulse already captures at 0.75 times it, because char's search also asks that Q stays at its new level for 3 ns after a window of twice CLK to Q, where the check deck only reads Q at 7.9 ns. The Liberty figure is on the safe side by less than 1.7 times, and a value half or twice the real one, or high and low exchanged, would show.
 - The energy per cycle is the Liberty rise and fall energies of inv_4, interpolated at 0.05 ns and 66.5 fF (four inv_4 inputs of 16.6 fF), plus the load's C V^2 of 0.215 pJ. The rail-current deck drew 0.222 pJ per cycle on the schematic, which has no wiring capacitance, and the 13% between them is about what the extracted wiring adds. This sum checks the units and the load term, and the hand figure below checks the internal energy itself.
 - The hand figure for a rising output is the charge of inv_4's own output node: about 0.9 fF of NMOS and 2.4 fF of PMOS drain junction from the extracted areas and perimeters at roughly 1 fF/um2 and 0.1 fF/um, 1.5 fF of wiring and about 6 fF of gate-to-drain overlap counted twice for the Miller swing, 10.8 fF in all, or 0.035 pJ at 1.8 V, plus short-circuit current of the order of 0.01 pJ. The Liberty value is positive on the rising edge and negative on the falling one, as expected for this cell, so exchanged edges would show.
