@@ -158,6 +158,36 @@ proc structure::taps {} {
     finish
 }
 
+# NFET WITH HORIZONTAL GATES
+# The X keeper strip of dff_tspc_2 on its own: a 1.0 um gate above the
+# source and a 0.15 um gate under the drain, with bare diffusion between
+# them. Each gate is contacted on its own side of the strip, so that neither
+# poly pad comes near the other gate.
+proc structure::nfet_horizontal {} {
+    begin pcell_nfet_horizontal
+    set fet [pcell::fet -type nfet_01v8 -w 0.42 -l {1.0 0.15} -fingers 2 -contacts {1 0 1} -x 0 -y 0 -orient h]
+    lassign [dict get $fet li] x1 x2
+    set source [lindex [dict get $fet columns] 0]
+    set drain [lindex [dict get $fet columns] end]
+    lassign [dict get $fet gates] long short
+    port S [list $x1 [expr {$source - 0.085}] $x2 [expr {$source + 0.085}]]
+    port D [list $x1 [expr {$drain - 0.085}] $x2 [expr {$drain + 0.085}]]
+
+    # Gates
+    set pad [pcell::polycon -x -0.58 -y $long]
+    pcell::paint poly -0.50 [expr {$long - 0.075}] 0 [expr {$long + 0.075}]
+    port G1 $pad -class input
+    set pad [pcell::polycon -x 1.00 -y $short]
+    pcell::paint poly 0.42 [expr {$short - 0.075}] 0.90 [expr {$short + 0.075}]
+    port G2 $pad -class input
+
+    # Body tap
+    set tap [pcell::ptap -x -0.30 -y -1.00 -w 1.00]
+    lassign [dict get $tap li] x1 y1 x2 y2
+    port B [list [expr {$x1 + 0.08}] $y1 [expr {$x2 - 0.08}] $y2] -use ground
+    finish
+}
+
 # VIA STACKS
 # Kelvin structure. A force current enters at F, runs down the stack into
 # its landing and leaves through the left nfet to GND. The right nfet
@@ -214,6 +244,7 @@ proc structure::via {name from to} {
 
 structure::nfet_guarded
 structure::pfet_4f
+structure::nfet_horizontal
 structure::taps
 structure::via pcell_via_li1_met1 li1 met1
 structure::via pcell_via_met1_met2 met1 met2
