@@ -14,6 +14,7 @@ xli1_met2 f3 s3 en 0 pcell_via_li1_met2
 i3 0 f3 dc 100u
 
 .control
+set num_threads=1
 op
 let li1_met1_ohm = (v(f1) - v(s1)) / 100u
 let met1_met2_ohm = (v(f2) - v(s2)) / 100u
