@@ -107,9 +107,9 @@ Design review
        binding rows hold the saturation current of each test device and the
        resistance of each via stack.
      - The signoff run of ``pcell.toml`` in CI, which ends in SIGNOFF PASS
-       with five binding rows (nfet and pfet saturation current, and the
-       resistance of the li1-met1, met1-met2 and li1-met2 stacks) at tt, ss
-       and ff.
+       with six binding rows (saturation current of the nfet, the nfet with
+       horizontal gates and the pfet, and the resistance of the li1-met1,
+       met1-met2 and li1-met2 stacks) at tt, ss and ff.
    * - L2
      - The output of ``pulsegen_2`` reads 0 in every settled state, so
        P = CLK fails the logic check and P = 0 fails as an output that never

@@ -210,6 +210,8 @@ Each keeper is a strip of 0.42 um diffusion with horizontal gates, contacted at 
 
 The Y contact has little room to move. Its cut must keep 0.19 um from XK1's diffusion and 0.235 um from the PMOS diffusion, which leaves 0.025 um.
 
+A strip like that of XK2 and XK1, 0.42 um wide with gates of 1.0 and 0.15 um, is drawn alone as the PCell test structure pcell_nfet_horizontal. signoff/pcell.toml holds its saturation current to a window set from the schematic (row nfet_horizontal_idsat).
+
 As before, an li1 strap in the 0.34 um gap between the output inverter and the third stage joins the output inverter's gate contact to the third stage's PMOS end column on QN. A met1 strap on track row j = 3 joins that li1 strap, the third stage's NMOS end column, the top of XK4 at the left edge and the met1 drop to XK3's contact. c runs to the bottom of XK4 on met1 along track row j = 2, and b passes under N5's Y column, whose contact is cut short, to the bottom of XK3. X reaches the top of XK1 on the j = 5 wire, and Y crosses XK1 on the j = 4 wire to the top of XK3. The two CLK gates are joined by the poly bar above the PMOS row.
 
 | pin | layer | landing (column, row) |
