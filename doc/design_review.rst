@@ -6,14 +6,15 @@ worked through on a concrete case before the plan was changed. We keep this
 table as our own record of each finding, the fix we took and the test or run
 that covers it. A row is updated as its finding is closed.
 
-Three parts exist so far: the row template with ``tap_1`` and ``inv_4``, the
-PCell layer, and the central cells of the first release (the four prefix
-cells and ``dff_tspc_2``). For these seven cells, ``drc``, ``abutment``,
-``lvs``, ``pex``, ``lef``, ``original`` and ``rebuilt`` pass in
-``signoff run signoff/sky130_bl_sc_t16.toml``. Where the covering test is not
-built yet, the table gives the key of its row in ``signoff/pending``. Keys of
-the form ``sky130_bl_sc_t16:CHECK`` name a signoff check, and ``plan:`` keys
-are our own.
+The first release's cells exist: the row template cells, the four prefix
+cells and ``dff_tspc_2``, with the PCell layer under them. For these sixteen
+cells ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``, ``original``,
+``logic``, ``liberty``, ``arcs`` and ``rebuilt`` pass in
+``signoff run signoff/sky130_bl_sc_t16.toml`` at all four corners of the
+limits file. Where the covering test is not built yet, the table gives the
+key of its row in ``signoff/pending``. Keys of the form
+``sky130_bl_sc_t16:CHECK`` name a signoff check, and ``plan:`` keys are our
+own.
 
 Design review
 -------------
@@ -151,11 +152,11 @@ Design review
        keepers are added if the bench misses. Case S2 adds a corner.
      - The spec row ``dff_tspc_2_clock_pause`` of
        ``benches/pause_dff_tspc_2.sp``, which stores each level, stops the
-       clock in each phase and moves D to the other level. On the extracted
-       cell at commit b44e53a it met the row with 1502 ns at ss (a stored 1
-       with the clock held high) and at least 2000 ns, the bench's window,
-       at tt. No keeper is needed at tt and ss. The ff, 100 C corner of case
-       S2 is pending as ``plan:tspc_pause_ff_hot``.
+       clock in each phase and moves D to the other level, at tt, ss, ff and
+       ff_hot. The cell without keepers held 1502 ns at ss and 28.6 ns at
+       ff_hot. With the keepers of R3 every case holds for the bench's whole
+       window of 2000 ns at all four corners (``signoff run
+       signoff/sky130_bl_sc_t16.toml`` on the build of commit 22243a5).
    * - L5
      - ORFS adds a tie cell only for a constant net, and inverters and
        buffers only where repair or the clock tree pick them. The ``routed``
@@ -238,16 +239,103 @@ the part must follow.
        and the ``arcs`` check passes on every one of them.
    * - S2
      - No corner tests the dynamic flop where leakage is worst. The ss corner
-       is hot but slow and the ff corner is cold, so the clock-pause bench
-       can pass while ``dff_tspc_2`` loses its charge fastest at fast
-       process and high temperature. The case holds on a schematic run of
-       ``tests/cases/review/retention_leak.sp`` at commit 3911273 (a stored 1 on the gate of a
-       unit inverter, discharged by an off 0.84 um nfet): over the first
-       1 us the node drooped 18.2 mV at ff, 100 C, 1.95 V against 1.37 mV at
-       ss, 100 C, 1.6 V, 0.64 mV at tt, 25 C and 0.62 mV at ff, -40 C, so
-       the hot fast die leaks about 13 times faster than the hot slow one.
+       is hot but slow and the ff corner is cold, so the clock-pause bench can
+       pass while ``dff_tspc_2`` loses its charge fastest at fast process and
+       high temperature. The case holds on a schematic run of
+       ``tests/cases/review/retention_leak.sp`` at commit 3911273 (a stored 1
+       on the gate of a unit inverter, discharged by an off 0.84 um nfet): over
+       the first 1 us the node drooped 18.2 mV at ff, 100 C, 1.95 V against
+       1.37 mV at ss, 100 C, 1.6 V, 0.64 mV at tt, 25 C and 0.62 mV at ff, -40
+       C, so the hot fast die leaks about 13 times faster than the hot slow
+       one.
      - high
      - The TSPC clock-pause bench also runs at ff, 100 C and 1.95 V as a
        binding row. The published lowest clock frequency and the keeper
        decision take the worst result over all corners.
-     - Pending ``plan:tspc_pause_ff_hot``.
+     - The spec row ``dff_tspc_2_clock_pause`` binds at ff_hot as at the other
+       three corners, and the extracted cell without keepers missed it there
+       with 28.6 ns (a stored 1, the clock held high). With the keepers it
+       holds 2000 ns, the bench's window, at every corner (``signoff run
+       signoff/sky130_bl_sc_t16.toml`` on the build of commit 22243a5). Every
+       Liberty file states the highest of the four corners' lowest clock
+       frequencies and names its corner.
+
+Review of the second round of changes
+-------------------------------------
+
+The second round changed the stack order of the prefix cells, added keepers
+to ``dff_tspc_2``, added the ff and ff_hot corners, asked for hold repair at
+every corner and added the pulse-margin rows. One reviewer worked each case
+through with short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff the NMOS loses 16% of its drive between -40 C and 100 C while
+       the PMOS gains 2%, which moves the P/N balance by 22% against the
+       window of 1.21 that a 10% limit leaves. No PMOS width of a schematic
+       FO4 inverter came under 11.5% at both ff corners.
+     - high
+     - The FO4 rows bind at tt and ss, with the specification's reason, and
+       the balance note reports ff and ff_hot as well.
+     - The locked FO4 rows, which the ``spec`` check runs at tt and ss only,
+       and the FO4 balance note, which ``make study`` writes from the same
+       benches at all four corners (the note written at commit 22243a5). The
+       inverters there reach 18.5 to 19.7% at ff, not binding.
+   * - R2
+     - With the parallel pair of the AOI21 at its output, GU's fall must
+       also discharge the pair's inner node, 81 ps against 37 ps on a
+       schematic x1 at tt, and it pays only when GL arrives 19 to 41 ps after
+       GU.
+     - high
+     - Arrival order applies inside the two-device series stacks only, with
+       the lower operand's device next to the output, and GU stays next to
+       the output.
+     - Not drawn yet: pending ``plan:prefix_stack_order``.
+   * - R3
+     - A keeper sized at ss can stop the flop writing at ff. The writer of X,
+       two 2.16 um PMOS in series, beat a 1 um by 1 um NMOS keeper by 1.65
+       times at ss and by only 1.05 times at ff, -40 C.
+     - medium
+     - Each keeper is sized against its writer at every corner with the
+       slowest input ramp of the Liberty grid (1.2 ns), and its margin is
+       stated.
+     - The keeper table of ``dff_tspc_2`` in the cells note, from
+       ``tests/cases/sizing/dff_tspc_2_keepers.sp`` at every corner. Each
+       writer beats its keeper by at least 2.77 times at ff, -40 C (the X
+       keeper), and the schematic captures both levels at 1.2 ns clock and data
+       ramps at every corner. The ``logic`` and ``arcs`` checks pass on the
+       extracted cell at all four corners (``signoff run
+       signoff/sky130_bl_sc_t16.toml`` on the build of commit 22243a5).
+   * - R4
+     - With the margin row at every corner, a narrowed pulse that failed only
+       at ff would still satisfy the fault's target, and a delay-chain pulse
+       is about 1.9 times wider at ss than at ff.
+     - medium
+     - The locked row ``plat_2_pulse_margin_ss`` binds at ss alone and is the
+       fault's target, and the mismatch samples run at ss and at ff.
+     - Not built yet: pending ``sky130_bl_sc_t16:spec:plat_2_pulse_margin_ss``
+       and ``plan:fault:pulse_narrow``, which wait for ``pulsegen_2`` and
+       ``plat_2``.
+   * - R5
+     - A 2.2 um PMOS leaks 2.03 nA at ss, 100 C and 170.6 nA at ff, 100 C,
+       about 84 times as much, which matches the ratio of the retention
+       times on the schematic (1502 against 15.7 ns).
+     - low
+     - Keepers on X, Y and QN, expected by the plan.
+     - The ``dff_tspc_2_clock_pause`` row at ff_hot. Without keepers the
+       extracted cell lost a stored 1 after 28.6 ns there (clock high), a
+       stored 0 after 152.9 ns (clock high) and a stored 1 after 189.7 ns
+       (clock low), from ``signoff sim signoff/sky130_bl_sc_t16.toml
+       pause_dff_tspc_2 --corner ff_hot`` on the build of commit 00f7ac3. The
+       three keepers hold each node, and every case lasts the 2000 ns window
+       (``signoff run signoff/sky130_bl_sc_t16.toml`` on the build of commit
+       22243a5).
+
