@@ -1,4 +1,4 @@
-<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at 22243a5 with uncommitted changes -->
+<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at 4053bfe -->
 
 # Logical effort
 
