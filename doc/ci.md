@@ -21,3 +21,5 @@ The package step took a few seconds because Debian's lists were already cached o
 Later runs add the 8-bit block (`make block`, the OpenROAD flow with one job), the `routed` check, the three abutment configurations and the routed netlist's simulation over all 65536 vectors. A whole run of `bash .ci/run` on a clean clone of commit 13aa481, with an empty HOME on the same 8-core machine, took 395 s, of which `make check` took 390 s. Its stages were not timed one by one, and no run was made on fewer cores.
 
 The study (`make study`: nine logical-effort sweeps at tt and twenty FO4 bench runs, with the two notes they write) joined `make check` at commit 477c158. A whole run of `bash .ci/run` on a clean clone of commit bf4523e, with an empty HOME on the same 8-core machine, took 533 s, of which `make check` took 528 s. It printed 665 passed for the unit tests and rewrote doc/logical_effort.md and doc/balance.md identical to the committed copies but for the commit named on their first line. Its stages were not timed one by one, and no run was made on fewer cores.
+
+The four corners, the keepers of dff_tspc_2 and the energy bench joined `make check` at commit b2453bb. Characterisation now makes 64 ngspice runs (16 cells at four corners), the block loads all four Liberty files for repair, and signoff's logic and arcs checks run at every corner. A whole run of `bash .ci/run` on a clean clone of that commit, with an empty HOME and a copy of shared/ beside it on the same 8-core machine, took 860 s, of which `make check` took 855 s. It printed 725 passed for the unit tests, SIGNOFF OPEN for the cell configuration with only spec open, SIGNOFF PASS for pcell, the three abutment configurations passing, and 65,536 vectors with 0 mismatches for the routed netlist, and it rewrote the two study notes identical to the committed copies but for the commit named on their first line. Its stages were not timed one by one, and no run was made on fewer cores. At about three times the 8-core time, a 2-core machine should take about 43 minutes, inside the 60-minute budget but with less margin than before.
