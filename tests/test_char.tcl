@@ -609,3 +609,48 @@ passes "char fill cell gets a result without logic" {
 }
 
 file delete -force $chartest::scratch
+
+# FLIP-FLOP STARTING STATE
+# Each run of dff_tspc_2 starts its floating nodes at the levels the pins
+# give, b at 0 where X is low so that the keeper on Y meets its worst case.
+
+proc chartest::state {levels} {
+    set cell [cells::lookup sky130_bl_sc_t16__dff_tspc_2]
+    set result {}
+    foreach line [deck::state $cell $levels 1.8] {
+        if {[regexp {^alterparam ic_(\w+)=(\S+)$} $line -> node value]} {
+            dict set result $node $value
+        }
+    }
+    return $result
+}
+
+proc chartest::expect_state {levels expected} {
+    set state [chartest::state $levels]
+    foreach node {x y qn b} {
+        if {![dict exists $state $node]} {
+            error "no starting level for $node"
+        }
+        expect_near "$node at $levels" [dict get $state $node] [dict get $expected $node]
+    }
+}
+
+passes "flip-flop state with the clock low and D high" {
+    chartest::expect_state {D 1 CLK 0 Q 0} {x 0 y 1.8 qn 1.8 b 0}
+}
+
+passes "flip-flop state with the clock low and D low" {
+    chartest::expect_state {D 0 CLK 0 Q 1} {x 1.8 y 1.8 qn 0 b 1.8}
+}
+
+passes "flip-flop state with the clock high and a 0 stored" {
+    chartest::expect_state {D 0 CLK 1 Q 0} {x 1.8 y 0 qn 1.8 b 0}
+}
+
+passes "flip-flop state with the clock high and a 1 stored" {
+    chartest::expect_state {D 1 CLK 1 Q 1} {x 0 y 1.8 qn 0 b 0}
+}
+
+refuses "flip-flop state without the level of D" {*D*} {
+    chartest::state {CLK 0 Q 0}
+}

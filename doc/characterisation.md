@@ -62,7 +62,7 @@ A falling output can show negative energy with fast inputs, because the gate cha
 
 Each input is ramped up and down in 0.1 ns with the side and held levels of its first arc and 50 fF on the outputs, so its output switches and the Miller charge counts. The charge delivered by the input source from time 0 to the window's end, over VDD, is the rise or fall capacitance, and `capacitance` is their mean. The D and CLK ramps of dff_tspc_2 keep Q still: D moves with the clock low, and the clock with D at the stored level.
 
-Combinational leakage is the supply current at the operating point of every input state. The flip-flop's floating nodes have no operating point of their own, so each run sets them through `.ic` to the levels that the cell table gives for the state of D, CLK and Q, and leakage is the supply current at time 0 of a short run. An average of the supply current over the nanoseconds after a clock edge would not do on this cell, because node c between N8 and N9 is still charging in subthreshold there and gave up to 80 nA at tt.
+Combinational leakage is the supply current at the operating point of every input state. The flip-flop's floating nodes have no operating point of their own, so each run sets them through `.ic` to the levels that the cell table gives for the state of D, CLK and Q, and leakage is the supply current at time 0 of a short run. The table also sets b, the node between N5 and N6, which floats while the clock is low and X is low. It starts at 0 there, the level a high phase leaves it at, because the keeper on Y then pulls Y towards it when the clock rises. Left to the operating point, b sat near Y less a threshold, and CLK to Q rising at ff_hot, 0.5 ns and 25 fF came out 177.2 ps against the 189.4 ps of signoff's arcs check, which reaches the state through a sequence of clock edges. With b at 0 it is 189.5 ps. An average of the supply current over the nanoseconds after a clock edge would not do on this cell, because node c between N8 and N9 is still charging in subthreshold there and gave up to 80 nA at tt.
 
 | state | x | y | qn |
 |---|---|---|---|
