@@ -41,11 +41,21 @@ proc spectest::models {} {
     return [list [file join $cases verilog $aoi.v] [file join $cases verilog $dff.v]]
 }
 
-# The flip-flop's results at the other corners, for its lowest clock frequency
+# The flip-flop's result at DFF_PATH moved to each other corner, with the
+# same lowest clock frequency, as the Liberty writer needs every corner's
 proc spectest::retention {dff_path} {
-    variable cases
-    variable dff
-    return [list $dff_path {*}[lmap corner {ss ff ff_hot} {file join $cases retention $corner $dff.tcl}]]
+    set folder [folder]
+    set result [join [lrange [split [text $dff_path] \n] 1 end] \n]
+    set paths [list $dff_path]
+    foreach corner {ss ff ff_hot} {
+        set conditions [dict get $liberty::corners $corner]
+        dict set result corner $corner
+        dict set result vdd [dict get $conditions voltage]
+        dict set result temp [dict get $conditions temperature]
+        file mkdir [file join $folder $corner]
+        lappend paths [save [file join $folder $corner [file tail $dff_path]] "# Test variant\n$result\n"]
+    }
+    return $paths
 }
 
 # Liberty of the made-up cells, from the result files changed by SCRIPT,
