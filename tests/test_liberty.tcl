@@ -296,14 +296,18 @@ passes "liberty accepts a negative energy" {
 
 # TABLES
 
+# Library of the made-up AOI with one entry of its second arc's TABLE set
+proc libtest::with_entry {table row column value} {
+    set folder [folder]
+    return [build [list [variant $folder $libtest::aoi [list libtest::set_entry result 1 $table $row $column $value]]]]
+}
+
 foreach {table row column value} {
     rise_transition 3 4 -0.00001
     fall_transition 0 6 -0.00001
 } {
-    refuses "liberty $table of -0.00001" "*$table is -0.00001, below 0" [list apply {{table row column value} {
-        set folder [libtest::folder]
-        libtest::build [list [libtest::variant $folder $libtest::aoi [list libtest::set_entry result 1 $table $row $column $value]]]
-    }} $table $row $column $value]
+    refuses "liberty $table of -0.00001" "*$table is -0.00001, below 0" \
+        [list libtest::with_entry $table $row $column $value]
 }
 
 # The made-up grid starts at 0.01 ns and ends at 1.5 ns, so the ramps start
@@ -314,10 +318,7 @@ foreach {table row column value} {
     cell_fall 0 3 -0.0051
 } {
     refuses "liberty $table of $value at row $row" "*$table is $value at an input transition of *, not after the start of the ramp" \
-        [list apply {{table row column value} {
-            set folder [libtest::folder]
-            libtest::build [list [libtest::variant $folder $libtest::aoi [list libtest::set_entry result 1 $table $row $column $value]]]
-        }} $table $row $column $value]
+        [list libtest::with_entry $table $row $column $value]
 }
 
 foreach {table row column value} {
@@ -326,8 +327,7 @@ foreach {table row column value} {
     cell_fall 6 0 -0.00001
 } {
     passes "liberty $table of $value at row $row" [list apply {{table row column value} {
-        set folder [libtest::folder]
-        set path [libtest::build [list [libtest::variant $folder $libtest::aoi [list libtest::set_entry result 1 $table $row $column $value]]]]
+        set path [libtest::with_entry $table $row $column $value]
         set library [libread::read $path]
         set timing [lindex [libread::groups [libread::named [libread::named $library cell $libtest::aoi] pin Y] timing] 1]
         set read [libread::table $library [lindex [libread::groups $timing $table] 0] $table]
