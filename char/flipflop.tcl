@@ -12,7 +12,10 @@ namespace eval flipflop {
     # With 25 ps ramps the narrowest pulse they form (26 ps) already captured
     # a 0 at ff_hot, so that search could not be bracketed.
     variable pulse_slew 1e-11
-    variable high_flat 1e-09                ;# high phase around the low pulse
+    variable pushout 0.1                    ;# CLK to Q may grow by this share over a wide pulse
+    variable pulse_settle 4e-09             ;# run after the capturing edge
+    variable high_flat 1e-09                ;# high phase of the storing cycle
+    variable low_flat 1e-09                 ;# low phase before a high pulse
     variable pause 2e-06                    ;# retention window after the clock stops
 
     # The four searches: stored level of Q, D before and after its edge, and
@@ -31,6 +34,17 @@ proc deck::flipflop {name corner_name corner netlist models cell} {
     set vdd [dict get $corner vdd]
     set nodes [dict keys [dict get $cell storage]]
     set lines [deck::preamble $name $corner_name $corner $netlist $models $cell]
+
+    # A second source in series under the clock forms the storing cycle of
+    # the pulse searches and rests at 0 V otherwise
+    set clock [dict get $cell clock]
+    set at [lsearch -glob $lines "[deck::source $clock] [deck::node $clock] 0 *"]
+    if {$at < 0} {
+        error "the deck has no source on $clock"
+    }
+    lset lines $at [string map [list " 0 PULSE" " [deck::node $clock]_store PULSE"] [lindex $lines $at]]
+    set lines [linsert $lines $at+1 "vstore [deck::node $clock]_store 0 PULSE(0 0 0 1 1 1 4)"]
+
     set lines [linsert $lines 4 \
         ".param [join [lmap node $nodes {string cat ic_$node=0}]]" \
         ".ic [join [lmap node $nodes {string cat "v(xdut.$node)=\{ic_$node\}"}]]"]
@@ -165,44 +179,90 @@ proc deck::constraint_search {cell search entry vdd} {
     return $lines
 }
 
-# The clock pulse is searched with ramps of pulse_slew. A high
-# pulse captures the other level of D; a low pulse first stores the current
-# level, lets D move during the high phase and captures it on the next edge.
+# One run of a pulse search at width offset, from the vectors clock_mid and
+# tstop that SOURCES sets. Q must cross half the supply for the last time
+# within the push-out of the first run's CLK to Q, the widest pulse's, and
+# end near its new rail. The last crossing is measured only where Q ends past
+# half the supply, so the measure always finds one.
+proc deck::pulse_probe {cell search target first vdd sources} {
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set out [deck::node $output]
+    set half [deck::number [expr {$vdd / 2}]]
+    set edge [expr {$target ? "rise" : "fall"}]
+    set past [expr {$target ? "gt $half" : "lt $half"}]
+    set near [expr {$target ? "gt [deck::number [expr {(1 - $flipflop::capture_share) * $vdd}]]"
+        : "lt [deck::number [expr {$flipflop::capture_share * $vdd}]]"}]
+    set lines $sources
+    lappend lines "tran \$&tmax \$&tstop 0 \$&tmax" \
+        "let tlast = tstop - 1e-13" \
+        "meas tran qend find v($out) at=\$&tlast" \
+        "let delay = -1" \
+        "if qend $past" \
+        "meas tran tq when v($out)=$half $edge=last" \
+        "let delay = tq - clock_mid" \
+        "end"
+    if {$first} {
+        lappend lines "let reference = delay"
+    }
+    lappend lines \
+        "echo CHAR pulse $search \$&k \$&offset \$&delay \$&qend" \
+        "if (delay gt 0) & (delay le [expr {1 + $flipflop::pushout}] * reference) & (qend $near)" \
+        "let pass = offset" \
+        "else" \
+        "let fail = offset" \
+        "end" \
+        "let k = k + 1" \
+        "destroy all"
+    return $lines
+}
+
+# A full clock cycle stores the old level from the state that .ic sets,
+# which agrees with it, so every node is where a clock edge left it. A high
+# pulse follows a low phase in which D moves. For a low pulse D moves during
+# the storing high phase, and the rising edge that ends the pulse captures.
 proc deck::pulse_search {cell phase stored vdd} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set output [lindex [dict keys [dict get $cell outputs]] 0]
     set target [expr {1 - $stored}]
     set search mpw_${phase}_$stored
-    set slew [deck::number $flipflop::pulse_slew]
+    set slew $flipflop::pulse_slew
     set start $deck::start
+    set high_end [expr {$start + 2 * $slew + $flipflop::high_flat}]
     if {$phase eq "high"} {
+        set data_start [expr {$high_end + $flipflop::low_flat / 2}]
+        set rise [deck::number [expr {$high_end + $flipflop::low_flat}]]
         set sources [list \
-            "let clock_mid = $start + cslew / 2" \
-            "let tstop = clock_mid + $flipflop::widest + 2 * window" \
-            "let flat = offset - cslew" \
-            "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd $start \$&cslew \$&cslew \$&flat 1 \]"]
-        set lines [list [deck::hold $data $target $vdd]]
+            "let flat = offset - $slew" \
+            "let clock_mid = $rise + [deck::number [expr {$slew / 2}]]" \
+            "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd $rise [deck::number $slew] [deck::number $slew] \$&flat 1 \]"]
     } else {
-        set data_start [deck::number [expr {$start + 3e-10}]]
+        set data_start [expr {$start + $slew + $flipflop::high_flat / 2}]
         set sources [list \
-            "let period = offset + cslew + $flipflop::high_flat" \
-            "let clock_mid = $start + period + cslew / 2" \
-            "let tstop = clock_mid + window + $flipflop::settle" \
-            "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd $start \$&cslew \$&cslew $flipflop::high_flat \$&period \]"]
-        set lines [list "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {$target * $vdd}] $data_start $slew $slew 1 2 \]"]
+            "let rise = [deck::number [expr {$start + $slew + $flipflop::high_flat}]] + offset" \
+            "let clock_mid = rise + [deck::number [expr {$slew / 2}]]" \
+            "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd \$&rise [deck::number $slew] [deck::number $slew] 1 2 \]"]
     }
-    set initial [dict create $data [expr {$phase eq "high" ? $target : $stored}] $clock 0 $output $stored]
-    set lines [linsert $lines 0 "" "* CLOCK PULSE $phase, Q captures $target" \
-        {*}[deck::state $cell $initial $vdd] \
+    lappend sources "let tstop = clock_mid + [deck::number $flipflop::pulse_settle]"
+
+    set lines [list "" "* CLOCK PULSE $phase, Q captures $target" \
+        {*}[deck::state $cell [dict create $data $stored $clock 0 $output $stored] $vdd] \
         "alter [deck::load $output] [deck::number [expr {$grid::constraint_load * 1e-12}]]" \
         "let load = [deck::number [expr {$grid::constraint_load * 1e-12}]]" \
-        "let cslew = $slew" "let slew = cslew" {*}[deck::step_limit]]
-    # one search, keyed as clock and data transition 0
-    lappend lines "foreach ci 0" "foreach dj 0" \
-        {*}[deck::search $cell $search $target $vdd $sources \
-            [expr {$flipflop::pulse_slew + 1e-12}] $flipflop::widest] \
-        "end" "end"
+        "let slew = [deck::number $slew]" {*}[deck::step_limit] \
+        "alter @vstore\[pulse\] = \[ 0 $vdd [deck::number $start] [deck::number $slew] [deck::number $slew] [deck::number $flipflop::high_flat] 1 \]" \
+        "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {$target * $vdd}] [deck::number $data_start] [deck::number $slew] [deck::number $slew] 1 2 \]" \
+        "let pass = [deck::number $flipflop::widest]" \
+        "let fail = [deck::number [expr {$slew + 1e-12}]]" \
+        "let k = 0" "let reference = 0" "let offset = pass"]
+    lappend lines {*}[deck::pulse_probe $cell $search $target 1 $vdd $sources] \
+        "let offset = fail" \
+        {*}[deck::pulse_probe $cell $search $target 0 $vdd $sources] \
+        "repeat $flipflop::steps" \
+        "let offset = (pass + fail) / 2" \
+        {*}[deck::pulse_probe $cell $search $target 0 $vdd $sources] \
+        "end" \
+        "alter @vstore\[pulse\] = \[ 0 0 0 1 1 1 4 \]"
     return $lines
 }
 
@@ -297,19 +357,13 @@ proc deck::flipflop_capacitance {cell vdd} {
 
 # RESULT
 
-# Steps of one search in run order, checked and reduced to the least offset
-# that captures (ns)
-proc results::search {recordsVar search ci dj low high target vdd what} {
-    upvar 1 $recordsVar records
-    set count [expr {$flipflop::steps + 2}]
-    set rail [expr {$target ? $vdd : 0.0}]
+# Least offset that captured (s), from the offsets and capture flags of one
+# search in run order: the far end HIGH first, then the near end LOW, then
+# the bisection steps
+proc results::bisection {offsets captures low high what} {
     set passed {}
     set failed {}
-    set windows {}
-    for {set k 0} {$k < $count} {incr k} {
-        lassign [results::take records step [list $search $ci $dj $k] "$what, step $k"] offset early late window
-        set captured [expr {abs($early - $rail) < $flipflop::capture_share * $vdd
-            && abs($late - $rail) < $flipflop::capture_share * $vdd}]
+    foreach offset $offsets captured $captures k [lsearch -all $offsets *] {
         if {$k == 0 && (abs($offset - $high) > 1e-15 || !$captured)} {
             error "$what does not capture at the far end of its search ([results::round [expr {$high * 1e9}]] ns)"
         }
@@ -317,14 +371,6 @@ proc results::search {recordsVar search ci dj low high target vdd what} {
             error "$what still captures at the near end of its search ([results::round [expr {$low * 1e9}]] ns)"
         }
         lappend [expr {$captured ? "passed" : "failed"}] $offset
-        lappend windows $window
-    }
-    set window [lindex $windows 0]
-    results::check "$what capture window (ns)" [expr {$window * 1e9}] delay
-    foreach other $windows {
-        if {$other != $window} {
-            error "$what changed its capture window from $window to $other s"
-        }
     }
     set least [tcl::mathfunc::min {*}$passed]
     set latest_failure [tcl::mathfunc::max {*}$failed]
@@ -335,7 +381,59 @@ proc results::search {recordsVar search ci dj low high target vdd what} {
     if {$least - $latest_failure > 1.01 * $resolution} {
         error "$what ended $least - $latest_failure s apart, wider than its $resolution s steps"
     }
-    return [expr {$least * 1e9}]
+    return $least
+}
+
+# Steps of one setup or hold search, checked and reduced to the least offset
+# that captures (ns)
+proc results::search {recordsVar search ci dj low high target vdd what} {
+    upvar 1 $recordsVar records
+    set count [expr {$flipflop::steps + 2}]
+    set rail [expr {$target ? $vdd : 0.0}]
+    set offsets {}
+    set captures {}
+    set windows {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [results::take records step [list $search $ci $dj $k] "$what, step $k"] offset early late window
+        lappend offsets $offset
+        lappend captures [expr {abs($early - $rail) < $flipflop::capture_share * $vdd
+            && abs($late - $rail) < $flipflop::capture_share * $vdd}]
+        lappend windows $window
+    }
+    set window [lindex $windows 0]
+    results::check "$what capture window (ns)" [expr {$window * 1e9}] delay
+    foreach other $windows {
+        if {$other != $window} {
+            error "$what changed its capture window from $window to $other s"
+        }
+    }
+    return [expr {[results::bisection $offsets $captures $low $high $what] * 1e9}]
+}
+
+# Steps of one pulse search (ns). A run captures when Q last crosses half the
+# supply within the push-out of the widest pulse's CLK to Q and ends near its
+# new rail. A delay of -1 marks a run in which Q ended short of half.
+proc results::pulse_search {recordsVar search low high target vdd what} {
+    upvar 1 $recordsVar records
+    set count [expr {$flipflop::steps + 2}]
+    set rail [expr {$target ? $vdd : 0.0}]
+    set offsets {}
+    set captures {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [results::take records pulse [list $search $k] "$what, step $k"] offset delay final
+        if {$k == 0} {
+            if {$delay <= 0} {
+                error "$what: Q does not reach its new level after the widest pulse ([results::round [expr {$high * 1e9}]] ns)"
+            }
+            set reference [results::check "$what, CLK to Q after the widest pulse (ns)" [expr {$delay * 1e9}] delay]
+        } elseif {$delay != -1 && $delay <= 0} {
+            error "$what, step $k: Q last crossed half the supply $delay s from the clock edge"
+        }
+        lappend offsets $offset
+        lappend captures [expr {$delay > 0 && $delay * 1e9 <= (1 + $flipflop::pushout) * $reference
+            && abs($final - $rail) < $flipflop::capture_share * $vdd}]
+    }
+    return [expr {[results::bisection $offsets $captures $low $high $what] * 1e9}]
 }
 
 proc results::flipflop {name corner_name corner cell records} {
@@ -413,7 +511,7 @@ proc results::pulse_widths {recordsVar clock vdd} {
         set values {}
         foreach stored {0 1} {
             set what "$clock $phase pulse capturing [expr {1 - $stored}]"
-            set value [results::search records mpw_${phase}_$stored 0 0 \
+            set value [results::pulse_search records mpw_${phase}_$stored \
                 $narrowest $flipflop::widest [expr {1 - $stored}] $vdd $what]
             lappend values [results::check "$what (ns)" $value pulse_width]
         }

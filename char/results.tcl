@@ -18,6 +18,7 @@ namespace eval results {
         cap  {2 2}
         leak {0 1}
         step {4 4}
+        pulse {2 3}
         held {1 1}
         lost {1 2}
         level {1 1}

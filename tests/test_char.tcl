@@ -93,6 +93,18 @@ proc chartest::add_search {recordsVar search target steps} {
     }
 }
 
+# Adds the records of one pulse search, from triples of width (s), CLK to Q
+# (s, -1 where Q ended short of half the supply) and the level of Q at the
+# end (V, on a 1.8 V supply)
+proc chartest::add_pulse {recordsVar search steps} {
+    upvar 1 $recordsVar records
+    set k 0
+    foreach {offset delay final} $steps {
+        dict set records pulse [list $search $k] [list $offset $delay $final]
+        incr k
+    }
+}
+
 # CORNERS AND CELLS
 
 refuses "char corner nokit" {unknown corner 'nokit'*} {
@@ -429,17 +441,99 @@ refuses "char search that ends wider than its steps" {setup ended * apart, wider
     }
 }
 
-foreach {name first second} {"0 wider" 3.0e-10 1.5e-10 "1 wider" 1.5e-10 3.0e-10} {
+# Pulse searches of three steps from 11 ps to 1 ns capturing a 1, with a
+# CLK to Q of 200 ps after the widest pulse. DELAY is that of the third run,
+# at 505.5 ps, and the two runs after it follow from its outcome.
+proc chartest::pulse_steps {delay final} {
+    set steps {1e-09 2e-10 1.8  1.1e-11 -1 0.001}
+    if {$delay > 0 && $delay <= 2.2e-10 && $final > 1.62} {
+        lappend steps 5.055e-10 $delay $final 2.5825e-10 -1 0.001 3.81875e-10 -1 0.001
+    } else {
+        lappend steps 5.055e-10 $delay $final 7.5275e-10 2.1e-10 1.8 6.29125e-10 2.15e-10 1.8
+    }
+    return $steps
+}
+
+foreach {name delay final least} {
+    "within the push-out" 2.1998e-10 1.8 0.5055
+    "just past the push-out" 2.2002e-10 1.8 0.629125
+    "ending just short of its rail" 2.1e-10 1.619 0.629125
+    "ending just inside its rail" 2.1e-10 1.621 0.5055
+    "with Q short of half the supply" -1 0.7 0.629125
+} {
+    passes "char pulse search $name" [string map [list DELAY $delay FINAL $final LEAST $least] {
+        chartest::small {flipflop::steps 3} {
+            set records {}
+            chartest::add_pulse records mpw_high_0 [chartest::pulse_steps DELAY FINAL]
+            expect_near width [results::pulse_search records mpw_high_0 1.1e-11 1e-09 1 1.8 pulse] LEAST 1e-9
+        }
+    }]
+}
+
+refuses "char pulse search without a capture at the widest pulse" {pulse: Q does not reach its new level after the widest pulse*} {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        set steps [chartest::pulse_steps 2.1e-10 1.8]
+        lset steps 1 -1
+        chartest::add_pulse records mpw_high_0 $steps
+        results::pulse_search records mpw_high_0 1.1e-11 1e-09 1 1.8 pulse
+    }
+}
+
+refuses "char pulse search with a run missing" {ngspice printed no result for pulse, step 4} {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        chartest::add_pulse records mpw_high_0 [lrange [chartest::pulse_steps 2.1e-10 1.8] 0 end-3]
+        results::pulse_search records mpw_high_0 1.1e-11 1e-09 1 1.8 pulse
+    }
+}
+
+refuses "char pulse search capturing at its narrowest" {pulse still captures at the near end*} {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        set steps [chartest::pulse_steps 2.1e-10 1.8]
+        lset steps 4 2.05e-10
+        lset steps 5 1.8
+        chartest::add_pulse records mpw_high_0 $steps
+        results::pulse_search records mpw_high_0 1.1e-11 1e-09 1 1.8 pulse
+    }
+}
+
+refuses "char pulse search with a crossing before the clock edge" {pulse, step 2: Q last crossed half the supply -5e-12 s*} {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        chartest::add_pulse records mpw_high_0 [chartest::pulse_steps -5e-12 1.8]
+        results::pulse_search records mpw_high_0 1.1e-11 1e-09 1 1.8 pulse
+    }
+}
+
+passes "char pulse search capturing a 0" {
+    chartest::small {flipflop::steps 3} {
+        set records {}
+        set steps {1e-09 2e-10 0.0  1.1e-11 -1 1.8  5.055e-10 2.1e-10 0.17  2.5825e-10 -1 1.8  3.81875e-10 2.3e-10 0.0}
+        chartest::add_pulse records mpw_high_1 $steps
+        expect_near width [results::pulse_search records mpw_high_1 1.1e-11 1e-09 0 1.8 pulse] 0.5055 1e-9
+    }
+}
+
+foreach {name first second} {"0 wider" 7.5275e-10 5.055e-10 "1 wider" 5.055e-10 7.5275e-10} {
     passes "char pulse width takes the wider level, $name" [string map [list FIRST $first SECOND $second] {
-        chartest::small {flipflop::steps 1 flipflop::widest 1e-09} {
+        chartest::small {flipflop::steps 2} {
             set records {}
             foreach stored {0 1} width {FIRST SECOND} {
+                set rail [expr {$stored ? 0.0 : 1.8}]
+                set other [expr {1.8 - $rail}]
                 foreach phase {high low} {
-                    chartest::add_search records mpw_${phase}_$stored [expr {1 - $stored}] \
-                        [list 1e-09 1 [expr {$flipflop::pulse_slew + 1e-12}] 0 $width 1]
+                    set steps [list 1e-09 2e-10 $rail 1.1e-11 -1 $other 5.055e-10]
+                    if {$width < 6e-10} {
+                        lappend steps 2e-10 $rail 2.5825e-10 -1 $other
+                    } else {
+                        lappend steps -1 $other 7.5275e-10 2e-10 $rail
+                    }
+                    chartest::add_pulse records mpw_${phase}_$stored $steps
                 }
             }
-            expect_equal "widths" [results::pulse_widths records CLK 1.8] {high 0.3 low 0.3}
+            expect_equal "widths" [results::pulse_widths records CLK 1.8] {high 0.75275 low 0.75275}
         }
     }]
 }
