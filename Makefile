@@ -22,7 +22,7 @@ LIB_ff_hot := build/lib/$(LIBRARY)__ff_100C_1v95.lib
 LIBS      := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
 CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl,$(wildcard char/*.tcl))
 
-.PHONY: all gds lef extract lib verilog study copy-views test check clean
+.PHONY: all gds lef extract lib verilog study copy-views test pulse-check check clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract lib verilog block study
@@ -134,12 +134,30 @@ copy-views: lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# PULSE-WIDTH CHECK
+# signoff does not simulate min_pulse_width, so tests/cases/char/mpw_check.sp
+# runs on the extracted flop at every corner, and each Liberty width must
+# fail at 0.9 times and capture at 1.1 times
+PULSE_CHECKS := $(CORNERS:%=build/pulse_check/%.txt)
+
+pulse-check: $(PULSE_CHECKS)
+
+define pulse_check
+build/pulse_check/$(1).txt: $(LIB_$(1)) build/extracted/.done char/pulse_check.tcl tests/cases/char/mpw_check.sp
+	@mkdir -p build/pulse_check/$(1)
+	tclsh char/pulse_check.tcl $(LIB_$(1)) build/pulse_check/$(1) >$$@.part || { cat $$@.part; exit 1; }
+	mv $$@.part $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call pulse_check,$(corner))))
+
 # TESTS
 test:
 	tclsh tests/run.tcl
 
 check: all
 	$(MAKE) test
+	$(MAKE) pulse-check
+	@cat $(PULSE_CHECKS)
 	signoff run $(CONFIG)
 	signoff run $(PCELL)
 	for config in $(ABUT); do signoff run $$config --only abutment || exit 1; done
