@@ -351,8 +351,7 @@ proc results::flipflop {name corner_name corner cell records} {
             [results::capacitance records $pin $output {rise 0.0 fall 0.0} $vdd] \
             [list clock [expr {$pin eq $clock}]]]
     }
-    dict set pins $output [dict create direction output function [dict get $cell outputs $output function] \
-        max_capacitance [lindex $grid::loads end]]
+    dict set pins $output [dict create direction output function [dict get $cell outputs $output function]]
     dict set result pins $pins
 
     lassign [results::leakage records [list $data $clock $output] $vdd] entries mean currents
@@ -367,6 +366,8 @@ proc results::flipflop {name corner_name corner cell records} {
     dict set result arcs [list [dict merge \
         [dict create pin $output related_pin $clock sense non_unate type rising_edge when {}] \
         [results::round_tables $tables]]]
+    dict set result pins $output max_capacitance [results::max_capacitance \
+        $grid::transitions $grid::loads [dict get $result arcs] "$name output $output"]
     dict set result ff [dict get $cell ff]
     dict set result constraints [results::constraints records $data $clock $vdd]
     dict set result min_pulse_width [dict create $clock [results::pulse_widths records $clock $vdd]]

@@ -270,6 +270,72 @@ proc results::leakage {recordsVar pins vdd} {
     return [list $entries [results::round [expr {$sum / [llength $entries]}]] $currents]
 }
 
+# LOAD LIMIT
+
+# The largest load (pF) at which every transition table of ARCS, the arcs of
+# one output, stays within the top of INDEX_1 at every input transition.
+# WHAT names the cell and output in errors.
+proc results::max_capacitance {index_1 index_2 arcs what} {
+    set top [tcl::mathfunc::max {*}$index_1]
+    set rows [llength $index_1]
+    set columns [llength $index_2]
+    if {$arcs eq {}} {
+        error "$what has no arc, so no transition table bounds its load"
+    }
+
+    # Worst entry of each load column over every table and row
+    set worst [lrepeat $columns {}]
+    set source [lrepeat $columns {}]
+    foreach arc $arcs {
+        set name "[dict get $arc related_pin] to [dict get $arc pin]"
+        if {[dict exists $arc when] && [dict get $arc when] ne {}} {
+            append name " when [dict get $arc when]"
+        }
+        foreach kind {rise_transition fall_transition} {
+            set table "$what: $kind of $name"
+            if {![dict exists $arc $kind]} {
+                error "$table is missing"
+            }
+            set values [dict get $arc $kind]
+            if {[catch {llength $values} count] || $count != $rows} {
+                error "$table does not hold $rows rows"
+            }
+            foreach row $values i [lsearch -all $values *] {
+                if {[catch {llength $row} count] || $count != $columns} {
+                    error "$table row [expr {$i + 1}] does not hold $columns entries"
+                }
+                foreach value $row j [lsearch -all $row *] {
+                    if {![results::is_number $value]} {
+                        error "$table row [expr {$i + 1}] column [expr {$j + 1}] is '$value', not a number"
+                    }
+                    if {[lindex $worst $j] eq {} || $value > [lindex $worst $j]} {
+                        lset worst $j $value
+                        lset source $j $table
+                    }
+                }
+            }
+        }
+    }
+
+    set beyond [lsearch -exact [lmap value $worst {expr {$value > $top}}] 1]
+    if {$beyond < 0} {
+        return [lindex $index_2 end]
+    }
+    if {$beyond == 0} {
+        error "[lindex $source 0] reaches [lindex $worst 0] ns at the lightest load ([lindex $index_2 0] pF), beyond the $top ns top of the transition index"
+    }
+
+    # A line through two column maxima lies on or above every table's own
+    # line between them, so its crossing comes no later than any table's.
+    # The crossing is rounded down to the 1e-6 pF that the Liberty prints.
+    set low_load [lindex $index_2 $beyond-1]
+    set high_load [lindex $index_2 $beyond]
+    set low [lindex $worst $beyond-1]
+    set high [lindex $worst $beyond]
+    set crossing [expr {$low_load + ($top - $low) / ($high - $low) * ($high_load - $low_load)}]
+    return [format %.6f [expr {floor($crossing * 1e6 + 1e-9) / 1e6}]]
+}
+
 # COMBINATIONAL RESULT
 
 proc results::combinational {name corner_name corner cell records} {
@@ -288,8 +354,7 @@ proc results::combinational {name corner_name corner cell records} {
             [results::capacitance records $input [dict get $first output] $finals $vdd] {clock 0}]
     }
     dict for {output function} [dict get $cell outputs] {
-        dict set pins $output [dict create direction output function [dict get $function function] \
-            max_capacitance [lindex $grid::loads end]]
+        dict set pins $output [dict create direction output function [dict get $function function]]
     }
     dict set result pins $pins
 
@@ -333,6 +398,13 @@ proc results::combinational {name corner_name corner cell records} {
     }
     dict set result arcs $written
 
+    # Load limits from the tables as written
+    foreach output [dict keys [dict get $cell outputs]] {
+        set own [lmap arc $written {expr {[dict get $arc pin] eq $output ? $arc : [continue]}}]
+        dict set result pins $output max_capacitance \
+            [results::max_capacitance $grid::transitions $grid::loads $own "$name output $output"]
+    }
+
     results::leftover $records
     return $result
 }
@@ -353,6 +425,8 @@ proc results::constant {name corner_name corner cell records} {
         if {abs($level - $rail) > $settle_share * $vdd} {
             error "$output rests at $level V, not at its rail of [format %g $rail] V"
         }
+        # A tie output never switches, so no transition table bounds its
+        # load, and it keeps the grid's top load
         dict set pins $output [dict create direction output function [dict get $function function] \
             max_capacitance [lindex $grid::loads end]]
     }

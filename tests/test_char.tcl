@@ -377,6 +377,182 @@ passes "char slowest state of each entry from recorded arcs" {
     expect_equal "PU arcs alike" [lindex $single 0] [lindex $single 1]
 }
 
+# LOAD LIMIT
+
+namespace eval chartest {
+    # Worst row of the made-up output's rise transitions on the grid of
+    # char/grid.tcl. It crosses the 1.2 ns top between 0.1 and 0.2 pF, at
+    # 0.1 + (1.2 - 0.62) / (1.23 - 0.62) x 0.1 = 0.1950820 pF.
+    variable crossing {0.03 0.05 0.09 0.17 0.32 0.62 1.23}
+    variable inside {0.03 0.05 0.09 0.17 0.32 0.62 1.19}
+}
+
+# A 7 x 7 table whose last row is WORST and whose other rows are scaled down
+proc chartest::transition_table {worst} {
+    set rows {}
+    for {set i 0} {$i < 7} {incr i} {
+        set share [expr {0.7 + 0.05 * $i}]
+        lappend rows [lmap value $worst {format %.5g [expr {$value * $share}]}]
+    }
+    return $rows
+}
+
+# An arc of output Y whose fall transitions are 0.9 of its rise transitions
+proc chartest::limit_arc {worst {related A} {when {}}} {
+    set rise [chartest::transition_table $worst]
+    set fall [lmap row $rise {lmap value $row {format %.5g [expr {$value * 0.9}]}}]
+    return [dict create pin Y related_pin $related when $when rise_transition $rise fall_transition $fall]
+}
+
+proc chartest::set_arc_entry {arcVar table row column value} {
+    upvar 1 $arcVar arc
+    set rows [dict get $arc $table]
+    lset rows $row $column $value
+    dict set arc $table $rows
+}
+
+proc chartest::limit {arcs} {
+    return [results::max_capacitance $grid::transitions $grid::loads $arcs "demo_aoi_1 output Y"]
+}
+
+passes "char max_capacitance where the transition passes the index top below the top load" {
+    expect_equal "max_capacitance" [chartest::limit [list [chartest::limit_arc $chartest::crossing]]] 0.195081
+}
+
+passes "char max_capacitance inside the index keeps the grid's top load" {
+    expect_equal "max_capacitance" [chartest::limit [list [chartest::limit_arc $chartest::inside]]] 0.2
+}
+
+# 0.1 + 0.58 / 0.58001 x 0.1 = 0.19999828 pF
+passes "char max_capacitance with one entry a hair over the index top" {
+    set arc [chartest::limit_arc $chartest::inside]
+    chartest::set_arc_entry arc fall_transition 3 6 1.20001
+    expect_equal "max_capacitance" [chartest::limit [list $arc]] 0.199998
+}
+
+foreach {name value} {"exactly at" 1.2 "a hair under" 1.19999} {
+    passes "char max_capacitance with one entry $name the index top" [list apply {{value} {
+        set arc [chartest::limit_arc $chartest::inside]
+        chartest::set_arc_entry arc fall_transition 3 6 $value
+        expect_equal "max_capacitance" [chartest::limit [list $arc]] 0.2
+    }} $value]
+}
+
+# The first column past the top sets the limit, though later ones fall back
+# inside: 0.012 + 1.11 / 1.11001 x 0.013 = 0.02499988 pF
+passes "char max_capacitance with a middle column a hair over the index top" {
+    set arc [chartest::limit_arc $chartest::inside]
+    chartest::set_arc_entry arc rise_transition 0 3 1.20001
+    expect_equal "max_capacitance" [chartest::limit [list $arc]] 0.024999
+}
+
+# Entries of 1.5 and 1.4 ns at 0.2 pF give 0.1659091 and 0.1743590 pF, so
+# a pick of the smaller shows
+proc chartest::unequal_pair {layout first second} {
+    set arc [chartest::limit_arc $chartest::inside]
+    set other [chartest::limit_arc $chartest::inside A {!B}]
+    switch -- $layout {
+        tables {
+            chartest::set_arc_entry arc rise_transition 2 6 $first
+            chartest::set_arc_entry arc fall_transition 2 6 $second
+            set arcs [list $arc]
+        }
+        rows {
+            chartest::set_arc_entry arc rise_transition 1 6 $first
+            chartest::set_arc_entry arc rise_transition 5 6 $second
+            set arcs [list $arc]
+        }
+        arcs {
+            chartest::set_arc_entry other fall_transition 4 6 $first
+            chartest::set_arc_entry arc fall_transition 4 6 $second
+            set arcs [list $other $arc]
+        }
+    }
+    return [chartest::limit $arcs]
+}
+
+foreach layout {tables rows arcs} {
+    foreach {order first second} {"first worst" 1.5 1.4 "second worst" 1.4 1.5} {
+        passes "char max_capacitance from the worst of two $layout, $order" [list apply {{layout first second} {
+            expect_equal "max_capacitance" [chartest::unequal_pair $layout $first $second] 0.165909
+        }} $layout $first $second]
+    }
+}
+
+refuses "char max_capacitance with the lightest load past the index top" \
+        {demo_aoi_1 output Y: fall_transition of B to Y when !A reaches 1.21 ns at the lightest load (0.002 pF), beyond the 1.2 ns top of the transition index} {
+    set arc [chartest::limit_arc $chartest::inside B !A]
+    chartest::set_arc_entry arc fall_transition 6 0 1.21
+    chartest::limit [list [chartest::limit_arc $chartest::inside] $arc]
+}
+
+refuses "char max_capacitance of an output without arcs" {demo_aoi_1 output Y has no arc, *} {
+    chartest::limit {}
+}
+
+refuses "char max_capacitance without a fall transition table" {demo_aoi_1 output Y: fall_transition of A to Y is missing} {
+    chartest::limit [list [dict remove [chartest::limit_arc $chartest::crossing] fall_transition]]
+}
+
+foreach {name value} {text fast NaN nan Inf Inf empty {}} {
+    refuses "char max_capacitance with a transition entry of $name" \
+            "demo_aoi_1 output Y: rise_transition of A to Y when B row 3 column 4 is '$value', not a number" [list apply {{value} {
+        set arc [chartest::limit_arc $chartest::crossing A B]
+        chartest::set_arc_entry arc rise_transition 2 3 $value
+        chartest::limit [list $arc]
+    }} $value]
+}
+
+refuses "char max_capacitance with a table of 6 rows" {demo_aoi_1 output Y: fall_transition of A to Y does not hold 7 rows} {
+    set arc [chartest::limit_arc $chartest::crossing]
+    dict set arc fall_transition [lrange [dict get $arc fall_transition] 0 5]
+    chartest::limit [list $arc]
+}
+
+refuses "char max_capacitance with a table of 8 rows" {demo_aoi_1 output Y: rise_transition of A to Y does not hold 7 rows} {
+    set arc [chartest::limit_arc $chartest::crossing]
+    dict lappend arc rise_transition [lindex [dict get $arc rise_transition] end]
+    chartest::limit [list $arc]
+}
+
+refuses "char max_capacitance with a row of 6 entries" {demo_aoi_1 output Y: rise_transition of A to Y row 2 does not hold 7 entries} {
+    set arc [chartest::limit_arc $chartest::crossing]
+    set rows [dict get $arc rise_transition]
+    lset rows 1 [lrange [lindex $rows 1] 1 end]
+    dict set arc rise_transition $rows
+    chartest::limit [list $arc]
+}
+
+refuses "char max_capacitance with a garbled table" {demo_aoi_1 output Y: fall_transition of A to Y does not hold 7 rows} {
+    set arc [chartest::limit_arc $chartest::crossing]
+    dict set arc fall_transition "\{0.1 0.2"
+    chartest::limit [list $arc]
+}
+
+passes "char recorded inv_4 output keeps the small grid's top load" {
+    chartest::small {} {
+        set result [results::combinational sky130_bl_sc_t16__inv_4 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__inv_4] [results::parse [chartest::text inv_4_tt.out]]]
+    }
+    expect_equal "Y" [dict get $result pins Y] {direction output function !A max_capacitance 0.05}
+}
+
+# GU to GN when !PU & !GL is made to rise in 0.26 ns at 0.05 ns and 0.005
+# pF, past the small grid's 0.2 ns top. The worst at 0.005 pF is 0.09 ns
+# (GU to GN when !PU & GL, rising at 0.2 ns), so the limit is
+# 0.005 + 0.11 / 0.17 x 0.045 = 0.0341176 pF.
+passes "char recorded gray_aoi_2 output gets an interpolated max_capacitance" {
+    set text [string map {"CHAR arc 1 rise 0 1 4.5e-11 1.35e-10 1.05e-10 1.65e-10"
+        "CHAR arc 1 rise 0 1 4.5e-11 1.35e-10 1.05e-10 2.61e-10"} [chartest::text gray_aoi_2_states.out]]
+    chartest::small {} {
+        set result [results::combinational sky130_bl_sc_t16__gray_aoi_2 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__gray_aoi_2] [results::parse $text]]
+    }
+    set arc [lindex [dict get $result arcs] 0]
+    expect_near "changed entry" [lindex [dict get $arc rise_transition] 0 1] 0.26 1e-9
+    expect_equal "GN max_capacitance" [dict get $result pins GN max_capacitance] 0.034117
+}
+
 # FLIP-FLOP SEARCHES
 
 passes "char search takes the least offset that captures" {
@@ -519,6 +695,10 @@ passes "char dff_tspc_2 on stand-in models" {
     set keys {cell corner vdd temp index_1 index_2 pins leakage cell_leakage arcs ff constraints}
     expect_equal "keys" [dict keys $result] [list {*}$keys min_pulse_width lowest_clock_mhz]
     expect_equal "clock" [dict get $result pins CLK clock] 1
+    set limit [dict get $result pins Q max_capacitance]
+    if {![string is double -strict $limit] || $limit <= 0 || $limit > 0.05} {
+        error "Q max_capacitance is '$limit', not within the small grid's loads"
+    }
     foreach entry [dict get $result constraints] type {setup_rising hold_rising} {
         expect_equal "constraint keys" [dict keys $entry] \
             {pin related_pin type index_1 index_2 rise_constraint fall_constraint}
