@@ -212,6 +212,7 @@ proc liberty::read_result {path corner} {
         }
     }
     check_grid $result $name
+    check_load_limits $result $pins $name
     check_flip_flop $result $pins $name
     check_leakage $result $pins $name
     check_arcs $result $pins $name
@@ -274,6 +275,17 @@ proc liberty::check_grid {result name} {
     variable delay_points
     index [dict get $result index_1] $delay_points "$name index_1"
     index [dict get $result index_2] $delay_points "$name index_2"
+}
+
+# An output may not claim a load beyond its own tables
+proc liberty::check_load_limits {result pins name} {
+    set largest [tcl::mathfunc::max {*}[dict get $result index_2]]
+    foreach pin [dict get $pins outputs] {
+        set limit [dict get $result pins $pin max_capacitance]
+        if {$limit > $largest} {
+            error "$name pin $pin max_capacitance is $limit, above the largest load of index_2 ($largest)"
+        }
+    }
 }
 
 # Returns a dict of inputs, clocks and outputs
@@ -515,23 +527,11 @@ proc liberty::check_arcs {result pins name} {
 # one per cell and corner, each checked as a result of its own corner.
 # Returns a dict of cell to corner to MHz.
 proc liberty::read_retention {paths} {
-    variable corners
     set figures {}
     foreach path $paths {
         set name [file tail $path]
-        if {![file isfile $path]} {
-            error "retention result $path does not exist"
-        }
-        set channel [open $path]
-        set body [join [lrange [split [read $channel] \n] 1 end] \n]
-        close $channel
-        if {[catch {dict get $body corner} corner]} {
-            error "retention result $name is garbled: it names no corner"
-        }
-        if {![dict exists $corners $corner]} {
-            error "retention result $name is of unknown corner '$corner'"
-        }
-        set result [read_result $path $corner]
+        set result [read_any_corner $path retention]
+        set corner [dict get $result corner]
         set cell [dict get $result cell]
         if {![dict exists $result lowest_clock_mhz]} {
             error "retention result $name gives no lowest_clock_mhz"
@@ -542,6 +542,26 @@ proc liberty::read_retention {paths} {
         dict set figures $cell $corner [dict get $result lowest_clock_mhz]
     }
     return $figures
+}
+
+# Reads a result that names its own corner, checked as a result of that
+# corner. KIND names the option in errors.
+proc liberty::read_any_corner {path kind} {
+    variable corners
+    set name [file tail $path]
+    if {![file isfile $path]} {
+        error "$kind result $path does not exist"
+    }
+    set channel [open $path]
+    set body [join [lrange [split [read $channel] \n] 1 end] \n]
+    close $channel
+    if {[catch {dict get $body corner} corner]} {
+        error "$kind result $name is garbled: it names no corner"
+    }
+    if {![dict exists $corners $corner]} {
+        error "$kind result $name is of unknown corner '$corner'"
+    }
+    return [read_result $path $corner]
 }
 
 # The highest of CELL's figures over every corner of the table, with its
@@ -561,6 +581,59 @@ proc liberty::lowest_clock {figures cell} {
         }
     }
     return $worst
+}
+
+# LOAD LIMITS
+
+# Reads the result files that give each output's max_capacitance, one per
+# cell and corner. Returns a dict of cell to corner to output to pF.
+proc liberty::read_limits {paths} {
+    set limits {}
+    foreach path $paths {
+        set result [read_any_corner $path limits]
+        set corner [dict get $result corner]
+        set cell [dict get $result cell]
+        if {[dict exists $limits $cell $corner]} {
+            error "two limits results of $cell at $corner"
+        }
+        dict set limits $cell $corner [output_limits $result]
+    }
+    return $limits
+}
+
+proc liberty::output_limits {result} {
+    set outputs {}
+    dict for {pin settings} [dict get $result pins] {
+        if {[dict get $settings direction] eq "output"} {
+            dict set outputs $pin [dict get $settings max_capacitance]
+        }
+    }
+    return $outputs
+}
+
+# The least max_capacitance of each of CELL's OUTPUTS over every corner of
+# the table, with its corner, as a dict of output to pF and corner. The
+# heaviest load that every corner times within its tables governs. The first
+# corner of the table wins a tie.
+proc liberty::least_capacitance {limits cell outputs} {
+    variable corners
+    set least {}
+    foreach corner [dict keys $corners] {
+        if {![dict exists $limits $cell $corner]} {
+            error "no limits result of $cell at $corner, so the max_capacitance of its outputs cannot be taken over every corner"
+        }
+        set given [dict get $limits $cell $corner]
+        if {[lsort [dict keys $given]] ne [lsort $outputs]} {
+            error "the limits result of $cell at $corner gives the outputs '[dict keys $given]', not '$outputs'"
+        }
+        foreach pin $outputs {
+            set value [dict get $given $pin]
+            if {![dict exists $least $pin] || $value < [lindex [dict get $least $pin] 0]} {
+                dict set least $pin [list $value $corner]
+            }
+        }
+    }
+    return $least
 }
 
 # LEF AREA
@@ -739,8 +812,9 @@ proc liberty::write_output {lines_name result pin templates} {
 
 # Writes the Liberty library of CORNER to OUT from the given result files.
 # LEF_FOLDER holds CELL.lef for the area of every cell. RETENTION lists the
-# result files of every dynamic cell at every corner.
-proc liberty::write {corner out results {lef_folder {}} {retention {}}} {
+# result files of every dynamic cell at every corner, and LIMITS those of
+# every cell at every corner.
+proc liberty::write {corner out results {lef_folder {}} {retention {}} {limits {}}} {
     variable root
     variable library
     variable corners
@@ -793,6 +867,30 @@ proc liberty::write {corner out results {lef_folder {}} {retention {}}} {
         if {![dict exists $cells $cell lowest]} {
             error "retention results of $cell, which the library has no lowest clock frequency for"
         }
+    }
+
+    # Least load limits over every corner
+    set loads [read_limits $limits]
+    foreach cell [dict keys $loads] {
+        if {![dict exists $cells $cell]} {
+            error "limits results of $cell, which the library does not hold"
+        }
+    }
+    dict for {cell entry} $cells {
+        set result [dict get $entry result]
+        set own [output_limits $result]
+        if {$own eq {}} {
+            continue
+        }
+        set least [least_capacitance $loads $cell [dict keys $own]]
+        dict for {pin value} $own {
+            set given [dict get $loads $cell $corner $pin]
+            if {abs($value - $given) > 1e-9} {
+                error "$cell gives $pin a max_capacitance of $value pF at $corner, but its limits result there $given pF"
+            }
+            dict set result pins $pin max_capacitance [lindex [dict get $least $pin] 0]
+        }
+        dict set cells $cell result $result
     }
 
     # One grid for the whole library
@@ -909,21 +1007,22 @@ proc liberty::write {corner out results {lef_folder {}} {retention {}}} {
 proc liberty::main {arguments} {
     set lef_folder {}
     set retention {}
-    while {[lindex $arguments 0] in {-lef -retention} && [llength $arguments] >= 2} {
+    set limits {}
+    while {[lindex $arguments 0] in {-lef -retention -limits} && [llength $arguments] >= 2} {
         lassign $arguments option value
-        if {$option eq "-lef"} {
-            set lef_folder $value
-        } else {
-            lappend retention $value
+        switch -- $option {
+            -lef {set lef_folder $value}
+            -retention {lappend retention $value}
+            -limits {lappend limits $value}
         }
         set arguments [lrange $arguments 2 end]
     }
     if {[llength $arguments] < 3} {
-        puts stderr "usage: tclsh char/liberty.tcl ?-lef FOLDER? ?-retention RESULT ...? CORNER OUT.lib RESULT ..."
+        puts stderr "usage: tclsh char/liberty.tcl ?-lef FOLDER? ?-retention RESULT ...? ?-limits RESULT ...? CORNER OUT.lib RESULT ..."
         exit 2
     }
     set results [lassign $arguments corner out]
-    if {[catch {write $corner $out $results $lef_folder $retention} message]} {
+    if {[catch {write $corner $out $results $lef_folder $retention $limits} message]} {
         puts stderr "liberty.tcl: $message"
         exit 1
     }

@@ -82,28 +82,37 @@ proc libtest::retention {figures} {
     return $paths
 }
 
-# RETENTION auto gives every result with a lowest clock frequency the same
-# figure at the other corners
-proc libtest::build {results {corner tt} {retention auto}} {
-    variable lef
-    if {$retention eq "auto"} {
-        set retention {}
-        foreach path $results {
-            if {[catch {liberty::read_result $path $corner} result]
-                    || ![dict exists $result lowest_clock_mhz]} {
-                continue
-            }
-            lappend retention $path
-            set folder [folder]
-            foreach other [dict keys $liberty::corners] {
-                if {$other ne $corner} {
-                    file mkdir [file join $folder $other]
-                    lappend retention [save [file join $folder $other] [at_corner $result $other]]
-                }
-            }
+# The result at PATH and its copies at the other corners, or nothing where
+# it does not read as a result of CORNER or SCRIPT (on the result) is false
+proc libtest::every_corner {path corner script} {
+    if {[catch {liberty::read_result $path $corner} result] || ![eval $script]} {
+        return {}
+    }
+    set paths [list $path]
+    set folder [folder]
+    foreach other [dict keys $liberty::corners] {
+        if {$other ne $corner} {
+            file mkdir [file join $folder $other]
+            lappend paths [save [file join $folder $other] [at_corner $result $other]]
         }
     }
-    return [liberty::write $corner [file join [folder] [library $corner]] $results $lef $retention]
+    return $paths
+}
+
+# RETENTION auto gives every result with a lowest clock frequency the same
+# figure at the other corners, and LIMITS auto gives every result the same
+# max_capacitance there
+proc libtest::build {results {corner tt} {retention auto} {limits auto}} {
+    variable lef
+    if {$retention eq "auto"} {
+        set retention [concat {*}[lmap path $results {
+            every_corner $path $corner {dict exists $result lowest_clock_mhz}
+        }]]
+    }
+    if {$limits eq "auto"} {
+        set limits [concat {*}[lmap path $results {every_corner $path $corner {expr 1}}]]
+    }
+    return [liberty::write $corner [file join [folder] [library $corner]] $results $lef $retention $limits]
 }
 
 proc libtest::both {} {
@@ -778,6 +787,158 @@ refuses "liberty retention results of a cell not in the library" \
     libtest::build [list [libtest::case $libtest::aoi]] tt [libtest::retention {tt 0.333 ss 0.339 ff 0.25 ff_hot 17.2}]
 }
 
+# LOAD LIMITS OVER THE CORNERS
+
+# Writes a result of CELL at each corner of FIGURES (corner to pF), with that
+# max_capacitance on its output PIN, each in a folder of its own, and returns
+# their paths
+proc libtest::limits {cell figures {pin Y}} {
+    set folder [folder]
+    set paths {}
+    dict for {corner value} $figures {
+        set result [at_corner [load $cell] $corner]
+        dict set result pins $pin max_capacitance $value
+        file mkdir [file join $folder $corner]
+        lappend paths [save [file join $folder $corner] $result]
+    }
+    return $paths
+}
+
+# The max_capacitance of PIN of CELL in the library of CORNER, built from
+# the limits results of FIGURES
+proc libtest::stated_limit {cell figures corner {pin Y}} {
+    set limits [limits $cell $figures $pin]
+    set own [lsearch -inline $limits */$corner/*]
+    set path [build [list $own] $corner auto $limits]
+    set library [libread::read $path]
+    expect_equal default_max_transition [libread::attribute $library default_max_transition] 1.50000
+    return [libread::attribute [libread::named [libread::named $library cell $cell] pin $pin] max_capacitance]
+}
+
+foreach {name figures corner expected} {
+    "ss below ff_hot"     {tt 0.15 ss 0.1 ff 0.14 ff_hot 0.12} ff     0.100000
+    "ff_hot below ss"     {tt 0.15 ss 0.12 ff 0.14 ff_hot 0.1} ss     0.100000
+    "tt below ff"         {tt 0.09 ss 0.12 ff 0.095 ff_hot 0.13} ff_hot 0.090000
+    "ff below tt"         {tt 0.095 ss 0.12 ff 0.09 ff_hot 0.13} tt   0.090000
+    "ff_hot just below"   {tt 0.15 ss 0.100002 ff 0.15 ff_hot 0.100001} tt 0.100001
+    "ss just below"       {tt 0.15 ss 0.100001 ff 0.15 ff_hot 0.100002} ff 0.100001
+    "all at the top load" {tt 0.15 ss 0.15 ff 0.15 ff_hot 0.15} ss    0.150000
+} {
+    passes "liberty max_capacitance, $name, in the $corner library" [list apply {{figures corner expected} {
+        expect_equal "Y max_capacitance" [libtest::stated_limit $libtest::aoi $figures $corner] $expected
+    }} $figures $corner $expected]
+}
+
+passes "liberty max_capacitance is the same in every corner's library" {
+    set figures {tt 0.15 ss 0.131072 ff 0.14 ff_hot 0.149}
+    set stated [lmap corner {tt ss ff ff_hot} {libtest::stated_limit $libtest::aoi $figures $corner}]
+    expect_equal "stated" $stated {0.131072 0.131072 0.131072 0.131072}
+}
+
+foreach {name figures} {
+    "ss below ff"  {tt 0.15 ss 0.1 ff 0.12 ff_hot 0.15}
+    "ff below ss"  {tt 0.15 ss 0.12 ff 0.1 ff_hot 0.15}
+} {
+    passes "liberty flip-flop max_capacitance, $name" [list apply {{figures} {
+        expect_equal "Q max_capacitance" [libtest::stated_limit $libtest::dff $figures tt Q] 0.100000
+    }} $figures]
+}
+
+passes "liberty limits results of a cell without logic are accepted" {
+    set tap [libtest::every_corner [libtest::case $libtest::tap] tt {expr 1}]
+    set aoi [libtest::every_corner [libtest::case $libtest::aoi] tt {expr 1}]
+    libtest::build [list [libtest::case $libtest::aoi] [libtest::case $libtest::tap]] tt auto [list {*}$aoi {*}$tap]
+}
+
+passes "liberty cell without logic needs no limits result" {
+    set aoi [libtest::every_corner [libtest::case $libtest::aoi] tt {expr 1}]
+    libtest::build [list [libtest::case $libtest::aoi] [libtest::case $libtest::tap]] tt auto $aoi
+}
+
+refuses "liberty max_capacitance with the ff_hot limits result missing" \
+        {no limits result of sky130_bl_sc_t16__demo_aoi_1 at ff_hot, so the max_capacitance of its outputs cannot be taken over every corner} {
+    set limits [libtest::limits $libtest::aoi {tt 0.15 ss 0.1 ff 0.12}]
+    libtest::build [list [lindex $limits 0]] tt auto $limits
+}
+
+refuses "liberty max_capacitance without limits results" {no limits result of sky130_bl_sc_t16__demo_aoi_1 at tt, *} {
+    libtest::build [list [libtest::case $libtest::aoi]] tt auto {}
+}
+
+refuses "liberty flip-flop without limits results" {no limits result of sky130_bl_sc_t16__demo_dff_1 at tt, *} {
+    set aoi [libtest::every_corner [libtest::case $libtest::aoi] tt {expr 1}]
+    libtest::build [libtest::both] tt auto $aoi
+}
+
+refuses "liberty limits result missing on disk" {limits result */missing.tcl does not exist} {
+    set limits [libtest::limits $libtest::aoi {tt 0.15 ss 0.1 ff 0.12 ff_hot 0.13}]
+    lappend limits [file join [libtest::folder] missing.tcl]
+    libtest::build [list [lindex $limits 0]] tt auto $limits
+}
+
+refuses "liberty garbled limits result" {limits result *demo_aoi_1.tcl is garbled: it names no corner} {
+    set limits [libtest::limits $libtest::aoi {tt 0.15 ss 0.1 ff 0.12 ff_hot 0.13}]
+    set channel [open [lindex $limits 2] w]
+    puts $channel "# Test variant of a result of char/char.tcl\ncell \{unbalanced"
+    close $channel
+    libtest::build [list [lindex $limits 0]] tt auto $limits
+}
+
+refuses "liberty limits result whose max_capacitance is not a number" {*demo_aoi_1.tcl pin Y max_capacitance is not a number: 'wide'} {
+    set limits [libtest::limits $libtest::aoi {tt 0.15 ss 0.1 ff wide ff_hot 0.13}]
+    libtest::build [list [lindex $limits 0]] tt auto $limits
+}
+
+refuses "liberty limits result of an unknown corner" {limits result *demo_aoi_1.tcl is of unknown corner 'nokit'} {
+    set limits [libtest::limits $libtest::aoi {tt 0.15 ss 0.1 ff 0.12 ff_hot 0.13}]
+    set result [liberty::read_result [lindex $limits 0] tt]
+    dict set result corner nokit
+    lappend limits [libtest::save [libtest::folder] $result]
+    libtest::build [list [lindex $limits 0]] tt auto $limits
+}
+
+refuses "liberty two limits results at one corner" {two limits results of sky130_bl_sc_t16__demo_aoi_1 at ss} {
+    set limits [libtest::limits $libtest::aoi {tt 0.15 ss 0.1 ff 0.12 ff_hot 0.13}]
+    lappend limits {*}[libtest::limits $libtest::aoi {ss 0.11}]
+    libtest::build [list [lindex $limits 0]] tt auto $limits
+}
+
+refuses "liberty limits results of a cell not in the library" \
+        {limits results of sky130_bl_sc_t16__demo_dff_1, which the library does not hold} {
+    set limits [libtest::limits $libtest::aoi {tt 0.15 ss 0.1 ff 0.12 ff_hot 0.13}]
+    lappend limits {*}[libtest::limits $libtest::dff {tt 0.15 ss 0.1 ff 0.12 ff_hot 0.13} Q]
+    libtest::build [list [lindex $limits 0]] tt auto $limits
+}
+
+refuses "liberty limits result disagreeing with the library's own" \
+        {sky130_bl_sc_t16__demo_aoi_1 gives Y a max_capacitance of 0.15 pF at tt, but its limits result there 0.149999 pF} {
+    set limits [libtest::limits $libtest::aoi {tt 0.149999 ss 0.1 ff 0.12 ff_hot 0.13}]
+    libtest::build [list [libtest::case $libtest::aoi]] tt auto $limits
+}
+
+refuses "liberty max_capacitance above the largest load of its grid" \
+        {*demo_aoi_1.tcl pin Y max_capacitance is 0.150001, above the largest load of index_2 (0.15)} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result pins Y max_capacitance 0.150001}]]
+}
+
+refuses "liberty limits result above the largest load of its grid" \
+        {*demo_aoi_1.tcl pin Y max_capacitance is 0.16, above the largest load of index_2 (0.15)} {
+    set limits [libtest::limits $libtest::aoi {tt 0.15 ss 0.16 ff 0.12 ff_hot 0.13}]
+    libtest::build [list [lindex $limits 0]] tt auto $limits
+}
+
+refuses "liberty flip-flop max_capacitance above the largest load of its grid" \
+        {*demo_dff_1.tcl pin Q max_capacitance is 0.2, above the largest load of index_2 (0.15)} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::dff {dict set result pins Q max_capacitance 0.2}]]
+}
+
+passes "liberty max_capacitance at the largest load of its grid" {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {dict set result pins Y max_capacitance 0.150000}]]
+}
+
 # COMMAND LINE
 
 passes "liberty command refuses with a message and no library" {
@@ -795,8 +956,10 @@ passes "liberty command refuses with a message and no library" {
 passes "liberty command writes a library" {
     set out [file join [libtest::folder] $libtest::tt_lib]
     set retention [lmap path [libtest::retention {tt 0.333 ss 0.339 ff 0.25 ff_hot 17.241}] {list -retention $path}]
+    set limits [lmap path [list {*}[libtest::every_corner [libtest::case $libtest::aoi] tt {expr 1}] \
+        {*}[lmap option $retention {lindex $option 1}]] {list -limits $path}]
     exec [info nameofexecutable] [file join $::root char liberty.tcl] -lef $libtest::lef \
-        {*}[join $retention] tt $out [libtest::case $libtest::aoi] [lindex $retention 0 1]
+        {*}[join $retention] {*}[join $limits] tt $out [libtest::case $libtest::aoi] [lindex $retention 0 1]
     if {![string match "*lowest clock frequency 17.241 MHz, set by corner ff_hot*" [libtest::text $out]]} {
         error "the lowest clock frequency is not stated from ff_hot"
     }
@@ -809,6 +972,19 @@ passes "liberty command refuses a missing corner's retention result" {
     set output [libtest::refused_by_cli [list -lef $libtest::lef {*}[join $retention] tt $out \
         [libtest::case $libtest::aoi] [lindex $retention 0 1]]]
     if {![string match "liberty.tcl: no retention result of * at ff_hot*" $output]} {
+        error "message is '$output'"
+    }
+    if {[file exists $out]} {
+        error "a refused run left $out"
+    }
+}
+
+passes "liberty command refuses a missing corner's limits result" {
+    set folder [libtest::folder]
+    set out [file join $folder $libtest::tt_lib]
+    set limits [lmap path [libtest::limits $libtest::aoi {tt 0.15 ss 0.1 ff 0.12}] {list -limits $path}]
+    set output [libtest::refused_by_cli [list -lef $libtest::lef {*}[join $limits] tt $out [lindex $limits 0 1]]]
+    if {![string match "liberty.tcl: no limits result of * at ff_hot*" $output]} {
         error "message is '$output'"
     }
     if {[file exists $out]} {
@@ -950,6 +1126,31 @@ passes "liberty tie read by OpenSTA and Yosys without a warning" {
     if {[string trim $output] ne {}} {
         error "Yosys: $output"
     }
+}
+
+passes "liberty tie max_capacitance is the least over the corners" {
+    set limits [libtest::limits $libtest::tie {tt 0.2 ss 0.2 ff 0.17 ff_hot 0.2} HI]
+    set path [libtest::build [list [libtest::case $libtest::aoi] [lindex $limits 0]] tt auto \
+        [list {*}$limits {*}[libtest::every_corner [libtest::case $libtest::aoi] tt {expr 1}]]]
+    set tie [libread::named [libread::read $path] cell $libtest::tie]
+    expect_equal "HI" [libread::attribute [libread::named $tie pin HI] max_capacitance] 0.170000
+    expect_equal "LO" [libread::attribute [libread::named $tie pin LO] max_capacitance] 0.200000
+}
+
+refuses "liberty tie without its ss limits result" {no limits result of sky130_bl_sc_t16__demo_tie_1 at ss, *} {
+    set limits [libtest::limits $libtest::tie {tt 0.2 ff 0.2 ff_hot 0.2} HI]
+    set aoi [libtest::every_corner [libtest::case $libtest::aoi] tt {expr 1}]
+    libtest::build [list [libtest::case $libtest::aoi] [lindex $limits 0]] tt auto [list {*}$aoi {*}$limits]
+}
+
+refuses "liberty limits result of other outputs" \
+        {the limits result of sky130_bl_sc_t16__demo_tie_1 at ff gives the outputs 'HI', not 'HI LO'} {
+    set limits [libtest::limits $libtest::tie {tt 0.2 ss 0.2 ff 0.2 ff_hot 0.2} HI]
+    set result [libtest::at_corner [libtest::load $libtest::tie] ff]
+    dict unset result pins LO
+    lset limits 2 [libtest::save [file dirname [lindex $limits 2]] $result]
+    set aoi [libtest::every_corner [libtest::case $libtest::aoi] tt {expr 1}]
+    libtest::build [list [libtest::case $libtest::aoi] [lindex $limits 0]] tt auto [list {*}$aoi {*}$limits]
 }
 
 file delete -force $libtest::scratch

@@ -41,21 +41,30 @@ proc spectest::models {} {
     return [list [file join $cases verilog $aoi.v] [file join $cases verilog $dff.v]]
 }
 
-# The flip-flop's result at DFF_PATH moved to each other corner, with the
-# same lowest clock frequency, as the Liberty writer needs every corner's
-proc spectest::retention {dff_path} {
+# The tt result at PATH and its copies at each other corner, with the same
+# figures, as the Liberty writer needs the flip-flop's lowest clock frequency
+# and every cell's max_capacitance at every corner
+proc spectest::every_corner {path} {
     set folder [folder]
-    set result [join [lrange [split [text $dff_path] \n] 1 end] \n]
-    set paths [list $dff_path]
+    set result [join [lrange [split [text $path] \n] 1 end] \n]
+    set paths [list $path]
     foreach corner {ss ff ff_hot} {
         set conditions [dict get $liberty::corners $corner]
         dict set result corner $corner
         dict set result vdd [dict get $conditions voltage]
         dict set result temp [dict get $conditions temperature]
         file mkdir [file join $folder $corner]
-        lappend paths [save [file join $folder $corner [file tail $dff_path]] "# Test variant\n$result\n"]
+        lappend paths [save [file join $folder $corner [file tail $path]] "# Test variant\n$result\n"]
     }
     return $paths
+}
+
+# The tt library of RESULTS, whose second is the flip-flop's
+proc spectest::write {folder results} {
+    variable cases
+    set limits [concat {*}[lmap path $results {every_corner $path}]]
+    return [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results \
+        [file join $cases lef] [every_corner [lindex $results 1]] $limits]
 }
 
 # Liberty of the made-up cells, from the result files changed by SCRIPT,
@@ -76,8 +85,7 @@ proc spectest::library {{script {}}} {
         }
         lappend results $path
     }
-    return [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results \
-        [file join $cases lef] [retention [lindex $results 1]]]
+    return [write $folder $results]
 }
 
 proc spectest::expect_line {path line} {
@@ -147,8 +155,7 @@ passes "specify model keeps its source below the writer's line" {
 passes "specify model without logic is written without a specify block" {
     set folder [spectest::folder]
     set results [lmap cell [list $spectest::aoi $spectest::dff $spectest::tap] {file join $spectest::cases tt $cell.tcl}]
-    set lib [liberty::write tt [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib] $results \
-        [file join $spectest::cases lef] [spectest::retention [lindex $results 1]]]
+    set lib [spectest::write $folder $results]
     set model [file join $spectest::cases verilog $spectest::tap.v]
     set written [specify::write $lib $folder [list $model]]
     expect_equal "tap model" [spectest::text [lindex $written 0]] \
