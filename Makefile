@@ -77,14 +77,16 @@ endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call characterise,$(corner),$(cell)))))
 
 # Every library states the dynamic flop's lowest clock frequency from the
-# worst of all corners, so each one waits for that cell's run at every corner.
+# worst of all corners, and each output's max_capacitance as the least of
+# all corners, so each one waits for every cell's run at every corner.
 RETENTION_CELLS := $(LIBRARY)__dff_tspc_2
 RETENTION       := $(foreach corner,$(CORNERS),$(foreach cell,$(RETENTION_CELLS),build/char/$(corner)/$(cell)/$(cell).tcl))
+LIMITS          := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/char/$(corner)/$(cell)/$(cell).tcl))
 
 define liberty
-$(LIB_$(1)): $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).tcl) $(RETENTION) char/liberty.tcl $(CELLS:%=lef/%.lef)
+$(LIB_$(1)): $(LIMITS) char/liberty.tcl $(CELLS:%=lef/%.lef)
 	@mkdir -p build/lib
-	tclsh char/liberty.tcl $(RETENTION:%=-retention %) $(1) $$@ \
+	tclsh char/liberty.tcl $(RETENTION:%=-retention %) $(LIMITS:%=-limits %) $(1) $$@ \
 	  $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).tcl)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
