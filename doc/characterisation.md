@@ -41,7 +41,28 @@ Every figure is printed by ngspice as a `CHAR` line and read back by char/char.t
 | load (pF) | 0.002, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2 |
 | clock and data transition of setup and hold (ns) | 0.025, 0.1, 0.5 |
 
-The output transitions of inv_1 at 0.2 pF go beyond the largest input transition of the index (1.2 ns): 1.57 ns rising and 1.62 ns falling at ss, and 1.26 ns rising at tt. Every other output transition at every corner stays inside the index. A net of inv_1 loaded that heavily therefore drives the next cell outside its tables.
+Two outputs go beyond the largest input transition of the index (1.2 ns) at 0.2 pF: Y of inv_1, at 1.57 ns rising and 1.62 ns falling at ss and 1.26 ns rising at tt, and Q of dff_tspc_2, at 1.63 ns rising at ss and 1.275 ns at tt (figures of the run named under Load limits). Their `max_capacitance` is therefore below the top load. Every other output stays within 0.96 ns at 0.2 pF at every corner, the slowest being G of black_oai_2 rising at ss.
+
+### Load limits
+
+The `max_capacitance` of an output is the largest load at which its output transition stays within the top of the transition index (1.2 ns) at every input transition of the index. A net loaded within the limit then never hands the next cell an input transition outside its tables, and the library header gives `default_max_transition` as the same 1.2 ns.
+
+char/char.tcl finds the limit from the transition tables as they are written to the result file:
+
+- For each load of the grid, the worst entry is taken over every row of every `rise_transition` and `fall_transition` table of the output, that is every side state's arc and the slowest one, or CLK to Q of the flip-flop.
+- If no load goes beyond 1.2 ns, the limit is the top load, 0.2 pF.
+- Otherwise the limit is interpolated linearly between the last load within 1.2 ns and the first beyond it, on those worst entries, and rounded down to 1e-6 pF, the precision the Liberty file prints.
+
+Interpolating the worst entry of each load is conservative, because the line through two maxima lies on or above every table's own line between the same loads. The run fails if the lightest load already goes beyond 1.2 ns, or if a transition table is missing, not numeric or not 7 x 7.
+
+Each corner's result file carries its own figure, and every library states the least of the four corners, so the same limit is in every library. A tie output never switches and has no tables, so char gives it the top load. The Liberty writer still needs the tie's result at every corner and states the least, which is that top load.
+
+| output | tt (pF) | ss (pF) | ff (pF) | ff_hot (pF) | every library (pF) |
+|---|---|---|---|---|---|
+| inv_1 Y | 0.188414 | 0.144318 | 0.2 | 0.2 | 0.144318 |
+| dff_tspc_2 Q | 0.187765 | 0.145062 | 0.2 | 0.2 | 0.145062 |
+
+Every other output, the tie's included, keeps 0.2 pF at every corner. The figures come from `make -j6 -o build/extracted/.done lib` at commit ff8a689, run on the netlists that `make` extracted at commit 1603866. ss sets both limits, with the rising edge of Q at 0.1 and 0.2 pF, and for inv_1 the rising edge at 0.1 pF and the falling edge at 0.2 pF (hand check under Checks against a second simulation).
 
 ### Edges
 
@@ -125,7 +146,14 @@ signoff's arcs check simulates our delays, transitions, setup and hold again at 
 - The hand figure for a rising output is the charge of inv_4's own output node: about 0.9 fF of NMOS and 2.4 fF of PMOS drain junction from the extracted areas and perimeters at roughly 1 fF/um2 and 0.1 fF/um, 1.5 fF of wiring and about 6 fF of gate-to-drain overlap counted twice for the Miller swing, 10.8 fF in all, or 0.035 pJ at 1.8 V, plus short-circuit current of the order of 0.01 pJ. The Liberty value is positive on the rising edge and negative on the falling one, as expected for this cell, so exchanged edges would show.
 - The FO4 delay is the Liberty table at 0.05 ns and 66.5 fF, against the bench on the extracted cell, whose input comes through two inv_4 stages and whose loads are real inverters. They agree within 11%.
 
-`max_capacitance` of every output is the largest load of the grid, 0.2 pF. It is a bound of the tables and not a measurement, and the largest output transition there stays inside the transition index.
+The `max_capacitance` of inv_1 was checked by hand on the ss library of the run of the load limits (`make -j6 -o build/extracted/.done lib` at commit ff8a689). Its transition tables were read as printed, and the worst entries at the two loads around the crossing both lie in the row of 1.2 ns input transition:
+
+| load | rise_transition | fall_transition | worst |
+|---|---|---|---|
+| 0.1 pF | 0.86937 ns | 0.86092 ns | 0.86937 ns |
+| 0.2 pF | 1.57020 ns | 1.61540 ns | 1.61540 ns |
+
+The line between the worst entries reaches 1.2 ns at 0.1 + (1.2 - 0.86937) / (1.61540 - 0.86937) x 0.1 = 0.1 + 0.33063 / 0.74603 x 0.1 = 0.1443186 pF, and the library states 0.144318 pF, rounded down. The falling edge alone would cross at 0.144942 pF and the rising edge alone at 0.147177 pF, so a limit taken from one edge, or rounded up, would show.
 
 ## Result files
 
@@ -138,7 +166,7 @@ build/char/CORNER/NAME/NAME.tcl is a Tcl dict, written by char/char.tcl, whose f
 | vdd, temp | supply in V and temperature in C |
 | index_1 | input transitions of the delay and power tables (ns, full ramp) |
 | index_2 | output loads (pF) |
-| pins | dict of pin name to dict: `direction` (input or output), for inputs `capacitance`, `rise_capacitance` and `fall_capacitance`, `clock` (1 for a clock pin), for outputs `function` (Liberty syntax) and `max_capacitance` |
+| pins | dict of pin name to dict: `direction` (input or output), for inputs `capacitance`, `rise_capacitance` and `fall_capacitance`, `clock` (1 for a clock pin), for outputs `function` (Liberty syntax) and `max_capacitance` (the load limit at this corner, pF) |
 | leakage | list of dicts `{when EXPR value NW}`, one per input state, and the cell's mean under key `cell_leakage` |
 | arcs | list of dicts, below |
 | ff | only for flip-flops: dict `{clocked_on CLK next_state D}` |
@@ -152,12 +180,15 @@ A constraint is a dict with `pin`, `related_pin`, `type` (setup_rising or hold_r
 
 ## Liberty files
 
-char/liberty.tcl turns the result files of one corner into one library. Each `-retention` names a result of dff_tspc_2 at one corner, and all four must be given, because every library states the lowest clock frequency of the worst corner:
+char/liberty.tcl turns the result files of one corner into one library. Each `-retention` names a result of dff_tspc_2 at one corner, and all four must be given, because every library states the lowest clock frequency of the worst corner. Each `-limits` names the result of one cell at one corner, and every cell with outputs needs all four, because every library states the least `max_capacitance` of the four corners:
 
     tclsh char/liberty.tcl -retention build/char/tt/sky130_bl_sc_t16__dff_tspc_2/sky130_bl_sc_t16__dff_tspc_2.tcl \
-        -retention ... (ss, ff and ff_hot) tt build/lib/sky130_bl_sc_t16__tt_025C_1v80.lib build/char/tt/*/*.tcl
+        -retention ... (ss, ff and ff_hot) \
+        -limits build/char/tt/sky130_bl_sc_t16__inv_1/sky130_bl_sc_t16__inv_1.tcl \
+        -limits ... (every cell at every corner) \
+        tt build/lib/sky130_bl_sc_t16__tt_025C_1v80.lib build/char/tt/*/*.tcl
 
-The Makefile makes each library wait for the dff_tspc_2 run of every corner.
+The Makefile makes each library wait for every cell's run at every corner.
 
 The library takes its name from the output file, which must be the corner's Liberty file (table above). Cells are written in the order of their names, with pins and arcs in the order of the result file. Each cell's area is the SIZE of its abstract in lef/. The header states the units (ns, V, mA, kohm, pF, nW), the corner's operating conditions and `voltage_map` of VDD and VSS, thresholds of 50% for delay and 20% and 80% for slew with `slew_derate_from_library : 0.6`, and `default_max_transition` equal to the largest input transition of the grid. The tables use three templates, which every table repeats with its own index:
 
@@ -190,6 +221,8 @@ The writer refuses, with a message and no library written, any of these:
 - two results of one cell, a cell with no abstract in lef/, or cells on different grids
 - a function or `when` naming a pin the cell does not have, an arc given twice, and side-state arcs without their arc with an empty `when`
 - a cell with a lowest clock frequency that lacks the retention result of any corner, a retention result that is missing, garbled, of an unknown corner, given twice for one corner, without `lowest_clock_mhz`, or of a cell that the library does not state a frequency for, and a retention result at the library's own corner that disagrees with the cell's result there
+- a cell with outputs, a tie included, that lacks the limits result of any corner, a limits result that is missing, garbled, of an unknown corner, given twice for one corner, of a cell that the library does not hold, or with other outputs than the cell's, and a limits result at the library's own corner whose `max_capacitance` disagrees with the cell's result there
+- a `max_capacitance` above the largest load of its result's index_2, in a result or a limits result
 
 ## Verilog models
 
