@@ -327,7 +327,9 @@ proc results::max_capacitance {index_1 index_2 arcs what} {
 
     # A line through two column maxima lies on or above every table's own
     # line between them, so its crossing comes no later than any table's.
-    # The crossing is rounded down to the 1e-6 pF that the Liberty prints.
+    # The crossing is rounded down to the 1e-6 pF that the Liberty prints,
+    # with 1e-9 of a step added so that float error cannot drop a crossing
+    # that lands on a whole step.
     set low_load [lindex $index_2 $beyond-1]
     set high_load [lindex $index_2 $beyond]
     set low [lindex $worst $beyond-1]
