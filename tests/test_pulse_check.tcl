@@ -194,13 +194,14 @@ proc pulsetest::library {script} {
     set channel [open $lef w]
     puts -nonewline $channel $text
     close $channel
+    # the results at every corner serve as retention and limits results
     set retention {}
     foreach corner [dict keys $liberty::corners] {
         file mkdir [file join $folder $corner]
         lappend retention [libtest::save [file join $folder $corner] [libtest::at_corner $result $corner]]
     }
     set out [file join $folder sky130_bl_sc_t16__tt_025C_1v80.lib]
-    return [liberty::write tt $out [list $path] [file join $folder lef] $retention]
+    return [liberty::write tt $out [list $path] [file join $folder lef] $retention $retention]
 }
 
 passes "pulse check reads the widths of the library" {
