@@ -32,3 +32,5 @@ report_worst_slack -min -digits 3
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -digits 3
 report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] -digits 3
+report_check_types -max_capacitance -max_slew -violators
+report_check_types -max_capacitance -max_slew
