@@ -10,7 +10,7 @@ On a fresh machine, from the project's root:
 |---|---|
 | `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted, characterises every cell at tt, ss, ff and ff_hot into build/lib, writes the Verilog models with specify delays into build/verilog, places and routes the 8-bit Sklansky block into build/block with OpenROAD, and runs the logical-effort sweeps and FO4 benches of the study, which write doc/logical_effort.md and doc/balance.md |
 | `make copy-views` | copies build/lib/*.lib and build/verilog/*.v into the committed lib/ and verilog/ |
-| `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml and the abutment check on each configuration in signoff/abut/, and prints signoff/pending |
+| `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`) and the pulse-width check of dff_tspc_2 at every corner (`char/pulse_check.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml and the abutment check on each configuration in signoff/abut/, and prints signoff/pending |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 

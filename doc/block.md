@@ -143,6 +143,12 @@ The register-to-register path runs from in_p0 through u_carry, the inv_2 on colu
 
 Before the flow loaded every corner (commit e6711a5, tt only), the same block missed hold by 0.099 ns at ss on the paths from the input ports. Loading all four corners for repair closes that miss.
 
+### Load limits
+
+The Liberty files now bound each output's load by the transition index (Characterisation, Load limits): Y of inv_1 at 0.144318 pF and Q of dff_tspc_2 at 0.145062 pF, where every output stated 0.2 pF before. The block was placed and routed again with them (`make -j8 all pulse-check` at commit 3b9cd35), and repair_design changed no net. Both of its passes, after placement and after global routing, report 0 resized instances, 0 buffers and 0 nets repaired. The counts of logic and buffer cells, the utilisation and the worst setup and hold slack at each corner are those of the tables above, to the last digit.
+
+The block's loads are far below the new limits. With the ss library and the flow's SPEF, the heaviest inv_1 output carries 26.8 fF (network/inv_in6_p_n/Y) and the heaviest Q 33.3 fF (in_g4/Q). block/timing.tcl also reports the worst max_capacitance and max_slew checks. At every corner the least capacitance slack is on the clock tree's buf_8 (clkbuf_1_1_0_clk_root/X, 0.17 to 0.18 pF against 0.2 pF), whose limit did not change, and the largest slew is on u_s2_3/G (0.39 ns at ss against 1.2 ns).
+
 The routed netlist of the same build gave 65536 vectors and 0 mismatches with `tclsh block/simulate.tcl routed build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v sklansky8 8`.
 
 signoff's routed check passes the block's DRC (Magic and KLayout) and LVS (601 devices), and finds every row cell in it (`signoff run signoff/sky130_bl_sc_t16.toml --only routed` on the same build). It does not judge the block's timing, which the table above gives from OpenSTA alone.

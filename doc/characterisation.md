@@ -97,7 +97,29 @@ The CLK to Q tables start with D at its new level from time 0 and qn at the old 
 
 A capture counts when Q is within 10% of its new rail at a window after the clock's 50% crossing and still at the end of the run, 3 ns after the window. With the end of the run one window later, the hold time of D falling at tt came out 3 ps short of what `signoff run --only arcs` found, because a late capture slid back after the run had ended. The window is twice the CLK to Q delay of the search's first run, in which D moves 0.5 ns away from the clock edge. Setup is the least D to CLK time, and hold the least CLK to D time, that captures, between 50% crossings. Both are found by bisection from -0.5 to 0.5 ns: the two ends are run first and must capture and fail, and 11 steps follow, to 0.49 ps. A result that does not capture at its far end, captures at its near end, or is not monotonic fails the run.
 
-The minimum pulse widths are searched the same way, with 10 ps clock ramps (the sharpest transition of the grid), from 11 ps to 1 ns between 50% crossings. The ramps were 25 ps before, but at ff_hot the narrowest pulse that such ramps form (26 ps) already captured a 0, so the search had no failing end there. A high pulse captures the other level of D. For a low pulse the clock first rises to store the current level, D moves during a 1 ns high phase, and the next rising edge captures it. Each phase takes the wider of its results for the two captured levels.
+### Minimum pulse width
+
+The minimum pulse width of a clock phase is the narrowest pulse after which Q reaches its new level at most 10% later than after a 1 ns pulse:
+
+- The pulse is measured between the 50% crossings of 10 ps clock ramps, the sharpest transition of the grid, and Q carries 50 fF.
+- The delay runs from the capturing edge to Q's last crossing of half the supply, so Q stays past half the supply from then on. The capturing edge is the pulse's own rising edge for a high pulse and the rising edge that ends a low pulse.
+- The delay may exceed that of the same case after a 1 ns pulse by at most 10%, and Q must end within 10% of its new rail 4 ns after the capturing edge.
+- Each phase takes the wider of its two captured levels.
+
+Every run reaches its state through clock edges. A storing cycle (a rise at 20 ps and 1 ns high) writes the old level first. For a high pulse, D moves 0.5 ns into the 1 ns low phase that follows, and the pulse rises at its end. For a low pulse, D moves 0.5 ns into the storing high phase, and the low pulse begins with its falling edge. The levels that `.ic` sets from the cell table only seed the operating point, because the storing edge rewrites every storage node before the pulse. The deck forms the storing cycle with a second source (vstore) in series under the clock source, since a pulse source gives one width per run.
+
+A bound on the delay is needed because a narrow pulse can still capture late. At tt a 61 ps high pulse with 25 ps ramps leaves QN partly discharged, and the keeper on QN finishes the capture of a 1 about 2.7 ns after the edge. A timing tool that takes CLK to Q from the Liberty tables would be wrong by that much.
+
+The search is a bisection from 11 ps to 1 ns. The 1 ns pulse runs first and gives the reference delay, then the 11 ps pulse, which must fail, and 11 steps follow, to 0.48 ps. The high pulse is set by the captured 0 at every corner. A captured 0 has no late completion of that kind, because the keeper on QN is gated by the old Q. Below 98.9 ps at tt (10 ps ramps, 50 fF, by the gear step of the table under Checks against a second simulation) the clock falls, and Y is precharged, before QN has risen far enough to turn Q over, and the keeper pulls QN back down, so the 0 is not captured at all.
+
+| corner | high (ps) | low (ps) | set by |
+|---|---|---|---|
+| tt | 105.65 | 62.671 | captured 0 for both |
+| ss | 160.70 | 87.300 | captured 0 for both |
+| ff | 77.642 | 49.150 | captured 0 for both |
+| ff_hot | 84.885 | 49.633 | captured 0 for high, captured 1 for low |
+
+These are the results of `make -j8 all pulse-check` at commit 3b9cd35.
 
 ### Lowest clock frequency
 
@@ -126,25 +148,72 @@ tap_1 has no logic. Its result file holds cell, corner, vdd and temp with empty 
 
 ## Checks against a second simulation
 
-signoff's arcs check simulates our delays, transitions, setup and hold again at one grid point, and our capacitances, leakage and energies within a factor of 1.35. It does not simulate the minimum pulse widths, as its note says, nor the lowest clock frequency, which the Liberty file states only in a comment. Each of those, and one energy and one delay, was set beside a run of its own or a hand calculation, on the results of commit 9c5c379.
+signoff's arcs check simulates our delays, transitions, setup and hold again at one grid point, and our capacitances, leakage and energies within a factor of 1.35. It does not simulate the minimum pulse widths, as its note says ("entry types that are not simulated: min_pulse_width"), nor the lowest clock frequency, which the Liberty file states only in a comment. Each of those, and one energy and one delay, was set beside a run of its own or a hand calculation. The pulse widths are checked at every corner by `make check`, the rest on the results of the commits named below.
 
 | figure | Liberty | second run or hand calculation |
 |---|---|---|
-| dff_tspc_2 min_pulse_width_high, tt | 79.7 ps | fails at 0.6 x (47.8 ps), captures at 0.75 x (59.8 ps) |
-| dff_tspc_2 min_pulse_width_high, ss | 120.6 ps | fails at 0.6 x (72.4 ps), captures at 0.75 x (90.5 ps) |
-| dff_tspc_2 min_pulse_width_low, tt | 39.8 ps | fails at 0.75 x (29.8 ps), captures at 1.25 x (49.7 ps) |
-| dff_tspc_2 min_pulse_width_low, ss | 49.3 ps | fails at 0.75 x (37.0 ps), captures at 1.25 x (61.6 ps) |
 | dff_tspc_2 lowest clock frequency, ss | 0.339 MHz (1476.5 ns), before the keepers | 1502.3 ns from benches/pause_dff_tspc_2.sp, 1.7% longer |
 | dff_tspc_2 lowest clock frequency, ff_hot | 18.147 MHz (27.6 ns) before the keepers, 0.250 MHz (the 2 us window) after | 28.6 ns before, 3.6% longer, and the whole window after, from benches/pause_dff_tspc_2.sp |
 | inv_4 energy per output cycle at FO4, tt | 0.251 pJ | 0.222 pJ from tests/cases/template/rail_current.sp on the schematic |
 | inv_4 internal energy of a rising output, tt | 0.047 pJ at 0.05 ns and 0.05 pF | about 0.044 pJ by hand |
 | inv_4 FO4 delay, tt | 61.4 ps rise, 60.8 ps fall | 57.1 and 55.0 ps from benches/fo4_inv_4.sp |
 
-- The pulse widths in the table were searched with 25 ps clock ramps on the cell without keepers. With the keepers and the 10 ps ramps of the present search (`make -j8 lib` at commit 22243a5) the Liberty gives 107.6 and 56.9 ps (high and low) at tt, 164.6 and 72.3 ps at ss, 78.6 and 50.1 ps at ff and 86.8 and 51.1 ps at ff_hot. tests/cases/char/mpw_check.sp on that build found, at every corner, that the high pulse fails at 0.5 and captures at 0.6 times the Liberty value, and the low pulse fails at 0.75 and captures at 1.25 times it. The low figure is bracketed as before. The high figure is now on the safe side by 1.67 to 2 times, so the check deck would not tell it from a value twice the real one. The deck's 25 ps edges and its single read of Q, against char's 10 ps ramps and its settling window, account for part of the gap, and the rest is not explained.
-- The pulse widths come from tests/cases/char/mpw_check.sp, a deck of its own that stores 0, raises D and applies one clock pulse of a fraction of the Liberty value, run on the extracted cell as its comments state. The low pulse fails at 0.75 and captures at 1.25 times the Liberty value. The high pulse already captures at 0.75 times it, because char's search also asks that Q stays at its new level for 3 ns after a window of twice CLK to Q, where the check deck only reads Q at 7.9 ns. The Liberty figure is on the safe side by less than 1.7 times, and a value half or twice the real one, or high and low exchanged, would show.
 - The energy per cycle is the Liberty rise and fall energies of inv_4, interpolated at 0.05 ns and 66.5 fF (four inv_4 inputs of 16.6 fF), plus the load's C V^2 of 0.215 pJ. The rail-current deck drew 0.222 pJ per cycle on the schematic, which has no wiring capacitance, and the 13% between them is about what the extracted wiring adds. This sum checks the units and the load term, and the hand figure below checks the internal energy itself.
 - The hand figure for a rising output is the charge of inv_4's own output node: about 0.9 fF of NMOS and 2.4 fF of PMOS drain junction from the extracted areas and perimeters at roughly 1 fF/um2 and 0.1 fF/um, 1.5 fF of wiring and about 6 fF of gate-to-drain overlap counted twice for the Miller swing, 10.8 fF in all, or 0.035 pJ at 1.8 V, plus short-circuit current of the order of 0.01 pJ. The Liberty value is positive on the rising edge and negative on the falling one, as expected for this cell, so exchanged edges would show.
 - The FO4 delay is the Liberty table at 0.05 ns and 66.5 fF, against the bench on the extracted cell, whose input comes through two inv_4 stages and whose loads are real inverters. They agree within 11%.
+
+### Minimum pulse widths
+
+tests/cases/char/mpw_check.sp is a deck of its own that applies the definition under Minimum pulse width to the extracted cell. It starts from the plain operating point with no forced node, drives the clock and D from piecewise-linear sources, and measures both captured levels of each phase after a 1 ns pulse, for the reference delay, and at 0.9 and 1.1 times the Liberty value. char/pulse_check.tcl fills in each corner's Liberty widths, runs the deck and passes a phase when some level fails at 0.9 times and both capture at 1.1 times. A Liberty width more than 9% below or 11% above the real one, half or twice it, or high and low exchanged would fail. `make check` runs it at every corner (build/pulse_check/CORNER.txt).
+
+| corner | phase | before (ps) | now (ps) | at 0.9 x | at 1.1 x, CLK to Q against 1 ns |
+|---|---|---|---|---|---|
+| tt | high | 107.6 | 105.7 | 0 not captured | -1.6% and -0.6% |
+| tt | low | 56.9 | 62.7 | +13.8% and +19.7% | +3.7% and +5.4% |
+| ss | high | 164.6 | 160.7 | 0 not captured | -0.3% and -1.4% |
+| ss | low | 72.3 | 87.3 | +11.1% and +18.4% | +4.1% and +5.3% |
+| ff | high | 78.6 | 77.6 | 0 not captured | -2.6% and -0.1% |
+| ff | low | 50.1 | 49.2 | +29.1% and +23.5% | +4.0% and +5.0% |
+| ff_hot | high | 86.8 | 84.9 | 0 not captured | -0.0% and -0.1% |
+| ff_hot | low | 51.1 | 49.6 | +21.4% and +10.0% | +5.9% and +3.1% |
+
+Pairs give the captured 1 and the captured 0. At 0.9 times the high value the captured 0 fails at every corner, while the captured 1 still passes at tt, ff and ff_hot (+2.0% to +8.1%) and is 11.1% late at ss. The "before" column is the Liberty of commit 1603866, from the window criterion below, and "now" and the check are from `make -j8 all pulse-check` at commit 3b9cd35.
+
+The first check deck found the high pulse failing at 0.5 and capturing at 0.6 times the Liberty value at every corner. tests/cases/char/mpw_factors.tcl finds where that gap came from. It bisects the pulse width under the first check deck's conditions and then changes one of them at a time toward those of the first characteriser search, so each step's change is that condition's share:
+
+| step | condition changed | high, tt | high, ss | high, ff | high, ff_hot |
+|---|---|---|---|---|---|
+| check | first check deck: 25 ps edges, 20 fF on Q, trapezoidal rule, a storing cycle from the operating point, Q within 10% of its rail 5.9 ns after the edge | 61.2 / 92.6 | 90.2 / 142.0 | 45.0 / 66.9 | 51.2 / 75.5 |
+| ramp | 10 ps clock and data edges | 53.5 / 91.6 | 82.0 / 140.9 | 38.5 / 66.1 | 45.3 / 74.3 |
+| load | 50 fF on Q | 54.0 / 98.9 | 83.0 / 150.1 | 38.5 / 72.8 | 45.3 / 80.5 |
+| gear | gear integration and a 2 ps largest step | 54.0 / 98.9 | 83.0 / 150.1 | 38.5 / 72.8 | 45.3 / 80.5 |
+| forced | the pulse straight from the levels that `.ic` forces, with no storing cycle | 50.6 / 102.8 | 77.6 / 157.3 | 36.6 / 75.2 | 43.8 / 83.0 |
+| window | Q within 10% of its rail at twice the wide pulse's CLK to Q and 3 ns later | 100.3 / 107.6 | 153.5 / 164.6 | 71.4 / 78.6 | 86.8 / 86.8 |
+| pushout | the present definition, after the gear step | 91.2 / 105.7 | 145.7 / 161.2 | 61.7 / 77.2 | 73.8 / 84.9 |
+
+Each entry is in ps, the captured 1 before the captured 0. The first check deck ran only the captured 1, while the characteriser took the wider level, which is the captured 0. The window step reproduces the high values of the Liberty before (107.6, 164.6, 78.6 and 86.8 ps), so the chain ends where the first search did. Read against the captured 1 of the first check, the gap of 46.4 ps at tt splits as follows:
+
+- The ramps narrow it by 7.7 ps (5.9 to 8.2 ps at the other corners).
+- The forced start narrows it by 3.4 ps (1.5 to 5.4 ps).
+- The load adds 0.5 ps (0 to 1.0 ps), and the integration method nothing.
+- The window criterion adds 49.7 ps (34.8 to 75.9 ps). Below about 100 ps at tt the captured 1 still completes through the keeper on QN, but Q is not near its rail at twice the wide-pulse delay, and the first check deck, which read Q once at the end, counted those late captures.
+- The captured level adds 7.3 ps (0 to 11.1 ps).
+
+The pass criterion is therefore the whole of the gap and more, and the ramps and the start state work against it. With the present definition the captured 0 sets the high pulse at every corner, and the captured 1 needs 9% to 20% less (91.2 against 105.7 ps at tt).
+
+| step | low, tt | low, ss | low, ff | low, ff_hot |
+|---|---|---|---|---|
+| check | 56.4 / 54.5 | 70.7 / 71.2 | 49.3 / 45.0 | 46.9 / 37.9 |
+| ramp | 49.1 / 49.1 | 63.6 / 65.6 | 42.4 / 40.5 | 41.4 / 34.7 |
+| load | 49.1 / 49.1 | 63.2 / 65.6 | 42.4 / 40.5 | 41.4 / 34.7 |
+| gear | 49.1 / 49.6 | 63.2 / 65.6 | 42.4 / 40.5 | 41.4 / 34.7 |
+| forced | 49.1 / 49.6 | 63.2 / 66.1 | 42.4 / 40.5 | 41.4 / 34.7 |
+| window | 56.9 / 51.6 | 72.8 / 69.4 | 50.1 / 41.9 | 51.1 / 36.6 |
+| pushout | 58.3 / 62.2 | 80.1 / 85.9 | 48.7 / 49.1 | 49.1 / 44.3 |
+
+The low pulse starts from a storing cycle in every step, so the forced start changes it by at most 0.5 ps. Its window values match the Liberty before within 0.5 ps (72.8 against 72.3 ps at ss). The pushout step runs the definition with the script's own sequence (the storing edge at 0.3 ns, D at 1.0 ns, the pulse at 2 ns), and it agrees with the characteriser within 0.5 ps on the high pulse and within 1.4 ps on the low one. The tables come from `tclsh tests/cases/char/mpw_factors.tcl CORNER build/mpw_factors/CORNER` at commit 3b9cd35, on the netlists of the same build.
+
+### Load limit of inv_1
 
 The `max_capacitance` of inv_1 was checked by hand on the ss library of the run of the load limits (`make -j6 -o build/extracted/.done lib` at commit ff8a689). Its transition tables were read as printed, and the worst entries at the two loads around the crossing both lie in the row of 1.2 ns input transition:
 
