@@ -112,14 +112,14 @@ proc deck::probe {cell search target first vdd sources} {
         "meas tran qwindow find v($out) at=\$&tcheck" \
         "meas tran qend find v($out) at=\$&tlast" \
         "echo CHAR step $search \$ci \$dj \$&k \$&offset \$&qwindow \$&qend \$&window" \
-        "if (qwindow $rail) & (qend $rail)" \
-        "let pass = offset" \
-        "else" \
-        "let fail = offset" \
-        "end" \
-        "let k = k + 1" \
-        "destroy all"
+        {*}[deck::tally "(qwindow $rail) & (qend $rail)"]
     return $lines
+}
+
+# Moves the bracket of a bisection by the outcome of its last run
+proc deck::tally {condition} {
+    return [list "if $condition" "let pass = offset" "else" "let fail = offset" "end" \
+        "let k = k + 1" "destroy all"]
 }
 
 # Bisection from the two bracket runs, a fixed number of steps
@@ -206,13 +206,7 @@ proc deck::pulse_probe {cell search target first vdd sources} {
     }
     lappend lines \
         "echo CHAR pulse $search \$&k \$&offset \$&delay \$&qend" \
-        "if (delay gt 0) & (delay le [expr {1 + $flipflop::pushout}] * reference) & (qend $near)" \
-        "let pass = offset" \
-        "else" \
-        "let fail = offset" \
-        "end" \
-        "let k = k + 1" \
-        "destroy all"
+        {*}[deck::tally "(delay gt 0) & (delay le [expr {1 + $flipflop::pushout}] * reference) & (qend $near)"]
     return $lines
 }
 
