@@ -67,24 +67,15 @@ proc pulsetest::with_run {text phase stored scale record} {
 
 # JUDGING
 
-passes "pulse check brackets the true widths" {
-    set widths {high 0.105 low 0.062}
-    expect_equal "bracketed" [pulsetest::bracketed [pulsetest::output $widths] $widths] {1 1}
-}
-
-passes "pulse check refuses widths twice the true ones" {
-    set widths {high 0.21 low 0.124}
-    expect_equal "bracketed" [pulsetest::bracketed [pulsetest::output $widths] $widths] {0 0}
-}
-
-passes "pulse check refuses widths half the true ones" {
-    set widths {high 0.0525 low 0.031}
-    expect_equal "bracketed" [pulsetest::bracketed [pulsetest::output $widths] $widths] {0 0}
-}
-
-passes "pulse check refuses high and low exchanged" {
-    set widths {high 0.062 low 0.105}
-    expect_equal "bracketed" [pulsetest::bracketed [pulsetest::output $widths] $widths] {0 0}
+foreach {name widths expected} {
+    "brackets the true widths" {high 0.105 low 0.062} {1 1}
+    "refuses widths twice the true ones" {high 0.21 low 0.124} {0 0}
+    "refuses widths half the true ones" {high 0.0525 low 0.031} {0 0}
+    "refuses high and low exchanged" {high 0.062 low 0.105} {0 0}
+} {
+    passes "pulse check $name" [string map [list WIDTHS [list $widths] EXPECTED [list $expected]] {
+        expect_equal "bracketed" [pulsetest::bracketed [pulsetest::output WIDTHS] WIDTHS] EXPECTED
+    }]
 }
 
 # The narrower level captures at 0.9 x, so only the wider one can show a
