@@ -94,7 +94,7 @@ proc deck::clock_to_q {cell stored vdd} {
 # One run of a search. SOURCES sets the sources and the vectors clock_mid
 # (the capturing edge at 50%) and tstop from offset and window. The first run
 # of a search finds its window from its own CLK-to-Q delay.
-proc deck::probe {cell search target first vdd sources} {
+proc deck::probe {cell search target vdd sources first} {
     set output [lindex [dict keys [dict get $cell outputs]] 0]
     set out [deck::node $output]
     set edge [expr {$target ? "rise" : "fall"}]
@@ -122,18 +122,24 @@ proc deck::tally {condition} {
         "let k = k + 1" "destroy all"]
 }
 
-# Bisection from the two bracket runs, a fixed number of steps
-proc deck::search {cell search target vdd sources low high} {
-    set lines [list "let pass = [deck::number $high]" "let fail = [deck::number $low]" "let k = 0" \
-        "let window = $flipflop::first_window" "let offset = pass"]
-    lappend lines {*}[deck::probe $cell $search $target 1 $vdd $sources] \
+# Bisection from the two bracket runs, a fixed number of steps. PROBE is a
+# command prefix that takes whether the run is the first of the search and
+# returns its lines. SETUP lines run once before the first.
+proc deck::bisect {probe low high setup} {
+    return [list "let pass = [deck::number $high]" "let fail = [deck::number $low]" "let k = 0" \
+        {*}$setup "let offset = pass" \
+        {*}[{*}$probe 1] \
         "let offset = [deck::number $low]" \
-        {*}[deck::probe $cell $search $target 0 $vdd $sources] \
+        {*}[{*}$probe 0] \
         "repeat $flipflop::steps" \
         "let offset = (pass + fail) / 2" \
-        {*}[deck::probe $cell $search $target 0 $vdd $sources] \
-        "end"
-    return $lines
+        {*}[{*}$probe 0] \
+        "end"]
+}
+
+proc deck::search {cell search target vdd sources low high} {
+    return [deck::bisect [list deck::probe $cell $search $target $vdd $sources] $low $high \
+        [list "let window = $flipflop::first_window"]]
 }
 
 proc deck::step_limit {} {
@@ -184,7 +190,7 @@ proc deck::constraint_search {cell search entry vdd} {
 # within the push-out of the first run's CLK to Q, the widest pulse's, and
 # end near its new rail. The last crossing is measured only where Q ends past
 # half the supply, so the measure always finds one.
-proc deck::pulse_probe {cell search target first vdd sources} {
+proc deck::pulse_probe {cell search target vdd sources first} {
     set output [lindex [dict keys [dict get $cell outputs]] 0]
     set out [deck::node $output]
     set half [deck::number [expr {$vdd / 2}]]
@@ -245,17 +251,9 @@ proc deck::pulse_search {cell phase stored vdd} {
         "let load = [deck::number [expr {$grid::constraint_load * 1e-12}]]" \
         "let slew = [deck::number $slew]" {*}[deck::step_limit] \
         "alter @vstore\[pulse\] = \[ 0 $vdd [deck::number $start] [deck::number $slew] [deck::number $slew] [deck::number $flipflop::high_flat] 1 \]" \
-        "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {$target * $vdd}] [deck::number $data_start] [deck::number $slew] [deck::number $slew] 1 2 \]" \
-        "let pass = [deck::number $flipflop::widest]" \
-        "let fail = [deck::number [expr {$slew + 1e-12}]]" \
-        "let k = 0" "let reference = 0" "let offset = pass"]
-    lappend lines {*}[deck::pulse_probe $cell $search $target 1 $vdd $sources] \
-        "let offset = fail" \
-        {*}[deck::pulse_probe $cell $search $target 0 $vdd $sources] \
-        "repeat $flipflop::steps" \
-        "let offset = (pass + fail) / 2" \
-        {*}[deck::pulse_probe $cell $search $target 0 $vdd $sources] \
-        "end" \
+        "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {$target * $vdd}] [deck::number $data_start] [deck::number $slew] [deck::number $slew] 1 2 \]"]
+    lappend lines {*}[deck::bisect [list deck::pulse_probe $cell $search $target $vdd $sources] \
+        [expr {$slew + 1e-12}] $flipflop::widest [list "let reference = 0"]] \
         "alter @vstore\[pulse\] = \[ 0 0 0 1 1 1 4 \]"
     return $lines
 }
