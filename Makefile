@@ -145,7 +145,7 @@ PULSE_CHECKS := $(CORNERS:%=build/pulse_check/%.txt)
 pulse-check: $(PULSE_CHECKS)
 
 define pulse_check
-build/pulse_check/$(1).txt: $(LIB_$(1)) build/extracted/.done char/pulse_check.tcl tests/cases/char/mpw_check.sp
+build/pulse_check/$(1).txt: $(LIB_$(1)) build/extracted/.done char/pulse_check.tcl $(CHAR) char/libread.tcl char/liberty.tcl tests/cases/char/mpw_check.sp
 	@mkdir -p build/pulse_check/$(1)
 	tclsh char/pulse_check.tcl $(LIB_$(1)) build/pulse_check/$(1) >$$@.part || { cat $$@.part; exit 1; }
 	mv $$@.part $$@

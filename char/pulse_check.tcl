@@ -10,7 +10,7 @@ namespace eval pulse_check {
     variable wide 1.0                       ;# ns, the reference pulse, printed as scale 0
 }
 
-foreach part {corners libread liberty} {
+foreach part {char libread liberty} {
     source [file join $pulse_check::folder $part.tcl]
 }
 
@@ -59,36 +59,16 @@ proc pulse_check::deck_text {corner widths netlist} {
         LOW [dict get $widths low]] $text]
 }
 
+# Runs the deck through char's runner, which fails on ngspice's exit
+# status and on its error lines
 proc pulse_check::run {corner widths netlist folder} {
     if {![file isfile $netlist]} {
         error "the netlist $netlist is missing (make extract writes it)"
     }
-    file mkdir $folder
-    set folder [file normalize $folder]
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel [deck_text $corner $widths [file normalize $netlist]]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset num_threads=1"
-    close $channel
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder ngspice -b run.sp >& $log} message]
-    } finally {
-        cd $here
+    if {[catch {char::run_ngspice $folder [deck_text $corner $widths [file normalize $netlist]]} output]} {
+        error "ngspice failed at $corner: $output"
     }
-    if {![file isfile $log]} {
-        error "ngspice failed at $corner: $message"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {$status || [regexp -line -nocase {^.*(?:error|failed!|aborted|too small|singular).*$} $text line]} {
-        error "ngspice failed at $corner (log: $log)[expr {[info exists line] ? ": [string trim $line]" : {}}]"
-    }
-    return $text
+    return $output
 }
 
 # READING
@@ -115,7 +95,7 @@ proc pulse_check::parse {text} {
             error "unparsed ngspice line '$line'"
         }
         foreach value [list $width $delay $final] {
-            if {![is_number $value]} {
+            if {![results::is_number $value]} {
                 error "unparsed ngspice line '$line': '$value' is not a number"
             }
         }
@@ -129,10 +109,6 @@ proc pulse_check::parse {text} {
         error "ngspice output ends before its last record"
     }
     return $records
-}
-
-proc pulse_check::is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 # JUDGING
