@@ -114,10 +114,10 @@ build/study/sweep/%.tcl: build/extracted/.done study/sweep.tcl study/fit.tcl $(C
 	tclsh study/sweep.tcl $* tt build/study/sweep >build/log/sweep_$*.log 2>&1 \
 	  || { tail -20 build/log/sweep_$*.log; exit 1; }
 
-# The note also reads the tt Liberty file and the extracted netlists, and the
-# hand check runs ngspice on inv_1
-doc/logical_effort.md: $(SWEEPS) study/effort.tcl study/hand.tcl study/common.tcl $(LIB_tt) build/extracted/.done $(CHAR) char/libread.tcl
-	tclsh study/effort.tcl build/study/sweep $@
+# The note also reads the tt Liberty file, the extracted netlists and the saved
+# earlier sweep in study/before, and the hand check runs ngspice on inv_1
+doc/logical_effort.md: $(SWEEPS) $(wildcard study/before/*.tcl) study/before/README.md study/effort.tcl study/hand.tcl study/common.tcl $(LIB_tt) build/extracted/.done $(CHAR) char/libread.tcl
+	tclsh study/effort.tcl build/study/sweep $@ study/before
 
 define balance_run
 build/study/balance/$(1)_$(2).tcl: build/extracted/.done benches/fo4_$(1).sp study/balance.tcl study/common.tcl $(CHAR)
@@ -129,6 +129,20 @@ $(foreach corner,$(CORNERS),$(foreach cell,$(BALANCE_CELLS),$(eval $(call balanc
 
 doc/balance.md: $(BALANCES) study/common.tcl signoff/sky130_bl_sc_t16.limits.toml
 	tclsh study/balance.tcl report build/study/balance $@
+
+# SIZING STUDY
+# Not part of all: each variant of the prefix cells is drawn, extracted and
+# run at four corners, about six CPU-minutes for every eight variants.
+SIZING      := build/sizing
+SIZING_JOBS ?= $(shell nproc)
+
+.PHONY: sizing
+sizing: build/extracted/.done
+	rm -rf $(SIZING)
+	@mkdir -p $(SIZING)
+	tclsh study/sizing.tcl list gray | xargs -P $(SIZING_JOBS) -L 1 tclsh study/sizing.tcl variant $(SIZING)
+	tclsh study/sizing.tcl list black $(SIZING) | xargs -P $(SIZING_JOBS) -L 1 tclsh study/sizing.tcl variant $(SIZING)
+	tclsh study/sizing.tcl report $(SIZING) doc/sizing.md
 
 # Copies the built Liberty and Verilog views into the committed lib/ and verilog/
 copy-views: lib verilog

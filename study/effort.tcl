@@ -618,9 +618,14 @@ proc effort::table {header rows} {
 # DOCUMENT
 
 # OPTIONS may give netlists (folder of extracted netlists), lib (Liberty file
-# of the sweep's corner) and hand (a hand check, in place of its run)
+# of the sweep's corner), hand (a hand check, in place of its run) and before
+# (folder of an earlier sweep to set p against)
 proc effort::document {results run {options {}}} {
     variable root
+    if {[dict exists $options before]} {
+        set earlier [load_earlier [dict get $options before]]
+        check_conditions $results [dict get $earlier results]
+    }
     set fitted [fitted $results]
     set corner [dict get $results inv_1 corner]
     set netlists [option $options netlists [file join $root build extracted]]
@@ -640,6 +645,9 @@ proc effort::document {results run {options {}}} {
     lappend lines {*}[values_section $fitted] ""
     lappend lines {*}[derivation_section $fitted] ""
     lappend lines {*}[difference_section $fitted $layout] ""
+    if {[info exists earlier]} {
+        lappend lines {*}[before_section $fitted $earlier] ""
+    }
     lappend lines {*}[hand_section $hand]
     return [join $lines \n]\n
 }
@@ -1076,6 +1084,104 @@ proc effort::difference_section {fitted layout} {
     return $lines
 }
 
+# EARLIER SWEEP
+
+# Sweep results of an earlier drawing, with the commit that the folder's
+# README.md names as the drawing they were run on
+proc effort::load_earlier {folder} {
+    if {![file isdirectory $folder]} {
+        error "the earlier sweep folder $folder does not exist"
+    }
+    set readme [file join $folder README.md]
+    set text [study::read $readme "note on the earlier sweep"]
+    if {![regexp {\mcommit ([0-9a-f]{7,40})\M} $text -> commit]} {
+        error "$readme names no commit"
+    }
+    return [dict create folder $folder commit $commit results [load $folder]]
+}
+
+proc effort::check_conditions {results earlier} {
+    set now [dict get $results inv_1]
+    set then [dict get $earlier inv_1]
+    foreach key {corner vdd temp transition_ns fanouts} {
+        set same [expr {$key in {corner fanouts}
+            ? [dict get $now $key] eq [dict get $then $key]
+            : [dict get $now $key] == [dict get $then $key]}]
+        if {!$same} {
+            error "the earlier sweep was run with $key '[dict get $then $key]',\
+                this one with '[dict get $now $key]'"
+        }
+    }
+}
+
+proc effort::row_key {row} {
+    return [list [dict get $row cell] [dict get $row input] [dict get $row output] [dict get $row side]]
+}
+
+# The later rows, each with p and the slowest mark of the same arc in the
+# earlier rows. An arc in only one of the two is an error.
+proc effort::p_changes {earlier later} {
+    set before {}
+    foreach row $earlier {
+        dict set before [row_key $row] $row
+    }
+    set changes {}
+    foreach row $later {
+        set key [row_key $row]
+        if {![dict exists $before $key]} {
+            error "[arc_name $row] in side state '[dict get $row side]' is in the sweep\
+                but not in the earlier one"
+        }
+        set old [dict get $before $key]
+        dict unset before $key
+        lappend changes [dict merge $row [dict create p_before [dict get $old p] \
+            slowest_before [dict get $old slowest]]]
+    }
+    if {[dict size $before] > 0} {
+        set row [lindex [dict values $before] 0]
+        error "[arc_name $row] in side state '[dict get $row side]' is in the earlier sweep\
+            but not in this one"
+    }
+    return $changes
+}
+
+proc effort::signed {value} {
+    set text [format %+.2f $value]
+    if {$text in {+0.00 -0.00}} {
+        return 0.00
+    }
+    return $text
+}
+
+proc effort::before_section {fitted earlier} {
+    set then [fitted [dict get $earlier results]]
+    set rows [p_changes [dict get $then rows] [dict get $fitted rows]]
+    set lines {
+        "## p before and after the stack reorder"
+        ""
+    }
+    lappend lines "The four prefix cells were redrawn with their two-device series stacks\
+        reordered, so that the device of the lower operand sits next to the output.\
+        The earlier figures below are not a rerun. They are fitted from the sweep results\
+        saved in [dict get $earlier folder], which study/sweep.tcl wrote for the cells as\
+        drawn at commit [dict get $earlier commit]. Each sweep is fitted with tau from its own\
+        inv_1 ([fixed [dict get $then tau]] ps before and [fixed [dict get $fitted tau]] ps after),\
+        and p is the mean over the rise and fall edges. The slowest column marks the side\
+        state with the greatest mean delay at h = $effort::probe, with before or after\
+        where the two sweeps disagree." ""
+
+    set table {}
+    foreach row $rows {
+        dict with row {
+            set mark [lindex {{} after before yes} [expr {2 * $slowest_before + $slowest}]]
+            lappend table [list $cell "$input to $output" [state_text $state] $mark \
+                [fixed $p_before] [fixed $p] [signed [expr {$p - $p_before}]]]
+        }
+    }
+    lappend lines {*}[table {cell arc {side state} {slowest at h = 4} {p before} {p after} change} $table]
+    return $lines
+}
+
 # The hand estimate of inv_1 against its fit, by hand::compare, with the
 # least and greatest ratio of fitted over hand that it passes
 proc effort::hand_check {fitted corner netlists} {
@@ -1145,14 +1251,18 @@ proc effort::write {folder out run {options {}}} {
 
 proc effort::main {arguments} {
     variable root
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh study/effort.tcl SWEEP_FOLDER OUT.md"
+    if {[llength $arguments] ni {2 3}} {
+        puts stderr "usage: tclsh study/effort.tcl SWEEP_FOLDER OUT.md ?EARLIER_SWEEP_FOLDER?"
         exit 2
     }
-    lassign $arguments folder out
+    lassign $arguments folder out before
+    set options {}
+    if {[llength $arguments] == 3} {
+        dict set options before $before
+    }
     if {[catch {
-        set run "`tclsh study/effort.tcl $folder $out` at [study::revision $root]"
-        write $folder $out $run
+        set run "`tclsh study/effort.tcl [join $arguments]` at [study::revision $root]"
+        write $folder $out $run $options
     } message]} {
         puts stderr "effort.tcl: $message"
         exit 1

@@ -106,6 +106,10 @@ proc band::strip {type x0 first last w nets full} {
         set y [expr {$nmos_top - $w}]
         set cuts {}
     } else {
+        variable pmos_top
+        if {$pmos_bottom + $w > $pmos_top + 1e-9} {
+            error "band::strip: PMOS fingers of $w um pass the PMOS row's top at $pmos_top um"
+        }
         set y $pmos_bottom
         set top [expr {$y + $w - 0.04}]
         set cuts [lmap net $nets {expr {$net in $full ? {} : [list $short_cut $top]}}]
@@ -135,15 +139,15 @@ proc band::columns_of {fet nets net} {
 # Gate wiring shared by the AOI21 and OAI21 cores, whose units of six gates
 # run U P L L P U (U the upper generate, P the upper propagate, L the lower
 # generate). Gates listed in both run from the NMOS row to the PMOS row, and
-# gates listed in barred rise to the poly bar above the PMOS row, which joins
+# gates listed in barred rise from the top of the PMOS fingers, wp high, to
+# the poly bar above the PMOS row, which joins
 # the U gates because three inputs cannot all cross in two li1 rows. P is
 # contacted on each gate and wired on row low, L between each pair and
 # wired on row high, and U once, right of the last gate. Returns the wires'
 # spans and the U contact's track column.
-proc band::inputs21 {x0 units both barred} {
+proc band::inputs21 {x0 units wp both barred} {
     variable nmos_top
     variable pmos_bottom
-    variable pmos_top
     variable gate_bar
     set gates [expr {6 * $units}]
 
@@ -152,7 +156,7 @@ proc band::inputs21 {x0 units both barred} {
     }
     lassign $gate_bar bar1 bar2
     foreach k $barred {
-        stripe [gate $x0 $k] [expr {$pmos_top + 0.13}] $bar2
+        stripe [gate $x0 $k] [expr {$pmos_bottom + $wp + 0.13}] $bar2
     }
     pcell::paint poly [expr {[gate $x0 1] - 0.075}] $bar1 [expr {[gate $x0 $gates] + 0.075}] $bar2
 
@@ -219,14 +223,66 @@ proc band::check_upper {inputs listed upper core} {
 
 # AOI21
 
+# A list option that defaults to every gate of the upper input, checked
+# against the inputs and required to hold the first gate, which carries the
+# column 0 strap
+proc band::upper_gates {inputs o option upper core} {
+    set all [gates_of $inputs $upper {}]
+    set listed [dict get $o $option]
+    if {$listed eq "all"} {
+        return $all
+    }
+    check_upper $inputs $listed $upper $core
+    if {1 ni $listed} {
+        error "band::$core: $option must hold gate 1"
+    }
+    return $listed
+}
+
+# Gates of upper that carry no finger in either row are refused
+proc band::check_fingers {inputs upper nmos pmos core} {
+    foreach k [gates_of $inputs $upper {}] {
+        if {$k ni $nmos && $k ni $pmos} {
+            error "band::$core: $upper gate $k has no finger in either row"
+        }
+    }
+}
+
+# Gates in both lists, which run from the NMOS row to the PMOS row
+proc band::common {first second} {
+    set result {}
+    foreach k $first {
+        if {$k in $second} { lappend result $k }
+    }
+    return $result
+}
+
+# NMOS-only upper gates come in pairs, each pair joined above the NMOS row
+# and carried up between the PMOS strips to the gate bar
+proc band::lone_pairs {x0 lone core upper} {
+    variable nmos_top
+    variable gate_bar
+    set bar_y [expr {$nmos_top + 0.13}]
+    foreach island [islands $lone] {
+        lassign $island first last
+        if {$last != $first + 1} {
+            error "band::$core: NMOS-only $upper gates $first to $last are not one pair"
+        }
+        pcell::paint poly [expr {[gate $x0 $first] - 0.075}] $bar_y [expr {[gate $x0 $last] + 0.075}] [expr {$bar_y + 0.15}]
+        stripe [column $x0 $first] $bar_y [lindex $gate_bar 1]
+    }
+}
+
 # GN = !(GU | (PU & GL)) over units of six gates, GU PU GL GL PU GU, each
 # unit one unit drive. The PMOS row is PU and GL in parallel into x, in
-# series with GU into GN. The NMOS row holds PU-GL stacks and the GU gates
-# listed in gu_nmos; the other GU gates are PMOS only and the NMOS row is
-# broken under them. GN is joined by the nbar wire and by a met1 strap
-# across the PMOS row's GN columns on track row 11. Returns the pin shapes.
+# series with GU into GN. The NMOS row holds PU-GL stacks, GL next to GN and
+# PU next to VSS, since GL arrives last on the adders' critical paths. The
+# GU gates listed in gu_nmos carry an NMOS finger and those in gu_pmos
+# (default all) a PMOS finger, and each row is broken under the GU gates it
+# does not list. GN is joined by the nbar wire and by a met1 strap across
+# the PMOS row's GN columns on track row 11. Returns the pin shapes.
 proc band::aoi21 {args} {
-    set o [pcell::options band::aoi21 $args {x units wn wp gu_nmos} {}]
+    set o [pcell::options band::aoi21 $args {x units wn wp gu_nmos} {gu_pmos all}]
     set x0 [dict get $o x]
     set units [dict get $o units]
     pcell::positive_int band::aoi21 units $units 16
@@ -234,21 +290,32 @@ proc band::aoi21 {args} {
 
     set inputs {}
     set pmos_nets {GN}
-    set nmos_nets {VSS}
+    set nmos_nets {GN}
     for {set u 0} {$u < $units} {incr u} {
         lappend inputs GU PU GL GL PU GU
         lappend pmos_nets x VDD x VDD x GN
-        lappend nmos_nets GN y VSS y GN VSS
+        lappend nmos_nets VSS y GN y VSS GN
     }
     check_upper $inputs [dict get $o gu_nmos] GU aoi21
+    set gu_pmos [upper_gates $inputs $o gu_pmos GU aoi21]
+    check_fingers $inputs GU [dict get $o gu_nmos] $gu_pmos aoi21
     set nmos_gates [gates_of $inputs {PU GL} [dict get $o gu_nmos]]
+    set pmos_gates [gates_of $inputs {PU GL} $gu_pmos]
 
     # PMOS ROW
-    set p [strip pfet_01v8 $x0 1 $gates [dict get $o wp] $pmos_nets {x}]
-    strap_columns $p $pmos_nets VDD $template::height
-    strap_columns $p $pmos_nets x [expr {[row_y pbar] - 0.085}]
+    set gn_p {}
+    set p_first {}
+    foreach island [islands $pmos_gates] {
+        lassign $island first last
+        set nets [lrange $pmos_nets [expr {$first - 1}] $last]
+        set p [strip pfet_01v8 $x0 $first $last [dict get $o wp] $nets {x}]
+        if {$p_first eq {}} { set p_first $p }
+        strap_columns $p $nets VDD $template::height
+        strap_columns $p $nets x [expr {[row_y pbar] - 0.085}]
+        lappend gn_p {*}[columns_of $p $nets GN]
+    }
     wire pbar [expr {[column $x0 1] - 0.085}] [expr {[column $x0 [expr {$gates - 1}]] + 0.085}]
-    output_strap [columns_of $p $pmos_nets GN] 11
+    output_strap [lsort -real $gn_p] 11
 
     # NMOS ROW
     set gn_x {}
@@ -267,9 +334,15 @@ proc band::aoi21 {args} {
     # left of every input contact.
     set left [column $x0 0]
     wire nbar [expr {$left - 0.085}] [expr {$gn_last + 0.085}]
-    drop $left [row_y nbar] [lindex [dict get $p column_li] 0 0]
+    drop $left [row_y nbar] [lindex [dict get $p_first column_li] 0 0]
 
-    set in [inputs21 $x0 $units $nmos_gates [gates_of $inputs GU {}]]
+    set lone {}
+    foreach k [gates_of $inputs GU {}] {
+        if {$k ni $gu_pmos} { lappend lone $k }
+    }
+    lone_pairs $x0 $lone aoi21 GU
+
+    set in [inputs21 $x0 $units [dict get $o wp] [common $nmos_gates $pmos_gates] $gu_pmos]
     return [dict create gu_track [dict get $in u_track] pu [dict get $in p] gl [dict get $in l] \
         gn [list $left $gn_last]]
 }
@@ -278,15 +351,13 @@ proc band::aoi21 {args} {
 
 # G = !(GUN & (PUN | GLN)), the AOI21 core with its rows exchanged. The
 # NMOS row is PUN and GLN in parallel into x, in series with GUN into G. The
-# PMOS row holds PUN-GLN stacks and the GUN gates listed in gun_pmos; the
-# other GUN gates are NMOS only and the PMOS row is broken under them, where
-# each pair is joined above the NMOS row and carried up between the PMOS
-# strips to the gate bar. G is joined by the pbar wire and by a met1 strap
-# across the NMOS row's G columns on track row 2. Returns the pin shapes.
+# PMOS row holds PUN-GLN stacks, GLN next to G and PUN next to VDD. The GUN
+# gates listed in gun_pmos carry a PMOS finger and those in gun_nmos
+# (default all) an NMOS finger, and each row is broken under the GUN gates
+# it does not list. G is joined by the pbar wire and by a met1 strap across
+# the NMOS row's G columns on track row 2. Returns the pin shapes.
 proc band::oai21 {args} {
-    variable nmos_top
-    variable gate_bar
-    set o [pcell::options band::oai21 $args {x units wn wp gun_pmos} {}]
+    set o [pcell::options band::oai21 $args {x units wn wp gun_pmos} {gun_nmos all}]
     set x0 [dict get $o x]
     set units [dict get $o units]
     pcell::positive_int band::oai21 units $units 16
@@ -294,21 +365,32 @@ proc band::oai21 {args} {
 
     set inputs {}
     set nmos_nets {G}
-    set pmos_nets {VDD}
+    set pmos_nets {G}
     for {set u 0} {$u < $units} {incr u} {
         lappend inputs GUN PUN GLN GLN PUN GUN
         lappend nmos_nets x VSS x VSS x G
-        lappend pmos_nets G y VDD y G VDD
+        lappend pmos_nets VDD y G y VDD G
     }
     check_upper $inputs [dict get $o gun_pmos] GUN oai21
+    set gun_nmos [upper_gates $inputs $o gun_nmos GUN oai21]
+    check_fingers $inputs GUN $gun_nmos [dict get $o gun_pmos] oai21
     set pmos_gates [gates_of $inputs {PUN GLN} [dict get $o gun_pmos]]
+    set nmos_gates [gates_of $inputs {PUN GLN} $gun_nmos]
 
     # NMOS ROW
-    set n [strip nfet_01v8 $x0 1 $gates [dict get $o wn] $nmos_nets {}]
-    strap_columns $n $nmos_nets VSS 0
-    strap_columns $n $nmos_nets x [expr {[row_y nbar] + 0.085}]
+    set g_n {}
+    set n_first {}
+    foreach island [islands $nmos_gates] {
+        lassign $island first last
+        set nets [lrange $nmos_nets [expr {$first - 1}] $last]
+        set n [strip nfet_01v8 $x0 $first $last [dict get $o wn] $nets {}]
+        if {$n_first eq {}} { set n_first $n }
+        strap_columns $n $nets VSS 0
+        strap_columns $n $nets x [expr {[row_y nbar] + 0.085}]
+        lappend g_n {*}[columns_of $n $nets G]
+    }
     wire nbar [expr {[column $x0 1] - 0.085}] [expr {[column $x0 [expr {$gates - 1}]] + 0.085}]
-    output_strap [columns_of $n $nmos_nets G] 2
+    output_strap [lsort -real $g_n] 2
 
     # PMOS ROW
     set g_x {}
@@ -327,28 +409,19 @@ proc band::oai21 {args} {
     # left of every input contact.
     set left [column $x0 0]
     wire pbar [expr {$left - 0.085}] [expr {$g_last + 0.085}]
-    drop $left [lindex [dict get $n column_li] 0 1] [row_y pbar]
+    drop $left [lindex [dict get $n_first column_li] 0 1] [row_y pbar]
 
-    # NMOS-only GUN pairs
     set lone {}
     foreach k [gates_of $inputs GUN {}] {
         if {$k ni $pmos_gates} { lappend lone $k }
     }
-    set bar_y [expr {$nmos_top + 0.13}]
-    foreach island [islands $lone] {
-        lassign $island first last
-        if {$last != $first + 1} {
-            error "band::oai21: NMOS-only GUN gates $first to $last are not one pair"
-        }
-        pcell::paint poly [expr {[gate $x0 $first] - 0.075}] $bar_y [expr {[gate $x0 $last] + 0.075}] [expr {$bar_y + 0.15}]
-        stripe [column $x0 $first] $bar_y [lindex $gate_bar 1]
-    }
+    lone_pairs $x0 $lone oai21 GUN
 
     set barred {}
     foreach k [gates_of $inputs GUN {}] {
         if {$k in $pmos_gates} { lappend barred $k }
     }
-    set in [inputs21 $x0 $units $pmos_gates $barred]
+    set in [inputs21 $x0 $units [dict get $o wp] [common $nmos_gates $pmos_gates] $barred]
     return [dict create gun_track [dict get $in u_track] pun [dict get $in p] gln [dict get $in l] \
         g [list $left $g_last]]
 }
@@ -357,7 +430,8 @@ proc band::oai21 {args} {
 
 # PN = !(PU & PL) (form nand) or P = !(PUN | PLN) (form nor) over units of
 # four gates, upper lower lower upper. The parallel devices sit in one row
-# and the stacks in the other. The output is joined by the nbar and pbar
+# and the stacks in the other, each stack with its lower device next to the
+# output and its upper one next to the rail. The output is joined by the nbar and pbar
 # wires and one strap right of the last gate.
 proc band::pair2 {args} {
     variable nmos_top
@@ -372,16 +446,16 @@ proc band::pair2 {args} {
     set stack {}
     for {set u 0} {$u < $units} {incr u} {
         lappend parallel out rail out rail
-        lappend stack node rail node out
+        lappend stack node out node rail
     }
     switch -- [dict get $o form] {
         nand {
             set pmos_nets [linsert $parallel 0 rail]
-            set nmos_nets [linsert $stack 0 out]
+            set nmos_nets [linsert $stack 0 rail]
         }
         nor {
             set nmos_nets [linsert $parallel 0 rail]
-            set pmos_nets [linsert $stack 0 out]
+            set pmos_nets [linsert $stack 0 rail]
         }
         default { error "band::pair2: form must be nand or nor" }
     }

@@ -21,6 +21,23 @@ proc efforttest::copy {} {
     return $folder
 }
 
+# Stand-in sweep with the earlier drawing's files laid over it
+proc efforttest::earlier {} {
+    variable cases
+    set folder [copy]
+    foreach path [glob -directory [file join $cases before] *] {
+        file copy -force $path $folder
+    }
+    return $folder
+}
+
+proc efforttest::read_lines {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
 proc efforttest::edit {folder name from to} {
     edit_file [file join $folder $name.tcl] $from $to
     return $folder
@@ -385,6 +402,89 @@ refuses "effort hand check without limits refused" "the hand check has no most" 
 
 refuses "effort hand check without the channel-free p refused" "the hand check has no p_without_channel" {
     effort::hand_section {rows {{tau_ps 10.5 10.0 0.95 pass}} least 0.67 most 1.5}
+}
+
+# EARLIER SWEEP
+
+passes "effort p before and after the stack reorder" {
+    set folder [efforttest::copy]
+    set out [file join $folder logical_effort.md]
+    set earlier [efforttest::earlier]
+    effort::write $folder $out "a test run" [dict merge [efforttest::options] [list before $earlier]]
+    set lines [efforttest::read_lines $out]
+    set start [lsearch -exact $lines "## p before and after the stack reorder"]
+    if {$start < 0} {
+        error "the note has no section on p before and after"
+    }
+    set lines [lrange $lines $start end]
+    expect_equal "GU row, lower after" [lsearch -inline $lines "| gray_aoi_2 | GU to GN | PU=0 GL=0 |*"] \
+        "| gray_aoi_2 | GU to GN | PU=0 GL=0 | yes | 2.00 | 1.60 | -0.40 |"
+    expect_equal "GL row, higher after" [lsearch -inline $lines "| gray_aoi_2 | GL to GN |*"] \
+        "| gray_aoi_2 | GL to GN | GU=0 PU=1 | yes | 1.40 | 1.80 | +0.40 |"
+    expect_equal "unchanged row" [lsearch -inline $lines "| inv_1 | A to Y | - | yes | 1.20 |*"] \
+        "| inv_1 | A to Y | - | yes | 1.20 | 1.20 | 0.00 |"
+    set text [join $lines \n]
+    foreach phrase [list "drawn at commit 0000000" "saved in $earlier" "not a rerun"] {
+        if {[string first $phrase $text] < 0} {
+            error "the section does not say '$phrase'"
+        }
+    }
+
+    effort::write $folder $out "a test run" [efforttest::options]
+    expect_equal "heading without an earlier sweep" \
+        [lsearch -inline [efforttest::read_lines $out] "## p before*"] {}
+}
+
+passes "effort earlier p takes the earlier inv_1's tau" {
+    set earlier [efforttest::earlier]
+    efforttest::edit $earlier inv_1 "slope_ps 12.0" "slope_ps 22.0"
+    efforttest::edit $earlier inv_1 "slope_ps 8.0" "slope_ps 18.0"
+    set fitted [effort::fitted [effort::load [efforttest::copy]]]
+    set lines [effort::before_section $fitted [effort::load_earlier $earlier]]
+    expect_equal "inv_1 row" [lsearch -inline $lines "| inv_1 |*"] "| inv_1 | A to Y | - | yes | 0.60 | 1.20 | +0.60 |"
+    if {[string first "(20.00 ps before and 10.00 ps after)" [join $lines]] < 0} {
+        error "the section does not give both values of tau"
+    }
+}
+
+refuses "effort missing earlier sweep refused" "the earlier sweep folder * does not exist" {
+    set folder [efforttest::copy]
+    effort::document [effort::load $folder] "a test run" \
+        [dict merge [efforttest::options] [list before [file join $folder none]]]
+}
+
+refuses "effort garbled earlier result refused" "*gray_oai_2.tcl does not hold a Tcl dict" {
+    effort::load_earlier [efforttest::edit [efforttest::earlier] gray_oai_2 "corner tt" "corner \{tt"]
+}
+
+refuses "effort earlier sweep without inv_1 refused" "no sweep result for inv_1 in *" {
+    set earlier [efforttest::earlier]
+    file delete [file join $earlier inv_1.tcl]
+    effort::load_earlier $earlier
+}
+
+refuses "effort earlier sweep without a commit refused" "*README.md names no commit" {
+    set earlier [efforttest::earlier]
+    efforttest::edit_file [file join $earlier README.md] "commit 0000000" "an earlier commit"
+    effort::load_earlier $earlier
+}
+
+refuses "effort earlier sweep at another corner refused" "the earlier sweep was run with corner 'ss', this one with 'tt'" {
+    set earlier [efforttest::earlier]
+    foreach path [glob -directory $earlier *.tcl] {
+        efforttest::edit $earlier [file rootname [file tail $path]] "corner tt" "corner ss"
+    }
+    effort::check_conditions [effort::load [efforttest::copy]] [effort::load $earlier]
+}
+
+refuses "effort arc missing from the earlier sweep refused" "A to Y of inv_1 * is in the sweep but not in the earlier one" {
+    set rows [dict get [effort::fitted [effort::load [efforttest::copy]]] rows]
+    effort::p_changes [lrange $rows 1 end] $rows
+}
+
+refuses "effort arc missing from the later sweep refused" "A to Y of inv_1 * is in the earlier sweep but not in this one" {
+    set rows [dict get [effort::fitted [effort::load [efforttest::copy]]] rows]
+    effort::p_changes $rows [lrange $rows 1 end]
 }
 
 # EXTRACTED WIDTHS

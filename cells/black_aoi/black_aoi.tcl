@@ -4,8 +4,9 @@ source [file join [file dirname [info script]] .. .. tech band.tcl]
 namespace eval black_aoi {}
 
 # The AOI21 core on the left and the NAND2 core on the right share the PU
-# wire. gu_nmos lists the GU gates of the AOI21 that carry an NMOS finger.
-proc black_aoi::draw {drive wn wp wq gu_nmos} {
+# wire. gu_nmos lists the GU gates of the AOI21 that carry an NMOS finger,
+# gu_pmos those that carry a PMOS finger (all by default).
+proc black_aoi::draw {drive wn wp wq gu_nmos {gu_pmos all}} {
     set x0 0.28
     set aoi_gates [expr {6 * $drive}]
     set nand_gates [expr {4 * $drive}]
@@ -16,7 +17,7 @@ proc black_aoi::draw {drive wn wp wq gu_nmos} {
     set sites [expr {int(ceil(($right + 0.085) / $template::site_w - 1e-9))}]
     template::begin black_aoi_$drive $sites
 
-    set aoi [band::aoi21 -x $x0 -units $drive -wn $wn -wp $wp -gu_nmos $gu_nmos]
+    set aoi [band::aoi21 -x $x0 -units $drive -wn $wn -wp $wp -gu_nmos $gu_nmos -gu_pmos $gu_pmos]
     set nand [band::pair2 -x $nand_x -units $drive -wn $wn -wp $wq -form nand]
     band::wire low [lindex [dict get $aoi pu] 1] [lindex [dict get $nand upper] 0]
 

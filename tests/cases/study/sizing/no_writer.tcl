@@ -1,0 +1,2 @@
+cell gray_aoi_2
+name n0.84_p2.16_nmos2_pmos4
