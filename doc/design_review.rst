@@ -298,7 +298,14 @@ through with short ngspice runs.
      - Arrival order applies inside the two-device series stacks only, with
        the lower operand's device next to the output, and GU stays next to
        the output.
-     - Not drawn yet: pending ``plan:prefix_stack_order``.
+     - Drawn in all four prefix cells. Covered by the sizing note (Sizing
+       of the prefix cells, ``make sizing``), by the fitted p of GL before
+       and after in the logical-effort note (``make study``: 4.27 to 3.61
+       in gray_aoi_2, 4.49 to 3.19 in gray_oai_2) and by the block's
+       register-to-register arrival before and after in the block note
+       (``block/timing.tcl`` at four corners: 0.994 to 0.957 ns at tt, 1.470
+       to 1.419 ns at ss). The FO4 rows still miss and stay pending with
+       the sizing note's three attempts.
    * - R3
      - A keeper sized at ss can stop the flop writing at ff. The writer of X,
        two 2.16 um PMOS in series, beat a 1 um by 1 um NMOS keeper by 1.65

@@ -1028,9 +1028,11 @@ proc effort::difference_section {fitted layout} {
         and our tables list every state."
 
     # PARASITICS
+    # Inputs in the order of their devices from the output toward the rail,
+    # the lower operand's next to the output in each two-device stack
     set orders {
-        gray_aoi_2 {GN {GU PU GL}} black_aoi_2 {GN {GU PU GL} PN {PU PL}}
-        gray_oai_2 {G {GUN PUN GLN}} black_oai_2 {G {GUN PUN GLN} P {PUN PLN}}
+        gray_aoi_2 {GN {GU GL PU}} black_aoi_2 {GN {GU GL PU} PN {PL PU}}
+        gray_oai_2 {G {GUN GLN PUN}} black_oai_2 {G {GUN GLN PUN} P {PLN PUN}}
     }
     set held {}
     set broken {}
@@ -1052,16 +1054,21 @@ proc effort::difference_section {fitted layout} {
         string cat "[dict get $row input] of [dict get $row cell] has [fixed [dict get $row p]] against\
             [fixed [expr {[dict get $row width_p] + [dict get $row wire_p]}]]"
     }] ", "]
-    set order_text [expr {$broken eq {}
-        ? "The order of p holds on every gate: [join $held {, }]."
-        : "The order of p holds for [join $held {, }], and not on [join $broken {, }]."}]
+    if {$broken eq {}} {
+        set order_text "The order of p follows the devices from the output to the rail on every gate: [join $held {, }]."
+    } elseif {$held eq {}} {
+        set order_text "The order of p follows the devices from the output to the rail on no gate ([join $broken {, }])."
+    } else {
+        set order_text "The order of p follows the devices from the output to the rail for [join $held {, }], and not on [join $broken {, }]."
+    }
     lappend lines "- Parasitics. The width count plus the output wiring accounts for p of GU and\
         GUN ($outer_text), but the other inputs have a larger p. $order_text\
         An internal node adds to p whenever the arc's side state holds a device on between it\
         and the output. In the PU and GL arcs of an AOI cell GU is low, so the GU PMOS joins\
         node x (between it and the PU-GL pair in the schematic) to GN and x swings with the\
-        output, and in the GL arc PU is high as well, which joins the y nodes of the NMOS\
-        stacks. The OAI, NAND2 and NOR2 gates repeat the pattern with the networks swapped.\
+        output. The NMOS stacks hold GL next to GN and PU next to VSS, so in the PU arc GL is\
+        high and joins the y nodes of the stacks to GN, while in the GL arc PU ties them to\
+        VSS. The OAI, NAND2 and NOR2 gates repeat the pattern with the networks swapped.\
         The paper counts only the output node."
 
     # WIRING

@@ -143,11 +143,22 @@ proc sizing::variants {stage {folder {}}} {
         }
         black {
             dict for {cell sweep} $second {
-                set chosen [dict get [choose $folder [dict get $sweep gray]] sizes]
+                set gray [dict get $sweep gray]
+                set chosen [dict get [choose $folder $gray] sizes]
                 set start [dict get $cells $cell start]
+                set names {}
                 foreach value [dict get $sweep values] {
                     set sizes [dict merge $start $chosen [dict create [dict get $sweep width] $value]]
                     lappend result [list $cell [name $cell $sizes] $sizes]
+                    lappend names [name $cell $sizes]
+                }
+
+                # The gray cell's three attempts, with the second network as it began
+                foreach {what variant} [attempts $gray [collect $folder $gray]] {
+                    set sizes [dict merge $start [dict get $variant sizes]]
+                    if {[name $cell $sizes] in $names} continue
+                    lappend result [list $cell [name $cell $sizes] $sizes]
+                    lappend names [name $cell $sizes]
                 }
             }
         }
@@ -585,7 +596,7 @@ proc sizing::find {variants sizes} {
 }
 
 # The three attempts of a gray cell: the sizing when the study began, the
-# best P/N ratio with its finger counts, and the best with other counts
+# best other P/N ratio with its finger counts, and the best with other counts
 proc sizing::attempts {cell variants} {
     variable cells
     set start [dict get $cells $cell start]
@@ -596,6 +607,7 @@ proc sizing::attempts {cell variants} {
     set same {}
     set other {}
     dict for {name variant} $variants {
+        if {$name eq [dict get $first name]} continue
         if {[same_fingers $start [dict get $variant sizes]]} {
             dict set same $name $variant
         } else {
@@ -604,7 +616,7 @@ proc sizing::attempts {cell variants} {
     }
     return [list \
         "the sizing when the study began" $first \
-        "the best P/N ratio with the same finger counts" [best $same] \
+        "the best other P/N ratio with the same finger counts" [best $same] \
         "the best with other finger counts" [best $other]]
 }
 
@@ -624,6 +636,39 @@ proc sizing::attempt_table {cell attempts {outputs {}}} {
         lappend lines "| [incr number]: $what | [dict get $variant name] | [widths_text $cell $sizes] | [fingers_text $cell $sizes] | [worst_cell $variant tt $outputs] | [worst_cell $variant ss $outputs] | [ps [lower_delay $variant tt]] |"
     }
     return [join $lines \n]
+}
+
+# The reason for a choice, set against the sizing the study began with
+proc sizing::why {cell variants best} {
+    variable cells
+    set start [find $variants [dict get $cells $cell start]]
+    if {$start eq {}} {
+        error "no variant of $cell has the starting sizes"
+    }
+    set gl_best [lower_delay $best tt]
+    set gl_start [lower_delay $start tt]
+    if {[dict get $start name] eq [dict get $best name]} {
+        return "No variant of the grid has a lower worst skew than the sizing the study began with, so it stays. Its GL delay at tt is [ps $gl_best] ps."
+    }
+    return "It has the least worst skew of the grid, against [pct [score $start]] for the sizing the study began with ([dict get $start name]), at the same area. Its GL delay at tt is [ps $gl_best] ps against [ps $gl_start] ps, a change of [format %+.1f [expr {100.0 * ($gl_best - $gl_start) / $gl_start}]]%."
+}
+
+# Variants whose core (the gray cell's arguments) matches CORE, or those
+# whose core does not when KEEP is 0
+proc sizing::core_variants {variants core keep} {
+    return [dict filter $variants script {name variant} {
+        expr {[same_sizes $core [dict get $variant sizes]] == $keep}
+    }]
+}
+
+# How much of the worst skew the shift alone leaves
+proc sizing::shift_share {variant} {
+    set floor 0
+    foreach entry [shift_floor $variant] {
+        set floor [expr {max($floor, [dict get $entry floor])}]
+    }
+    set worst [score $variant]
+    return "With the P/N ratio best for these arcs alone, the shift would still leave [pct $floor] at tt or ss. The ratio must also serve the upper input's arcs, whose edge through the parallel pair spreads over their side states, and with both the worst at tt and ss is [pct $worst]."
 }
 
 proc sizing::shift_table {variant {outputs {}}} {
@@ -674,16 +719,17 @@ proc sizing::report {folder out} {
         dict set chosen $cell $best
         set width [dict get $best width]
         lappend text "## $cell" {}
-        lappend text "Width [format %.2f $width] um, area [format %.2f [expr {$width * 5.44}]] um2, the same for every variant. Variants by their worst skew at tt and ss, least first; the arc with the worst skew is given at each corner, and GL is the lower generate input's arc at FO4:"
+        lappend text "Width [format %.2f $width] um, area [format %.2f [expr {$width * 5.44}]] um2, the same for every variant. Variants are listed by their worst skew at tt and ss, least first. Each corner gives the worst skew and its arc, and GL is the mean of the rise and fall of the lower generate input's arc at FO4:"
         lappend text {} [table $cell $variants] {}
         set drawn [drawn $cell]
         set state [expr {[same_sizes $drawn [dict get $best sizes]] ? "The cell script draws this sizing." : "The cell script draws [name $cell $drawn], not this sizing."}]
-        lappend text "Chosen: [dict get $best name] ([widths_text $cell [dict get $best sizes]]; [fingers_text $cell [dict get $best sizes]]), worst [pct [score $best]] at tt and ss. $state" {}
+        lappend text "Chosen: [dict get $best name] ([widths_text $cell [dict get $best sizes]], [fingers_text $cell [dict get $best sizes]]), worst [pct [score $best]] at tt and ss. [why $cell $variants $best] $state" {}
     }
 
     foreach cell [dict keys $second] {
         set sweep [dict get $second $cell]
-        set variants [collect $folder $cell]
+        set core [dict get [dict get $chosen [dict get $sweep gray]] sizes]
+        set variants [core_variants [collect $folder $cell] $core 1]
         set outputs [expr {$cell eq "black_aoi_2" ? "pn" : "p"}]
         set best [best $variants $outputs]
         set width [dict get $best width]
@@ -697,7 +743,7 @@ proc sizing::report {folder out} {
     }
 
     lappend text "## Rows that still miss" {}
-    lappend text "A row that the chosen sizing leaves above [dict get $limits gray_aoi_2 max]% stays pending. For each, three sizing attempts from the runs above: the sizing when the study began (with the stacks already reordered), the best P/N ratio with its finger counts, and the best of the whole grid."
+    lappend text "A row that the chosen sizing leaves above [dict get $limits gray_aoi_2 max]% stays pending. For each, three sizing attempts from the runs above: the sizing when the study began (with the stacks already reordered), the best other P/N ratio with its finger counts, and the best with other finger counts."
     lappend text {}
     foreach cell [dict keys $grid] {
         set variants [collect $folder $cell]
@@ -709,7 +755,7 @@ proc sizing::report {folder out} {
         }
         lappend text [attempt_table $cell [attempts $cell $variants]] {}
         lappend text "The least worst skew over the grid is [pct [score $best]]. The single-state arcs move in rise-to-fall ratio between tt and ss; a P/N ratio scales that ratio alike at both corners, so the least worst skew it can leave such an arc at both is the square root of the shift less one:"
-        lappend text {} [shift_table $best] {}
+        lappend text {} [shift_table $best] {} [shift_share $best] {}
     }
     foreach cell [dict keys $second] {
         set best [dict get $chosen $cell]
@@ -718,8 +764,22 @@ proc sizing::report {folder out} {
             lappend text "The chosen sizing meets the row." {}
             continue
         }
-        set gray [dict get $second $cell gray]
-        lappend text "The worst arc is in the core shared with $gray, whose attempts are above: worst [worst_cell $best tt] at tt and [worst_cell $best ss] at ss with the chosen sizing. The second network's arcs reach [pct [score $best [expr {$cell eq "black_aoi_2" ? "pn" : "p"}]]]." {}
+        set sweep [dict get $second $cell]
+        set gray [dict get $sweep gray]
+        set start [dict get $cells $cell start]
+        set variants [collect $folder $cell]
+        set attempts {}
+        foreach {what variant} [attempts $gray [collect $folder $gray]] {
+            set found [find $variants [dict merge $start [dict get $variant sizes]]]
+            if {$found eq {}} {
+                error "no variant of $cell has the core of $gray's attempt [dict get $variant name]"
+            }
+            lappend attempts "$what, core as in $gray" $found
+        }
+        lappend text "The worst arc is in the core shared with $gray. The three attempts are those of $gray, with [dict get $sweep width] as the cell began:"
+        lappend text {} [attempt_table $cell $attempts] {}
+        lappend text "The second network's arcs reach [pct [score $best [expr {$cell eq "black_aoi_2" ? "pn" : "p"}]]] with the chosen sizing. The shift of the single-state arcs, as above:"
+        lappend text {} [shift_table $best] {} [shift_share $best] {}
     }
     return [balance::write_text $out [join $text \n]\n]
 }

@@ -152,3 +152,14 @@ refuses "attempts without the starting sizing" {*no variant of gray_aoi_2 has th
     set name n0.84_p1.96_nmos2_pmos4
     sizing::attempts gray_aoi_2 [dict create $name [sizingtest::variant $name {gl_gn_gu0_pu1 {1 1}} {gl_gn_gu0_pu1 {1 1}}]]
 }
+passes "second attempt leaves out the start when the start is best" {
+    set variants {}
+    foreach {name tt} {
+        n0.84_p2.16_nmos2_pmos4 {gl_gn_gu0_pu1 {100 110}}
+        n0.84_p1.96_nmos2_pmos4 {gl_gn_gu0_pu1 {100 120}}
+        n0.84_p2.16_nmos4_pmos2 {gl_gn_gu0_pu1 {100 140}}
+    } {
+        dict set variants $name [sizingtest::variant $name $tt $tt]
+    }
+    expect_equal "second" [dict get [lindex [sizing::attempts gray_aoi_2 $variants] 3] name] n0.84_p1.96_nmos2_pmos4
+}

@@ -22,18 +22,18 @@ module sky130_bl_sc_t16__black_oai_2 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        if (!PUN & GLN) (GUN => G) = (0.07512, 0.08262);
-        if (PUN & !GLN) (GUN => G) = (0.07385, 0.06606);
-        if (PUN & GLN) (GUN => G) = (0.07348, 0.05793);
-        (GUN => G) = (0.07512, 0.08262);
-        if (GUN & !GLN) (PUN => G) = (0.08454, 0.07634);
-        (PUN => G) = (0.08454, 0.07634);
-        if (GUN & !PUN) (GLN => G) = (0.09743, 0.09087);
-        (GLN => G) = (0.09743, 0.09087);
-        if (!PLN) (PUN => P) = (0.07016, 0.06619);
-        (PUN => P) = (0.07016, 0.06619);
-        if (!PUN) (PLN => P) = (0.08310, 0.07977);
-        (PLN => P) = (0.08310, 0.07977);
+        if (!PUN & GLN) (GUN => G) = (0.07412, 0.06626);
+        if (PUN & !GLN) (GUN => G) = (0.07538, 0.08284);
+        if (PUN & GLN) (GUN => G) = (0.07373, 0.05809);
+        (GUN => G) = (0.07538, 0.08284);
+        if (GUN & !GLN) (PUN => G) = (0.09799, 0.09137);
+        (PUN => G) = (0.09799, 0.09137);
+        if (GUN & !PUN) (GLN => G) = (0.08451, 0.07628);
+        (GLN => G) = (0.08451, 0.07628);
+        if (!PLN) (PUN => P) = (0.08196, 0.07871);
+        (PUN => P) = (0.08196, 0.07871);
+        if (!PUN) (PLN => P) = (0.06853, 0.06469);
+        (PLN => P) = (0.06853, 0.06469);
     endspecify
 endmodule
 `endcelldefine

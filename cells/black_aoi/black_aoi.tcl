@@ -33,4 +33,4 @@ proc black_aoi::draw {drive wn wp wq gu_nmos {gu_pmos all}} {
 }
 
 # DRIVES
-black_aoi::draw 2 0.84 2.16 1.3 {1 12}
+black_aoi::draw 2 0.84 1.96 1.3 {1 12}

@@ -13,9 +13,9 @@ XNP4 y4 PU VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNL4 GN GL y4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
 * GN pull-up: PU and GL in parallel, in series with GU
-XPP x PU VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15 m=4
-XPL x GL VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15 m=4
-XPG GN GU x VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15 m=4
+XPP x PU VDD VDD sky130_fd_pr__pfet_01v8 w=1.96 l=0.15 m=4
+XPL x GL VDD VDD sky130_fd_pr__pfet_01v8 w=1.96 l=0.15 m=4
+XPG GN GU x VDD sky130_fd_pr__pfet_01v8 w=1.96 l=0.15 m=4
 
 * PN pull-down: four stacks, PL next to PN and PU next to VSS
 XMU1 z1 PU VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

@@ -23,4 +23,4 @@ proc gray_aoi::draw {drive wn wp gu_nmos {gu_pmos all}} {
 }
 
 # DRIVES
-gray_aoi::draw 2 0.84 2.16 {1 12}
+gray_aoi::draw 2 0.84 1.96 {1 12}

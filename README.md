@@ -10,6 +10,7 @@ On a fresh machine, from the project's root:
 |---|---|
 | `make` | draws every cell into build/gds, writes the LEF abstracts into build/lef and the extracted netlists into build/extracted, characterises every cell at tt, ss, ff and ff_hot into build/lib, writes the Verilog models with specify delays into build/verilog, places and routes the 8-bit Sklansky block into build/block with OpenROAD, and runs the logical-effort sweeps and FO4 benches of the study, which write doc/logical_effort.md and doc/balance.md |
 | `make copy-views` | copies build/lib/*.lib and build/verilog/*.v into the committed lib/ and verilog/ |
+| `make sizing` | the sizing study of the four prefix cells: draws, extracts and runs the FO4 bench of each variant at every corner in build/sizing and writes doc/sizing.md (not part of `make` or `make check`, about 25 minutes on 8 cores) |
 | `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`) and the pulse-width check of dff_tspc_2 at every corner (`char/pulse_check.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml and the abutment check on each configuration in signoff/abut/, and prints signoff/pending |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
@@ -62,5 +63,5 @@ The rest of the plan (release 2 and 3 cells, the block's comparisons) is listed,
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/ | unit tests of our own Tcl code and benches, the PCell test structures in tests/cases/pcell/, and the planted faults in tests/faults/ |
-| study/ | the logical-effort sweep and fit, the hand calculation of the inverter, and the writers of the logical-effort and FO4 balance notes |
-| doc/ | the row template, the cells, the block, the study's two generated notes, the design review table and the CI times |
+| study/ | the logical-effort sweep and fit, the hand calculation of the inverter, the writers of the logical-effort and FO4 balance notes, the sizing study of the prefix cells, and in study/before/ the saved sweep of the cells before their stacks were reordered |
+| doc/ | the row template, the cells, the block, the study's three generated notes, the design review table and the CI times |

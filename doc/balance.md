@@ -1,4 +1,4 @@
-<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 4053bfe -->
+<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 9c6c316 with uncommitted changes -->
 # FO4 balance
 
 The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the tt, ss, ff and ff_hot corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. The skew limit is missed where it binds by 4 of the 10 cells: gray_aoi_2, gray_oai_2, black_aoi_2, black_oai_2.
@@ -74,55 +74,55 @@ Against its limit of 10 %, the cell passes at tt (1.2 % on a_x) and passes at ss
 
 ### gray_aoi_2
 
-Against its limit of 10 %, the cell misses at tt (28.2 % on gu_gn_pu0_gl0) and misses at ss (42.8 % on gu_gn_pu0_gl0). Where the limit does not bind, its worst skew is 43.7 % on gl_gn_gu0_pu1 at ff and 51.5 % on gu_gn_pu0_gl0 at ff_hot.
+Against its limit of 10 %, the cell misses at tt (32.4 % on pu_gn_gu0_gl1) and misses at ss (31.0 % on gu_gn_pu0_gl0). Where the limit does not bind, its worst skew is 59.8 % on pu_gn_gu0_gl1 at ff and 38.4 % on gu_gn_pu0_gl0 at ff_hot.
 
 | arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| gu_gn_pu0_gl0 | 52.1 | 66.8 | 28.2 | 70.3 | 100.3 | 42.8 | 42.5 | 49.0 | 15.2 | 40.8 | 61.9 | 51.5 |
-| gu_gn_pu0_gl1 | 66.5 | 67.5 | 1.5 | 88.7 | 101.3 | 14.2 | 54.5 | 49.5 | 10.1 | 51.3 | 62.6 | 22.2 |
-| gu_gn_pu1_gl0 | 76.2 | 67.8 | 12.4 | 101.2 | 101.7 | 0.5 | 62.5 | 49.9 | 25.3 | 58.6 | 63.6 | 8.4 |
-| pu_gn_gu0_gl1 | 86.2 | 74.4 | 15.8 | 116.1 | 121.7 | 4.9 | 70.2 | 50.5 | 38.9 | 68.3 | 68.8 | 0.7 |
-| gl_gn_gu0_pu1 | 93.6 | 78.3 | 19.5 | 125.6 | 128.8 | 2.5 | 76.3 | 53.1 | 43.7 | 73.9 | 71.6 | 3.2 |
+| gu_gn_pu0_gl0 | 55.9 | 65.5 | 17.1 | 75.1 | 98.4 | 31.0 | 46.0 | 48.1 | 4.5 | 43.9 | 60.7 | 38.4 |
+| gu_gn_pu0_gl1 | 82.7 | 66.5 | 24.4 | 109.5 | 99.7 | 9.9 | 68.2 | 48.9 | 39.5 | 63.6 | 62.3 | 2.1 |
+| gu_gn_pu1_gl0 | 71.9 | 66.1 | 8.8 | 95.6 | 99.2 | 3.8 | 59.3 | 48.5 | 22.2 | 55.5 | 61.4 | 10.7 |
+| pu_gn_gu0_gl1 | 100.7 | 76.0 | 32.4 | 134.7 | 124.8 | 7.9 | 82.5 | 51.7 | 59.8 | 79.2 | 69.5 | 14.0 |
+| gl_gn_gu0_pu1 | 91.1 | 71.1 | 28.2 | 122.2 | 116.2 | 5.2 | 74.8 | 48.3 | 54.7 | 72.2 | 65.8 | 9.8 |
 
 ### gray_oai_2
 
-Against its limit of 10 %, the cell misses at tt (39.2 % on gun_g_pun1_gln1) and misses at ss (35.4 % on gun_g_pun0_gln1). Where the limit does not bind, its worst skew is 69.3 % on gun_g_pun1_gln1 at ff and 29.4 % on gun_g_pun1_gln1 at ff_hot.
+Against its limit of 10 %, the cell misses at tt (39.3 % on gun_g_pun1_gln1) and misses at ss (35.2 % on gun_g_pun1_gln0). Where the limit does not bind, its worst skew is 69.4 % on gun_g_pun1_gln1 at ff and 29.5 % on gun_g_pun1_gln1 at ff_hot.
 
 | arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| gun_g_pun1_gln1 | 67.4 | 48.4 | 39.2 | 88.8 | 76.0 | 16.9 | 57.6 | 34.0 | 69.3 | 56.8 | 43.9 | 29.4 |
-| gun_g_pun1_gln0 | 67.8 | 57.9 | 17.2 | 89.3 | 93.1 | 4.3 | 58.1 | 39.8 | 45.9 | 57.0 | 52.9 | 7.9 |
-| gun_g_pun0_gln1 | 68.5 | 74.6 | 8.9 | 90.2 | 122.1 | 35.4 | 58.6 | 50.4 | 16.3 | 60.3 | 68.7 | 13.9 |
-| pun_g_gun1_gln0 | 82.1 | 72.6 | 13.1 | 109.2 | 117.4 | 7.5 | 67.2 | 49.8 | 35.0 | 63.0 | 65.4 | 3.9 |
-| gln_g_gun1_pun0 | 93.5 | 86.1 | 8.6 | 125.2 | 141.5 | 13.0 | 76.3 | 58.1 | 31.4 | 73.5 | 78.2 | 6.5 |
+| gun_g_pun1_gln1 | 67.6 | 48.5 | 39.3 | 89.1 | 76.2 | 16.9 | 57.8 | 34.1 | 69.4 | 57.0 | 44.0 | 29.5 |
+| gun_g_pun1_gln0 | 68.7 | 74.7 | 8.7 | 90.5 | 122.3 | 35.2 | 58.8 | 50.5 | 16.5 | 60.5 | 68.8 | 13.7 |
+| gun_g_pun0_gln1 | 68.0 | 58.1 | 17.1 | 89.5 | 93.5 | 4.5 | 58.2 | 39.9 | 45.8 | 57.2 | 53.1 | 7.9 |
+| pun_g_gun1_gln0 | 94.1 | 86.7 | 8.5 | 126.1 | 142.4 | 13.0 | 76.8 | 58.6 | 31.0 | 73.9 | 78.7 | 6.6 |
+| gln_g_gun1_pun0 | 81.9 | 72.2 | 13.3 | 108.8 | 117.0 | 7.6 | 67.0 | 49.5 | 35.5 | 62.9 | 65.2 | 3.7 |
 
 ### black_aoi_2
 
-Against its limit of 10 %, the cell misses at tt (28.2 % on gu_gn_pu0_gl0) and misses at ss (42.8 % on gu_gn_pu0_gl0). Where the limit does not bind, its worst skew is 43.7 % on gl_gn_gu0_pu1 at ff and 51.5 % on gu_gn_pu0_gl0 at ff_hot.
+Against its limit of 10 %, the cell misses at tt (30.8 % on pu_gn_gu0_gl1) and misses at ss (31.0 % on gu_gn_pu0_gl0). Where the limit does not bind, its worst skew is 55.7 % on pu_gn_gu0_gl1 at ff and 38.4 % on gu_gn_pu0_gl0 at ff_hot.
 
 | arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| gu_gn_pu0_gl0 | 52.1 | 66.9 | 28.2 | 70.3 | 100.4 | 42.8 | 42.5 | 49.0 | 15.3 | 40.9 | 61.9 | 51.5 |
-| gu_gn_pu0_gl1 | 66.5 | 67.5 | 1.5 | 88.7 | 101.4 | 14.3 | 54.5 | 49.5 | 10.0 | 51.3 | 62.7 | 22.2 |
-| gu_gn_pu1_gl0 | 76.3 | 67.9 | 12.4 | 101.3 | 101.8 | 0.5 | 62.5 | 49.9 | 25.3 | 58.7 | 63.6 | 8.4 |
-| pu_gn_gu0_gl1 | 89.8 | 78.0 | 15.0 | 121.8 | 126.8 | 4.2 | 72.6 | 53.3 | 36.2 | 70.3 | 71.6 | 1.9 |
-| gl_gn_gu0_pu1 | 93.6 | 78.3 | 19.5 | 125.7 | 128.8 | 2.5 | 76.3 | 53.1 | 43.7 | 73.9 | 71.6 | 3.2 |
-| pu_pn_pl1 | 63.0 | 56.9 | 10.6 | 85.3 | 90.2 | 5.7 | 53.3 | 39.8 | 33.8 | 50.6 | 51.7 | 2.2 |
-| pl_pn_pu1 | 63.1 | 56.4 | 11.9 | 83.1 | 90.9 | 9.5 | 55.1 | 39.1 | 41.2 | 51.4 | 51.0 | 0.7 |
+| gu_gn_pu0_gl0 | 56.0 | 65.6 | 17.1 | 75.2 | 98.5 | 31.0 | 46.0 | 48.1 | 4.5 | 43.9 | 60.8 | 38.4 |
+| gu_gn_pu0_gl1 | 82.8 | 66.5 | 24.4 | 109.6 | 99.8 | 9.9 | 68.3 | 49.0 | 39.5 | 63.7 | 62.4 | 2.1 |
+| gu_gn_pu1_gl0 | 72.0 | 66.2 | 8.8 | 95.7 | 99.3 | 3.8 | 59.4 | 48.6 | 22.3 | 55.5 | 61.5 | 10.7 |
+| pu_gn_gu0_gl1 | 104.8 | 80.1 | 30.8 | 141.1 | 130.8 | 7.9 | 85.4 | 54.8 | 55.7 | 81.6 | 72.3 | 12.8 |
+| gl_gn_gu0_pu1 | 91.3 | 71.2 | 28.2 | 122.4 | 116.3 | 5.2 | 74.9 | 48.4 | 54.7 | 72.3 | 65.9 | 9.8 |
+| pu_pn_pl1 | 68.6 | 60.8 | 12.9 | 92.2 | 97.1 | 5.4 | 58.5 | 42.5 | 37.7 | 55.1 | 54.0 | 1.9 |
+| pl_pn_pu1 | 56.0 | 51.1 | 9.5 | 74.1 | 81.7 | 10.3 | 48.8 | 35.6 | 37.2 | 45.8 | 47.0 | 2.6 |
 
 ### black_oai_2
 
-Against its limit of 10 %, the cell misses at tt (39.2 % on gun_g_pun1_gln1) and misses at ss (35.3 % on gun_g_pun0_gln1). Where the limit does not bind, its worst skew is 69.2 % on gun_g_pun1_gln1 at ff and 29.4 % on gun_g_pun1_gln1 at ff_hot.
+Against its limit of 10 %, the cell misses at tt (39.3 % on gun_g_pun1_gln1) and misses at ss (35.1 % on gun_g_pun1_gln0). Where the limit does not bind, its worst skew is 69.3 % on gun_g_pun1_gln1 at ff and 29.5 % on gun_g_pun1_gln1 at ff_hot.
 
 | arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| gun_g_pun1_gln1 | 67.4 | 48.4 | 39.2 | 88.9 | 76.0 | 16.9 | 57.6 | 34.1 | 69.2 | 56.8 | 43.9 | 29.4 |
-| gun_g_pun1_gln0 | 67.9 | 57.9 | 17.2 | 89.3 | 93.2 | 4.3 | 58.1 | 39.8 | 46.0 | 57.1 | 52.9 | 7.9 |
-| gun_g_pun0_gln1 | 68.5 | 74.6 | 8.9 | 90.3 | 122.2 | 35.3 | 58.6 | 50.4 | 16.4 | 60.4 | 68.7 | 13.9 |
-| pun_g_gun1_gln0 | 85.9 | 77.2 | 11.4 | 115.6 | 124.1 | 7.4 | 69.5 | 53.3 | 30.5 | 65.3 | 68.6 | 5.0 |
-| gln_g_gun1_pun0 | 93.6 | 86.1 | 8.6 | 125.3 | 141.6 | 13.0 | 76.4 | 58.1 | 31.4 | 73.5 | 78.3 | 6.4 |
-| pun_p_pln0 | 71.9 | 66.4 | 8.3 | 97.4 | 101.5 | 4.2 | 57.9 | 46.6 | 24.3 | 54.8 | 59.0 | 7.6 |
-| pln_p_pun0 | 78.4 | 72.5 | 8.1 | 105.4 | 113.2 | 7.5 | 64.0 | 50.1 | 27.7 | 62.2 | 65.8 | 5.9 |
+| gun_g_pun1_gln1 | 67.7 | 48.6 | 39.3 | 89.2 | 76.3 | 16.9 | 57.9 | 34.2 | 69.3 | 57.0 | 44.0 | 29.5 |
+| gun_g_pun1_gln0 | 68.8 | 74.7 | 8.7 | 90.6 | 122.4 | 35.1 | 58.9 | 50.5 | 16.6 | 60.6 | 68.9 | 13.7 |
+| gun_g_pun0_gln1 | 68.1 | 58.2 | 17.1 | 89.6 | 93.6 | 4.5 | 58.3 | 40.0 | 45.8 | 57.3 | 53.1 | 7.9 |
+| pun_g_gun1_gln0 | 98.8 | 91.3 | 8.2 | 133.4 | 149.2 | 11.9 | 79.9 | 62.1 | 28.8 | 76.4 | 82.0 | 7.3 |
+| gln_g_gun1_pun0 | 81.9 | 72.3 | 13.3 | 108.9 | 117.1 | 7.6 | 67.1 | 49.5 | 35.5 | 62.9 | 65.3 | 3.8 |
+| pun_p_pln0 | 82.5 | 78.3 | 5.4 | 111.9 | 121.2 | 8.4 | 66.7 | 54.5 | 22.5 | 64.2 | 70.1 | 9.2 |
+| pln_p_pun0 | 65.0 | 58.2 | 11.7 | 86.5 | 89.4 | 3.4 | 53.4 | 40.8 | 30.9 | 50.3 | 52.7 | 4.7 |
 
 ### dff_tspc_2
 
@@ -136,26 +136,26 @@ Against its limit of 10 %, the cell passes at tt (5.9 % on clk_q) and passes at 
 
 Each binding miss of the FO4 skew limit, with the cell's worst arc at that corner:
 
-- gray_aoi_2 at tt: gu_gn_pu0_gl0, skew 28.2 % against 10 %, binding miss
-- gray_aoi_2 at ss: gu_gn_pu0_gl0, skew 42.8 % against 10 %, binding miss
-- gray_oai_2 at tt: gun_g_pun1_gln1, skew 39.2 % against 10 %, binding miss
-- gray_oai_2 at ss: gun_g_pun0_gln1, skew 35.4 % against 10 %, binding miss
-- black_aoi_2 at tt: gu_gn_pu0_gl0, skew 28.2 % against 10 %, binding miss
-- black_aoi_2 at ss: gu_gn_pu0_gl0, skew 42.8 % against 10 %, binding miss
-- black_oai_2 at tt: gun_g_pun1_gln1, skew 39.2 % against 10 %, binding miss
-- black_oai_2 at ss: gun_g_pun0_gln1, skew 35.3 % against 10 %, binding miss
+- gray_aoi_2 at tt: pu_gn_gu0_gl1, skew 32.4 % against 10 %, binding miss
+- gray_aoi_2 at ss: gu_gn_pu0_gl0, skew 31.0 % against 10 %, binding miss
+- gray_oai_2 at tt: gun_g_pun1_gln1, skew 39.3 % against 10 %, binding miss
+- gray_oai_2 at ss: gun_g_pun1_gln0, skew 35.2 % against 10 %, binding miss
+- black_aoi_2 at tt: pu_gn_gu0_gl1, skew 30.8 % against 10 %, binding miss
+- black_aoi_2 at ss: gu_gn_pu0_gl0, skew 31.0 % against 10 %, binding miss
+- black_oai_2 at tt: gun_g_pun1_gln1, skew 39.3 % against 10 %, binding miss
+- black_oai_2 at ss: gun_g_pun1_gln0, skew 35.1 % against 10 %, binding miss
 
 Beyond the limit where it does not bind, reported only:
 
 - inv_1 at ff: a_y, skew 18.5 % against 10 %, not binding
 - inv_2 at ff: a_y, skew 19.7 % against 10 %, not binding
 - inv_4 at ff: a_y, skew 19.7 % against 10 %, not binding
-- gray_aoi_2 at ff: gl_gn_gu0_pu1, skew 43.7 % against 10 %, not binding
-- gray_aoi_2 at ff_hot: gu_gn_pu0_gl0, skew 51.5 % against 10 %, not binding
-- gray_oai_2 at ff: gun_g_pun1_gln1, skew 69.3 % against 10 %, not binding
-- gray_oai_2 at ff_hot: gun_g_pun1_gln1, skew 29.4 % against 10 %, not binding
-- black_aoi_2 at ff: gl_gn_gu0_pu1, skew 43.7 % against 10 %, not binding
-- black_aoi_2 at ff_hot: gu_gn_pu0_gl0, skew 51.5 % against 10 %, not binding
-- black_oai_2 at ff: gun_g_pun1_gln1, skew 69.2 % against 10 %, not binding
-- black_oai_2 at ff_hot: gun_g_pun1_gln1, skew 29.4 % against 10 %, not binding
+- gray_aoi_2 at ff: pu_gn_gu0_gl1, skew 59.8 % against 10 %, not binding
+- gray_aoi_2 at ff_hot: gu_gn_pu0_gl0, skew 38.4 % against 10 %, not binding
+- gray_oai_2 at ff: gun_g_pun1_gln1, skew 69.4 % against 10 %, not binding
+- gray_oai_2 at ff_hot: gun_g_pun1_gln1, skew 29.5 % against 10 %, not binding
+- black_aoi_2 at ff: pu_gn_gu0_gl1, skew 55.7 % against 10 %, not binding
+- black_aoi_2 at ff_hot: gu_gn_pu0_gl0, skew 38.4 % against 10 %, not binding
+- black_oai_2 at ff: gun_g_pun1_gln1, skew 69.3 % against 10 %, not binding
+- black_oai_2 at ff_hot: gun_g_pun1_gln1, skew 29.5 % against 10 %, not binding
 - dff_tspc_2 at ff: clk_q, skew 13.7 % against 10 %, not binding

@@ -143,6 +143,19 @@ The register-to-register path runs from in_p0 through u_carry, the inv_2 on colu
 
 Before the flow loaded every corner (commit e6711a5, tt only), the same block missed hold by 0.099 ns at ss on the paths from the input ports. Loading all four corners for repair closes that miss.
 
+### Prefix cells with reordered stacks
+
+The four prefix cells were redrawn with the lower operand's device next to the output in every two-device stack, and gray_aoi_2 and black_aoi_2 now draw 1.96 um PMOS fingers (Sizing of the prefix cells). The block was placed and routed again with the same graph, constraints and seed (`make -j8 all` and `make copy-views` on the tree of commit COMMIT, then `CORNER=x openroad -exit block/timing.tcl` for each corner). The cell counts, the 2547 um2 of cells and the utilisation are those of the tables above. The figures before are those of the build of commit 3b9cd35 from the same script, which match the table above.
+
+| corner | register-to-register arrival, before | after | change | its slack after | worst setup slack after | worst hold slack after |
+|---|---|---|---|---|---|---|
+| tt | 0.994 ns | 0.957 ns | -37 ps | +1.260 ns | +1.006 ns | +0.193 ns |
+| ss | 1.470 ns | 1.419 ns | -51 ps | +0.905 ns | +0.729 ns | +0.104 ns |
+| ff | 0.746 ns | 0.716 ns | -30 ps | +1.447 ns | +1.151 ns | +0.142 ns |
+| ff_hot | 0.818 ns | 0.792 ns | -26 ps | +1.413 ns | +1.109 ns | +0.154 ns |
+
+The slowest register-to-register path is still in_p0 to out_6 through u_carry, inv_in0_g, u_s1_1, u_s2_3 and u_s3_6 at every corner. At tt its three prefix stages take 0.345 ns against 0.370 ns before, u_s2_3 (gray_oai_2) alone 0.161 against 0.177 ns, and the launching flop's CLK to Q 0.170 against 0.174 ns, since the AOI cells' 1.96 um PMOS fingers load its Q less. The worst setup slack, on the output port path, and the worst hold slack moved by at most 2 ps.
+
 ### Load limits
 
 The Liberty files now bound each output's load by the transition index (Characterisation, Load limits): Y of inv_1 at 0.144318 pF and Q of dff_tspc_2 at 0.145062 pF, where every output stated 0.2 pF before. The block was placed and routed again with them (`make -j8 all pulse-check` at commit 3b9cd35), and repair_design changed no net. Both of its passes, after placement and after global routing, report 0 resized instances, 0 buffers and 0 nets repaired. The counts of logic and buffer cells, the utilisation and the worst setup and hold slack at each corner are those of the tables above, to the last digit.

@@ -112,9 +112,9 @@ The AOI prefix cells are built from two cores in tech/band.tcl, an AOI21 and a N
 
 A PMOS column that must not join the j = 7 wire takes a contact that stops 0.205 um above the diffusion's lower edge, so the wire of another net can pass under it. This keeps the PMOS fingers at 2.16 um in the 2.38 um PMOS area.
 
-The AOI21 core is made of units of six gates, GU PU GL GL PU GU, each one unit drive. The PMOS row runs GN x VDD x VDD x GN, so PU and GL feed node x in parallel and GU takes x to GN. The NMOS row holds one PU-GL stack per PU gate, PU at the output side, and an NMOS finger under the outer GU gates only. The inner GU gates are PMOS only, and the NMOS row is broken under them. Three inputs cannot all cross each other in two li1 rows, so GU is joined by a poly bar above the PMOS row (y = 5.18 to 5.33, under the VDD rail) and contacted once, right of the last gate. GN has PMOS columns inside the row as well as at its ends, so they are joined by a met1 strap on track row j = 11, which is part of the GN pin. The GN column at the left end carries the output down to the j = 4 wire.
+The AOI21 core is made of units of six gates, GU PU GL GL PU GU, each one unit drive. The PMOS row runs GN x VDD x VDD x GN, so PU and GL feed node x in parallel and GU takes x to GN. The NMOS row holds one stack of PU and GL per PU gate, with GL at the output side and PU at VSS, because GL arrives last on the adders' critical paths (Logical Effort of Carry Propagate Adders, Section V). The NMOS row runs GN VSS y GN y VSS GN, so both ends of the row are GN. By default only the outer GU gates carry an NMOS finger, the inner GU gates are PMOS only, and the NMOS row is broken under them. The core can also give every GU gate an NMOS finger, or take the PMOS finger off the inner GU pair, which then joins the gate bar as the OAI21's inner pair does below. The sizing study uses both. Three inputs cannot all cross each other in two li1 rows, so GU is joined by a poly bar above the PMOS row (y = 5.18 to 5.33, under the VDD rail) and contacted once, right of the last gate. GN has PMOS columns inside the row as well as at its ends, so they are joined by a met1 strap on track row j = 11, which is part of the GN pin. The GN column at the left end carries the output down to the j = 4 wire.
 
-The NAND2 core is made of units of four gates, PU PL PL PU, with the PMOS row VDD PN VDD PN VDD and one PU-PL stack per gate pair in the NMOS row. Its output is joined by the j = 4 and j = 7 wires and one li1 strap right of the last gate.
+The NAND2 core is made of units of four gates, PU PL PL PU, with the PMOS row VDD PN VDD PN VDD and one stack per gate pair in the NMOS row (VSS z PN z VSS), PL at the output side. Its output is joined by the j = 4 and j = 7 wires and one li1 strap right of the last gate.
 
 | pin | layer | landing (column, row) |
 |---|---|---|
@@ -124,11 +124,11 @@ The NAND2 core is made of units of four gates, PU PL PL PU, with the PMOS row VD
 | GN | li1 and met1 | on the j = 4 wire, and the met1 strap on j = 11 |
 | PN | li1 | on the j = 4 wire |
 
-The OAI21 core is the AOI21 core with its rows exchanged, for inverted inputs. The NMOS row runs G x VSS x VSS x G, so PUN and GLN feed node x in parallel and GUN takes x to G, and the PMOS row holds one PUN-GLN stack per PUN gate. Its x wire is on j = 4 and its output wire on j = 7. The PMOS row carries GUN only under the outer GUN gates, and each inner GUN pair, which has no PMOS finger, is joined just above the NMOS row and carried up to the gate bar by one poly strap between the PMOS strips. The G columns inside the NMOS row are joined by a met1 strap on track row j = 2, which is part of the G pin. The NOR2 core is the NAND2 core with its rows exchanged.
+The OAI21 core is the AOI21 core with its rows exchanged, for inverted inputs. The NMOS row runs G x VSS x VSS x G, so PUN and GLN feed node x in parallel and GUN takes x to G, and the PMOS row holds one stack per PUN gate, GLN at the output side and PUN at VDD. Its x wire is on j = 4 and its output wire on j = 7. The PMOS row carries GUN only under the outer GUN gates, and each inner GUN pair, which has no PMOS finger, is joined just above the NMOS row and carried up to the gate bar by one poly strap between the PMOS strips. The G columns inside the NMOS row are joined by a met1 strap on track row j = 2, which is part of the G pin. The NOR2 core is the NAND2 core with its rows exchanged.
 
 ### gray_aoi_2
 
-Two AOI21 units, 13 sites wide. The schematic writes the pull-down as the GU branch (two fingers) beside four PU-GL stacks, each with its own node, as drawn. The pull-up is PU and GL (four fingers each) in parallel into x, in series with GU (four fingers).
+Two AOI21 units, 13 sites wide. The schematic writes the pull-down as the GU branch (two fingers) beside four stacks, GL at GN and PU at VSS, each with its own node, as drawn. The pull-up is PU and GL (four fingers each) in parallel into x, in series with GU (four fingers).
 
 ### black_aoi_2
 
@@ -140,52 +140,36 @@ The same widths and pin rows as the AOI cells, with G on j = 7 and the met1 stra
 
 ### Sizing and FO4 balance
 
-The finger heights are set by the band. The NMOS fingers can be at most 0.84 um and the AOI21's PMOS fingers 2.16 um. The NAND2's PMOS fingers can take up to 2.16 um. Within that we swept the schematic at tt and ss (tests/cases/sizing/gray_aoi_2_fo4_sweep.sp and black_aoi_2_fo4_sweep.sp as committed in 39e0d4d, one ngspice run per corner from an empty folder, as their comments state). The FO4 load is the input of two inv_4, which has the gate area of four x2 inverters. Every sensitising side state counts as an arc of its own.
+The finger heights are set by the band. The NMOS fingers can be at most 0.84 um and the PMOS fingers 2.16 um. The first sizing came from schematic sweeps at tt and ss (tests/cases/sizing/gray_aoi_2_fo4_sweep.sp and black_aoi_2_fo4_sweep.sp as committed in 39e0d4d, one ngspice run per corner from an empty folder, as their comments state). They gave 0.84 um NMOS and 2.16 um PMOS fingers for the AOI cells, 0.76 um NMOS for the OAI cells, 1.3 um PMOS for the NAND2 and 0.52 um NMOS for the NOR2. Those decks still hold the first stack order (PU next to the output).
 
-| NMOS finger (um) | worst arc, tt | tt rise / fall (ps) | skew | worst arc, ss | ss rise / fall (ps) | skew |
-|---|---|---|---|---|---|---|
-| 0.64 | GU, PU = GL = 0 | 41.4 / 69.0 | 66.8% | GU, PU = GL = 0 | 55.0 / 103.2 | 87.7% |
-| 0.70 | GU, PU = GL = 0 | 41.6 / 63.4 | 52.2% | GU, PU = GL = 0 | 55.4 / 94.5 | 70.7% |
-| 0.76 | GU, PU = GL = 0 | 41.9 / 58.9 | 40.4% | GU, PU = GL = 0 | 55.8 / 87.6 | 57.0% |
-| 0.84 | GU, PU = GL = 0 | 42.3 / 54.0 | 27.7% | GU, PU = GL = 0 | 56.3 / 80.2 | 42.6% |
+After the stacks were reordered, the sizes were chosen again by the sizing study (Sizing of the prefix cells), which draws each variant with the cell's own procedure, extracts it and runs its FO4 bench at every corner. The AOI cells now draw 1.96 um PMOS fingers, which bring their worst skew over tt and ss from 42.8% to 32.4% (gray_aoi_2) for 1.6% more GL delay at tt and the same area. The OAI cells, the NAND2 and the NOR2 keep their sizes, since no variant of the study's grid did better. Every cell keeps its width.
 
-No width meets the 10% limit, and the cause is in the GU arc. Its rise runs through GU and then PU and GL in parallel, so it depends on the side state. On the schematic at tt it is 42 ps with both PU and GL on and 55 to 63 ps with one of them on, while the fall through the GU fingers stays near 54 ps. The two rise delays are 1.5 times apart, and a fall within 10% of both would need them within 1.21. Scratch runs of the same deck (not kept) with three or four GU NMOS fingers, and with PU and GL PMOS up to three times the GU PMOS, did not bring the worst arc under 10% at both corners either. The best of them (three GU NMOS fingers of 0.74 um) gave 39% at tt and 23% at ss, no better than the drawn sizing overall. We keep 0.84 um NMOS, the most drive, and two GU NMOS fingers.
+The skew limit is still missed, for two reasons. The edge of the upper input (GU rise, GUN fall) runs through the parallel pair and spreads over the side states, so no fall (rise) can be within 10% of all of them. The single-state arcs of PU and GL move by about 1.22 in rise-to-fall ratio between tt and ss, so a P/N ratio that balances them at one corner leaves more than 10% at the other. The study gives both parts for each cell.
 
-For the NAND2 of black_aoi_2 the sweep over its PMOS finger at 0.84 um NMOS gave a worst PN skew of 21.7% (tt) and 1.7% (ss) at 1.2 um and 12.6% and 9.0% at 1.3 um. The tt and ss curves cross near 1.31 um at about 11%, so the NAND2 cannot meet 10% at both corners either, and 1.3 um is drawn.
-
-On the extracted cells, `signoff sim signoff/sky130_bl_sc_t16.toml fo4_gray_aoi_2 --corner tt` (and `--corner ss`, and the same for fo4_black_aoi_2) at commit 39e0d4d gave:
+On the extracted cells, the FO4 benches at commit 9c6c316 with the chosen sizes (`make -j8 all`, doc/balance.md) gave at tt and ss:
 
 | arc | tt rise / fall (ps) | tt skew | ss rise / fall (ps) | ss skew |
 |---|---|---|---|---|
-| GU to GN, PU = 0, GL = 0 | 52.1 / 66.8 | 28.2% | 70.3 / 100.3 | 42.8% |
-| GU to GN, PU = 0, GL = 1 | 66.5 / 67.5 | 1.5% | 88.7 / 101.3 | 14.2% |
-| GU to GN, PU = 1, GL = 0 | 76.2 / 67.8 | 12.4% | 101.2 / 101.7 | 0.5% |
-| PU to GN, GU = 0, GL = 1 | 86.2 / 74.4 | 15.8% | 116.1 / 121.7 | 4.9% |
-| GL to GN, GU = 0, PU = 1 | 93.6 / 78.3 | 19.5% | 125.6 / 128.8 | 2.5% |
-| black_aoi_2, PU to PN, PL = 1 | 63.0 / 56.9 | 10.6% | 85.3 / 90.2 | 5.7% |
-| black_aoi_2, PL to PN, PU = 1 | 63.1 / 56.4 | 11.9% | 83.1 / 90.9 | 9.5% |
+| gray_aoi_2, GU to GN, PU = 0, GL = 0 | 55.9 / 65.5 | 17.1% | 75.1 / 98.4 | 31.0% |
+| gray_aoi_2, GU to GN, PU = 0, GL = 1 | 82.7 / 66.5 | 24.4% | 109.5 / 99.7 | 9.9% |
+| gray_aoi_2, GU to GN, PU = 1, GL = 0 | 71.9 / 66.1 | 8.8% | 95.6 / 99.2 | 3.8% |
+| gray_aoi_2, PU to GN, GU = 0, GL = 1 | 100.7 / 76.0 | 32.4% | 134.7 / 124.8 | 7.9% |
+| gray_aoi_2, GL to GN, GU = 0, PU = 1 | 91.1 / 71.1 | 28.2% | 122.2 / 116.2 | 5.2% |
+| black_aoi_2, PU to PN, PL = 1 | 68.6 / 60.8 | 12.9% | 92.2 / 97.1 | 5.4% |
+| black_aoi_2, PL to PN, PU = 1 | 56.0 / 51.1 | 9.5% | 74.1 / 81.7 | 10.3% |
+| gray_oai_2, GUN to G, PUN = 1, GLN = 1 | 67.6 / 48.5 | 39.3% | 89.1 / 76.2 | 16.9% |
+| gray_oai_2, GUN to G, PUN = 1, GLN = 0 | 68.7 / 74.7 | 8.7% | 90.5 / 122.3 | 35.2% |
+| gray_oai_2, GUN to G, PUN = 0, GLN = 1 | 68.0 / 58.1 | 17.1% | 89.5 / 93.5 | 4.5% |
+| gray_oai_2, PUN to G, GUN = 1, GLN = 0 | 94.1 / 86.7 | 8.5% | 126.1 / 142.4 | 13.0% |
+| gray_oai_2, GLN to G, GUN = 1, PUN = 0 | 81.9 / 72.2 | 13.3% | 108.8 / 117.0 | 7.6% |
+| black_oai_2, PUN to P, PLN = 0 | 82.5 / 78.3 | 5.4% | 111.9 / 121.2 | 8.4% |
+| black_oai_2, PLN to P, PUN = 0 | 65.0 / 58.2 | 11.7% | 86.5 / 89.4 | 3.4% |
 
-The GN arcs of black_aoi_2 lie within 6 ps of gray_aoi_2's. The extracted delays are 20 to 25% above the schematic's, and the extraction adds wiring capacitance only (parasitics "c"). Both FO4 rows stay on the pending list with these figures.
-
-The OAI cells miss for the dual reason. The GUN fall runs through GUN and then PUN and GLN in parallel, so it spreads over the side states while the rise through the GUN PMOS fingers does not. On the schematic the worst arc over tt and ss was 55.2% with 0.84 um NMOS fingers, 41.7% with 0.76 um and 52.5% with 0.70 um, and four GUN PMOS fingers instead of two made it worse (78.9% at tt), from scratch runs of `signoff sim ... fo4_gray_oai_2 --schematic` on edited copies of the schematic. We draw 0.76 um. The NOR2 of black_oai_2 meets 10% at both corners with 0.52 um NMOS fingers (9.7% at tt and 7.3% at ss on the schematic, against 41.7% and 38.7% at the 0.42 um of the first drawing).
-
-On the extracted cells, `signoff sim signoff/sky130_bl_sc_t16.toml fo4_gray_oai_2 --corner tt` (and ss, and fo4_black_oai_2) at commit b44e53a gave:
-
-| arc | tt rise / fall (ps) | tt skew | ss rise / fall (ps) | ss skew |
-|---|---|---|---|---|
-| GUN to G, PUN = 1, GLN = 1 | 67.4 / 48.4 | 39.2% | 88.8 / 76.0 | 16.9% |
-| GUN to G, PUN = 1, GLN = 0 | 67.8 / 57.9 | 17.2% | 89.3 / 93.1 | 4.3% |
-| GUN to G, PUN = 0, GLN = 1 | 68.5 / 74.6 | 8.9% | 90.2 / 122.1 | 35.4% |
-| PUN to G, GUN = 1, GLN = 0 | 82.1 / 72.6 | 13.1% | 109.2 / 117.4 | 7.5% |
-| GLN to G, GUN = 1, PUN = 0 | 93.5 / 86.1 | 8.6% | 125.2 / 141.5 | 13.0% |
-| black_oai_2, PUN to P, PLN = 0 | 71.9 / 66.4 | 8.3% | 97.4 / 101.6 | 4.2% |
-| black_oai_2, PLN to P, PUN = 0 | 78.4 / 72.5 | 8.1% | 105.4 / 113.2 | 7.5% |
-
-The G arcs of black_oai_2 lie within 7 ps of gray_oai_2's. Both FO4 rows stay on the pending list.
+The GN and G arcs of the black cells lie within 7 ps of the gray cells'. With the lower operand's device next to the output, GL to GN of gray_aoi_2 fell from 93.6 / 78.3 ps to 91.1 / 71.1 ps at tt, and GLN to G of gray_oai_2 from 93.5 / 86.1 ps to 81.9 / 72.2 ps, while PU and PUN, now next to the rail, became slower. All four FO4 rows stay on the pending list with these figures and the study's three attempts.
 
 ### Against sky130_fd_sc_hd
 
-The kit's a21oi_4 is 16.27 um2 for 19.8 um of gate width (12 NMOS of 0.65 um and 12 PMOS of 1.0 um), 0.82 um2 per um. gray_aoi_2 is 32.53 um2 for 34.3 um, 0.95 um2 per um, and black_aoi_2 55.05 um2 for 51.4 um, 1.07 um2 per um, against 0.87 um2 per um for the kit's a21oi_4 and nand2_4 together. Our x2 has about twice the PMOS width of the kit's x4 in every pull-up path, because our unit inverter is 0.84/2.2 um against the kit's 0.65/1.0 um. The sizes are from the kit's sky130_fd_sc_hd.lef and sky130_fd_sc_hd.spice under $PDK_ROOT/sky130A/libs.ref.
+The kit's a21oi_4 is 16.27 um2 for 19.8 um of gate width (12 NMOS of 0.65 um and 12 PMOS of 1.0 um), 0.82 um2 per um. gray_aoi_2 is 32.53 um2 for 31.9 um, 1.02 um2 per um, and black_aoi_2 55.05 um2 for 49.0 um, 1.12 um2 per um, against 0.87 um2 per um for the kit's a21oi_4 and nand2_4 together. Our x2 has about twice the PMOS width of the kit's x4 in every pull-up path, because our unit inverter is 0.84/2.2 um against the kit's 0.65/1.0 um. The sizes are from the kit's sky130_fd_sc_hd.lef and sky130_fd_sc_hd.spice under $PDK_ROOT/sky130A/libs.ref.
 
 ## dff_tspc_2
 

@@ -1,4 +1,4 @@
-<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md` at 4053bfe -->
+<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md study/before` at 9c6c316 with uncommitted changes -->
 
 # Logical effort
 
@@ -26,30 +26,30 @@ The paper-method columns are the unit-drive values that the method of "Logical E
 | inv_4 | A to Y | - | yes | 0.97 | 0.96 | 1 | 1 |
 | buf_4 | A to X | - | yes | 0.37 | 7.72 | two stages | two stages |
 | buf_8 | A to X | - | yes | 0.36 | 7.42 | two stages | two stages |
-| gray_aoi_2 | GU to GN | PU=0 GL=0 |  | 1.49 | 1.89 | 5/3 (1.67) | 7/3 (2.33) |
-| gray_aoi_2 | GU to GN | PU=0 GL=1 |  | 1.76 | 2.03 | 5/3 (1.67) | 7/3 (2.33) |
-| gray_aoi_2 | GU to GN | PU=1 GL=0 | yes | 1.76 | 2.56 | 5/3 (1.67) | 7/3 (2.33) |
-| gray_aoi_2 | PU to GN | GU=0 GL=1 | yes | 1.92 | 3.72 | 2 | 7/3 (2.33) |
-| gray_aoi_2 | GL to GN | GU=0 PU=1 | yes | 1.89 | 4.27 | 2 | 7/3 (2.33) |
-| gray_oai_2 | GUN to G | PUN=0 GLN=1 | yes | 1.36 | 2.88 | 4/3 (1.33) | 8/3 (2.67) |
-| gray_oai_2 | GUN to G | PUN=1 GLN=0 |  | 1.36 | 1.97 | 4/3 (1.33) | 8/3 (2.67) |
-| gray_oai_2 | GUN to G | PUN=1 GLN=1 |  | 1.23 | 1.79 | 4/3 (1.33) | 8/3 (2.67) |
-| gray_oai_2 | PUN to G | GUN=1 GLN=0 | yes | 1.98 | 3.16 | 2 | 8/3 (2.67) |
-| gray_oai_2 | GLN to G | GUN=1 PUN=0 | yes | 1.91 | 4.49 | 2 | 8/3 (2.67) |
-| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 |  | 1.49 | 1.90 | 5/3 (1.67) | 7/3 (2.33) |
-| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 |  | 1.77 | 2.04 | 5/3 (1.67) | 7/3 (2.33) |
-| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 | yes | 1.77 | 2.56 | 5/3 (1.67) | 7/3 (2.33) |
-| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | yes | 3.16 | 3.76 | 10/3 (3.33) | 7/3 (2.33) |
-| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | yes | 1.89 | 4.27 | 2 | 7/3 (2.33) |
-| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | yes | 2.79 | 1.61 | 10/3 (3.33) | 2 |
-| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | yes | 1.23 | 2.17 | 4/3 (1.33) | 2 |
-| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 | yes | 1.37 | 2.88 | 4/3 (1.33) | 8/3 (2.67) |
-| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 |  | 1.36 | 1.97 | 4/3 (1.33) | 8/3 (2.67) |
-| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 |  | 1.24 | 1.79 | 4/3 (1.33) | 8/3 (2.67) |
-| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | yes | 3.22 | 3.19 | 11/3 (3.67) | 8/3 (2.67) |
-| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | yes | 1.91 | 4.50 | 2 | 8/3 (2.67) |
-| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | yes | 3.67 | 1.82 | 11/3 (3.67) | 2 |
-| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | yes | 1.68 | 3.17 | 5/3 (1.67) | 2 |
+| gray_aoi_2 | GU to GN | PU=0 GL=0 |  | 1.47 | 1.88 | 5/3 (1.67) | 7/3 (2.33) |
+| gray_aoi_2 | GU to GN | PU=0 GL=1 | yes | 1.76 | 2.62 | 5/3 (1.67) | 7/3 (2.33) |
+| gray_aoi_2 | GU to GN | PU=1 GL=0 |  | 1.76 | 2.03 | 5/3 (1.67) | 7/3 (2.33) |
+| gray_aoi_2 | PU to GN | GU=0 GL=1 | yes | 1.96 | 4.31 | 2 | 7/3 (2.33) |
+| gray_aoi_2 | GL to GN | GU=0 PU=1 | yes | 1.87 | 3.61 | 2 | 7/3 (2.33) |
+| gray_oai_2 | GUN to G | PUN=0 GLN=1 |  | 1.36 | 1.99 | 4/3 (1.33) | 8/3 (2.67) |
+| gray_oai_2 | GUN to G | PUN=1 GLN=0 | yes | 1.36 | 2.90 | 4/3 (1.33) | 8/3 (2.67) |
+| gray_oai_2 | GUN to G | PUN=1 GLN=1 |  | 1.23 | 1.81 | 4/3 (1.33) | 8/3 (2.67) |
+| gray_oai_2 | PUN to G | GUN=1 GLN=0 | yes | 1.99 | 4.50 | 2 | 8/3 (2.67) |
+| gray_oai_2 | GLN to G | GUN=1 PUN=0 | yes | 1.90 | 3.19 | 2 | 8/3 (2.67) |
+| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 |  | 1.48 | 1.89 | 5/3 (1.67) | 7/3 (2.33) |
+| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 | yes | 1.76 | 2.63 | 5/3 (1.67) | 7/3 (2.33) |
+| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 |  | 1.76 | 2.04 | 5/3 (1.67) | 7/3 (2.33) |
+| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | yes | 3.47 | 4.33 | 10/3 (3.33) | 7/3 (2.33) |
+| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | yes | 1.87 | 3.62 | 2 | 7/3 (2.33) |
+| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | yes | 2.87 | 2.06 | 10/3 (3.33) | 2 |
+| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | yes | 1.24 | 1.51 | 4/3 (1.33) | 2 |
+| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 |  | 1.37 | 2.00 | 4/3 (1.33) | 8/3 (2.67) |
+| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 | yes | 1.37 | 2.91 | 4/3 (1.33) | 8/3 (2.67) |
+| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 |  | 1.24 | 1.82 | 4/3 (1.33) | 8/3 (2.67) |
+| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | yes | 3.73 | 4.51 | 11/3 (3.67) | 8/3 (2.67) |
+| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | yes | 1.90 | 3.20 | 2 | 8/3 (2.67) |
+| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | yes | 3.63 | 3.04 | 11/3 (3.67) | 2 |
+| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | yes | 1.71 | 1.66 | 5/3 (1.67) | 2 |
 
 Each edge on its own, with the mean delay at h = 4 and the worst residual of the two fits:
 
@@ -60,30 +60,30 @@ Each edge on its own, with the mean delay at h = 4 and the worst residual of the
 | inv_4 | A to Y | - | 1.06 | 0.88 | 0.83 | 1.10 | 47.6 | 0.3 |
 | buf_4 | A to X | - | 0.37 | 0.36 | 7.43 | 8.00 | 91.2 | 1.1 |
 | buf_8 | A to X | - | 0.36 | 0.35 | 7.14 | 7.71 | 87.8 | 1.1 |
-| gray_aoi_2 | GU to GN | PU=0 GL=0 | 1.49 | 1.49 | 1.42 | 2.36 | 77.1 | 0.5 |
-| gray_aoi_2 | GU to GN | PU=0 GL=1 | 2.05 | 1.47 | 1.68 | 2.38 | 89.1 | 0.7 |
-| gray_aoi_2 | GU to GN | PU=1 GL=0 | 2.05 | 1.47 | 2.68 | 2.44 | 94.4 | 0.6 |
-| gray_aoi_2 | PU to GN | GU=0 GL=1 | 2.31 | 1.53 | 3.66 | 3.77 | 112.3 | 0.5 |
-| gray_aoi_2 | GL to GN | GU=0 PU=1 | 2.30 | 1.49 | 4.36 | 4.17 | 116.4 | 0.7 |
-| gray_oai_2 | GUN to G | PUN=0 GLN=1 | 1.45 | 1.27 | 2.23 | 3.53 | 82.0 | 0.3 |
-| gray_oai_2 | GUN to G | PUN=1 GLN=0 | 1.48 | 1.24 | 2.01 | 1.93 | 72.8 | 0.3 |
-| gray_oai_2 | GUN to G | PUN=1 GLN=1 | 1.49 | 0.97 | 1.98 | 1.61 | 66.0 | 0.4 |
-| gray_oai_2 | PUN to G | GUN=1 GLN=0 | 2.32 | 1.64 | 3.19 | 3.13 | 108.8 | 0.9 |
-| gray_oai_2 | GLN to G | GUN=1 PUN=0 | 2.23 | 1.60 | 4.34 | 4.65 | 119.4 | 0.4 |
-| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 | 1.49 | 1.50 | 1.42 | 2.37 | 77.3 | 0.5 |
-| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 | 2.05 | 1.48 | 1.68 | 2.39 | 89.4 | 0.7 |
-| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 | 2.06 | 1.47 | 2.68 | 2.45 | 94.6 | 0.6 |
-| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | 3.90 | 2.41 | 3.67 | 3.85 | 161.3 | 0.5 |
-| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | 2.30 | 1.49 | 4.37 | 4.18 | 116.5 | 0.7 |
-| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | 3.17 | 2.41 | 1.58 | 1.64 | 125.6 | 0.4 |
-| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | 1.31 | 1.15 | 2.24 | 2.11 | 69.7 | 0.4 |
-| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 | 1.46 | 1.28 | 2.23 | 3.54 | 82.2 | 0.3 |
-| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 | 1.48 | 1.25 | 2.01 | 1.93 | 73.0 | 0.3 |
-| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 | 1.49 | 0.98 | 1.98 | 1.61 | 66.2 | 0.4 |
-| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | 3.55 | 2.89 | 3.22 | 3.17 | 157.7 | 0.9 |
-| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | 2.23 | 1.60 | 4.34 | 4.65 | 119.5 | 0.4 |
-| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | 4.48 | 2.86 | 1.62 | 2.01 | 162.0 | 0.9 |
-| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | 2.04 | 1.33 | 2.90 | 3.44 | 97.4 | 0.4 |
+| gray_aoi_2 | GU to GN | PU=0 GL=0 | 1.53 | 1.41 | 1.50 | 2.26 | 76.4 | 0.4 |
+| gray_aoi_2 | GU to GN | PU=0 GL=1 | 2.12 | 1.39 | 2.90 | 2.34 | 94.7 | 0.6 |
+| gray_aoi_2 | GU to GN | PU=1 GL=0 | 2.12 | 1.40 | 1.79 | 2.28 | 89.0 | 0.7 |
+| gray_aoi_2 | PU to GN | GU=0 GL=1 | 2.45 | 1.46 | 4.66 | 3.95 | 119.3 | 0.7 |
+| gray_aoi_2 | GL to GN | GU=0 PU=1 | 2.32 | 1.41 | 3.75 | 3.47 | 109.0 | 0.4 |
+| gray_oai_2 | GUN to G | PUN=0 GLN=1 | 1.48 | 1.24 | 2.03 | 1.95 | 73.1 | 0.3 |
+| gray_oai_2 | GUN to G | PUN=1 GLN=0 | 1.45 | 1.27 | 2.25 | 3.55 | 82.3 | 0.3 |
+| gray_oai_2 | GUN to G | PUN=1 GLN=1 | 1.49 | 0.98 | 2.00 | 1.62 | 66.3 | 0.4 |
+| gray_oai_2 | PUN to G | GUN=1 GLN=0 | 2.32 | 1.66 | 4.33 | 4.68 | 122.6 | 0.7 |
+| gray_oai_2 | GLN to G | GUN=1 PUN=0 | 2.22 | 1.57 | 3.23 | 3.14 | 106.0 | 0.6 |
+| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 | 1.54 | 1.42 | 1.51 | 2.26 | 76.6 | 0.5 |
+| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 | 2.13 | 1.39 | 2.91 | 2.34 | 95.0 | 0.6 |
+| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 | 2.12 | 1.40 | 1.80 | 2.28 | 89.2 | 0.7 |
+| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | 4.33 | 2.60 | 4.62 | 4.05 | 179.1 | 0.9 |
+| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | 2.32 | 1.41 | 3.77 | 3.48 | 109.1 | 0.4 |
+| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | 3.16 | 2.59 | 2.07 | 2.05 | 133.1 | 0.9 |
+| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | 1.32 | 1.16 | 1.46 | 1.55 | 63.5 | 0.4 |
+| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 | 1.48 | 1.25 | 2.04 | 1.95 | 73.4 | 0.3 |
+| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 | 1.46 | 1.28 | 2.26 | 3.56 | 82.6 | 0.2 |
+| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 | 1.50 | 0.98 | 2.01 | 1.63 | 66.5 | 0.4 |
+| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | 4.46 | 3.00 | 4.28 | 4.75 | 191.1 | 0.9 |
+| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | 2.22 | 1.57 | 3.24 | 3.15 | 106.1 | 0.6 |
+| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | 4.40 | 2.85 | 2.66 | 3.41 | 172.6 | 0.8 |
+| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | 2.10 | 1.32 | 1.46 | 1.86 | 83.4 | 0.8 |
 
 ## Paper-method values
 
@@ -119,40 +119,40 @@ For inverting static CMOS the paper quotes the mean of the two polarities, which
 
 | cells | arc | fitted g | fitted p | paper g | paper p |
 |---|---|---|---|---|---|
-| gray_aoi_2 and gray_oai_2 | GU/GUN to GN/G | 1.56 | 2.72 | 1.50 | 2.50 |
-| gray_aoi_2 and gray_oai_2 | PU/PUN to GN/G | 1.95 | 3.44 | 2.00 | 2.50 |
-| gray_aoi_2 and gray_oai_2 | GL/GLN to GN/G | 1.90 | 4.38 | 2.00 | 2.50 |
-| black_aoi_2 and black_oai_2 | GU/GUN to GN/G | 1.57 | 2.72 | 1.50 | 2.50 |
-| black_aoi_2 and black_oai_2 | PU/PUN to GN/G | 3.19 | 3.47 | 3.50 | 2.50 |
-| black_aoi_2 and black_oai_2 | GL/GLN to GN/G | 1.90 | 4.38 | 2.00 | 2.50 |
-| black_aoi_2 and black_oai_2 | PU/PUN to PN/P | 3.23 | 1.72 | 3.50 | 2.00 |
-| black_aoi_2 and black_oai_2 | PL/PLN to PN/P | 1.46 | 2.67 | 1.50 | 2.00 |
+| gray_aoi_2 and gray_oai_2 | GU/GUN to GN/G | 1.56 | 2.76 | 1.50 | 2.50 |
+| gray_aoi_2 and gray_oai_2 | PU/PUN to GN/G | 1.97 | 4.40 | 2.00 | 2.50 |
+| gray_aoi_2 and gray_oai_2 | GL/GLN to GN/G | 1.88 | 3.40 | 2.00 | 2.50 |
+| black_aoi_2 and black_oai_2 | GU/GUN to GN/G | 1.56 | 2.77 | 1.50 | 2.50 |
+| black_aoi_2 and black_oai_2 | PU/PUN to GN/G | 3.60 | 4.42 | 3.50 | 2.50 |
+| black_aoi_2 and black_oai_2 | GL/GLN to GN/G | 1.88 | 3.41 | 2.00 | 2.50 |
+| black_aoi_2 and black_oai_2 | PU/PUN to PN/P | 3.25 | 2.55 | 3.50 | 2.00 |
+| black_aoi_2 and black_oai_2 | PL/PLN to PN/P | 1.47 | 1.58 | 1.50 | 2.00 |
 
 ## Where the fitted values differ
 
-Over the single-stage arcs in their slowest side state, fitted g runs from 16% below the paper-method value (PU to PN of black_aoi_2) to 6% above it (GU to GN of black_aoi_2). Fitted p spreads much further, from 19% below (PU to PN of black_aoi_2) to 83% above (GL to GN of black_aoi_2). The tables below split each figure into the parts that the extracted netlists and the Liberty file can account for.
+Over the single-stage arcs in their slowest side state, fitted g runs from 14% below the paper-method value (PU to PN of black_aoi_2) to 6% above it (GU to GN of black_aoi_2). Fitted p spreads much further, from 25% below (PL to PN of black_aoi_2) to 86% above (PU to GN of black_aoi_2). The tables below split each figure into the parts that the extracted netlists and the Liberty file can account for.
 
 | cell | arc | fitted g | paper g | g by width | g by Liberty capacitance | rise resistance | fall resistance |
 |---|---|---|---|---|---|---|---|
 | inv_1 | A to Y | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | inv_2 | A to Y | 0.98 | 1.00 | 1.00 | 0.98 | 1.01 | 1.00 |
 | inv_4 | A to Y | 0.97 | 1.00 | 1.00 | 0.97 | 1.01 | 1.00 |
-| gray_aoi_2 | GU to GN | 1.76 | 1.67 | 1.70 | 1.69 | 1.12 | 0.95 |
-| gray_aoi_2 | PU to GN | 1.92 | 2.00 | 1.97 | 2.08 | 1.02 | 0.81 |
-| gray_aoi_2 | GL to GN | 1.89 | 2.00 | 1.97 | 1.96 | 1.08 | 0.83 |
+| gray_aoi_2 | GU to GN | 1.76 | 1.67 | 1.57 | 1.60 | 1.22 | 0.95 |
+| gray_aoi_2 | PU to GN | 1.96 | 2.00 | 1.84 | 1.94 | 1.16 | 0.82 |
+| gray_aoi_2 | GL to GN | 1.87 | 2.00 | 1.84 | 1.89 | 1.13 | 0.82 |
 | gray_oai_2 | GUN to G | 1.36 | 1.33 | 1.21 | 1.43 | 0.93 | 0.98 |
-| gray_oai_2 | PUN to G | 1.98 | 2.00 | 1.92 | 2.01 | 1.06 | 0.89 |
-| gray_oai_2 | GLN to G | 1.91 | 2.00 | 1.92 | 1.91 | 1.07 | 0.91 |
-| black_aoi_2 | GU to GN | 1.77 | 1.67 | 1.70 | 1.70 | 1.12 | 0.95 |
-| black_aoi_2 | PU to GN | 3.16 | 3.33 | 3.38 | 3.25 | 1.10 | 0.81 |
-| black_aoi_2 | GL to GN | 1.89 | 2.00 | 1.97 | 1.96 | 1.08 | 0.83 |
-| black_aoi_2 | PU to PN | 2.79 | 3.33 | 3.38 | 3.25 | 0.90 | 0.81 |
-| black_aoi_2 | PL to PN | 1.23 | 1.33 | 1.41 | 1.50 | 0.81 | 0.84 |
-| black_oai_2 | GUN to G | 1.37 | 1.33 | 1.21 | 1.43 | 0.93 | 0.98 |
-| black_oai_2 | PUN to G | 3.22 | 3.67 | 3.68 | 3.13 | 1.04 | 1.01 |
-| black_oai_2 | GLN to G | 1.91 | 2.00 | 1.92 | 1.91 | 1.07 | 0.91 |
-| black_oai_2 | PUN to P | 3.67 | 3.67 | 3.68 | 3.13 | 1.32 | 1.00 |
-| black_oai_2 | PLN to P | 1.68 | 1.67 | 1.76 | 1.74 | 1.08 | 0.84 |
+| gray_oai_2 | PUN to G | 1.99 | 2.00 | 1.92 | 1.99 | 1.07 | 0.91 |
+| gray_oai_2 | GLN to G | 1.90 | 2.00 | 1.92 | 1.94 | 1.06 | 0.89 |
+| black_aoi_2 | GU to GN | 1.76 | 1.67 | 1.57 | 1.60 | 1.22 | 0.96 |
+| black_aoi_2 | PU to GN | 3.47 | 3.33 | 3.25 | 3.33 | 1.20 | 0.86 |
+| black_aoi_2 | GL to GN | 1.87 | 2.00 | 1.84 | 1.89 | 1.13 | 0.82 |
+| black_aoi_2 | PU to PN | 2.87 | 3.33 | 3.25 | 3.33 | 0.87 | 0.85 |
+| black_aoi_2 | PL to PN | 1.24 | 1.33 | 1.41 | 1.53 | 0.79 | 0.83 |
+| black_oai_2 | GUN to G | 1.37 | 1.33 | 1.21 | 1.43 | 0.94 | 0.98 |
+| black_oai_2 | PUN to G | 3.73 | 3.67 | 3.68 | 3.62 | 1.13 | 0.91 |
+| black_oai_2 | GLN to G | 1.90 | 2.00 | 1.92 | 1.94 | 1.06 | 0.89 |
+| black_oai_2 | PUN to P | 3.63 | 3.67 | 3.68 | 3.62 | 1.12 | 0.86 |
+| black_oai_2 | PLN to P | 1.71 | 1.67 | 1.76 | 1.76 | 1.10 | 0.82 |
 
 The width columns apply the paper's count to the devices of the extracted netlist, scaled to inv_1 at the cell's drive. The Liberty column is the pin capacitance of the tt Liberty file over that of inv_1 at the same drive, so it includes wiring and overlap. Each resistance is that edge's fitted g over the Liberty g and over inv_1's g for the same edge, so 1 is a path that drives exactly like an inverter of the cell's drive, which is what the paper assumes. The Liberty capacitance is measured with 50 fF on the outputs while the sweep's load copies have open outputs, so the resistance columns are close estimates rather than exact splits.
 
@@ -161,30 +161,66 @@ The width columns apply the paper's count to the devices of the extracted netlis
 | inv_1 | A to Y | 1.19 | 1.00 | 1.00 | 0.15 | 1.15 |
 | inv_2 | A to Y | 0.96 | 1.00 | 1.00 | 0.09 | 1.09 |
 | inv_4 | A to Y | 0.96 | 1.00 | 1.00 | 0.09 | 1.09 |
-| gray_aoi_2 | GU to GN | 2.56 | 2.33 | 2.25 | 0.37 | 2.62 |
-| gray_aoi_2 | PU to GN | 3.72 | 2.33 | 2.25 | 0.37 | 2.62 |
-| gray_aoi_2 | GL to GN | 4.27 | 2.33 | 2.25 | 0.37 | 2.62 |
-| gray_oai_2 | GUN to G | 2.88 | 2.67 | 2.63 | 0.40 | 3.04 |
-| gray_oai_2 | PUN to G | 3.16 | 2.67 | 2.63 | 0.40 | 3.04 |
-| gray_oai_2 | GLN to G | 4.49 | 2.67 | 2.63 | 0.40 | 3.04 |
-| black_aoi_2 | GU to GN | 2.56 | 2.33 | 2.25 | 0.37 | 2.62 |
-| black_aoi_2 | PU to GN | 3.76 | 2.33 | 2.25 | 0.37 | 2.62 |
-| black_aoi_2 | GL to GN | 4.27 | 2.33 | 2.25 | 0.37 | 2.62 |
-| black_aoi_2 | PU to PN | 1.61 | 2.00 | 2.26 | 0.29 | 2.56 |
-| black_aoi_2 | PL to PN | 2.17 | 2.00 | 2.26 | 0.29 | 2.56 |
-| black_oai_2 | GUN to G | 2.88 | 2.67 | 2.63 | 0.41 | 3.04 |
-| black_oai_2 | PUN to G | 3.19 | 2.67 | 2.63 | 0.41 | 3.04 |
-| black_oai_2 | GLN to G | 4.50 | 2.67 | 2.63 | 0.41 | 3.04 |
-| black_oai_2 | PUN to P | 1.82 | 2.00 | 2.11 | 0.30 | 2.41 |
-| black_oai_2 | PLN to P | 3.17 | 2.00 | 2.11 | 0.30 | 2.41 |
+| gray_aoi_2 | GU to GN | 2.62 | 2.33 | 2.12 | 0.37 | 2.49 |
+| gray_aoi_2 | PU to GN | 4.31 | 2.33 | 2.12 | 0.37 | 2.49 |
+| gray_aoi_2 | GL to GN | 3.61 | 2.33 | 2.12 | 0.37 | 2.49 |
+| gray_oai_2 | GUN to G | 2.90 | 2.67 | 2.63 | 0.42 | 3.05 |
+| gray_oai_2 | PUN to G | 4.50 | 2.67 | 2.63 | 0.42 | 3.05 |
+| gray_oai_2 | GLN to G | 3.19 | 2.67 | 2.63 | 0.42 | 3.05 |
+| black_aoi_2 | GU to GN | 2.63 | 2.33 | 2.12 | 0.38 | 2.50 |
+| black_aoi_2 | PU to GN | 4.33 | 2.33 | 2.12 | 0.38 | 2.50 |
+| black_aoi_2 | GL to GN | 3.62 | 2.33 | 2.12 | 0.38 | 2.50 |
+| black_aoi_2 | PU to PN | 2.06 | 2.00 | 2.26 | 0.26 | 2.53 |
+| black_aoi_2 | PL to PN | 1.51 | 2.00 | 2.26 | 0.26 | 2.53 |
+| black_oai_2 | GUN to G | 2.91 | 2.67 | 2.63 | 0.43 | 3.06 |
+| black_oai_2 | PUN to G | 4.51 | 2.67 | 2.63 | 0.43 | 3.06 |
+| black_oai_2 | GLN to G | 3.20 | 2.67 | 2.63 | 0.43 | 3.06 |
+| black_oai_2 | PUN to P | 3.04 | 2.00 | 2.11 | 0.26 | 2.37 |
+| black_oai_2 | PLN to P | 1.66 | 2.00 | 2.11 | 0.26 | 2.37 |
 
 - Sizing. inv_1's PMOS is 2.62 times as wide as its NMOS, not 2, and the prefix cells' fingers were set by FO4 balance sweeps within the finger heights that the band allows. Where that departs from the unit rule the width g moves off the paper value, most for GUN to G of black_oai_2 (1.21 against 1.33).
 - Edges. inv_1 has a rise g of 1.09 and a fall g of 0.91, so at tt its pull-up is still the slower one. The rise g is the larger in every one of the 19 arcs. The paper, like our first table, quotes the mean of the two edges, which hides this.
-- Stacks. gray_aoi_2 follows the unit rule closely (its width g is within 2% of the paper value). Its two-NMOS stacks fall with a resistance of 0.81 to 0.83 against 0.95 for the single GU NMOS, while its two-PMOS stacks rise with 1.02 to 1.12. An NMOS stack that does better than two resistors in series is what velocity saturation predicts, because each device of the stack works at part of the drain voltage. The PMOS stacks show no such gain. Over every cell the two-NMOS stacks lie at 0.81 to 1.01 and the two-PMOS stacks at 1.02 to 1.32, the highest being PUN to P of black_oai_2. Those ranges also carry the departures from the unit rule listed under sizing.
-- Side states. GU of gray_aoi_2 is 22% slower at h = 4 in PU=1 GL=0 than in PU=0 GL=0, where both devices of the parallel pair conduct (rise and fall resistance 0.81 and 0.97 against 1.12 and 0.95). GUN of gray_oai_2 is 24% slower at h = 4 in PUN=0 GLN=1 than in PUN=1 GLN=1, where both devices of the parallel pair conduct (rise and fall resistance 0.96 and 0.75 against 0.93 and 0.98). The paper gives one value per input, and our tables list every state.
-- Parasitics. The width count plus the output wiring accounts for p of GU and GUN (GU of gray_aoi_2 has 2.56 against 2.62, GUN of gray_oai_2 has 2.88 against 3.04), but the other inputs have a larger p. The order of p holds on every gate: GL over PU over GU on GN of gray_aoi_2, GL over PU over GU on GN of black_aoi_2, PL over PU on PN of black_aoi_2, GLN over PUN over GUN on G of gray_oai_2, GLN over PUN over GUN on G of black_oai_2, PLN over PUN on P of black_oai_2. An internal node adds to p whenever the arc's side state holds a device on between it and the output. In the PU and GL arcs of an AOI cell GU is low, so the GU PMOS joins node x (between it and the PU-GL pair in the schematic) to GN and x swings with the output, and in the GL arc PU is high as well, which joins the y nodes of the NMOS stacks. The OAI, NAND2 and NOR2 gates repeat the pattern with the networks swapped. The paper counts only the output node.
-- Wiring. The output wiring of the tall cells adds 0.29 to 0.41 to p of the prefix cells and 0.09 to 0.15 to the inverters, in units of the cell's own drive. The paper's method has no wire term.
+- Stacks. gray_aoi_2 follows the unit rule closely (its width g is within 8% of the paper value). Its two-NMOS stacks fall with a resistance of 0.82 against 0.95 for the single GU NMOS, while its two-PMOS stacks rise with 1.13 to 1.22. An NMOS stack that does better than two resistors in series is what velocity saturation predicts, because each device of the stack works at part of the drain voltage. The PMOS stacks show no such gain. Over every cell the two-NMOS stacks lie at 0.82 to 0.98 and the two-PMOS stacks at 1.06 to 1.22, the highest being GU to GN of black_aoi_2. Those ranges also carry the departures from the unit rule listed under sizing.
+- Side states. GU of gray_aoi_2 is 24% slower at h = 4 in PU=0 GL=1 than in PU=0 GL=0, where both devices of the parallel pair conduct (rise and fall resistance 0.88 and 0.97 against 1.22 and 0.95). GUN of gray_oai_2 is 24% slower at h = 4 in PUN=1 GLN=0 than in PUN=1 GLN=1, where both devices of the parallel pair conduct (rise and fall resistance 0.96 and 0.75 against 0.93 and 0.98). The paper gives one value per input, and our tables list every state.
+- Parasitics. The width count plus the output wiring accounts for p of GU and GUN (GU of gray_aoi_2 has 2.62 against 2.49, GUN of gray_oai_2 has 2.90 against 3.05), but the other inputs have a larger p. The order of p follows the devices from the output to the rail on every gate: PU over GL over GU on GN of gray_aoi_2, PU over GL over GU on GN of black_aoi_2, PU over PL on PN of black_aoi_2, PUN over GLN over GUN on G of gray_oai_2, PUN over GLN over GUN on G of black_oai_2, PUN over PLN on P of black_oai_2. An internal node adds to p whenever the arc's side state holds a device on between it and the output. In the PU and GL arcs of an AOI cell GU is low, so the GU PMOS joins node x (between it and the PU-GL pair in the schematic) to GN and x swings with the output. The NMOS stacks hold GL next to GN and PU next to VSS, so in the PU arc GL is high and joins the y nodes of the stacks to GN, while in the GL arc PU ties them to VSS. The OAI, NAND2 and NOR2 gates repeat the pattern with the networks swapped. The paper counts only the output node.
+- Wiring. The output wiring of the tall cells adds 0.26 to 0.43 to p of the prefix cells and 0.09 to 0.15 to the inverters, in units of the cell's own drive. The paper's method has no wire term.
 - Buffers. buf_4 fits g = 0.37 and p = 7.72 and buf_8 fits g = 0.36 and p = 7.42. The slope is that of the output stage alone and the intercept holds the whole first stage, so neither compares with a single gate.
+
+## p before and after the stack reorder
+
+The four prefix cells were redrawn with their two-device series stacks reordered, so that the device of the lower operand sits next to the output. The earlier figures below are not a rerun. They are fitted from the sweep results saved in study/before, which study/sweep.tcl wrote for the cells as drawn at commit 7a17832. Each sweep is fitted with tau from its own inv_1 (9.85 ps before and 9.85 ps after), and p is the mean over the rise and fall edges. The slowest column marks the side state with the greatest mean delay at h = 4, with before or after where the two sweeps disagree.
+
+| cell | arc | side state | slowest at h = 4 | p before | p after | change |
+|---|---|---|---|---|---|---|
+| inv_1 | A to Y | - | yes | 1.19 | 1.19 | 0.00 |
+| inv_2 | A to Y | - | yes | 0.96 | 0.96 | 0.00 |
+| inv_4 | A to Y | - | yes | 0.96 | 0.96 | 0.00 |
+| buf_4 | A to X | - | yes | 7.72 | 7.72 | 0.00 |
+| buf_8 | A to X | - | yes | 7.42 | 7.42 | 0.00 |
+| gray_aoi_2 | GU to GN | PU=0 GL=0 |  | 1.89 | 1.88 | -0.01 |
+| gray_aoi_2 | GU to GN | PU=0 GL=1 | after | 2.03 | 2.62 | +0.59 |
+| gray_aoi_2 | GU to GN | PU=1 GL=0 | before | 2.56 | 2.03 | -0.52 |
+| gray_aoi_2 | PU to GN | GU=0 GL=1 | yes | 3.72 | 4.31 | +0.59 |
+| gray_aoi_2 | GL to GN | GU=0 PU=1 | yes | 4.27 | 3.61 | -0.66 |
+| gray_oai_2 | GUN to G | PUN=0 GLN=1 | before | 2.88 | 1.99 | -0.89 |
+| gray_oai_2 | GUN to G | PUN=1 GLN=0 | after | 1.97 | 2.90 | +0.93 |
+| gray_oai_2 | GUN to G | PUN=1 GLN=1 |  | 1.79 | 1.81 | +0.02 |
+| gray_oai_2 | PUN to G | GUN=1 GLN=0 | yes | 3.16 | 4.50 | +1.34 |
+| gray_oai_2 | GLN to G | GUN=1 PUN=0 | yes | 4.49 | 3.19 | -1.31 |
+| black_aoi_2 | GU to GN | PU=0 GL=0 PL=0 |  | 1.90 | 1.89 | -0.01 |
+| black_aoi_2 | GU to GN | PU=0 GL=1 PL=0 | after | 2.04 | 2.63 | +0.59 |
+| black_aoi_2 | GU to GN | PU=1 GL=0 PL=0 | before | 2.56 | 2.04 | -0.52 |
+| black_aoi_2 | PU to GN | GU=0 GL=1 PL=0 | yes | 3.76 | 4.33 | +0.58 |
+| black_aoi_2 | GL to GN | GU=0 PU=1 PL=0 | yes | 4.27 | 3.62 | -0.65 |
+| black_aoi_2 | PU to PN | GU=0 GL=0 PL=1 | yes | 1.61 | 2.06 | +0.45 |
+| black_aoi_2 | PL to PN | GU=0 PU=1 GL=0 | yes | 2.17 | 1.51 | -0.67 |
+| black_oai_2 | GUN to G | PUN=0 GLN=1 PLN=0 | before | 2.88 | 2.00 | -0.88 |
+| black_oai_2 | GUN to G | PUN=1 GLN=0 PLN=0 | after | 1.97 | 2.91 | +0.94 |
+| black_oai_2 | GUN to G | PUN=1 GLN=1 PLN=0 |  | 1.79 | 1.82 | +0.02 |
+| black_oai_2 | PUN to G | GUN=1 GLN=0 PLN=1 | yes | 3.19 | 4.51 | +1.32 |
+| black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | yes | 4.50 | 3.20 | -1.30 |
+| black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | yes | 1.82 | 3.04 | +1.22 |
+| black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | yes | 3.17 | 1.66 | -1.51 |
 
 ## Hand-calculation check
 
