@@ -51,3 +51,32 @@ passes "aoi21 of two units" {
     expect_equal "GU track" [dict get $core gu_track] 11
     expect_near "GN wire start" [lindex [dict get $core gn] 0] 0.28
 }
+passes "aoi21 GN wire reaches the last column, which the reordered stacks make GN" {
+    template::begin core 13
+    set core [band::aoi21 -x 0.28 -units 2 -wn 0.84 -wp 1.96 -gu_nmos {1 12}]
+    expect_near "GN wire end" [lindex [dict get $core gn] 1] [band::column 0.28 12]
+}
+passes "aoi21 with the inner GU pair NMOS only" {
+    template::begin core 13
+    set core [band::aoi21 -x 0.28 -units 2 -wn 0.84 -wp 2.16 -gu_nmos {1 6 7 12} -gu_pmos {1 12}]
+    expect_equal "GU track" [dict get $core gu_track] 11
+}
+refuses "aoi21 with a GU gate in neither row" {*GU gate 6 has no finger in either row} {
+    template::begin core 13
+    band::aoi21 -x 0.28 -units 2 -wn 0.84 -wp 2.16 -gu_nmos {1 12} -gu_pmos {1 12}
+}
+refuses "aoi21 whose PMOS GU fingers leave out gate 1" {*gu_pmos must hold gate 1} {
+    template::begin core 13
+    band::aoi21 -x 0.28 -units 2 -wn 0.84 -wp 2.16 -gu_nmos {1 6 7 12} -gu_pmos {6 7 12}
+}
+refuses "oai21 whose NMOS GUN fingers leave out gate 1" {*gun_nmos must hold gate 1} {
+    template::begin core 13
+    band::oai21 -x 0.28 -units 2 -wn 0.76 -wp 2.16 -gun_pmos {1 6 7 12} -gun_nmos {6 7 12}
+}
+refuses "PMOS fingers taller than the PMOS row" {*PMOS fingers of 2.2 um pass the PMOS row's top*} {
+    band::strip pfet_01v8 0.28 1 2 2.2 {GN x VDD} {x}
+}
+passes "PMOS fingers of the row's full height" {
+    set fet [band::strip pfet_01v8 0.28 1 2 2.16 {GN x VDD} {x}]
+    expect_equal "columns" [llength [dict get $fet columns]] 3
+}

@@ -145,7 +145,7 @@ Before the flow loaded every corner (commit e6711a5, tt only), the same block mi
 
 ### Prefix cells with reordered stacks
 
-The four prefix cells were redrawn with the lower operand's device next to the output in every two-device stack, and gray_aoi_2 and black_aoi_2 now draw 1.96 um PMOS fingers (Sizing of the prefix cells). The block was placed and routed again with the same graph, constraints and seed (`make -j8 all` and `make copy-views` on the tree of commit COMMIT, then `CORNER=x openroad -exit block/timing.tcl` for each corner). The cell counts, the 2547 um2 of cells and the utilisation are those of the tables above. The figures before are those of the build of commit 3b9cd35 from the same script, which match the table above.
+The four prefix cells were redrawn with the lower operand's device next to the output in every two-device stack, and gray_aoi_2 and black_aoi_2 now draw 1.96 um PMOS fingers (Sizing of the prefix cells). The block was placed and routed again with the same graph, constraints and seed (`make -j8 all` and `make copy-views` on the tree committed as ef5ae73, then `CORNER=x openroad -exit block/timing.tcl` for each corner). The cell counts, the 2547 um2 of cells and the utilisation are those of the tables above. The figures before are those of the build of commit 3b9cd35 from the same script, which match the table above.
 
 | corner | register-to-register arrival, before | after | change | its slack after | worst setup slack after | worst hold slack after |
 |---|---|---|---|---|---|---|

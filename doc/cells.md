@@ -146,7 +146,7 @@ After the stacks were reordered, the sizes were chosen again by the sizing study
 
 The skew limit is still missed, for two reasons. The edge of the upper input (GU rise, GUN fall) runs through the parallel pair and spreads over the side states, so no fall (rise) can be within 10% of all of them. The single-state arcs of PU and GL move by about 1.22 in rise-to-fall ratio between tt and ss, so a P/N ratio that balances them at one corner leaves more than 10% at the other. The study gives both parts for each cell.
 
-On the extracted cells, the FO4 benches at commit 9c6c316 with the chosen sizes (`make -j8 all`, doc/balance.md) gave at tt and ss:
+On the extracted cells, the FO4 benches (`make -j8 all` on the tree committed as ef5ae73, written to the FO4 balance note) gave at tt and ss:
 
 | arc | tt rise / fall (ps) | tt skew | ss rise / fall (ps) | ss skew |
 |---|---|---|---|---|
