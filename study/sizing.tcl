@@ -238,17 +238,24 @@ proc sizing::write {path text} {
     return $path
 }
 
-# The cell script up to its DRIVES section, which holds the drawn sizes
-proc sizing::draw_script {cell sizes folder} {
+# The cell script's path, its text and where its DRIVES section begins
+proc sizing::cell_script {cell} {
     variable root
-    set entry [cell_entry $cell]
-    set function [dict get $entry function]
+    set function [dict get [cell_entry $cell] function]
     set path [file join $root cells $function $function.tcl]
     set text [study::read $path "cell script"]
     set cut [string first "\n# DRIVES\n" $text]
     if {$cut < 0} {
         error "$path has no DRIVES section"
     }
+    return [list $path $text $cut]
+}
+
+# The cell script up to its DRIVES section, which holds the drawn sizes
+proc sizing::draw_script {cell sizes folder} {
+    set entry [cell_entry $cell]
+    set function [dict get $entry function]
+    lassign [cell_script $cell] path text cut
     set call [list ${function}::draw [dict get $entry drive]]
     foreach argument [dict get $entry arguments] {
         lappend call [expand [dict get $sizes $argument]]
@@ -488,15 +495,9 @@ proc sizing::shift_floor {variant {outputs {}}} {
 
 # The sizes that the cell script draws now, read from its DRIVES line
 proc sizing::drawn {cell} {
-    variable root
     set entry [cell_entry $cell]
     set function [dict get $entry function]
-    set path [file join $root cells $function $function.tcl]
-    set text [study::read $path "cell script"]
-    set cut [string first "\n# DRIVES\n" $text]
-    if {$cut < 0} {
-        error "$path has no DRIVES section"
-    }
+    lassign [cell_script $cell] path text cut
     set calls [regexp -all -inline -line "^${function}::draw \[^\n\]*\$" [string range $text $cut end]]
     set found {}
     foreach call $calls {

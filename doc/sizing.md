@@ -1,8 +1,8 @@
-<!-- Written by study/sizing.tcl from `tclsh study/sizing.tcl report build/sizing doc/sizing.md` at 9c6c316 with uncommitted changes -->
+<!-- Written by study/sizing.tcl from `tclsh study/sizing.tcl report build/sizing doc/sizing.md` at 702f652 -->
 
 # Sizing of the prefix cells
 
-The FO4 rows ask each prefix cell to rise and fall within 10% of each other at tt and ss, over every arc and side state of its FO4 bench. This note sweeps the sizes that the band of the four prefix cells can take, on extracted netlists, and picks the sizing that the cells draw. It is written by `make sizing`, which runs `tclsh study/sizing.tcl variant` for each variant and then `tclsh study/sizing.tcl report build/sizing doc/sizing.md`. The variants were run at commit 9c6c316 with uncommitted changes.
+The FO4 rows ask each prefix cell to rise and fall within 10% of each other at tt and ss, over every arc and side state of its FO4 bench. This note sweeps the sizes that the band of the four prefix cells can take, on extracted netlists, and picks the sizing that the cells draw. It is written by `make sizing`, which runs `tclsh study/sizing.tcl variant` for each variant and then `tclsh study/sizing.tcl report build/sizing doc/sizing.md`. The variants were run at commit 702f652.
 
 ## Method
 
