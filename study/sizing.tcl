@@ -654,11 +654,10 @@ proc sizing::why {cell variants best} {
     return "It has the least worst skew of the grid, against [pct [score $start]] for the sizing the study began with ([dict get $start name]), at the same area. Its GL delay at tt is [ps $gl_best] ps against [ps $gl_start] ps, a change of [format %+.1f [expr {100.0 * ($gl_best - $gl_start) / $gl_start}]]%."
 }
 
-# Variants whose core (the gray cell's arguments) matches CORE, or those
-# whose core does not when KEEP is 0
-proc sizing::core_variants {variants core keep} {
+# Variants whose core (the gray cell's arguments) matches CORE
+proc sizing::core_variants {variants core} {
     return [dict filter $variants script {name variant} {
-        expr {[same_sizes $core [dict get $variant sizes]] == $keep}
+        same_sizes $core [dict get $variant sizes]
     }]
 }
 
@@ -730,7 +729,7 @@ proc sizing::report {folder out} {
     foreach cell [dict keys $second] {
         set sweep [dict get $second $cell]
         set core [dict get [dict get $chosen [dict get $sweep gray]] sizes]
-        set variants [core_variants [collect $folder $cell] $core 1]
+        set variants [core_variants [collect $folder $cell] $core]
         set outputs [expr {$cell eq "black_aoi_2" ? "pn" : "p"}]
         set best [best $variants $outputs]
         set width [dict get $best width]

@@ -140,11 +140,11 @@ proc band::columns_of {fet nets net} {
 # run U P L L P U (U the upper generate, P the upper propagate, L the lower
 # generate). Gates listed in both run from the NMOS row to the PMOS row, and
 # gates listed in barred rise from the top of the PMOS fingers, wp high, to
-# the poly bar above the PMOS row, which joins
-# the U gates because three inputs cannot all cross in two li1 rows. P is
-# contacted on each gate and wired on row low, L between each pair and
-# wired on row high, and U once, right of the last gate. Returns the wires'
-# spans and the U contact's track column.
+# the poly bar above the PMOS row, which joins the U gates because three
+# inputs cannot all cross in two li1 rows. P is contacted on each gate and
+# wired on row low, L between each pair and wired on row high, and U once,
+# right of the last gate. Returns the wires' spans and the U contact's
+# track column.
 proc band::inputs21 {x0 units wp both barred} {
     variable nmos_top
     variable pmos_bottom
@@ -431,8 +431,8 @@ proc band::oai21 {args} {
 # PN = !(PU & PL) (form nand) or P = !(PUN | PLN) (form nor) over units of
 # four gates, upper lower lower upper. The parallel devices sit in one row
 # and the stacks in the other, each stack with its lower device next to the
-# output and its upper one next to the rail. The output is joined by the nbar and pbar
-# wires and one strap right of the last gate.
+# output and its upper one next to the rail. The output is joined by the
+# nbar and pbar wires and one strap right of the last gate.
 proc band::pair2 {args} {
     variable nmos_top
     variable pmos_bottom
