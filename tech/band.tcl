@@ -134,6 +134,29 @@ proc band::columns_of {fet nets net} {
     return $result
 }
 
+# Diffusion strips under each island of consecutive gates. Rail columns
+# are strapped to their rail and the columns of net to the band wire at y.
+# Returns the first strip and the columns of out, left to right.
+proc band::island_row {type x0 gates w all_nets full net y out} {
+    if {$type eq "nfet_01v8"} {
+        lassign {VSS 0} rail rail_y
+    } else {
+        lassign [list VDD $template::height] rail rail_y
+    }
+    set first_fet {}
+    set out_x {}
+    foreach island [islands $gates] {
+        lassign $island first last
+        set nets [lrange $all_nets [expr {$first - 1}] $last]
+        set fet [strip $type $x0 $first $last $w $nets $full]
+        if {$first_fet eq {}} { set first_fet $fet }
+        strap_columns $fet $nets $rail $rail_y
+        strap_columns $fet $nets $net $y
+        lappend out_x {*}[columns_of $fet $nets $out]
+    }
+    return [list $first_fet [lsort -real $out_x]]
+}
+
 # PREFIX INPUTS
 
 # Gate wiring shared by the AOI21 and OAI21 cores, whose units of six gates
@@ -303,31 +326,15 @@ proc band::aoi21 {args} {
     set pmos_gates [gates_of $inputs {PU GL} $gu_pmos]
 
     # PMOS ROW
-    set gn_p {}
-    set p_first {}
-    foreach island [islands $pmos_gates] {
-        lassign $island first last
-        set nets [lrange $pmos_nets [expr {$first - 1}] $last]
-        set p [strip pfet_01v8 $x0 $first $last [dict get $o wp] $nets {x}]
-        if {$p_first eq {}} { set p_first $p }
-        strap_columns $p $nets VDD $template::height
-        strap_columns $p $nets x [expr {[row_y pbar] - 0.085}]
-        lappend gn_p {*}[columns_of $p $nets GN]
-    }
+    lassign [island_row pfet_01v8 $x0 $pmos_gates [dict get $o wp] $pmos_nets {x} \
+        x [expr {[row_y pbar] - 0.085}] GN] p_first gn_p
     wire pbar [expr {[column $x0 1] - 0.085}] [expr {[column $x0 [expr {$gates - 1}]] + 0.085}]
-    output_strap [lsort -real $gn_p] 11
+    output_strap $gn_p 11
 
     # NMOS ROW
-    set gn_x {}
-    foreach island [islands $nmos_gates] {
-        lassign $island first last
-        set nets [lrange $nmos_nets [expr {$first - 1}] $last]
-        set n [strip nfet_01v8 $x0 $first $last [dict get $o wn] $nets {}]
-        strap_columns $n $nets VSS 0
-        strap_columns $n $nets GN [expr {[row_y nbar] + 0.085}]
-        lappend gn_x {*}[columns_of $n $nets GN]
-    }
-    set gn_last [lindex [lsort -real $gn_x] end]
+    lassign [island_row nfet_01v8 $x0 $nmos_gates [dict get $o wn] $nmos_nets {} \
+        GN [expr {[row_y nbar] + 0.085}] GN] - gn_x
+    set gn_last [lindex $gn_x end]
 
     # GN
     # The column 0 strap carries GN from the PMOS row down to the nbar wire,
@@ -378,31 +385,15 @@ proc band::oai21 {args} {
     set nmos_gates [gates_of $inputs {PUN GLN} $gun_nmos]
 
     # NMOS ROW
-    set g_n {}
-    set n_first {}
-    foreach island [islands $nmos_gates] {
-        lassign $island first last
-        set nets [lrange $nmos_nets [expr {$first - 1}] $last]
-        set n [strip nfet_01v8 $x0 $first $last [dict get $o wn] $nets {}]
-        if {$n_first eq {}} { set n_first $n }
-        strap_columns $n $nets VSS 0
-        strap_columns $n $nets x [expr {[row_y nbar] + 0.085}]
-        lappend g_n {*}[columns_of $n $nets G]
-    }
+    lassign [island_row nfet_01v8 $x0 $nmos_gates [dict get $o wn] $nmos_nets {} \
+        x [expr {[row_y nbar] + 0.085}] G] n_first g_n
     wire nbar [expr {[column $x0 1] - 0.085}] [expr {[column $x0 [expr {$gates - 1}]] + 0.085}]
-    output_strap [lsort -real $g_n] 2
+    output_strap $g_n 2
 
     # PMOS ROW
-    set g_x {}
-    foreach island [islands $pmos_gates] {
-        lassign $island first last
-        set nets [lrange $pmos_nets [expr {$first - 1}] $last]
-        set p [strip pfet_01v8 $x0 $first $last [dict get $o wp] $nets {G}]
-        strap_columns $p $nets VDD $template::height
-        strap_columns $p $nets G [expr {[row_y pbar] - 0.085}]
-        lappend g_x {*}[columns_of $p $nets G]
-    }
-    set g_last [lindex [lsort -real $g_x] end]
+    lassign [island_row pfet_01v8 $x0 $pmos_gates [dict get $o wp] $pmos_nets {G} \
+        G [expr {[row_y pbar] - 0.085}] G] - g_x
+    set g_last [lindex $g_x end]
 
     # G
     # The column 0 strap carries G from the NMOS row up to the pbar wire,
