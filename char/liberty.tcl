@@ -173,20 +173,27 @@ proc liberty::keys {value required optional what} {
     }
 }
 
-proc liberty::read_result {path corner} {
-    variable result_keys
-    set name [file tail $path]
+# The body of a result file, after the comment line that names its writer.
+# WHAT names the file in errors.
+proc liberty::result_body {path what} {
     if {![file isfile $path]} {
-        error "result file $path does not exist"
+        error "$what $path does not exist"
     }
     set channel [open $path]
-    set text [read $channel]
+    set lines [split [read $channel] \n]
     close $channel
-    set lines [split $text \n]
     if {![string match "#*" [lindex $lines 0]]} {
-        error "$name: the first line is not a comment naming its writer"
+        error "[file tail $path]: the first line is not a comment naming its writer"
     }
-    set result [join [lrange $lines 1 end] \n]
+    return [join [lrange $lines 1 end] \n]
+}
+
+proc liberty::read_result {path corner} {
+    return [check_result [result_body $path "result file"] [file tail $path] $corner]
+}
+
+proc liberty::check_result {result name corner} {
+    variable result_keys
     if {[catch {llength $result}]} {
         error "$name is garbled: it is not a Tcl list"
     }
@@ -549,19 +556,14 @@ proc liberty::read_retention {paths} {
 proc liberty::read_any_corner {path kind} {
     variable corners
     set name [file tail $path]
-    if {![file isfile $path]} {
-        error "$kind result $path does not exist"
-    }
-    set channel [open $path]
-    set body [join [lrange [split [read $channel] \n] 1 end] \n]
-    close $channel
+    set body [result_body $path "$kind result"]
     if {[catch {dict get $body corner} corner]} {
         error "$kind result $name is garbled: it names no corner"
     }
     if {![dict exists $corners $corner]} {
         error "$kind result $name is of unknown corner '$corner'"
     }
-    return [read_result $path $corner]
+    return [check_result $body $name $corner]
 }
 
 # The highest of CELL's figures over every corner of the table, with its
