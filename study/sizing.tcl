@@ -230,14 +230,6 @@ proc sizing::schematic {cell sizes} {
 
 # DRAWING AND EXTRACTION
 
-proc sizing::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # The cell script's path, its text and where its DRIVES section begins
 proc sizing::cell_script {cell} {
     variable root
@@ -288,7 +280,7 @@ proc sizing::draw {cell sizes folder} {
     variable prefix
     set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set rc [file join $kit sky130A libs.tech magic sky130A.magicrc]
-    set script [write [file join $folder draw.tcl] [draw_script $cell $sizes $folder]]
+    set script [balance::write_text [file join $folder draw.tcl] [draw_script $cell $sizes $folder]]
     set magic [char::program magic]
     set runner [file join $sizing::root tech magic_run.tcl]
     run_in $folder "magic" env MAGIC_SCRIPT=$script $magic -dnull -noconsole -rcfile $rc $runner
@@ -301,8 +293,8 @@ proc sizing::draw {cell sizes folder} {
 
 proc sizing::extract {cell sizes folder} {
     variable prefix
-    set schematic [write [file join $folder $prefix$cell.spice] "[schematic $cell $sizes]\n"]
-    write [file join $folder signoff variant.toml] [join [list \
+    set schematic [balance::write_text [file join $folder $prefix$cell.spice] "[schematic $cell $sizes]\n"]
+    balance::write_text [file join $folder signoff variant.toml] [join [list \
         "# Written by study/sizing.tcl: one sizing variant, matched and extracted" \
         {kind = "cells"} \
         {kit = "sky130"} \
@@ -477,12 +469,10 @@ proc sizing::choose {folder cell} {
 # move in rise-to-fall ratio between tt and ss. A P/N ratio scales that
 # ratio alike at both corners, so the least worst skew it can give such an
 # arc at both corners is sqrt(shift) - 1.
-proc sizing::shift_floor {variant {outputs {}}} {
+proc sizing::shift_floor {variant} {
     set result {}
     dict for {arc tt} [dict get $variant corners tt] {
-        lassign [arc_pins $arc] input output
-        if {$input in {gu gun}} continue
-        if {$outputs ne {} && $output ni $outputs} continue
+        if {[lindex [arc_pins $arc] 0] in {gu gun}} continue
         set ss [dict get $variant corners ss $arc]
         set ratio_tt [expr {double([dict get $tt rise]) / [dict get $tt fall]}]
         set ratio_ss [expr {double([dict get $ss rise]) / [dict get $ss fall]}]
@@ -671,17 +661,12 @@ proc sizing::shift_share {variant} {
     return "With the P/N ratio best for these arcs alone, the shift would still leave [pct $floor] at tt or ss. The ratio must also serve the upper input's arcs, whose edge through the parallel pair spreads over their side states, and with both the worst at tt and ss is [pct $worst]."
 }
 
-proc sizing::shift_table {variant {outputs {}}} {
+proc sizing::shift_table {variant} {
     set lines [list "| arc | rise/fall at tt | rise/fall at ss | shift | least worst skew a P/N ratio leaves |" "|---|---|---|---|---|"]
-    foreach entry [shift_floor $variant $outputs] {
+    foreach entry [shift_floor $variant] {
         lappend lines "| [dict get $entry arc] | [format %.3f [dict get $entry ratio_tt]] | [format %.3f [dict get $entry ratio_ss]] | [format %.3f [dict get $entry shift]] | [pct [dict get $entry floor]] |"
     }
     return [join $lines \n]
-}
-
-proc sizing::provenance {command} {
-    variable root
-    return "`$command` at commit [study::revision $root]"
 }
 
 proc sizing::report {folder out} {
