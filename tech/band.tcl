@@ -497,3 +497,73 @@ proc band::pair2 {args} {
         lower [list [lindex $lower 0] [lindex $lower end]] out [list $first_n $strap_x] \
         right [expr {$strap_x + 0.085}]]
 }
+
+# TWO-STAGE XOR
+
+# Met1 link on a track row between li1 points, with an mcon at each. The
+# wire is 0.17 um high, so that links on neighbouring rows keep their
+# spacing, and each mcon pad is 0.23 um high.
+proc band::link {j xs} {
+    set y [template::grid_y $j]
+    foreach x $xs {
+        pcell::paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        pcell::paint metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+    set xs [lsort -real $xs]
+    pcell::paint metal1 [expr {[lindex $xs 0] - 0.145}] [expr {$y - 0.085}] \
+        [expr {[lindex $xs end] + 0.145}] [expr {$y + 0.085}]
+}
+
+# S = H ^ C as an AOI21 fed by a NOR2 (form xor), or S = !(H ^ C) as an
+# OAI21 fed by a NAND2 (form xnor). The AOI21 or OAI21 core sits on the
+# left, with H on its P input and C on its L input, and the pair core on its
+# right. H runs on row low through both cores. The U contact lies on row
+# high between the cores, so the pair's output reaches it by a jog up to the
+# pbar wire, and C is carried over it by a met1 link on track row 6. upper
+# lists the U gates that carry a finger in the row where U is a branch of
+# its own (NMOS for xor, PMOS for xnor). Returns the spans of H and C in the
+# core, the U track, and the two outputs.
+proc band::xor21 {args} {
+    set o [pcell::options band::xor21 $args {x form units wn wp upper pair_units pair_wn pair_wp} {}]
+    set x0 [dict get $o x]
+    set units [dict get $o units]
+    set gates [expr {6 * $units}]
+    switch -- [dict get $o form] {
+        xor {
+            set core [aoi21 -x $x0 -units $units -wn [dict get $o wn] -wp [dict get $o wp] \
+                -gu_nmos [dict get $o upper]]
+            lassign [list [dict get $core pu] [dict get $core gl] [dict get $core gn] nor] h c out pair_form
+            set u_track [dict get $core gu_track]
+        }
+        xnor {
+            set core [oai21 -x $x0 -units $units -wn [dict get $o wn] -wp [dict get $o wp] \
+                -gun_pmos [dict get $o upper]]
+            lassign [list [dict get $core pun] [dict get $core gln] [dict get $core g] nand] h c out pair_form
+            set u_track [dict get $core gun_track]
+        }
+        default { error "band::xor21: form must be xor or xnor" }
+    }
+
+    # The diffusions of the two cores keep 0.27 um apart
+    set core_right [column $x0 $gates]
+    set pair_x [expr {$core_right + 0.56}]
+    set pair [pair2 -x $pair_x -units [dict get $o pair_units] -wn [dict get $o pair_wn] \
+        -wp [dict get $o pair_wp] -form $pair_form]
+    wire low [lindex $h 1] [lindex [dict get $pair upper] 0]
+
+    # PAIR OUTPUT TO U
+    # The jog keeps 0.17 um from the core's last PMOS column and from the
+    # end of its pbar wire, and the pbar wire passes under the pair's rail
+    # and stack columns, whose cuts stop short of it.
+    set jog [expr {$core_right + 0.34}]
+    wire high [template::grid_x $u_track] [expr {$jog + 0.085}]
+    drop $jog [row_y high] [row_y pbar]
+    wire pbar [expr {$jog - 0.085}] [lindex [dict get $pair out] 1]
+
+    # C OVER THE U CONTACT
+    link 6 [list [lindex $c 1] [lindex [dict get $pair lower] 0]]
+
+    return [dict create h $h c $c u_track $u_track out $out pair_out [dict get $pair out] \
+        pair_upper [dict get $pair upper] pair_lower [dict get $pair lower] \
+        right [dict get $pair right]]
+}
