@@ -3,7 +3,8 @@
 # A tie cell has outputs and no inputs, and its functions are constants.
 # A dynamic flip-flop also lists the level of each of its floating nodes in
 # every state of its pins, which the characteriser sets through the operating
-# point at the start of each run.
+# point at the start of each run. A cell whose outputs settle late names its
+# own window after the ramp (settle, s).
 namespace eval cells {
     variable table {
         sky130_bl_sc_t16__tap_1 {
@@ -102,6 +103,30 @@ namespace eval cells {
             outputs {
                 G {function {!(GUN & (PUN | GLN))} logic {!($GUN && ($PUN || $GLN))}}
                 P {function {!(PUN | PLN)} logic {!($PUN || $PLN)}}
+            }
+        }
+        sky130_bl_sc_t16__pg_2 {
+            ports {A B GN PN H VDD VSS}
+            inputs {A B}
+            outputs {
+                GN {function {!(A & B)} logic {!($A && $B)}}
+                PN {function {!(A | B)} logic {!($A || $B)}}
+                H {function {A ^ B} logic {$A ^ $B}}
+            }
+            settle 6e-10                    ;# s, H moves two stages after PN at ss
+        }
+        sky130_bl_sc_t16__xor2_2 {
+            ports {H C S VDD VSS}
+            inputs {H C}
+            outputs {
+                S {function {H ^ C} logic {$H ^ $C}}
+            }
+        }
+        sky130_bl_sc_t16__xnor2_2 {
+            ports {H C S VDD VSS}
+            inputs {H C}
+            outputs {
+                S {function {!(H ^ C)} logic {!($H ^ $C)}}
             }
         }
         sky130_bl_sc_t16__dff_tspc_2 {

@@ -42,13 +42,15 @@ proc deck::ramp {pin edge vdd start slew} {
 # Window and largest step, as nutmeg lines, from vectors slew and load. The
 # measures end at tend, just short of the last time point, because a find at
 # exactly the stop time can fall outside the run by rounding.
-proc deck::window {} {
+proc deck::window {{settle {}}} {
     variable start
-    variable settle
     variable settle_per_farad
     variable step
     variable step_per_farad
     variable step_share
+    if {$settle eq {}} {
+        set settle $deck::settle
+    }
     return [list \
         "let tstop = $start + slew + $settle + $settle_per_farad * load" \
         "let tmax = $step + $step_per_farad * load + slew / $step_share" \
@@ -156,8 +158,13 @@ proc deck::outputs_at_rest {cell} {
 
 # One arc over the whole grid: INPUT ramps by INPUT_EDGE into every slew
 # while OUTPUT, loaded by every load, moves by OUTPUT_EDGE. Each run prints a
-# CHAR arc record under ID.
-proc deck::arc_sweep {id input input_edge output output_edge vdd} {
+# CHAR arc record under ID. The outputs in LOADED carry the same load, as in
+# signoff's own runs, which matters where one output drives a stage on the
+# way to another (PN into H of pg_2).
+proc deck::arc_sweep {id input input_edge output output_edge vdd {settle {}} {loaded {}}} {
+    if {$loaded eq {}} {
+        set loaded [list $output]
+    }
     variable start
     set half [expr {$vdd / 2}]
     set in [deck::node $input]
@@ -167,9 +174,9 @@ proc deck::arc_sweep {id input input_edge output output_edge vdd} {
         "foreach j [join [lsearch -all $grid::loads *]]" \
         "let slew = slews\[\$i\]" \
         "let load = loads\[\$j\]" \
-        {*}[deck::window] \
+        {*}[deck::window $settle] \
         [deck::ramp $input $input_edge $vdd $start {$&slew}] \
-        "alter [deck::load $output] \$&load" \
+        {*}[lmap pin $loaded {string cat "alter [deck::load $pin] \$&load"}] \
         "tran \$&tmax \$&tstop 0 \$&tmax" \
         [deck::crossing tin $in $half $input_edge] \
         [deck::crossing tout $out $half $output_edge] \
@@ -190,6 +197,7 @@ proc deck::combinational {name corner_name corner netlist models cell} {
     set lines [deck::preamble $name $corner_name $corner $netlist $models $cell]
     lappend lines ".control" "set num_threads=1" {*}[deck::tables]
     set arcs [plan::arcs $cell]
+    set settle [expr {[dict exists $cell settle] ? [dict get $cell settle] : {}}]
 
     foreach arc $arcs {
         set id [dict get $arc id]
@@ -205,7 +213,8 @@ proc deck::combinational {name corner_name corner netlist models cell} {
                 lappend lines [deck::hold $pin $level $vdd]
             }
             lappend lines {*}[deck::outputs_at_rest $cell] \
-                {*}[deck::arc_sweep $id $input $input_edge $output $output_edge $vdd]
+                {*}[deck::arc_sweep $id $input $input_edge $output $output_edge $vdd $settle \
+                    [dict keys [dict get $cell outputs]]]
         }
     }
 

@@ -468,7 +468,8 @@ proc liberty::check_arcs {result pins name} {
         error "$name: arcs is not a list"
     }
     set seen {}
-    set defaults {}
+    set state_senses {}
+    set default_senses {}
     set arc_number 0
     foreach arc $arcs {
         incr arc_number
@@ -492,16 +493,19 @@ proc liberty::check_arcs {result pins name} {
         if {$type eq "rising_edge" && $related ni $clocks} {
             error "$what: a rising_edge arc must start at a clock pin"
         }
+        # A pair may have one arc with an empty when per sense
         set when [dict get $arc when]
         if {$when ne {}} {
             known_names $when $inputs "$what when"
             append what " when $when"
+            set key [list $pin $related $when]
+            dict lappend state_senses [list $pin $related] [dict get $arc sense]
         } else {
-            lappend defaults [list $pin $related]
+            set key [list $pin $related {} [dict get $arc sense]]
+            dict lappend default_senses [list $pin $related] [dict get $arc sense]
         }
-        set key [list $pin $related $when]
         if {$key in $seen} {
-            error "$what is given twice"
+            error "$what[expr {$when eq {} ? " with an empty when, [dict get $arc sense]," : {}}] is given twice"
         }
         lappend seen $key
         foreach table {rise_transition fall_transition} {
@@ -517,8 +521,26 @@ proc liberty::check_arcs {result pins name} {
     }
     foreach key $seen {
         lassign $key pin related
-        if {[list $pin $related] ni $defaults} {
+        if {![dict exists $default_senses [list $pin $related]]} {
             error "$name arc $related -> $pin has no arc with an empty when"
+        }
+    }
+
+    # The empty-when arcs stand for the states of their pair, one for each
+    # sense that the states have, as a non_unate one would time each output
+    # edge with the slowest state of either input edge
+    dict for {pair given} $default_senses {
+        lassign $pair pin related
+        set given [lsort $given]
+        if {[dict exists $state_senses $pair]} {
+            set found [lsort -unique [dict get $state_senses $pair]]
+            if {$given ne $found} {
+                error "$name arc $related -> $pin has states of sense [join $found { and }],\
+                    so its arcs with an empty when must be [join $found { and }], not [join $given { and }]"
+            }
+        } elseif {[llength $given] > 1} {
+            error "$name arc $related -> $pin has no side-state arcs, so it takes one arc with an empty when,\
+                not [join $given { and }]"
         }
     }
     foreach pin $outputs {

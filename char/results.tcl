@@ -126,8 +126,12 @@ proc results::leftover {records} {
 # states before and after the edge, whose mean over the window is leakage. A
 # rising output's load took C V(end) from the supply, which is C V^2 once
 # settled, and is taken off at what it reached so that a tail left outside
-# the window does not count as internal energy.
-proc results::edge {numbers slew load edge vdd static what} {
+# the window does not count as internal energy. SHARED lists the edges of
+# the other outputs that the same input edge moves, each on the same load.
+# Each rising one took its C V^2 as well, and what is left is split evenly
+# over every output that moved, because a timer adds the energy of each
+# output's arc.
+proc results::edge {numbers slew load edge vdd static what {shared {}}} {
     variable settle_share
     lassign $numbers tin tout t20 t80 charge final stop
     lassign $static before after
@@ -151,7 +155,13 @@ proc results::edge {numbers slew load edge vdd static what} {
     set supply [expr {-$vdd * $charge}]
     set leak [expr {-$vdd * ($before + $after) / 2 * ($stop - $start)}]
     set load_energy [expr {$edge eq "rise" ? $load * 1e-12 * $vdd * $final : 0.0}]
-    set energy [results::check "$what energy (pJ)" [expr {($supply - $leak - $load_energy) * 1e12}] energy]
+    foreach other $shared {
+        if {$other eq "rise"} {
+            set load_energy [expr {$load_energy + $load * 1e-12 * $vdd * $vdd}]
+        }
+    }
+    set share [expr {($supply - $leak - $load_energy) / (1 + [llength $shared])}]
+    set energy [results::check "$what energy (pJ)" [expr {$share * 1e12}] energy]
     return [list $delay $transition $energy]
 }
 
@@ -163,9 +173,29 @@ proc results::round {value} {
     return [format %.5g $value]
 }
 
+# Edges of the other outputs that an arc's input edge moves, from the
+# cell's logic. Only pg_2 has them: no input of it is free to hold its other
+# outputs still.
+proc results::companions {cell arc input_edge} {
+    set levels [dict merge [dict get $arc side] [dict get $arc held]]
+    set input [dict get $arc input]
+    set first [expr {$input_edge eq "rise" ? 0 : 1}]
+    set edges {}
+    dict for {other -} [dict get $cell outputs] {
+        if {$other eq [dict get $arc output]} continue
+        set before [plan::value $cell $other [dict merge $levels [list $input $first]]]
+        set after [plan::value $cell $other [dict merge $levels [list $input [expr {1 - $first}]]]]
+        if {$before != $after} {
+            lappend edges [expr {$after ? "rise" : "fall"}]
+        }
+    }
+    return $edges
+}
+
 # Tables of one arc, from records keyed by ID EDGE I J. STATIC gives, for
-# each output edge, the supply currents before and after it.
-proc results::arc_tables {recordsVar id vdd static what} {
+# each output edge, the supply currents before and after it, and SHARED the
+# edges of the other outputs that move with it.
+proc results::arc_tables {recordsVar id vdd static what {shared {}}} {
     upvar 1 $recordsVar records
     set tables {}
     foreach edge {rise fall} {
@@ -176,7 +206,8 @@ proc results::arc_tables {recordsVar id vdd static what} {
             foreach load $grid::loads j [lsearch -all $grid::loads *] {
                 set where "$what, output $edge, $slew ns, $load pF"
                 set numbers [results::take records arc [list $id $edge $i $j] $where]
-                lassign [results::edge $numbers $slew $load $edge $vdd [dict get $static $edge] $where] \
+                set others [expr {[dict exists $shared $edge] ? [dict get $shared $edge] : {}}]
+                lassign [results::edge $numbers $slew $load $edge $vdd [dict get $static $edge] $where $others] \
                     delay transition energy
                 foreach name [list cell_$edge ${edge}_transition ${edge}_power] value [list $delay $transition $energy] {
                     set table [dict get $tables $name]
@@ -223,6 +254,32 @@ proc results::slowest {states} {
         }
     }
     return $worst
+}
+
+# Arcs of one pin pair from MEMBERS, each a planned arc and its tables:
+# every state's own arc, then one arc with an empty when per sense, with the
+# slowest of the states of that sense. One non_unate arc for an XOR input
+# would give an output edge the delay of a state where the opposite input
+# edge makes it.
+proc results::pair_arcs {input output members} {
+    set written {}
+    set senses {}
+    foreach member $members {
+        lassign $member arc tables
+        set sense [dict get $arc sense]
+        dict lappend senses $sense $tables
+        if {[dict get $arc when] ne {}} {
+            lappend written [dict merge [dict create pin $output related_pin $input sense $sense \
+                type combinational when [dict get $arc when]] [results::round_tables $tables]]
+        }
+    }
+
+    # Positive first, as in the kit
+    foreach sense [lsort -decreasing [dict keys $senses]] {
+        lappend written [dict merge [dict create pin $output related_pin $input sense $sense \
+            type combinational when {}] [results::round_tables [results::slowest [dict get $senses $sense]]]]
+    }
+    return $written
 }
 
 proc results::round_tables {tables} {
@@ -365,7 +422,7 @@ proc results::combinational {name corner_name corner cell records} {
     dict set result leakage $entries
     dict set result cell_leakage $mean
 
-    # one arc per state, then the slowest of them for the empty when
+    # One arc per state, then the empty-when arcs of each pair
     set written {}
     set groups {}
     foreach arc $arcs {
@@ -373,7 +430,9 @@ proc results::combinational {name corner_name corner cell records} {
         set output [dict get $arc output]
         set what "$input to $output[expr {[dict get $arc when] eq {} ? {} : " when [dict get $arc when]"}]"
         set static {}
+        set shared {}
         foreach input_edge {rise fall} {
+            dict set shared [plan::output_edge $arc $input_edge] [results::companions $cell $arc $input_edge]
             set levels {}
             foreach level [expr {$input_edge eq "rise" ? {0 1} : {1 0}}] {
                 set state [dict merge [dict get $arc side] [dict get $arc held] [list $input $level]]
@@ -381,23 +440,12 @@ proc results::combinational {name corner_name corner cell records} {
             }
             dict set static [plan::output_edge $arc $input_edge] $levels
         }
-        set tables [results::arc_tables records [dict get $arc id] $vdd $static $what]
+        set tables [results::arc_tables records [dict get $arc id] $vdd $static $what $shared]
         dict lappend groups [list $input $output] [list $arc $tables]
     }
     dict for {pair members} $groups {
         lassign $pair input output
-        set senses [lsort -unique [lmap member $members {dict get [lindex $member 0] sense}]]
-        set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
-        set base [dict create pin $output related_pin $input sense $sense type combinational]
-        set states {}
-        foreach member $members {
-            lassign $member arc tables
-            lappend states $tables
-            if {[dict get $arc when] ne {}} {
-                lappend written [dict merge $base [dict create when [dict get $arc when]] [results::round_tables $tables]]
-            }
-        }
-        lappend written [dict merge $base {when {}} [results::round_tables [results::slowest $states]]]
+        lappend written {*}[results::pair_arcs $input $output $members]
     }
     dict set result arcs $written
 

@@ -116,6 +116,7 @@ proc specify::block {library cell model} {
     set delay_grid {}
     set constraint_grid {}
     set paths {}
+    set unconditional {}
     set checks {}
 
     set data {}
@@ -157,7 +158,20 @@ proc specify::block {library cell model} {
                             set condition [expression $when $inputs "$what when"]
                             lappend paths "if ($condition) ($related => $pin_name) = $delays;"
                         } else {
-                            lappend paths "($related => $pin_name) = $delays;"
+                            # A non-unate pair has an empty-when arc of each sense. Icarus
+                            # ignores polarity (+=> and -=>), and a second path would win in
+                            # the states of the other sense, so one path takes the larger
+                            # delay of each output edge.
+                            set key [list $related $pin_name]
+                            if {[dict exists $unconditional $key]} {
+                                lassign [dict get $unconditional $key] position other
+                                set pair [lmap value $pair before $other {if {$value > $before} {set value} else {set before}}]
+                            } else {
+                                set position [llength $paths]
+                                lappend paths {}
+                            }
+                            dict set unconditional $key [list $position $pair]
+                            lset paths $position "($related => $pin_name) = ([join $pair {, }]);"
                         }
                     } else {
                         if {$when ne {}} {

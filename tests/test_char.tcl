@@ -389,6 +389,275 @@ passes "char slowest state of each entry from recorded arcs" {
     expect_equal "PU arcs alike" [lindex $single 0] [lindex $single 1]
 }
 
+# SUM CELLS AND PG_2
+
+passes "char xor2_2 states keep their own sense" {
+    set arcs [plan::arcs [cells::lookup sky130_bl_sc_t16__xor2_2]]
+    expect_equal "arcs" [lmap arc $arcs {list [dict get $arc input] [dict get $arc when] [dict get $arc sense]}] \
+        {{H !C positive_unate} {H C negative_unate} {C !H positive_unate} {C H negative_unate}}
+}
+
+passes "char xnor2_2 states keep their own sense" {
+    set arcs [plan::arcs [cells::lookup sky130_bl_sc_t16__xnor2_2]]
+    expect_equal "arcs" [lmap arc $arcs {list [dict get $arc input] [dict get $arc when] [dict get $arc sense]}] \
+        {{H !C negative_unate} {H C positive_unate} {C !H negative_unate} {C H positive_unate}}
+}
+
+passes "char pg_2 arcs of its three outputs" {
+    set arcs [plan::arcs [cells::lookup sky130_bl_sc_t16__pg_2]]
+    expect_equal "arcs" [lmap arc $arcs {list [dict get $arc input] [dict get $arc output] [dict get $arc when] [dict get $arc sense]}] [list {*}{
+        {A GN B negative_unate} {B GN A negative_unate} {A PN !B negative_unate} {B PN !A negative_unate}
+        {A H !B positive_unate} {A H B negative_unate} {B H !A positive_unate} {B H A negative_unate}
+    }]
+}
+
+namespace eval chartest {
+    # Two states of one non-unate pair on the small grid (ns), rows by input
+    # transition. The first is slower at entries (0 0) and (1 1) and the
+    # second at (0 1) and (1 0), and each has the slower transition where
+    # the other has the slower delay.
+    variable first_state {
+        rise {{0.050 0.080} {0.090 0.130}} rise_transition {{0.05 0.11} {0.09 0.15}}
+        fall {{0.040 0.070} {0.085 0.110}} fall_transition {{0.04 0.09} {0.10 0.12}}
+    }
+    variable second_state {
+        rise {{0.045 0.090} {0.095 0.120}} rise_transition {{0.06 0.10} {0.08 0.16}}
+        fall {{0.035 0.075} {0.090 0.105}} fall_transition {{0.05 0.08} {0.09 0.13}}
+    }
+    variable other_state {
+        rise {{0.030 0.060} {0.070 0.100}} rise_transition {{0.04 0.08} {0.07 0.12}}
+        fall {{0.030 0.060} {0.070 0.100}} fall_transition {{0.04 0.08} {0.07 0.12}}
+    }
+}
+
+# Internal energy (pJ) of arc ID, EDGE and entry I J, unlike at every entry
+proc chartest::energy {id edge i j} {
+    return [expr {($edge eq "rise" ? 0.010 : 0.004) + 0.001 * $id + 0.0001 * (2 * $i + $j)}]
+}
+
+# ngspice records of a two-input cell NAME on the small grid at tt, with the
+# tables of STATES (arc id to delays and transitions) and a leakage current
+# of -1 nA in every state
+proc chartest::records {name states} {
+    set vdd 1.8
+    set current -1e-9
+    set stop 1.07e-09
+    set cell [cells::lookup $name]
+    set arcs [plan::arcs $cell]
+    set lines {}
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set tables [dict get $states $id]
+        foreach edge {rise fall} {
+            foreach slew {0.05 0.2} i {0 1} {
+                foreach load {0.005 0.05} j {0 1} {
+                    set tin [expr {$deck::start + $slew * 1e-9 / 2}]
+                    set tout [expr {$tin + [lindex [dict get $tables $edge] $i $j] * 1e-9}]
+                    set swing [expr {0.3 * [lindex [dict get $tables ${edge}_transition] $i $j] * 1e-9}]
+                    set early [expr {$tout - $swing}]
+                    set late [expr {$tout + $swing}]
+                    lassign [expr {$edge eq "rise" ? [list $early $late] : [list $late $early]}] t20 t80
+                    set final [expr {$edge eq "rise" ? $vdd : 0.0}]
+                    set leak [expr {-$vdd * $current * ($stop - $deck::start)}]
+                    set load_energy [expr {$edge eq "rise" ? $load * 1e-12 * $vdd * $final : 0.0}]
+                    set charge [expr {-([energy $id $edge $i $j] * 1e-12 + $leak + $load_energy) / $vdd}]
+                    lappend lines [format "CHAR arc %d %s %d %d %.12g %.12g %.12g %.12g %.12g %g %g" \
+                        $id $edge $i $j $tin $tout $t20 $t80 $charge $final $stop]
+                }
+            }
+        }
+    }
+    foreach input [dict get $cell inputs] {
+        set first [plan::first_arc $arcs $input]
+        foreach edge {rise fall} sign {-1 1} {
+            set final [expr {[plan::output_edge $first $edge] eq "rise" ? $vdd : 0.0}]
+            lappend lines [format "CHAR cap %s %s %.12g %g" $input $edge [expr {$sign * 0.004e-12 * $vdd}] $final]
+        }
+    }
+    foreach state [plan::states [dict get $cell inputs]] {
+        lappend lines "CHAR leak [join [dict values $state]] $current"
+    }
+    lappend lines "CHAR done"
+    return [join $lines \n]\n
+}
+
+proc chartest::sum_result {name states} {
+    small {} {
+        set result [results::combinational $name tt [corners::lookup tt] [cells::lookup $name] \
+            [results::parse [records $name $states]]]
+    }
+    return $result
+}
+
+proc chartest::arc_senses {result} {
+    return [lmap arc [dict get $result arcs] {
+        list [dict get $arc related_pin] [dict get $arc when] [dict get $arc sense]
+    }]
+}
+
+foreach {name senses} {
+    xor2_2 {{H !C positive_unate} {H C negative_unate} {H {} positive_unate} {H {} negative_unate}
+            {C !H positive_unate} {C H negative_unate} {C {} positive_unate} {C {} negative_unate}}
+    xnor2_2 {{H !C negative_unate} {H C positive_unate} {H {} positive_unate} {H {} negative_unate}
+             {C !H negative_unate} {C H positive_unate} {C {} positive_unate} {C {} negative_unate}}
+} {
+    passes "char $name result keeps each state's sense" [list apply {{name senses} {
+        set states [dict create 1 $chartest::first_state 2 $chartest::second_state \
+            3 $chartest::other_state 4 $chartest::other_state]
+        set result [chartest::sum_result sky130_bl_sc_t16__$name $states]
+        expect_equal "senses" [chartest::arc_senses $result] [list {*}$senses]
+    }} $name $senses]
+}
+
+# Each of the two H to S arcs with an empty when is its own state's, so
+# neither takes an entry of the other state where that one is slower
+foreach {order first second} {"!C slower first" first_state second_state "C slower first" second_state first_state} {
+    passes "char xor2_2 empty-when arc of each sense keeps its own state, $order" [list apply {{first second} {
+        set one [set chartest::$first]
+        set two [set chartest::$second]
+        set states [dict create 1 $one 2 $two 3 $chartest::other_state 4 $chartest::other_state]
+        set result [chartest::sum_result sky130_bl_sc_t16__xor2_2 $states]
+        set arcs [lmap arc [dict get $result arcs] {
+            expr {[dict get $arc related_pin] eq "H" ? $arc : [continue]}
+        }]
+        expect_equal "H arcs" [lmap arc $arcs {list [dict get $arc when] [dict get $arc sense]}] \
+            {{!C positive_unate} {C negative_unate} {{} positive_unate} {{} negative_unate}}
+        foreach arc [lrange $arcs 2 3] tables [list $one $two] id {1 2} {
+            set what "[dict get $arc sense] arc"
+            foreach edge {rise fall} {
+                chartest::expect_table "$what cell_$edge" [dict get $arc cell_$edge] [dict get $tables $edge]
+                chartest::expect_table "$what ${edge}_transition" [dict get $arc ${edge}_transition] \
+                    [dict get $tables ${edge}_transition]
+                foreach row [dict get $arc ${edge}_power] i {0 1} {
+                    foreach value $row j {0 1} {
+                        expect_near "$what ${edge}_power" $value [chartest::energy $id $edge $i $j] 1e-7
+                    }
+                }
+            }
+        }
+    }} $first $second]
+}
+
+namespace eval chartest {
+    # Two more states on the grid of state_a and state_b, every delay and
+    # transition below theirs and every energy above. C is slower at entry
+    # (0 1) and D at (0 0), and C has the slower transition at (0 0).
+    variable state_c {
+        cell_rise {{0.020 0.035}} rise_transition {{0.030 0.050}} rise_power {{0.031 0.032}}
+        cell_fall {{0.015 0.045}} fall_transition {{0.035 0.040}} fall_power {{0.041 0.042}}
+    }
+    variable state_d {
+        cell_rise {{0.025 0.030}} rise_transition {{0.025 0.055}} rise_power {{0.033 0.034}}
+        cell_fall {{0.020 0.040}} fall_transition {{0.030 0.035}} fall_power {{0.043 0.044}}
+    }
+    variable slowest_cd {
+        cell_rise {{0.025 0.035}} rise_transition {{0.030 0.055}} rise_power {{0.033 0.032}}
+        cell_fall {{0.020 0.045}} fall_transition {{0.035 0.040}} fall_power {{0.043 0.042}}
+    }
+}
+
+# A made-up pin pair with two states of each sense. Each empty-when arc
+# takes the slowest of its own sense only, whichever sense is the slower and
+# in whichever order the states come.
+foreach {name slow fast} {"positive states slower" {state_a state_b} {state_c state_d}
+        "negative states slower" {state_c state_d} {state_a state_b}} {
+    foreach order {"first before second" "second before first"} {
+        passes "char empty-when arcs of a non-unate pair, $name, $order" [list apply {{slow fast order} {
+            if {$order eq "second before first"} {
+                set slow [lreverse $slow]
+                set fast [lreverse $fast]
+            }
+            set members {}
+            foreach positive $slow negative $fast number {1 2} {
+                lappend members [list [dict create sense positive_unate when P$number] [set chartest::$positive]]
+                lappend members [list [dict create sense negative_unate when N$number] [set chartest::$negative]]
+            }
+            set arcs [results::pair_arcs A Y $members]
+            expect_equal "arcs" [lmap arc $arcs {list [dict get $arc when] [dict get $arc sense]}] [list {*}{
+                {P1 positive_unate} {N1 negative_unate} {P2 positive_unate} {N2 negative_unate}
+                {{} positive_unate} {{} negative_unate}
+            }]
+            set expected [dict create positive_unate [lsort $slow] negative_unate [lsort $fast]]
+            foreach arc [lrange $arcs 4 5] {
+                set pair [dict get $expected [dict get $arc sense]]
+                set worst [expr {$pair eq {state_a state_b} ? $chartest::slowest : $chartest::slowest_cd}]
+                dict for {table values} $worst {
+                    chartest::expect_table "[dict get $arc sense] $table" [dict get $arc $table] $values
+                }
+            }
+        }} $slow $fast $order]
+    }
+}
+
+passes "char empty-when arc of a unate pair is the slowest of every state" {
+    set members [list [list {sense negative_unate when B} $chartest::state_a] \
+        [list {sense negative_unate when !B} $chartest::state_b]]
+    set arcs [results::pair_arcs A Y $members]
+    expect_equal "arcs" [lmap arc $arcs {list [dict get $arc when] [dict get $arc sense]}] \
+        {{B negative_unate} {!B negative_unate} {{} negative_unate}}
+    expect_equal "keys" [dict keys [lindex $arcs end]] [list {*}{
+        pin related_pin sense type when cell_rise rise_transition rise_power cell_fall fall_transition fall_power
+    }]
+    dict for {table values} $chartest::slowest {
+        chartest::expect_table $table [dict get [lindex $arcs end] $table] $values
+    }
+}
+
+refuses "char empty-when arcs of a state without its fall tables" {*cell_fall*} {
+    set members [list [list {sense positive_unate when B} $chartest::state_a] \
+        [list {sense negative_unate when !B} [dict remove $chartest::state_c cell_fall fall_transition fall_power]]]
+    results::pair_arcs A Y $members
+}
+
+passes "char pg_2 result keeps each state's sense" {
+    set states [dict create 1 $chartest::other_state 2 $chartest::other_state 3 $chartest::other_state \
+        4 $chartest::other_state 5 $chartest::first_state 6 $chartest::second_state \
+        7 $chartest::first_state 8 $chartest::second_state]
+    set result [chartest::sum_result sky130_bl_sc_t16__pg_2 $states]
+    expect_equal "senses" [lmap arc [dict get $result arcs] {
+        list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when] [dict get $arc sense]
+    }] [list {*}{
+        {A GN B negative_unate} {A GN {} negative_unate} {B GN A negative_unate} {B GN {} negative_unate}
+        {A PN !B negative_unate} {A PN {} negative_unate} {B PN !A negative_unate} {B PN {} negative_unate}
+        {A H !B positive_unate} {A H B negative_unate} {A H {} positive_unate} {A H {} negative_unate}
+        {B H !A positive_unate} {B H A negative_unate} {B H {} positive_unate} {B H {} negative_unate}
+    }]
+}
+
+refuses "char xor2_2 S falling where it must rise" {H to S when !C, output rise, 0.05 ns, 0.005 pF: the output is at 0 V*} {
+    set states [dict create 1 $chartest::first_state 2 $chartest::second_state \
+        3 $chartest::other_state 4 $chartest::other_state]
+    set text [chartest::records sky130_bl_sc_t16__xor2_2 $states]
+    regsub -line {^(CHAR arc 1 rise 0 0 \S+ \S+ \S+ \S+ \S+) 1.8 } $text {\1 0 } text
+    chartest::small {} {
+        results::combinational sky130_bl_sc_t16__xor2_2 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__xor2_2] [results::parse $text]
+    }
+}
+
+passes "char xor2_2 on stand-in models" {
+    chartest::small {} {
+        set path [char::characterise sky130_bl_sc_t16__xor2_2 tt [chartest::folder] \
+            [list netlists [file join $::root cells xor2] models [chartest::stand_ins]]]
+    }
+    set result [results::load $path]
+    expect_equal "senses" [chartest::arc_senses $result] [list {*}{
+        {H !C positive_unate} {H C negative_unate} {H {} positive_unate} {H {} negative_unate}
+        {C !H positive_unate} {C H negative_unate} {C {} positive_unate} {C {} negative_unate}
+    }]
+    foreach arc [dict get $result arcs] {
+        foreach table {cell_rise cell_fall} {
+            foreach row [dict get $arc $table] {
+                foreach value $row {
+                    if {$value <= 0} {
+                        error "[dict get $arc related_pin] when '[dict get $arc when]' $table holds $value"
+                    }
+                }
+            }
+        }
+    }
+}
+
 # LOAD LIMIT
 
 namespace eval chartest {
@@ -927,4 +1196,68 @@ passes "flip-flop state with the clock high and a 1 stored" {
 
 refuses "flip-flop state without the level of D" {*D*} {
     chartest::state {CLK 0 Q 0}
+}
+
+# SHARED OUTPUT EDGES
+
+# Supply charge of 1e-13 C at 1.8 V, no leakage, a rising output on 5 fF
+proc chartest::shared_energy {shared} {
+    variable edge
+    lassign [results::edge $edge 0.05 0.005 rise 1.8 {0 0} "edge" $shared] - - energy
+    return $energy
+}
+
+passes "char energy of a lone output edge keeps the whole supply energy" {
+    expect_near energy [chartest::shared_energy {}] [expr {(1.8e-13 - 0.005e-12 * 1.8 * 1.8) * 1e12}] 1e-9
+}
+
+passes "char energy shared with a falling output is halved" {
+    expect_near energy [chartest::shared_energy fall] [expr {(1.8e-13 - 0.005e-12 * 1.8 * 1.8) / 2 * 1e12}] 1e-9
+}
+
+passes "char energy shared with a rising output loses that output's load" {
+    set rest [expr {0.005e-12 * 1.8 * 1.8}]
+    expect_near energy [chartest::shared_energy rise] [expr {(1.8e-13 - 0.005e-12 * 1.8 * 1.8 - $rest) / 2 * 1e12}] 1e-9
+}
+
+passes "char companions of a pg_2 arc are the outputs that move with it" {
+    set cell [cells::lookup sky130_bl_sc_t16__pg_2]
+    set arc [dict create input A output GN side {B 1} held {}]
+    expect_equal "A rising with B high" [results::companions $cell $arc rise] fall
+    set arc [dict create input A output PN side {B 0} held {}]
+    expect_equal "A falling with B low" [results::companions $cell $arc fall] fall
+    set arc [dict create input A output H side {B 0} held {}]
+    expect_equal "A rising with B low" [results::companions $cell $arc rise] fall
+}
+
+passes "char companions of a black cell arc with its free input held are none" {
+    set cell [cells::lookup sky130_bl_sc_t16__black_aoi_2]
+    set arc [dict create input GL output GN side {GU 0 PU 1} held {PL 0}]
+    expect_equal "GL with PL held" [results::companions $cell $arc rise] {}
+}
+
+passes "char window takes a cell's own settle time" {
+    set plain [lindex [deck::window] 0]
+    set wide [lindex [deck::window 6e-10] 0]
+    expect_equal "default window" $plain "let tstop = $deck::start + slew + $deck::settle + $deck::settle_per_farad * load"
+    expect_equal "wide window" $wide "let tstop = $deck::start + slew + 6e-10 + $deck::settle_per_farad * load"
+}
+
+passes "char deck of pg_2 runs its arcs in the wider window" {
+    set cell [cells::lookup sky130_bl_sc_t16__pg_2]
+    set deck [deck::combinational sky130_bl_sc_t16__pg_2 tt [corners::lookup tt] netlist.spice {} $cell]
+    if {![string match "*slew + 6e-10 +*" $deck]} {
+        error "the deck has no 6e-10 window"
+    }
+}
+
+passes "char arc sweep loads every listed output" {
+    set lines [deck::arc_sweep 1 A rise H rise 1.8 {} {GN PN H}]
+    foreach pin {gn pn h} {
+        if {[lsearch -exact $lines "alter c$pin \$&load"] < 0} {
+            error "no load on $pin"
+        }
+    }
+    set lines [deck::arc_sweep 1 A rise Y fall 1.8]
+    expect_equal "loads of a lone output" [lsearch -all -inline -glob $lines "alter c*"] {{alter cy $&load}}
 }

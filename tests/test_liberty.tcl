@@ -575,6 +575,165 @@ refuses "liberty flip-flop without hold" {*demo_dff_1.tcl has no hold_rising con
     }]]
 }
 
+# NON-UNATE ARCS
+
+# A made-up XOR2 (Y = A ^ B) in the format of char/char.tcl, its tables
+# borrowed from the made-up AOI. ARCS gives the related pin, when and sense
+# of each arc, by default each state's and one empty-when arc per sense.
+proc libtest::xor_result {{arcs {
+        A !B positive_unate A B negative_unate A {} positive_unate A {} negative_unate
+        B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}}} {
+    variable aoi
+    set aoi_result [load $aoi]
+    set tables [lmap arc [dict get $aoi_result arcs] {
+        dict remove $arc pin related_pin sense type when
+    }]
+    set result [dict create cell sky130_bl_sc_t16__demo_xor_1 corner tt vdd 1.8 temp 25 \
+        index_1 [dict get $aoi_result index_1] index_2 [dict get $aoi_result index_2]]
+    dict set result pins [dict create \
+        A {direction input capacitance 0.00412 rise_capacitance 0.00418 fall_capacitance 0.00406} \
+        B {direction input capacitance 0.00397 rise_capacitance 0.00401 fall_capacitance 0.00393} \
+        Y {direction output function "A ^ B" max_capacitance 0.15}]
+    dict set result leakage {
+        {when "!A & !B" value 0.7312} {when "!A & B" value 0.9104}
+        {when "A & !B" value 0.8816} {when "A & B" value 0.6521}
+    }
+    dict set result cell_leakage 0.793825
+    set written {}
+    set number 0
+    foreach {related when sense} $arcs {
+        lappend written [dict merge [dict create pin Y related_pin $related sense $sense \
+            type combinational when $when] [lindex $tables [expr {$number % [llength $tables]}]]]
+        incr number
+    }
+    dict set result arcs $written
+    return $result
+}
+
+proc libtest::build_xor {arcs} {
+    return [build [list [save [folder] [xor_result $arcs]]]]
+}
+
+passes "liberty non-unate pair has an empty-when arc of each sense" {
+    set path [libtest::build [list [libtest::save [libtest::folder] [libtest::xor_result]]]]
+    set library [libread::read $path]
+    set output [libread::named [libread::named $library cell sky130_bl_sc_t16__demo_xor_1] pin Y]
+    expect_equal "function" [libread::attribute $output function] "A ^ B"
+    set found [lmap timing [libread::groups $output timing] {
+        list [libread::attribute $timing related_pin] [libread::attribute $timing when {}] \
+            [libread::attribute $timing timing_sense]
+    }]
+    expect_equal "timing groups" $found [list {*}{
+        {A !B positive_unate} {A B negative_unate} {A {} positive_unate} {A {} negative_unate}
+        {B !A positive_unate} {B A negative_unate} {B {} positive_unate} {B {} negative_unate}
+    }]
+    set found [lmap power [libread::groups $output internal_power] {
+        list [libread::attribute $power related_pin] [libread::attribute $power when {}]
+    }]
+    expect_equal "internal_power groups" $found [list {*}{
+        {A !B} {A B} {A {}} {A {}} {B !A} {B A} {B {}} {B {}}
+    }]
+}
+
+passes "liberty non-unate pair with its negative arcs first" {
+    libtest::build_xor {
+        A B negative_unate A !B positive_unate A {} negative_unate A {} positive_unate
+        B A negative_unate B !A positive_unate B {} negative_unate B {} positive_unate
+    }
+}
+
+foreach {name arcs pattern} {
+    "only its positive_unate empty-when arc"
+    {A !B positive_unate A B negative_unate A {} positive_unate B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}
+    {*demo_xor_1.tcl arc A -> Y has states of sense negative_unate and positive_unate, so its arcs with an empty when must be negative_unate and positive_unate, not positive_unate}
+    "only its negative_unate empty-when arc"
+    {A !B positive_unate A B negative_unate A {} negative_unate B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}
+    {*demo_xor_1.tcl arc A -> Y has states of sense negative_unate and positive_unate, so its arcs with an empty when must be negative_unate and positive_unate, not negative_unate}
+    "a non_unate empty-when arc"
+    {A !B positive_unate A B negative_unate A {} non_unate B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}
+    {*demo_xor_1.tcl arc A -> Y has states of sense negative_unate and positive_unate, so its arcs with an empty when must be negative_unate and positive_unate, not non_unate}
+    "a non_unate empty-when arc beside its two"
+    {A !B positive_unate A B negative_unate A {} positive_unate A {} non_unate A {} negative_unate B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}
+    {*demo_xor_1.tcl arc A -> Y has states of sense negative_unate and positive_unate, so its arcs with an empty when must be negative_unate and positive_unate, not negative_unate and non_unate and positive_unate}
+    "its positive_unate empty-when arc given twice"
+    {A !B positive_unate A B negative_unate A {} positive_unate A {} negative_unate A {} positive_unate B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}
+    {*demo_xor_1.tcl arc A -> Y with an empty when, positive_unate, is given twice}
+    "its negative_unate empty-when arc given twice"
+    {A !B positive_unate A B negative_unate A {} negative_unate A {} positive_unate A {} negative_unate B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}
+    {*demo_xor_1.tcl arc A -> Y with an empty when, negative_unate, is given twice}
+    "no empty-when arc"
+    {A !B positive_unate A B negative_unate B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}
+    {*demo_xor_1.tcl arc A -> Y has no arc with an empty when}
+    "both states of one sense"
+    {A !B positive_unate A B positive_unate A {} positive_unate A {} negative_unate B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate}
+    {*demo_xor_1.tcl arc A -> Y has states of sense positive_unate, so its arcs with an empty when must be positive_unate, not negative_unate and positive_unate}
+} {
+    refuses "liberty non-unate pair with $name" $pattern [list libtest::build_xor $arcs]
+}
+
+refuses "liberty unate pair whose empty-when arc is non_unate" \
+    {*demo_aoi_1.tcl arc A -> Y has states of sense negative_unate, so its arcs with an empty when must be negative_unate, not non_unate} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        lset arcs 3 [dict replace [lindex $arcs 3] sense non_unate]
+        dict set result arcs $arcs
+    }]]
+}
+
+refuses "liberty unate pair with a second empty-when arc of the other sense" \
+    {*demo_aoi_1.tcl arc A -> Y has states of sense negative_unate, so its arcs with an empty when must be negative_unate, not negative_unate and positive_unate} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        dict set result arcs [linsert $arcs 4 [dict replace [lindex $arcs 3] sense positive_unate]]
+    }]]
+}
+
+refuses "liberty state of another sense than its unate pair's empty-when arc" \
+    {*demo_aoi_1.tcl arc A -> Y has states of sense negative_unate and positive_unate, so its arcs with an empty when must be negative_unate and positive_unate, not negative_unate} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        lset arcs 1 [dict replace [lindex $arcs 1] sense positive_unate]
+        dict set result arcs $arcs
+    }]]
+}
+
+refuses "liberty pair without side states given two empty-when arcs" \
+    {*demo_aoi_1.tcl arc B -> Y has no side-state arcs, so it takes one arc with an empty when, not negative_unate and positive_unate} {
+    set folder [libtest::folder]
+    libtest::build [list [libtest::variant $folder $libtest::aoi {
+        set arcs [dict get $result arcs]
+        dict set result arcs [linsert $arcs 5 [dict replace [lindex $arcs 4] sense positive_unate]]
+    }]]
+}
+
+passes "liberty non-unate pair read by OpenSTA and Yosys without a warning" {
+    foreach tool {sta yosys} {
+        if {[auto_execok $tool] eq {}} {
+            error "$tool is not on the PATH"
+        }
+    }
+    set path [libtest::build [list [libtest::save [libtest::folder] [libtest::xor_result]]]]
+    set script [file join [file dirname $path] read.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty [list $path]"
+    puts $channel {puts "cells [llength [get_lib_cells */*]]"}
+    close $channel
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    if {[regexp -nocase -line {^.*(warning|error).*$} $output line]} {
+        error "OpenSTA: $line"
+    }
+    if {![string match "*cells 1*" $output]} {
+        error "OpenSTA did not read one cell: $output"
+    }
+    set output [exec yosys -q -p "read_liberty -lib [list $path]" 2>@1]
+    if {[string trim $output] ne {}} {
+        error "Yosys: $output"
+    }
+}
+
 # RESULT FILES
 
 refuses "liberty missing result file" {result file */nothing_here.tcl does not exist} {

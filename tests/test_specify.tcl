@@ -214,6 +214,123 @@ passes "specify models simulate in Icarus Verilog with their table delays" {
     }
 }
 
+# NON-UNATE PATHS
+
+# Liberty of a made-up XOR2 (Y = A ^ B) and the made-up flip-flop. The XOR
+# borrows the made-up AOI's arc tables, and each pin has an empty-when arc
+# of each sense, with its state's tables. SCRIPT may change the XOR's arcs,
+# which it sees as the variable arcs.
+proc spectest::xor_library {{script {}}} {
+    variable cases
+    variable aoi
+    variable dff
+    set folder [folder]
+    set aoi_result [join [lrange [split [text [file join $cases tt $aoi.tcl]] \n] 1 end] \n]
+    set tables [lmap arc [dict get $aoi_result arcs] {
+        dict remove $arc pin related_pin sense type when
+    }]
+    set result [dict create cell sky130_bl_sc_t16__demo_xor_1 corner tt vdd 1.8 temp 25 \
+        index_1 [dict get $aoi_result index_1] index_2 [dict get $aoi_result index_2]]
+    dict set result pins [dict create \
+        A {direction input capacitance 0.00412 rise_capacitance 0.00418 fall_capacitance 0.00406} \
+        B {direction input capacitance 0.00397 rise_capacitance 0.00401 fall_capacitance 0.00393} \
+        Y {direction output function "A ^ B" max_capacitance 0.15}]
+    dict set result leakage {
+        {when "!A & !B" value 0.7312} {when "!A & B" value 0.9104}
+        {when "A & !B" value 0.8816} {when "A & B" value 0.6521}
+    }
+    dict set result cell_leakage 0.793825
+    set arcs {}
+    foreach {related when sense} {
+        A !B positive_unate A B negative_unate A {} positive_unate A {} negative_unate
+        B !A positive_unate B A negative_unate B {} positive_unate B {} negative_unate
+    } table {0 1 0 1 2 3 2 3} {
+        lappend arcs [dict merge [dict create pin Y related_pin $related sense $sense \
+            type combinational when $when] [lindex $tables $table]]
+    }
+    eval $script
+    dict set result arcs $arcs
+    set path [save [file join $folder sky130_bl_sc_t16__demo_xor_1.tcl] "# Test variant\n$result\n"]
+    return [write $folder [list $path [file join $cases tt $dff.tcl]]]
+}
+
+proc spectest::xor_model {} {
+    variable cases
+    return [file join $cases verilog sky130_bl_sc_t16__demo_xor_1.v]
+}
+
+# Lines of PATH that start with TEXT
+proc spectest::lines_with {path text} {
+    return [lmap line [split [text $path] \n] {
+        expr {[string match "$text*" [string trim $line]] ? [string trim $line] : [continue]}
+    }]
+}
+
+passes "specify non-unate pair has a path for each state and one without a condition" {
+    set written [specify::write [spectest::xor_library] [spectest::folder] [list [spectest::xor_model]]]
+    set model [lindex $written 0]
+    spectest::expect_line $model {if (!B) (A => Y) = (0.15200, 0.12000);}
+    spectest::expect_line $model {if (B) (A => Y) = (0.15510, 0.12310);}
+    spectest::expect_line $model {if (!A) (B => Y) = (0.15370, 0.12170);}
+    spectest::expect_line $model {if (A) (B => Y) = (0.15510, 0.12310);}
+    expect_equal "A paths" [spectest::lines_with $model "(A => Y)"] {{(A => Y) = (0.15510, 0.12310);}}
+    expect_equal "B paths" [spectest::lines_with $model "(B => Y)"] {{(B => Y) = (0.15510, 0.12310);}}
+}
+
+# The positive arc is made slower on the falling output and the negative
+# arc stays slower on the rising one, so the path takes an edge of each
+foreach {order first second} {"positive arc first" 2 3 "negative arc first" 3 2} {
+    passes "specify non-unate pair takes the larger delay of each output edge, $order" [list apply {{first second} {
+        set lib [spectest::xor_library [string map [list FIRST $first SECOND $second] {
+            set rows [dict get [lindex $arcs 2] cell_fall]
+            lset rows 3 3 0.13000
+            lset arcs 2 [dict replace [lindex $arcs 2] cell_fall $rows]
+            set arcs [lreplace $arcs 2 3 [lindex $arcs FIRST] [lindex $arcs SECOND]]
+        }]]
+        set model [lindex [specify::write $lib [spectest::folder] [list [spectest::xor_model]]] 0]
+        expect_equal "A paths" [spectest::lines_with $model "(A => Y)"] {{(A => Y) = (0.15510, 0.13000);}}
+    }} $first $second]
+}
+
+passes "specify non-unate model read by Yosys with each path" {
+    if {[auto_execok yosys] eq {}} {
+        error "yosys is not on the PATH"
+    }
+    set model [lindex [specify::write [spectest::xor_library] [spectest::folder] [list [spectest::xor_model]]] 0]
+    exec yosys -q -p "read_verilog -specify [list $model]; select -assert-count 6 t:\$specify2" 2>@1
+}
+
+# Each state's own path is the faster of the active ones, so an edge takes
+# its state's delay whichever way the output moves. Icarus rounds each delay
+# to the 1 ps precision of the timescale.
+passes "specify non-unate model simulates with each state's delay" {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq {}} {
+            error "$tool is not on the PATH"
+        }
+    }
+    set folder [spectest::folder]
+    set written [specify::write [spectest::xor_library] $folder [list [spectest::xor_model]]]
+    set program [file join $folder testbench.vvp]
+    set output [exec iverilog -gspecify -o $program [file join $spectest::cases specify_xor_testbench.v] {*}$written 2>@1]
+    if {[string trim $output] ne {}} {
+        error "iverilog: $output"
+    }
+    set output [exec vvp -n $program]
+    foreach {name delay} {
+        A_Y_rise_B0 0.152
+        A_Y_fall_B0 0.120
+        B_Y_rise_A0 0.154
+        A_Y_fall_B1 0.123
+        B_Y_rise_A1 0.155
+    } {
+        if {![regexp -line "^$name (\\S+)$" $output -> measured]} {
+            error "the testbench printed no $name: $output"
+        }
+        expect_near $name $measured $delay 0.0004
+    }
+}
+
 # INPUTS
 
 refuses "specify missing Liberty file" {Liberty file */none.lib does not exist} {

@@ -1,0 +1,39 @@
+// Written by char/specify.tcl from sky130_bl_sc_t16__tt_025C_1v80.lib
+// Bitwise PG cell with inverted generate and propagate and the true half sum.
+`timescale 1ns / 1ps
+`celldefine
+module sky130_bl_sc_t16__pg_2 (
+    output GN,
+    output PN,
+    output H,
+    input  A,
+    input  B
+`ifdef USE_POWER_PINS
+    ,
+    inout  VDD,
+    inout  VSS
+`endif
+);
+    nand (GN, A, B);
+    nor (PN, A, B);
+    xor (H, A, B);
+    // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
+    // and 0.025000 pF load (index_2 entry 4 of 7)
+    specify
+        if (B) (A => GN) = (0.07000, 0.06443);
+        (A => GN) = (0.07000, 0.06443);
+        if (A) (B => GN) = (0.06335, 0.06145);
+        (B => GN) = (0.06335, 0.06145);
+        if (!B) (A => PN) = (0.10216, 0.09499);
+        (A => PN) = (0.10216, 0.09499);
+        if (!A) (B => PN) = (0.08822, 0.07971);
+        (B => PN) = (0.08822, 0.07971);
+        if (!B) (A => H) = (0.17307, 0.19791);
+        if (B) (A => H) = (0.10071, 0.08668);
+        (A => H) = (0.17307, 0.19791);
+        if (!A) (B => H) = (0.16431, 0.18341);
+        if (A) (B => H) = (0.09322, 0.08360);
+        (B => H) = (0.16431, 0.18341);
+    endspecify
+endmodule
+`endcelldefine

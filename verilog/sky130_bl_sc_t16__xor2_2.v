@@ -1,0 +1,27 @@
+// Written by char/specify.tcl from sky130_bl_sc_t16__tt_025C_1v80.lib
+// Sum cell, S = H ^ C, for either polarity of the carry.
+`timescale 1ns / 1ps
+`celldefine
+module sky130_bl_sc_t16__xor2_2 (
+    output S,
+    input  H,
+    input  C
+`ifdef USE_POWER_PINS
+    ,
+    inout  VDD,
+    inout  VSS
+`endif
+);
+    xor (S, H, C);
+    // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
+    // and 0.025000 pF load (index_2 entry 4 of 7)
+    specify
+        if (!C) (H => S) = (0.14257, 0.15935);
+        if (C) (H => S) = (0.10237, 0.09136);
+        (H => S) = (0.14257, 0.15935);
+        if (!H) (C => S) = (0.13651, 0.14365);
+        if (H) (C => S) = (0.09537, 0.08819);
+        (C => S) = (0.13651, 0.14365);
+    endspecify
+endmodule
+`endcelldefine

@@ -49,7 +49,7 @@ The `max_capacitance` of an output is the largest load at which its output trans
 
 char/char.tcl finds the limit from the transition tables as they are written to the result file:
 
-- For each load of the grid, the worst entry is taken over every row of every `rise_transition` and `fall_transition` table of the output, that is every side state's arc and the slowest one, or CLK to Q of the flip-flop.
+- For each load of the grid, the worst entry is taken over every row of every `rise_transition` and `fall_transition` table of the output, that is every side state's arc and the arcs with an empty `when`, or CLK to Q of the flip-flop.
 - If no load goes beyond 1.2 ns, the limit is the top load, 0.2 pF.
 - Otherwise the limit is interpolated linearly between the last load within 1.2 ns and the first beyond it, on those worst entries, and rounded down to 1e-6 pF, the precision the Liberty file prints.
 
@@ -243,7 +243,11 @@ build/char/CORNER/NAME/NAME.tcl is a Tcl dict, written by char/char.tcl, whose f
 | min_pulse_width | only for flip-flops: dict of clock pin to `{high NS low NS}` |
 | lowest_clock_mhz | only for dynamic flip-flops: the lowest clock frequency at this corner, from which the Liberty writer takes the worst corner's |
 
-An arc is a dict with `pin` (output), `related_pin`, `sense` (positive_unate, negative_unate or non_unate), `type` (combinational or rising_edge), `when` (Liberty expression of the side state, or empty for the arc that keeps the slowest side state at every entry), and the 7 x 7 tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`, `rise_power` and `fall_power`. Each table is a list of rows, one row per entry of index_1, each row one value per entry of index_2. Every combinational input with side inputs gets one arc per sensitising side state, each with its own `when`, and one arc with an empty `when` whose every entry is the slowest of those states. Power tables hold the internal energy of the output edge, that is the energy drawn from the supply less leakage and less the energy that charges the load (C V^2 on a rising output).
+An arc is a dict with `pin` (output), `related_pin`, `sense` (positive_unate, negative_unate or non_unate), `type` (combinational or rising_edge), `when` (Liberty expression of the side state, or empty for an arc that keeps the slowest side state at every entry), and the 7 x 7 tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`, `rise_power` and `fall_power`. Each table is a list of rows, one row per entry of index_1, each row one value per entry of index_2. Every combinational input with side inputs gets one arc per sensitising side state, each with its own `when` and the sense of that state. It also gets one arc with an empty `when` for each sense that its states have, and every entry of that arc is the slowest of the states of that sense. A unate pair therefore has one such arc. The XOR pairs of pg_2, xor2_2 and xnor2_2 have two, positive_unate first and negative_unate second, as the kit's sky130_fd_sc_hd library has for its xor2 cells. H to S of xor2_2, for example, is positive with C low and negative with C high.
+
+We do not write a single non_unate arc for an XOR pair. A timer would then take each output edge from the slowest state of either input edge. For C rising to S falling of xnor2_2, that is the state H = 1, where S falls only on C falling. At 0.1 ns input transition and 25 fF, OpenSTA gave 134.07 ps for that edge from a tt library with one non_unate arc and 77.92 ps from one with the two arcs, which is the cell_fall entry of H = 0. The first library was written by `tclsh char/liberty.tcl` from the tt results of the build on the working tree of commit c219255, and the second from the same ngspice output read again by the present char/results.tcl. Both were timed with `report_checks -unconstrained` in `sta` on a netlist of one xnor2_2. Each arc, the empty-`when` ones included, also gives an `internal_power` group, so an XOR pair has two without `when`.
+
+Power tables hold the internal energy of the output edge, that is the energy drawn from the supply less leakage and less the energy that charges the load (C V^2 on a rising output).
 
 A constraint is a dict with `pin`, `related_pin`, `type` (setup_rising or hold_rising), `index_1` (transitions of the related clock pin, ns), `index_2` (transitions of the constrained pin, ns) and the 3 x 3 tables `rise_constraint` and `fall_constraint`.
 
@@ -288,7 +292,8 @@ The writer refuses, with a message and no library written, any of these:
 - an entry that is not a plain decimal number, a negative transition, a delay at or before the start of its input ramp (minus half the input transition), a capacitance or pulse width that is not positive, or a negative leakage
 - a result of another corner, a supply or temperature other than the corner's, or an output file not named after the corner
 - two results of one cell, a cell with no abstract in lef/, or cells on different grids
-- a function or `when` naming a pin the cell does not have, an arc given twice, and side-state arcs without their arc with an empty `when`
+- a function or `when` naming a pin the cell does not have, an arc given twice (one state twice, or an empty `when` of one sense twice), and side-state arcs without an arc with an empty `when`
+- arcs with an empty `when` whose senses are not exactly those of the pair's states, such as one non_unate arc for positive and negative states, and two arcs with an empty `when` on a pair without side states
 - a cell with a lowest clock frequency that lacks the retention result of any corner, a retention result that is missing, garbled, of an unknown corner, given twice for one corner, without `lowest_clock_mhz`, or of a cell that the library does not state a frequency for, and a retention result at the library's own corner that disagrees with the cell's result there
 - a cell with outputs, a tie included, that lacks the limits result of any corner, a limits result that is missing, garbled, of an unknown corner, given twice for one corner, of a cell that the library does not hold, or with other outputs than the cell's, and a limits result at the library's own corner whose `max_capacitance` disagrees with the cell's result there
 - a `max_capacitance` above the largest load of its result's index_2, in a result or a limits result
@@ -309,7 +314,7 @@ Every value is one entry of its Liberty table, copied as printed, so it lies wit
 | setup_rising | `$setup(posedge D, posedge CLK, rise)` and `$setup(negedge D, posedge CLK, fall)` |
 | hold_rising | `$hold(posedge CLK, posedge D, rise)` and `$hold(posedge CLK, negedge D, fall)` |
 
-The unconditional path carries the slowest side state. Where a side state's own condition also holds, the simulator takes the smaller delay, which is that state's. We do not write `ifnone`, because Yosys cannot read it with `read_verilog -specify`.
+The unconditional path carries the slowest side state. Where a side state's own condition also holds, the simulator takes the smaller delay, which is that state's. An XOR pair has two arcs without `when`, one of each sense, and still gets one unconditional path, with the larger of their two delays for each output edge. Icarus ignores the polarity of `+=>` and `-=>`, so with a path for each sense the faster one would win in every state, and the states of the slower sense would simulate too fast. We do not write `ifnone`, because Yosys cannot read it with `read_verilog -specify`.
 
 Negative setup and hold entries (dff_tspc_2 has both at tt) are written as they are. Icarus and Yosys accept them, but IEEE 1364 allows negative limits only in `$setuphold`, so a simulator that enforces timing checks may take them as zero.
 
