@@ -1,7 +1,7 @@
 namespace eval balance {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable prefix sky130_bl_sc_t16__
-    variable cells {inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2 dff_tspc_2}
+    variable cells {inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2 pg_2 xor2_2 xnor2_2 dff_tspc_2}
     variable writer study/balance.tcl
 }
 
@@ -468,9 +468,9 @@ proc balance::markdown {results limits provenance} {
         "" \
         "- inv_1, inv_2 and inv_4 drive four copies of themselves, and their input is shaped by two more copies." \
         "- buf_4 drives four inv_4. buf_8 drives four x8 loads, each made of two inv_4 in parallel. The input of a buffer is shaped by two inverters of its first stage's drive (inv_1 for buf_4, inv_2 for buf_8)." \
-        "- The x2 cells (the gray and black cells and dff_tspc_2) drive two inv_4 on each output, which have the gate area of four inv_2. Their inputs are shaped by two inv_4." \
+        "- The x2 cells (the gray and black cells, pg_2, the sum cells and dff_tspc_2) drive two inv_4 on each output, which have the gate area of four inv_2. Their inputs are shaped by two inv_4." \
         "" \
-        "An arc of a prefix cell is named by the input that toggles, the output, and the level of every side input (gu_gn_pu0_gl0 is GU to GN with PU and GL low). The side inputs of the black cells that cannot reach the output are held low. The single arc of an inverter or buffer is named after its pins (a_y, a_x). For dff_tspc_2 the arc clk_q is CLK to Q, with the rise taken on a clock edge that stores 1 and the fall on the next one, which stores 0." \
+        "An arc of a prefix, PG or sum cell is named by the input that toggles, the output, and the level of every side input (gu_gn_pu0_gl0 is GU to GN with PU and GL low). The side inputs of the black cells that cannot reach the output are held low. Where the output follows its input, as S of xor2_2 does with C low (h_s_c0), the rise is timed from the rising input and the fall from the falling one, and where it inverts, the other way round. The single arc of an inverter or buffer is named after its pins (a_y, a_x). For dff_tspc_2 the arc clk_q is CLK to Q, with the rise taken on a clock edge that stores 1 and the fall on the next one, which stores 0." \
         "" \
         "## Limit" \
         "" \

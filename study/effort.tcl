@@ -4,7 +4,8 @@ namespace eval effort {
     variable folder [file dirname [file normalize [info script]]]
     variable root [file dirname $folder]
     variable prefix sky130_bl_sc_t16__
-    variable cells {inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2}
+    variable cells {inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2 pg_2 xor2_2 xnor2_2}
+    variable earlier_cells {inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2}
     variable result_keys {cell corner vdd temp transition_ns fanouts arcs}
     variable arc_keys {input output edge state delays_ps slope_ps intercept_ps worst_residual_ps}
     variable probe 4                    ;# fanout at which side states are ranked
@@ -21,7 +22,10 @@ namespace eval effort {
         OAI21 {pins {GUN PUN GLN} pulldown {series GUN {parallel PUN GLN}} pullup {parallel GUN {series PUN GLN}}}
     }
 
-    # Gate that drives each output
+    # Gate that drives each output, with the cell pin of each gate pin where
+    # they differ. A gate pin left out of the map is an internal node, so
+    # that output is one and two stages at once. The sum cells have no
+    # single-stage output at all.
     variable gates {
         inv_1 {Y inverter}
         inv_2 {Y inverter}
@@ -30,6 +34,7 @@ namespace eval effort {
         gray_oai_2 {G OAI21}
         black_aoi_2 {GN AOI21 PN NAND2}
         black_oai_2 {G OAI21 P NOR2}
+        pg_2 {GN {NAND2 {PU A PL B}} PN {NOR2 {PUN A PLN B}} H {AOI21 {PU A GL B}}}
     }
 
     # Pins of the OAI cells that take the place of the AOI cells' pins
@@ -196,10 +201,12 @@ proc effort::match {cell arc} {
     return {}
 }
 
-# Sweep of every cell in FOLDER, by short name
-proc effort::load {folder} {
-    variable cells
+# Sweep of every cell of CELLS (by default the study's) in FOLDER, by short name
+proc effort::load {folder {cells {}}} {
     variable prefix
+    if {$cells eq {}} {
+        set cells $effort::cells
+    }
     set results {}
     foreach name $cells {
         set path [file join $folder $name.tcl]
@@ -257,7 +264,11 @@ proc effort::arc_values {arc tau} {
 }
 
 # One row per input, output and side state, with each edge's values, their
-# mean and the mean delay at the probe fanout, in the sweep's order
+# mean and the mean delay at the probe fanout, in the sweep's order.
+# The rise and fall of a row are paired by side state, never by input edge.
+# An XOR input (the sum cells, H of pg_2) raises its output from a rising
+# input in one state and from a falling one in the other, and only within a
+# state do both output edges run through the same devices.
 proc effort::rows {name result tau} {
     variable prefix
     set cell [cells::lookup $prefix$name]
@@ -308,11 +319,10 @@ proc effort::mark_slowest {rows} {
 }
 
 proc effort::fitted {results} {
-    variable cells
     set unit [unit [dict get $results inv_1]]
     set rows {}
-    foreach name $cells {
-        lappend rows {*}[rows $name [dict get $results $name] [dict get $unit tau]]
+    dict for {name result} $results {
+        lappend rows {*}[rows $name $result [dict get $unit tau]]
     }
     return [dict create {*}$unit rows $rows]
 }
@@ -428,8 +438,53 @@ proc effort::paper_circuit {name} {
     return [dict create g $g p $p]
 }
 
+# Circuit of the gate that drives OUTPUT and its map from gate pin to cell
+# pin, which is empty where every gate pin is the cell pin of its name
+proc effort::gate {name output} {
+    variable gates
+    if {![dict exists $gates $name $output]} {
+        error "$name has no single-stage paper value"
+    }
+    set entry [dict get $gates $name $output]
+    return [list [lindex $entry 0] [lindex $entry 1]]
+}
+
+# Whether every input of the gate that drives OUTPUT is a cell input
+proc effort::single_stage {name output} {
+    variable gates
+    variable circuits
+    if {![dict exists $gates $name $output]} {
+        return 0
+    }
+    lassign [gate $name $output] circuit map
+    if {$map eq {}} {
+        return 1
+    }
+    foreach pin [dict get $circuits $circuit pins] {
+        if {![dict exists $map $pin]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Gate pin of cell input INPUT on the gate that drives OUTPUT
+proc effort::gate_pin {name output input} {
+    lassign [gate $name $output] circuit map
+    if {$map eq {}} {
+        return $input
+    }
+    dict for {pin cell_pin} $map {
+        if {$cell_pin eq $input} {
+            return $pin
+        }
+    }
+    error "$input of $name does not drive the gate of $output"
+}
+
 # g of every input and p of every output of a cell. An input that drives
-# two gates counts the widths of both.
+# two gates counts the widths of both, and a gate input on an internal node
+# adds to no input.
 proc effort::paper_cell {name} {
     variable gates
     if {![dict exists $gates $name]} {
@@ -437,9 +492,16 @@ proc effort::paper_cell {name} {
     }
     set g {}
     set p {}
-    dict for {output circuit} [dict get $gates $name] {
+    foreach output [dict keys [dict get $gates $name]] {
+        lassign [gate $name $output] circuit map
         set values [paper_circuit $circuit]
         dict for {pin value} [dict get $values g] {
+            if {$map ne {}} {
+                if {![dict exists $map $pin]} {
+                    continue
+                }
+                set pin [dict get $map $pin]
+            }
             if {[dict exists $g $pin]} {
                 set value [expr {[dict get $g $pin] + $value}]
             }
@@ -570,6 +632,14 @@ proc effort::layout {netlists lib} {
 
 # FORMATTING
 
+# Names joined as in a sentence (a, b and c)
+proc effort::sentence {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
 proc effort::fixed {value {places 2}} {
     return [format %.${places}f $value]
 }
@@ -688,7 +758,7 @@ proc effort::method_section {results fitted} {
         dff_tspc_2 is left out, because a clocked dynamic cell has no single-stage effort, and its\
         CLK-to-Q delay is in the FO4 balance note. tie_1, tap_1 and the fill cells have no inputs."
     if {$mirrored ne {}} {
-        lappend lines "" "[join $mirrored { and }] would need more devices than one deck may hold\
+        lappend lines "" "[sentence $mirrored] would need more devices than one deck may hold\
             for eight copies, so [expr {[llength $mirrored] > 1 ? "they are" : "it is"}] loaded by\
             one copy and a current-controlled source that draws h - 1 times that copy's input current."
     }
@@ -704,12 +774,20 @@ proc effort::method_section {results fitted} {
     lappend lines "" "As in the paper, g and p of an input are the means over the rise and fall\
         edges of the output. Where an input has several side states, each state is listed,\
         and the one with the greatest mean delay at h = $effort::probe is marked as the slowest."
+    lappend lines "" "An input of an XOR (S of the sum cells, H of pg_2) makes its output follow\
+        it in one side state and invert it in the other, so the output's rise comes from the\
+        rising input in one state and from the falling input in the other. Its rise and fall\
+        are paired within each side state, where both edges run through the same devices,\
+        and never across states."
     return $lines
 }
 
 proc effort::paper_text {name input output} {
     if {[string match buf_* $name]} {
         return {{two stages} {two stages}}
+    }
+    if {![single_stage $name $output]} {
+        return {{one and two stages} {one and two stages}}
     }
     set paper [paper_cell $name]
     return [list [thirds [dict get $paper g $input]] [thirds [dict get $paper p $output]]]
@@ -722,7 +800,10 @@ proc effort::values_section {fitted} {
         "The paper-method columns are the unit-drive values that the method of\
         \"Logical Effort of Carry Propagate Adders\" (Section II) gives for each gate, derived below.\
         They are context for the fitted values and not a limit on them.\
-        The buffers are two stages and have no single-stage value in the paper."
+        The buffers are two stages and have no single-stage value in the paper.\
+        Nor have the sum cells and H of pg_2, whose inputs drive the output gate both directly\
+        and through the NOR2 (the NAND2 in xnor2_2) inside the cell, so each of their arcs is\
+        one and two stages at once."
         ""
     }
     set rows {}
@@ -792,7 +873,9 @@ proc effort::derivation_section {fitted} {
 
     lappend lines "The black cells' PU and PUN inputs drive both of their gates, so their g is\
         the sum over the two gates, for example [thirds [dict get [paper_cell black_aoi_2] g PU]]\
-        for PU of black_aoi_2." ""
+        for PU of black_aoi_2. A and B of pg_2 drive its NAND2, its NOR2 and the PU and GL inputs\
+        of the AOI21 that gives H, so their g is the sum over all three,\
+        [thirds [dict get [paper_cell pg_2] g A]] for A." ""
     lappend lines "For inverting static CMOS the paper quotes the mean of the two polarities,\
         which for our cells is the mean of an AOI cell and its OAI partner. The fitted column\
         uses the slowest side state of each input:" ""
@@ -834,13 +917,14 @@ proc effort::polarity_table {rows} {
 
 # Devices in series with INPUT on the path that switches the output on EDGE
 proc effort::stack {name input output edge} {
-    variable gates
     variable pmos_unit
-    set derived [derive [dict get $gates $name $output]]
+    lassign [gate $name $output] circuit
+    set derived [derive $circuit]
+    set pin [gate_pin $name $output $input]
     if {$edge eq "fall"} {
-        return [dict get $derived pins $input nmos]
+        return [dict get $derived pins $pin nmos]
     }
-    return [expr {[dict get $derived pins $input pmos] / $pmos_unit}]
+    return [expr {[dict get $derived pins $pin pmos] / $pmos_unit}]
 }
 
 # Each single-stage arc with the paper's value, the width counts and the
@@ -853,11 +937,11 @@ proc effort::compared {fitted layout} {
     set compared {}
     foreach row [dict get $fitted rows] {
         set name [dict get $row cell]
-        if {[string match buf_* $name]} {
-            continue
-        }
         set input [dict get $row input]
         set output [dict get $row output]
+        if {![single_stage $name $output]} {
+            continue
+        }
         set paper [paper_cell $name]
         dict set row paper_g [dict get $paper g $input]
         dict set row paper_p [dict get $paper p $output]
@@ -1076,7 +1160,7 @@ proc effort::difference_section {fitted layout} {
     set inverter_wiring [pick $rows cell inv_1]
     lappend inverter_wiring {*}[pick $rows cell inv_2] {*}[pick $rows cell inv_4]
     lappend lines "- Wiring. The output wiring of the tall cells adds [span $prefix_wiring wire_p] to p\
-        of the prefix cells and [span $inverter_wiring wire_p] to the inverters, in units of the\
+        of the multi-input gates and [span $inverter_wiring wire_p] to the inverters, in units of the\
         cell's own drive. The paper's method has no wire term."
 
     # BUFFERS
@@ -1104,7 +1188,7 @@ proc effort::load_earlier {folder} {
     if {![regexp {\mcommit ([0-9a-f]{7,40})\M} $text -> commit]} {
         error "$readme names no commit"
     }
-    return [dict create folder $folder commit $commit results [load $folder]]
+    return [dict create folder $folder commit $commit results [load $folder $effort::earlier_cells]]
 }
 
 proc effort::check_conditions {results earlier} {
@@ -1161,8 +1245,18 @@ proc effort::signed {value} {
 }
 
 proc effort::before_section {fitted earlier} {
+    variable earlier_cells
     set then [fitted [dict get $earlier results]]
-    set rows [p_changes [dict get $then rows] [dict get $fitted rows]]
+    set later {}
+    set newer {}
+    foreach row [dict get $fitted rows] {
+        if {[dict get $row cell] in $earlier_cells} {
+            lappend later $row
+        } elseif {[dict get $row cell] ni $newer} {
+            lappend newer [dict get $row cell]
+        }
+    }
+    set rows [p_changes [dict get $then rows] $later]
     set lines {
         "## p before and after the stack reorder"
         ""
@@ -1175,7 +1269,12 @@ proc effort::before_section {fitted earlier} {
         inv_1 ([fixed [dict get $then tau]] ps before and [fixed [dict get $fitted tau]] ps after),\
         and p is the mean over the rise and fall edges. The slowest column marks the side\
         state with the greatest mean delay at h = $effort::probe, with before or after\
-        where the two sweeps disagree." ""
+        where the two sweeps disagree."
+    if {$newer ne {}} {
+        lappend lines "" "[sentence $newer] [expr {[llength $newer] > 1 ? "were" : "was"}]\
+            not drawn at that commit, so [expr {[llength $newer] > 1 ? "they have" : "it has"}] no rows here."
+    }
+    lappend lines ""
 
     set table {}
     foreach row $rows {

@@ -6,6 +6,11 @@ namespace eval sweep {
     variable on 1.0                         ;# ohm, switch closed
     variable off 1e12                       ;# ohm, switch open
     variable load_bound 0.1                 ;# pF, sizes the run window for eight copies
+    # pg_2's A pin takes 44 fF, and with the 0.1 pF window its H output
+    # stood at 1.768 V of 1.8 V at the end of the A rise at fanout 8 (tt).
+    # Only its window is widened, because the time step that the wider
+    # bound would also allow moved its delays by up to 1.8%.
+    variable wide_windows {sky130_bl_sc_t16__pg_2 0.4}
     # The swept input is near a step, as the RC model of logical effort
     # assumes. A 0.1 ns ramp puts about 21 ps of its own slope into inv_1's
     # 32 ps intercept, which would read as parasitic delay.
@@ -112,6 +117,7 @@ proc sweep::copies {load} {
 proc sweep::deck {name corner_name corner netlist models cell {load copies}} {
     variable fanouts
     variable load_bound
+    variable wide_windows
     variable on
     variable off
     sweep::check_load $load
@@ -156,10 +162,16 @@ proc sweep::deck {name corner_name corner netlist models cell {load copies}} {
     set saved [lmap pin [list {*}$inputs {*}$outputs] {string cat v([deck::node $pin])}]
     lappend lines "" ".save [join $saved]" ""
 
+    set window [deck::window]
     lappend lines ".control" "set num_threads=1" \
-        "let slew = [deck::number [expr {$sweep::transition * 1e-9}]]" \
-        "let load = [deck::number [expr {$load_bound * 1e-12}]]" \
-        {*}[deck::window]
+        "let slew = [deck::number [expr {$sweep::transition * 1e-9}]]"
+    if {[dict exists $wide_windows $name]} {
+        # stop time from the wide load, largest step from load_bound
+        lappend lines "let load = [deck::number [expr {[dict get $wide_windows $name] * 1e-12}]]" \
+            [lindex $window 0] [lindex $window 2]
+        set window [lrange $window 1 1]
+    }
+    lappend lines "let load = [deck::number [expr {$load_bound * 1e-12}]]" {*}$window
 
     foreach arc [plan::arcs $cell] {
         set id [dict get $arc id]

@@ -293,6 +293,19 @@ passes "balance run of inv_1 on a stand-in" {
     expect_near "fall" [dict get $arcs a_y fall] 60 0.05
 }
 
+# Every arc of the stand-in rises in 70 ps and falls in 60 ps, whether S
+# follows its input or inverts it
+passes "balance run of xor2_2 on a stand-in" {
+    set folder [balancetest::folder]
+    set path [balance::run xor2_2 tt $folder [dict create netlists [balancetest::case netlists_xor] models {}]]
+    set arcs [balance::read_result $path xor2_2 tt]
+    expect_equal "arcs" [dict keys $arcs] {h_s_c0 h_s_c1 c_s_h0 c_s_h1}
+    dict for {arc delays} $arcs {
+        expect_near "$arc rise" [dict get $delays rise] 70 0.05
+        expect_near "$arc fall" [dict get $delays fall] 60 0.05
+    }
+}
+
 refuses "balance run without ngspice leaves no old result" {*ngspice is not on the PATH*} {
     set folder [balancetest::folder]
     set stale [balance::write_text [balance::result_path $folder inv_1 tt] "# old\n"]

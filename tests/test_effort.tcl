@@ -70,9 +70,32 @@ proc efforttest::drop {folder name part} {
     return $folder
 }
 
+# stand_in.lib with the cells of stand_in_pg.lib added inside its library
+# group, written once into the scratch folder
+proc efforttest::lib {} {
+    variable cases
+    variable scratch
+    set path [file join $scratch stand_in.lib]
+    if {![file exists $path]} {
+        file mkdir $scratch
+        set texts {}
+        foreach name {stand_in.lib stand_in_pg.lib} {
+            set channel [open [file join $cases $name]]
+            lappend texts [read $channel]
+            close $channel
+        }
+        lassign $texts library added
+        set end [string last "\}" $library]
+        set channel [open $path w]
+        puts -nonewline $channel [string range $library 0 $end-1]$added[string range $library $end end]
+        close $channel
+    }
+    return $path
+}
+
 proc efforttest::options {} {
     variable cases
-    return [dict create netlists [file join $cases netlists] lib [file join $cases stand_in.lib] \
+    return [dict create netlists [file join $cases netlists] lib [efforttest::lib] \
         hand {rows {{tau_ps 10.5 10.0 0.952 pass} {p_inv 1.0 1.2 1.2 pass}} least 0.67 most 1.5 p_without_channel 0.52}]
 }
 
@@ -203,6 +226,36 @@ refuses "effort buffer has no paper value" "*no single-stage paper value*" {
     effort::paper_cell buf_4
 }
 
+passes "effort pg_2 inputs count all three gates" {
+    set values [effort::paper_cell pg_2]
+    expect_near "g of A" [dict get $values g A] 5.0
+    expect_near "g of B" [dict get $values g B] 5.0
+    expect_near "p of GN" [dict get $values p GN] 2.0
+    expect_near "p of PN" [dict get $values p PN] 2.0
+    expect_equal "gate pins" [lsort [dict keys [dict get $values g]]] {A B}
+}
+
+passes "effort single-stage outputs" {
+    foreach {name output expected} {
+        inv_1 Y 1 gray_aoi_2 GN 1 black_oai_2 P 1 pg_2 GN 1 pg_2 PN 1
+        pg_2 H 0 xor2_2 S 0 xnor2_2 S 0 buf_4 X 0
+    } {
+        expect_equal "$name $output" [effort::single_stage $name $output] $expected
+    }
+}
+
+passes "effort XOR arcs have no single-stage paper value" {
+    expect_equal "H of pg_2" [effort::paper_text pg_2 A H] {{one and two stages} {one and two stages}}
+    expect_equal "S of xor2_2" [effort::paper_text xor2_2 C S] {{one and two stages} {one and two stages}}
+    expect_equal "S of xnor2_2" [effort::paper_text xnor2_2 H S] {{one and two stages} {one and two stages}}
+    expect_equal "GN of pg_2" [effort::paper_text pg_2 B GN] {5 2}
+    expect_equal "buf_4" [effort::paper_text buf_4 A X] {{two stages} {two stages}}
+}
+
+refuses "effort sum cell has no paper value" "*xor2_2 has no single-stage paper value*" {
+    effort::paper_cell xor2_2
+}
+
 # TAU AND FITTED VALUES
 
 passes "effort tau and p_inv from the stand-in inv_1" {
@@ -258,6 +311,71 @@ passes "effort slowest state of the stand-in gray cell" {
         list [dict get $row input] [dict get $row side]
     }]
     expect_equal "slowest" $slowest {{GU {PU 0 GL 0}} {PU {GU 0 GL 1}} {GL {GU 0 PU 1}}}
+}
+
+# XOR INPUTS
+
+# Each row pairs its own state's rise and fall, so the H row with C at 0 has
+# the g and p of the (H, C=0) fits alone
+passes "effort XOR rows pair rise and fall within each state" {
+    set results [effort::load [efforttest::copy]]
+    set rows [effort::pick [dict get [effort::fitted $results] rows] cell xor2_2]
+    expect_equal "rows" [lmap row $rows {list [dict get $row input] [dict get $row side]}] \
+        {{H {C 0}} {H {C 1}} {C {H 0}} {C {H 1}}}
+    foreach row $rows {input side} {H {C 0} H {C 1} C {H 0} C {H 1}} \
+        g_rise {2.5 3.0 2.75 1.75} g_fall {2.0 2.25 2.5 1.5} p_rise {3.0 3.6 3.4 2.2} p_fall {2.6 2.8 3.0 1.8} {
+        set what "$input with $side"
+        expect_near "g rise, $what" [dict get $row g_rise] $g_rise
+        expect_near "g fall, $what" [dict get $row g_fall] $g_fall
+        expect_near "p rise, $what" [dict get $row p_rise] $p_rise
+        expect_near "p fall, $what" [dict get $row p_fall] $p_fall
+        expect_near "g, $what" [dict get $row g] [expr {($g_rise + $g_fall) / 2}]
+    }
+}
+
+# C=1 is slower for H, the second state listed, and H=0 for C, the first
+passes "effort slowest XOR state in either order" {
+    set results [effort::load [efforttest::copy]]
+    set rows [effort::pick [dict get [effort::fitted $results] rows] cell xor2_2]
+    expect_equal "slowest" [lmap row $rows {dict get $row slowest}] {0 1 1 0}
+}
+
+passes "effort XOR outputs are not compared with the paper" {
+    set results [effort::load [efforttest::copy]]
+    set options [efforttest::options]
+    set layout [effort::layout [dict get $options netlists] [dict get $options lib]]
+    set rows [effort::compared [effort::fitted $results] $layout]
+    expect_equal "pg_2 arcs" [lmap row [effort::pick $rows cell pg_2] {dict get $row output}] {GN GN PN PN}
+    expect_equal "sum cells" [concat [effort::pick $rows cell xor2_2] [effort::pick $rows cell xnor2_2]] {}
+    set row [lindex [effort::pick $rows cell pg_2 input A output GN] 0]
+    expect_near "paper g of A" [dict get $row paper_g] 5.0
+}
+
+passes "effort document lists the XOR states and leaves them out of the earlier sweep" {
+    set folder [efforttest::copy]
+    set out [file join $folder logical_effort.md]
+    effort::write $folder $out "a test run" [dict merge [efforttest::options] [list before [efforttest::earlier]]]
+    set lines [efforttest::read_lines $out]
+    expect_equal "xor2_2 row" [lsearch -inline $lines "| xor2_2 | H to S | C=1 |*"] \
+        "| xor2_2 | H to S | C=1 | yes | 2.62 | 3.20 | one and two stages | one and two stages |"
+    expect_equal "pg_2 row" [lsearch -inline $lines "| pg_2 | A to GN | B=1 | yes |*"] \
+        "| pg_2 | A to GN | B=1 | yes | 2.25 | 2.00 | 5 | 2 |"
+    expect_equal "pairing" [llength [lsearch -all $lines "An input of an XOR *paired within each side state*"]] 1
+    expect_equal "newer cells" [lsearch -inline $lines "pg_2, xor2_2 and xnor2_2 *"] \
+        "pg_2, xor2_2 and xnor2_2 were not drawn at that commit, so they have no rows here."
+    set start [lsearch -exact $lines "## p before and after the stack reorder"]
+    expect_equal "earlier rows of the newer cells" [lsearch -all -inline [lrange $lines $start end] "| pg_2 |*"] {}
+}
+
+refuses "effort sum cell sweep without a state refused" "*has no C to S fall arc in side state 'H 1'" {
+    set folder [efforttest::drop [efforttest::copy] xor2_2 "input C output S edge fall state {H 1}"]
+    effort::load $folder
+}
+
+refuses "effort sum cell sweep of another cell refused" "*xnor2_2.tcl is for 'sky130_bl_sc_t16__xor2_2', expected*" {
+    set folder [efforttest::copy]
+    efforttest::edit $folder xnor2_2 "cell sky130_bl_sc_t16__xnor2_2" "cell sky130_bl_sc_t16__xor2_2"
+    effort::load $folder
 }
 
 # READING THE SWEEP
@@ -490,7 +608,7 @@ refuses "effort arc missing from the later sweep refused" "A to Y of inv_1 * is 
 # EXTRACTED WIDTHS
 
 passes "effort paper-sized stand-in netlists give the paper values" {
-    set layout [effort::layout [file join $efforttest::cases netlists] [file join $efforttest::cases stand_in.lib]]
+    set layout [effort::layout [file join $efforttest::cases netlists] [efforttest::lib]]
     dict for {key row} [dict get $layout inputs] {
         lassign $key name pin
         set paper [effort::paper_cell $name]
@@ -505,7 +623,7 @@ passes "effort paper-sized stand-in netlists give the paper values" {
 }
 
 passes "effort wiring in units of the inverter" {
-    set layout [effort::layout [file join $efforttest::cases netlists] [file join $efforttest::cases stand_in.lib]]
+    set layout [effort::layout [file join $efforttest::cases netlists] [efforttest::lib]]
     expect_near "wiring on GN" [dict get $layout outputs {gray_aoi_2 GN} wire] 0.9
     expect_near "wiring on GN in p" [dict get $layout outputs {gray_aoi_2 GN} wire_p] 0.15
     expect_near "wiring on A of inv_1" [dict get $layout inputs {inv_1 A} wire] 0.45
@@ -519,6 +637,10 @@ passes "effort stack depth from the circuit description" {
     expect_equal "GUN fall of gray_oai_2" [effort::stack gray_oai_2 GUN G fall] 2
     expect_equal "GUN rise of gray_oai_2" [effort::stack gray_oai_2 GUN G rise] 1
     expect_equal "PUN rise of black_oai_2 to P" [effort::stack black_oai_2 PUN P rise] 2
+    expect_equal "A fall of pg_2 to GN" [effort::stack pg_2 A GN fall] 2
+    expect_equal "A rise of pg_2 to GN" [effort::stack pg_2 A GN rise] 1
+    expect_equal "B rise of pg_2 to PN" [effort::stack pg_2 B PN rise] 2
+    expect_equal "B fall of pg_2 to PN" [effort::stack pg_2 B PN fall] 1
 }
 
 passes "effort least and greatest in either order" {
@@ -546,7 +668,7 @@ passes "effort edge resistance over the inverter's" {
 refuses "effort Liberty without a pin refused" "*no pin 'GLN'*" {
     set folder [efforttest::netlists]
     set lib [file join $folder other.lib]
-    file copy [file join $efforttest::cases stand_in.lib] $lib
+    file copy [efforttest::lib] $lib
     efforttest::edit_file $lib "pin (GLN) { capacitance : 0.012; }" ""
     effort::layout $folder $lib
 }
@@ -554,25 +676,25 @@ refuses "effort Liberty without a pin refused" "*no pin 'GLN'*" {
 refuses "effort missing netlist refused" "*sky130_bl_sc_t16__gray_oai_2.spice is missing" {
     set folder [efforttest::netlists]
     file delete [file join $folder sky130_bl_sc_t16__gray_oai_2.spice]
-    effort::layout $folder [file join $efforttest::cases stand_in.lib]
+    effort::layout $folder [efforttest::lib]
 }
 
 refuses "effort device without a width refused" "*the device x1a has no number for w in 'x1a *" {
     set folder [efforttest::netlists]
     efforttest::edit_file [file join $folder sky130_bl_sc_t16__inv_2.spice] "w=1 l" "l"
-    effort::layout $folder [file join $efforttest::cases stand_in.lib]
+    effort::layout $folder [efforttest::lib]
 }
 
 refuses "effort unknown netlist line refused" "*unparsed line 'r0 gn x 5'" {
     set folder [efforttest::netlists]
     efforttest::edit_file [file join $folder sky130_bl_sc_t16__gray_aoi_2.spice] "C0 GN VSS 6e-16" "R0 GN x 5"
-    effort::layout $folder [file join $efforttest::cases stand_in.lib]
+    effort::layout $folder [efforttest::lib]
 }
 
 refuses "effort Liberty without inv_1 refused" "*no cell 'sky130_bl_sc_t16__inv_1'*" {
     set folder [efforttest::netlists]
     set lib [file join $folder other.lib]
-    file copy [file join $efforttest::cases stand_in.lib] $lib
+    file copy [efforttest::lib] $lib
     efforttest::edit_file $lib "__inv_1" "__inv_2"
     effort::layout $folder $lib
 }
@@ -580,7 +702,7 @@ refuses "effort Liberty without inv_1 refused" "*no cell 'sky130_bl_sc_t16__inv_
 refuses "effort zero inverter capacitance refused" "*gives inv_1 A the capacitance '0.0'" {
     set folder [efforttest::netlists]
     set lib [file join $folder other.lib]
-    file copy [file join $efforttest::cases stand_in.lib] $lib
+    file copy [efforttest::lib] $lib
     efforttest::edit_file $lib "0.003" "0.0"
     effort::layout $folder $lib
 }

@@ -160,6 +160,54 @@ passes "sweep deck of black_aoi_2 has a switch to each output" {
     expect_equal "PN run" [lrange $lines $run-2 $run-1] {{alter rrest_1_pu = 1e+12} {alter rout_1_pu_pn = 1}}
 }
 
+# An XOR input is timed from the rising input where the output follows it and
+# from the falling one where it inverts, state by state
+passes "sweep deck of xor2_2 times each state from its own input edge" {
+    set lines [sweeptest::deck sky130_bl_sc_t16__xor2_2]
+    expect_equal "arcs" [lsearch -all -inline $lines {\* ARC *}] [list \
+        {* ARC 1, H rise to S rise, C=0} {* ARC 1, H fall to S fall, C=0} \
+        {* ARC 2, H fall to S rise, C=1} {* ARC 2, H rise to S fall, C=1} \
+        {* ARC 3, C rise to S rise, H=0} {* ARC 3, C fall to S fall, H=0} \
+        {* ARC 4, C fall to S rise, H=1} {* ARC 4, C rise to S fall, H=1}]
+    set start [lsearch -exact $lines {* ARC 1, H rise to S rise, C=0}]
+    set run [lsearch -start $start $lines {tran *}]
+    expect_equal "measures" [lrange $lines $run+4 $run+5] \
+        {{meas tran tin when v(h)=0.9 rise=1} {meas tran tout when v(s)=0.9 rise=1}}
+    set start [lsearch -exact $lines {* ARC 2, H fall to S rise, C=1}]
+    set run [lsearch -start $start $lines {tran *}]
+    expect_equal "measures" [lrange $lines $run+4 $run+5] \
+        {{meas tran tin when v(h)=0.9 fall=1} {meas tran tout when v(s)=0.9 rise=1}}
+    expect_equal "runs" [llength [lsearch -all $lines {tran *}]] 64
+}
+
+passes "sweep deck of pg_2 has a switch to each of its three outputs" {
+    set lines [sweeptest::deck sky130_bl_sc_t16__pg_2]
+    foreach name {rout_4_a_gn rout_4_a_pn rout_4_a_h rside_4_a rrest_4_a} {
+        expect_equal "$name" [llength [lsearch -all $lines "$name *"]] 1
+    }
+    set start [lsearch -exact $lines {* ARC 5, A rise to H rise, B=0}]
+    expect_equal "H arc" [expr {$start > 0}] 1
+    set run [lsearch -start $start $lines {tran *}]
+    expect_equal "H run" [lrange $lines $run-2 $run-1] {{alter rrest_1_a = 1e+12} {alter rout_1_a_h = 1}}
+    expect_equal "runs" [llength [lsearch -all $lines {tran *}]] 128
+}
+
+# pg_2's eight copies load far more than load_bound, so its stop time is set
+# from its own bound and its largest step from load_bound as for every cell
+passes "sweep deck of pg_2 widens its window alone" {
+    foreach {name expected} [list sky130_bl_sc_t16__pg_2 {
+        {let load = 4e-13} {let tstop = 2e-11 + slew + 3e-10 + 12.5e3 * load} {let tend = tstop - 1e-13}
+        {let load = 1e-13} {let tmax = 5e-13 + 40 * load + slew / 100}
+    } sky130_bl_sc_t16__xor2_2 {
+        {let load = 1e-13} {let tstop = 2e-11 + slew + 3e-10 + 12.5e3 * load}
+        {let tmax = 5e-13 + 40 * load + slew / 100} {let tend = tstop - 1e-13}
+    }] {
+        set lines [sweeptest::deck $name]
+        set start [lsearch -exact $lines {let slew = 1e-11}]
+        expect_equal "window of $name" [lrange $lines $start+1 $start+[llength $expected]] [list {*}$expected]
+    }
+}
+
 refuses "sweep deck with a fanout skipped" {the fanouts '1 2 4' do not count up from 1, one copy at a time} {
     set saved $sweep::fanouts
     set sweep::fanouts {1 2 4}
@@ -564,6 +612,24 @@ passes "sweep inv_1 on stand-in models at three fanouts" {
     }
     if {[file exists $path.part]} {
         error "$path.part was left behind"
+    }
+}
+
+passes "sweep xor2_2 on stand-in models at three fanouts" {
+    sweeptest::three {
+        lassign [sweep::sweep sky130_bl_sc_t16__xor2_2 tt [sweeptest::folder] [list \
+            netlists [file join $::root cells xor2] \
+            models [list ".include \"[file join $::root tests cases char stand_in_models.sp]\""]]] path load devices
+    }
+    expect_equal "load" $load copies
+    set result [results::load $path]
+    expect_equal "arcs" [lmap arc [dict get $result arcs] {list [dict get $arc input] [dict get $arc state] [dict get $arc edge]}] \
+        {{H {C 0} rise} {H {C 0} fall} {H {C 1} rise} {H {C 1} fall} {C {H 0} rise} {C {H 0} fall} {C {H 1} rise} {C {H 1} fall}}
+    foreach arc [dict get $result arcs] {
+        lassign [dict get $arc delays_ps] one two three
+        if {!(0 < $one && $one < $two && $two < $three)} {
+            error "[dict get $arc input] [dict get $arc state] [dict get $arc edge] delays do not grow with the fanout: [dict get $arc delays_ps]"
+        }
     }
 }
 
