@@ -1,7 +1,34 @@
 namespace eval prefix {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable library sky130_bl_sc_t16
     variable least_width 2
     variable most_width 64
+
+    # KIT CELL MAP
+    # Each of our cells becomes one or more kit cells, each given as an
+    # instance suffix, the kit cell and its pins against ours.
+    variable kits {
+        sky130_fd_sc_hd {
+            suffix hd
+            ports  {VDD VSS}
+            power  {VPWR VDD VGND VSS VPB VDD VNB VSS}
+            cells {
+                pg_2        {{_g nand2_2 {A A B B Y GN}} {_p nor2_2 {A A B B Y PN}} {_h xor2_2 {A A B B X H}}}
+                gray_aoi_2  {{{} a21oi_2 {A1 PU A2 GL B1 GU Y GN}}}
+                gray_oai_2  {{{} o21ai_2 {A1 PUN A2 GLN B1 GUN Y G}}}
+                black_aoi_2 {{_g a21oi_2 {A1 PU A2 GL B1 GU Y GN}} {_p nand2_2 {A PU B PL Y PN}}}
+                black_oai_2 {{_g o21ai_2 {A1 PUN A2 GLN B1 GUN Y G}} {_p nor2_2 {A PUN B PLN Y P}}}
+                xor2_2      {{{} xor2_2 {A H B C X S}}}
+                xnor2_2     {{{} xnor2_2 {A H B C Y S}}}
+                inv_1       {{{} inv_1 {A A Y Y}}}
+                inv_2       {{{} inv_2 {A A Y Y}}}
+                inv_4       {{{} inv_4 {A A Y Y}}}
+                buf_4       {{{} buf_4 {A A X X}}}
+                buf_8       {{{} buf_8 {A A X X}}}
+                dff_tspc_2  {{{} dfxtp_1 {D D CLK CLK Q Q}}}
+            }
+        }
+    }
 }
 
 # GRAPH FILE
@@ -243,39 +270,51 @@ proc prefix::form {upper lower} {
 
 # NETWORK
 
+# The pg cells drive the inverted bit signals gn and pn. With a carry-in,
+# column 0's G is the carry cell's G[0:-1] instead.
 proc prefix::net {source kind polarity carry} {
-    if {[regexp {^in([0-9]+)$} $source -> column]} {
-        set stored [expr {$carry && $column == 0 && $kind eq "g" ? "inverted" : "true"}]
-        if {$polarity eq "true" && $stored eq "true"} {
-            return "$kind\[$column\]"
-        }
+    if {[regexp {^in([0-9]+)$} $source -> column] && $polarity eq "inverted"
+            && !($carry && $column == 0 && $kind eq "g")} {
+        return "${kind}n\[$column\]"
     }
     return [expr {$polarity eq "true" ? "${source}_$kind" : "${source}_${kind}_n"}]
 }
 
-# Builds the cells of the network. Every signal keeps the polarity of the cell
-# that drives it, and an inverter gives the other polarity where a cell or an
-# output needs it.
+# Both cells give the inverted sum, xnor2_2 as !(H ^ C) on a true carry and
+# xor2_2 as H ^ !C on an inverted one
+proc prefix::sum_cell {polarity} {
+    return [expr {$polarity eq "true" ? "xnor2_2" : "xor2_2"}]
+}
+
+# Builds the cells of the adder network. Every signal keeps the polarity of
+# the cell that drives it, and an inverter gives the other polarity where a
+# prefix cell needs it.
 proc prefix::build {graph} {
     variable library
 
     set graph [check_graph $graph]
+    set width [dict get $graph width]
     set nodes [dict get $graph nodes]
     set order [dict get $graph order]
     set carry [dict get $graph carry]
 
-    # INPUTS
+    # BITWISE PG
     set sources {}
-    for {set column 0} {$column < [dict get $graph width]} {incr column} {
-        dict set sources in$column [dict create level 0 polarity true]
-    }
-    # The carry-in is merged into column 0 ahead of level 1 and counts as
-    # level 0, so the graph's own levels and polarities stay as drawn.
     set cells {}
+    for {set column 0} {$column < $width} {incr column} {
+        dict set sources in$column [dict create level 0 polarity inverted]
+        lappend cells [dict create instance u_pg$column cell ${library}__pg_2 group pg pins [list \
+            A "a\[$column\]" B "b\[$column\]" GN "gn\[$column\]" PN "pn\[$column\]" H "h\[$column\]"]]
+    }
+
+    # CARRY-IN
+    # The carry cell counts as level 0, so the graph's own levels stay as
+    # drawn. It takes gn[0] and pn[0], so it is the OAI form, and wants the
+    # carry-in inverted, which the block registers as cin_n.
     if {$carry} {
-        dict set sources in0 polarity inverted
-        lappend cells [dict create instance u_carry cell ${library}__gray_aoi_2 \
-            pins [list GU {g[0]} PU {p[0]} GL cin GN in0_g_n]]
+        dict set sources in0 polarity true
+        lappend cells [dict create instance u_carry cell ${library}__gray_oai_2 group prefix \
+            pins [list GUN {gn[0]} PUN {pn[0]} GLN cin_n G in0_g]]
     }
 
     # GRAY OR BLACK
@@ -321,24 +360,48 @@ proc prefix::build {graph} {
             set port [string toupper $signal][expr {$shape eq "aoi" ? "N" : ""}]
             lappend pins $port [net $name $signal $polarity $carry]
         }
-        lappend cells [dict create instance u_$name cell ${library}__${kind}_${shape}_2 pins $pins \
-            node $name level $level]
+        lappend cells [dict create instance u_$name cell ${library}__${kind}_${shape}_2 group prefix \
+            pins $pins node $name level $level]
         dict set sources $name [dict create level $level polarity $polarity]
     }
 
-    # OUTPUTS
-    # An output takes the true group generate only where an operand already
-    # needs it. The others are registered inverted and the block's port driver
-    # is then inv_4, so no inverter is added to the end of the network.
-    set outputs {}
-    foreach end [dict get $graph ends] {
+    # SUM CELLS
+    # Bit i takes the end of column i - 1 in the polarity of the cell that
+    # drives it, so no inverter lies between a carry and its sum. Every sum
+    # leaves inverted, so the block can drive its port through inv_4. Bit 0
+    # takes the inverted carry-in, or where there is none its half sum
+    # through inv_1.
+    set ends [dict get $graph ends]
+    set carries [list [expr {$carry ? {net cin_n polarity inverted} : {}}]]
+    foreach end [lrange $ends 0 end-1] {
         set polarity [dict get $sources $end polarity]
-        if {[dict exists $uses [list $end g true]]} {
-            set polarity true
-            dict incr uses [list $end g true]
-        }
-        lappend outputs [dict create net [net $end g $polarity $carry] polarity $polarity]
+        lappend carries [dict create net [net $end g $polarity $carry] polarity $polarity]
     }
+    set sums {}
+    set column 0
+    foreach incoming $carries {
+        if {$incoming eq {}} {
+            lappend cells [dict create instance u_sum$column cell ${library}__inv_1 group sum \
+                pins [list A "h\[$column\]" Y "sum_n\[$column\]"]]
+            lappend sums [dict create column $column cell inv_1 carry {} polarity {}]
+        } else {
+            set cell [sum_cell [dict get $incoming polarity]]
+            lappend cells [dict create instance u_sum$column cell ${library}__$cell group sum \
+                pins [list H "h\[$column\]" C [dict get $incoming net] S "sum_n\[$column\]"]]
+            lappend sums [dict create column $column cell $cell carry [dict get $incoming net] \
+                polarity [dict get $incoming polarity]]
+        }
+        incr column
+    }
+
+    # CARRY-OUT
+    # It leaves in the polarity of the last column's end, and the block
+    # drives its port through inv_4 where that is inverted. It is not turned
+    # round as the sums are, because an inverter ahead of its register would
+    # lengthen the carry path.
+    set polarity [dict get $sources [lindex $ends end] polarity]
+    set cout [dict create net [net [lindex $ends end] g $polarity $carry] polarity $polarity \
+        port [expr {$polarity eq "true" ? "cout" : "cout_n"}]]
 
     # INVERTERS
     # An inverter that drives more than one pin is inv_2.
@@ -348,12 +411,13 @@ proc prefix::build {graph} {
         set other [expr {$polarity eq "true" ? "inverted" : "true"}]
         set drive [expr {$fanout > 1 ? 2 : 1}]
         set output [net $source $signal $polarity $carry]
-        lappend cells [dict create instance inv_$output cell ${library}__inv_$drive \
+        lappend cells [dict create instance inv_$output cell ${library}__inv_$drive group inverter \
             pins [list A [net $source $signal $other $carry] Y $output]]
         lappend inverters [dict create net $output fanout $fanout drive $drive]
     }
 
-    return [dict merge $graph [dict create cells $cells outputs $outputs kinds $kinds \
+    return [dict merge $graph [dict create cells $cells sums $sums \
+        sum_output {polarity inverted port sum_n} cout $cout kinds $kinds \
         inverted_operands $inverted_operands inverters $inverters]]
 }
 
@@ -365,14 +429,131 @@ proc prefix::count {cells} {
     return [lsort -stride 2 -index 0 $counts]
 }
 
+# Row cells of the library that COUNTS does not hold. The flow adds tap_1
+# and the fill cells itself, so they are left out.
+proc prefix::unused_cells {counts} {
+    variable root
+    variable library
+    set models [lsort [glob -nocomplain -directory [file join $root cells] */${library}__*.v]]
+    if {$models eq {}} {
+        error "no cell model in [file join $root cells]"
+    }
+    set unused {}
+    foreach path $models {
+        set cell [file rootname [file tail $path]]
+        if {![dict exists $counts $cell] && ![regexp {__(tap|fill)_} $cell]} {
+            lappend unused [string range $cell [string length ${library}__] end]
+        }
+    }
+    return $unused
+}
+
+# REGISTERED BLOCK
+
+# Registers on both sides of the network, a buffered clock root, the
+# carry-in inverted ahead of its register, and output ports driven by inv_4
+# where the registered signal is inverted, as every sum is, or by buf_4
+proc prefix::block_cells {network} {
+    variable library
+    set width [dict get $network width]
+    set dff ${library}__dff_tspc_2
+    set cells [list [dict create instance clock_root cell ${library}__buf_8 group clock pins {A clk X clk_root}]]
+
+    # The carry cell wants the carry-in inverted. Its inverter sits on the
+    # port side of the register, off the register-to-register path.
+    if {[dict get $network carry]} {
+        lappend cells [dict create instance carry_inverter cell ${library}__inv_1 group carry pins {A cin Y cin_n_d}]
+        lappend cells [dict create instance in_cin cell $dff group carry pins {D cin_n_d CLK clk_root Q cin_n_q}]
+    }
+
+    foreach signal {a b} {
+        for {set column 0} {$column < $width} {incr column} {
+            lappend cells [dict create instance in_$signal$column cell $dff group input \
+                pins [list D "$signal\[$column\]" CLK clk_root Q "${signal}_q\[$column\]"]]
+        }
+    }
+
+    set outputs {}
+    set sum [dict get $network sum_output port]
+    set polarity [dict get $network sum_output polarity]
+    for {set column 0} {$column < $width} {incr column} {
+        lappend outputs sum$column "${sum}_d\[$column\]" "${sum}_q\[$column\]" "sum\[$column\]" $polarity
+    }
+    lappend outputs cout cout_d cout_q cout [dict get $network cout polarity]
+    foreach {name d q port polarity} $outputs {
+        lappend cells [dict create instance out_$name cell $dff group output pins [list D $d CLK clk_root Q $q]]
+        if {$polarity eq "true"} {
+            lappend cells [dict create instance port_$name cell ${library}__buf_4 group output pins [list A $q X $port]]
+        } else {
+            lappend cells [dict create instance port_$name cell ${library}__inv_4 group output pins [list A $q Y $port]]
+        }
+    }
+    return $cells
+}
+
+# KIT MAP
+
+# Our cells on the kit's, by function. A cell with no entry in the map
+# fails, so that no cell is dropped.
+proc prefix::kit_cells {cells kit} {
+    variable library
+    variable kits
+    if {![dict exists $kits $kit]} {
+        error "no cell map for kit $kit"
+    }
+    set map [dict get $kits $kit cells]
+    set mapped {}
+    foreach cell $cells {
+        set full [dict get $cell cell]
+        if {![regexp "^${library}__(.+)\$" $full -> name] || ![dict exists $map $name]} {
+            error "$kit has no cell mapped for $full"
+        }
+        foreach part [dict get $map $name] {
+            lassign $part suffix kit_cell kit_pins
+            set pins {}
+            foreach {kit_pin pin} $kit_pins {
+                if {![dict exists $cell pins $pin]} {
+                    error "the $kit map of $name names pin $pin, which [dict get $cell instance] does not have"
+                }
+                lappend pins $kit_pin [dict get $cell pins $pin]
+            }
+            lappend mapped [dict merge $cell [dict create instance [dict get $cell instance]$suffix \
+                cell ${kit}__$kit_cell pins $pins]]
+        }
+    }
+    return $mapped
+}
+
+# Module suffix, power ports and cell power pins of our cells (KIT empty) or
+# of a kit's
+proc prefix::view {kit} {
+    variable kits
+    if {$kit eq {}} {
+        return [dict create kit {} suffix {} ports {VDD VSS} power {VDD VDD VSS VSS}]
+    }
+    if {![dict exists $kits $kit]} {
+        error "no cell map for kit $kit"
+    }
+    return [dict create kit $kit suffix _[dict get $kits $kit suffix] \
+        ports [dict get $kits $kit ports] power [dict get $kits $kit power]]
+}
+
+proc prefix::view_cells {cells view} {
+    if {[dict get $view kit] eq {}} {
+        return $cells
+    }
+    return [kit_cells $cells [dict get $view kit]]
+}
+
 # VERILOG
 
-proc prefix::instance {cell} {
+proc prefix::instance {cell power} {
     set connections [lmap {port net} [dict get $cell pins] {string cat . $port ( $net )}]
+    set supplies [lmap {port net} $power {string cat . $port ( $net )}]
     return [join [list \
         "    [dict get $cell cell] [dict get $cell instance] ([join $connections {, }]" \
         "`ifdef USE_POWER_PINS" \
-        "        , .VDD(VDD), .VSS(VSS)" \
+        "        , [join $supplies {, }]" \
         "`endif" \
         "    );"] \n]
 }
@@ -381,27 +562,42 @@ proc prefix::port {direction range name} {
     return [format "    %-6s %-6s %s" $direction $range $name]
 }
 
-proc prefix::power_ports {} {
-    return [list "`ifdef USE_POWER_PINS" "    ," "[port inout {} VDD]," [port inout {} VSS] "`endif"]
+proc prefix::power_ports {view} {
+    lassign [dict get $view ports] supply ground
+    return [list "`ifdef USE_POWER_PINS" "    ," "[port inout {} $supply]," [port inout {} $ground] "`endif"]
 }
 
-proc prefix::network_verilog {network} {
+proc prefix::section {lines title cells group power} {
+    lappend lines "" "    // $title"
+    foreach cell $cells {
+        if {[dict get $cell group] in $group} {
+            lappend lines [instance $cell $power]
+        }
+    }
+    return $lines
+}
+
+proc prefix::network_verilog {network view} {
     set width [dict get $network width]
     set top [expr {$width - 1}]
-    set module [dict get $network name]_network
-    set lines [list "// Written by block/prefix.tcl from [dict get $network what]" "`timescale 1ns / 1ps" "module $module ("]
-    lappend lines "[port input \[$top:0\] g]," "[port input \[$top:0\] p],"
-    if {[dict get $network carry]} {
-        lappend lines "[port input {} cin],"
-    }
-    lappend lines [port output \[$top:0\] group] {*}[power_ports] ");"
-    # The flow's Verilog reader takes no parameter, so the mask is a comment
-    lappend lines "    // inverted outputs $width'b[inverted_mask $network] (group\[i\] is the inverted group generate where bit i is 1)"
+    set carry [dict get $network carry]
+    set cout [dict get $network cout]
+    set power [dict get $view power]
+    set cells [view_cells [dict get $network cells] $view]
 
+    set lines [list "module [dict get $network name][dict get $view suffix]_network ("]
+    lappend lines "[port input \[$top:0\] a]," "[port input \[$top:0\] b],"
+    if {$carry} {
+        lappend lines "[port input {} cin_n],"
+    }
+    lappend lines "[port output \[$top:0\] [dict get $network sum_output port]]," \
+        [port output {} [dict get $cout port]] {*}[power_ports $view] ");"
+
+    lappend lines "    wire \[$top:0\] gn, pn, h;"
     set wires {}
-    foreach cell [dict get $network cells] {
+    foreach cell $cells {
         foreach {port net} [dict get $cell pins] {
-            if {![regexp {^(g|p|cin)(\[|$)} $net]} {
+            if {[string first \[ $net] < 0 && $net ne "cin_n"} {
                 dict set wires $net 1
             }
         }
@@ -410,111 +606,53 @@ proc prefix::network_verilog {network} {
         lappend lines "    wire [join [lsort [dict keys $wires]] {, }];"
     }
 
-    lappend lines "" "    // PREFIX CELLS"
-    foreach cell [dict get $network cells] {
-        if {![string match *__inv_* [dict get $cell cell]]} {
-            lappend lines [instance $cell]
-        }
-    }
-    lappend lines "" "    // POLARITY INVERTERS"
-    foreach cell [dict get $network cells] {
-        if {[string match *__inv_* [dict get $cell cell]]} {
-            lappend lines [instance $cell]
-        }
-    }
-    lappend lines "" "    // GROUP GENERATES"
-    set column 0
-    foreach output [dict get $network outputs] {
-        lappend lines "    assign group\[$column\] = [dict get $output net];"
-        incr column
-    }
-    lappend lines endmodule
+    set lines [section $lines "BITWISE PG" $cells pg $power]
+    set lines [section $lines "PREFIX CELLS" $cells prefix $power]
+    set lines [section $lines "POLARITY INVERTERS" $cells inverter $power]
+    set lines [section $lines "SUM CELLS" $cells sum $power]
+    lappend lines "" "    // CARRY-OUT"
+    lappend lines "    assign [dict get $cout port] = [dict get $cout net];" endmodule
     return [join $lines \n]\n
 }
 
-# The INVERTED bits of the network's outputs, column 0 last
-proc prefix::inverted_mask {network} {
-    return [join [lreverse [lmap output [dict get $network outputs] {
-        expr {[dict get $output polarity] eq "true" ? 0 : 1}
-    }]] {}]
-}
-
-# Registers on both sides of the network, a tied-off carry-in, a buffered
-# clock root, and output ports driven by buf_4 or, where the network's output
-# is inverted, by inv_4
-proc prefix::block_cells {network} {
-    variable library
-    set width [dict get $network width]
-    set dff ${library}__dff_tspc_2
-    set cells [list [dict create instance clock_root cell ${library}__buf_8 pins {A clk X clk_root}]]
-    if {[dict get $network carry]} {
-        lappend cells [dict create instance carry_tie cell ${library}__tie_1 pins {HI {} LO cin_d}]
-        lappend cells [dict create instance in_cin cell $dff pins {D cin_d CLK clk_root Q cin_q}]
-    }
-    foreach signal {g p} {
-        for {set column 0} {$column < $width} {incr column} {
-            lappend cells [dict create instance in_$signal$column cell $dff \
-                pins [list D "$signal\[$column\]" CLK clk_root Q "${signal}_q\[$column\]"]]
-        }
-    }
-    set column 0
-    foreach output [dict get $network outputs] {
-        lappend cells [dict create instance out_$column cell $dff \
-            pins [list D "group_d\[$column\]" CLK clk_root Q "group_q\[$column\]"]]
-        if {[dict get $output polarity] eq "true"} {
-            set driver [list buf_4 X]
-        } else {
-            set driver [list inv_4 Y]
-        }
-        lassign $driver cell output_pin
-        lappend cells [dict create instance port_$column cell ${library}__$cell \
-            pins [list A "group_q\[$column\]" $output_pin "group_g\[$column\]"]]
-        incr column
-    }
-    return $cells
-}
-
-proc prefix::block_verilog {network} {
+proc prefix::block_verilog {network view} {
     set width [dict get $network width]
     set top [expr {$width - 1}]
-    set name [dict get $network name]
+    set name [dict get $network name][dict get $view suffix]
     set carry [dict get $network carry]
-    set lines [list "// Written by block/prefix.tcl from [dict get $network what]" "`timescale 1ns / 1ps" "module $name ("]
-    lappend lines "[port input {} clk]," "[port input \[$top:0\] g]," "[port input \[$top:0\] p]," \
-        [port output \[$top:0\] group_g] {*}[power_ports] ");"
-    lappend lines "    wire clk_root;" "    wire \[$top:0\] g_q, p_q, group_d, group_q;"
+    set power [dict get $view power]
+    set cells [view_cells [block_cells $network] $view]
+    set sum [dict get $network sum_output port]
+
+    set lines [list "module $name ("]
+    lappend lines "[port input {} clk]," "[port input \[$top:0\] a]," "[port input \[$top:0\] b],"
     if {$carry} {
-        lappend lines "    wire cin_d, cin_q;"
+        lappend lines "[port input {} cin],"
+    }
+    lappend lines "[port output \[$top:0\] sum]," [port output {} cout] {*}[power_ports $view] ");"
+    lappend lines "    wire clk_root, cout_d, cout_q;" "    wire \[$top:0\] a_q, b_q, ${sum}_d, ${sum}_q;"
+    if {$carry} {
+        lappend lines "    wire cin_n_d, cin_n_q;"
     }
 
-    set cells [block_cells $network]
-    lappend lines "" "    // CLOCK ROOT AND CARRY-IN"
-    foreach cell $cells {
-        if {[dict get $cell instance] in {clock_root carry_tie in_cin}} {
-            lappend lines [instance $cell]
-        }
-    }
-    lappend lines "" "    // INPUT REGISTERS"
-    foreach cell $cells {
-        if {[string match {in_[gp]*} [dict get $cell instance]]} {
-            lappend lines [instance $cell]
-        }
-    }
-    lappend lines "" "    // PREFIX NETWORK"
-    set pins [list g g_q p p_q]
+    set lines [section $lines "CLOCK ROOT AND CARRY-IN" $cells {clock carry} $power]
+    set lines [section $lines "INPUT REGISTERS" $cells input $power]
+    lappend lines "" "    // ADDER NETWORK"
+    set pins [list a a_q b b_q]
     if {$carry} {
-        lappend pins cin cin_q
+        lappend pins cin_n cin_n_q
     }
-    lappend pins group group_d
-    lappend lines [instance [dict create instance network cell ${name}_network pins $pins]]
-    lappend lines "" "    // OUTPUT REGISTERS AND PORT DRIVERS"
-    foreach cell $cells {
-        if {[regexp {^(out|port)_} [dict get $cell instance]]} {
-            lappend lines [instance $cell]
-        }
-    }
+    lappend pins $sum ${sum}_d [dict get $network cout port] cout_d
+    set supplies [concat {*}[lmap port [dict get $view ports] {list $port $port}]]
+    lappend lines [instance [dict create instance network cell ${name}_network pins $pins] $supplies]
+    set lines [section $lines "OUTPUT REGISTERS AND PORT DRIVERS" $cells output $power]
     lappend lines endmodule
     return [join $lines \n]\n
+}
+
+proc prefix::verilog_file {network modules} {
+    return [join [list "// Written by block/prefix.tcl from [dict get $network what]" "`timescale 1ns / 1ps" \
+        [join $modules \n]] \n]
 }
 
 proc prefix::save {path text} {
@@ -526,23 +664,59 @@ proc prefix::save {path text} {
 }
 
 # Writes NAME_network.v and the registered block NAME.v into OUT_FOLDER and
-# returns the built network with its file paths and the block's cell counts
+# returns the built network with its file paths, the block's cell counts and
+# the row cells it does not use
 proc prefix::write {graph_path out_folder} {
     set network [build [read_graph $graph_path]]
     set name [dict get $network name]
+    set view [view {}]
     file mkdir $out_folder
-    set network_path [save [file join $out_folder ${name}_network.v] [network_verilog $network]]
-    set block_path [save [file join $out_folder $name.v] [block_verilog $network]]
+    set network_path [save [file join $out_folder ${name}_network.v] \
+        [verilog_file $network [list [network_verilog $network $view]]]]
+    set block_path [save [file join $out_folder $name.v] \
+        [verilog_file $network [list [block_verilog $network $view]]]]
     set block_counts [count [concat [dict get $network cells] [block_cells $network]]]
     return [dict merge $network [dict create network_path $network_path block_path $block_path \
-        block_counts $block_counts]]
+        block_counts $block_counts unused [unused_cells $block_counts]]]
+}
+
+# Writes the same adder on KIT's cells, network and registered block in one
+# file, as OUT_FOLDER/kit/NAME_SUFFIX.v
+proc prefix::write_kit {graph_path out_folder kit} {
+    set view [view $kit]
+    set network [build [read_graph $graph_path]]
+    set folder [file join $out_folder kit]
+    file mkdir $folder
+    set text [verilog_file $network [list [network_verilog $network $view] [block_verilog $network $view]]]
+    set path [save [file join $folder [dict get $network name][dict get $view suffix].v] $text]
+    set counts [count [kit_cells [concat [dict get $network cells] [block_cells $network]] $kit]]
+    return [dict merge $network [dict create kit_path $path kit_counts $counts]]
 }
 
 proc prefix::main {arguments} {
+    variable library
+    set kit {}
+    if {[lindex $arguments 0] eq "-kit" && [llength $arguments] == 4} {
+        set kit [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh block/prefix.tcl GRAPH OUT_FOLDER"
+        puts stderr "usage: tclsh block/prefix.tcl \[-kit KIT\] GRAPH OUT_FOLDER"
         exit 2
     }
+
+    if {$kit ne {}} {
+        if {[catch {write_kit {*}$arguments $kit} network]} {
+            puts stderr "prefix.tcl: $network"
+            exit 1
+        }
+        puts "wrote [dict get $network kit_path]"
+        dict for {cell number} [dict get $network kit_counts] {
+            puts [format "%-36s %3d" $cell $number]
+        }
+        return
+    }
+
     if {[catch {write {*}$arguments} network]} {
         puts stderr "prefix.tcl: $network"
         exit 1
@@ -553,9 +727,26 @@ proc prefix::main {arguments} {
         set node [dict get $network nodes $name]
         puts "inverted $role operand of $name (level [dict get $network levels $name], column [dict get $node column])"
     }
+    foreach sum [dict get $network sums] {
+        if {[dict get $sum carry] eq {}} {
+            puts "sum\[[dict get $sum column]\] [dict get $sum cell] on the half sum alone"
+        } else {
+            puts "sum\[[dict get $sum column]\] [dict get $sum cell] on the [dict get $sum polarity] carry [dict get $sum carry]"
+        }
+    }
+    set sum_drivers {}
+    foreach cell [block_cells $network] {
+        set driver [string range [dict get $cell cell] [string length ${library}__] end]
+        switch -glob -- [dict get $cell instance] {
+            port_sum* {dict set sum_drivers $driver 1}
+            port_cout {set cout_driver $driver}
+        }
+    }
+    puts "port drivers: [join [dict keys $sum_drivers] {, }] on the sums, $cout_driver on cout"
     dict for {cell number} [dict get $network block_counts] {
         puts [format "%-36s %3d" $cell $number]
     }
+    puts "row cells not used: [join [dict get $network unused] {, }]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

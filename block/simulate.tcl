@@ -1,8 +1,8 @@
 namespace eval simulate {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable library sky130_bl_sc_t16
-    variable samples 4096
-    variable seed 1
+    variable kit sky130_fd_sc_hd
+    variable most_width 8
 }
 
 proc simulate::text {path} {
@@ -23,42 +23,143 @@ proc simulate::find_program {name} {
     return [lindex $path 0]
 }
 
+# PORTS
+
+# Modules of a generated netlist and their ports, from the port lists that
+# block/prefix.tcl writes
+proc simulate::modules {path} {
+    set modules {}
+    foreach {match name header} [regexp -all -inline {\mmodule\s+([A-Za-z_]\w*)\s*\(([^;]*)\);} [text $path]] {
+        set ports {}
+        foreach {match direction top port} [regexp -all -inline {\m(input|output|inout)\s+(?:(?:reg|wire)\s+)?(?:\[([0-9]+):0\]\s+)?([A-Za-z_]\w*)} $header] {
+            dict set ports $port [dict create direction $direction width [expr {$top eq {} ? 1 : $top + 1}]]
+        }
+        dict set modules $name $ports
+    }
+    if {$modules eq {}} {
+        error "[file tail $path] holds no module"
+    }
+    return $modules
+}
+
+proc simulate::has {ports port direction} {
+    return [expr {[dict exists $ports $port] && [dict get $ports $port direction] eq $direction}]
+}
+
+# The one adder module of NETLISTS with a clock (the registered block) or
+# without one (the network), with its width and the polarity of its sums and
+# carries
+proc simulate::adder {netlists clocked} {
+    set found {}
+    foreach path $netlists {
+        dict for {name ports} [modules $path] {
+            if {[has $ports clk input] == $clocked} {
+                lappend found $name $ports [file tail $path]
+            }
+        }
+    }
+    set what [expr {$clocked ? "registered module (with clk)" : "network module (without clk)"}]
+    if {[llength $found] != 3} {
+        error "[expr {$found eq {} ? "no" : "more than one"}] $what in [join [lmap path $netlists {file tail $path}] {, }]"
+    }
+    lassign $found module ports file
+
+    foreach port {a b} {
+        if {![has $ports $port input]} {
+            error "$file: $module has no input $port"
+        }
+    }
+    if {[has $ports sum output]} {
+        set sum sum
+    } elseif {!$clocked && [has $ports sum_n output]} {
+        set sum sum_n
+    } else {
+        error "$file: $module has no output [expr {$clocked ? "sum" : "sum or sum_n"}]"
+    }
+    set width [dict get $ports a width]
+    if {[dict get $ports b width] != $width || [dict get $ports $sum width] != $width} {
+        error "$file: $module does not have a, b and $sum of one width"
+    }
+    set carry_port [expr {$clocked ? "cin" : "cin_n"}]
+    set carry [has $ports $carry_port input]
+    if {[has $ports cout output]} {
+        set cout_inverted 0
+    } elseif {!$clocked && [has $ports cout_n output]} {
+        set cout_inverted 1
+    } else {
+        error "$file: $module has no output [expr {$clocked ? "cout" : "cout or cout_n"}]"
+    }
+    if {![has $ports VDD inout] || ![has $ports VSS inout]} {
+        error "$file: $module has no power ports"
+    }
+    return [dict create module $module width $width carry $carry sum_inverted [expr {$sum eq "sum_n"}] \
+        cout_inverted $cout_inverted]
+}
+
+# Every input vector, so the width is bounded
+proc simulate::vector_count {width carry} {
+    variable most_width
+    if {![string is integer -strict $width] || $width < 2 || $width > $most_width} {
+        error "width '$width' must be a whole number from 2 to $most_width for every vector to run"
+    }
+    return [expr {1 << (2 * $width + $carry)}]
+}
+
 # MODELS
 
 proc simulate::cell_types {netlists} {
     variable library
+    variable kit
     set types {}
     foreach path $netlists {
         # Instance names may be escaped identifiers, as the flow writes them
-        foreach {match type} [regexp -all -line -inline "^\\s*(${library}__\\w+)\\s+\\S+\\s*\\(" [text $path]] {
+        foreach {match type} [regexp -all -line -inline "^\\s*((?:${library}|${kit})__\\w+)\\s+\\S+\\s*\\(" [text $path]] {
             dict set types $type 1
         }
     }
     return [lsort [dict keys $types]]
 }
 
+proc simulate::kit_folder {} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the models of $kit cannot be found"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.ref $kit verilog]
+}
+
+# Our models from cells/ and, for the kit's cells, the kit's own functional
+# models. Those need FUNCTIONAL, and UNIT_DELAY for their flops.
 proc simulate::models {types} {
     variable root
+    variable kit
     set files {}
+    set defines {}
+    set kit_types {}
     foreach type $types {
+        if {[string match ${kit}__* $type]} {
+            lappend kit_types $type
+            continue
+        }
         set found [glob -nocomplain -directory [file join $root cells] */$type.v]
         if {[llength $found] != 1} {
             error "[expr {$found eq {} ? "no model" : "more than one model"}] for $type in cells/"
         }
         lappend files {*}$found
     }
-    return $files
-}
-
-proc simulate::header {path} {
-    set text [text $path]
-    if {![regexp {\mmodule\s+([A-Za-z_][A-Za-z0-9_]*)\s*\(} $text -> module]} {
-        error "[file tail $path] holds no module"
+    if {$kit_types ne {}} {
+        set folder [kit_folder]
+        set library [file join $folder $kit.v]
+        set text [text $library]
+        foreach type $kit_types {
+            if {![regexp "\\mmodule\\s+$type\\s*\\(" $text]} {
+                error "no model for $type in [file tail $library]"
+            }
+        }
+        lappend files [file join $folder primitives.v] $library
+        set defines {-DFUNCTIONAL -DUNIT_DELAY=#1}
     }
-    if {![regexp {\minput\s+\[([0-9]+):0\]\s+g\M} $text -> top]} {
-        error "[file tail $path] has no input g\[N:0\]"
-    }
-    return [dict create module $module width [expr {$top + 1}] carry [regexp {\minput\s+cin\M} $text]]
+    return [dict create files $files defines $defines]
 }
 
 # RUN
@@ -73,9 +174,8 @@ proc simulate::run {folder testbench defines sources} {
     file delete -force $folder
     file mkdir $folder
     set program [file join $folder testbench.vvp]
-    set reference [file join $root block prefix_reference.v]
-    set command [list $iverilog -g2005 -DUSE_POWER_PINS {*}$defines -s testbench -o $program \
-        $testbench $reference {*}$sources]
+    set reference [file join $root block adder_reference.v]
+    set command [list $iverilog -g2005 {*}$defines -s testbench -o $program $testbench $reference {*}$sources]
     if {[catch {exec {*}$command 2>@1} output] || [string trim $output] ne {}} {
         error "iverilog: [string trim $output]"
     }
@@ -115,70 +215,80 @@ proc simulate::options {arguments} {
 }
 
 # Runs TESTBENCH (a file of block/) on NETLISTS and the models of their cells
-# in the -folder of ARGUMENTS, or build/block/sim/FOLDER, and fails unless
+# in the -folder of OPTIONS, or build/block/sim/FOLDER, and fails unless
 # EXPECTED vectors ran without a mismatch
-proc simulate::check {module folder testbench defines netlists expected arguments} {
+proc simulate::check {module folder testbench defines netlists expected options} {
     variable root
-    set options [options $arguments]
     set models [models [cell_types $netlists]]
     if {[dict get $options -folder] ne {}} {
         set folder [dict get $options -folder]
     } else {
         set folder [file join $root build block sim $folder]
     }
-    set result [run $folder [file join $root block $testbench] $defines [concat $netlists $models]]
+    set result [run $folder [file join $root block $testbench] \
+        [concat $defines [dict get $models defines]] [concat $netlists [dict get $models files]]]
     judge $module $result $expected
     return [dict merge $result [dict create module $module]]
 }
 
-# Every input vector of a prefix network, carry-in included
-proc simulate::network {netlist args} {
-    set header [header $netlist]
-    set module [dict get $header module]
-    set width [dict get $header width]
-    set carry [dict get $header carry]
-    if {![regexp -line "^\\s*// inverted outputs ${width}'b(\[01\]{$width}) " [text $netlist] -> mask]} {
-        error "[file tail $netlist] states no $width-bit mask of inverted outputs"
-    }
-    set defines [list -DDUT=$module -DWIDTH=$width -DINVERTED=${width}'b$mask]
-    if {$carry} {
+proc simulate::defines {adder} {
+    set defines [list -DUSE_POWER_PINS -DDUT=[dict get $adder module] -DWIDTH=[dict get $adder width]]
+    if {[dict get $adder carry]} {
         lappend defines -DCARRY
     }
-    return [check $module $module prefix_testbench.v $defines [list $netlist] \
-        [expr {1 << (2 * $width + $carry)}] $args]
-}
-
-# A fixed-seed sample of vectors through the registered block
-proc simulate::block {block_netlist network_netlist args} {
-    variable samples
-    variable seed
-    set header [header $block_netlist]
-    set module [dict get $header module]
-    set defines [list -DDUT=$module -DWIDTH=[dict get $header width] -DSAMPLES=$samples -DSEED=$seed]
-    return [check $module $module block_testbench.v $defines \
-        [list $block_netlist $network_netlist] $samples $args]
-}
-
-# Every vector through a routed netlist of the registered block, which the
-# flow writes flat, without power pins and without the generator's header,
-# so the module and width are given
-proc simulate::routed {netlist module width args} {
-    if {![string is integer -strict $width] || $width < 2 || $width > 8} {
-        error "width '$width' must be a whole number from 2 to 8 for every vector to run"
+    if {[dict get $adder sum_inverted]} {
+        lappend defines -DSUM_INVERTED
     }
-    set count [expr {1 << (2 * $width)}]
-    set defines [list -DDUT=$module -DWIDTH=$width -DSAMPLES=$count -DSEED=1 -DEXHAUSTIVE -DNO_BLOCK_POWER]
-    return [check $module routed_$module block_testbench.v $defines [list $netlist] $count $args]
+    if {[dict get $adder cout_inverted]} {
+        lappend defines -DCOUT_INVERTED
+    }
+    return $defines
+}
+
+# Splits the trailing options from the netlists
+proc simulate::split_options {arguments} {
+    set first [lsearch -glob $arguments -*]
+    if {$first < 0} {
+        return [list $arguments [options {}]]
+    }
+    return [list [lrange $arguments 0 $first-1] [options [lrange $arguments $first end]]]
+}
+
+# Every input vector through the adder network of a generated netlist
+proc simulate::network {args} {
+    lassign [split_options $args] netlists options
+    set adder [adder $netlists 0]
+    set module [dict get $adder module]
+    set count [vector_count [dict get $adder width] [dict get $adder carry]]
+    return [check $module $module network_testbench.v [defines $adder] $netlists $count $options]
+}
+
+# Every input vector through the registered block of generated netlists on a
+# running clock
+proc simulate::block {args} {
+    lassign [split_options $args] netlists options
+    set adder [adder $netlists 1]
+    set module [dict get $adder module]
+    set count [vector_count [dict get $adder width] [dict get $adder carry]]
+    return [check $module $module block_testbench.v [defines $adder] $netlists $count $options]
+}
+
+# Every input vector through a routed netlist of the registered block, which
+# the flow writes flat, without power pins and without the generator's port
+# list, so the module and width are given and the carry-in is taken as a
+# port
+proc simulate::routed {netlist module width args} {
+    set count [vector_count $width 1]
+    set defines [list -DDUT=$module -DWIDTH=$width -DCARRY]
+    return [check $module routed_$module block_testbench.v $defines [list $netlist] $count [options $args]]
 }
 
 proc simulate::main {arguments} {
-    switch -- "[lindex $arguments 0] [llength $arguments]" {
-        "network 2" - "block 3" - "routed 4" {
-        }
-        default {
-            puts stderr "usage: tclsh block/simulate.tcl network NETLIST | block BLOCK NETWORK | routed NETLIST MODULE WIDTH"
-            exit 2
-        }
+    set command [lindex $arguments 0]
+    set count [llength $arguments]
+    if {!($command in {network block} && $count >= 2) && !($command eq "routed" && $count >= 4)} {
+        puts stderr "usage: tclsh block/simulate.tcl network NETLIST... | block NETLIST... | routed NETLIST MODULE WIDTH, each with an optional -folder FOLDER"
+        exit 2
     }
     if {[catch {{*}$arguments} result]} {
         puts stderr "simulate.tcl: $result"

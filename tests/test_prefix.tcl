@@ -1,4 +1,4 @@
-# PREFIX NETWORK GENERATOR
+# PREFIX ADDER GENERATOR
 
 source [file join $::root block prefix.tcl]
 source [file join $::root block simulate.tcl]
@@ -7,6 +7,8 @@ namespace eval prefixtest {
     variable cases [file join $::root tests cases prefix]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] prefix_test_[pid]]
     variable folders 0
+    variable block_graph [file join $::root block sklansky8.graph]
+    variable kit sky130_fd_sc_hd
 }
 
 proc prefixtest::folder {} {
@@ -51,16 +53,34 @@ proc prefixtest::exhaustive {graph vectors} {
     return $network
 }
 
-proc prefixtest::edit {path from to} {
+proc prefixtest::clocked {network vectors} {
+    set result [simulate::block [dict get $network block_path] [dict get $network network_path] -folder [folder]]
+    expect_equal "vectors" [dict get $result vectors] $vectors
+    expect_equal "mismatches" [dict get $result mismatches] 0
+}
+
+proc prefixtest::contents {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc prefixtest::edit {path from to} {
+    set text [contents $path]
     if {[string first $from $text] < 0} {
         error "[file tail $path] holds no '$from'"
     }
     set channel [open $path w]
     puts -nonewline $channel [string map [list $from $to] $text]
     close $channel
+}
+
+proc prefixtest::drivers {network} {
+    return [lmap cell [prefix::block_cells $network] {
+        if {![string match port_* [dict get $cell instance]]} continue
+        string cat [dict get $cell instance] " " [dict get $cell cell]
+    }]
 }
 
 proc prefixtest::places {network pairs} {
@@ -70,32 +90,167 @@ proc prefixtest::places {network pairs} {
     }]]
 }
 
+# Runs BODY with PROC replaced by a stand-in of ARGUMENTS and STAND_IN
+proc prefixtest::with_stand_in {name arguments stand_in body} {
+    set name ::[string trimleft $name :]
+    rename $name ${name}_saved
+    proc $name $arguments $stand_in
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        rename $name {}
+        rename ${name}_saved $name
+    }
+}
+
+# The registered block flattened as the flow writes it: one module without
+# power pins, the network's own nets and instances under escaped names, and
+# a hold buffer ahead of the register of a[0]
+proc prefixtest::flat {network} {
+    set width [dict get $network width]
+    set top [expr {$width - 1}]
+    set outer [dict create cin_n cin_n_q [dict get $network cout net] cout_d]
+    set wires [dict create clk_root 1 cout_d 1 cout_q 1 cin_n_d 1 cin_n_q 1 hold_a0 1]
+    set lines [list "module [dict get $network name] (clk, a, b, cin, sum, cout);" \
+        " input clk;" " input \[$top:0\] a;" " input \[$top:0\] b;" " input cin;" \
+        " output \[$top:0\] sum;" " output cout;"]
+    set instances {}
+    foreach cell [dict get $network cells] {
+        set pins {}
+        foreach {port net} [dict get $cell pins] {
+            if {[regexp {^(a|b|sum_n)\[([0-9]+)\]$} $net -> name bit]} {
+                set net [dict get {a a_q b b_q sum_n sum_n_d} $name]\[$bit\]
+            } elseif {[dict exists $outer $net]} {
+                set net [dict get $outer $net]
+            } else {
+                set net "\\network/$net "
+                dict set wires $net 1
+            }
+            lappend pins $port $net
+        }
+        lappend instances [dict create cell [dict get $cell cell] instance "\\network/[dict get $cell instance] " pins $pins]
+    }
+    foreach cell [prefix::block_cells $network] {
+        if {[dict get $cell instance] eq "in_a0"} {
+            dict set cell pins D hold_a0
+            lappend instances [dict create cell sky130_bl_sc_t16__buf_4 instance hold1 pins {A a[0] X hold_a0}]
+        }
+        lappend instances $cell
+    }
+    foreach wire [lsort [dict keys $wires]] {
+        lappend lines " wire $wire;"
+    }
+    foreach vector {a_q b_q sum_n_d sum_n_q} {
+        lappend lines " wire \[$top:0\] $vector;"
+    }
+    lappend lines ""
+    foreach cell $instances {
+        set connections [lmap {port net} [dict get $cell pins] {string cat . $port ( $net )}]
+        lappend lines " [dict get $cell cell] [dict get $cell instance] ([join $connections ",\n    "]);"
+    }
+    lappend lines endmodule
+    set path [file join [folder] 6_final.v]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Port names of every declaration of MODULE in the kit's Verilog, power pins
+# left out
+proc prefixtest::kit_verilog_pins {text module} {
+    set found [regexp -all -inline "\\mmodule\\s+$module\\s*\\((\[^)\]*)\\)" $text]
+    if {$found eq {}} {
+        error "the kit's Verilog has no module $module"
+    }
+    set declarations {}
+    foreach {match ports} $found {
+        lappend declarations [lsort [lmap port [split [regsub -all {\s+} $ports {}] ,] {
+            if {$port in {VPWR VGND VPB VNB}} continue
+            set port
+        }]]
+    }
+    return [lsort -unique $declarations]
+}
+
+proc prefixtest::kit_lef_pins {text macro} {
+    if {![regexp "MACRO $macro\\n(.*?)\\nEND $macro\\n" $text -> body]} {
+        error "the kit's LEF has no macro $macro"
+    }
+    return [lsort [lmap {match pin} [regexp -all -line -inline {^\s+PIN\s+(\S+)} $body] {
+        if {$pin in {VPWR VGND VPB VNB}} continue
+        set pin
+    }]]
+}
+
 # EXHAUSTIVE SIMULATION
 
-passes "prefix sklansky8 matches the reference on every vector" {
+passes "prefix sklansky8 adder matches the reference on every vector" {
     prefixtest::exhaustive [prefixtest::case sklansky8] 65536
 }
 
-passes "prefix kogge_stone8 matches the reference on every vector" {
+passes "prefix kogge_stone8 adder matches the reference on every vector" {
     prefixtest::exhaustive [prefixtest::case kogge_stone8] 65536
 }
 
-passes "prefix brent_kung8 matches the reference on every vector" {
+passes "prefix brent_kung8 adder matches the reference on every vector" {
     prefixtest::exhaustive [prefixtest::case brent_kung8] 65536
 }
 
-passes "prefix block network with its carry-in matches the reference on every vector" {
-    prefixtest::exhaustive [file join $::root block sklansky8.graph] 131072
+passes "prefix adder with shared inv_2 inverters matches the reference on every vector" {
+    set network [prefixtest::exhaustive [prefixtest::case shared_inverter6] 4096]
+    expect_equal "inverters" [dict get $network inverters] [list \
+        {net in2_g fanout 2 drive 2} {net in2_p fanout 2 drive 2} {net a1_g_n fanout 2 drive 2}]
+}
+
+passes "prefix block adder with its carry-in matches the reference on every vector" {
+    prefixtest::exhaustive $prefixtest::block_graph 131072
 }
 
 passes "prefix width 2, the least, matches the reference on every vector" {
     prefixtest::exhaustive [prefixtest::graph {{width 2} {node a 1 in1 in0}}] 16
 }
 
-passes "prefix registered sklansky8 block matches the reference on a running clock" {
-    set network [prefixtest::generate [file join $::root block sklansky8.graph]]
-    set result [simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]]
-    expect_equal "vectors" [dict get $result vectors] 4096
+passes "prefix width 2 with a carry-in matches the reference on every vector" {
+    prefixtest::exhaustive [prefixtest::graph {{width 2} carry_in {node a 1 in1 in0}}] 32
+}
+
+passes "prefix inverted carry-out matches the reference on every vector" {
+    set network [prefixtest::exhaustive [prefixtest::graph {{width 3} {node a 1 in1 in0} {node b 2 in2 a}}] 64]
+    expect_equal "carry-out" [dict get $network cout] {net b_g_n polarity inverted port cout_n}
+}
+
+passes "prefix registered sklansky8 adder matches the reference on a running clock" {
+    prefixtest::clocked [prefixtest::generate $prefixtest::block_graph] 131072
+}
+
+passes "prefix registered adder drives an inverted carry-out through inv_4" {
+    set network [prefixtest::generate [prefixtest::graph {{width 3} carry_in {node a 1 in1 in0} {node b 2 in2 a}}]]
+    expect_equal "port drivers" [prefixtest::drivers $network] [list "port_sum0 sky130_bl_sc_t16__inv_4" \
+        "port_sum1 sky130_bl_sc_t16__inv_4" "port_sum2 sky130_bl_sc_t16__inv_4" "port_cout sky130_bl_sc_t16__inv_4"]
+    expect_equal "unused" [dict get $network unused] {black_aoi_2 black_oai_2 buf_4 inv_2 tie_1}
+    prefixtest::clocked $network 128
+}
+
+passes "prefix registered sklansky8 drives the inverted sums through inv_4 and the true carry-out through buf_4" {
+    set network [prefixtest::generate $prefixtest::block_graph]
+    set drivers {}
+    for {set column 0} {$column < 8} {incr column} {
+        lappend drivers "port_sum$column sky130_bl_sc_t16__inv_4"
+    }
+    expect_equal "port drivers" [prefixtest::drivers $network] [concat $drivers [list "port_cout sky130_bl_sc_t16__buf_4"]]
+    set text [prefixtest::contents [dict get $network block_path]]
+    foreach expected {".sum_n(sum_n_d)" ".D(sum_n_d\[3\]), .CLK(clk_root), .Q(sum_n_q\[3\])" ".A(sum_n_q\[3\]), .Y(sum\[3\])"} {
+        if {[string first $expected $text] < 0} {
+            error "[file tail [dict get $network block_path]] holds no '$expected'"
+        }
+    }
+}
+
+passes "prefix flat netlist in the flow's form matches the reference through the routed testbench" {
+    set network [prefix::build [prefix::read_graph $prefixtest::block_graph]]
+    set result [simulate::routed [prefixtest::flat $network] sklansky8 8 -folder [prefixtest::folder]]
+    expect_equal "vectors" [dict get $result vectors] 131072
     expect_equal "mismatches" [dict get $result mismatches] 0
 }
 
@@ -106,7 +261,7 @@ passes "prefix sklansky8 inverts the skipped upper operands at 2:2, 2:6 and 3:5"
     expect_equal "inverted operands" [prefixtest::places $network [dict get $network inverted_operands]] \
         {{2:2 upper} {2:6 upper} {3:5 upper}}
     expect_equal "inverter outputs" [lsort [lmap inverter [dict get $network inverters] {dict get $inverter net}]] \
-        {in2_g_n in2_p_n in6_g_n in6_p_n s1_5_g s1_5_p}
+        {in2_g in2_p in6_g in6_p s1_5_g_n s1_5_p_n}
     foreach inverter [dict get $network inverters] {
         expect_equal "drive of [dict get $inverter net]" [dict get $inverter drive] 1
     }
@@ -118,17 +273,68 @@ passes "prefix kogge_stone8 inverts the lower operand where it comes from the lo
         {{2:2 lower} {3:5 lower}}
 }
 
-passes "prefix carry-in enters column 0 and its inverter is inv_2 for two loads" {
-    set network [prefix::build [prefix::read_graph [file join $::root block sklansky8.graph]]]
+passes "prefix level-0 signals come inverted from pg_2" {
+    set network [prefix::build [prefix::read_graph [prefixtest::case sklansky8]]]
+    set pg [lindex [dict get $network cells] 3]
+    expect_equal "pg cell" [dict get $pg cell] sky130_bl_sc_t16__pg_2
+    expect_equal "pg pins" [dict get $pg pins] [list A {a[3]} B {b[3]} GN {gn[3]} PN {pn[3]} H {h[3]}]
+    set first [lindex [dict get $network cells] 8]
+    expect_equal "s1_1" [list [dict get $first cell] [dict get $first pins]] \
+        [list sky130_bl_sc_t16__gray_oai_2 [list GUN {gn[1]} PUN {pn[1]} GLN {gn[0]} G s1_1_g]]
+}
+
+passes "prefix carry-in enters column 0 through gray_oai_2 on the inverted carry-in" {
+    set network [prefix::build [prefix::read_graph $prefixtest::block_graph]]
     expect_equal "inverted operands" [prefixtest::places $network [dict get $network inverted_operands]] \
         {{1:1 lower} {2:2 upper} {2:6 upper} {3:5 upper}}
-    set carry [lindex [dict get $network cells] 0]
-    expect_equal "carry cell" [dict get $carry cell] sky130_bl_sc_t16__gray_aoi_2
-    expect_equal "carry pins" [dict get $carry pins] [list GU {g[0]} PU {p[0]} GL cin GN in0_g_n]
+    set carry [lindex [dict get $network cells] 8]
+    expect_equal "carry cell" [dict get $carry cell] sky130_bl_sc_t16__gray_oai_2
+    expect_equal "carry pins" [dict get $carry pins] [list GUN {gn[0]} PUN {pn[0]} GLN cin_n G in0_g]
     foreach inverter [dict get $network inverters] {
-        set expected [expr {[dict get $inverter net] eq "in0_g" ? {2 2} : {1 1}}]
         expect_equal "fanout and drive of [dict get $inverter net]" \
-            [list [dict get $inverter fanout] [dict get $inverter drive]] $expected
+            [list [dict get $inverter fanout] [dict get $inverter drive]] {1 1}
+    }
+}
+
+passes "prefix block inverts the carry-in ahead of its register" {
+    set network [prefixtest::generate $prefixtest::block_graph]
+    set carry [lmap cell [prefix::block_cells $network] {
+        if {[dict get $cell group] ne "carry"} continue
+        list [dict get $cell instance] [dict get $cell cell] [dict get $cell pins]
+    }]
+    expect_equal "carry-in cells" $carry [list \
+        {carry_inverter sky130_bl_sc_t16__inv_1 {A cin Y cin_n_d}} \
+        {in_cin sky130_bl_sc_t16__dff_tspc_2 {D cin_n_d CLK clk_root Q cin_n_q}}]
+    if {[string first ".cin_n(cin_n_q)" [prefixtest::contents [dict get $network block_path]]] < 0} {
+        error "the network does not take the registered inverted carry-in"
+    }
+}
+
+passes "prefix sum cell follows the polarity of its carry and gives the inverted sum" {
+    expect_equal "true carry" [prefix::sum_cell true] xnor2_2
+    expect_equal "inverted carry" [prefix::sum_cell inverted] xor2_2
+    set network [prefix::build [prefix::read_graph $prefixtest::block_graph]]
+    expect_equal "sums" [lmap sum [dict get $network sums] {
+        list [dict get $sum column] [dict get $sum cell] [dict get $sum carry] [dict get $sum polarity]
+    }] [list {0 xor2_2 cin_n inverted} {1 xnor2_2 in0_g true} {2 xnor2_2 s1_1_g true} {3 xor2_2 s2_2_g_n inverted} \
+        {4 xor2_2 s2_3_g_n inverted} {5 xnor2_2 s3_4_g true} {6 xnor2_2 s3_5_g true} {7 xnor2_2 s3_6_g true}]
+    expect_equal "sum output" [dict get $network sum_output] {polarity inverted port sum_n}
+    set sum [lsearch -inline -index 1 [dict get $network cells] u_sum3]
+    expect_equal "sum cell of bit 3" [list [dict get $sum cell] [dict get $sum pins]] \
+        [list sky130_bl_sc_t16__xor2_2 [list H {h[3]} C s2_2_g_n S {sum_n[3]}]]
+    set sum [lsearch -inline -index 1 [dict get $network cells] u_sum5]
+    expect_equal "sum cell of bit 5" [list [dict get $sum cell] [dict get $sum pins]] \
+        [list sky130_bl_sc_t16__xnor2_2 [list H {h[5]} C s3_4_g S {sum_n[5]}]]
+}
+
+passes "prefix bit 0 without a carry-in inverts its half sum and bit 1 takes the inverted G of bit 0" {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    expect_equal "bits 0 and 1" [lmap sum [lrange [dict get $network sums] 0 1] {
+        list [dict get $sum cell] [dict get $sum carry]
+    }] [list {inv_1 {}} [list xor2_2 {gn[0]}]]
+    if {[string first "sky130_bl_sc_t16__inv_1 u_sum0 (.A(h\[0\]), .Y(sum_n\[0\])" \
+            [prefixtest::contents [dict get $network network_path]]] < 0} {
+        error "sum_n\[0\] is not h\[0\] through inv_1"
     }
 }
 
@@ -162,32 +368,20 @@ passes "prefix sklansky8 uses black cells only where P is needed further on" {
     expect_equal "black nodes" $black {s1_3 s1_5 s1_7 s2_6 s2_7}
 }
 
-passes "prefix sklansky8 block cell count" {
-    set network [prefixtest::generate [file join $::root block sklansky8.graph]]
+passes "prefix sklansky8 block cell count and unused row cells" {
+    set network [prefixtest::generate $prefixtest::block_graph]
     expect_equal "cells" [dict get $network block_counts] [list \
-        sky130_bl_sc_t16__black_aoi_2 3 sky130_bl_sc_t16__black_oai_2 2 sky130_bl_sc_t16__buf_4 3 \
-        sky130_bl_sc_t16__buf_8 1 sky130_bl_sc_t16__dff_tspc_2 25 sky130_bl_sc_t16__gray_aoi_2 6 \
-        sky130_bl_sc_t16__gray_oai_2 2 sky130_bl_sc_t16__inv_1 6 sky130_bl_sc_t16__inv_2 1 \
-        sky130_bl_sc_t16__inv_4 5 sky130_bl_sc_t16__tie_1 1]
-}
-
-passes "prefix block registers inverted outputs and drives their ports with inv_4" {
-    set network [prefix::build [prefix::read_graph [file join $::root block sklansky8.graph]]]
-    expect_equal "output nets" [lmap output [dict get $network outputs] {dict get $output net}] \
-        {in0_g s1_1_g_n s2_2_g s2_3_g s3_4_g_n s3_5_g_n s3_6_g_n s3_7_g_n}
-    expect_equal "mask" [prefix::inverted_mask $network] 11110010
-    set drivers [lmap cell [prefix::block_cells $network] {
-        if {![string match port_* [dict get $cell instance]]} continue
-        string cat [dict get $cell instance] " " [dict get $cell cell]
-    }]
-    expect_equal "port drivers" $drivers [lmap {column cell} {0 buf_4 1 inv_4 2 buf_4 3 buf_4 4 inv_4 5 inv_4 6 inv_4 7 inv_4} {
-        string cat port_$column " " sky130_bl_sc_t16__$cell
-    }]
+        sky130_bl_sc_t16__black_aoi_2 2 sky130_bl_sc_t16__black_oai_2 3 sky130_bl_sc_t16__buf_4 1 \
+        sky130_bl_sc_t16__buf_8 1 sky130_bl_sc_t16__dff_tspc_2 26 sky130_bl_sc_t16__gray_aoi_2 2 \
+        sky130_bl_sc_t16__gray_oai_2 6 sky130_bl_sc_t16__inv_1 8 sky130_bl_sc_t16__inv_4 8 \
+        sky130_bl_sc_t16__pg_2 8 sky130_bl_sc_t16__xnor2_2 5 sky130_bl_sc_t16__xor2_2 3]
+    expect_equal "unused" [dict get $network unused] {inv_2 tie_1}
 }
 
 passes "prefix generated files name their generator on the first line" {
     set network [prefixtest::generate [prefixtest::case sklansky8]]
-    foreach path [list [dict get $network network_path] [dict get $network block_path]] {
+    set kit [prefix::write_kit [prefixtest::case sklansky8] [prefixtest::folder] $prefixtest::kit]
+    foreach path [list [dict get $network network_path] [dict get $network block_path] [dict get $kit kit_path]] {
         set channel [open $path]
         set first [gets $channel]
         close $channel
@@ -195,53 +389,217 @@ passes "prefix generated files name their generator on the first line" {
     }
 }
 
+# KIT MAP
+
+passes "prefix kit adder matches the reference on a running clock" {
+    set kit [prefix::write_kit $prefixtest::block_graph [prefixtest::folder] $prefixtest::kit]
+    expect_equal "file" [file tail [dict get $kit kit_path]] sklansky8_hd.v
+    expect_equal "cells" [dict get $kit kit_counts] [list \
+        sky130_fd_sc_hd__a21oi_2 4 sky130_fd_sc_hd__buf_4 1 sky130_fd_sc_hd__buf_8 1 sky130_fd_sc_hd__dfxtp_1 26 \
+        sky130_fd_sc_hd__inv_1 8 sky130_fd_sc_hd__inv_4 8 sky130_fd_sc_hd__nand2_2 10 sky130_fd_sc_hd__nor2_2 11 \
+        sky130_fd_sc_hd__o21ai_2 9 sky130_fd_sc_hd__xnor2_2 5 sky130_fd_sc_hd__xor2_2 11]
+    set result [simulate::block [dict get $kit kit_path] -folder [prefixtest::folder]]
+    expect_equal "module" [dict get $result module] sklansky8_hd
+    expect_equal "vectors" [dict get $result vectors] 131072
+    expect_equal "mismatches" [dict get $result mismatches] 0
+}
+
+passes "prefix kit network with an inverted carry-out matches the reference on every vector" {
+    set graph [prefixtest::graph {{width 3} carry_in {node a 1 in1 in0} {node b 2 in2 a}}]
+    set kit [prefix::write_kit $graph [prefixtest::folder] $prefixtest::kit]
+    set result [simulate::network [dict get $kit kit_path] -folder [prefixtest::folder]]
+    expect_equal "module" [dict get $result module] test_hd_network
+    expect_equal "vectors" [dict get $result vectors] 128
+    expect_equal "mismatches" [dict get $result mismatches] 0
+}
+
+passes "prefix kit map names pins of the kit's Verilog and LEF and of our models" {
+    set folder [file join $::env(PDK_ROOT) sky130A libs.ref $prefixtest::kit]
+    set verilog [prefixtest::contents [file join $folder verilog $prefixtest::kit.v]]
+    set lef [prefixtest::contents [file join $folder lef $prefixtest::kit.lef]]
+    dict for {cell parts} [dict get $prefix::kits $prefixtest::kit cells] {
+        set model [lindex [dict get [simulate::models sky130_bl_sc_t16__$cell] files] 0]
+        set our_pins [lmap pin [dict keys [dict get [simulate::modules $model] sky130_bl_sc_t16__$cell]] {
+            if {$pin in {VDD VSS}} continue
+            set pin
+        }]
+        set used {}
+        foreach part $parts {
+            lassign $part suffix kit_cell pins
+            set module ${prefixtest::kit}__$kit_cell
+            expect_equal "pins of $module in Verilog" [prefixtest::kit_verilog_pins $verilog $module] \
+                [list [lsort [dict keys $pins]]]
+            expect_equal "pins of $module in LEF" [prefixtest::kit_lef_pins $lef $module] [lsort [dict keys $pins]]
+            foreach pin [dict values $pins] {
+                if {$pin ni $our_pins} {
+                    error "$cell has no pin $pin"
+                }
+                dict set used $pin 1
+            }
+        }
+        expect_equal "pins of $cell used" [lsort [dict keys $used]] [lsort $our_pins]
+    }
+}
+
+refuses "prefix kit map of a cell it has no entry for" {sky130_fd_sc_hd has no cell mapped for sky130_bl_sc_t16__tie_1} {
+    prefix::kit_cells [list {instance carry_tie cell sky130_bl_sc_t16__tie_1 group carry pins {HI {} LO cin_d}}] sky130_fd_sc_hd
+}
+
+refuses "prefix kit map of a cell from another library" {sky130_fd_sc_hd has no cell mapped for sky130_fd_sc_hd__inv_1} {
+    prefix::kit_cells [list {instance x cell sky130_fd_sc_hd__inv_1 group inverter pins {A a Y y}}] sky130_fd_sc_hd
+}
+
+refuses "prefix kit map of a cell that lacks a mapped pin" {the sky130_fd_sc_hd map of inv_1 names pin A, which x does not have} {
+    prefix::kit_cells [list {instance x cell sky130_bl_sc_t16__inv_1 group inverter pins {Y y}}] sky130_fd_sc_hd
+}
+
+refuses "prefix kit with no cell map" {no cell map for kit nokit} {
+    prefix::write_kit $prefixtest::block_graph [prefixtest::folder] nokit
+}
+
 # FAULTS THE SIMULATION MUST CATCH
 
-# The stand-in picks the form from the node's level alone, AOI on odd levels
-# and OAI on even ones, and inverts nothing.
-refuses "prefix form by level alone is caught by the simulation" {sklansky8_network: * of 65536 vectors mismatch*} {
-    rename prefix::form prefixtest::saved_form
-    proc prefix::form {upper lower} {
+# The stand-in picks the form from the node's level alone and inverts
+# nothing. Level-0 signals are inverted, so level 1 is OAI, level 2 AOI and
+# so on, which is right wherever no operand skips a level.
+refuses "prefix form by level alone is caught by the simulation" {sklansky8_network: 64096 of 65536 vectors mismatch*} {
+    set network [prefixtest::with_stand_in prefix::form {upper lower} {
         set level [expr {max([dict get $upper level], [dict get $lower level]) + 1}]
-        return [list [expr {$level % 2 ? "aoi" : "oai"}] {}]
-    }
+        return [list [expr {$level % 2 ? "oai" : "aoi"}] {}]
+    } {
+        prefixtest::generate [prefixtest::case sklansky8]
+    }]
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix form by level alone on the block graph is caught by the simulation" {sklansky8_network: 129152 of 131072 vectors mismatch*} {
+    set network [prefixtest::with_stand_in prefix::form {upper lower} {
+        set level [expr {max([dict get $upper level], [dict get $lower level]) + 1}]
+        return [list [expr {$level % 2 ? "oai" : "aoi"}] {}]
+    } {
+        prefixtest::generate $prefixtest::block_graph
+    }]
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+# The stand-ins flip the choice at one bit, counted in calls from bit 0
+refuses "prefix xnor2_2 on an inverted carry is caught by the simulation" {sklansky8_network: * of 131072 vectors mismatch*} {
+    set ::prefixtest::calls 0
+    set network [prefixtest::with_stand_in prefix::sum_cell {polarity} {
+        set cell [expr {$polarity eq "true" ? "xnor2_2" : "xor2_2"}]
+        if {[incr ::prefixtest::calls] == 4} {
+            set cell [expr {$cell eq "xnor2_2" ? "xor2_2" : "xnor2_2"}]
+        }
+        return $cell
+    } {
+        prefixtest::generate $prefixtest::block_graph
+    }]
+    expect_equal "bit 3" [dict get [lindex [dict get $network sums] 3] cell] xnor2_2
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix xor2_2 on a true carry is caught by the simulation" {sklansky8_network: * of 131072 vectors mismatch*} {
+    set ::prefixtest::calls 0
+    set network [prefixtest::with_stand_in prefix::sum_cell {polarity} {
+        set cell [expr {$polarity eq "true" ? "xnor2_2" : "xor2_2"}]
+        if {[incr ::prefixtest::calls] == 8} {
+            set cell [expr {$cell eq "xnor2_2" ? "xor2_2" : "xnor2_2"}]
+        }
+        return $cell
+    } {
+        prefixtest::generate $prefixtest::block_graph
+    }]
+    expect_equal "bit 7" [dict get [lindex [dict get $network sums] 7] cell] xor2_2
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix block without its carry-in inverter is caught by the simulation" {sklansky8: * of 131072 vectors mismatch*} {
+    set network [prefixtest::generate $prefixtest::block_graph]
+    prefixtest::edit [dict get $network block_path] {__inv_1 carry_inverter (.A(cin), .Y(} {__buf_4 carry_inverter (.A(cin), .X(}
+    simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix block with a port driver of the wrong sense is caught by the simulation" {sklansky8: * of 131072 vectors mismatch*} {
+    set network [prefixtest::generate $prefixtest::block_graph]
+    prefixtest::edit [dict get $network block_path] {__buf_4 port_cout (.A(cout_q), .X(} {__inv_4 port_cout (.A(cout_q), .Y(}
+    simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix block with a sum port driven through buf_4 is caught by the simulation" {sklansky8: * of 131072 vectors mismatch*} {
+    set network [prefixtest::generate $prefixtest::block_graph]
+    prefixtest::edit [dict get $network block_path] {__inv_4 port_sum3 (.A(sum_n_q[3]), .Y(} {__buf_4 port_sum3 (.A(sum_n_q[3]), .X(}
+    simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with its half sum of bit 0 not inverted is caught by the simulation" {sklansky8_network: 65536 of 65536 vectors mismatch*} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network network_path] {__inv_1 u_sum0 (.A(h[0]), .Y(} {__buf_4 u_sum0 (.A(h[0]), .X(}
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with sums of the wrong polarity is caught by the simulation" {sklansky8_network: 131072 of 131072 vectors mismatch*} {
+    set network [prefixtest::generate $prefixtest::block_graph]
+    prefixtest::edit [dict get $network network_path] sum_n sum
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with a carry-out of the wrong polarity is caught by the simulation" {sklansky8_network: * of 131072 vectors mismatch*} {
+    set network [prefixtest::generate $prefixtest::block_graph]
+    prefixtest::edit [dict get $network network_path] "output        cout" "output        cout_n"
+    prefixtest::edit [dict get $network network_path] "assign cout =" "assign cout_n ="
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix kit map with GU and PU swapped is caught by the simulation" {sklansky8_hd_network: * of 131072 vectors mismatch*} {
+    set saved $prefix::kits
+    dict set prefix::kits sky130_fd_sc_hd cells gray_aoi_2 {{{} a21oi_2 {A1 GU A2 GL B1 PU Y GN}}}
     try {
-        set network [prefixtest::generate [prefixtest::case sklansky8]]
+        set kit [prefix::write_kit $prefixtest::block_graph [prefixtest::folder] $prefixtest::kit]
     } finally {
-        rename prefix::form {}
-        rename prefixtest::saved_form prefix::form
+        set prefix::kits $saved
     }
-    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+    simulate::network [dict get $kit kit_path] -folder [prefixtest::folder]
 }
 
-refuses "prefix block with its carry-in tied high is caught by the simulation" {sklansky8: * of 4096 vectors mismatch*} {
-    set network [prefixtest::generate [file join $::root block sklansky8.graph]]
-    prefixtest::edit [dict get $network block_path] {.HI(), .LO(cin_d)} {.HI(cin_d), .LO()}
-    simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]
-}
-
-refuses "prefix block with a port driver of the wrong sense is caught by the simulation" {sklansky8: * of 4096 vectors mismatch*} {
-    set network [prefixtest::generate [file join $::root block sklansky8.graph]]
-    prefixtest::edit [dict get $network block_path] {__inv_4 port_7 (.A(group_q[7]), .Y(} {__buf_4 port_7 (.A(group_q[7]), .X(}
-    simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]
-}
-
-refuses "prefix network with a wrong INVERTED bit is caught by the simulation" {sklansky8_network: * of 65536 vectors mismatch*} {
-    set network [prefixtest::generate [prefixtest::case sklansky8]]
-    prefixtest::edit [dict get $network network_path] "8'b11110010" "8'b11110011"
-    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
-}
-
-refuses "prefix network with a mask one bit short" {sklansky8_network.v states no 8-bit mask of inverted outputs} {
-    set network [prefixtest::generate [prefixtest::case sklansky8]]
-    prefixtest::edit [dict get $network network_path] "8'b11110010" "8'b1111001"
-    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+refuses "prefix flat netlist with a sum cell swapped is caught by the routed testbench" {sklansky8: * of 131072 vectors mismatch*} {
+    set network [prefix::build [prefix::read_graph $prefixtest::block_graph]]
+    set path [prefixtest::flat $network]
+    prefixtest::edit $path {sky130_bl_sc_t16__xnor2_2 \network/u_sum5 } {sky130_bl_sc_t16__xor2_2 \network/u_sum5 }
+    simulate::routed $path sklansky8 8 -folder [prefixtest::folder]
 }
 
 refuses "prefix simulation of a cell with no model" {no model for sky130_bl_sc_t16__inv_3 in cells/} {
     set network [prefixtest::generate [prefixtest::case sklansky8]]
     prefixtest::edit [dict get $network network_path] sky130_bl_sc_t16__inv_1 sky130_bl_sc_t16__inv_3
     simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix simulation of a kit cell with no model" {no model for sky130_fd_sc_hd__inv_3 in sky130_fd_sc_hd.v} {
+    set kit [prefix::write_kit [prefixtest::case sklansky8] [prefixtest::folder] $prefixtest::kit]
+    prefixtest::edit [dict get $kit kit_path] sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_3
+    simulate::network [dict get $kit kit_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix simulation of a kit netlist without PDK_ROOT" {PDK_ROOT is not set, so the models of sky130_fd_sc_hd cannot be found} {
+    set kit [prefix::write_kit [prefixtest::case sklansky8] [prefixtest::folder] $prefixtest::kit]
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    try {
+        simulate::network [dict get $kit kit_path] -folder [prefixtest::folder]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+}
+
+refuses "prefix simulation of a kit netlist with the kit missing" {*/nokit/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v does not exist} {
+    set kit [prefix::write_kit [prefixtest::case sklansky8] [prefixtest::folder] $prefixtest::kit]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join [prefixtest::folder] nokit]
+    try {
+        simulate::network [dict get $kit kit_path] -folder [prefixtest::folder]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
 }
 
 refuses "prefix simulation of a netlist that does not compile" {iverilog: *} {
@@ -258,6 +616,75 @@ refuses "prefix simulation that prints no result" {the testbench printed no sing
 
 refuses "prefix simulation of a missing netlist" {*/none_network.v does not exist} {
     simulate::network [file join [prefixtest::folder] none_network.v] -folder [prefixtest::folder]
+}
+
+refuses "prefix simulation of a netlist with no module" {empty.v holds no module} {
+    set path [file join [prefixtest::folder] empty.v]
+    close [open $path w]
+    simulate::network $path -folder [prefixtest::folder]
+}
+
+refuses "prefix network simulation of a block netlist alone" {no network module (without clk) in sklansky8.v} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    simulate::network [dict get $network block_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix block simulation of two registered modules" {more than one registered module (with clk) in sklansky8.v, sklansky8_hd.v} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    set kit [prefix::write_kit [prefixtest::case sklansky8] [prefixtest::folder] $prefixtest::kit]
+    simulate::block [dict get $network block_path] [dict get $kit kit_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with operands of two widths" {sklansky8_network.v: sklansky8_network does not have a, b and sum_n of one width} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network network_path] "input  \[7:0\]  b" "input  \[6:0\]  b"
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with a sum narrower than its operands" {sklansky8_network.v: sklansky8_network does not have a, b and sum_n of one width} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network network_path] "output \[7:0\]  sum_n" "output \[6:0\]  sum_n"
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with no sum" {sklansky8_network.v: sklansky8_network has no output sum or sum_n} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network network_path] "output \[7:0\]  sum_n" "output \[7:0\]  total"
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix registered block with an inverted sum port" {sklansky8.v: sklansky8 has no output sum} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network block_path] "output \[7:0\]  sum," "output \[7:0\]  sum_n,"
+    simulate::block [dict get $network block_path] [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with no carry-out" {sklansky8_network.v: sklansky8_network has no output cout or cout_n} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network network_path] "output        cout" "output        carry"
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix network with no power ports" {sklansky8_network.v: sklansky8_network has no power ports} {
+    set network [prefixtest::generate [prefixtest::case sklansky8]]
+    prefixtest::edit [dict get $network network_path] "inout         VDD" "inout         VCC"
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+passes "prefix simulation judges the vector count and the mismatches" {
+    simulate::judge x {vectors 65536 mismatches 0 first {}} 65536
+}
+
+refuses "prefix simulation with one vector short" {x: 65535 vectors ran, expected 65536} {
+    simulate::judge x {vectors 65535 mismatches 0 first {}} 65536
+}
+
+refuses "prefix simulation with one vector too many" {x: 65537 vectors ran, expected 65536} {
+    simulate::judge x {vectors 65537 mismatches 0 first {}} 65536
+}
+
+refuses "prefix simulation with one mismatch" {x: 1 of 65536 vectors mismatch (MISMATCH a)} {
+    simulate::judge x {vectors 65536 mismatches 1 first {MISMATCH a}} 65536
 }
 
 # GARBLED GRAPHS
@@ -334,13 +761,30 @@ refuses "prefix column that does not reach column 0" {test.graph: column 7 ends 
     prefix::build [prefix::read_graph [prefixtest::graph [lrange [prefixtest::sklansky_lines] 0 end-1]]]
 }
 
-file delete -force $prefixtest::scratch
+# EXHAUSTIVE WIDTH
+
+refuses "prefix network simulation of width 9" {width '9' must be a whole number from 2 to 8 for every vector to run} {
+    set network [prefixtest::generate [prefixtest::graph {{width 9} {node a 1 in1 in0} {node b 2 in2 a} {node c 3 in3 b}
+        {node d 4 in4 c} {node e 5 in5 d} {node f 6 in6 e} {node g 7 in7 f} {node h 8 in8 g}}]]
+    simulate::network [dict get $network network_path] -folder [prefixtest::folder]
+}
+
+refuses "prefix simulation of width 1" {width '1' must be a whole number from 2 to 8 for every vector to run} {
+    simulate::vector_count 1 0
+}
+
+passes "prefix simulation of width 8, the most, with a carry-in" {
+    expect_equal "vectors" [simulate::vector_count 8 1] 131072
+}
 
 # ROUTED NETLIST
 
 refuses "routed simulation of width 9" {*width '9' must be a whole number from 2 to 8*} {
     simulate::routed [file join $::root tests cases prefix nokit_routed.v] sklansky8 9
 }
+
 refuses "routed simulation of a missing netlist" {*does not exist} {
-    simulate::routed [file join $::root tests cases prefix nokit_routed.v] sklansky8 8
+    simulate::routed [file join $::root tests cases prefix nokit_routed.v] sklansky8 8 -folder [prefixtest::folder]
 }
+
+file delete -force $prefixtest::scratch

@@ -12,9 +12,9 @@ export VERILOG_FILES       = $(SYNTH_NETLIST_FILES)
 export SDC_FILE            = $(BLOCK_ROOT)/block/flow/constraint.sdc
 
 # FLOORPLAN
-# 140 sites by 10 rows, with the core corner on the track grid.
-export DIE_AREA  = 0 0 73.6 65.28
-export CORE_AREA = 4.6 5.44 69.0 59.84
+# 200 sites by 12 rows, with the core corner on the track grid.
+export DIE_AREA  = 0 0 101.2 76.16
+export CORE_AREA = 4.6 5.44 96.6 70.72
 
 # PLACE AND ROUTE
 # Timing-driven placement starts with remove_buffers, and port buffering adds
