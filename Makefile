@@ -102,7 +102,7 @@ build/verilog/.done: $(LIB_tt) char/specify.tcl char/libread.tcl $(MODELS)
 # STUDY
 # Logical-effort sweeps at tt and the FO4 benches at every corner. Both
 # documents are written into doc/ and name the commit they were made on.
-STUDY_CELLS   := inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2
+STUDY_CELLS   := inv_1 inv_2 inv_4 buf_4 buf_8 gray_aoi_2 gray_oai_2 black_aoi_2 black_oai_2 pg_2 xor2_2 xnor2_2
 BALANCE_CELLS := $(STUDY_CELLS) dff_tspc_2
 SWEEPS        := $(STUDY_CELLS:%=build/study/sweep/$(LIBRARY)__%.tcl)
 BALANCES      := $(foreach corner,$(CORNERS),$(BALANCE_CELLS:%=build/study/balance/%_$(corner).tcl))
@@ -178,6 +178,8 @@ check: all
 	signoff run $(PCELL)
 	for config in $(ABUT); do signoff run $$config --only abutment || exit 1; done
 	tclsh block/simulate.tcl routed $(BLOCK_RESULTS)/6_final.v $(BLOCK_DESIGN) 8
+	$(MAKE) worst-path
+	@cat build/path/tt.txt
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -205,9 +207,10 @@ block: $(BLOCK_COPIES)
 
 platform: build/platform/.done
 
-$(BLOCK_NETLIST) &: block/prefix.tcl block/$(BLOCK_DESIGN).graph
+$(BLOCK_NETLIST) build/block/kit/$(BLOCK_DESIGN)_hd.v &: block/prefix.tcl block/$(BLOCK_DESIGN).graph
 	@mkdir -p build/block
 	tclsh block/prefix.tcl block/$(BLOCK_DESIGN).graph build/block
+	tclsh block/prefix.tcl -kit sky130_fd_sc_hd block/$(BLOCK_DESIGN).graph build/block
 
 # The kit's technology LEF, RC and KLayout files are copied at run time and
 # never committed.
@@ -234,3 +237,60 @@ $(BLOCK_COPIES:build/block/%=$(BLOCK_RESULTS)/%) &: build/platform/.done $(BLOCK
 
 $(BLOCK_COPIES): build/block/%: $(BLOCK_RESULTS)/%
 	cp $< $@
+
+# KIT COMPARISON
+# Not part of all or check. The behavioural adder and the generated Sklansky
+# of the kit's own cells are placed and routed on the flow's sky130hd
+# platform, each from an empty work folder, and set beside our routed block
+# at tt and ss.
+KIT_DESIGNS     := sklansky8_rtl sklansky8_hd
+KIT_LIB         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+COMPARE_CORNERS := tt ss
+KIT_LIB_tt      := $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_LIB_ss      := $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+OWN_LIB_tt      := lib/$(LIBRARY)__tt_025C_1v80.lib
+OWN_LIB_ss      := lib/$(LIBRARY)__ss_100C_1v60.lib
+KIT_RESULTS      = build/kit/$(1)/results/sky130hd/$(1)/base
+COMPARE_REPORTS := $(foreach corner,$(COMPARE_CORNERS),$(foreach design,$(BLOCK_DESIGN) $(KIT_DESIGNS),build/compare/$(design)_$(corner).txt))
+
+.PHONY: compare
+
+compare: build/compare/table.md
+
+define kit_flow
+$(call KIT_RESULTS,$(1))/6_final.odb: block/kit/$(1).mk block/kit/common.mk block/kit/constraint.sdc $(2)
+	rm -rf build/kit/$(1)
+	mkdir -p build/kit/$(1) build/log
+	$$(MAKE) -j1 -C build/kit/$(1) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) \
+	  DESIGN_CONFIG=$(CURDIR)/block/kit/$(1).mk WORK_HOME=$(CURDIR)/build/kit/$(1) finish \
+	  >build/log/kit_$(1).log 2>&1 || { tail -30 build/log/kit_$(1).log; exit 1; }
+endef
+$(eval $(call kit_flow,sklansky8_rtl,block/kit/sklansky8_rtl.v))
+$(eval $(call kit_flow,sklansky8_hd,build/block/kit/$(BLOCK_DESIGN)_hd.v))
+
+define compare_run
+build/compare/$(1)_$(2).txt: $(3)/6_final.odb $(4) block/compare.tcl
+	@mkdir -p build/compare build/log
+	COMPARE_DESIGN=$(1) COMPARE_CORNER=$(2) COMPARE_RESULTS=$(3) COMPARE_LIBERTY=$(4) COMPARE_OUTPUT=$$@ \
+	  openroad -exit -no_init block/compare.tcl >build/log/compare_$(1)_$(2).log 2>&1 \
+	  || { tail -20 build/log/compare_$(1)_$(2).log; exit 1; }
+endef
+$(foreach corner,$(COMPARE_CORNERS),$(eval $(call compare_run,$(BLOCK_DESIGN),$(corner),$(BLOCK_RESULTS),$(OWN_LIB_$(corner)))))
+$(foreach corner,$(COMPARE_CORNERS),$(foreach design,$(KIT_DESIGNS),\
+  $(eval $(call compare_run,$(design),$(corner),$(call KIT_RESULTS,$(design)),$(KIT_LIB_$(corner))))))
+
+build/compare/table.md: $(COMPARE_REPORTS) block/compare_table.tcl
+	tclsh block/compare_table.tcl $@ $(COMPARE_REPORTS)
+
+# WORST PATH
+# OpenSTA's worst register-to-register path at tt beside one ngspice run of
+# the same chain of extracted cells, about 10 s
+.PHONY: worst-path
+worst-path: build/path/tt.txt
+
+build/path/tt.txt: $(BLOCK_RESULTS)/6_final.odb build/extracted/.done lib/$(LIBRARY)__tt_025C_1v80.lib \
+                   block/path.tcl block/path_sta.tcl $(CHAR) char/libread.tcl char/liberty.tcl
+	@mkdir -p build/path
+	tclsh block/path.tcl -results $(BLOCK_RESULTS) -liberty lib/$(LIBRARY)__tt_025C_1v80.lib \
+	  -netlists build/extracted -folder build/path/tt >$@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
