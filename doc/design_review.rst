@@ -52,11 +52,13 @@ Design review
      - The prefix generator tracks the polarity of each signal and places an
        inverter on each upper G and P that skipped a level.
      - ``block/prefix.tcl`` places inverters exactly on the upper operands
-       of 2:2, 2:6 and 3:5. Icarus Verilog runs the generated network over
-       all 131,072 vectors (carry-in included) and the routed netlist of the
-       registered block over all 65,536 values of g and p, with no mismatch,
-       while the form chosen by level alone gives 61,696 mismatches in
-       65,536 (``tests/test_prefix.tcl`` and ``make check``).
+       of 2:2, 2:6 and 3:5. Icarus Verilog runs the generated adder network
+       and the routed netlist of the registered adder over all 131,072
+       values of a, b and cin against a behavioural ``a + b + cin``, with no
+       mismatch, while the form chosen by level alone gives 129,152
+       mismatches in 131,072 on the adder and 64,096 in 65,536 on the test
+       graph with no carry-in (``tests/test_prefix.tcl`` and ``make
+       check``).
    * - O3
      - A 0.60 um rail leaves the met1 pads of M1M2_PR and L1M1_PR on track
        j = 1 (y = 0.51) only 0.08 and 0.095 um from the rail, where m1.2 needs
@@ -166,8 +168,14 @@ Design review
        polarity inverters, ``tie_1`` on the carry-in, ``buf_8`` at the clock
        root, and ``buf_4`` and ``inv_4`` as the port drivers of true and
        inverted outputs.
-     - The ``routed`` check, which passes the block's DRC and LVS and finds
-       every row cell in it (commit e6711a5).
+     - The ``routed`` check, which passed the prefix-network block's DRC and
+       LVS and found every row cell in it (commit e6711a5). The full adder
+       takes its carry-in as a port and needs no inverter with two loads, so
+       it has no role for ``tie_1`` or ``inv_2``. Both stand in
+       ``signoff/pending`` under the ``routed`` check, which still passes
+       the adder's DRC and LVS and finds every other row cell. The sums are
+       registered inverted, so ``inv_4`` drives the sum ports and ``buf_4``
+       the carry-out.
    * - B1
      - Each sky130 transistor expands the binned model set (about 1.05 MB,
        with setup time growing faster than linear, 49.5 s at 990

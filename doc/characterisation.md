@@ -245,7 +245,7 @@ build/char/CORNER/NAME/NAME.tcl is a Tcl dict, written by char/char.tcl, whose f
 
 An arc is a dict with `pin` (output), `related_pin`, `sense` (positive_unate, negative_unate or non_unate), `type` (combinational or rising_edge), `when` (Liberty expression of the side state, or empty for an arc that keeps the slowest side state at every entry), and the 7 x 7 tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`, `rise_power` and `fall_power`. Each table is a list of rows, one row per entry of index_1, each row one value per entry of index_2. Every combinational input with side inputs gets one arc per sensitising side state, each with its own `when` and the sense of that state. It also gets one arc with an empty `when` for each sense that its states have, and every entry of that arc is the slowest of the states of that sense. A unate pair therefore has one such arc. The XOR pairs of pg_2, xor2_2 and xnor2_2 have two, positive_unate first and negative_unate second, as the kit's sky130_fd_sc_hd library has for its xor2 cells. H to S of xor2_2, for example, is positive with C low and negative with C high.
 
-We do not write a single non_unate arc for an XOR pair. A timer would then take each output edge from the slowest state of either input edge. For C rising to S falling of xnor2_2, that is the state H = 1, where S falls only on C falling. At 0.1 ns input transition and 25 fF, OpenSTA gave 134.07 ps for that edge from a tt library with one non_unate arc and 77.92 ps from one with the two arcs, which is the cell_fall entry of H = 0. The first library was written by `tclsh char/liberty.tcl` from the tt results of the build on the working tree of commit c219255, and the second from the same ngspice output read again by the present char/results.tcl. Both were timed with `report_checks -unconstrained` in `sta` on a netlist of one xnor2_2. Each arc, the empty-`when` ones included, also gives an `internal_power` group, so an XOR pair has two without `when`.
+We do not write a single non_unate arc for an XOR pair. A timer would then take each output edge from the slowest state of either input edge. For C rising to S falling of xnor2_2, that is the state H = 1, where S falls only on C falling. At 0.1 ns input transition and 25 fF, OpenSTA gave 134.07 ps for that edge from a tt library with one non_unate arc and 77.92 ps from one with the two arcs, which is the cell_fall entry of H = 0. The first library was written by `tclsh char/liberty.tcl` from the tt results of a build of an uncommitted working tree based on commit c219255, and the second from the same ngspice output read again by the present char/results.tcl. Both were timed with `report_checks -unconstrained` in `sta` on a netlist of one xnor2_2. Each arc, the empty-`when` ones included, also gives an `internal_power` group, so an XOR pair has two without `when`.
 
 Power tables hold the internal energy of the output edge, that is the energy drawn from the supply less leakage and less the energy that charges the load (C V^2 on a rising output).
 
