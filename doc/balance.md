@@ -1,7 +1,7 @@
-<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 702f652 -->
+<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 3b1d7cc -->
 # FO4 balance
 
-The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the tt, ss, ff and ff_hot corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. The skew limit is missed where it binds by 4 of the 10 cells: gray_aoi_2, gray_oai_2, black_aoi_2, black_oai_2.
+The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the tt, ss, ff and ff_hot corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. The skew limit is missed where it binds by 7 of the 13 cells: gray_aoi_2, gray_oai_2, black_aoi_2, black_oai_2, pg_2, xor2_2, xnor2_2.
 
 ## Benches
 
@@ -9,9 +9,9 @@ Each bench holds one instance of the cell and loads its output with inverters of
 
 - inv_1, inv_2 and inv_4 drive four copies of themselves, and their input is shaped by two more copies.
 - buf_4 drives four inv_4. buf_8 drives four x8 loads, each made of two inv_4 in parallel. The input of a buffer is shaped by two inverters of its first stage's drive (inv_1 for buf_4, inv_2 for buf_8).
-- The x2 cells (the gray and black cells and dff_tspc_2) drive two inv_4 on each output, which have the gate area of four inv_2. Their inputs are shaped by two inv_4.
+- The x2 cells (the gray and black cells, pg_2, the sum cells and dff_tspc_2) drive two inv_4 on each output, which have the gate area of four inv_2. Their inputs are shaped by two inv_4.
 
-An arc of a prefix cell is named by the input that toggles, the output, and the level of every side input (gu_gn_pu0_gl0 is GU to GN with PU and GL low). The side inputs of the black cells that cannot reach the output are held low. The single arc of an inverter or buffer is named after its pins (a_y, a_x). For dff_tspc_2 the arc clk_q is CLK to Q, with the rise taken on a clock edge that stores 1 and the fall on the next one, which stores 0.
+An arc of a prefix, PG or sum cell is named by the input that toggles, the output, and the level of every side input (gu_gn_pu0_gl0 is GU to GN with PU and GL low). The side inputs of the black cells that cannot reach the output are held low. Where the output follows its input, as S of xor2_2 does with C low (h_s_c0), the rise is timed from the rising input and the fall from the falling one, and where it inverts, the other way round. The single arc of an inverter or buffer is named after its pins (a_y, a_x). For dff_tspc_2 the arc clk_q is CLK to Q, with the rise taken on a clock edge that stores 1 and the fall on the next one, which stores 0.
 
 ## Limit
 
@@ -124,6 +124,43 @@ Against its limit of 10 %, the cell misses at tt (39.3 % on gun_g_pun1_gln1) and
 | pun_p_pln0 | 82.5 | 78.3 | 5.4 | 111.9 | 121.2 | 8.4 | 66.7 | 54.5 | 22.5 | 64.2 | 70.1 | 9.2 |
 | pln_p_pun0 | 65.0 | 58.2 | 11.7 | 86.5 | 89.4 | 3.4 | 53.4 | 40.8 | 30.9 | 50.3 | 52.7 | 4.7 |
 
+### pg_2
+
+Against its limit of 10 %, the cell misses at tt (12.1 % on a_h_b1) and misses at ss (11.5 % on b_gn_a1). Where the limit does not bind, its worst skew is 31.8 % on a_h_b1 at ff and 12.6 % on b_h_a0 at ff_hot.
+
+| arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| a_gn_b1 | 73.9 | 67.8 | 9.0 | 101.0 | 108.1 | 7.0 | 61.6 | 47.3 | 30.1 | 58.7 | 59.4 | 1.1 |
+| b_gn_a1 | 64.8 | 63.0 | 2.9 | 88.6 | 98.8 | 11.5 | 54.2 | 44.3 | 22.4 | 51.8 | 56.4 | 9.0 |
+| a_pn_b0 | 107.0 | 100.4 | 6.6 | 144.2 | 156.0 | 8.2 | 87.1 | 70.4 | 23.8 | 82.5 | 89.0 | 7.9 |
+| b_pn_a0 | 93.6 | 83.5 | 12.1 | 126.1 | 128.4 | 1.9 | 75.9 | 59.0 | 28.7 | 71.6 | 74.2 | 3.7 |
+| a_h_b0 | 192.3 | 213.6 | 11.0 | 286.8 | 306.3 | 6.8 | 140.9 | 162.5 | 15.3 | 155.6 | 174.7 | 12.3 |
+| a_h_b1 | 102.9 | 91.8 | 12.1 | 140.1 | 149.5 | 6.7 | 82.6 | 62.7 | 31.8 | 79.2 | 81.8 | 3.2 |
+| b_h_a0 | 182.0 | 199.8 | 9.7 | 267.2 | 287.7 | 7.7 | 135.2 | 151.1 | 11.7 | 145.2 | 163.5 | 12.6 |
+| b_h_a1 | 92.6 | 87.0 | 6.4 | 126.0 | 140.2 | 11.3 | 74.6 | 59.8 | 24.7 | 71.7 | 78.7 | 9.7 |
+
+### xor2_2
+
+Against its limit of 10 %, the cell misses at tt (10.2 % on h_s_c1) and misses at ss (13.6 % on c_s_h1). Where the limit does not bind, its worst skew is 31.7 % on h_s_c1 at ff and 9.1 % on c_s_h1 at ff_hot.
+
+| arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| h_s_c0 | 145.3 | 152.1 | 4.7 | 210.4 | 218.6 | 3.9 | 108.9 | 115.3 | 5.9 | 118.0 | 122.4 | 3.7 |
+| h_s_c1 | 98.8 | 89.7 | 10.2 | 134.0 | 147.6 | 10.1 | 79.7 | 60.6 | 31.7 | 77.5 | 81.1 | 4.7 |
+| c_s_h0 | 139.1 | 137.6 | 1.1 | 197.9 | 198.9 | 0.5 | 106.0 | 103.5 | 2.4 | 111.0 | 110.1 | 0.8 |
+| c_s_h1 | 90.1 | 85.0 | 6.0 | 122.3 | 139.0 | 13.6 | 72.8 | 57.5 | 26.6 | 71.1 | 77.7 | 9.1 |
+
+### xnor2_2
+
+Against its limit of 10 %, the cell misses at tt (12.6 % on c_s_h0) and misses at ss (11.2 % on h_s_c0). Where the limit does not bind, its worst skew is 33.7 % on c_s_h0 at ff and 5.5 % on c_s_h1 at ff_hot.
+
+| arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| h_s_c0 | 96.7 | 88.4 | 9.4 | 130.1 | 144.6 | 11.2 | 78.6 | 60.0 | 30.9 | 75.3 | 79.3 | 5.3 |
+| h_s_c1 | 135.9 | 129.4 | 5.0 | 201.5 | 191.3 | 5.3 | 103.1 | 99.0 | 4.2 | 112.0 | 109.0 | 2.8 |
+| c_s_h0 | 84.3 | 74.8 | 12.6 | 112.7 | 121.0 | 7.4 | 68.6 | 51.3 | 33.7 | 64.4 | 66.5 | 3.3 |
+| c_s_h1 | 129.6 | 120.3 | 7.7 | 190.5 | 179.8 | 6.0 | 99.0 | 91.4 | 8.3 | 108.5 | 102.8 | 5.5 |
+
 ### dff_tspc_2
 
 Against its limit of 10 %, the cell passes at tt (5.9 % on clk_q) and passes at ss (2.7 % on clk_q). Where the limit does not bind, its worst skew is 13.7 % on clk_q at ff and 1.8 % on clk_q at ff_hot.
@@ -144,6 +181,12 @@ Each binding miss of the FO4 skew limit, with the cell's worst arc at that corne
 - black_aoi_2 at ss: gu_gn_pu0_gl0, skew 31.0 % against 10 %, binding miss
 - black_oai_2 at tt: gun_g_pun1_gln1, skew 39.3 % against 10 %, binding miss
 - black_oai_2 at ss: gun_g_pun1_gln0, skew 35.1 % against 10 %, binding miss
+- pg_2 at tt: a_h_b1, skew 12.1 % against 10 %, binding miss
+- pg_2 at ss: b_gn_a1, skew 11.5 % against 10 %, binding miss
+- xor2_2 at tt: h_s_c1, skew 10.2 % against 10 %, binding miss
+- xor2_2 at ss: c_s_h1, skew 13.6 % against 10 %, binding miss
+- xnor2_2 at tt: c_s_h0, skew 12.6 % against 10 %, binding miss
+- xnor2_2 at ss: h_s_c0, skew 11.2 % against 10 %, binding miss
 
 Beyond the limit where it does not bind, reported only:
 
@@ -158,4 +201,8 @@ Beyond the limit where it does not bind, reported only:
 - black_aoi_2 at ff_hot: gu_gn_pu0_gl0, skew 38.4 % against 10 %, not binding
 - black_oai_2 at ff: gun_g_pun1_gln1, skew 69.3 % against 10 %, not binding
 - black_oai_2 at ff_hot: gun_g_pun1_gln1, skew 29.5 % against 10 %, not binding
+- pg_2 at ff: a_h_b1, skew 31.8 % against 10 %, not binding
+- pg_2 at ff_hot: b_h_a0, skew 12.6 % against 10 %, not binding
+- xor2_2 at ff: h_s_c1, skew 31.7 % against 10 %, not binding
+- xnor2_2 at ff: c_s_h0, skew 33.7 % against 10 %, not binding
 - dff_tspc_2 at ff: clk_q, skew 13.7 % against 10 %, not binding

@@ -1,10 +1,10 @@
-<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md study/before` at 702f652 -->
+<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md study/before` at 3b1d7cc -->
 
 # Logical effort
 
 Each logic cell was swept in ngspice on its extracted netlist at tt (1.80 V, 25 C). One input is driven by a straight ramp of 10 ps, close to the step that the RC model behind logical effort assumes, while the other inputs hold a sensitising side state. The output is loaded by h copies of the same input of the same cell, for h = 1 to 8, whose side inputs sit at the same levels and whose outputs are left open. Delays are taken at 50% of the supply. dff_tspc_2 is left out, because a clocked dynamic cell has no single-stage effort, and its CLK-to-Q delay is in the FO4 balance note. tie_1, tap_1 and the fill cells have no inputs.
 
-black_aoi_2 and black_oai_2 would need more devices than one deck may hold for eight copies, so they are loaded by one copy and a current-controlled source that draws h - 1 times that copy's input current.
+black_aoi_2, black_oai_2 and pg_2 would need more devices than one deck may hold for eight copies, so they are loaded by one copy and a current-controlled source that draws h - 1 times that copy's input current.
 
 A least-squares line d = slope h + intercept is fitted to each arc (input, output, edge and side state). Both figures are then divided by tau, so g = slope / tau and p = intercept / tau. tau and p_inv come from the same sweep of inv_1, tau as the mean of its rise and fall slopes and p_inv as the mean of its intercepts over tau.
 
@@ -15,9 +15,11 @@ A least-squares line d = slope h + intercept is fitted to each arc (input, outpu
 
 As in the paper, g and p of an input are the means over the rise and fall edges of the output. Where an input has several side states, each state is listed, and the one with the greatest mean delay at h = 4 is marked as the slowest.
 
+An input of an XOR (S of the sum cells, H of pg_2) makes its output follow it in one side state and invert it in the other, so the output's rise comes from the rising input in one state and from the falling input in the other. Its rise and fall are paired within each side state, where both edges run through the same devices, and never across states.
+
 ## Fitted values
 
-The paper-method columns are the unit-drive values that the method of "Logical Effort of Carry Propagate Adders" (Section II) gives for each gate, derived below. They are context for the fitted values and not a limit on them. The buffers are two stages and have no single-stage value in the paper.
+The paper-method columns are the unit-drive values that the method of "Logical Effort of Carry Propagate Adders" (Section II) gives for each gate, derived below. They are context for the fitted values and not a limit on them. The buffers are two stages and have no single-stage value in the paper. Nor have the sum cells and H of pg_2, whose inputs drive the output gate both directly and through the NOR2 (the NAND2 in xnor2_2) inside the cell, so each of their arcs is one and two stages at once.
 
 | cell | arc | side state | slowest at h = 4 | g | p | paper g | paper p |
 |---|---|---|---|---|---|---|---|
@@ -50,6 +52,22 @@ The paper-method columns are the unit-drive values that the method of "Logical E
 | black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | yes | 1.90 | 3.20 | 2 | 8/3 (2.67) |
 | black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | yes | 3.63 | 3.04 | 11/3 (3.67) | 2 |
 | black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | yes | 1.71 | 1.66 | 5/3 (1.67) | 2 |
+| pg_2 | A to GN | B=1 | yes | 4.58 | 1.94 | 5 | 2 |
+| pg_2 | B to GN | A=1 | yes | 4.05 | 1.47 | 5 | 2 |
+| pg_2 | A to PN | B=0 | yes | 5.18 | 4.89 | 5 | 2 |
+| pg_2 | B to PN | A=0 | yes | 4.77 | 3.47 | 5 | 2 |
+| pg_2 | A to H | B=0 | yes | 5.53 | 8.79 | one and two stages | one and two stages |
+| pg_2 | A to H | B=1 |  | 5.23 | 4.41 | one and two stages | one and two stages |
+| pg_2 | B to H | A=0 | yes | 5.05 | 7.48 | one and two stages | one and two stages |
+| pg_2 | B to H | A=1 |  | 4.59 | 3.93 | one and two stages | one and two stages |
+| xor2_2 | H to S | C=0 | yes | 2.50 | 10.81 | one and two stages | one and two stages |
+| xor2_2 | H to S | C=1 |  | 2.93 | 4.80 | one and two stages | one and two stages |
+| xor2_2 | C to S | H=0 | yes | 2.32 | 9.78 | one and two stages | one and two stages |
+| xor2_2 | C to S | H=1 |  | 2.57 | 4.27 | one and two stages | one and two stages |
+| xnor2_2 | H to S | C=0 |  | 2.75 | 4.53 | one and two stages | one and two stages |
+| xnor2_2 | H to S | C=1 | yes | 2.62 | 8.76 | one and two stages | one and two stages |
+| xnor2_2 | C to S | H=0 |  | 2.55 | 3.34 | one and two stages | one and two stages |
+| xnor2_2 | C to S | H=1 | yes | 2.07 | 8.39 | one and two stages | one and two stages |
 
 Each edge on its own, with the mean delay at h = 4 and the worst residual of the two fits:
 
@@ -84,6 +102,22 @@ Each edge on its own, with the mean delay at h = 4 and the worst residual of the
 | black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | 2.22 | 1.57 | 3.24 | 3.15 | 106.1 | 0.6 |
 | black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | 4.40 | 2.85 | 2.66 | 3.41 | 172.6 | 0.8 |
 | black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | 2.10 | 1.32 | 1.46 | 1.86 | 83.4 | 0.8 |
+| pg_2 | A to GN | B=1 | 5.06 | 4.11 | 1.80 | 2.08 | 198.9 | 1.7 |
+| pg_2 | B to GN | A=1 | 4.15 | 3.95 | 1.33 | 1.60 | 173.5 | 1.0 |
+| pg_2 | A to PN | B=0 | 6.12 | 4.24 | 4.77 | 5.01 | 252.1 | 0.4 |
+| pg_2 | B to PN | A=0 | 5.94 | 3.60 | 3.62 | 3.31 | 221.8 | 0.5 |
+| pg_2 | A to H | B=0 | 6.11 | 4.96 | 7.83 | 9.74 | 304.3 | 0.6 |
+| pg_2 | A to H | B=1 | 6.31 | 4.14 | 4.28 | 4.54 | 248.6 | 1.8 |
+| pg_2 | B to H | A=0 | 5.88 | 4.23 | 6.54 | 8.43 | 272.3 | 1.6 |
+| pg_2 | B to H | A=1 | 5.19 | 3.98 | 3.81 | 4.06 | 219.1 | 1.1 |
+| xor2_2 | H to S | C=0 | 3.41 | 1.58 | 9.09 | 12.53 | 205.6 | 3.0 |
+| xor2_2 | H to S | C=1 | 3.45 | 2.42 | 4.77 | 4.83 | 162.8 | 0.6 |
+| xor2_2 | C to S | H=0 | 3.26 | 1.38 | 8.47 | 11.09 | 188.2 | 2.7 |
+| xor2_2 | C to S | H=1 | 2.85 | 2.29 | 4.20 | 4.34 | 143.3 | 0.5 |
+| xnor2_2 | H to S | C=0 | 3.23 | 2.27 | 4.30 | 4.77 | 152.7 | 1.0 |
+| xnor2_2 | H to S | C=1 | 3.03 | 2.21 | 8.48 | 9.05 | 189.7 | 0.8 |
+| xnor2_2 | C to S | H=0 | 3.05 | 2.05 | 3.31 | 3.37 | 133.2 | 0.6 |
+| xnor2_2 | C to S | H=1 | 2.06 | 2.08 | 7.99 | 8.80 | 164.2 | 0.4 |
 
 ## Paper-method values
 
@@ -113,7 +147,7 @@ Only the devices whose diffusion touches the output count towards p. The paper c
 | AOI21 | parallel(GU, series(PU, GL)) | series(GU, parallel(PU, GL)) | 3 | 4 | 7/3 (2.33) |
 | OAI21 | series(GUN, parallel(PUN, GLN)) | parallel(GUN, series(PUN, GLN)) | 2 | 6 | 8/3 (2.67) |
 
-The black cells' PU and PUN inputs drive both of their gates, so their g is the sum over the two gates, for example 10/3 (3.33) for PU of black_aoi_2.
+The black cells' PU and PUN inputs drive both of their gates, so their g is the sum over the two gates, for example 10/3 (3.33) for PU of black_aoi_2. A and B of pg_2 drive its NAND2, its NOR2 and the PU and GL inputs of the AOI21 that gives H, so their g is the sum over all three, 5 for A.
 
 For inverting static CMOS the paper quotes the mean of the two polarities, which for our cells is the mean of an AOI cell and its OAI partner. The fitted column uses the slowest side state of each input:
 
@@ -130,7 +164,7 @@ For inverting static CMOS the paper quotes the mean of the two polarities, which
 
 ## Where the fitted values differ
 
-Over the single-stage arcs in their slowest side state, fitted g runs from 14% below the paper-method value (PU to PN of black_aoi_2) to 6% above it (GU to GN of black_aoi_2). Fitted p spreads much further, from 25% below (PL to PN of black_aoi_2) to 86% above (PU to GN of black_aoi_2). The tables below split each figure into the parts that the extracted netlists and the Liberty file can account for.
+Over the single-stage arcs in their slowest side state, fitted g runs from 19% below the paper-method value (B to GN of pg_2) to 6% above it (GU to GN of black_aoi_2). Fitted p spreads much further, from 27% below (B to GN of pg_2) to 145% above (A to PN of pg_2). The tables below split each figure into the parts that the extracted netlists and the Liberty file can account for.
 
 | cell | arc | fitted g | paper g | g by width | g by Liberty capacitance | rise resistance | fall resistance |
 |---|---|---|---|---|---|---|---|
@@ -153,6 +187,10 @@ Over the single-stage arcs in their slowest side state, fitted g runs from 14% b
 | black_oai_2 | GLN to G | 1.90 | 2.00 | 1.92 | 1.94 | 1.06 | 0.89 |
 | black_oai_2 | PUN to P | 3.63 | 3.67 | 3.68 | 3.62 | 1.12 | 0.86 |
 | black_oai_2 | PLN to P | 1.71 | 1.67 | 1.76 | 1.76 | 1.10 | 0.82 |
+| pg_2 | A to GN | 4.58 | 5.00 | 5.08 | 5.21 | 0.89 | 0.86 |
+| pg_2 | B to GN | 4.05 | 5.00 | 5.08 | 4.64 | 0.82 | 0.93 |
+| pg_2 | A to PN | 5.18 | 5.00 | 5.08 | 5.21 | 1.08 | 0.89 |
+| pg_2 | B to PN | 4.77 | 5.00 | 5.08 | 4.64 | 1.18 | 0.85 |
 
 The width columns apply the paper's count to the devices of the extracted netlist, scaled to inv_1 at the cell's drive. The Liberty column is the pin capacitance of the tt Liberty file over that of inv_1 at the same drive, so it includes wiring and overlap. Each resistance is that edge's fitted g over the Liberty g and over inv_1's g for the same edge, so 1 is a path that drives exactly like an inverter of the cell's drive, which is what the paper assumes. The Liberty capacitance is measured with 50 fF on the outputs while the sweep's load copies have open outputs, so the resistance columns are close estimates rather than exact splits.
 
@@ -177,18 +215,24 @@ The width columns apply the paper's count to the devices of the extracted netlis
 | black_oai_2 | GLN to G | 3.20 | 2.67 | 2.63 | 0.43 | 3.06 |
 | black_oai_2 | PUN to P | 3.04 | 2.00 | 2.11 | 0.26 | 2.37 |
 | black_oai_2 | PLN to P | 1.66 | 2.00 | 2.11 | 0.26 | 2.37 |
+| pg_2 | A to GN | 1.94 | 2.00 | 2.24 | 0.28 | 2.51 |
+| pg_2 | B to GN | 1.47 | 2.00 | 2.24 | 0.28 | 2.51 |
+| pg_2 | A to PN | 4.89 | 2.00 | 2.08 | 0.53 | 2.61 |
+| pg_2 | B to PN | 3.47 | 2.00 | 2.08 | 0.53 | 2.61 |
 
 - Sizing. inv_1's PMOS is 2.62 times as wide as its NMOS, not 2, and the prefix cells' fingers were set by FO4 balance sweeps within the finger heights that the band allows. Where that departs from the unit rule the width g moves off the paper value, most for GUN to G of black_oai_2 (1.21 against 1.33).
-- Edges. inv_1 has a rise g of 1.09 and a fall g of 0.91, so at tt its pull-up is still the slower one. The rise g is the larger in every one of the 19 arcs. The paper, like our first table, quotes the mean of the two edges, which hides this.
+- Edges. inv_1 has a rise g of 1.09 and a fall g of 0.91, so at tt its pull-up is still the slower one. The rise g is the larger in every one of the 23 arcs. The paper, like our first table, quotes the mean of the two edges, which hides this.
 - Stacks. gray_aoi_2 follows the unit rule closely (its width g is within 8% of the paper value). Its two-NMOS stacks fall with a resistance of 0.82 against 0.95 for the single GU NMOS, while its two-PMOS stacks rise with 1.13 to 1.22. An NMOS stack that does better than two resistors in series is what velocity saturation predicts, because each device of the stack works at part of the drain voltage. The PMOS stacks show no such gain. Over every cell the two-NMOS stacks lie at 0.82 to 0.98 and the two-PMOS stacks at 1.06 to 1.22, the highest being GU to GN of black_aoi_2. Those ranges also carry the departures from the unit rule listed under sizing.
 - Side states. GU of gray_aoi_2 is 24% slower at h = 4 in PU=0 GL=1 than in PU=0 GL=0, where both devices of the parallel pair conduct (rise and fall resistance 0.88 and 0.97 against 1.22 and 0.95). GUN of gray_oai_2 is 24% slower at h = 4 in PUN=1 GLN=0 than in PUN=1 GLN=1, where both devices of the parallel pair conduct (rise and fall resistance 0.96 and 0.75 against 0.93 and 0.98). The paper gives one value per input, and our tables list every state.
 - Parasitics. The width count plus the output wiring accounts for p of GU and GUN (GU of gray_aoi_2 has 2.62 against 2.49, GUN of gray_oai_2 has 2.90 against 3.05), but the other inputs have a larger p. The order of p follows the devices from the output to the rail on every gate: PU over GL over GU on GN of gray_aoi_2, PU over GL over GU on GN of black_aoi_2, PU over PL on PN of black_aoi_2, PUN over GLN over GUN on G of gray_oai_2, PUN over GLN over GUN on G of black_oai_2, PUN over PLN on P of black_oai_2. An internal node adds to p whenever the arc's side state holds a device on between it and the output. In the PU and GL arcs of an AOI cell GU is low, so the GU PMOS joins node x (between it and the PU-GL pair in the schematic) to GN and x swings with the output. The NMOS stacks hold GL next to GN and PU next to VSS, so in the PU arc GL is high and joins the y nodes of the stacks to GN, while in the GL arc PU ties them to VSS. The OAI, NAND2 and NOR2 gates repeat the pattern with the networks swapped. The paper counts only the output node.
-- Wiring. The output wiring of the tall cells adds 0.26 to 0.43 to p of the prefix cells and 0.09 to 0.15 to the inverters, in units of the cell's own drive. The paper's method has no wire term.
+- Wiring. The output wiring of the tall cells adds 0.26 to 0.53 to p of the multi-input gates and 0.09 to 0.15 to the inverters, in units of the cell's own drive. The paper's method has no wire term.
 - Buffers. buf_4 fits g = 0.37 and p = 7.72 and buf_8 fits g = 0.36 and p = 7.42. The slope is that of the output stage alone and the intercept holds the whole first stage, so neither compares with a single gate.
 
 ## p before and after the stack reorder
 
 The four prefix cells were redrawn with their two-device series stacks reordered, so that the device of the lower operand sits next to the output. The earlier figures below are not a rerun. They are fitted from the sweep results saved in study/before, which study/sweep.tcl wrote for the cells as drawn at commit 7a17832. Each sweep is fitted with tau from its own inv_1 (9.85 ps before and 9.85 ps after), and p is the mean over the rise and fall edges. The slowest column marks the side state with the greatest mean delay at h = 4, with before or after where the two sweeps disagree.
+
+pg_2, xor2_2 and xnor2_2 were not drawn at that commit, so they have no rows here.
 
 | cell | arc | side state | slowest at h = 4 | p before | p after | change |
 |---|---|---|---|---|---|---|
