@@ -433,8 +433,9 @@ proc worst::slowest {candidates} {
 }
 
 # Each sensitising arc with the delay (ns) of its Liberty table at the
-# path's input slew and output load. OpenSTA takes the slowest of a pin
-# pair's `when` tables, so the deck sets the side state of that one.
+# path's input slew and output load. OpenSTA times the arc with an empty
+# `when`, which holds the slowest state of its sense entry by entry, so the
+# deck sets the side state of the slowest one.
 proc worst::side_state {library name input output input_edge output_edge slew load} {
     set arcs [worst::sensitising [cells::lookup $name] $input $output $input_edge $output_edge]
     if {$arcs eq {}} {

@@ -314,4 +314,6 @@ Our adder is 11% faster than the same Sklansky on the kit's cells at tt and 31% 
 
 The kit's sklansky8_hd netlist is written by `tclsh block/prefix.tcl -kit sky130_fd_sc_hd block/sklansky8.graph build/block` (94 cells: 26 dfxtp_1, 11 xor2_2, 5 xnor2_2, 11 nor2_2, 10 nand2_2, 9 o21ai_2, 4 a21oi_2, 8 inv_1, 8 inv_4, 1 buf_4 and the buf_8 clock root). Its cells' power pins are tied to nets named VDD and VSS, which the platform's power grid joins. Both routed kit netlists (6_final.v) gave 0 mismatches in 4097 random vectors from seed 1 in Icarus Verilog with the PDK's functional cell models, in a trial on an earlier netlist of the same structure, and the generated kit netlist itself runs over all 131,072 vectors in the unit tests (Simulation).
 
+The energy figure was checked once by hand, on the clock nets of our block at tt, the part of it that needs no activity propagation. The four nets driven by the clock root and the clock tree carry 52.4 fF of wire in 6_final.spef and the pins of 26 dff_tspc_2 CLK (11.666 fF each in the tt Liberty file), two buf_8 A (8.464 fF), one buf_4 A (4.338 fF) and the clock tree's inv_4 dummy load (16.635 fF), 393.6 fF in all. Charged once per 2.0 ns cycle at 1.8 V, that is 393.6 fF x (1.8 V)^2 / 2.0 ns = 0.638 mW, and report_power gives 0.638 mW (6.384e-4 W) of switching power in its Clock group. Total power times the period then gives the table's figure (4.126 mW x 2.0 ns = 8.25 pJ). The data nets' switching and every cell's internal energy were not checked by hand, and OpenSTA's activity propagation, which sets them, was not compared with a simulation.
+
 Neither kit design meets 2.0 ns at ss, and the flow reported that it could not repair every setup violation on both. Repair upsized cells on the slow paths until it stopped, so the kit areas and energies include that upsizing. Each kit design also took 17 dlygate4sd3_1 hold buffers.
