@@ -27,3 +27,5 @@ The four corners, the keepers of dff_tspc_2 and the energy bench joined `make ch
 The pulse-width check of dff_tspc_2 (`make pulse-check`, one ngspice run per corner) joined `make check` at commit d35702e, and the characterisation of dff_tspc_2 now runs its pulse searches from a storing clock cycle with a 4 ns run after each capturing edge (about 110 s per corner against 96 to 110 s before). A whole run of `bash .ci/run` on a clean clone of commit a2f1bfc, with an empty HOME and a copy of shared/ beside it on the same 8-core machine and no other job running, took 488 s, of which `make check` took 484 s. It printed 821 passed for the unit tests, every corner's pulse widths bracketed, SIGNOFF OPEN for the cell configuration with only spec open, SIGNOFF PASS for pcell, the three abutment configurations passing, and 65,536 vectors with 0 mismatches for the routed netlist. The drop from 860 s is not explained by the change, which adds work. The load on the machine during the run of b2453bb was not recorded. Its stages were not timed one by one, and no run was made on fewer cores. At three times the 8-core time, a 2-core machine would take about 25 minutes.
 
 The prefix cells were redrawn with their stacks reordered and the sizing study (`make sizing`) was added at commits 9c6c316 to e65e44f. The study is not part of `make check`: its 111 variants, each drawn, extracted and run at four corners, took about 25 minutes with eight jobs on the 8-core machine, so it runs by hand and its note is committed. A whole run of `bash .ci/run` on a clean clone of commit e65e44f, with an empty HOME and a copy of shared/ beside it on the same 8-core machine and no other job running, took 419 s. It printed 860 passed for the unit tests, every corner's pulse widths bracketed, SIGNOFF OPEN for the cell configuration with only spec open (the FO4 rows and the rows of cells not drawn yet, all pending), SIGNOFF PASS for pcell, the three abutment configurations passing, the two planted faults failing LVS of their cells as listed, and 65,536 vectors with 0 mismatches for the routed netlist. It rewrote doc/balance.md and doc/logical_effort.md identical to the committed copies but for the commit named on their first line. Its stages were not timed one by one, and no run was made on fewer cores. At three times the 8-core time, a 2-core machine would take about 21 minutes.
+
+The bitwise PG and sum cells, the full 8-bit adder and the worst-path check joined `make check` at commits 72ac02d to bcfcfb6. Characterisation now makes 76 ngspice runs (19 cells at four corners), the study sweeps twelve cells and runs the FO4 benches of thirteen, `make check` simulates the routed adder over all 131,072 vectors and runs `make worst-path`, and there are five abutment configurations. The kit comparison (`make compare`, two OpenROAD flows on the sky130hd platform, about four minutes) is not part of `make check`. A whole run of `bash .ci/run` on a clean clone of commit bcfcfb6, with an empty HOME and a copy of shared/ beside it on the same 8-core machine and no other job of ours running, took 754 s, of which `make check` took 751 s. It printed 1129 passed for the unit tests, every corner's pulse widths bracketed, SIGNOFF OPEN for the cell configuration with only routed (inv_2 and tie_1) and spec open, all pending, SIGNOFF PASS for pcell, the five abutment configurations passing, 131,072 vectors with 0 mismatches for the routed adder, and the worst path passing at +1.1% against its 15% tolerance. It rewrote doc/balance.md and doc/logical_effort.md identical to the committed copies but for the commit named on their first line. Its stages were not timed one by one, and no run was made on fewer cores. At three times the 8-core time, a 2-core machine would take about 38 minutes.
