@@ -68,7 +68,7 @@ Every other output, the tie's included, keeps 0.2 pF at every corner. The figure
 
 Each measured ramp starts at 20 ps, from the operating point of the state before it. The window runs to 0.3 ns plus 12.5 ns/pF times the load after the end of the ramp, and the output must be within 2% of its rail at the window's end. The largest time step is 0.5 ps plus 40 ps/pF times the load plus 1% of the ramp. This keeps delays within 0.6 ps and transitions within 1.3 ps of a run with steps five to ten times smaller and reltol at 1e-4 (gray_aoi_2 at tt).
 
-Every combinational input is characterised in every sensitising state of the side inputs that affect its output. Inputs that do not affect the output are held at the first levels, counting up from all low, that keep the cell's other outputs still while the input switches (PL = 0 on the GN arcs of black_aoi_2, GU = GL = 0 on its PN arcs, PLN = 1 on the PUN to G arc of black_oai_2). The other outputs carry 50 fF.
+Every combinational input is characterised in every sensitising state of the side inputs that affect its output. Inputs that do not affect the output are held at the first levels, counting up from all low, that keep the cell's other outputs still while the input switches (PL = 0 on the GN arcs of black_aoi_2, GU = GL = 0 on its PN arcs, PLN = 1 on the PUN to G arc of black_oai_2). Every output carries the load of the grid point, as in signoff's own runs. In pg_2 no input is free, and PN drives the AOI21 that gives H, so H's arcs through PN depend on PN's load. With the other outputs at 50 fF, as before, they came out up to 90% slower than signoff's arcs check at light loads. The change moved entries of the black cells' tables by up to 1.2% at tt and 1.9% at ss (compared number by number with the Liberty files of commit c219255), whose other output is held still but now carries the swept load. The other cells' Liberty text did not change.
 
 ### Energy
 
