@@ -160,7 +160,8 @@ proc deck::outputs_at_rest {cell} {
 # while OUTPUT, loaded by every load, moves by OUTPUT_EDGE. Each run prints a
 # CHAR arc record under ID. The outputs in LOADED carry the same load, as in
 # signoff's own runs, which matters where one output drives a stage on the
-# way to another (PN into H of pg_2).
+# way to another (PN into H of pg_2), and each of them but OUTPUT prints its
+# level at the window's end in a CHAR rest record.
 proc deck::arc_sweep {id input input_edge output output_edge vdd {settle {}} {loaded {}}} {
     if {$loaded eq {}} {
         set loaded [list $output]
@@ -185,6 +186,11 @@ proc deck::arc_sweep {id input input_edge output output_edge vdd {settle {}} {lo
         "meas tran charge integ i(vdd) from=$start to=\$&tend" \
         "meas tran vend find v($out) at=\$&tend" \
         "echo CHAR arc $id $output_edge \$i \$j \$&tin \$&tout \$&t20 \$&t80 \$&charge \$&vend \$&tend" \
+        {*}[concat {*}[lmap pin $loaded {
+            if {$pin eq $output} continue
+            list "meas tran vrest find v([deck::node $pin]) at=\$&tend" \
+                "echo CHAR rest $id $output_edge \$i \$j $pin \$&vrest"
+        }]] \
         "destroy all" \
         "end" \
         "end"]
@@ -212,20 +218,19 @@ proc deck::combinational {name corner_name corner netlist models cell} {
             dict for {pin level} [dict merge [dict get $arc side] [dict get $arc held]] {
                 lappend lines [deck::hold $pin $level $vdd]
             }
-            lappend lines {*}[deck::outputs_at_rest $cell] \
-                {*}[deck::arc_sweep $id $input $input_edge $output $output_edge $vdd $settle \
+            lappend lines {*}[deck::arc_sweep $id $input $input_edge $output $output_edge $vdd $settle \
                     [dict keys [dict get $cell outputs]]]
         }
     }
 
-    lappend lines {*}[deck::pin_capacitance $cell $arcs $vdd]
+    lappend lines {*}[deck::pin_capacitance $cell $arcs $vdd $settle]
     lappend lines {*}[deck::leakage $cell $vdd] "" "echo CHAR done" ".endc" ".end"
     return [join [deck::indent $lines] \n]\n
 }
 
 # Each input is ramped with the side and held levels of its first arc, so its
 # output switches and the Miller charge is counted
-proc deck::pin_capacitance {cell arcs vdd} {
+proc deck::pin_capacitance {cell arcs vdd {settle {}}} {
     variable start
     set lines {}
     foreach input [dict get $cell inputs] {
@@ -238,7 +243,7 @@ proc deck::pin_capacitance {cell arcs vdd} {
         lappend lines {*}[deck::outputs_at_rest $cell] \
             "let slew = [deck::number [expr {$grid::pin_transition * 1e-9}]]" \
             "let load = [deck::number [expr {$grid::pin_load * 1e-12}]]" \
-            {*}[deck::window]
+            {*}[deck::window $settle]
         foreach edge {rise fall} {
             lappend lines [deck::ramp $input $edge $vdd $start {$&slew}] \
                 "tran \$&tmax \$&tstop 0 \$&tmax" \

@@ -23,6 +23,7 @@ namespace eval results {
         lost {1 2}
         level {1 1}
         supply {1 1}
+        rest {5 1}
     }
 }
 
@@ -190,6 +191,26 @@ proc results::companions {cell arc input_edge} {
         }
     }
     return $edges
+}
+
+# The other outputs of one arc's runs must each end within the settling share
+# of the rail that the cell's logic gives after the input edge, whether they
+# moved with it or held still. FINALS is a dict of output to level.
+proc results::others_settled {recordsVar id output_edge finals vdd what} {
+    upvar 1 $recordsVar records
+    variable settle_share
+    foreach i [lsearch -all $grid::transitions *] {
+        foreach j [lsearch -all $grid::loads *] {
+            dict for {pin level} $finals {
+                set where "$what, output $output_edge, [lindex $grid::transitions $i] ns, [lindex $grid::loads $j] pF"
+                lassign [results::take records rest [list $id $output_edge $i $j $pin] "$where, level of $pin"] volts
+                set rail [expr {$level * $vdd}]
+                if {abs($volts - $rail) > $settle_share * $vdd} {
+                    error "$where: $pin is at $volts V at the window's end, not settled at [format %g $rail] V"
+                }
+            }
+        }
+    }
 }
 
 # Tables of one arc, from records keyed by ID EDGE I J. STATIC gives, for
@@ -433,6 +454,16 @@ proc results::combinational {name corner_name corner cell records} {
         set shared {}
         foreach input_edge {rise fall} {
             dict set shared [plan::output_edge $arc $input_edge] [results::companions $cell $arc $input_edge]
+            set after [dict merge [dict get $arc side] [dict get $arc held] \
+                [list $input [expr {$input_edge eq "rise" ? 1 : 0}]]]
+            set finals {}
+            dict for {other -} [dict get $cell outputs] {
+                if {$other ne $output} {
+                    dict set finals $other [plan::value $cell $other $after]
+                }
+            }
+            results::others_settled records [dict get $arc id] [plan::output_edge $arc $input_edge] \
+                $finals $vdd $what
             set levels {}
             foreach level [expr {$input_edge eq "rise" ? {0 1} : {1 0}}] {
                 set state [dict merge [dict get $arc side] [dict get $arc held] [list $input $level]]

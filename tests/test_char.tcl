@@ -463,6 +463,15 @@ proc chartest::records {name states} {
                     set charge [expr {-([energy $id $edge $i $j] * 1e-12 + $leak + $load_energy) / $vdd}]
                     lappend lines [format "CHAR arc %d %s %d %d %.12g %.12g %.12g %.12g %.12g %g %g" \
                         $id $edge $i $j $tin $tout $t20 $t80 $charge $final $stop]
+                    set input_edge [expr {[plan::output_edge $arc rise] eq $edge ? "rise" : "fall"}]
+                    set after [dict merge [dict get $arc side] [dict get $arc held] \
+                        [list [dict get $arc input] [expr {$input_edge eq "rise" ? 1 : 0}]]]
+                    dict for {other -} [dict get $cell outputs] {
+                        if {$other ne [dict get $arc output]} {
+                            lappend lines [format "CHAR rest %d %s %d %d %s %g" $id $edge $i $j $other \
+                                [expr {[plan::value $cell $other $after] * $vdd}]]
+                        }
+                    }
                 }
             }
         }
@@ -1260,4 +1269,52 @@ passes "char arc sweep loads every listed output" {
     }
     set lines [deck::arc_sweep 1 A rise Y fall 1.8]
     expect_equal "loads of a lone output" [lsearch -all -inline -glob $lines "alter c*"] {{alter cy $&load}}
+}
+
+refuses "char pg_2 output that moves with the measured one and has not settled" {A to GN when B, output fall, 0.05 ns, 0.005 pF: H is at 1.2 V at the window's end, not settled at 0 V} {
+    set states [dict create 1 $chartest::other_state 2 $chartest::other_state 3 $chartest::other_state \
+        4 $chartest::other_state 5 $chartest::first_state 6 $chartest::second_state \
+        7 $chartest::first_state 8 $chartest::second_state]
+    set text [chartest::records sky130_bl_sc_t16__pg_2 $states]
+    regsub -line {^CHAR rest 1 fall 0 0 H 0$} $text {CHAR rest 1 fall 0 0 H 1.2} text
+    chartest::small {} {
+        results::combinational sky130_bl_sc_t16__pg_2 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__pg_2] [results::parse $text]
+    }
+}
+
+refuses "char pg_2 output held still that has moved" {A to GN when B, output fall, 0.05 ns, 0.005 pF: PN is at 0.5 V at the window's end, not settled at 0 V} {
+    set states [dict create 1 $chartest::other_state 2 $chartest::other_state 3 $chartest::other_state \
+        4 $chartest::other_state 5 $chartest::first_state 6 $chartest::second_state \
+        7 $chartest::first_state 8 $chartest::second_state]
+    set text [chartest::records sky130_bl_sc_t16__pg_2 $states]
+    regsub -line {^CHAR rest 1 fall 0 0 PN 0$} $text {CHAR rest 1 fall 0 0 PN 0.5} text
+    chartest::small {} {
+        results::combinational sky130_bl_sc_t16__pg_2 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__pg_2] [results::parse $text]
+    }
+}
+
+refuses "char pg_2 run missing the level of its other output" {ngspice printed no result for A to GN when B, output fall, 0.05 ns, 0.005 pF, level of H} {
+    set states [dict create 1 $chartest::other_state 2 $chartest::other_state 3 $chartest::other_state \
+        4 $chartest::other_state 5 $chartest::first_state 6 $chartest::second_state \
+        7 $chartest::first_state 8 $chartest::second_state]
+    set text [chartest::records sky130_bl_sc_t16__pg_2 $states]
+    regsub -line {^CHAR rest 1 fall 0 0 H 0\n} $text {} text
+    chartest::small {} {
+        results::combinational sky130_bl_sc_t16__pg_2 tt [corners::lookup tt] \
+            [cells::lookup sky130_bl_sc_t16__pg_2] [results::parse $text]
+    }
+}
+
+passes "char deck prints the level of every other output" {
+    set lines [deck::arc_sweep 3 A rise GN fall 1.8 {} {GN PN H}]
+    foreach pin {PN H} {
+        if {[lsearch -exact $lines "echo CHAR rest 3 fall \$i \$j $pin \$&vrest"] < 0} {
+            error "no rest record of $pin"
+        }
+    }
+    if {[lsearch -glob $lines "*CHAR rest 3 fall * GN *"] >= 0} {
+        error "a rest record of the measured output"
+    }
 }
