@@ -522,7 +522,7 @@ proc band::link {j xs} {
 # pbar wire, and C is carried over it by a met1 link on track row 6. upper
 # lists the U gates that carry a finger in the row where U is a branch of
 # its own (NMOS for xor, PMOS for xnor). Returns the spans of H and C in the
-# core, the U track, and the two outputs.
+# core and the spans of the core's output and the pair's.
 proc band::xor21 {args} {
     set o [pcell::options band::xor21 $args {x form units wn wp upper pair_units pair_wn pair_wp} {}]
     set x0 [dict get $o x]
@@ -563,7 +563,5 @@ proc band::xor21 {args} {
     # C OVER THE U CONTACT
     link 6 [list [lindex $c 1] [lindex [dict get $pair lower] 0]]
 
-    return [dict create h $h c $c u_track $u_track out $out pair_out [dict get $pair out] \
-        pair_upper [dict get $pair upper] pair_lower [dict get $pair lower] \
-        right [dict get $pair right]]
+    return [dict create h $h c $c out $out pair_out [dict get $pair out]]
 }

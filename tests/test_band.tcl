@@ -1,5 +1,7 @@
 source [file join $root tech band.tcl]
 
+namespace eval bandtest {}
+
 # ISLANDS
 
 passes "islands of a gap-free run" {
@@ -79,4 +81,46 @@ refuses "PMOS fingers taller than the PMOS row" {*PMOS fingers of 2.2 um pass th
 passes "PMOS fingers of the row's full height" {
     set fet [band::strip pfet_01v8 0.28 1 2 2.16 {GN x VDD} {x}]
     expect_equal "columns" [llength [dict get $fet columns]] 3
+}
+refuses "xor21 of an unknown form" {*form must be xor or xnor} {
+    template::begin core 12
+    band::xor21 -x 0.28 -form nand -units 2 -wn 0.76 -wp 2.16 -upper {1 6 7 12} \
+        -pair_units 1 -pair_wn 0.64 -pair_wp 2.16
+}
+
+# LINKS
+
+proc bandtest::rects_near {what actual expected} {
+    if {[llength $actual] != [llength $expected]} {
+        error "$what: [llength $actual] rectangles, expected [llength $expected]"
+    }
+    foreach rect $actual want $expected {
+        foreach value $rect wanted $want {
+            expect_near $what $value $wanted
+        }
+    }
+}
+
+foreach {name xs} {"left to right" {1.0 3.0} "right to left" {3.0 1.0}} {
+    passes "link of two points listed $name" [list apply {{xs} {
+        band::link 6 $xs
+        set pads [lmap x $xs {list [expr {$x - 0.085}] 2.125 [expr {$x + 0.085}] 2.295}]
+        bandtest::rects_near "mcon" [stub::rects mcon] $pads
+        set metal [lmap x $xs {list [expr {$x - 0.145}] 2.095 [expr {$x + 0.145}] 2.325}]
+        bandtest::rects_near "metal1" [stub::rects metal1] [list {*}$metal {0.855 2.125 3.145 2.295}]
+    }} $xs]
+}
+
+passes "link of three points spans the outer two" {
+    band::link 5 {2.0 0.5 3.5}
+    expect_equal "mcon count" [llength [stub::rects mcon]] 3
+    bandtest::rects_near "wire" [lrange [stub::rects metal1] end end] {{0.355 1.785 3.645 1.955}}
+}
+
+refuses "link with no point" {*empty string*} {
+    band::link 6 {}
+}
+
+refuses "link with a garbled point" {*non-numeric*} {
+    band::link 6 {1.0 3.0x}
 }
