@@ -207,10 +207,12 @@ block: $(BLOCK_COPIES)
 
 platform: build/platform/.done
 
-$(BLOCK_NETLIST) build/block/kit/$(BLOCK_DESIGN)_hd.v &: block/prefix.tcl block/$(BLOCK_DESIGN).graph
+# The polarity inverters are sized from the tt Liberty file that the flow
+# reads as well.
+$(BLOCK_NETLIST) build/block/kit/$(BLOCK_DESIGN)_hd.v &: block/prefix.tcl char/libread.tcl block/$(BLOCK_DESIGN).graph $(LIB_tt)
 	@mkdir -p build/block
-	tclsh block/prefix.tcl block/$(BLOCK_DESIGN).graph build/block
-	tclsh block/prefix.tcl -kit sky130_fd_sc_hd block/$(BLOCK_DESIGN).graph build/block
+	tclsh block/prefix.tcl -liberty $(LIB_tt) block/$(BLOCK_DESIGN).graph build/block
+	tclsh block/prefix.tcl -kit sky130_fd_sc_hd -liberty $(LIB_tt) block/$(BLOCK_DESIGN).graph build/block
 
 # The kit's technology LEF, RC and KLayout files are copied at run time and
 # never committed.
@@ -241,8 +243,8 @@ $(BLOCK_COPIES): build/block/%: $(BLOCK_RESULTS)/%
 # KIT COMPARISON
 # Not part of all or check. The behavioural adder and the generated Sklansky
 # of the kit's own cells are placed and routed on the flow's sky130hd
-# platform, each from an empty work folder, and set beside our routed block
-# at tt and ss.
+# platform, each from an empty work folder, simulated over every input in
+# their routed netlists, and set beside our routed block at tt and ss.
 KIT_DESIGNS     := sklansky8_rtl sklansky8_hd
 KIT_LIB         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 COMPARE_CORNERS := tt ss
@@ -264,6 +266,7 @@ $(call KIT_RESULTS,$(1))/6_final.odb: block/kit/$(1).mk block/kit/common.mk bloc
 	$$(MAKE) -j1 -C build/kit/$(1) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) \
 	  DESIGN_CONFIG=$(CURDIR)/block/kit/$(1).mk WORK_HOME=$(CURDIR)/build/kit/$(1) finish \
 	  >build/log/kit_$(1).log 2>&1 || { tail -30 build/log/kit_$(1).log; exit 1; }
+	tclsh block/simulate.tcl routed $(call KIT_RESULTS,$(1))/6_final.v $(1) 8 -folder build/kit/$(1)/sim
 endef
 $(eval $(call kit_flow,sklansky8_rtl,block/kit/sklansky8_rtl.v))
 $(eval $(call kit_flow,sklansky8_hd,build/block/kit/$(BLOCK_DESIGN)_hd.v))

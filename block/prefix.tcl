@@ -3,6 +3,9 @@ namespace eval prefix {
     variable library sky130_bl_sc_t16
     variable least_width 2
     variable most_width 64
+    variable default_liberty [file join $root lib ${library}__tt_025C_1v80.lib]
+    variable inverter_drives {1 2 4}
+    variable stage_effort 4                 ;# at most, as in FO4
 
     # KIT CELL MAP
     # Each of our cells becomes one or more kit cells, each given as an
@@ -30,6 +33,8 @@ namespace eval prefix {
         }
     }
 }
+
+source [file join $prefix::root char libread.tcl]
 
 # GRAPH FILE
 
@@ -288,9 +293,15 @@ proc prefix::sum_cell {polarity} {
 
 # Builds the cells of the adder network. Every signal keeps the polarity of
 # the cell that drives it, and an inverter gives the other polarity where a
-# prefix cell needs it.
-proc prefix::build {graph} {
+# prefix cell needs it. The inverters are sized from the pin capacitances in
+# LIBERTY_PATH, the tt file by default.
+proc prefix::build {graph {liberty_path {}}} {
     variable library
+    variable default_liberty
+    variable inverter_drives
+    if {$liberty_path eq {}} {
+        set liberty_path $default_liberty
+    }
 
     set graph [check_graph $graph]
     set width [dict get $graph width]
@@ -346,11 +357,12 @@ proc prefix::build {graph} {
             set source [dict get $operands $role]
             set signal [string tolower [string index $port 0]]
             set polarity [dict get $sources $source polarity]
+            set pin [expr {$shape eq "oai" ? "${port}N" : $port}]
             if {$role eq $invert} {
                 set polarity [expr {$polarity eq "true" ? "inverted" : "true"}]
-                dict incr uses [list $source $signal $polarity]
+                dict lappend uses [list $source $signal $polarity] [list u_$name ${kind}_${shape}_2 $pin]
             }
-            lappend pins [expr {$shape eq "oai" ? "${port}N" : $port}] [net $source $signal $polarity $carry]
+            lappend pins $pin [net $source $signal $polarity $carry]
         }
         if {$invert ne {}} {
             lappend inverted_operands [list $name $invert]
@@ -404,21 +416,80 @@ proc prefix::build {graph} {
         port [expr {$polarity eq "true" ? "cout" : "cout_n"}]]
 
     # INVERTERS
-    # An inverter that drives more than one pin is inv_2.
+    # Each inverter is sized on the input capacitance of the pins it drives.
+    # Wire is not known before placement and is left out of the load.
+    set liberty [read_liberty $liberty_path]
+    set inputs {}
+    foreach drive $inverter_drives {
+        lappend inputs $drive [pin_capacitance $liberty inv_$drive A]
+    }
     set inverters {}
-    dict for {use fanout} $uses {
+    dict for {use loads} $uses {
         lassign $use source signal polarity
         set other [expr {$polarity eq "true" ? "inverted" : "true"}]
-        set drive [expr {$fanout > 1 ? 2 : 1}]
+        set load 0.0
+        set driven {}
+        foreach item $loads {
+            lassign $item instance cell pin
+            set load [expr {$load + [pin_capacitance $liberty $cell $pin]}]
+            lappend driven $instance/$pin
+        }
+        set drive [inverter_drive $load $inputs]
         set output [net $source $signal $polarity $carry]
         lappend cells [dict create instance inv_$output cell ${library}__inv_$drive group inverter \
             pins [list A [net $source $signal $other $carry] Y $output]]
-        lappend inverters [dict create net $output fanout $fanout drive $drive]
+        lappend inverters [dict create net $output fanout [llength $loads] load $load drive $drive pins $driven]
     }
 
     return [dict merge $graph [dict create cells $cells sums $sums \
         sum_output {polarity inverted port sum_n} cout $cout kinds $kinds \
         inverted_operands $inverted_operands inverters $inverters]]
+}
+
+# LIBERTY
+
+proc prefix::read_liberty {path} {
+    set group [libread::read $path]
+    set what [file tail $path]
+    set unit [libread::attribute $group capacitive_load_unit {}]
+    if {$unit ne {1 pf}} {
+        error "$what: capacitive_load_unit is '$unit', not 1 pf"
+    }
+    return [dict create what $what group $group]
+}
+
+# Input capacitance of PIN of our CELL in pF. Loads stay in the file's unit
+# to avoid rounding a load of exactly the limit past it.
+proc prefix::pin_capacitance {liberty cell pin} {
+    variable library
+    set what [dict get $liberty what]
+    set name ${library}__$cell
+    if {[catch {libread::named [dict get $liberty group] cell $name} group]} {
+        error "$what has no cell $name"
+    }
+    if {[catch {libread::named $group pin $pin} group]} {
+        error "$what has no pin $pin in $name"
+    }
+    set value [libread::attribute $group capacitance {}]
+    if {$value eq {}} {
+        error "$what gives no capacitance for $name/$pin"
+    }
+    if {![regexp {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || [scan $value %g] <= 0} {
+        error "$what: capacitance '$value' of $name/$pin is not a positive number"
+    }
+    return [scan $value %g]
+}
+
+# Smallest drive in INPUTS (pairs of drive and input capacitance, smallest
+# first) whose stage effort on LOAD is within the limit, else the largest
+proc prefix::inverter_drive {load inputs} {
+    variable stage_effort
+    foreach {drive input} $inputs {
+        if {$stage_effort * $input >= $load} {
+            return $drive
+        }
+    }
+    return $drive
 }
 
 proc prefix::count {cells} {
@@ -666,8 +737,8 @@ proc prefix::save {path text} {
 # Writes NAME_network.v and the registered block NAME.v into OUT_FOLDER and
 # returns the built network with its file paths, the block's cell counts and
 # the row cells it does not use
-proc prefix::write {graph_path out_folder} {
-    set network [build [read_graph $graph_path]]
+proc prefix::write {graph_path out_folder {liberty {}}} {
+    set network [build [read_graph $graph_path] $liberty]
     set name [dict get $network name]
     set view [view {}]
     file mkdir $out_folder
@@ -682,9 +753,9 @@ proc prefix::write {graph_path out_folder} {
 
 # Writes the same adder on KIT's cells, network and registered block in one
 # file, as OUT_FOLDER/kit/NAME_SUFFIX.v
-proc prefix::write_kit {graph_path out_folder kit} {
+proc prefix::write_kit {graph_path out_folder kit {liberty {}}} {
     set view [view $kit]
-    set network [build [read_graph $graph_path]]
+    set network [build [read_graph $graph_path] $liberty]
     set folder [file join $out_folder kit]
     file mkdir $folder
     set text [verilog_file $network [list [network_verilog $network $view] [block_verilog $network $view]]]
@@ -695,18 +766,20 @@ proc prefix::write_kit {graph_path out_folder kit} {
 
 proc prefix::main {arguments} {
     variable library
-    set kit {}
-    if {[lindex $arguments 0] eq "-kit" && [llength $arguments] == 4} {
-        set kit [lindex $arguments 1]
+    set options [dict create -kit {} -liberty {}]
+    while {[llength $arguments] > 2 && [dict exists $options [lindex $arguments 0]]} {
+        dict set options [lindex $arguments 0] [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
     }
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh block/prefix.tcl \[-kit KIT\] GRAPH OUT_FOLDER"
+    if {[llength $arguments] != 2 || [string match -* [lindex $arguments 0]]} {
+        puts stderr "usage: tclsh block/prefix.tcl \[-kit KIT\] \[-liberty FILE\] GRAPH OUT_FOLDER"
         exit 2
     }
+    set kit [dict get $options -kit]
+    set liberty [dict get $options -liberty]
 
     if {$kit ne {}} {
-        if {[catch {write_kit {*}$arguments $kit} network]} {
+        if {[catch {write_kit {*}$arguments $kit $liberty} network]} {
             puts stderr "prefix.tcl: $network"
             exit 1
         }
@@ -717,7 +790,7 @@ proc prefix::main {arguments} {
         return
     }
 
-    if {[catch {write {*}$arguments} network]} {
+    if {[catch {write {*}$arguments $liberty} network]} {
         puts stderr "prefix.tcl: $network"
         exit 1
     }
@@ -726,6 +799,10 @@ proc prefix::main {arguments} {
         lassign $pair name role
         set node [dict get $network nodes $name]
         puts "inverted $role operand of $name (level [dict get $network levels $name], column [dict get $node column])"
+    }
+    foreach inverter [dict get $network inverters] {
+        puts [format "inv_%s drives %.2f fF (%s): inv_%d" [dict get $inverter net] \
+            [expr {[dict get $inverter load] * 1000}] [join [dict get $inverter pins] {, }] [dict get $inverter drive]]
     }
     foreach sum [dict get $network sums] {
         if {[dict get $sum carry] eq {}} {

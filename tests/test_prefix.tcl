@@ -90,6 +90,62 @@ proc prefixtest::places {network pairs} {
     }]]
 }
 
+# Copy of the stand-in Liberty file with each CELL/PIN group of CHANGES
+# passed through regsub EXPRESSION REPLACEMENT
+proc prefixtest::liberty {changes} {
+    variable cases
+    set text [contents [file join $cases cells.lib]]
+    foreach {name expression replacement} $changes {
+        lassign [split $name /] cell pin
+        set first [string first "cell (\"sky130_bl_sc_t16__$cell\")" $text]
+        if {$first < 0} {
+            error "cells.lib has no cell $cell"
+        }
+        set next [string first "cell (" $text [expr {$first + 1}]]
+        set first [string first "pin (\"$pin\")" $text $first]
+        set last [string first "\}" $text $first]
+        if {$first < 0 || $last < 0 || ($next >= 0 && $first > $next)} {
+            error "cells.lib has no pin $name"
+        }
+        set group [string range $text $first $last]
+        if {![regsub $expression $group $replacement group]} {
+            error "cells.lib: '$expression' is not in $name"
+        }
+        set text [string replace $text $first $last $group]
+    }
+    set path [file join [folder] cells.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc prefixtest::capacitances {pairs} {
+    set changes {}
+    foreach {name value} $pairs {
+        lappend changes $name {capacitance : [^;]*;} "capacitance : $value;"
+    }
+    return [liberty $changes]
+}
+
+# Inverters without their loads, which are compared apart
+proc prefixtest::inverters {network} {
+    return [lmap inverter [dict get $network inverters] {dict remove $inverter load}]
+}
+
+proc prefixtest::loads {network} {
+    return [lmap inverter [dict get $network inverters] {list [dict get $inverter net] [dict get $inverter load]}]
+}
+
+proc prefixtest::expect_loads {network expected} {
+    set loads [loads $network]
+    expect_equal "inverters" [lmap pair $loads {lindex $pair 0}] [dict keys $expected]
+    foreach pair $loads {
+        lassign $pair net load
+        expect_near "load of inv_$net" $load [dict get $expected $net] 1e-9
+    }
+}
+
 # Runs BODY with PROC replaced by a stand-in of ARGUMENTS and STAND_IN
 proc prefixtest::with_stand_in {name arguments stand_in body} {
     set name ::[string trimleft $name :]
@@ -199,8 +255,10 @@ passes "prefix brent_kung8 adder matches the reference on every vector" {
 
 passes "prefix adder with shared inv_2 inverters matches the reference on every vector" {
     set network [prefixtest::exhaustive [prefixtest::case shared_inverter6] 4096]
-    expect_equal "inverters" [dict get $network inverters] [list \
-        {net in2_g fanout 2 drive 2} {net in2_p fanout 2 drive 2} {net a1_g_n fanout 2 drive 2}]
+    expect_equal "inverters" [prefixtest::inverters $network] [list \
+        {net in2_g fanout 2 drive 2 pins {u_a2/GU u_x4/GL}} {net in2_p fanout 2 drive 2 pins {u_a2/PU u_x4/PL}} \
+        {net a1_g_n fanout 2 drive 2 pins {u_y4/GLN u_y5/GLN}}]
+    prefixtest::expect_loads $network {in2_g 0.029899 in2_p 0.029760 a1_g_n 0.033292}
 }
 
 passes "prefix block adder with its carry-in matches the reference on every vector" {
@@ -263,7 +321,9 @@ passes "prefix sklansky8 inverts the skipped upper operands at 2:2, 2:6 and 3:5"
     expect_equal "inverter outputs" [lsort [lmap inverter [dict get $network inverters] {dict get $inverter net}]] \
         {in2_g in2_p in6_g in6_p s1_5_g_n s1_5_p_n}
     foreach inverter [dict get $network inverters] {
-        expect_equal "drive of [dict get $inverter net]" [dict get $inverter drive] 1
+        set net [dict get $inverter net]
+        expect_equal "fanout and drive of $net" [list [dict get $inverter fanout] [dict get $inverter drive]] \
+            [list 1 [expr {$net eq "in6_p" ? 2 : 1}]]
     }
 }
 
@@ -291,8 +351,7 @@ passes "prefix carry-in enters column 0 through gray_oai_2 on the inverted carry
     expect_equal "carry cell" [dict get $carry cell] sky130_bl_sc_t16__gray_oai_2
     expect_equal "carry pins" [dict get $carry pins] [list GUN {gn[0]} PUN {pn[0]} GLN cin_n G in0_g]
     foreach inverter [dict get $network inverters] {
-        expect_equal "fanout and drive of [dict get $inverter net]" \
-            [list [dict get $inverter fanout] [dict get $inverter drive]] {1 1}
+        expect_equal "fanout of [dict get $inverter net]" [dict get $inverter fanout] 1
     }
 }
 
@@ -373,9 +432,9 @@ passes "prefix sklansky8 block cell count and unused row cells" {
     expect_equal "cells" [dict get $network block_counts] [list \
         sky130_bl_sc_t16__black_aoi_2 2 sky130_bl_sc_t16__black_oai_2 3 sky130_bl_sc_t16__buf_4 1 \
         sky130_bl_sc_t16__buf_8 1 sky130_bl_sc_t16__dff_tspc_2 26 sky130_bl_sc_t16__gray_aoi_2 2 \
-        sky130_bl_sc_t16__gray_oai_2 6 sky130_bl_sc_t16__inv_1 8 sky130_bl_sc_t16__inv_4 8 \
-        sky130_bl_sc_t16__pg_2 8 sky130_bl_sc_t16__xnor2_2 5 sky130_bl_sc_t16__xor2_2 3]
-    expect_equal "unused" [dict get $network unused] {inv_2 tie_1}
+        sky130_bl_sc_t16__gray_oai_2 6 sky130_bl_sc_t16__inv_1 7 sky130_bl_sc_t16__inv_2 1 \
+        sky130_bl_sc_t16__inv_4 8 sky130_bl_sc_t16__pg_2 8 sky130_bl_sc_t16__xnor2_2 5 sky130_bl_sc_t16__xor2_2 3]
+    expect_equal "unused" [dict get $network unused] {tie_1}
 }
 
 passes "prefix generated files name their generator on the first line" {
@@ -389,6 +448,127 @@ passes "prefix generated files name their generator on the first line" {
     }
 }
 
+# INVERTER SIZING
+
+passes "prefix block inverters are sized on the tt Liberty capacitance of their pins" {
+    set network [prefix::build [prefix::read_graph $prefixtest::block_graph]]
+    expect_equal "inverters" [prefixtest::inverters $network] [list \
+        {net in0_g_n fanout 1 drive 1 pins u_s1_1/GLN} {net in2_g fanout 1 drive 1 pins u_s2_2/GU} \
+        {net in2_p fanout 1 drive 1 pins u_s2_2/PU} {net in6_g fanout 1 drive 1 pins u_s2_6/GU} \
+        {net in6_p fanout 1 drive 2 pins u_s2_6/PU} {net s1_5_g_n fanout 1 drive 1 pins u_s3_5/GUN} \
+        {net s1_5_p_n fanout 1 drive 1 pins u_s3_5/PUN}]
+    prefixtest::expect_loads $network {in0_g_n 0.016646 in2_g 0.013703 in2_p 0.016648 in6_g 0.013716
+        in6_p 0.028620 s1_5_g_n 0.012279 s1_5_p_n 0.017069}
+}
+
+# The graph's two inverters drive GU and PU of one gray_aoi_2, and the
+# stand-in inverters take 4, 8 and 16 fF, so the limits are 16, 32 and 64 fF
+proc prefixtest::limit_drives {upper_generate upper_propagate} {
+    set graph [graph {{width 3} {node a 1 in1 in0} {node b 2 in2 a}}]
+    set liberty [capacitances [list gray_aoi_2/GU $upper_generate gray_aoi_2/PU $upper_propagate]]
+    set network [prefix::build [prefix::read_graph $graph] $liberty]
+    return [lmap inverter [dict get $network inverters] {list [dict get $inverter net] [dict get $inverter drive]}]
+}
+
+passes "prefix inverter load of exactly 4 times inv_1's input is inv_1, and a little more inv_2" {
+    expect_equal "drives" [prefixtest::limit_drives 0.016 0.01601] {{in2_g 1} {in2_p 2}}
+}
+
+passes "prefix inverter load of exactly 4 times inv_2's input is inv_2, and a little more inv_4" {
+    expect_equal "drives" [prefixtest::limit_drives 0.032 0.03201] {{in2_g 2} {in2_p 4}}
+}
+
+passes "prefix inverter load of exactly 4 times inv_4's input is inv_4, and a little more still inv_4" {
+    expect_equal "drives" [prefixtest::limit_drives 0.064 0.06401] {{in2_g 4} {in2_p 4}}
+}
+
+passes "prefix inverter load just above zero is inv_1" {
+    expect_equal "drives" [prefixtest::limit_drives 1e-9 0.004] {{in2_g 1} {in2_p 1}}
+}
+
+# in2_g drives GU of u_a2 (gray_aoi_2) and GL of u_x4 (black_aoi_2). Either
+# pin alone fits inv_1, and only their sum needs inv_2.
+passes "prefix inverter of two pins takes their sum, small pin first" {
+    set liberty [prefixtest::capacitances {gray_aoi_2/GU 0.004 black_aoi_2/GL 0.014}]
+    set network [prefix::build [prefix::read_graph [prefixtest::case shared_inverter6]] $liberty]
+    set inverter [lindex [dict get $network inverters] 0]
+    expect_equal "pins" [dict get $inverter pins] {u_a2/GU u_x4/GL}
+    expect_near "load" [dict get $inverter load] 0.018 1e-12
+    expect_equal "drive" [dict get $inverter drive] 2
+}
+
+passes "prefix inverter of two pins takes their sum, large pin first" {
+    set liberty [prefixtest::capacitances {gray_aoi_2/GU 0.014 black_aoi_2/GL 0.004}]
+    set network [prefix::build [prefix::read_graph [prefixtest::case shared_inverter6]] $liberty]
+    set inverter [lindex [dict get $network inverters] 0]
+    expect_equal "pins" [dict get $inverter pins] {u_a2/GU u_x4/GL}
+    expect_near "load" [dict get $inverter load] 0.018 1e-12
+    expect_equal "drive" [dict get $inverter drive] 2
+}
+
+passes "prefix printout lists each inverter with its load and drive" {
+    set graph [prefixtest::graph {{width 3} {node a 1 in1 in0} {node b 2 in2 a}}]
+    set liberty [prefixtest::capacitances {gray_aoi_2/GU 0.016 gray_aoi_2/PU 0.0161}]
+    set output [exec [info nameofexecutable] [file join $::root block prefix.tcl] -liberty $liberty \
+        $graph [prefixtest::folder]]
+    expect_equal "inverter lines" [lsearch -all -inline [split $output \n] inv_*] \
+        {{inv_in2_g drives 16.00 fF (u_b/GU): inv_1} {inv_in2_p drives 16.10 fF (u_b/PU): inv_2}}
+}
+
+refuses "prefix generator with a missing Liberty file" {prefix.tcl: Liberty file */none.lib does not exist*} {
+    set graph [prefixtest::graph {{width 3} {node a 1 in1 in0} {node b 2 in2 a}}]
+    exec [info nameofexecutable] [file join $::root block prefix.tcl] -liberty [file join [prefixtest::folder] none.lib] \
+        $graph [prefixtest::folder]
+}
+
+refuses "prefix kit netlist with a missing Liberty file" {Liberty file */none.lib does not exist} {
+    prefix::write_kit $prefixtest::block_graph [prefixtest::folder] $prefixtest::kit [file join [prefixtest::folder] none.lib]
+}
+
+refuses "prefix Liberty file without an inverter cell" {cells.lib has no cell sky130_bl_sc_t16__inv_2} {
+    set liberty [prefixtest::capacitances {}]
+    prefixtest::edit $liberty {sky130_bl_sc_t16__inv_2"} {sky130_bl_sc_t16__inv_3"}
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] $liberty
+}
+
+refuses "prefix Liberty cell without a driven pin" {cells.lib has no pin PU in sky130_bl_sc_t16__black_aoi_2} {
+    set liberty [prefixtest::liberty {black_aoi_2/PU {pin \("PU"\)} {pin ("PX")}}]
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] $liberty
+}
+
+refuses "prefix Liberty pin without a capacitance" {cells.lib gives no capacitance for sky130_bl_sc_t16__gray_oai_2/PUN} {
+    set liberty [prefixtest::liberty {gray_oai_2/PUN {\s*capacitance : [^;]*;} {}}]
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] $liberty
+}
+
+refuses "prefix Liberty pin with a garbled capacitance" {cells.lib: capacitance '0.0l66' of sky130_bl_sc_t16__gray_aoi_2/PU is not a positive number} {
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] [prefixtest::capacitances {gray_aoi_2/PU 0.0l66}]
+}
+
+refuses "prefix Liberty pin with a zero capacitance" {cells.lib: capacitance '0' of sky130_bl_sc_t16__gray_aoi_2/PU is not a positive number} {
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] [prefixtest::capacitances {gray_aoi_2/PU 0}]
+}
+
+refuses "prefix Liberty pin with a negative capacitance" {cells.lib: capacitance '-0.0166' of sky130_bl_sc_t16__gray_aoi_2/PU is not a positive number} {
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] [prefixtest::capacitances {gray_aoi_2/PU -0.0166}]
+}
+
+refuses "prefix inverter input with a zero capacitance" {cells.lib: capacitance '0.0' of sky130_bl_sc_t16__inv_1/A is not a positive number} {
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] [prefixtest::capacitances {inv_1/A 0.0}]
+}
+
+refuses "prefix Liberty file in femtofarads" {cells.lib: capacitive_load_unit is '1 ff', not 1 pf} {
+    set liberty [prefixtest::capacitances {}]
+    prefixtest::edit $liberty {capacitive_load_unit (1, pf)} {capacitive_load_unit (1, ff)}
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] $liberty
+}
+
+refuses "prefix Liberty file cut short" {cells.lib ends inside a group} {
+    set liberty [prefixtest::capacitances {}]
+    prefixtest::edit $liberty "    \}\n\}\n" "    \}\n"
+    prefix::build [prefix::read_graph [prefixtest::case sklansky8]] $liberty
+}
+
 # KIT MAP
 
 passes "prefix kit adder matches the reference on a running clock" {
@@ -396,8 +576,8 @@ passes "prefix kit adder matches the reference on a running clock" {
     expect_equal "file" [file tail [dict get $kit kit_path]] sklansky8_hd.v
     expect_equal "cells" [dict get $kit kit_counts] [list \
         sky130_fd_sc_hd__a21oi_2 4 sky130_fd_sc_hd__buf_4 1 sky130_fd_sc_hd__buf_8 1 sky130_fd_sc_hd__dfxtp_1 26 \
-        sky130_fd_sc_hd__inv_1 8 sky130_fd_sc_hd__inv_4 8 sky130_fd_sc_hd__nand2_2 10 sky130_fd_sc_hd__nor2_2 11 \
-        sky130_fd_sc_hd__o21ai_2 9 sky130_fd_sc_hd__xnor2_2 5 sky130_fd_sc_hd__xor2_2 11]
+        sky130_fd_sc_hd__inv_1 7 sky130_fd_sc_hd__inv_2 1 sky130_fd_sc_hd__inv_4 8 sky130_fd_sc_hd__nand2_2 10 \
+        sky130_fd_sc_hd__nor2_2 11 sky130_fd_sc_hd__o21ai_2 9 sky130_fd_sc_hd__xnor2_2 5 sky130_fd_sc_hd__xor2_2 11]
     set result [simulate::block [dict get $kit kit_path] -folder [prefixtest::folder]]
     expect_equal "module" [dict get $result module] sklansky8_hd
     expect_equal "vectors" [dict get $result vectors] 131072
