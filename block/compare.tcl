@@ -1,8 +1,3 @@
-# Timing, area and power report of one routed design at one corner, for
-# block/compare_table.tcl. Run from the project's root:
-# COMPARE_DESIGN=sklansky8 COMPARE_CORNER=tt COMPARE_RESULTS=folder
-# COMPARE_LIBERTY=file COMPARE_OUTPUT=file openroad -exit -no_init block/compare.tcl
-
 set activity 0.5
 
 foreach name {COMPARE_DESIGN COMPARE_CORNER COMPARE_RESULTS COMPARE_LIBERTY COMPARE_OUTPUT} {
@@ -43,6 +38,8 @@ read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 set block [ord::get_db_block]
 
+# A change of section name or line format must also be made in
+# block/compare_table.tcl, which parses every line written below.
 set channel [open $output w]
 puts $channel "# Written by block/compare.tcl"
 puts $channel "design $::env(COMPARE_DESIGN)"

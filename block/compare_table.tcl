@@ -104,7 +104,7 @@ proc compare::parse {text what} {
     if {[dict get $result least_period] <= 0} {
         error "$what: least clock period [dict get $result least_period] ns is not positive"
     }
-    # W times ns is nJ
+    # pJ, from W times ns
     dict set result energy [expr {[dict get $result power] * [dict get $result period] * 1e3}]
     return $result
 }

@@ -6,7 +6,7 @@ namespace eval worst {
     variable cap_slack 2e-4                 ;# pF, wire and pins against the report's Cap
     variable start 1e-10                    ;# s, the clock ramp begins
     variable step 1e-12                     ;# s, largest time step
-    variable settle 5e-10                   ;# s, run past three times OpenSTA's delay
+    variable settle 5e-10                   ;# s, margin added to the stop time
 }
 
 foreach part {char libread liberty} {
@@ -109,7 +109,7 @@ proc worst::sections {text} {
 # The launching clock and data arrival of a report_checks path, and every
 # pin from the startpoint's clock pin to the endpoint's data pin, each a dict
 # of pin, instance, port, cell, edge, slew, delay and time, and for an output
-# also fanout, cap and net
+# also cap and net
 proc worst::parse_report {lines} {
     set number {-?[0-9]+\.[0-9]+}
     set header {}
@@ -143,10 +143,10 @@ proc worst::parse_report {lines} {
                 } elseif {[regexp "^$number\\s+$number\\s+clock \\S+ \\((rise|fall) edge\\)\$" $trimmed]
                         || [regexp "^$number\\s+$number\\s+clock source latency\$" $trimmed]} {
                     continue
-                } elseif {[regexp "^(\[0-9\]+)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+(\[v^\])\\s+(\\S+)\\s+\\((\\S+)\\)\$" \
-                        $trimmed -> fanout cap slew delay time edge pin cell]} {
+                } elseif {[regexp "^\[0-9\]+\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+(\[v^\])\\s+(\\S+)\\s+\\((\\S+)\\)\$" \
+                        $trimmed -> cap slew delay time edge pin cell]} {
                     lappend rows [worst::point $pin $cell $edge $slew $delay $time \
-                        [dict create direction output fanout $fanout cap $cap]]
+                        [dict create direction output cap $cap]]
                 } elseif {[regexp "^($number)\\s+($number)\\s+($number)\\s+(\[v^\])\\s+(\\S+)\\s+\\((\\S+)\\)\$" \
                         $trimmed -> slew delay time edge pin cell]} {
                     lappend rows [worst::point $pin $cell $edge $slew $delay $time {direction input}]
@@ -336,6 +336,13 @@ proc worst::pin_capacitance {library name pin edge} {
         error "the Liberty pin $name/$pin has no capacitance"
     }
     return $value
+}
+
+proc worst::supply {library corner_name corner} {
+    set voltage [libread::attribute $library nom_voltage {}]
+    if {![results::is_number $voltage] || abs($voltage - [dict get $corner vdd]) > 1e-6} {
+        error "the Liberty file's nom_voltage '$voltage' is not the $corner_name supply [dict get $corner vdd]"
+    }
 }
 
 # The header's delay and slew thresholds (fractions of VDD) and slew derate.
@@ -569,7 +576,7 @@ proc worst::loads {chain nets wires library} {
                 $net $wire $pins [dict get $stage load]]
         }
         lappend stages [dict merge $stage [dict create wire $wire others $others \
-            lumped [expr {$wire + $others}] fanout [llength [dict get $nets $net loads]]]]
+            lumped [expr {$wire + $others}]]]
     }
     dict set chain stages $stages
     return $chain
@@ -832,10 +839,7 @@ proc worst::compare {options} {
     set nets [worst::parse_nets [dict get $sections nets]]
 
     set library [libread::read $liberty]
-    set voltage [libread::attribute $library nom_voltage {}]
-    if {![results::is_number $voltage] || abs($voltage - [dict get $corner vdd]) > 1e-6} {
-        error "the Liberty file's nom_voltage '$voltage' is not the $corner_name supply [dict get $corner vdd]"
-    }
+    worst::supply $library $corner_name $corner
     set thresholds [worst::thresholds $library]
     set chain [worst::loads [worst::stages $path] $nets [worst::spef_wires $results/6_final.spef] $library]
 

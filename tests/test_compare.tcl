@@ -3,13 +3,13 @@
 source [file join $::root block compare_table.tcl]
 
 namespace eval comparetest {
-    variable cases [file join $::root tests cases compare]
+    variable fixtures [file join $::root tests fixtures compare]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] compare_test_[pid]]
 }
 
 proc comparetest::text {name} {
-    variable cases
-    set channel [open [file join $cases $name.txt]]
+    variable fixtures
+    set channel [open [file join $fixtures $name.txt]]
     set text [read $channel]
     close $channel
     return $text
@@ -369,7 +369,7 @@ refuses "compare table of no report" {no report to tabulate} {
 }
 
 refuses "compare report file that does not exist" {report */missing.txt does not exist} {
-    compare::read_report [file join $comparetest::cases missing.txt]
+    compare::read_report [file join $comparetest::fixtures missing.txt]
 }
 
 passes "compare table file names its writer" {
@@ -377,7 +377,7 @@ passes "compare table file names its writer" {
     set output [file join $comparetest::scratch table.md]
     set inputs {}
     foreach corner {tt ss} {
-        lappend inputs [file join $comparetest::cases sklansky8_rtl_$corner.txt]
+        lappend inputs [file join $comparetest::fixtures sklansky8_rtl_$corner.txt]
     }
     exec tclsh [file join $::root block compare_table.tcl] $output {*}$inputs
     set channel [open $output]

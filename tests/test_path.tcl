@@ -4,9 +4,12 @@ source [file join $::root block path.tcl]
 
 namespace eval pathtest {
     variable cases [file join $::root tests cases path]
+    variable fixtures [file join $::root tests fixtures path]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] path_test_[pid]]
     variable folders 0
-    variable report [file join $cases sklansky8_tt.txt]
+    variable report [file join $fixtures sklansky8_tt.txt]  ;# the earlier prefix-network block
+    variable adder [file join $fixtures adder8_tt.txt]
+    variable adder_pins [file join $fixtures adder8_pins.lib]
     variable cells [file join $cases cells.lib]
     variable spef [file join $cases two_nets.spef]
 }
@@ -110,7 +113,7 @@ proc pathtest::with_arcs {chain} {
 
 # REPORT
 
-passes "path report of the Sklansky block" {
+passes "path report of the prefix-network block" {
     set path [pathtest::path]
     expect_equal "startpoint" [dict get $path startpoint] in_p0
     expect_equal "endpoint" [dict get $path endpoint] out_6
@@ -122,10 +125,10 @@ passes "path report of the Sklansky block" {
         network/u_s3_6/GL network/u_s3_6/GN out_6/D}]
     set point [lindex [dict get $path points] 9]
     expect_equal "G of u_s2_3" $point \
-        {pin network/u_s2_3/G instance network/u_s2_3 port G cell sky130_bl_sc_t16__gray_oai_2 edge rise slew 0.2969 delay 0.1588 time 0.8654 direction output fanout 5 cap 0.0756 net {group_d[3]}}
+        {pin network/u_s2_3/G instance network/u_s2_3 port G cell sky130_bl_sc_t16__gray_oai_2 edge rise slew 0.2969 delay 0.1588 time 0.8654 direction output cap 0.0756 net {group_d[3]}}
 }
 
-passes "path stages of the Sklansky block" {
+passes "path stages of the prefix-network block" {
     set chain [worst::stages [pathtest::path]]
     set stages [dict get $chain stages]
     expect_equal "instances" [lmap stage $stages {dict get $stage instance}] \
@@ -138,7 +141,7 @@ passes "path stages of the Sklansky block" {
     expect_equal "capture" [dict get $chain capture pin] out_6/D
 }
 
-passes "path nets of the Sklansky block" {
+passes "path nets of the prefix-network block" {
     set nets [pathtest::nets]
     expect_equal "driver" [dict get $nets {group_d[3]} driver] network/u_s2_3/G
     expect_equal "loads" [lmap load [dict get $nets {group_d[3]} loads] {lindex $load 0}] \
@@ -153,6 +156,7 @@ foreach {name line pattern} {
     "without an endpoint" "Endpoint: out_6 (rising edge-triggered flip-flop clocked by clk)" "*names no endpoint*"
     "without a net line" "                                                 network/in0_g_n (net)" "*names no net on network/u_carry/GN*"
     "without its arrival line" "                                        0.9571   data arrival time" "*unparsed report line ''*"
+    "without a startpoint" "Startpoint: in_p0 (rising edge-triggered flip-flop clocked by clk)" "*names no startpoint*"
 } {
     refuses "path report $name" $pattern [list pathtest::path [pathtest::without $line]]
 }
@@ -170,6 +174,16 @@ foreach {name from to pattern} {
         "*data arrival time 0.9581 is not the time of out_6/D*"
     "with an OpenSTA error" "== end" "\[ERROR STA-0001\] made up\n== end" "*OpenSTA: ?ERROR STA-0001? made up*"
     "with a column missing" "Fanout       Cap      Slew" "Fanout       Slew" "*no column header*"
+    "with a startpoint it does not list" "Startpoint: in_p0 (" "Startpoint: in_p9 (" "*lists no pin of the startpoint in_p9"
+    "with a net line after an input pin" "network/u_carry/PU (sky130_bl_sc_t16__gray_aoi_2)" \
+        "network/u_carry/PU (sky130_bl_sc_t16__gray_aoi_2)\n                                                 p_q\[0\] (net)" \
+        "*report line '*p_q?0? (net)' follows no output pin"
+    "with two net lines on one output" "                                                 p_q\[0\] (net)" \
+        "                                                 p_q\[0\] (net)\n                                                 p_q\[0\] (net)" \
+        "*report line '*p_q?0? (net)' follows no output pin"
+    "with a net line before every pin" "                              0.0000    0.0000   clock clk (rise edge)" \
+        "                                                 clk (net)\n                              0.0000    0.0000   clock clk (rise edge)" \
+        "*report line '*clk (net)' follows no output pin"
 } {
     refuses "path report $name" $pattern [list pathtest::path [pathtest::with $from $to]]
 }
@@ -180,6 +194,53 @@ refuses "path nets with a garbled line" {unparsed net line 'load p_q?0? network/
 
 refuses "path nets with a load before its net" {OpenSTA listed a load of x before the net} {
     worst::parse_nets [list "load x u1/A sky130_bl_sc_t16__inv_2"]
+}
+
+refuses "path nets with a net listed twice" {OpenSTA listed the net x twice} {
+    worst::parse_nets [list "net x u1/Y" "load x u2/A sky130_bl_sc_t16__inv_2" "net x u3/Y"]
+}
+
+# STAGES
+
+# The saved path with KEY of point INDEX set to VALUE, for each triple in ARGS
+proc pathtest::edited {args} {
+    set path [pathtest::path]
+    set points [dict get $path points]
+    foreach {index key value} $args {
+        lset points $index [dict replace [lindex $points $index] $key $value]
+    }
+    dict set path points $points
+    return $path
+}
+
+refuses "path stages out of order" {the path does not go input, output, input at network/u_carry/PU} {
+    worst::stages [pathtest::edited 3 direction input]
+}
+
+refuses "path stages ending on an output" {the path does not go input, output, input at network/u_s3_6/GL} {
+    set path [pathtest::path]
+    dict set path points [lrange [dict get $path points] 0 end-1]
+    worst::stages $path
+}
+
+refuses "path stages launched by a cell that is no flop" {the launching cell in_p0 is a sky130_bl_sc_t16__buf_8, not a flip-flop of the cell table} {
+    worst::stages [pathtest::edited 0 cell sky130_bl_sc_t16__buf_8]
+}
+
+refuses "path stages captured by a cell of no cell table" {the capturing cell out_6 is a sky130_bl_sc_t16__nocell, not a flip-flop of the cell table} {
+    worst::stages [pathtest::edited end cell sky130_bl_sc_t16__nocell]
+}
+
+refuses "path stages launched from the data pin" {the path meets the launching flop in_p0 at D, not at its clock pin} {
+    worst::stages [pathtest::edited 0 port D 0 pin in_p0/D]
+}
+
+refuses "path stages captured at the clock pin" {the path meets the capturing flop out_6 at CLK, not at its data pin} {
+    worst::stages [pathtest::edited end port CLK end pin out_6/CLK]
+}
+
+refuses "path stages launched on a falling clock" {the launching flop's clock pin falls on the path*} {
+    worst::stages [pathtest::edited 0 edge fall]
 }
 
 # SPEF
@@ -269,6 +330,68 @@ refuses "path load of a pin the Liberty file lacks" {the Liberty cell sky130_bl_
     worst::pin_capacitance [pathtest::library] sky130_bl_sc_t16__inv_2 B rise
 }
 
+# ADDER
+
+proc pathtest::adder_sections {} {
+    variable adder
+    return [worst::sections [pathtest::text $adder]]
+}
+
+proc pathtest::adder_stages {} {
+    return [worst::stages [worst::parse_report [dict get [pathtest::adder_sections] report]]]
+}
+
+passes "path report of the adder" {
+    set path [worst::parse_report [dict get [pathtest::adder_sections] report]]
+    expect_equal "startpoint" [dict get $path startpoint] in_a0
+    expect_equal "endpoint" [dict get $path endpoint] out_sum7
+    expect_near "clock arrival" [dict get $path clock_arrival] 0.3236
+    expect_near "data arrival" [dict get $path arrival] 1.3997
+    expect_equal "pins" [lmap point [dict get $path points] {dict get $point pin}] [list {*}{in_a0/CLK in_a0/Q
+        network/u_pg0/A network/u_pg0/PN network/u_carry/PUN network/u_carry/G
+        network/inv_in0_g_n/A network/inv_in0_g_n/Y network/u_s1_1/GLN network/u_s1_1/G
+        network/u_s2_3/GL network/u_s2_3/GN network/u_s3_6/GLN network/u_s3_6/G
+        network/u_sum7/C network/u_sum7/S out_sum7/D}]
+}
+
+passes "path stages of the adder" {
+    set chain [pathtest::adder_stages]
+    set stages [dict get $chain stages]
+    expect_equal "stages" [lmap stage $stages {
+        list [dict get $stage instance] [regsub {^sky130_bl_sc_t16__} [dict get $stage cell] {}] \
+            [dict get $stage input] [dict get $stage input_edge] [dict get $stage output] [dict get $stage output_edge]
+    }] [list {*}{{in_a0 dff_tspc_2 CLK rise Q fall} {network/u_pg0 pg_2 A fall PN rise}
+        {network/u_carry gray_oai_2 PUN rise G fall} {network/inv_in0_g_n inv_1 A fall Y rise}
+        {network/u_s1_1 gray_oai_2 GLN rise G fall} {network/u_s2_3 gray_aoi_2 GL fall GN rise}
+        {network/u_s3_6 gray_oai_2 GLN rise G fall} {network/u_sum7 xnor2_2 C fall S fall}}]
+    foreach stage $stages delay {0.2324 0.1001 0.1019 0.0806 0.1185 0.2165 0.1109 0.1152} {
+        expect_near "delay of [dict get $stage instance]" [dict get $stage delay] $delay
+    }
+    expect_near "CLK to D" [tcl::mathop::+ {*}[lmap stage $stages {dict get $stage delay}]] 1.0761
+    expect_equal "nets" [lmap stage $stages {dict get $stage net}] \
+        {{a_q[0]} {network/pn[0]} network/in0_g network/in0_g_n network/s1_1_g network/s2_3_g_n network/s3_6_g {sum_n_d[7]}}
+    expect_equal "capture" [dict get $chain capture pin] out_sum7/D
+}
+
+# Wire (fF) and pins off the path (fF) of each stage, as `make worst-path`
+# printed them from the same report. Only the PN net of pg_2 is on the
+# path, and its GN and H nets are not read.
+passes "path loads of the adder" {
+    set wires {a_q[0] 1.07 network/pn[0] 0.35 network/in0_g 2.87 network/in0_g_n 0.50
+        network/s1_1_g 4.20 network/s2_3_g_n 9.01 network/s3_6_g 1.68 sum_n_d[7] 1.13}
+    set wires [dict map {net wire} $wires {expr {$wire * 1e-3}}]
+    set nets [worst::parse_nets [dict get [pathtest::adder_sections] nets]]
+    expect_equal "pg_2 outputs listed" [lsearch -all -inline [lmap net [dict keys $nets] {dict get $nets $net driver}] network/u_pg0/*] \
+        network/u_pg0/PN
+    set chain [worst::loads [pathtest::adder_stages] $nets $wires [libread::read $pathtest::adder_pins]]
+    foreach stage [dict get $chain stages] others {0.0 0.0 21.94 0.0 38.21 70.64 0.0 0.0} {
+        set what [dict get $stage instance]
+        expect_near "pins off the path of $what" [expr {[dict get $stage others] * 1e3}] $others 0.005
+        expect_near "lumped load of $what" [dict get $stage lumped] \
+            [expr {[dict get $wires [dict get $stage net]] + [dict get $stage others]}]
+    }
+}
+
 # SIDE STATES
 
 passes "path side state slowest in either order" {
@@ -329,11 +452,47 @@ foreach {name from to pattern} {
     "with unequal delay thresholds" "output_threshold_pct_fall : 50.0" "output_threshold_pct_fall : 40.0" "*delay thresholds differ (40.0, 50.0 %)*"
     "without a delay threshold" "    input_threshold_pct_rise : 50.0;\n" "" "*has no input_threshold_pct_rise*"
     "with unequal slew thresholds" "slew_upper_threshold_pct_fall : 80.0" "slew_upper_threshold_pct_fall : 90.0" "*slew thresholds differ*"
+    "with a slew derate of zero" "slew_derate_from_library : 0.6" "slew_derate_from_library : 0.0" \
+        "*slew_derate_from_library '0.0' is not a positive number"
+    "with a garbled slew derate" "slew_derate_from_library : 0.6" "slew_derate_from_library : 0.6x" \
+        "*slew_derate_from_library '0.6x' is not a positive number"
 } {
     refuses "path Liberty header $name" $pattern [list apply {{from to} {
         set text [string map [list $from $to] [pathtest::text $pathtest::cells]]
         worst::thresholds [libread::read [pathtest::save $text case.lib]]
     }} $from $to]
+}
+
+passes "path thresholds without a slew derate take 1.0" {
+    set text [string map [list "    slew_derate_from_library : 0.6;\n" ""] [pathtest::text $pathtest::cells]]
+    expect_equal "derate" [dict get [worst::thresholds [libread::read [pathtest::save $text case.lib]]] derate] 1.0
+}
+
+proc pathtest::supply {from to corner} {
+    variable cells
+    set text [pathtest::text $cells]
+    if {[string first $from $text] < 0} {
+        error "'$from' is not in the stand-in Liberty file"
+    }
+    set text [string map [list $from $to] $text]
+    worst::supply [libread::read [pathtest::save $text case.lib]] $corner [corners::lookup $corner]
+}
+
+foreach {name voltage} {"equal to" 1.80 "just inside above" 1.8000009 "just inside below" 1.7999991} {
+    passes "path Liberty supply $name the corner's" [list pathtest::supply "nom_voltage : 1.80" "nom_voltage : $voltage" tt]
+}
+
+foreach {name voltage} {"just past above" 1.8000011 "just past below" 1.7999989} {
+    refuses "path Liberty supply $name the corner's" "the Liberty file's nom_voltage '$voltage' is not the tt supply 1.80" \
+        [list pathtest::supply "nom_voltage : 1.80" "nom_voltage : $voltage" tt]
+}
+
+refuses "path Liberty supply of another corner" {the Liberty file's nom_voltage '1.80' is not the ss supply 1.60} {
+    worst::supply [pathtest::library] ss [corners::lookup ss]
+}
+
+refuses "path Liberty supply missing" {the Liberty file's nom_voltage '' is not the tt supply 1.80} {
+    pathtest::supply "    nom_voltage : 1.80;\n" "" tt
 }
 
 # JUDGING
@@ -347,18 +506,22 @@ foreach {name spice pass} {
     "half" 0.5 0
 } {
     passes "path comparison $name the tolerance" [list apply {{spice pass} {
-        set verdict [worst::judge 1.0 $spice 0.15]
+        set verdict [worst::judge 1.0 $spice $worst::tolerance]
         expect_equal "pass" [dict get $verdict pass] $pass
         expect_near "difference" [dict get $verdict difference] [expr {$spice - 1.0}]
     }} $spice $pass]
 }
 
+passes "path comparison tolerance is 15%" {
+    expect_equal "tolerance" $worst::tolerance 0.15
+}
+
 refuses "path comparison without an ngspice figure" {ngspice's CLK to D delay '' is not a positive number} {
-    worst::judge 0.6393 {} 0.15
+    worst::judge 0.6393 {} $worst::tolerance
 }
 
 refuses "path comparison with no OpenSTA delay" {OpenSTA's CLK to D delay '0' is not a positive number} {
-    worst::judge 0 0.6 0.15
+    worst::judge 0 0.6 $worst::tolerance
 }
 
 # NGSPICE
@@ -383,13 +546,15 @@ foreach {name from to pattern} {
     "without a node" "WORST node 1 3e-10 2.7e-10 3.3e-10\n" "" "ngspice printed no crossing of node 1"
     "cut short" "\nWORST done" "" "ngspice output ends before its last record"
     "with a node printed twice" "WORST done" "WORST node 0 2e-10 1.7e-10 2.3e-10\nWORST done" "ngspice printed node 0 twice"
+    "with a record after the last" "WORST done" "WORST done\nWORST node 0 2e-10 1.7e-10 2.3e-10" \
+        "ngspice printed after its last record: 'WORST node 0 2e-10 1.7e-10 2.3e-10'"
 } {
     refuses "path crossings $name" $pattern [list worst::crossings [string map [list $from $to] [pathtest::crossings]] 3]
 }
 
 # DECK
 
-passes "path deck of the Sklansky block" {
+passes "path deck of the prefix-network block" {
     set chain [pathtest::with_arcs [pathtest::chain]]
     set deck [worst::deck $chain tt [corners::lookup tt] {{.lib "models" tt}} /netlists \
         [worst::thresholds [pathtest::library]] 2e-9]
