@@ -170,12 +170,13 @@ Design review
        inverted outputs.
      - The ``routed`` check, which passed the prefix-network block's DRC and
        LVS and found every row cell in it (commit e6711a5). The full adder
-       takes its carry-in as a port and needs no inverter with two loads, so
-       it has no role for ``tie_1`` or ``inv_2``. Both stand in
-       ``signoff/pending`` under the ``routed`` check, which still passes
-       the adder's DRC and LVS and finds every other row cell. The sums are
-       registered inverted, so ``inv_4`` drives the sum ports and ``buf_4``
-       the carry-out.
+       takes its carry-in as a port, so it has no constant net and no role
+       for ``tie_1``, which stands in ``signoff/pending`` under the
+       ``routed`` check. That check still passes the adder's DRC and LVS
+       and finds every other row cell: the polarity inverters are sized by
+       their load (``inv_2`` on the heaviest), and the sums are registered
+       inverted, so ``inv_4`` drives the sum ports and ``buf_4`` the
+       carry-out.
    * - B1
      - Each sky130 transistor expands the binned model set (about 1.05 MB,
        with setup time growing faster than linear, 49.5 s at 990

@@ -61,7 +61,7 @@ The PG and sum cells beside the sky130_fd_sc_hd cells of the same function (SIZE
 | xor2_2 | 8.28 um | 45.043 | xor2_2 | 5.98 um | 16.27 |
 | xnor2_2 | 8.28 um | 45.043 | xnor2_2 | 5.98 um | 16.27 |
 
-The rest of the plan (the helper gray cells, the pulsed latch and its pulse generator, the scan flop and the 16-bit adders) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix, PG and sum cells miss, and the two row cells that the adder has no use for (inv_2 and tie_1). dff_tspc_2 is a dynamic flop with weak keepers on its three storage nodes. It holds its state through a clock pause of 2 us in either phase at all four corners, the longest that has been simulated, so every Liberty file states 0.25 MHz as its lowest clock frequency.
+The rest of the plan (the helper gray cells, the pulsed latch and its pulse generator, the scan flop and the 16-bit adders) is listed, row by row, in signoff/pending, as are the FO4 balance rows that the prefix, PG and sum cells miss, and tie_1, which the adder has no use for. dff_tspc_2 is a dynamic flop with weak keepers on its three storage nodes. It holds its state through a clock pause of 2 us in either phase at all four corners, the longest that has been simulated, so every Liberty file states 0.25 MHz as its lowest clock frequency.
 
 ## Layout of the repository
 

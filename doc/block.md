@@ -6,7 +6,7 @@ The block is an 8-bit Sklansky adder between two banks of dff_tspc_2 registers. 
 tclsh block/prefix.tcl block/sklansky8.graph build/block
 ```
 
-This writes build/block/sklansky8_network.v (the adder network) and build/block/sklansky8.v (the registered block). It prints the inverted operands, the sum cell of each bit, the port drivers, the block's cell count and the row cells that the block does not use. With `-kit sky130_fd_sc_hd` it writes the same adder on the kit's cells instead (see Kit netlist). Every file names its generator and graph on the first line.
+This writes build/block/sklansky8_network.v (the adder network) and build/block/sklansky8.v (the registered block). It prints the inverted operands, each polarity inverter with its load and drive (Inverter sizing), the sum cell of each bit, the port drivers, the block's cell count and the row cells that the block does not use. With `-kit sky130_fd_sc_hd` it writes the same adder on the kit's cells instead (see Kit netlist). Every file names its generator and graph on the first line.
 
 ## Graph format
 
@@ -32,7 +32,7 @@ Every cell inverts, so the generator keeps a polarity for each signal. Each bit 
 - If they differ, the operand from the lower level is inverted and the form follows the other one. The earlier operand has time to spare for the inverter.
 - On a tie in level, the lower operand is inverted, because a gray cell takes only its G.
 
-A node is a gray cell where only its G is used further on and a black cell where its P is used too (as the upper operand of any node, or the lower operand of a black cell). One inverter serves every pin that needs the same inverted signal. It is inv_1 for one load and inv_2 for two or more.
+A node is a gray cell where only its G is used further on and a black cell where its P is used too (as the upper operand of any node, or the lower operand of a black cell). One inverter serves every pin that needs the same inverted signal, and its drive follows its load (Inverter sizing).
 
 Bit i sums its half sum with the carry into it, which is the carry-in for bit 0 and the group generate G[i-1:-1] at the end of column i-1 for the others. The sum cell takes that carry in the polarity of the cell that drives it, so no inverter is ever added between a carry and its sum. Every sum leaves the network inverted, on the port sum_n:
 
@@ -45,7 +45,25 @@ The carry-out is G[N-1:-1] in the polarity of the cell that drives it. The netwo
 
 We register the sums inverted because inv_4 is smaller than buf_4 (2.30 um against 3.68 um wide in their LEF views) and one stage shorter, and because either sum cell gives the inverted sum at no cost. The carry-out is registered in the polarity it arrives in. An inverter ahead of its register would lengthen the carry path.
 
-Choosing the form from the level number alone fails wherever an operand skips a level. With the inverted level-0 signals that rule is OAI on odd levels and AOI on even ones, with no inverters. On the 8-bit Sklansky graph without a carry-in it gives a wrong sum or carry-out for 64096 of 65536 input pairs, and on block/sklansky8.graph, with its carry-in, for 129152 of 131072 vectors. The unit tests `prefix form by level alone is caught by the simulation` and `prefix form by level alone on the block graph is caught by the simulation` expect exactly these counts from their own stand-in for the rule (`tclsh tests/run.tcl` at commit bae17a7).
+Choosing the form from the level number alone fails wherever an operand skips a level. With the inverted level-0 signals that rule is OAI on odd levels and AOI on even ones, with no inverters. On the 8-bit Sklansky graph without a carry-in it gives a wrong sum or carry-out for 64096 of 65536 input pairs, and on block/sklansky8.graph, with its carry-in, for 129152 of 131072 vectors. The unit tests `prefix form by level alone is caught by the simulation` and `prefix form by level alone on the block graph is caught by the simulation` expect exactly these counts from their own stand-in for the rule (`tclsh tests/run.tcl` at commit 3cb7a11).
+
+### Inverter sizing
+
+Each polarity inverter is sized by logical effort. Its load is the sum of the input capacitance of the pins it drives, which is the `capacitance` of each pin in the tt Liberty file (lib/sky130_bl_sc_t16__tt_025C_1v80.lib, or the file given with `-liberty FILE`; the Makefile gives build/lib/sky130_bl_sc_t16__tt_025C_1v80.lib, which the flow reads too). The generator places the smallest of inv_1, inv_2 and inv_4 whose own input capacitance (pin A in the same file) is at least a quarter of that load, so that the stage effort is at most 4, as in an FO4 stage. A load of exactly four times the input still fits. Where even inv_4 does not meet the limit, inv_4 is placed.
+
+| cell | input capacitance (fF) | largest load (fF) |
+|---|---|---|
+| inv_1 | 4.29 | 17.18 |
+| inv_2 | 8.39 | 33.56 |
+| inv_4 | 16.64 | 66.54 |
+
+Some prefix pins are heavy. PU of black_aoi_2 takes 28.62 fF, 6.7 times the input of inv_1, and the earlier rule (inv_1 for one pin, inv_2 for more) ran that stage at an effort of 6.7.
+
+Wire is not known before placement and is left out of the load, so a routed inverter runs at a higher effort than the rule gives. Nothing checks the effort again after routing.
+
+The carry-in inverter (carry_inverter) is kept out of the rule and stays inv_1. It drives only the D pin of the carry-in register (4.16 fF) and sits off the register-to-register path (Registered block). The rule would give it inv_1 as well.
+
+The generator stops on a missing Liberty file, a missing cell or pin, a capacitance that is missing or not a positive number, and a capacitive_load_unit other than 1 pF. It prints one line for each inverter with its load, the pins it drives and the drive chosen, for example `inv_in6_p drives 28.62 fF (u_s2_6/PU): inv_2`. The Makefile rule of the netlists depends on that built Liberty file, so make writes them again when it changes, and `make copy-views` does not send the block through the flow again. The unit tests try each limit at exactly four times the input and 0.01 fF past it, one inverter on two unequal pins in both orders, and each refused input, on a stand-in Liberty file with made-up capacitances (tests/cases/prefix/cells.lib).
 
 ## The Sklansky network
 
@@ -57,7 +75,21 @@ In the 8-bit Sklansky graph the upper operand skips a level at three nodes, and 
 | s2_6 | 2 | 6 | in6, level 0, inverted | black_aoi_2 |
 | s3_5 | 3 | 5 | s1_5, level 1, true | gray_oai_2 |
 
-Level 1 is OAI, level 2 is AOI and level 3 is OAI. With the carry-in, column 0 comes out of the carry cell true at level 0, while in1 is inverted at the same level, so s1_1's lower operand is inverted as well (inv_in0_g_n). Every inverter of the network has one load.
+Level 1 is OAI, level 2 is AOI and level 3 is OAI. With the carry-in, column 0 comes out of the carry cell true at level 0, while in1 is inverted at the same level, so s1_1's lower operand is inverted as well (inv_in0_g_n).
+
+Every inverter of the network drives one pin, and they are sized as follows (Inverter sizing). The loads are those that `tclsh block/prefix.tcl block/sklansky8.graph OUT` printed on the tree of commit b1ef19d with the sizing rule added, and the stage effort is the load over the input capacitance of the inverter chosen.
+
+| inverter | drives | load (fF) | drive | stage effort |
+|---|---|---|---|---|
+| inv_in0_g_n | GLN of u_s1_1 (gray_oai_2) | 16.65 | inv_1 | 3.88 |
+| inv_in2_g | GU of u_s2_2 (gray_aoi_2) | 13.70 | inv_1 | 3.19 |
+| inv_in2_p | PU of u_s2_2 (gray_aoi_2) | 16.65 | inv_1 | 3.88 |
+| inv_in6_g | GU of u_s2_6 (black_aoi_2) | 13.72 | inv_1 | 3.19 |
+| inv_in6_p | PU of u_s2_6 (black_aoi_2) | 28.62 | inv_2 | 3.41 |
+| inv_s1_5_g_n | GUN of u_s3_5 (gray_oai_2) | 12.28 | inv_1 | 2.86 |
+| inv_s1_5_p_n | PUN of u_s3_5 (gray_oai_2) | 17.07 | inv_1 | 3.98 |
+
+Only inv_in6_p needs inv_2. inv_in0_g_n, inv_in2_p and inv_s1_5_p_n are within 3.1% of inv_1's limit of 17.18 fF, so a new characterisation of these pins can move them to inv_2. inv_in0_g_n is on the worst setup path (Placement and routing).
 
 The carries reach the sum cells as follows, and each sum cell drives sum_n of its bit:
 
@@ -95,16 +127,17 @@ The carry-out is s3_7_g, which is true.
 | black_aoi_2 | 2 | s2_6, s2_7 |
 | xnor2_2 | 5 | sums of bits 1, 2, 5, 6 and 7 |
 | xor2_2 | 3 | sums of bits 0, 3 and 4 |
-| inv_1 | 8 | seven operand inverters and the carry-in inverter |
+| inv_1 | 7 | six operand inverters and the carry-in inverter |
+| inv_2 | 1 | operand inverter inv_in6_p |
 | inv_4 | 8 | sum ports |
 | buf_8 | 1 | clock root |
 | buf_4 | 1 | carry-out port |
 
-The carry cell wants the carry-in inverted, and its one inverter (carry_inverter) sits on the port side of the carry-in register, which then holds cin_n. It adds its delay to the input port's path only. Behind the register it would add a stage to the register-to-register path from in_cin through u_carry, which would then have as many stages as the longest one, from in_a0 through u_pg0, u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_4 to u_sum5. Bit 0's xor2_2 takes the same registered cin_n.
+The carry cell wants the carry-in inverted, and its one inverter (carry_inverter) sits on the port side of the carry-in register, which then holds cin_n. It is inv_1, outside the load rule of the polarity inverters (Inverter sizing). It adds its delay to the input port's path only. Behind the register it would add a stage to the register-to-register path from in_cin through u_carry, which would then have as many stages as the longest one, from in_a0 through u_pg0, u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_4 to u_sum5. Bit 0's xor2_2 takes the same registered cin_n.
 
 The operands and the carry-in are sampled on one rising edge, and their sum and carry-out appear at the ports after the next rising edge. The latency is therefore two clock edges, one cycle in the input registers and one in the output registers. Taps and fill are added at placement.
 
-The adder has no constant net, so tie_1 has no role in it. The sklansky8 graph also needs no inverter with two loads, so the block does not use inv_2. The generator prints `row cells not used: inv_2, tie_1` for it. tap_1 and the fill cells are placed by the flow, which may also use inv_2 in repair and the clock tree. Other graphs use inv_2 (tests/cases/prefix/shared_inverter6.graph has three). A graph whose last column ends at an AOI cell gives an inverted carry-out, which is driven by inv_4 as well, and then buf_4 is not used outside the flow's repair and clock tree.
+The adder has no constant net, so tie_1 has no role in it, and the generator prints `row cells not used: tie_1` for the block. tap_1 and the fill cells are placed by the flow, which may also use inv_2 in repair and the clock tree. Other graphs place inv_2 wherever an inverter's load needs it (tests/cases/prefix/shared_inverter6.graph has three, each on two pins of 29.8 to 33.3 fF together). A graph whose last column ends at an AOI cell gives an inverted carry-out, which is driven by inv_4 as well, and then buf_4 is not used outside the flow's repair and clock tree.
 
 ## Kit netlist
 
@@ -131,7 +164,7 @@ This writes build/block/kit/sklansky8_hd.v, which holds the network sklansky8_hd
 
 The sum ports are therefore driven by sky130_fd_sc_hd__inv_4, mapped from our inv_4, and the kit's xnor2_2 and xor2_2 give the inverted sums as ours do. A cell with no entry in the table stops the generator. The kit's pin names were read from its Verilog models ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v) and its LEF, and the unit test `prefix kit map names pins of the kit's Verilog and LEF and of our models` compares the table with both on every run.
 
-For sklansky8 the kit netlist has 94 cells: 26 dfxtp_1, 11 xor2_2, 11 nor2_2, 10 nand2_2, 9 o21ai_2, 8 inv_1, 8 inv_4, 5 xnor2_2, 4 a21oi_2, 1 buf_4 and 1 buf_8. `make compare` places and routes it (Beside sky130_fd_sc_hd).
+For sklansky8 the kit netlist has 94 cells: 26 dfxtp_1, 11 xor2_2, 11 nor2_2, 10 nand2_2, 9 o21ai_2, 7 inv_1, 1 inv_2, 8 inv_4, 5 xnor2_2, 4 a21oi_2, 1 buf_4 and 1 buf_8. Its inverters keep the drives that the rule chose from our Liberty file (Inverter sizing), so inv_in6_p is sky130_fd_sc_hd__inv_2. The kit's own pin capacitances are not read. `make compare` places and routes it (Beside sky130_fd_sc_hd).
 
 ## Simulation
 
@@ -149,17 +182,17 @@ The netlists below were written with `tclsh block/prefix.tcl GRAPH OUT` and `tcl
 
 | graph | netlist | command | vectors | mismatches | time |
 |---|---|---|---|---|---|
-| block/sklansky8.graph | sklansky8_network.v | network | 131072 | 0 | 0.7 s |
-| block/sklansky8.graph | sklansky8.v and sklansky8_network.v | block | 131072 | 0 | 2.0 s |
-| block/sklansky8.graph | kit/sklansky8_hd.v (sklansky8_hd_network) | network | 131072 | 0 | 1.8 s |
-| block/sklansky8.graph | kit/sklansky8_hd.v (sklansky8_hd) | block | 131072 | 0 | 2.3 s |
-| block/sklansky8.graph | 6_final.v of the routed adder | routed | 131072 | 0 | 2.5 s |
-| tests/cases/prefix/sklansky8.graph | sklansky8_network.v | network | 65536 | 0 | 0.5 s |
-| tests/cases/prefix/kogge_stone8.graph | kogge_stone8_network.v | network | 65536 | 0 | 0.6 s |
-| tests/cases/prefix/brent_kung8.graph | brent_kung8_network.v | network | 65536 | 0 | 0.5 s |
+| block/sklansky8.graph | sklansky8_network.v | network | 131072 | 0 | 1.2 s |
+| block/sklansky8.graph | sklansky8.v and sklansky8_network.v | block | 131072 | 0 | 2.5 s |
+| block/sklansky8.graph | kit/sklansky8_hd.v (sklansky8_hd_network) | network | 131072 | 0 | 1.5 s |
+| block/sklansky8.graph | kit/sklansky8_hd.v (sklansky8_hd) | block | 131072 | 0 | 3.7 s |
+| block/sklansky8.graph | 6_final.v of the routed adder | routed | 131072 | 0 | 2.8 s |
+| tests/cases/prefix/sklansky8.graph | sklansky8_network.v | network | 65536 | 0 | 0.4 s |
+| tests/cases/prefix/kogge_stone8.graph | kogge_stone8_network.v | network | 65536 | 0 | 0.5 s |
+| tests/cases/prefix/brent_kung8.graph | brent_kung8_network.v | network | 65536 | 0 | 0.6 s |
 | tests/cases/prefix/shared_inverter6.graph | shared_inverter6_network.v | network | 4096 | 0 | 0.1 s |
 
-The graphs in tests/cases/prefix/ have no carry-in. The unit tests (tests/test_prefix.tcl) repeat these runs, the stand-ins and the planted faults in about 27 s.
+The graphs in tests/cases/prefix/ have no carry-in. The unit tests (tests/test_prefix.tcl) repeat these runs, the stand-ins and the planted faults.
 
 The routed testbench is also tried on a flat netlist in the flow's form (one module without power pins, the network's nets and instances under escaped names such as `\network/u_sum5`, and a hold buffer ahead of in_a0), which the unit test `prefix flat netlist in the flow's form matches the reference through the routed testbench` writes from the generator. It gives 131072 vectors and 0 mismatches, and the same netlist with u_sum5 changed from xnor2_2 to xor2_2 fails. `make check` runs `tclsh block/simulate.tcl routed build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v sklansky8 8` after `make block`.
 
@@ -176,7 +209,7 @@ The routed testbench is also tried on a flat netlist in the flow's form (one mod
 | corners | tt, ss, ff and ff_hot, all loaded for repair |
 | seed | OR_SEED = 1 |
 
-Timing-driven placement and port buffering are off, because both begin by removing buffers, which would strip the clock root and the port drivers that the generator placed. The core was sized for the adder's 2768 um2 of netlist cells at 46% utilisation at floorplan, which leaves room for the hold buffers, the clock tree and the taps.
+Timing-driven placement and port buffering are off, because both begin by removing buffers, which would strip the clock root and the port drivers that the generator placed. The core was sized for the adder's 2770 um2 of netlist cells at 46% utilisation at floorplan, which leaves room for the hold buffers, the clock tree and the taps.
 
 ### Corners
 
@@ -186,30 +219,30 @@ ss is the slowest corner and sets setup. For hold, ff and ff_hot give the fastes
 
 ### Results
 
-The build of commit bae17a7 (`make -j8 all`, then `CORNER=x openroad -exit block/timing.tcl` for each corner on 6_final.odb with the flow's 6_final.spef, and the instance count of 6_final.odb) gave:
+The build of commit 3cb7a11 (`make -j8 all`, then `CORNER=x openroad -exit block/timing.tcl` for each corner on 6_final.odb with the flow's 6_final.spef, and the instance count of 6_final.odb) gave:
 
 | cell | count |
 |---|---|
 | dff_tspc_2 | 26 |
 | pg_2, xor2_2, xnor2_2 | 8, 3, 5 |
 | gray_aoi_2, black_aoi_2, gray_oai_2, black_oai_2 | 2, 2, 6, 3 |
-| inv_1, inv_4 | 8, 9 (8 sum ports and one dummy load of the clock tree) |
-| buf_4, buf_8 | 35, 3 (33 hold buffers on the input ports, the carry-out port, one buf_4 and two buf_8 of the clock tree, and the clock root) |
+| inv_1, inv_2, inv_4 | 7, 1, 9 (8 sum ports and one dummy load of the clock tree) |
+| buf_4, buf_8 | 36, 3 (34 hold buffers on the input paths, the carry-out port, one buf_4 and two buf_8 of the clock tree, and the clock root) |
 | tap_1 | 42 |
-| fill_1, fill_2, fill_4, fill_8 | 57, 37, 41, 82 |
+| fill_1, fill_2, fill_4, fill_8 | 60, 43, 39, 80 |
 
-The cells take 3626 um2 of the 6006 um2 core (60%, filler not counted), and detailed routing ended with no violation.
+The cells take 3648 um2 of the 6006 um2 core (61%, filler not counted), and detailed routing ended with no violation.
 
 | corner | worst setup slack | worst setup path, arrival | worst hold slack | worst hold path |
 |---|---|---|---|---|
-| tt | +0.824 ns | in_a0 to out_sum7, 1.400 ns | +0.152 ns | cin to in_cin |
-| ss | +0.244 ns | in_a0 to out_sum7, 2.085 ns | +0.025 ns | cin to in_cin |
-| ff | +1.116 ns | in_a0 to out_sum6, 1.054 ns | +0.174 ns | in_cin to out_sum0 |
-| ff_hot | +1.075 ns | in_a0 to out_sum7, 1.135 ns | +0.184 ns | in_cin to out_sum0 |
+| tt | +0.836 ns | in_a0 to out_sum7, 1.392 ns | +0.188 ns | b[5] to in_b5 |
+| ss | +0.258 ns | in_a0 to out_sum7, 2.076 ns | +0.091 ns | b[5] to in_b5 |
+| ff | +1.126 ns | in_a0 to out_sum7, 1.048 ns | +0.171 ns | in_cin to out_sum0 |
+| ff_hot | +1.086 ns | in_a0 to out_sum7, 1.129 ns | +0.180 ns | in_cin to out_sum0 |
 
-Setup and hold are met at every corner. The worst setup path is the register-to-register path at every corner. At tt it runs from in_a0 (CLK to Q 0.231 ns after 0.324 ns of clock network delay) through u_pg0 (PN), u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_6 to the xnor2_2 of bit 7 and out_sum7. Its three prefix levels take 0.447 ns, of which u_s2_3, the gray_aoi_2 that drives G[3:-1] to four prefix cells and the sum of bit 4, takes 0.216 ns. The worst hold paths at tt and ss run from the carry-in port through its hold buffer and the carry-in inverter into in_cin.
+Setup and hold are met at every corner. The worst setup path is the register-to-register path at every corner. At tt it runs from in_a0 (CLK to Q 0.231 ns after 0.321 ns of clock network delay) through u_pg0 (PN), u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_6 to the xnor2_2 of bit 7 and out_sum7. Its three prefix levels take 0.438 ns, of which u_s2_3, the gray_aoi_2 that drives G[3:-1] to four prefix cells and the sum of bit 4, takes 0.211 ns. The worst hold paths at tt and ss run from an input port through its hold buffers into its register.
 
-The routed netlist gave 131072 vectors and 0 mismatches with `tclsh block/simulate.tcl routed build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v sklansky8 8`. signoff's routed check passes the block's DRC (Magic and KLayout) and LVS and finds every row cell in it but inv_2 and tie_1, which the adder has no use for (Registered block). Both stand in signoff/pending. The check does not judge the block's timing, which the table above gives from OpenSTA alone.
+The routed netlist gave 131072 vectors and 0 mismatches with `tclsh block/simulate.tcl routed build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v sklansky8 8`. signoff's routed check passes the block's DRC (Magic and KLayout) and LVS and finds every row cell in it but tie_1, which the adder has no use for (Registered block) and which stands in signoff/pending. The check does not judge the block's timing, which the table above gives from OpenSTA alone.
 
 ### The earlier prefix-network block
 
@@ -232,10 +265,10 @@ OpenSTA runs in OpenROAD (block/path_sta.tcl) on 6_final.odb with the Liberty fi
 The deck holds one instance of every cell on the path from build/extracted, the launching dff_tspc_2 first and the capturing flop's D pin last, with the kit's models at the corner as the characterisation decks include them. The script refuses a deck of more than 300 transistors (the adder's worst path takes 208).
 
 - Each path net is one capacitor to ground. It is the net's total from the SPEF, ground and coupling capacitance together, plus the Liberty pin capacitance (rise or fall, by the net's edge) of every load that is not the next cell on the path. Wire and every pin together must give OpenSTA's net capacitance within 0.2 fF.
-- Wire resistance is left out, so OpenSTA's wire delays (up to 5.8 ps, into u_s3_6/GL) are zero in the deck. Coupling capacitance is taken to ground, as OpenSTA takes it, and no neighbour switches. Outputs off the path, such as the capturing flop's Q, carry no load.
+- Wire resistance is left out, so OpenSTA's wire delays (up to 3.0 ps on the adder's worst path, into u_s3_6/GLN) are zero in the deck. Coupling capacitance is taken to ground, as OpenSTA takes it, and no neighbour switches. Outputs off the path, such as the capturing flop's Q, carry no load.
 - The side inputs of each cell are tied to the rails in a state that sensitises the arc for the path's edges, found from the cell's function in char/cells.tcl. Where several states do, the deck takes the one whose `when` table gives the greatest delay at the path's input slew and net capacitance, because the arc with an empty `when` that OpenSTA times holds, for each sense, the slowest state's tables. Each arc of the adder's worst path has one such state. The GU and GUN arcs of the prefix cells have three.
 - The launching flop's CLK is driven by a ramp with the slew that OpenSTA reports at that pin (as a full ramp, since the Liberty slews are the 20% to 80% time over 0.6). Its D is held at the level the path launches, and its floating nodes start at the levels that char/cells.tcl gives for the stored Q.
-- The capturing flop shares that clock node, because its own clock pin rises on the same edge. The clock stays high for the whole run, which matches the block as long as the data arrives within the high phase (1 ns of the 2 ns clock).
+- The capturing flop shares that clock node, because its own clock pin rises on the same edge, and the clock stays high for the whole run. In the block the capturing flop's clock falls 1 ns after it rises, and on the adder's worst path at tt the data reaches D 72 ps after that fall (at 1.392 ns, against the fall at 1.321 ns). The last stage therefore drives the D pin of a flop whose clock is high in the deck and low in the block. The D pin's capacitance in the two phases was not compared.
 
 Delays are taken at 50% of VDD, the Liberty header's threshold. A stage runs from a cell's input pin to the next cell's input pin, so OpenSTA's stage delay is the cell delay plus the wire after it. The ngspice delay from the launching CLK pin to the capturing D pin is compared with OpenSTA's data arrival at D less its clock arrival at the launching CLK pin.
 
@@ -243,21 +276,21 @@ The comparison passes when the ngspice delay is within 15% of OpenSTA's in eithe
 
 ### Result
 
-`make worst-path` on the build of commit bae17a7 gave, at tt, for the path from in_a0 through u_pg0, u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_6 to u_sum7 and out_sum7 (208 devices in the deck):
+`make worst-path` on the build of commit 3cb7a11 gave, at tt, for the path from in_a0 through u_pg0, u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_6 to u_sum7 and out_sum7 (208 devices in the deck):
 
 | stage | cell | arc | side inputs | wire (fF) | other pins (fF) | OpenSTA (ps) | ngspice (ps) | difference (ps) |
 |---|---|---|---|---|---|---|---|---|
-| in_a0 | dff_tspc_2 | CLK rise to Q fall | none | 1.07 | 0.00 | 232.4 | 224.1 | -8.3 |
-| u_pg0 | pg_2 | A fall to PN rise | B = 0 | 0.35 | 0.00 | 100.1 | 101.3 | +1.2 |
-| u_carry | gray_oai_2 | PUN rise to G fall | GUN = 1, GLN = 0 | 2.87 | 21.94 | 101.9 | 107.6 | +5.7 |
-| inv_in0_g_n | inv_1 | A fall to Y rise | none | 0.50 | 0.00 | 80.6 | 83.8 | +3.2 |
-| u_s1_1 | gray_oai_2 | GLN rise to G fall | GUN = 1, PUN = 0 | 4.20 | 38.21 | 118.5 | 121.0 | +2.5 |
-| u_s2_3 | gray_aoi_2 | GL fall to GN rise | GU = 0, PU = 1 | 9.01 | 70.64 | 216.5 | 220.3 | +3.8 |
-| u_s3_6 | gray_oai_2 | GLN rise to G fall | GUN = 1, PUN = 0 | 1.68 | 0.00 | 110.9 | 109.4 | -1.5 |
-| u_sum7 | xnor2_2 | C fall to S fall | H = 1 | 1.13 | 0.00 | 115.2 | 120.4 | +5.2 |
-| CLK to D | | | | | | 1076.1 | 1087.8 | +11.7 (+1.1%) |
+| in_a0 | dff_tspc_2 | CLK rise to Q fall | none | 0.85 | 0.00 | 232.7 | 224.4 | -8.3 |
+| u_pg0 | pg_2 | A fall to PN rise | B = 0 | 0.92 | 0.00 | 100.8 | 102.0 | +1.2 |
+| u_carry | gray_oai_2 | PUN rise to G fall | GUN = 1, GLN = 0 | 4.03 | 21.94 | 104.1 | 109.3 | +5.2 |
+| inv_in0_g_n | inv_1 | A fall to Y rise | none | 0.30 | 0.00 | 80.8 | 83.9 | +3.1 |
+| u_s1_1 | gray_oai_2 | GLN rise to G fall | GUN = 1, PUN = 0 | 2.15 | 38.21 | 115.6 | 118.5 | +2.9 |
+| u_s2_3 | gray_aoi_2 | GL fall to GN rise | GU = 0, PU = 1 | 6.07 | 70.64 | 211.6 | 214.8 | +3.2 |
+| u_s3_6 | gray_oai_2 | GLN rise to G fall | GUN = 1, PUN = 0 | 2.40 | 0.00 | 111.4 | 109.6 | -1.8 |
+| u_sum7 | xnor2_2 | C fall to S fall | H = 1 | 0.14 | 0.00 | 114.0 | 119.3 | +5.3 |
+| CLK to D | | | | | | 1071.0 | 1081.8 | +10.8 (+1.0%) |
 
-The check passes, and every stage agrees within 8.3 ps. The first run on the adder, with the sum cells' non-unate arcs still written as one non_unate arc (Characterisation), took the other edge of the path and gave 1132.4 ps in OpenSTA against 1078.3 ps in ngspice. Its last stage, xnor2_2 C rise to S fall with H = 0, was 124.8 ps in OpenSTA and 59.1 ps in ngspice, because OpenSTA read a fall table that came from the state H = 1, where S falls on C falling through two stages. Writing one arc of each sense fixed it.
+The check passes, and every stage agrees within 8.3 ps. The first run on the adder (`make worst-path` on a build of an uncommitted tree based on commit c219255), with the sum cells' non-unate arcs still written as one non_unate arc (Characterisation), took the other edge of the path and gave 1132.4 ps in OpenSTA against 1078.3 ps in ngspice. Its last stage, xnor2_2 C rise to S fall with H = 0, was 124.8 ps in OpenSTA and 59.1 ps in ngspice, because OpenSTA read a fall table that came from the state H = 1, where S falls on C falling through two stages. Writing one arc of each sense fixed it.
 
 The check was also run once, on the prefix-network block of commit c219255, with copies of the netlists whose 0.15 um channels were all set to 0.25 um (`perl -pe 's/\bl=0\.15\b/l=0.25/g'`). ngspice then gave 1227.7 ps against OpenSTA's 639.3 ps (+92%), and the check failed.
 
@@ -270,9 +303,9 @@ We place and route the same registered 8-bit adder on the kit's own sky130_fd_sc
 | sklansky8_rtl | block/kit/sklansky8_rtl.v: a, b and cin registered, `{cout, sum} = a_q + b_q + cin_q` registered | the flow's Yosys and ABC speed script at 2000 ps |
 | sklansky8_hd | build/block/kit/sklansky8_hd.v, the Sklansky adder of block/sklansky8.graph on the kit's cells, written by `tclsh block/prefix.tcl -kit sky130_fd_sc_hd block/sklansky8.graph build/block` | none, read through SYNTH_NETLIST_FILES and placed as written |
 
-The platform maps a sum onto a ripple of fa and ha cells through its ADDER_MAP_FILE, which ABC cannot restructure afterwards. sklansky8_rtl leaves that map out, as the flow's own sky130hd example does. With the map, the same design needed 2.598 ns at tt and 5.237 ns at ss, against 1.558 and 3.064 ns without it (trial runs of the same flow and constraints in a scratch folder, at the 50% utilisation that the prefix-network block gave before the adder replaced it).
+The platform maps a sum onto a ripple of fa and ha cells through its ADDER_MAP_FILE, which ABC cannot restructure afterwards. sklansky8_rtl leaves that map out, as the flow's own sky130hd example does. With the map, the same design needed 2.598 ns at tt and 5.237 ns at ss, against 1.558 and 3.064 ns without it (trial runs of `make compare`'s kit flow with ADDER_MAP_FILE set, in a scratch tree based on commit c219255, at 50% utilisation, which was the prefix-network block's utilisation at floorplan before the adder replaced it).
 
-`make compare` runs both kit flows from empty work folders in build/kit/, then block/compare.tcl in OpenROAD on each routed design and on our block at tt and ss, and block/compare_table.tcl writes the table to build/compare/table.md. It is not part of `make all` or `make check`.
+`make compare` runs both kit flows from empty work folders in build/kit/, simulates their routed netlists, then runs block/compare.tcl in OpenROAD on each routed design and on our block at tt and ss, and block/compare_table.tcl writes the table to build/compare/table.md. It is not part of `make all` or `make check`.
 
 ### Flow settings
 
@@ -298,22 +331,22 @@ The parser refuses a report that lacks a section or its end marker, has a line i
 
 ### Results
 
-`make -j2 compare` on the build of commit bae17a7 (both kit flows run from empty work folders, our block from `make -j8 all`):
+`make -j2 compare` on the build of commit 3cb7a11 (our block from `make -j8 all`, the kit flows from empty work folders; sklansky8_rtl was routed by the same command in an earlier run, from the block/kit/ sources committed in b252a23, which have not changed since):
 
 | | sklansky8 (sky130_bl_sc_t16) | sklansky8_rtl (sky130_fd_sc_hd) | sklansky8_hd (sky130_fd_sc_hd) |
 |---|---|---|---|
-| least clock period, tt | 1.176 ns | 1.574 ns | 1.324 ns |
-| least clock period, ss | 1.756 ns | 3.086 ns | 2.540 ns |
-| energy per addition, tt | 8.25 pJ | 4.25 pJ | 5.06 pJ |
-| energy per addition, ss | 6.57 pJ | 3.36 pJ | 4.04 pJ |
-| standard-cell area | 3520.9 um2 | 1227.4 um2 | 1476.4 um2 |
+| least clock period, tt | 1.164 ns | 1.574 ns | 1.302 ns |
+| least clock period, ss | 1.742 ns | 3.086 ns | 2.538 ns |
+| energy per addition, tt | 8.24 pJ | 4.25 pJ | 5.13 pJ |
+| energy per addition, ss | 6.56 pJ | 3.36 pJ | 4.09 pJ |
+| standard-cell area | 3543.4 um2 | 1227.4 um2 | 1491.4 um2 |
 | core area | 6005.8 um2 | 1921.8 um2 | 2409.8 um2 |
-| cells | 110 | 108 | 122 |
+| cells | 111 | 108 | 123 |
 
-Our adder is 11% faster than the same Sklansky on the kit's cells at tt and 31% faster at ss, and 25% and 43% faster than the synthesised RTL. It pays for that with 2.4 times the cell area of the kit's Sklansky and 1.6 times its energy per addition. The gap at ss is larger because the kit's designs miss 2.0 ns there and repair stops with violations left, while ours meets it with 0.244 ns to spare. Most of our area and energy is in the 26 dff_tspc_2 (1041 um2) and the 33 hold buffers on the input paths (661 um2). The flop's hold time at the ports takes two buf_4 on most inputs, where the kit designs take one dlygate4sd3_1 each.
+Our adder is 11% faster than the same Sklansky on the kit's cells at tt and 31% faster at ss, and 26% and 44% faster than the synthesised RTL. It pays for that with 2.4 times the cell area of the kit's Sklansky and 1.6 times its energy per addition. The gap at ss is larger because the kit's designs miss 2.0 ns there and repair stops with violations left, while ours meets it with 0.258 ns to spare. About half of our cell area is in the 26 dff_tspc_2 (1041 um2) and the 34 hold buffers on the input paths (681 um2). The flop's hold time at the ports takes two buf_4 on each input, where the kit designs take one dlygate4sd3_1 each.
 
-The kit's sklansky8_hd netlist is written by `tclsh block/prefix.tcl -kit sky130_fd_sc_hd block/sklansky8.graph build/block` (94 cells: 26 dfxtp_1, 11 xor2_2, 5 xnor2_2, 11 nor2_2, 10 nand2_2, 9 o21ai_2, 4 a21oi_2, 8 inv_1, 8 inv_4, 1 buf_4 and the buf_8 clock root). Its cells' power pins are tied to nets named VDD and VSS, which the platform's power grid joins. Both routed kit netlists (6_final.v) gave 0 mismatches in 4097 random vectors from seed 1 in Icarus Verilog with the PDK's functional cell models, in a trial on an earlier netlist of the same structure, and the generated kit netlist itself runs over all 131,072 vectors in the unit tests (Simulation).
+The kit's sklansky8_hd netlist is the one that `tclsh block/prefix.tcl -kit sky130_fd_sc_hd block/sklansky8.graph build/block` writes (Kit netlist). Its cells' power pins are tied to nets named VDD and VSS, which the platform's power grid joins. `make compare` simulates each routed kit netlist (6_final.v) over all 131,072 vectors with `tclsh block/simulate.tcl routed` and the PDK's functional cell models before it takes any figure, and the generated kit netlist itself runs over every vector in the unit tests (Simulation).
 
-The energy figure was checked once by hand, on the clock nets of our block at tt, the part of it that needs no activity propagation. The four nets driven by the clock root and the clock tree carry 52.4 fF of wire in 6_final.spef and the pins of 26 dff_tspc_2 CLK (11.666 fF each in the tt Liberty file), two buf_8 A (8.464 fF), one buf_4 A (4.338 fF) and the clock tree's inv_4 dummy load (16.635 fF), 393.6 fF in all. Charged once per 2.0 ns cycle at 1.8 V, that is 393.6 fF x (1.8 V)^2 / 2.0 ns = 0.638 mW, and report_power gives 0.638 mW (6.384e-4 W) of switching power in its Clock group. Total power times the period then gives the table's figure (4.126 mW x 2.0 ns = 8.25 pJ). The data nets' switching and every cell's internal energy were not checked by hand, and OpenSTA's activity propagation, which sets them, was not compared with a simulation.
+The energy figure was checked once by hand, on the clock nets of our block at tt, the part of it that needs no activity propagation. The four nets driven by the clock root and the clock tree carry 45.8 fF of wire in 6_final.spef and the pins of 26 dff_tspc_2 CLK (11.666 fF each in the tt Liberty file), two buf_8 A (8.464 fF), one buf_4 A (4.338 fF) and the clock tree's inv_4 dummy load (16.635 fF), 387.0 fF in all. Charged once per 2.0 ns cycle at 1.8 V, that is 387.0 fF x (1.8 V)^2 / 2.0 ns = 0.627 mW, and report_power gives 0.628 mW (6.277e-4 W) of switching power in its Clock group. Total power times the period then gives the table's figure (4.118 mW x 2.0 ns = 8.24 pJ). The data nets' switching and every cell's internal energy were not checked by hand, and OpenSTA's activity propagation, which sets them, was not compared with a simulation.
 
 Neither kit design meets 2.0 ns at ss, and the flow reported that it could not repair every setup violation on both. Repair upsized cells on the slow paths until it stopped, so the kit areas and energies include that upsizing. Each kit design also took 17 dlygate4sd3_1 hold buffers.

@@ -186,8 +186,9 @@ In pg_2 the NAND2's output strap stands between it and the AOI21, so A and B rea
 
 | pin | layer | landing |
 |---|---|---|
-| H (xor2_2, xnor2_2), A (pg_2) | li1 | on the j = 5 wire |
-| C (xor2_2, xnor2_2), B (pg_2) | li1 and met1 | on the j = 6 wire, and the met1 link on row 6 |
+| H (xor2_2, xnor2_2) | li1 | on the j = 5 wire |
+| A (pg_2) | li1 and met1 | on the j = 5 wire, and the met1 link on row 5 to the NAND2 |
+| C (xor2_2, xnor2_2), B (pg_2) | li1 and met1 | on the j = 6 wire, and the met1 links on row 6 |
 | S of xor2_2, H and PN of pg_2, GN of pg_2 | li1 | on the j = 4 wire of their core (the AOI21's S and H also on the met1 strap on j = 11) |
 | S of xnor2_2 | li1 and met1 | on the j = 7 wire, and the met1 strap on j = 2 |
 

@@ -66,7 +66,7 @@ Every other output, the tie's included, keeps 0.2 pF at every corner. The figure
 
 ### Edges
 
-Each measured ramp starts at 20 ps, from the operating point of the state before it. The window runs to 0.3 ns plus 12.5 ns/pF times the load after the end of the ramp, and the output must be within 2% of its rail at the window's end. The largest time step is 0.5 ps plus 40 ps/pF times the load plus 1% of the ramp. This keeps delays within 0.6 ps and transitions within 1.3 ps of a run with steps five to ten times smaller and reltol at 1e-4 (gray_aoi_2 at tt).
+Each measured ramp starts at 20 ps, from the operating point of the state before it. The window runs to 0.3 ns plus 12.5 ns/pF times the load after the end of the ramp (0.6 ns plus the same for pg_2, whose H settles two stages after PN, set by `settle` in char/cells.tcl), and the output must be within 2% of its rail at the window's end. So must every other output, at the level that the cell's logic gives after the edge, whether it moved with the measured one or held still. The largest time step is 0.5 ps plus 40 ps/pF times the load plus 1% of the ramp. This keeps delays within 0.6 ps and transitions within 1.3 ps of a run with steps five to ten times smaller and reltol at 1e-4 (gray_aoi_2 at tt).
 
 Every combinational input is characterised in every sensitising state of the side inputs that affect its output. Inputs that do not affect the output are held at the first levels, counting up from all low, that keep the cell's other outputs still while the input switches (PL = 0 on the GN arcs of black_aoi_2, GU = GL = 0 on its PN arcs, PLN = 1 on the PUN to G arc of black_oai_2). Every output carries the load of the grid point, as in signoff's own runs. In pg_2 no input is free, and PN drives the AOI21 that gives H, so H's arcs through PN depend on PN's load. With the other outputs at 50 fF, as before, they came out up to 90% slower than signoff's arcs check at light loads. The change moved entries of the black cells' tables by up to 1.2% at tt and 1.9% at ss (compared number by number with the Liberty files of commit c219255), whose other output is held still but now carries the swept load. The other cells' Liberty text did not change.
 
@@ -76,6 +76,8 @@ The internal energy of an output edge is the charge drawn from VDD over the wind
 
 - Leakage is the mean supply current of the input states before and after the edge, each from its operating point, times VDD and the window.
 - On a rising output the load took C times VDD times its voltage at the window's end. This is C V^2 once settled, and taking off the measured value keeps a tail that the window left out from counting as internal energy.
+
+- Where other outputs move with the measured one, which happens only in pg_2 (no input of it is free to hold the others still), each rising one also took C V^2, which is taken off, and what is left is split evenly over every output that moved. A timer adds the energy of each output's arc for one input edge, so the event is counted once in all. signoff's arcs check compares each output's energy with a run in which the other outputs move too, and it passes for pg_2 within its factor of 1.35 at every corner.
 
 A falling output can show negative energy with fast inputs, because the gate charge of the turning-off PMOS returns to VDD (inv_4 at tt: -0.014 pJ at 0.1 ns and 50 fF). The rise and fall energies of a pin sum to a positive figure.
 
