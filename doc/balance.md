@@ -1,4 +1,4 @@
-<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 3b1d7cc -->
+<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 47803a9 -->
 # FO4 balance
 
 The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the tt, ss, ff and ff_hot corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. The skew limit is missed where it binds by 7 of the 13 cells: gray_aoi_2, gray_oai_2, black_aoi_2, black_oai_2, pg_2, xor2_2, xnor2_2.

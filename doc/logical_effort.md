@@ -1,4 +1,4 @@
-<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md study/before` at 3b1d7cc -->
+<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md study/before` at 47803a9 -->
 
 # Logical effort
 
