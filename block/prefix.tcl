@@ -113,7 +113,7 @@ proc prefix::read_graph {path} {
 # Column of an operand, which is an input inN or a node
 proc prefix::operand_column {graph operand role where} {
     set width [dict get $graph width]
-    if {[regexp {^in([0-9]+)$} $operand -> column]} {
+    if {[regexp {^in(0|[1-9][0-9]*)$} $operand -> column]} {
         scan $column %d column
         if {$column >= $width} {
             error "$where: $role operand $operand is outside the $width inputs"

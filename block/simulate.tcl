@@ -205,6 +205,9 @@ proc simulate::judge {module result expected} {
 
 proc simulate::options {arguments} {
     set options [dict create -folder {}]
+    if {[llength $arguments] % 2} {
+        error "option '[lindex $arguments end]' has no value"
+    }
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
             error "unknown option '$name'"

@@ -968,3 +968,11 @@ refuses "routed simulation of a missing netlist" {*does not exist} {
 }
 
 file delete -force $prefixtest::scratch
+
+refuses "prefix operand input with a leading zero" {test.graph line 2: upper operand 'in01' is not defined} {
+    prefix::check_graph [prefix::read_graph [prefixtest::graph {{width 2} {node a 1 in01 in0}}]]
+}
+
+refuses "prefix simulation option without its value" {option '-folder' has no value} {
+    simulate::options {-folder}
+}
