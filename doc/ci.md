@@ -29,3 +29,6 @@ The pulse-width check of dff_tspc_2 (`make pulse-check`, one ngspice run per cor
 The prefix cells were redrawn with their stacks reordered and the sizing study (`make sizing`) was added at commits 9c6c316 to e65e44f. The study is not part of `make check`: its 111 variants, each drawn, extracted and run at four corners, took about 25 minutes with eight jobs on the 8-core machine, so it runs by hand and its note is committed. A whole run of `bash .ci/run` on a clean clone of commit e65e44f, with an empty HOME and a copy of shared/ beside it on the same 8-core machine and no other job running, took 419 s. It printed 860 passed for the unit tests, every corner's pulse widths bracketed, SIGNOFF OPEN for the cell configuration with only spec open (the FO4 rows and the rows of cells not drawn yet, all pending), SIGNOFF PASS for pcell, the three abutment configurations passing, the two planted faults failing LVS of their cells as listed, and 65,536 vectors with 0 mismatches for the routed netlist. It rewrote doc/balance.md and doc/logical_effort.md identical to the committed copies but for the commit named on their first line. Its stages were not timed one by one, and no run was made on fewer cores. At three times the 8-core time, a 2-core machine would take about 21 minutes.
 
 The bitwise PG and sum cells, the full 8-bit adder and the worst-path check joined `make check` at commits 72ac02d to bcfcfb6. Characterisation now makes 76 ngspice runs (19 cells at four corners), the study sweeps twelve cells and runs the FO4 benches of thirteen, `make check` simulates the routed adder over all 131,072 vectors and runs `make worst-path`, and there are five abutment configurations. The kit comparison (`make compare`, two OpenROAD flows on the sky130hd platform, about four minutes) is not part of `make check`. A whole run of `bash .ci/run` on a clean clone of commit bcfcfb6, with an empty HOME and a copy of shared/ beside it on the same 8-core machine and no other job of ours running, took 754 s, of which `make check` took 751 s. It printed 1129 passed for the unit tests, every corner's pulse widths bracketed, SIGNOFF OPEN for the cell configuration with only routed (inv_2 and tie_1) and spec open, all pending, SIGNOFF PASS for pcell, the five abutment configurations passing, 131,072 vectors with 0 mismatches for the routed adder, and the worst path passing at +1.1% against its 15% tolerance. It rewrote doc/balance.md and doc/logical_effort.md identical to the committed copies but for the commit named on their first line. Its stages were not timed one by one, and no run was made on fewer cores. At three times the 8-core time, a 2-core machine would take about 38 minutes.
+
+The polarity inverters' load rule, the check that every other output of an arc run settles, and the review's mends followed at commits b1ef19d to 22f5342. A whole run of `bash .ci/run` on a clean clone of commit 22f5342, with an empty HOME and a copy of shared/ beside it on the same 8-core machine and no other job of ours running, took 952 s, of which `make check` took 949 s. It printed 1188 passed for the unit tests, SIGNOFF OPEN for the cell configuration with routed (tie_1 alone) and spec open, all pending, SIGNOFF PASS for pcell, the five abutment configurations passing, 131,072 vectors with 0 mismatches for the routed adder, and the worst path passing at +1.0%. It rewrote the two study notes identical but for their commit line. Its stages were not timed one by one. The run took 198 s longer than that of bcfcfb6, which the change of work does not explain in full (characterisation prints one more level per other output and arc run, and the block was placed once more), and the load on the machine was not recorded. At three times the 8-core time, a 2-core machine would take about 48 minutes, inside the 60-minute budget.
+
