@@ -174,18 +174,28 @@ proc results::round {value} {
     return [format %.5g $value]
 }
 
-# Edges of the other outputs that an arc's input edge moves, from the
-# cell's logic. Only pg_2 has them: no input of it is free to hold its other
-# outputs still.
-proc results::companions {cell arc input_edge} {
+# Levels {before after} of every output but the arc's own when its input
+# moves by INPUT_EDGE, from the cell's logic
+proc results::other_levels {cell arc input_edge} {
     set levels [dict merge [dict get $arc side] [dict get $arc held]]
     set input [dict get $arc input]
     set first [expr {$input_edge eq "rise" ? 0 : 1}]
-    set edges {}
+    set result {}
     dict for {other -} [dict get $cell outputs] {
         if {$other eq [dict get $arc output]} continue
-        set before [plan::value $cell $other [dict merge $levels [list $input $first]]]
-        set after [plan::value $cell $other [dict merge $levels [list $input [expr {1 - $first}]]]]
+        dict set result $other [list \
+            [plan::value $cell $other [dict merge $levels [list $input $first]]] \
+            [plan::value $cell $other [dict merge $levels [list $input [expr {1 - $first}]]]]]
+    }
+    return $result
+}
+
+# Edges of the other outputs that an arc's input edge moves. Only pg_2 has
+# them: no input of it is free to hold its other outputs still.
+proc results::companions {cell arc input_edge} {
+    set edges {}
+    dict for {other levels} [results::other_levels $cell $arc $input_edge] {
+        lassign $levels before after
         if {$before != $after} {
             lappend edges [expr {$after ? "rise" : "fall"}]
         }
@@ -454,14 +464,9 @@ proc results::combinational {name corner_name corner cell records} {
         set shared {}
         foreach input_edge {rise fall} {
             dict set shared [plan::output_edge $arc $input_edge] [results::companions $cell $arc $input_edge]
-            set after [dict merge [dict get $arc side] [dict get $arc held] \
-                [list $input [expr {$input_edge eq "rise" ? 1 : 0}]]]
-            set finals {}
-            dict for {other -} [dict get $cell outputs] {
-                if {$other ne $output} {
-                    dict set finals $other [plan::value $cell $other $after]
-                }
-            }
+            set finals [dict map {other levels} [results::other_levels $cell $arc $input_edge] {
+                lindex $levels 1
+            }]
             results::others_settled records [dict get $arc id] [plan::output_edge $arc $input_edge] \
                 $finals $vdd $what
             set levels {}
