@@ -61,6 +61,17 @@ proc band::pair_contact {x0 k row} {
     return [pcell::polycon -x [column $x0 $k] -y $y -direction h]
 }
 
+# Left end of a core placed right of one of GATES gates at x0, whose
+# diffusions then keep 0.27 um apart
+proc band::beside {x0 gates} {
+    return [expr {[column $x0 $gates] + 0.56}]
+}
+
+# Right edge of a NAND2 or NOR2 core's output strap
+proc band::pair2_right {x0 units} {
+    return [expr {[column $x0 [expr {4 * $units}]] + 0.205 + 0.085}]
+}
+
 # Pin landing on the track column nearest x, on row j
 proc band::landing {x j} {
     set i [expr {round(($x - $template::first_x) / $template::pitch_x)}]
@@ -495,7 +506,7 @@ proc band::pair2 {args} {
 
     return [dict create upper [list [lindex $upper 0] [lindex $upper end]] \
         lower [list [lindex $lower 0] [lindex $lower end]] out [list $first_n $strap_x] \
-        right [expr {$strap_x + 0.085}]]
+        right [pair2_right $x0 $units]]
 }
 
 # TWO-STAGE XOR
@@ -544,9 +555,8 @@ proc band::xor21 {args} {
         default { error "band::xor21: form must be xor or xnor" }
     }
 
-    # The diffusions of the two cores keep 0.27 um apart
     set core_right [column $x0 $gates]
-    set pair_x [expr {$core_right + 0.56}]
+    set pair_x [beside $x0 $gates]
     set pair [pair2 -x $pair_x -units [dict get $o pair_units] -wn [dict get $o pair_wn] \
         -wp [dict get $o pair_wp] -form $pair_form]
     wire low [lindex $h 1] [lindex [dict get $pair upper] 0]

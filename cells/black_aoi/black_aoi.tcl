@@ -9,11 +9,9 @@ namespace eval black_aoi {}
 proc black_aoi::draw {drive wn wp wq gu_nmos {gu_pmos all}} {
     set x0 0.28
     set aoi_gates [expr {6 * $drive}]
-    set nand_gates [expr {4 * $drive}]
 
-    # The two PMOS strips keep 0.27 um between their diffusions
-    set nand_x [expr {$x0 + $aoi_gates * $band::pitch + 0.56}]
-    set right [expr {$nand_x + $nand_gates * $band::pitch + 0.205 + 0.085}]
+    set nand_x [band::beside $x0 $aoi_gates]
+    set right [band::pair2_right $nand_x $drive]
     set sites [expr {int(ceil(($right + 0.085) / $template::site_w - 1e-9))}]
     template::begin black_aoi_$drive $sites
 

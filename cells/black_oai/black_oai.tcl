@@ -9,11 +9,9 @@ namespace eval black_oai {}
 proc black_oai::draw {drive wn wp wm gun_pmos {gun_nmos all}} {
     set x0 0.28
     set oai_gates [expr {6 * $drive}]
-    set nor_gates [expr {4 * $drive}]
 
-    # The two PMOS strips keep 0.27 um between their diffusions
-    set nor_x [expr {$x0 + $oai_gates * $band::pitch + 0.56}]
-    set right [expr {$nor_x + $nor_gates * $band::pitch + 0.205 + 0.085}]
+    set nor_x [band::beside $x0 $oai_gates]
+    set right [band::pair2_right $nor_x $drive]
     set sites [expr {int(ceil(($right + 0.085) / $template::site_w - 1e-9))}]
     template::begin black_oai_$drive $sites
 

@@ -9,9 +9,8 @@ namespace eval pg {}
 # finger.
 proc pg::draw {drive wn wp wq wm wr gu_nmos} {
     set x0 0.28
-    set pair_gates [expr {4 * $drive}]
-    set core_x [expr {$x0 + $pair_gates * $band::pitch + 0.56}]
-    set right [expr {$core_x + 6 * $drive * $band::pitch + 0.56 + $pair_gates * $band::pitch + 0.205 + 0.085}]
+    set core_x [band::beside $x0 [expr {4 * $drive}]]
+    set right [band::pair2_right [band::beside $core_x [expr {6 * $drive}]] $drive]
     set sites [expr {int(ceil(($right + 0.085) / $template::site_w - 1e-9))}]
     template::begin pg_$drive $sites
 

@@ -7,7 +7,7 @@ namespace eval xnor2 {}
 # gun_pmos lists the GUN gates that carry a PMOS finger.
 proc xnor2::draw {drive wn wp wm wq gun_pmos} {
     set x0 0.28
-    set right [expr {$x0 + 6 * $drive * $band::pitch + 0.56 + 4 * $band::pitch + 0.205 + 0.085}]
+    set right [band::pair2_right [band::beside $x0 [expr {6 * $drive}]] 1]
     set sites [expr {int(ceil(($right + 0.085) / $template::site_w - 1e-9))}]
     template::begin xnor2_$drive $sites
 

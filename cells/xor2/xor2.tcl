@@ -7,7 +7,7 @@ namespace eval xor2 {}
 # gu_nmos lists the GU gates that carry an NMOS finger.
 proc xor2::draw {drive wn wp wm wq gu_nmos} {
     set x0 0.28
-    set right [expr {$x0 + 6 * $drive * $band::pitch + 0.56 + 4 * $band::pitch + 0.205 + 0.085}]
+    set right [band::pair2_right [band::beside $x0 [expr {6 * $drive}]] 1]
     set sites [expr {int(ceil(($right + 0.085) / $template::site_w - 1e-9))}]
     template::begin xor2_$drive $sites
 
