@@ -32,3 +32,5 @@ The bitwise PG and sum cells, the full 8-bit adder and the worst-path check join
 
 The polarity inverters' load rule, the check that every other output of an arc run settles, and the review's mends followed at commits b1ef19d to 22f5342. A whole run of `bash .ci/run` on a clean clone of commit 22f5342, with an empty HOME and a copy of shared/ beside it on the same 8-core machine and no other job of ours running, took 952 s, of which `make check` took 949 s. It printed 1188 passed for the unit tests, SIGNOFF OPEN for the cell configuration with routed (tie_1 alone) and spec open, all pending, SIGNOFF PASS for pcell, the five abutment configurations passing, 131,072 vectors with 0 mismatches for the routed adder, and the worst path passing at +1.0%. It rewrote the two study notes identical but for their commit line. Its stages were not timed one by one. The run took 198 s longer than that of bcfcfb6, which the change of work does not explain in full (characterisation prints one more level per other output and arc run, and the block was placed once more), and the load on the machine was not recorded. At three times the 8-core time, a 2-core machine would take about 48 minutes, inside the 60-minute budget.
 
+
+After two refactoring commits (6b80642 and 84905fc, which leave every extracted netlist, LEF and re-read result byte-identical), a whole run of `bash .ci/run` on a clean clone of commit 84905fc, under the same conditions, took 867 s, of which `make check` took 863 s, with the same results as the run of 22f5342.
