@@ -22,7 +22,7 @@ LIB_ff_hot := build/lib/$(LIBRARY)__ff_100C_1v95.lib
 LIBS      := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
 CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl,$(wildcard char/*.tcl))
 
-.PHONY: all gds lef extract lib verilog study copy-views test pulse-check check clean
+.PHONY: all gds lef extract lib verilog study copy-views test pulse-check flop-check check clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract lib verilog block study
@@ -166,14 +166,35 @@ build/pulse_check/$(1).txt: $(LIB_$(1)) build/extracted/.done char/pulse_check.t
 endef
 $(foreach corner,$(CORNERS),$(eval $(call pulse_check,$(corner))))
 
+# CLOCKED FLOP CHECK
+# char/flop_check.tcl runs the extracted flop from a clocked start, with no
+# forced node, and sets its CLK to Q, setup and hold beside the committed
+# Liberty entries at every corner
+FLOP_CHECKS := $(CORNERS:%=build/flop_check/%.txt)
+COMMITTED_tt     := lib/$(LIBRARY)__tt_025C_1v80.lib
+COMMITTED_ss     := lib/$(LIBRARY)__ss_100C_1v60.lib
+COMMITTED_ff     := lib/$(LIBRARY)__ff_n40C_1v95.lib
+COMMITTED_ff_hot := lib/$(LIBRARY)__ff_100C_1v95.lib
+
+flop-check: $(FLOP_CHECKS)
+
+define flop_check
+build/flop_check/$(1).txt: $(COMMITTED_$(1)) build/extracted/.done char/flop_check.tcl char/pulse_check.tcl $(CHAR) char/libread.tcl char/liberty.tcl
+	@mkdir -p build/flop_check/$(1)
+	tclsh char/flop_check.tcl $(COMMITTED_$(1)) build/flop_check/$(1) >$$@.part || { cat $$@.part; exit 1; }
+	mv $$@.part $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call flop_check,$(corner))))
+
 # TESTS
 test:
 	tclsh tests/run.tcl
 
 check: all
 	$(MAKE) test
-	$(MAKE) pulse-check
+	$(MAKE) pulse-check flop-check
 	@cat $(PULSE_CHECKS)
+	@grep -c holds $(FLOP_CHECKS)
 	signoff run $(CONFIG)
 	signoff run $(PCELL)
 	for config in $(ABUT); do signoff run $$config --only abutment || exit 1; done

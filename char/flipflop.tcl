@@ -1,6 +1,14 @@
 namespace eval flipflop {
+    # CLOCKED START (s). Every CLK-to-Q, setup and hold run reaches its state
+    # through clock edges, all with the transition of the measured one, as on
+    # a clock net: a storing cycle rises at deck::start and stays high for
+    # HIGH, D takes its level for the measured edge halfway through that high
+    # phase, and a low phase of LOW comes before the measured edge.
+    variable high 1e-09
+    variable low 2e-09
+    variable data_ramp 1e-11                ;# D's move in the high phase
+
     # SEARCHES (s)
-    variable clock_mid 1e-09                ;# clock edge of setup and hold runs, at 50%
     variable latest 5e-10                   ;# offsets searched from -latest to +latest
     variable steps 11                       ;# bisection steps after the two bracket runs
     variable first_window 1e-09             ;# first run of a search, before its window is known
@@ -80,15 +88,65 @@ proc deck::state {cell levels vdd} {
     return $lines
 }
 
+# Nutmeg lines that set the vectors edge_start (the measured clock edge
+# begins) and data_move (D takes its level) for clock edges of the vector
+# SLEW, and the storing cycle on vstore
+proc deck::clocked_start {slew vdd} {
+    variable start
+    return [list \
+        "let edge_start = [deck::number $start] + 2 * $slew + [deck::number $flipflop::high] + [deck::number $flipflop::low]" \
+        "let data_move = [deck::number $start] + $slew + [deck::number [expr {$flipflop::high / 2}]]" \
+        "alter @vstore\[pulse\] = \[ 0 $vdd [deck::number $start] \$&$slew \$&$slew [deck::number $flipflop::high] 1 \]"]
+}
+
+proc deck::clock_rest {} {
+    return "alter @vstore\[pulse\] = \[ 0 0 0 1 1 1 4 \]"
+}
+
+# CLK to Q over the whole grid, from a clocked start: Q stores STORED, D
+# moves to the other level in the storing high phase, and the measured edge
+# captures it. Crossings and the window's end are printed as if the measured
+# edge began at deck::start, so the arc records read as a combinational
+# cell's. The charge is drawn from the measured edge on.
 proc deck::clock_to_q {cell stored vdd} {
+    variable start
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set output [lindex [dict keys [dict get $cell outputs]] 0]
     set edge [expr {$stored ? "fall" : "rise"}]
+    set half [expr {$vdd / 2}]
+    set clk [deck::node $clock]
+    set out [deck::node $output]
+    set crossings {}
+    foreach {name node level direction} [list tin $clk $half rise tout $out $half $edge \
+            t20 $out [expr {0.2 * $vdd}] $edge t80 $out [expr {0.8 * $vdd}] $edge] {
+        lappend crossings "meas tran $name when v($node)=[deck::number $level] $direction=1 td=\$&edge_start" \
+            "let ${name}_shifted = $name - shift"
+    }
     return [list "" "* CLK TO Q, Q ${edge}s" \
-        {*}[deck::state $cell [dict create $data [expr {1 - $stored}] $clock 0 $output $stored] $vdd] \
-        [deck::hold $data [expr {1 - $stored}] $vdd] \
-        {*}[deck::arc_sweep 1 $clock rise $output $edge $vdd]]
+        {*}[deck::state $cell [dict create $data $stored $clock 0 $output $stored] $vdd] \
+        "foreach i [join [lsearch -all $grid::transitions *]]" \
+        "foreach j [join [lsearch -all $grid::loads *]]" \
+        "let slew = slews\[\$i\]" \
+        "let load = loads\[\$j\]" \
+        {*}[deck::clocked_start slew $vdd] \
+        "let shift = edge_start - [deck::number $start]" \
+        "let tstop = edge_start + slew + $deck::settle + $deck::settle_per_farad * load" \
+        "let tmax = $deck::step + $deck::step_per_farad * load + slew / $deck::step_share" \
+        "let tend = tstop - 1e-13" \
+        "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd \$&edge_start \$&slew \$&slew 1 2 \]" \
+        "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {(1 - $stored) * $vdd}] \$&data_move [deck::number $flipflop::data_ramp] [deck::number $flipflop::data_ramp] 1 2 \]" \
+        "alter [deck::load $output] \$&load" \
+        "tran \$&tmax \$&tstop 0 \$&tmax" \
+        {*}$crossings \
+        "meas tran charge integ i(vdd) from=\$&edge_start to=\$&tend" \
+        "meas tran vend find v($out) at=\$&tend" \
+        "let tend_shifted = tend - shift" \
+        "echo CHAR arc 1 $edge \$i \$j \$&tin_shifted \$&tout_shifted \$&t20_shifted \$&t80_shifted \$&charge \$&vend \$&tend_shifted" \
+        "destroy all" \
+        "end" \
+        "end" \
+        [deck::clock_rest]]
 }
 
 # One run of a search. SOURCES sets the sources and the vectors clock_mid
@@ -146,6 +204,23 @@ proc deck::step_limit {} {
     return [list "let tmax = $deck::step + $deck::step_per_farad * load + slew / $deck::step_share"]
 }
 
+# Sets the vector tstop to the end EARLIEST, moved on to a whole number of
+# largest steps after the later of D's and the clock's last breakpoints.
+# ngspice stopped on a time step of about 1e-24 s where the stop fell half a
+# step past the whole steps from the breakpoint before it (hold of D rising
+# at ff, 0.1 ns ramps: 3249.75 ps after D's edge at 3.5 ps steps).
+proc deck::whole_steps {earliest} {
+    return [list \
+        "let last = data_start + dslew" \
+        "if edge_start + cslew gt last" \
+        "let last = edge_start + cslew" \
+        "end" \
+        "let tstop = last + ceil(($earliest - last) / tmax) * tmax"]
+}
+
+# A setup search moves D once, from its stored level. A hold search first
+# takes D to the level that Q is to capture, halfway through the storing high
+# phase, and moves it back at the searched time.
 proc deck::constraint_search {cell search entry vdd} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
@@ -156,17 +231,21 @@ proc deck::constraint_search {cell search entry vdd} {
     } else {
         set data_mid "clock_mid - offset"
     }
+    set stored [expr {[dict get $entry stored] * $vdd}]
     set from [expr {[dict get $entry from] * $vdd}]
     set to [expr {[dict get $entry to] * $vdd}]
     set sources [list \
-        "let clock_mid = $flipflop::clock_mid" \
-        "let tstop = clock_mid + window + $flipflop::settle" \
-        "let clock_start = clock_mid - cslew / 2" \
+        "let clock_mid = edge_start + cslew / 2" \
         "let data_start = $data_mid - dslew / 2" \
-        "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd \$&clock_start \$&cslew \$&cslew 1 2 \]" \
-        "alter @[deck::source $data]\[pulse\] = \[ $from $to \$&data_start \$&dslew \$&dslew 1 2 \]"]
+        {*}[deck::whole_steps "clock_mid + window + $flipflop::settle"]]
+    if {$from == $stored} {
+        lappend sources "alter @[deck::source $data]\[pulse\] = \[ $from $to \$&data_start \$&dslew \$&dslew 1 2 \]"
+    } else {
+        lappend sources "let flat = data_start - data_move - [deck::number $flipflop::data_ramp]" \
+            "alter @[deck::source $data]\[pulse\] = \[ $stored $from \$&data_move [deck::number $flipflop::data_ramp] \$&dslew \$&flat 1 \]"
+    }
     set output [lindex [dict keys [dict get $cell outputs]] 0]
-    set initial [dict create $data [dict get $entry from] $clock 0 $output [dict get $entry stored]]
+    set initial [dict create $data [dict get $entry stored] $clock 0 $output [dict get $entry stored]]
     set lines [list "" "* [string toupper [string map {_ { D }} $search]], Q captures $target" \
         {*}[deck::state $cell $initial $vdd] \
         "alter [deck::load $output] [deck::number [expr {$grid::constraint_load * 1e-12}]]" \
@@ -175,13 +254,15 @@ proc deck::constraint_search {cell search entry vdd} {
         "foreach dj [join [lsearch -all $grid::data_transitions *]]" \
         "let cslew = clock_slews\[\$ci\]" \
         "let dslew = data_slews\[\$dj\]" \
+        {*}[deck::clocked_start cslew $vdd] \
+        "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd \$&edge_start \$&cslew \$&cslew 1 2 \]" \
         "let slew = cslew" \
         "if dslew lt cslew" \
         "let slew = dslew" \
         "end" \
         {*}[deck::step_limit]]
     lappend lines {*}[deck::search $cell $search $target $vdd $sources \
-        [expr {-$flipflop::latest}] $flipflop::latest] "end" "end"
+        [expr {-$flipflop::latest}] $flipflop::latest] "end" "end" [deck::clock_rest]
     return $lines
 }
 
@@ -254,7 +335,7 @@ proc deck::pulse_search {cell phase stored vdd} {
         "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {$target * $vdd}] [deck::number $data_start] [deck::number $slew] [deck::number $slew] 1 2 \]"]
     lappend lines {*}[deck::bisect [list deck::pulse_probe $cell $search $target $vdd $sources] \
         [expr {$slew + 1e-12}] $flipflop::widest [list "let reference = 0"]] \
-        "alter @vstore\[pulse\] = \[ 0 0 0 1 1 1 4 \]"
+        [deck::clock_rest]
     return $lines
 }
 
