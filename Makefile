@@ -20,7 +20,9 @@ LIB_ss    := build/lib/$(LIBRARY)__ss_100C_1v60.lib
 LIB_ff    := build/lib/$(LIBRARY)__ff_n40C_1v95.lib
 LIB_ff_hot := build/lib/$(LIBRARY)__ff_100C_1v95.lib
 LIBS      := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
-CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl,$(wildcard char/*.tcl))
+# The characteriser's own scripts. The two checks of its tables are left
+# out, so a change to a check does not characterise every cell again.
+CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl char/pulse_check.tcl char/flop_check.tcl,$(wildcard char/*.tcl))
 
 .PHONY: all gds lef extract lib verilog study copy-views test pulse-check flop-check check clean
 .DELETE_ON_ERROR:
