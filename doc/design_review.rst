@@ -355,3 +355,18 @@ through with short ngspice runs.
        (``signoff run signoff/sky130_bl_sc_t16.toml`` on the build of commit
        22243a5).
 
+
+Repairs after release
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Finding
+     - Fix and cover (at most 40 words)
+   * - F1
+     - ``dff_tspc_2`` timing tables came from ``.ic`` levels that no clocked
+       flop reaches. Every CLK-to-Q, setup and hold run now starts through
+       clock edges, and char/flop_check.tcl, run by ``make check``, sets the
+       tables beside a clocked run of its own.

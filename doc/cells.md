@@ -322,6 +322,6 @@ Every case now holds for the whole window at every corner, so the characteriser'
 
 The keepers cost a third of the area and 22 to 36% of CLK to Q, and the X keeper's 1.0 um foot adds 47% to the clock pin. The extra CLK to Q comes from the keepers' drains and gates on Y, QN and Q and from the longer wiring of the wider cell. With D held at 0, Y discharges and precharges in every cycle, and so do b, c and now k, so that case costs 38% more.
 
-As a check of the energy bench, its figure with D moving at tt was set beside the Liberty of the same build. The flop's internal energies for Q rising and falling (16.8 and 41.1 fJ at the bench's 31 ps clock ramp and 33.3 fJ, the input capacitance of two inv_4) average 29.0 fJ per cycle, the load takes C V^2 / 2 = 53.9 fJ per cycle, and the Liberty holds no energy for a clock edge that leaves Q where it is, so half the bench's figure with D held at 0 (29.0 fJ) stands in for the precharge of Y after each captured 0. The sum, 111.8 fJ, is 10% under the bench's 123.3 fJ (88.0 against 97.7 fJ at ss), where the load's Miller charge is not in the Liberty input capacitance.
+As a check of the energy bench, its figure with D moving at tt was set beside the Liberty of the same build. The flop's internal energies for Q rising and falling (19.7 and 41.0 fJ at the bench's 31 ps clock ramp and 33.3 fF, the input capacitance of two inv_4) average 30.3 fJ per cycle, the load takes C V^2 / 2 = 53.9 fJ per cycle, and the Liberty holds no energy for a clock edge that leaves Q where it is, so half the bench's figure with D held at 0 (29.0 fJ) stands in for the precharge of Y after each captured 0. The sum, 113.2 fJ, is 8% under the bench's 123.3 fJ (89.8 against 97.7 fJ at ss), where the load's Miller charge is not in the Liberty input capacitance. The Liberty figures are those of `make all` at commit 599dcb0, whose CLK to Q runs start through clock edges (Characterisation notes, Flip-flop timing), and the bench's are `signoff sim signoff/sky130_bl_sc_t16.toml energy_dff_tspc_2 --corner tt` (and ss) on the same build.
 
 The lowest clock frequency is the Liberty's 0.250 MHz at every corner, the bound of the 2 us retention run. Before the keepers it was set by ff_hot at 18.1 MHz.

@@ -85,7 +85,7 @@ A falling output can show negative energy with fast inputs, because the gate cha
 
 Each input is ramped up and down in 0.1 ns with the side and held levels of its first arc and 50 fF on the outputs, so its output switches and the Miller charge counts. The charge delivered by the input source from time 0 to the window's end, over VDD, is the rise or fall capacitance, and `capacitance` is their mean. The D and CLK ramps of dff_tspc_2 keep Q still: D moves with the clock low, and the clock with D at the stored level.
 
-Combinational leakage is the supply current at the operating point of every input state. The flip-flop's floating nodes have no operating point of their own, so each run sets them through `.ic` to the levels that the cell table gives for the state of D, CLK and Q, and leakage is the supply current at time 0 of a short run. The table also sets b, the node between N5 and N6, which floats while the clock is low and X is low. It starts at 0 there, the level a high phase leaves it at, because the keeper on Y then pulls Y towards it when the clock rises. Left to the operating point, b sat near Y less a threshold, and CLK to Q rising at ff_hot, 0.5 ns and 25 fF came out 177.2 ps against the 189.4 ps of signoff's arcs check, which reaches the state through a sequence of clock edges. With b at 0 it is 189.5 ps. An average of the supply current over the nanoseconds after a clock edge would not do on this cell, because node c between N8 and N9 is still charging in subthreshold there and gave up to 80 nA at tt.
+Combinational leakage is the supply current at the operating point of every input state. The flip-flop's floating nodes have no operating point of their own, so each leakage run sets them through `.ic` to the levels that the cell table gives for the state of D, CLK and Q, and leakage is the supply current at time 0 of a short run. The table also sets b, the node between N5 and N6, which floats while the clock is low and X is low, to 0 with the clock high and to the inverse of D with it low. A clocked flop leaves b at about 1.2 to 1.5 V in the low phase instead (Flip-flop timing). The leakage and capacitance runs start from the table's levels, and the timing runs only seed their operating point with them. An average of the supply current over the nanoseconds after a clock edge would not do on this cell, because node c between N8 and N9 is still charging in subthreshold there and gave up to 80 nA at tt.
 
 | state | x | y | qn |
 |---|---|---|---|
@@ -95,7 +95,11 @@ Combinational leakage is the supply current at the operating point of every inpu
 
 ### Flip-flop timing
 
-The CLK to Q tables start with D at its new level from time 0 and qn at the old level, so D has settled long before the clock edge. Setup, hold and pulse width runs put 50 fF on Q.
+Every CLK to Q, setup and hold run reaches its state through clock edges, as on a chip, and every clock edge of a run has the transition of the measured one, as on a clock net. A storing cycle rises at 20 ps and stays high for 1 ns, which writes the old level, and a low phase of 2 ns comes before the measured edge. D takes its level for the measured edge halfway through the storing high phase, so it has settled long before the clock edge. In a hold run that is the level Q is to capture, and D moves back at the searched time. The levels that `.ic` sets from the cell table only seed the operating point. The storing cycle comes from the second clock source, vstore, as in the pulse-width searches (Minimum pulse width). A CLK to Q run prints its crossings as if the measured edge began at 20 ps, and its energy is the charge drawn from the measured edge on. Setup, hold and pulse width runs put 50 fF on Q.
+
+The state that the edges leave is not one that `.ic` can set from logic levels. In the low phase node b charges through N5 while X is high and through the Y keeper while QN is high, to about 1.2 to 1.5 V, and the clock's falling edge couples QN above the supply after a stored 0, by more the sharper the edge. The falling edge's transition therefore moves the next CLK to Q, and the tables hold the case where every edge of the clock has the transition of the measured one.
+
+A run ends a whole number of largest time steps after the later of D's and the clock's last breakpoints, at or after the time the search asks for. ngspice stopped on a time step of about 1e-24 s where the stop fell exactly half a step past the whole steps from the breakpoint before it.
 
 A capture counts when Q is within 10% of its new rail at a window after the clock's 50% crossing and still at the end of the run, 3 ns after the window. With the end of the run one window later, the hold time of D falling at tt came out 3 ps short of what `signoff run --only arcs` found, because a late capture slid back after the run had ended. The window is twice the CLK to Q delay of the search's first run, in which D moves 0.5 ns away from the clock edge. Setup is the least D to CLK time, and hold the least CLK to D time, that captures, between 50% crossings. Both are found by bisection from -0.5 to 0.5 ns: the two ends are run first and must capture and fail, and 11 steps follow, to 0.49 ps. A result that does not capture at its far end, captures at its near end, or is not monotonic fails the run.
 
@@ -142,7 +146,7 @@ Before the keepers, the same runs (`make -j4 lib` at commit 06d43af) lost a stor
 
 ### Run time
 
-The 64 runs (16 cells at four corners) took 472 s with `make -j4 lib`, 1736 s in all. dff_tspc_2 at every corner and black_aoi_2 and black_oai_2 at ff and ff_hot are the longest runs, at 96 to 110 s each, and loading the models takes about 6 s of every run.
+The 64 runs (16 cells at four corners) took 472 s with `make -j4 lib`, 1736 s in all. dff_tspc_2 at every corner and black_aoi_2 and black_oai_2 at ff and ff_hot are the longest runs, at 96 to 110 s each, and loading the models takes about 6 s of every run. Since its timing runs start through clock edges, dff_tspc_2 takes 246 to 272 s per corner, the longest runs of `make -j8 all` at commit 599dcb0 (build/log/char_CORNER_sky130_bl_sc_t16__dff_tspc_2.log).
 
 ### Tap cell
 
@@ -150,7 +154,7 @@ tap_1 has no logic. Its result file holds cell, corner, vdd and temp with empty 
 
 ## Checks against a second simulation
 
-signoff's arcs check simulates our delays, transitions, setup and hold again at one grid point, and our capacitances, leakage and energies within a factor of 1.35. It does not simulate the minimum pulse widths, as its note says ("entry types that are not simulated: min_pulse_width"), nor the lowest clock frequency, which the Liberty file states only in a comment. Each of those, and one energy and one delay, was set beside a run of its own or a hand calculation. The pulse widths are checked at every corner by `make check`, the rest on the results of the commits named below.
+signoff's arcs check simulates our delays, transitions, setup and hold again at one grid point, and our capacitances, leakage and energies within a factor of 1.35. It does not simulate the minimum pulse widths, as its note says ("entry types that are not simulated: min_pulse_width"), nor the lowest clock frequency, which the Liberty file states only in a comment. Each of those, and one energy and one delay, was set beside a run of its own or a hand calculation. The flop's CLK to Q, setup and hold are also set beside a clocked run of their own at many grid points. The pulse widths and the flop's timing are checked at every corner by `make check`, the rest on the results of the commits named below.
 
 | figure | Liberty | second run or hand calculation |
 |---|---|---|
@@ -163,6 +167,28 @@ signoff's arcs check simulates our delays, transitions, setup and hold again at 
 - The energy per cycle is the Liberty rise and fall energies of inv_4, interpolated at 0.05 ns and 66.5 fF (four inv_4 inputs of 16.6 fF), plus the load's C V^2 of 0.215 pJ. The rail-current deck drew 0.222 pJ per cycle on the schematic, which has no wiring capacitance, and the 13% between them is about what the extracted wiring adds. This sum checks the units and the load term, and the hand figure below checks the internal energy itself.
 - The hand figure for a rising output is the charge of inv_4's own output node: about 0.9 fF of NMOS and 2.4 fF of PMOS drain junction from the extracted areas and perimeters at roughly 1 fF/um2 and 0.1 fF/um, 1.5 fF of wiring and about 6 fF of gate-to-drain overlap counted twice for the Miller swing, 10.8 fF in all, or 0.035 pJ at 1.8 V, plus short-circuit current of the order of 0.01 pJ. The Liberty value is positive on the rising edge and negative on the falling one, as expected for this cell, so exchanged edges would show.
 - The FO4 delay is the Liberty table at 0.05 ns and 66.5 fF, against the bench on the extracted cell, whose input comes through two inv_4 stages and whose loads are real inverters. They agree within 11%.
+
+### Flip-flop timing from a clocked start
+
+char/flop_check.tcl writes a deck of its own that runs the extracted dff_tspc_2 from the plain operating point, with no forced node, and sets the results beside the committed Liberty file of a corner. Clock and D come from piecewise-linear sources: a storing cycle 1 ns high and a 2 ns low phase before the measured edge, every clock edge at the measured transition, and D's first move halfway through the storing high phase, as under Flip-flop timing. The largest time step is 0.9 ps, and every source breakpoint lies on a 0.1 ps grid, so no breakpoint falls half a step past the whole steps from the one before it.
+
+- CLK to Q: the delay and transition of Q rising and of Q falling at clock transitions of 0.01, 0.1, 0.5 and 1.2 ns and loads of 2, 25 and 200 fF, 48 figures per corner. Each must be within 5% or 2 ps of its Liberty entry, whichever is larger, with the Liberty's thresholds and slew derating.
+- Setup and hold of D rising and of D falling at the nine points of each table, 36 entries per corner. D moves at the entry plus the tolerance, rounded outward to 0.1 ps, on the safe side, where Q must capture, and on the other side, where it must not. A capture is as under Flip-flop timing, with the window from a run in which D moves 0.5 ns away from the edge.
+
+A figure that misses fails the check, unless the check lists it as a known miss with its reason. Five are listed, each the fall_transition of Q at a 1.2 ns clock ramp: at 2 fF at every corner and at 25 fF at ff. There the characteriser's largest step (0.5 ps + 40 ps/pF x the load + 1% of the ramp, 12.6 ps at 2 fF, under Edges) steps across Q's fall of about 30 ps.
+
+| corner | figure | Liberty, forced start | Liberty, clocked start | clocked check |
+|---|---|---|---|---|
+| ff_hot | CLK to Q rising, 1.2 ns on CLK, 2 fF | 131.0 ps | 107.3 ps | 107.4 ps |
+| ff_hot | CLK to Q rising, 1.2 ns on CLK, 25 fF | 195.4 ps | 173.0 ps | 172.9 ps |
+| tt | setup of D rising, 0.5 ns on CLK, 0.1 ns on D | -62.5 ps | -45.4 ps | captures at -43.1 ps, fails at -47.7 ps |
+| tt | setup of D rising, 0.1 ns on CLK and D | -21.0 ps | -14.2 ps | captures at -12.1 ps, fails at -16.2 ps |
+| tt | hold of D rising, 0.1 ns on CLK and D | 45.9 ps | 41.5 ps | captures at 43.6 ps, fails at 39.4 ps |
+| ss | setup of D rising, 0.1 ns on CLK and D | -29.8 ps | -19.0 ps | captures at -17.0 ps, fails at -21.1 ps |
+| ss | hold of D rising, 0.1 ns on CLK and D | 67.4 ps | 60.1 ps | captures at 63.1 ps, fails at 57.0 ps |
+| tt | fall_transition of Q, 1.2 ns on CLK, 2 fF | 38.9 ps | 39.3 ps | 32.4 ps (known miss) |
+
+`make check` runs it on lib/ at every corner into build/flop_check/CORNER.txt. The Liberty columns are the committed files of commit 42733a3 (forced start) and 599dcb0 (clocked start), and the last column is `make flop-check` on 599dcb0. For setup and hold it gives the runs on either side of the entry. Against the forced-start Liberty files the check failed at every corner, on 18 setup and hold entries at tt and ss, 17 at ff and 14 at ff_hot, and on the CLK to Q of ff_hot at 1.2 ns and 2 and 25 fF.
 
 ### Minimum pulse widths
 
