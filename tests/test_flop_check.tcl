@@ -6,7 +6,8 @@ namespace eval floptest {
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] flop_check_test_[pid]]
     variable folders 0
     variable vdd 1.8
-    variable liberty [file join $::root lib sky130_bl_sc_t16__tt_025C_1v80.lib]
+    # The flop and the header of the tt Liberty file of commit 42733a3
+    variable liberty [file join $::root tests fixtures flop_check sky130_bl_sc_t16__tt_025C_1v80.lib]
     variable window 3.2E-10                 ;# s, printed by every constraint run
 }
 
