@@ -20,11 +20,11 @@ LIB_ss    := build/lib/$(LIBRARY)__ss_100C_1v60.lib
 LIB_ff    := build/lib/$(LIBRARY)__ff_n40C_1v95.lib
 LIB_ff_hot := build/lib/$(LIBRARY)__ff_100C_1v95.lib
 LIBS      := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
-# The characteriser's own scripts. The two checks of its tables are left
-# out, so a change to a check does not characterise every cell again.
-CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl char/pulse_check.tcl char/flop_check.tcl,$(wildcard char/*.tcl))
+# The characteriser's own scripts. The checks of its tables are left out,
+# so a change to a check does not characterise every cell again.
+CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl char/pulse_check.tcl char/flop_check.tcl char/load_check.tcl,$(wildcard char/*.tcl))
 
-.PHONY: all gds lef extract lib verilog study copy-views test pulse-check flop-check check clean
+.PHONY: all gds lef extract lib verilog study copy-views test pulse-check flop-check load-check check clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract lib verilog block study
@@ -188,15 +188,31 @@ build/flop_check/$(1).txt: $(COMMITTED_$(1)) build/extracted/.done char/flop_che
 endef
 $(foreach corner,$(CORNERS),$(eval $(call flop_check,$(corner))))
 
+# LOAD CHECK
+# char/load_check.tcl runs each conditional arc of pg_2's H with GN and PN at
+# the least grid load and at their max_capacitance, and every delay and
+# transition must stay within 5% or 2 ps of the committed Liberty entry
+LOAD_CHECKS := $(CORNERS:%=build/load_check/%.txt)
+
+load-check: $(LOAD_CHECKS)
+
+define load_check
+build/load_check/$(1).txt: $(COMMITTED_$(1)) build/extracted/.done char/load_check.tcl char/pulse_check.tcl $(CHAR) char/libread.tcl char/liberty.tcl
+	@mkdir -p build/load_check/$(1)
+	tclsh char/load_check.tcl $(COMMITTED_$(1)) $(LIBRARY)__pg_2 H build/load_check/$(1) >$$@.part || { cat $$@.part; exit 1; }
+	mv $$@.part $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call load_check,$(corner))))
+
 # TESTS
 test:
 	tclsh tests/run.tcl
 
 check: all
 	$(MAKE) test
-	$(MAKE) pulse-check flop-check
+	$(MAKE) pulse-check flop-check load-check
 	@cat $(PULSE_CHECKS)
-	@grep -c holds $(FLOP_CHECKS)
+	@grep -c holds $(FLOP_CHECKS) $(LOAD_CHECKS)
 	signoff run $(CONFIG)
 	signoff run $(PCELL)
 	for config in $(ABUT); do signoff run $$config --only abutment || exit 1; done

@@ -370,3 +370,8 @@ Repairs after release
        flop reaches. Every CLK-to-Q, setup and hold run now starts through
        clock edges, and char/flop_check.tcl, run by ``make check``, sets the
        tables beside a clocked run of its own.
+   * - F2
+     - pg_2's H took the PN output net as a gate, so PN's load slowed H
+       unseen by its Liberty. H's AOI21 now takes a NOR2 of its own, and
+       char/load_check.tcl, run by ``make check``, loads GN and PN from 2 fF
+       to their limit.

@@ -1,4 +1,4 @@
-<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit 47803a9 -->
+<!-- Written by study/balance.tcl from `tclsh study/balance.tcl report build/study/balance doc/balance.md` at commit b75a43f with uncommitted changes -->
 # FO4 balance
 
 The specification asks every cell to rise and fall in about the same time when it drives a fanout of four (FO4). This note gives both delays for every arc of every built cell at the tt, ss, ff and ff_hot corners. The figures come from the FO4 benches (benches/fo4_CELL.sp) that the specification's FO4 rows judge, run on the extracted netlists. The skew limit is missed where it binds by 7 of the 13 cells: gray_aoi_2, gray_oai_2, black_aoi_2, black_oai_2, pg_2, xor2_2, xnor2_2.
@@ -126,18 +126,18 @@ Against its limit of 10 %, the cell misses at tt (39.3 % on gun_g_pun1_gln1) and
 
 ### pg_2
 
-Against its limit of 10 %, the cell misses at tt (12.1 % on a_h_b1) and misses at ss (11.5 % on b_gn_a1). Where the limit does not bind, its worst skew is 31.8 % on a_h_b1 at ff and 12.6 % on b_h_a0 at ff_hot.
+Against its limit of 10 %, the cell misses at tt (12.9 % on a_h_b1) and misses at ss (11.7 % on b_h_a1). Where the limit does not bind, its worst skew is 31.3 % on a_gn_b1 at ff and 12.0 % on a_pn_b0 at ff_hot.
 
 | arc | tt rise (ps) | tt fall (ps) | tt skew (%) | ss rise (ps) | ss fall (ps) | ss skew (%) | ff rise (ps) | ff fall (ps) | ff skew (%) | ff_hot rise (ps) | ff_hot fall (ps) | ff_hot skew (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| a_gn_b1 | 73.9 | 67.8 | 9.0 | 101.0 | 108.1 | 7.0 | 61.6 | 47.3 | 30.1 | 58.7 | 59.4 | 1.1 |
-| b_gn_a1 | 64.8 | 63.0 | 2.9 | 88.6 | 98.8 | 11.5 | 54.2 | 44.3 | 22.4 | 51.8 | 56.4 | 9.0 |
-| a_pn_b0 | 107.0 | 100.4 | 6.6 | 144.2 | 156.0 | 8.2 | 87.1 | 70.4 | 23.8 | 82.5 | 89.0 | 7.9 |
-| b_pn_a0 | 93.6 | 83.5 | 12.1 | 126.1 | 128.4 | 1.9 | 75.9 | 59.0 | 28.7 | 71.6 | 74.2 | 3.7 |
-| a_h_b0 | 192.3 | 213.6 | 11.0 | 286.8 | 306.3 | 6.8 | 140.9 | 162.5 | 15.3 | 155.6 | 174.7 | 12.3 |
-| a_h_b1 | 102.9 | 91.8 | 12.1 | 140.1 | 149.5 | 6.7 | 82.6 | 62.7 | 31.8 | 79.2 | 81.8 | 3.2 |
-| b_h_a0 | 182.0 | 199.8 | 9.7 | 267.2 | 287.7 | 7.7 | 135.2 | 151.1 | 11.7 | 145.2 | 163.5 | 12.6 |
-| b_h_a1 | 92.6 | 87.0 | 6.4 | 126.0 | 140.2 | 11.3 | 74.6 | 59.8 | 24.7 | 71.7 | 78.7 | 9.7 |
+| a_gn_b1 | 80.1 | 71.6 | 11.9 | 110.8 | 113.9 | 2.8 | 65.7 | 50.0 | 31.3 | 63.0 | 61.9 | 1.8 |
+| b_gn_a1 | 68.4 | 67.1 | 2.0 | 94.2 | 104.8 | 11.3 | 56.6 | 47.2 | 19.8 | 54.1 | 59.4 | 9.7 |
+| a_pn_b0 | 92.4 | 88.7 | 4.2 | 127.0 | 135.2 | 6.5 | 73.6 | 61.7 | 19.2 | 69.2 | 77.5 | 12.0 |
+| b_pn_a0 | 78.2 | 73.0 | 7.1 | 107.8 | 110.5 | 2.5 | 61.8 | 51.0 | 21.2 | 58.4 | 63.8 | 9.1 |
+| a_h_b0 | 147.0 | 151.7 | 3.2 | 217.2 | 222.5 | 2.4 | 108.8 | 112.9 | 3.8 | 117.7 | 123.8 | 5.2 |
+| a_h_b1 | 108.4 | 96.0 | 12.9 | 148.5 | 155.7 | 4.9 | 86.4 | 65.8 | 31.3 | 82.1 | 84.6 | 3.0 |
+| b_h_a0 | 133.0 | 135.7 | 2.0 | 192.5 | 200.4 | 4.1 | 99.9 | 99.9 | 0.0 | 103.9 | 111.5 | 7.4 |
+| b_h_a1 | 96.1 | 91.7 | 4.7 | 131.5 | 146.8 | 11.7 | 76.9 | 63.3 | 21.5 | 73.6 | 82.1 | 11.6 |
 
 ### xor2_2
 
@@ -181,8 +181,8 @@ Each binding miss of the FO4 skew limit, with the cell's worst arc at that corne
 - black_aoi_2 at ss: gu_gn_pu0_gl0, skew 31.0 % against 10 %, binding miss
 - black_oai_2 at tt: gun_g_pun1_gln1, skew 39.3 % against 10 %, binding miss
 - black_oai_2 at ss: gun_g_pun1_gln0, skew 35.1 % against 10 %, binding miss
-- pg_2 at tt: a_h_b1, skew 12.1 % against 10 %, binding miss
-- pg_2 at ss: b_gn_a1, skew 11.5 % against 10 %, binding miss
+- pg_2 at tt: a_h_b1, skew 12.9 % against 10 %, binding miss
+- pg_2 at ss: b_h_a1, skew 11.7 % against 10 %, binding miss
 - xor2_2 at tt: h_s_c1, skew 10.2 % against 10 %, binding miss
 - xor2_2 at ss: c_s_h1, skew 13.6 % against 10 %, binding miss
 - xnor2_2 at tt: c_s_h0, skew 12.6 % against 10 %, binding miss
@@ -201,8 +201,8 @@ Beyond the limit where it does not bind, reported only:
 - black_aoi_2 at ff_hot: gu_gn_pu0_gl0, skew 38.4 % against 10 %, not binding
 - black_oai_2 at ff: gun_g_pun1_gln1, skew 69.3 % against 10 %, not binding
 - black_oai_2 at ff_hot: gun_g_pun1_gln1, skew 29.5 % against 10 %, not binding
-- pg_2 at ff: a_h_b1, skew 31.8 % against 10 %, not binding
-- pg_2 at ff_hot: b_h_a0, skew 12.6 % against 10 %, not binding
+- pg_2 at ff: a_gn_b1, skew 31.3 % against 10 %, not binding
+- pg_2 at ff_hot: a_pn_b0, skew 12.0 % against 10 %, not binding
 - xor2_2 at ff: h_s_c1, skew 31.7 % against 10 %, not binding
 - xnor2_2 at ff: c_s_h0, skew 33.7 % against 10 %, not binding
 - dff_tspc_2 at ff: clk_q, skew 13.7 % against 10 %, not binding

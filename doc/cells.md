@@ -1,6 +1,6 @@
 # Cells
 
-Each cell is drawn by its function's script in cells/FUNCTION/ on the row template (Row template, Final numbers). Areas are those that `signoff run signoff/sky130_bl_sc_t16.toml` reports as CELL.area_um2 (commit 2d98e68 for inv_4, 39e0d4d for the AOI cells, b44e53a for tap_1 and the OAI cells, 4ace3bc for dff_tspc_2 with `--only drc,lvs,pex,lef,original,abutment`, the uncommitted tree on f803e0a for inv_1, inv_2, buf_4, buf_8, tie_1 and the fill cells, and bae17a7 for pg_2, xor2_2 and xnor2_2).
+Each cell is drawn by its function's script in cells/FUNCTION/ on the row template (Row template, Final numbers). Areas are those that `signoff run signoff/sky130_bl_sc_t16.toml` reports as CELL.area_um2 (commit 2d98e68 for inv_4, 39e0d4d for the AOI cells, b44e53a for tap_1 and the OAI cells, 4ace3bc for dff_tspc_2 with `--only drc,lvs,pex,lef,original,abutment`, the uncommitted tree on f803e0a for inv_1, inv_2, buf_4, buf_8, tie_1 and the fill cells, bae17a7 for xor2_2 and xnor2_2, and a run with `--only drc,lef,lvs,pex,original` on a copy of the configuration with pg_2 alone, on the drawing committed with its change of PN, for pg_2).
 
 | cell | function | width (sites) | area (um2) | devices |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ Each cell is drawn by its function's script in cells/FUNCTION/ on the row templa
 | sky130_bl_sc_t16__gray_oai_2 | G = !(GUN & (PUN \| GLN)) | 13 | 32.531 | NMOS 12 x 0.76 um, PMOS 10 x 2.16 um |
 | sky130_bl_sc_t16__black_oai_2 | G as gray_oai_2, P = !(PUN \| PLN) | 22 | 55.053 | NMOS 12 x 0.76 um and 8 x 0.52 um, PMOS 18 x 2.16 um |
 | sky130_bl_sc_t16__dff_tspc_2 | Q = D on the rising edge of CLK | 16 | 40.038 | NMOS 7 x 0.84 um and four keepers of 0.42 um (L = 1.0, 0.6, 0.6 and 0.15 um), PMOS 4 x 2.16 um and 2 x 1.1 um |
-| sky130_bl_sc_t16__pg_2 | GN = !(A & B), PN = !(A \| B), H = A ^ B | 31 | 77.574 | NMOS 18 x 0.80 um and 8 x 0.50 um, PMOS 12 x 2.16 um (AOI21), 8 x 1.3 um and 8 x 2.16 um |
+| sky130_bl_sc_t16__pg_2 | GN = !(A & B), PN = !(A \| B), H = A ^ B | 39 | 97.594 | NMOS 18 x 0.80 um, 8 x 0.54 um (PN NOR2) and 8 x 0.50 um (the half sum's NOR2), PMOS 12 x 2.16 um (AOI21), 8 x 1.3 um (NAND2) and 16 x 2.16 um (the two NOR2) |
 | sky130_bl_sc_t16__xor2_2 | S = H ^ C | 18 | 45.043 | NMOS 12 x 0.76 um and 4 x 0.64 um, PMOS 12 x 2.16 um and 4 x 2.16 um |
 | sky130_bl_sc_t16__xnor2_2 | S = !(H ^ C) | 18 | 45.043 | NMOS 12 x 0.78 um and 4 x 0.84 um, PMOS 10 x 2.16 um and 4 x 1.3 um |
 
@@ -176,13 +176,13 @@ The kit's a21oi_4 is 16.27 um2 for 19.8 um of gate width (12 NMOS of 0.65 um and
 
 ## PG and sum cells
 
-The sum cells are static two-stage XORs built from the prefix cells' cores. xor2_2 is a NOR2 n = !(H | C) feeding the GU input of an AOI21 with PU = H and GL = C, so S = !(n | (H & C)) = H ^ C. xnor2_2 is a NAND2 n = !(H & C) feeding the GUN input of an OAI21 with PUN = H and GLN = C, so S = !(n & (H | C)). C is the late input in the adder, so it takes the device next to the output in every series stack, as GL does in the prefix cells. pg_2 is xor2_2's structure on A and B with its NOR2 output brought out as PN, and a NAND2 for GN to its left, so H = A ^ B costs one AOI21 beyond the two bitwise gates.
+The sum cells are static two-stage XORs built from the prefix cells' cores. xor2_2 is a NOR2 n = !(H | C) feeding the GU input of an AOI21 with PU = H and GL = C, so S = !(n | (H & C)) = H ^ C. xnor2_2 is a NAND2 n = !(H & C) feeding the GUN input of an OAI21 with PUN = H and GLN = C, so S = !(n & (H | C)). C is the late input in the adder, so it takes the device next to the output in every series stack, as GL does in the prefix cells. pg_2 is xor2_2's structure on A and B, with a NAND2 for GN to its left and a second NOR2 for PN on its right. The half sum's own NOR2 feeds the AOI21 alone, so no load on the PN pin reaches H, and H = A ^ B costs one AOI21 and one NOR2 beyond the two bitwise gates.
 
 The AOI21 or OAI21 core sits on the left and the pair core on its right, as in the black cells, and H (A in pg_2) runs on the j = 5 wire through both. Two connections cannot stay in li1, because the core's U contact lies on j = 6 between the cores (tech/band.tcl, band::xor21):
 - The pair's output reaches the U contact by a jog from j = 6 up to j = 7, 0.34 um right of the core's last column, and the j = 7 wire, which passes under the pair's rail and stack columns, whose contacts stop short of it.
 - C (B in pg_2) is joined by a met1 link on track row 6, from the core's last L contact to the pair's first lower contact. The link is part of the pin.
 
-In pg_2 the NAND2's output strap stands between it and the AOI21, so A and B reach the NAND2 by met1 links on track rows 5 and 6. The links are 0.17 um wide with 0.23 um mcon pads, and the pads on the two rows are staggered, so the rows keep the 0.14 um met1 spacing.
+In pg_2 the output straps of the NAND2 and of the half sum's NOR2 stand between the cores, so A and B reach the NAND2 and the PN NOR2 by met1 links on track rows 5 and 6. The row 6 link runs over the one that band::xor21 draws from the AOI21 to its NOR2, on the same net B. Left of the NAND2, the PN NOR2 would have moved the AOI21 by 4.0 um, which is not a whole number of 0.46 um tracks, and its U contact then came 0.345 um from the last gate, a poly.2 violation. The links are 0.17 um wide with 0.23 um mcon pads, and the pads on the two rows are staggered, so the rows keep the 0.14 um met1 spacing.
 
 | pin | layer | landing |
 |---|---|---|
@@ -200,7 +200,15 @@ Each cell was sized for equal FO4 edges on its extracted netlist with its own FO
 |---|---|---|---|
 | pg_2 | first drawn: 0.84 um NMOS, 1.96 um AOI21 PMOS, two PN NMOS fingers, NOR2 0.52 um | 28.5% (A to H, B = 1) | 7.4% |
 | pg_2 | 0.76 um NMOS, 2.16 um PMOS, four PN NMOS fingers, NOR2 0.48 um | 13.3% | 16.7% (B to H, A = 0) |
-| pg_2 | 0.80 um NMOS, 2.16 um PMOS, two PN NMOS fingers, NOR2 0.50 um (drawn) | 12.1% (A to H, B = 1) | 11.5% (B to GN, A = 1) |
+| pg_2 | 0.80 um NMOS, 2.16 um PMOS, two PN NMOS fingers, NOR2 0.50 um (drawn until H took a NOR2 of its own) | 12.1% (A to H, B = 1) | 11.5% (B to GN, A = 1) |
+| pg_2 | PN from a NOR2 of its own (0.50 um NMOS, 2.16 um PMOS), the half sum's NOR2 of one unit (0.50 um) | 14.7% (A to H, B = 1) | 14.5% (A to PN, B = 0) |
+| pg_2 | the half sum's NOR2 of two units, as before the change | 12.9% (A to H, B = 1) | 14.4% (A to PN, B = 0) |
+| pg_2 | the half sum's NOR2 of one unit at 0.80 um, PN NOR2 0.54 um | 37.3% (A to H, B = 0) | 39.0% (A to H, B = 0) |
+| pg_2 | the half sum's NOR2 of two units, PN NOR2 0.54 um (drawn) | 12.9% (A to H, B = 1) | 11.7% (B to H, A = 1) |
+| pg_2 | the half sum's NOR2 of one unit at 0.62 um | 21.0% (A to H, B = 0) | 21.1% (A to H, B = 0) |
+| pg_2 | the half sum's NOR2 of two units at 0.66 um | 17.0% (A to H, B = 0) | 19.2% (A to H, B = 0) |
+| pg_2 | the half sum's NOR2 at 0.42 um NMOS and 1.82 um PMOS | 13.2% (A to H, B = 1) | 11.2% (B to GN, A = 1) |
+| pg_2 | the half sum's NOR2 at 0.54 um NMOS | 12.8% (A to H, B = 1) | 11.9% (B to H, A = 1) |
 | xor2_2 | first drawn: 0.84 um NMOS, 1.96 um PMOS, two n NMOS fingers, NOR2 0.52 um | 35.4% (H to S, C = 1) | 11.8% |
 | xor2_2 | 2.16 um PMOS | 23.3% (H to S, C = 1) | 8.9% |
 | xor2_2 | 0.74 um NMOS, four n NMOS fingers | 11.2% | 15.6% (C to S, H = 1) |
@@ -210,13 +218,13 @@ Each cell was sized for equal FO4 edges on its extracted netlist with its own FO
 | xnor2_2 | OAI21 NMOS 0.78 um (drawn) | 12.6% (C to S, H = 0) | 11.2% (H to S, C = 0) |
 | xnor2_2 | OAI21 NMOS 0.80 um | 15.4% (C to S, H = 0) | 8.2% |
 
-Each row of the table changes the one before it. Every cell misses the 10% limit at tt or ss, and each FO4 row stays pending with these attempts. The misses come from the single-stage arcs (the input that reaches the output through one gate, with the other input steady), whose rise-to-fall ratio moves by about 1.2 between tt and ss, as in the prefix cells (Sizing of the prefix cells). A ratio that centres them leaves about 10% at both corners. The two-stage arcs, which run through the NOR2 or NAND2 as well, balance at other sizes (16.7% at ss in the second pg_2 variant), which moves the best size by a few hundredths of a micron.
+Each row of the table changes the one before it, but the last four pg_2 rows, which each change the drawn one. A half sum's NOR2 of one unit is too slow to lift its node for the A and B arcs with the other input at 0. Every cell misses the 10% limit at tt or ss, and each FO4 row stays pending with these attempts. The misses come from the single-stage arcs (the input that reaches the output through one gate, with the other input steady), whose rise-to-fall ratio moves by about 1.2 between tt and ss, as in the prefix cells (Sizing of the prefix cells). A ratio that centres them leaves about 10% at both corners. The two-stage arcs, which run through the NOR2 or NAND2 as well, balance at other sizes (16.7% at ss in the second pg_2 variant), which moves the best size by a few hundredths of a micron.
 
 ### Against sky130_fd_sc_hd
 
 | our cell | width x height | area | sky130_fd_sc_hd cells of the same function | width x height | area |
 |---|---|---|---|---|---|
-| pg_2 | 14.26 x 5.44 um | 77.57 um2 | nand2_2, nor2_2 and xor2_2 together | 10.58 x 2.72 um | 28.78 um2 |
+| pg_2 | 17.94 x 5.44 um | 97.59 um2 | nand2_2, nor2_2 and xor2_2 together | 10.58 x 2.72 um | 28.78 um2 |
 | | | | ha_2, the nearest single cell (true carry and sum, no P) | 5.52 x 2.72 um | 15.01 um2 |
 | xor2_2 | 8.28 x 5.44 um | 45.04 um2 | xor2_2 | 5.98 x 2.72 um | 16.27 um2 |
 | xnor2_2 | 8.28 x 5.44 um | 45.04 um2 | xnor2_2 | 5.98 x 2.72 um | 16.27 um2 |

@@ -68,7 +68,7 @@ Every other output, the tie's included, keeps 0.2 pF at every corner. The figure
 
 Each measured ramp starts at 20 ps, from the operating point of the state before it. The window runs to 0.3 ns plus 12.5 ns/pF times the load after the end of the ramp (0.6 ns plus the same for pg_2, whose H settles two stages after PN, set by `settle` in char/cells.tcl), and the output must be within 2% of its rail at the window's end. So must every other output, at the level that the cell's logic gives after the edge, whether it moved with the measured one or held still. The largest time step is 0.5 ps plus 40 ps/pF times the load plus 1% of the ramp. This keeps delays within 0.6 ps and transitions within 1.3 ps of a run with steps five to ten times smaller and reltol at 1e-4 (gray_aoi_2 at tt).
 
-Every combinational input is characterised in every sensitising state of the side inputs that affect its output. Inputs that do not affect the output are held at the first levels, counting up from all low, that keep the cell's other outputs still while the input switches (PL = 0 on the GN arcs of black_aoi_2, GU = GL = 0 on its PN arcs, PLN = 1 on the PUN to G arc of black_oai_2). Every output carries the load of the grid point, as in signoff's own runs. In pg_2 no input is free, and PN drives the AOI21 that gives H, so H's arcs through PN depend on PN's load. With the other outputs at 50 fF, as before, they came out up to 90% slower than signoff's arcs check at light loads. The change moved entries of the black cells' tables by up to 1.2% at tt and 1.9% at ss (compared number by number with the Liberty files of commit c219255), whose other output is held still but now carries the swept load. The other cells' Liberty text did not change.
+Every combinational input is characterised in every sensitising state of the side inputs that affect its output. Inputs that do not affect the output are held at the first levels, counting up from all low, that keep the cell's other outputs still while the input switches (PL = 0 on the GN arcs of black_aoi_2, GU = GL = 0 on its PN arcs, PLN = 1 on the PUN to G arc of black_oai_2). Every output carries the load of the grid point, as in signoff's own runs. In pg_2 no input is free. The AOI21 that gives H takes its PN input from a NOR2 of its own, which drives nothing else, so H's arcs do not depend on the loads on GN and PN. char/load_check.tcl checks that at every corner (Checks against a second simulation). The swept load on every output moved entries of the black cells' tables by up to 1.2% at tt and 1.9% at ss (compared number by number with the Liberty files of commit c219255), whose other output is held still but carries the swept load.
 
 ### Energy
 
@@ -189,6 +189,21 @@ A figure that misses fails the check, unless the check lists it as a known miss 
 | tt | fall_transition of Q, 1.2 ns on CLK, 2 fF | 38.9 ps | 39.3 ps | 32.4 ps (known miss) |
 
 `make check` runs it on lib/ at every corner into build/flop_check/CORNER.txt. The Liberty columns are the committed files of commit 42733a3 (forced start) and 599dcb0 (clocked start), and the last column is `make flop-check` on 599dcb0. For setup and hold it gives the runs on either side of the entry. Against the forced-start Liberty files the check failed at every corner, on 18 setup and hold entries at tt and ss, 17 at ff and 14 at ff_hot, and on the CLK to Q of ff_hot at 1.2 ns and 2 and 25 fF.
+
+### Arcs of pg_2's H under other loads
+
+A Liberty table gives an arc against its own output's load only. char/load_check.tcl runs each conditional arc of pg_2's H (A when B is 0 or 1, B when A is 0 or 1, both input edges) on the extracted cell with a 0.1 ns ramp, 5 fF and 50 fF on H, and GN and PN both at the least grid load (2 fF) or both at their max_capacitance (0.2 pF). Every delay and transition must be within 5% or 2 ps of the committed Liberty entry, whichever is larger, 64 figures per corner. `make check` runs it at every corner (build/load_check/CORNER.txt).
+
+| corner | arc, 5 fF on H | Liberty | GN and PN at 2 fF | GN and PN at 0.2 pF |
+|---|---|---|---|---|
+| tt | B rising to H rising, A = 0 | 93.3 ps | 93.3 ps | 93.3 ps |
+| tt | B falling to H falling, A = 0 | 102.2 ps | 102.2 ps | 102.3 ps |
+| tt | A rising to H rising, B = 0 | 103.5 ps | 103.4 ps | 103.5 ps |
+| tt | A rising to H falling, B = 1 | 63.5 ps | 63.5 ps | 63.7 ps |
+| ss | B rising to H rising, A = 0 | 132.3 ps | 132.3 ps | 132.4 ps |
+| ff_hot | B rising to H rising, A = 0 | 73.4 ps | 73.4 ps | 73.4 ps |
+
+The Liberty and run columns are `make load-check` on LOADCOMMIT. Against the Liberty files of commit 42733a3, whose H gate took the PN output net itself, the check failed at tt on 14 of the 16 figures of B's arcs with A at 0 (the A arcs with B at 0 were not read): B rising to H with A at 0 came out 370.6 ps with PN at 0.2 pF against the table's 102.2 ps.
 
 ### Minimum pulse widths
 

@@ -1,4 +1,4 @@
-<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md study/before` at 47803a9 -->
+<!-- Written by study/effort.tcl from `tclsh study/effort.tcl build/study/sweep doc/logical_effort.md study/before` at b75a43f with uncommitted changes -->
 
 # Logical effort
 
@@ -52,14 +52,14 @@ The paper-method columns are the unit-drive values that the method of "Logical E
 | black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | yes | 1.90 | 3.20 | 2 | 8/3 (2.67) |
 | black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | yes | 3.63 | 3.04 | 11/3 (3.67) | 2 |
 | black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | yes | 1.71 | 1.66 | 5/3 (1.67) | 2 |
-| pg_2 | A to GN | B=1 | yes | 4.58 | 1.94 | 5 | 2 |
-| pg_2 | B to GN | A=1 | yes | 4.05 | 1.47 | 5 | 2 |
-| pg_2 | A to PN | B=0 | yes | 5.18 | 4.89 | 5 | 2 |
-| pg_2 | B to PN | A=0 | yes | 4.77 | 3.47 | 5 | 2 |
-| pg_2 | A to H | B=0 | yes | 5.53 | 8.79 | one and two stages | one and two stages |
-| pg_2 | A to H | B=1 |  | 5.23 | 4.41 | one and two stages | one and two stages |
-| pg_2 | B to H | A=0 | yes | 5.05 | 7.48 | one and two stages | one and two stages |
-| pg_2 | B to H | A=1 |  | 4.59 | 3.93 | one and two stages | one and two stages |
+| pg_2 | A to GN | B=1 | yes | 6.28 | 1.92 | 5 | 2 |
+| pg_2 | B to GN | A=1 | yes | 5.25 | 1.48 | 5 | 2 |
+| pg_2 | A to PN | B=0 | yes | 6.99 | 2.96 | 5 | 2 |
+| pg_2 | B to PN | A=0 | yes | 6.57 | 1.61 | 5 | 2 |
+| pg_2 | A to H | B=0 | yes | 7.71 | 8.70 | one and two stages | one and two stages |
+| pg_2 | A to H | B=1 |  | 7.15 | 4.45 | one and two stages | one and two stages |
+| pg_2 | B to H | A=0 | yes | 7.18 | 7.35 | one and two stages | one and two stages |
+| pg_2 | B to H | A=1 |  | 5.92 | 3.99 | one and two stages | one and two stages |
 | xor2_2 | H to S | C=0 | yes | 2.50 | 10.81 | one and two stages | one and two stages |
 | xor2_2 | H to S | C=1 |  | 2.93 | 4.80 | one and two stages | one and two stages |
 | xor2_2 | C to S | H=0 | yes | 2.32 | 9.78 | one and two stages | one and two stages |
@@ -102,14 +102,14 @@ Each edge on its own, with the mean delay at h = 4 and the worst residual of the
 | black_oai_2 | GLN to G | GUN=1 PUN=0 PLN=0 | 2.22 | 1.57 | 3.24 | 3.15 | 106.1 | 0.6 |
 | black_oai_2 | PUN to P | GUN=0 GLN=0 PLN=0 | 4.40 | 2.85 | 2.66 | 3.41 | 172.6 | 0.8 |
 | black_oai_2 | PLN to P | GUN=0 PUN=0 GLN=0 | 2.10 | 1.32 | 1.46 | 1.86 | 83.4 | 0.8 |
-| pg_2 | A to GN | B=1 | 5.06 | 4.11 | 1.80 | 2.08 | 198.9 | 1.7 |
-| pg_2 | B to GN | A=1 | 4.15 | 3.95 | 1.33 | 1.60 | 173.5 | 1.0 |
-| pg_2 | A to PN | B=0 | 6.12 | 4.24 | 4.77 | 5.01 | 252.1 | 0.4 |
-| pg_2 | B to PN | A=0 | 5.94 | 3.60 | 3.62 | 3.31 | 221.8 | 0.5 |
-| pg_2 | A to H | B=0 | 6.11 | 4.96 | 7.83 | 9.74 | 304.3 | 0.6 |
-| pg_2 | A to H | B=1 | 6.31 | 4.14 | 4.28 | 4.54 | 248.6 | 1.8 |
-| pg_2 | B to H | A=0 | 5.88 | 4.23 | 6.54 | 8.43 | 272.3 | 1.6 |
-| pg_2 | B to H | A=1 | 5.19 | 3.98 | 3.81 | 4.06 | 219.1 | 1.1 |
+| pg_2 | A to GN | B=1 | 6.96 | 5.60 | 1.81 | 2.03 | 265.5 | 1.5 |
+| pg_2 | B to GN | A=1 | 5.25 | 5.25 | 1.33 | 1.62 | 220.8 | 1.0 |
+| pg_2 | A to PN | B=0 | 8.53 | 5.45 | 2.56 | 3.35 | 304.0 | 1.1 |
+| pg_2 | B to PN | A=0 | 8.33 | 4.81 | 1.42 | 1.80 | 274.2 | 1.0 |
+| pg_2 | A to H | B=0 | 8.54 | 6.89 | 7.73 | 9.66 | 388.8 | 1.4 |
+| pg_2 | A to H | B=1 | 8.67 | 5.63 | 4.33 | 4.56 | 325.0 | 1.5 |
+| pg_2 | B to H | A=0 | 8.29 | 6.08 | 6.31 | 8.39 | 354.7 | 1.8 |
+| pg_2 | B to H | A=1 | 6.55 | 5.28 | 3.83 | 4.14 | 271.9 | 1.1 |
 | xor2_2 | H to S | C=0 | 3.41 | 1.58 | 9.09 | 12.53 | 205.6 | 3.0 |
 | xor2_2 | H to S | C=1 | 3.45 | 2.42 | 4.77 | 4.83 | 162.8 | 0.6 |
 | xor2_2 | C to S | H=0 | 3.26 | 1.38 | 8.47 | 11.09 | 188.2 | 2.7 |
@@ -164,7 +164,7 @@ For inverting static CMOS the paper quotes the mean of the two polarities, which
 
 ## Where the fitted values differ
 
-Over the single-stage arcs in their slowest side state, fitted g runs from 19% below the paper-method value (B to GN of pg_2) to 6% above it (GU to GN of black_aoi_2). Fitted p spreads much further, from 27% below (B to GN of pg_2) to 145% above (A to PN of pg_2). The tables below split each figure into the parts that the extracted netlists and the Liberty file can account for.
+Over the single-stage arcs in their slowest side state, fitted g runs from 14% below the paper-method value (PU to PN of black_aoi_2) to 40% above it (A to PN of pg_2). Fitted p spreads much further, from 26% below (B to GN of pg_2) to 86% above (PU to GN of black_aoi_2). The tables below split each figure into the parts that the extracted netlists and the Liberty file can account for.
 
 | cell | arc | fitted g | paper g | g by width | g by Liberty capacitance | rise resistance | fall resistance |
 |---|---|---|---|---|---|---|---|
@@ -187,10 +187,10 @@ Over the single-stage arcs in their slowest side state, fitted g runs from 19% b
 | black_oai_2 | GLN to G | 1.90 | 2.00 | 1.92 | 1.94 | 1.06 | 0.89 |
 | black_oai_2 | PUN to P | 3.63 | 3.67 | 3.68 | 3.62 | 1.12 | 0.86 |
 | black_oai_2 | PLN to P | 1.71 | 1.67 | 1.76 | 1.76 | 1.10 | 0.82 |
-| pg_2 | A to GN | 4.58 | 5.00 | 5.08 | 5.21 | 0.89 | 0.86 |
-| pg_2 | B to GN | 4.05 | 5.00 | 5.08 | 4.64 | 0.82 | 0.93 |
-| pg_2 | A to PN | 5.18 | 5.00 | 5.08 | 5.21 | 1.08 | 0.89 |
-| pg_2 | B to PN | 4.77 | 5.00 | 5.08 | 4.64 | 1.18 | 0.85 |
+| pg_2 | A to GN | 6.28 | 5.00 | 6.86 | 7.07 | 0.91 | 0.87 |
+| pg_2 | B to GN | 5.25 | 5.00 | 6.86 | 5.90 | 0.82 | 0.97 |
+| pg_2 | A to PN | 6.99 | 5.00 | 6.86 | 7.07 | 1.11 | 0.84 |
+| pg_2 | B to PN | 6.57 | 5.00 | 6.86 | 5.90 | 1.30 | 0.89 |
 
 The width columns apply the paper's count to the devices of the extracted netlist, scaled to inv_1 at the cell's drive. The Liberty column is the pin capacitance of the tt Liberty file over that of inv_1 at the same drive, so it includes wiring and overlap. Each resistance is that edge's fitted g over the Liberty g and over inv_1's g for the same edge, so 1 is a path that drives exactly like an inverter of the cell's drive, which is what the paper assumes. The Liberty capacitance is measured with 50 fF on the outputs while the sweep's load copies have open outputs, so the resistance columns are close estimates rather than exact splits.
 
@@ -215,17 +215,17 @@ The width columns apply the paper's count to the devices of the extracted netlis
 | black_oai_2 | GLN to G | 3.20 | 2.67 | 2.63 | 0.43 | 3.06 |
 | black_oai_2 | PUN to P | 3.04 | 2.00 | 2.11 | 0.26 | 2.37 |
 | black_oai_2 | PLN to P | 1.66 | 2.00 | 2.11 | 0.26 | 2.37 |
-| pg_2 | A to GN | 1.94 | 2.00 | 2.24 | 0.28 | 2.51 |
-| pg_2 | B to GN | 1.47 | 2.00 | 2.24 | 0.28 | 2.51 |
-| pg_2 | A to PN | 4.89 | 2.00 | 2.08 | 0.53 | 2.61 |
-| pg_2 | B to PN | 3.47 | 2.00 | 2.08 | 0.53 | 2.61 |
+| pg_2 | A to GN | 1.92 | 2.00 | 2.24 | 0.28 | 2.51 |
+| pg_2 | B to GN | 1.48 | 2.00 | 2.24 | 0.28 | 2.51 |
+| pg_2 | A to PN | 2.96 | 2.00 | 2.13 | 0.27 | 2.41 |
+| pg_2 | B to PN | 1.61 | 2.00 | 2.13 | 0.27 | 2.41 |
 
-- Sizing. inv_1's PMOS is 2.62 times as wide as its NMOS, not 2, and the prefix cells' fingers were set by FO4 balance sweeps within the finger heights that the band allows. Where that departs from the unit rule the width g moves off the paper value, most for GUN to G of black_oai_2 (1.21 against 1.33).
+- Sizing. inv_1's PMOS is 2.62 times as wide as its NMOS, not 2, and the prefix cells' fingers were set by FO4 balance sweeps within the finger heights that the band allows. Where that departs from the unit rule the width g moves off the paper value, most for B to PN of pg_2 (6.86 against 5.00).
 - Edges. inv_1 has a rise g of 1.09 and a fall g of 0.91, so at tt its pull-up is still the slower one. The rise g is the larger in every one of the 23 arcs. The paper, like our first table, quotes the mean of the two edges, which hides this.
-- Stacks. gray_aoi_2 follows the unit rule closely (its width g is within 8% of the paper value). Its two-NMOS stacks fall with a resistance of 0.82 against 0.95 for the single GU NMOS, while its two-PMOS stacks rise with 1.13 to 1.22. An NMOS stack that does better than two resistors in series is what velocity saturation predicts, because each device of the stack works at part of the drain voltage. The PMOS stacks show no such gain. Over every cell the two-NMOS stacks lie at 0.82 to 0.98 and the two-PMOS stacks at 1.06 to 1.22, the highest being GU to GN of black_aoi_2. Those ranges also carry the departures from the unit rule listed under sizing.
+- Stacks. gray_aoi_2 follows the unit rule closely (its width g is within 8% of the paper value). Its two-NMOS stacks fall with a resistance of 0.82 against 0.95 for the single GU NMOS, while its two-PMOS stacks rise with 1.13 to 1.22. An NMOS stack that does better than two resistors in series is what velocity saturation predicts, because each device of the stack works at part of the drain voltage. The PMOS stacks show no such gain. Over every cell the two-NMOS stacks lie at 0.82 to 0.98 and the two-PMOS stacks at 1.06 to 1.30, the highest being B to PN of pg_2. Those ranges also carry the departures from the unit rule listed under sizing.
 - Side states. GU of gray_aoi_2 is 24% slower at h = 4 in PU=0 GL=1 than in PU=0 GL=0, where both devices of the parallel pair conduct (rise and fall resistance 0.88 and 0.97 against 1.22 and 0.95). GUN of gray_oai_2 is 24% slower at h = 4 in PUN=1 GLN=0 than in PUN=1 GLN=1, where both devices of the parallel pair conduct (rise and fall resistance 0.96 and 0.75 against 0.93 and 0.98). The paper gives one value per input, and our tables list every state.
 - Parasitics. The width count plus the output wiring accounts for p of GU and GUN (GU of gray_aoi_2 has 2.62 against 2.49, GUN of gray_oai_2 has 2.90 against 3.05), but the other inputs have a larger p. The order of p follows the devices from the output to the rail on every gate: PU over GL over GU on GN of gray_aoi_2, PU over GL over GU on GN of black_aoi_2, PU over PL on PN of black_aoi_2, PUN over GLN over GUN on G of gray_oai_2, PUN over GLN over GUN on G of black_oai_2, PUN over PLN on P of black_oai_2. An internal node adds to p whenever the arc's side state holds a device on between it and the output. In the PU and GL arcs of an AOI cell GU is low, so the GU PMOS joins node x (between it and the PU-GL pair in the schematic) to GN and x swings with the output. The NMOS stacks hold GL next to GN and PU next to VSS, so in the PU arc GL is high and joins the y nodes of the stacks to GN, while in the GL arc PU ties them to VSS. The OAI, NAND2 and NOR2 gates repeat the pattern with the networks swapped. The paper counts only the output node.
-- Wiring. The output wiring of the tall cells adds 0.26 to 0.53 to p of the multi-input gates and 0.09 to 0.15 to the inverters, in units of the cell's own drive. The paper's method has no wire term.
+- Wiring. The output wiring of the tall cells adds 0.26 to 0.43 to p of the multi-input gates and 0.09 to 0.15 to the inverters, in units of the cell's own drive. The paper's method has no wire term.
 - Buffers. buf_4 fits g = 0.37 and p = 7.72 and buf_8 fits g = 0.36 and p = 7.42. The slope is that of the output stage alone and the intercept holds the whole first stage, so neither compares with a single gate.
 
 ## p before and after the stack reorder
