@@ -18,9 +18,9 @@ export FF_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export FF_HOT_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # FLOORPLAN
-# Our block's netlist fills 46% of its core at floorplan (2768 of 6006 um2),
+# Our block's netlist fills 49% of its core at floorplan (2930 of 6006 um2),
 # so the kit designs start at the same utilisation, with our block's margins.
-export CORE_UTILIZATION  = 46
+export CORE_UTILIZATION  = 49
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 5.44 5.44 4.6 4.6
 

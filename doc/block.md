@@ -209,7 +209,7 @@ The routed testbench is also tried on a flat netlist in the flow's form (one mod
 | corners | tt, ss, ff and ff_hot, all loaded for repair |
 | seed | OR_SEED = 1 |
 
-Timing-driven placement and port buffering are off, because both begin by removing buffers, which would strip the clock root and the port drivers that the generator placed. The core was sized for the adder's 2770 um2 of netlist cells at 46% utilisation at floorplan, which leaves room for the hold buffers, the clock tree and the taps.
+Timing-driven placement and port buffering are off, because both begin by removing buffers, which would strip the clock root and the port drivers that the generator placed. The core was sized for the adder's 2770 um2 of netlist cells at 46% utilisation at floorplan, which leaves room for the hold buffers, the clock tree and the taps. With pg_2's second NOR2 the netlist cells take 2930 um2, 49% of the same core.
 
 ### Corners
 
@@ -219,28 +219,28 @@ ss is the slowest corner and sets setup. For hold, ff and ff_hot give the fastes
 
 ### Results
 
-The build of commit 599dcb0 (`make -j8 all`, then `CORNER=x openroad -exit block/timing.tcl` for each corner on 6_final.odb with the flow's 6_final.spef, and the instance count of 6_final.odb) gave:
+The build of commit c44aa3e (`make -j5 all`, then `CORNER=x openroad -exit block/timing.tcl` for each corner on 6_final.odb with the flow's 6_final.spef, and the instance count of 6_final.odb) gave:
 
 | cell | count |
 |---|---|
 | dff_tspc_2 | 26 |
 | pg_2, xor2_2, xnor2_2 | 8, 3, 5 |
 | gray_aoi_2, black_aoi_2, gray_oai_2, black_oai_2 | 2, 2, 6, 3 |
-| inv_1, inv_2, inv_4 | 7, 1, 9 (8 sum ports and one dummy load of the clock tree) |
+| inv_1, inv_2, inv_4 | 7, 1, 8 (the sum ports) |
 | buf_4, buf_8 | 35, 3 (33 hold buffers on the input paths, the carry-out port, one buf_4 and two buf_8 of the clock tree, and the clock root) |
 | tap_1 | 42 |
 | fill_1, fill_2, fill_4, fill_8 | 60, 43, 39, 80 |
 
-The cells take 3628 um2 of the 6006 um2 core (60%, filler not counted), and detailed routing ended with no violation.
+The cells take 3776 um2 of the 6006 um2 core (63%, filler not counted), and detailed routing ended with no violation.
 
 | corner | worst setup slack | worst setup path, arrival | worst hold slack | worst hold path |
 |---|---|---|---|---|
-| tt | +0.839 ns | in_a0 to out_sum7, 1.390 ns | +0.153 ns | cin to in_cin |
-| ss | +0.265 ns | in_a0 to out_sum7, 2.070 ns | +0.027 ns | cin to in_cin |
-| ff | +1.123 ns | in_a0 to out_sum7, 1.051 ns | +0.170 ns | in_cin to out_sum0 |
-| ff_hot | +1.088 ns | in_a0 to out_sum7, 1.128 ns | +0.179 ns | in_cin to out_sum0 |
+| tt | +0.801 ns | in_a0 to out_sum7, 1.421 ns | +0.171 ns | cin to in_cin |
+| ss | +0.245 ns | in_a0 to out_sum7, 2.082 ns | +0.053 ns | cin to in_cin |
+| ff | +1.092 ns | in_a0 to out_sum7, 1.075 ns | +0.177 ns | in_cin to out_sum0 |
+| ff_hot | +1.057 ns | in_a0 to out_sum7, 1.151 ns | +0.186 ns | in_cin to out_sum0 |
 
-Setup and hold are met at every corner. The worst setup path is the register-to-register path at every corner. At tt it runs from in_a0 (CLK to Q 0.250 ns after 0.321 ns of clock network delay) through u_pg0 (PN), u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_6 to the xnor2_2 of bit 7 and out_sum7. Its three prefix levels take 0.422 ns, of which u_s2_3, the gray_aoi_2 that drives G[3:-1] to four prefix cells and the sum of bit 4, takes 0.175 ns. The worst hold paths at tt and ss run from the carry-in port through its one hold buffer and the carry inverter into its register.
+Setup and hold are met at every corner. The worst setup path is the register-to-register path at every corner. At tt it runs from in_a0 (CLK to Q 0.286 ns after 0.317 ns of clock network delay) through u_pg0 (PN), u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_6 to the xnor2_2 of bit 7 and out_sum7. Its three prefix levels take 0.433 ns, of which u_s2_3, the gray_aoi_2 that drives G[3:-1] to four prefix cells and the sum of bit 4, takes 0.178 ns. pg_2 loads each operand flop with 35% more gate since its PN took a NOR2 of its own, which adds 36 ps to the flop's CLK to Q on this path. The worst hold paths at tt and ss run from the carry-in port through its one hold buffer and the carry inverter into its register.
 
 The routed netlist gave 131072 vectors and 0 mismatches with `tclsh block/simulate.tcl routed build/block/flow/results/sky130_bl_sc_t16/sklansky8/base/6_final.v sklansky8 8`. signoff's routed check passes the block's DRC (Magic and KLayout) and LVS and finds every row cell in it but tie_1, which the adder has no use for (Registered block) and which stands in signoff/pending. The check does not judge the block's timing, which the table above gives from OpenSTA alone.
 
@@ -262,7 +262,7 @@ The defaults are the routed block in build/block/flow/results/sky130_bl_sc_t16/s
 
 OpenSTA runs in OpenROAD (block/path_sta.tcl) on 6_final.odb with the Liberty file, 6_final.sdc and 6_final.spef and a propagated clock, as block/timing.tcl does. It reports the worst path from any register clock pin to any register data pin with the slew, arrival and total net capacitance at every pin, and it lists every load pin of each net on the path. The script reads both and fails on a missing section, an unparsed line or a garbled number.
 
-The deck holds one instance of every cell on the path from build/extracted, the launching dff_tspc_2 first and the capturing flop's D pin last, with the kit's models at the corner as the characterisation decks include them. The script refuses a deck of more than 300 transistors (the adder's worst path takes 208).
+The deck holds one instance of every cell on the path from build/extracted, the launching dff_tspc_2 first and the capturing flop's D pin last, with the kit's models at the corner as the characterisation decks include them. The script refuses a deck of more than 300 transistors (the adder's worst path takes 224).
 
 - Each path net is one capacitor to ground. It is the net's total from the SPEF, ground and coupling capacitance together, plus the Liberty pin capacitance (rise or fall, by the net's edge) of every load that is not the next cell on the path. Wire and every pin together must give OpenSTA's net capacitance within 0.2 fF.
 - Wire resistance is left out, so OpenSTA's wire delays (up to 3.0 ps on the adder's worst path, into u_s3_6/GLN) are zero in the deck. Coupling capacitance is taken to ground, as OpenSTA takes it, and no neighbour switches. Outputs off the path, such as the capturing flop's Q, carry no load.
@@ -276,21 +276,21 @@ The comparison passes when the ngspice delay is within 15% of OpenSTA's in eithe
 
 ### Result
 
-`make worst-path` on the build of commit 599dcb0 gave, at tt, for the path from in_a0 through u_pg0, u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_6 to u_sum7 and out_sum7 (208 devices in the deck):
+`make worst-path` on the build of commit c44aa3e gave, at tt, for the path from in_a0 through u_pg0, u_carry, inv_in0_g_n, u_s1_1, u_s2_3 and u_s3_6 to u_sum7 and out_sum7 (224 devices in the deck):
 
 | stage | cell | arc | side inputs | wire (fF) | other pins (fF) | OpenSTA (ps) | ngspice (ps) | difference (ps) |
 |---|---|---|---|---|---|---|---|---|
-| in_a0 | dff_tspc_2 | CLK rise to Q rise | none | 0.85 | 0.00 | 252.0 | 247.3 | -4.7 |
-| u_pg0 | pg_2 | A rise to PN fall | B = 0 | 0.92 | 0.00 | 130.5 | 136.9 | +6.4 |
-| u_carry | gray_oai_2 | PUN fall to G rise | GUN = 1, GLN = 0 | 5.29 | 21.93 | 115.3 | 115.6 | +0.3 |
-| inv_in0_g_n | inv_1 | A rise to Y fall | none | 0.28 | 0.00 | 89.0 | 85.0 | -4.0 |
-| u_s1_1 | gray_oai_2 | GLN fall to G rise | GUN = 1, PUN = 0 | 2.18 | 38.05 | 128.5 | 129.8 | +1.3 |
-| u_s2_3 | gray_aoi_2 | GL rise to GN fall | GU = 0, PU = 1 | 5.92 | 70.45 | 176.2 | 185.3 | +9.1 |
-| u_s3_6 | gray_oai_2 | GLN fall to G rise | GUN = 1, PUN = 0 | 2.40 | 0.00 | 117.9 | 116.6 | -1.3 |
-| u_sum7 | xnor2_2 | C rise to S fall | H = 0 | 0.14 | 0.00 | 59.0 | 57.7 | -1.3 |
-| CLK to D | | | | | | 1068.4 | 1074.2 | +5.8 (+0.5%) |
+| in_a0 | dff_tspc_2 | CLK rise to Q rise | none | 0.41 | 0.00 | 287.8 | 287.5 | -0.3 |
+| u_pg0 | pg_2 | A rise to PN fall | B = 0 | 0.82 | 0.00 | 122.7 | 126.7 | +4.0 |
+| u_carry | gray_oai_2 | PUN fall to G rise | GUN = 1, GLN = 0 | 4.10 | 21.93 | 110.4 | 108.1 | -2.3 |
+| inv_in0_g_n | inv_1 | A rise to Y fall | none | 1.28 | 0.00 | 91.1 | 87.1 | -4.0 |
+| u_s1_1 | gray_oai_2 | GLN fall to G rise | GUN = 1, PUN = 0 | 4.06 | 38.05 | 131.9 | 133.3 | +1.4 |
+| u_s2_3 | gray_aoi_2 | GL rise to GN fall | GU = 0, PU = 1 | 10.05 | 70.45 | 182.8 | 191.1 | +8.3 |
+| u_s3_6 | gray_oai_2 | GLN fall to G rise | GUN = 1, PUN = 0 | 1.50 | 0.00 | 118.4 | 116.7 | -1.7 |
+| u_sum7 | xnor2_2 | C rise to S fall | H = 0 | 0.18 | 0.00 | 59.1 | 57.6 | -1.5 |
+| CLK to D | | | | | | 1104.2 | 1108.2 | +4.0 (+0.4%) |
 
-The check passes, and every stage agrees within 9.1 ps. The build of commit 3cb7a11, whose flop tables came from a forced start, took the other edge of the same path (Q falling) and gave 1071.0 ps in OpenSTA against 1081.8 ps in ngspice. The first run on the adder (`make worst-path` on a build of an uncommitted tree based on commit c219255), with the sum cells' non-unate arcs still written as one non_unate arc (Characterisation), took the other edge of the path and gave 1132.4 ps in OpenSTA against 1078.3 ps in ngspice. Its last stage, xnor2_2 C rise to S fall with H = 0, was 124.8 ps in OpenSTA and 59.1 ps in ngspice, because OpenSTA read a fall table that came from the state H = 1, where S falls on C falling through two stages. Writing one arc of each sense fixed it.
+The check passes, and every stage agrees within 8.3 ps. The build of commit 3cb7a11, whose flop tables came from a forced start, took the other edge of the same path (Q falling) and gave 1071.0 ps in OpenSTA against 1081.8 ps in ngspice. The first run on the adder (`make worst-path` on a build of an uncommitted tree based on commit c219255), with the sum cells' non-unate arcs still written as one non_unate arc (Characterisation), took the other edge of the path and gave 1132.4 ps in OpenSTA against 1078.3 ps in ngspice. Its last stage, xnor2_2 C rise to S fall with H = 0, was 124.8 ps in OpenSTA and 59.1 ps in ngspice, because OpenSTA read a fall table that came from the state H = 1, where S falls on C falling through two stages. Writing one arc of each sense fixed it.
 
 The check was also run once, on the prefix-network block of commit c219255, with copies of the netlists whose 0.15 um channels were all set to 0.25 um (`perl -pe 's/\bl=0\.15\b/l=0.25/g'`). ngspice then gave 1227.7 ps against OpenSTA's 639.3 ps (+92%), and the check failed.
 
@@ -311,7 +311,7 @@ The platform maps a sum onto a ripple of fa and ha cells through its ADDER_MAP_F
 
 The configurations are block/kit/common.mk, one .mk file for each design, and block/kit/constraint.sdc. The kit designs take our block's constraints and flow settings (Placement and routing): the 2.0 ns clock, port delays of 20% of it, inputs driven by sky130_fd_sc_hd__buf_4, 0.02 pF on each output, OR_SEED = 1, timing-driven placement and port buffering off, and TNS_END_PERCENT = 100. The platform itself reads only its tt Liberty file, so common.mk sets CORNERS and names the kit's tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 files from the PDK, and repair sees all four corners as it does for our block. Taps (tapvpwrvgnd_1 at most 14 um apart), fill, the power grid, the clock-tree buffers and the repair buffers are the platform's own.
 
-The core area follows one rule. The kit designs are floorplanned at our block's utilisation at floorplan, which is 46% (2768 um2 of netlist cells in the 6006 um2 core, before taps, hold buffers and the clock tree, from the floorplan log of our block). common.mk sets CORE_UTILIZATION = 46, CORE_ASPECT_RATIO = 1 and our block's die margins as CORE_MARGIN. The value must follow our block when its floorplan changes.
+The core area follows one rule. The kit designs are floorplanned at our block's utilisation at floorplan, which is 49% (2930 um2 of netlist cells in the 6006 um2 core, before taps, hold buffers and the clock tree, from the floorplan log of our block). common.mk sets CORE_UTILIZATION = 49, CORE_ASPECT_RATIO = 1 and our block's die margins as CORE_MARGIN. The value must follow our block when its floorplan changes.
 
 ### Figures
 
@@ -331,22 +331,22 @@ The parser refuses a report that lacks a section or its end marker, has a line i
 
 ### Results
 
-`make -j2 compare` on the build of commit 599dcb0 (our block from `make -j8 all`, the kit flows from empty work folders; sklansky8_rtl was routed by the same command in an earlier run, from the block/kit/ sources committed in b252a23, which have not changed since):
+`make -j2 compare` on the build of commit c44aa3e, with CORE_UTILIZATION = 49 in block/kit/common.mk (our block from `make -j5 all`, both kit flows from empty work folders):
 
 | | sklansky8 (sky130_bl_sc_t16) | sklansky8_rtl (sky130_fd_sc_hd) | sklansky8_hd (sky130_fd_sc_hd) |
 |---|---|---|---|
-| least clock period, tt | 1.161 ns | 1.574 ns | 1.302 ns |
-| least clock period, ss | 1.735 ns | 3.086 ns | 2.538 ns |
-| energy per addition, tt | 8.20 pJ | 4.25 pJ | 5.13 pJ |
-| energy per addition, ss | 6.53 pJ | 3.36 pJ | 4.09 pJ |
-| standard-cell area | 3523.4 um2 | 1227.4 um2 | 1491.4 um2 |
-| core area | 6005.8 um2 | 1921.8 um2 | 2409.8 um2 |
-| cells | 110 | 108 | 123 |
+| least clock period, tt | 1.199 ns | 1.589 ns | 1.256 ns |
+| least clock period, ss | 1.755 ns | 3.128 ns | 2.429 ns |
+| energy per addition, tt | 8.41 pJ | 4.41 pJ | 4.96 pJ |
+| energy per addition, ss | 6.69 pJ | 3.49 pJ | 3.95 pJ |
+| standard-cell area | 3671.0 um2 | 1270.0 um2 | 1453.9 um2 |
+| core area | 6005.8 um2 | 1745.4 um2 | 2212.1 um2 |
+| cells | 109 | 110 | 122 |
 
-Our adder is 11% faster than the same Sklansky on the kit's cells at tt and 32% faster at ss, and 26% and 44% faster than the synthesised RTL. It pays for that with 2.4 times the cell area of the kit's Sklansky and 1.6 times its energy per addition. The gap at ss is larger because the kit's designs miss 2.0 ns there and repair stops with violations left, while ours meets it with 0.265 ns to spare. About half of our cell area is in the 26 dff_tspc_2 (1041 um2) and the 33 hold buffers on the input paths (661 um2). The flop's hold time at the ports takes up to two buf_4 on each input, where the kit designs take one dlygate4sd3_1 each.
+Our adder is 5% faster than the same Sklansky on the kit's cells at tt and 28% faster at ss, and 25% and 44% faster than the synthesised RTL. It pays for that with 2.5 times the cell area of the kit's Sklansky and 1.7 times its energy per addition. The gap at ss is larger because the kit's designs miss 2.0 ns there and repair stops with violations left, while ours meets it with 0.245 ns to spare. About half of our cell area is in the 26 dff_tspc_2 (1041 um2) and the 33 hold buffers on the input paths (661 um2). The flop's hold time at the ports takes up to two buf_4 on each input, where the kit designs take one dlygate4sd3_1 each.
 
 The kit's sklansky8_hd netlist is the one that `tclsh block/prefix.tcl -kit sky130_fd_sc_hd block/sklansky8.graph build/block` writes (Kit netlist). Its cells' power pins are tied to nets named VDD and VSS, which the platform's power grid joins. `make compare` simulates each routed kit netlist (6_final.v) over all 131,072 vectors with `tclsh block/simulate.tcl routed` and the PDK's functional cell models before it takes any figure, and the generated kit netlist itself runs over every vector in the unit tests (Simulation).
 
-The energy figure was checked once by hand, on the clock nets of our block at tt, the part of it that needs no activity propagation. The four nets driven by the clock root and the clock tree carry 45.5 fF of wire in 6_final.spef and the pins of 26 dff_tspc_2 CLK (11.666 fF each in the tt Liberty file), two buf_8 A (8.464 fF), one buf_4 A (4.338 fF) and the clock tree's inv_4 dummy load (16.635 fF), 386.7 fF in all. Charged once per 2.0 ns cycle at 1.8 V, that is 386.7 fF x (1.8 V)^2 / 2.0 ns = 0.626 mW, and report_power gives 0.627 mW (6.273e-4 W) of switching power in its Clock group. Total power times the period then gives the table's figure (4.100 mW x 2.0 ns = 8.20 pJ). The data nets' switching and every cell's internal energy were not checked by hand, and OpenSTA's activity propagation, which sets them, was not compared with a simulation.
+The energy figure was checked once by hand, on the clock nets of our block at tt, the part of it that needs no activity propagation. The four nets driven by the clock root and the clock tree carry 48.3 fF of wire in 6_final.spef and the pins of 26 dff_tspc_2 CLK (11.666 fF each in the tt Liberty file), two buf_8 A (8.464 fF) and one buf_4 A (4.338 fF), 372.9 fF in all. Charged once per 2.0 ns cycle at 1.8 V, that is 372.9 fF x (1.8 V)^2 / 2.0 ns = 0.604 mW, and report_power gives 0.605 mW (6.048e-4 W) of switching power in its Clock group. Total power times the period then gives the table's figure (4.204 mW x 2.0 ns = 8.41 pJ). The data nets' switching and every cell's internal energy were not checked by hand, and OpenSTA's activity propagation, which sets them, was not compared with a simulation.
 
 Neither kit design meets 2.0 ns at ss, and the flow reported that it could not repair every setup violation on both. Repair upsized cells on the slow paths until it stopped, so the kit areas and energies include that upsizing. Each kit design also took 17 dlygate4sd3_1 hold buffers.

@@ -203,7 +203,7 @@ A Liberty table gives an arc against its own output's load only. char/load_check
 | ss | B rising to H rising, A = 0 | 132.3 ps | 132.3 ps | 132.4 ps |
 | ff_hot | B rising to H rising, A = 0 | 73.4 ps | 73.4 ps | 73.4 ps |
 
-The Liberty and run columns are `make load-check` on LOADCOMMIT. Against the Liberty files of commit 42733a3, whose H gate took the PN output net itself, the check failed at tt on 14 of the 16 figures of B's arcs with A at 0 (the A arcs with B at 0 were not read): B rising to H with A at 0 came out 370.6 ps with PN at 0.2 pF against the table's 102.2 ps.
+The Liberty and run columns are `make load-check` on the build of commit c44aa3e. Against the Liberty files of commit 42733a3, whose H gate took the PN output net itself, the check failed at tt on 14 of the 16 figures of B's arcs with A at 0 (the A arcs with B at 0 were not read): B rising to H with A at 0 came out 370.6 ps with PN at 0.2 pF against the table's 102.2 ps.
 
 ### Minimum pulse widths
 
