@@ -1,10 +1,10 @@
 # FLIP-FLOP CLOCKED CHECK
 
 source [file join $::root char flop_check.tcl]
+source [file join $::root tests check_cases.tcl]
 
 namespace eval floptest {
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] flop_check_test_[pid]]
-    variable folders 0
     variable vdd 1.8
     # The flop and the header of the tt Liberty file of commit 42733a3
     variable liberty [file join $::root tests fixtures flop_check sky130_bl_sc_t16__tt_025C_1v80.lib]
@@ -13,10 +13,7 @@ namespace eval floptest {
 
 proc floptest::folder {} {
     variable scratch
-    variable folders
-    set folder [file join $scratch [incr folders]]
-    file mkdir $folder
-    return $folder
+    return [checkcase::folder $scratch]
 }
 
 # MADE-UP CELL
@@ -150,21 +147,11 @@ proc floptest::constraints {text {figures {}}} {
 
 # The verdict line named WHAT, and the names of the others that miss
 proc floptest::line {verdict what} {
-    set index [lsearch -exact -index 0 $verdict $what]
-    if {$index < 0} {
-        error "floptest: no verdict on '$what'"
-    }
-    return [lindex $verdict $index]
+    return [checkcase::line $verdict $what floptest]
 }
 
 proc floptest::misses {verdict {except {}}} {
-    set names {}
-    foreach line $verdict {
-        if {![lindex $line 3] && [lindex $line 0] ne $except} {
-            lappend names [lindex $line 0]
-        }
-    }
-    return $names
+    return [checkcase::misses $verdict $except]
 }
 
 # LIBERTY COPIES
@@ -172,26 +159,11 @@ proc floptest::misses {verdict {except {}}} {
 # Copy of the tt library after SCRIPT edits its text in `text`
 proc floptest::library {{script {}}} {
     variable liberty
-    set path [file join [folder] [file tail $liberty]]
-    if {$script eq {}} {
-        file copy $liberty $path
-        return $path
-    }
-    set channel [open $liberty]
-    set text [read $channel]
-    close $channel
-    eval $script
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [checkcase::library $liberty [folder] $script]
 }
 
 proc floptest::replace {text old new} {
-    if {[string first $old $text] < 0} {
-        error "floptest: '$old' is not in the library"
-    }
-    return [string map [list $old $new] $text]
+    return [checkcase::replace $text $old $new floptest]
 }
 
 # Removes the group that holds the first line matching PATTERN, from its

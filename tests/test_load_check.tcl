@@ -1,10 +1,10 @@
 # OTHER-OUTPUT LOAD CHECK
 
 source [file join $::root char load_check.tcl]
+source [file join $::root tests check_cases.tcl]
 
 namespace eval loadtest {
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] load_check_test_[pid]]
-    variable folders 0
     variable vdd 1.8
     variable cell sky130_bl_sc_t16__pg_2
     variable output H
@@ -14,10 +14,7 @@ namespace eval loadtest {
 
 proc loadtest::folder {} {
     variable scratch
-    variable folders
-    set folder [file join $scratch [incr folders]]
-    file mkdir $folder
-    return $folder
+    return [checkcase::folder $scratch]
 }
 
 # Figures of H on the fixture, read once
@@ -48,22 +45,11 @@ proc loadtest::with {name value script} {
 # Copy of the fixture after SCRIPT edits its text in `text`
 proc loadtest::library {{script {}}} {
     variable liberty
-    set copy [file join [folder] [file tail $liberty]]
-    set channel [open $liberty]
-    set text [read $channel]
-    close $channel
-    eval $script
-    set channel [open $copy w]
-    puts -nonewline $channel $text
-    close $channel
-    return $copy
+    return [checkcase::library $liberty [folder] $script]
 }
 
 proc loadtest::replace {text old new} {
-    if {[string first $old $text] < 0} {
-        error "loadtest: '$old' is not in the library"
-    }
-    return [string map [list $old $new] $text]
+    return [checkcase::replace $text $old $new loadtest]
 }
 
 # Replaces the first OLD after the first ANCHOR
@@ -200,21 +186,11 @@ proc loadtest::verdict {text} {
 
 # The verdict line named WHAT, and the names of the others that miss
 proc loadtest::line {verdict what} {
-    set index [lsearch -exact -index 0 $verdict $what]
-    if {$index < 0} {
-        error "loadtest: no verdict on '$what'"
-    }
-    return [lindex $verdict $index]
+    return [checkcase::line $verdict $what loadtest]
 }
 
 proc loadtest::misses {verdict {except {}}} {
-    set names {}
-    foreach line $verdict {
-        if {![lindex $line 3] && [lindex $line 0] ne $except} {
-            lappend names [lindex $line 0]
-        }
-    }
-    return $names
+    return [checkcase::misses $verdict $except]
 }
 
 # TOLERANCE
