@@ -22,9 +22,9 @@ LIB_ff_hot := build/lib/$(LIBRARY)__ff_100C_1v95.lib
 LIBS      := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
 # The characteriser's own scripts. The checks of its tables are left out,
 # so a change to a check does not characterise every cell again.
-CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl char/pulse_check.tcl char/flop_check.tcl char/load_check.tcl,$(wildcard char/*.tcl))
+CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl char/pulse_check.tcl char/flop_check.tcl char/load_check.tcl char/step_check.tcl,$(wildcard char/*.tcl))
 
-.PHONY: all gds lef extract lib verilog study copy-views test pulse-check flop-check load-check check clean
+.PHONY: all gds lef extract lib verilog study copy-views test pulse-check flop-check load-check step-check check clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract lib verilog block study
@@ -204,15 +204,32 @@ build/load_check/$(1).txt: $(COMMITTED_$(1)) build/extracted/.done char/load_che
 endef
 $(foreach corner,$(CORNERS),$(eval $(call load_check,$(corner))))
 
+# STEP CHECK
+# char/step_check.tcl characterises a one-stage and a two-stage cell at the
+# ends of the index with the characteriser's largest step and with one ten
+# times finer, and every delay and transition must agree within 5% or 2 ps
+STEP_CELLS  := inv_4 buf_8
+STEP_CHECKS := $(foreach corner,$(CORNERS),$(STEP_CELLS:%=build/step_check/%_$(corner).txt))
+
+step-check: $(STEP_CHECKS)
+
+define step_check
+build/step_check/$(1)_$(2).txt: build/extracted/.done char/step_check.tcl $(CHAR)
+	@mkdir -p build/step_check
+	tclsh char/step_check.tcl $(LIBRARY)__$(1) $(2) build/step_check/$(1)_$(2) >$$@.part || { cat $$@.part; exit 1; }
+	mv $$@.part $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(STEP_CELLS),$(eval $(call step_check,$(cell),$(corner)))))
+
 # TESTS
 test:
 	tclsh tests/run.tcl
 
 check: all
 	$(MAKE) test
-	$(MAKE) pulse-check flop-check load-check
+	$(MAKE) pulse-check flop-check load-check step-check
 	@cat $(PULSE_CHECKS)
-	@grep -c holds $(FLOP_CHECKS) $(LOAD_CHECKS)
+	@grep -c holds $(FLOP_CHECKS) $(LOAD_CHECKS) $(STEP_CHECKS)
 	signoff run $(CONFIG)
 	signoff run $(PCELL)
 	for config in $(ABUT); do signoff run $$config --only abutment || exit 1; done

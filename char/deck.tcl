@@ -5,7 +5,9 @@ namespace eval deck {
     variable settle_per_farad 12.5e3
     variable step 5e-13                     ;# largest time step, plus step_per_farad * load + slew / step_share
     variable step_per_farad 40
-    variable step_share 100
+    # The ramp's share is small because a cell of two stages turns a slow
+    # ramp into a sharp output edge. char/step_check.tcl checks the rule.
+    variable step_share 1000
 }
 
 proc deck::number {value} {

@@ -46,16 +46,7 @@ namespace eval flop_check {
 
     # Figures that miss for a known reason, "CORNER WHAT" to the reason.
     # They are printed with it and do not fail the check.
-    variable known_miss {
-        {tt fall_transition 1.2 ns 0.002 pF} {characteriser's largest time step}
-        {ss fall_transition 1.2 ns 0.002 pF} {characteriser's largest time step}
-        {ff fall_transition 1.2 ns 0.002 pF} {characteriser's largest time step}
-        {ff fall_transition 1.2 ns 0.025 pF} {characteriser's largest time step}
-        {ff_hot fall_transition 1.2 ns 0.002 pF} {characteriser's largest time step}
-    }
-    # The characteriser's largest step at a 1.2 ns clock ramp (12.6 ps at
-    # 2 fF, Characterisation notes, Edges) steps across Q's fall of about
-    # 30 ps.
+    variable known_miss {}
 
     # Stored level of Q and D before and after the measured D edge, as in
     # the characteriser's four searches

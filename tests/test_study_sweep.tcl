@@ -197,10 +197,10 @@ passes "sweep deck of pg_2 has a switch to each of its three outputs" {
 passes "sweep deck of pg_2 widens its window alone" {
     foreach {name expected} [list sky130_bl_sc_t16__pg_2 {
         {let load = 4e-13} {let tstop = 2e-11 + slew + 3e-10 + 12.5e3 * load} {let tend = tstop - 1e-13}
-        {let load = 1e-13} {let tmax = 5e-13 + 40 * load + slew / 100}
+        {let load = 1e-13} {let tmax = 5e-13 + 40 * load + slew / 1000}
     } sky130_bl_sc_t16__xor2_2 {
         {let load = 1e-13} {let tstop = 2e-11 + slew + 3e-10 + 12.5e3 * load}
-        {let tmax = 5e-13 + 40 * load + slew / 100} {let tend = tstop - 1e-13}
+        {let tmax = 5e-13 + 40 * load + slew / 1000} {let tend = tstop - 1e-13}
     }] {
         set lines [sweeptest::deck $name]
         set start [lsearch -exact $lines {let slew = 1e-11}]

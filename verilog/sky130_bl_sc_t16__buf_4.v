@@ -15,7 +15,7 @@ module sky130_bl_sc_t16__buf_4 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        (A => X) = (0.11565, 0.12466);
+        (A => X) = (0.11565, 0.12467);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module sky130_bl_sc_t16__buf_8 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        (A => X) = (0.10180, 0.11015);
+        (A => X) = (0.10180, 0.11016);
     endspecify
 endmodule
 `endcelldefine

@@ -19,8 +19,8 @@ module sky130_bl_sc_t16__dff_tspc_2 (
     // Setup and hold: entries at 0.10000 ns clock transition (index_1 entry 2 of 3)
     // and 0.10000 ns data transition (index_2 entry 2 of 3)
     specify
-        (posedge CLK => (Q : D)) = (0.18456, 0.18969);
-        $setup(posedge D, posedge CLK, -0.01416);
+        (posedge CLK => (Q : D)) = (0.18458, 0.18966);
+        $setup(posedge D, posedge CLK, -0.01367);
         $setup(negedge D, posedge CLK, 0.09033);
         $hold(posedge CLK, posedge D, 0.04150);
         $hold(posedge CLK, negedge D, -0.08838);

@@ -19,14 +19,14 @@ module sky130_bl_sc_t16__gray_aoi_2 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        if (!PU & !GL) (GU => GN) = (0.06298, 0.07214);
-        if (!PU & GL) (GU => GN) = (0.08529, 0.07326);
-        if (PU & !GL) (GU => GN) = (0.07468, 0.07285);
-        (GU => GN) = (0.08529, 0.07326);
-        if (!GU & GL) (PU => GN) = (0.10503, 0.08072);
-        (PU => GN) = (0.10503, 0.08072);
-        if (!GU & PU) (GL => GN) = (0.09493, 0.07757);
-        (GL => GN) = (0.09493, 0.07757);
+        if (!PU & !GL) (GU => GN) = (0.06299, 0.07215);
+        if (!PU & GL) (GU => GN) = (0.08531, 0.07326);
+        if (PU & !GL) (GU => GN) = (0.07469, 0.07286);
+        (GU => GN) = (0.08531, 0.07326);
+        if (!GU & GL) (PU => GN) = (0.10503, 0.08073);
+        (PU => GN) = (0.10503, 0.08073);
+        if (!GU & PU) (GL => GN) = (0.09492, 0.07759);
+        (GL => GN) = (0.09492, 0.07759);
     endspecify
 endmodule
 `endcelldefine

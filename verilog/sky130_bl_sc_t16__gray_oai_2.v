@@ -19,14 +19,14 @@ module sky130_bl_sc_t16__gray_oai_2 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        if (!PUN & GLN) (GUN => G) = (0.07404, 0.06620);
-        if (PUN & !GLN) (GUN => G) = (0.07531, 0.08278);
-        if (PUN & GLN) (GUN => G) = (0.07366, 0.05804);
-        (GUN => G) = (0.07531, 0.08278);
+        if (!PUN & GLN) (GUN => G) = (0.07406, 0.06622);
+        if (PUN & !GLN) (GUN => G) = (0.07531, 0.08281);
+        if (PUN & GLN) (GUN => G) = (0.07368, 0.05806);
+        (GUN => G) = (0.07531, 0.08281);
         if (GUN & !GLN) (PUN => G) = (0.09783, 0.09123);
         (PUN => G) = (0.09783, 0.09123);
-        if (GUN & !PUN) (GLN => G) = (0.08441, 0.07620);
-        (GLN => G) = (0.08441, 0.07620);
+        if (GUN & !PUN) (GLN => G) = (0.08442, 0.07619);
+        (GLN => G) = (0.08442, 0.07619);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module sky130_bl_sc_t16__inv_1 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        (A => Y) = (0.09596, 0.09413);
+        (A => Y) = (0.09598, 0.09415);
     endspecify
 endmodule
 `endcelldefine

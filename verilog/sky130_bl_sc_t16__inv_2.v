@@ -15,7 +15,7 @@ module sky130_bl_sc_t16__inv_2 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        (A => Y) = (0.06290, 0.06165);
+        (A => Y) = (0.06291, 0.06167);
     endspecify
 endmodule
 `endcelldefine

@@ -16,12 +16,12 @@ module sky130_bl_sc_t16__xor2_2 (
     // Path delays: Liberty entries at 0.10000 ns input transition (index_1 entry 4 of 7)
     // and 0.025000 pF load (index_2 entry 4 of 7)
     specify
-        if (!C) (H => S) = (0.14257, 0.15935);
+        if (!C) (H => S) = (0.14256, 0.15934);
         if (C) (H => S) = (0.10237, 0.09136);
-        (H => S) = (0.14257, 0.15935);
-        if (!H) (C => S) = (0.13651, 0.14365);
-        if (H) (C => S) = (0.09537, 0.08819);
-        (C => S) = (0.13651, 0.14365);
+        (H => S) = (0.14256, 0.15934);
+        if (!H) (C => S) = (0.13650, 0.14366);
+        if (H) (C => S) = (0.09536, 0.08821);
+        (C => S) = (0.13650, 0.14366);
     endspecify
 endmodule
 `endcelldefine

@@ -30,7 +30,7 @@ set num_threads=1
 let slew = 1e-10
 let load = 1e-13
 let tstop = 2e-11 + slew + 3e-10 + 12.5e3 * load
-let tmax = 5e-13 + 40 * load + slew / 100
+let tmax = 5e-13 + 40 * load + slew / 1000
 let tend = tstop - 1e-13
 
 * ARC 1, A fall to Y rise
