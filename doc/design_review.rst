@@ -375,3 +375,8 @@ Repairs after release
        unseen by its Liberty. H's AOI21 now takes a NOR2 of its own, and
        char/load_check.tcl, run by ``make check``, loads GN and PN from 2 fF
        to their limit.
+   * - F3
+     - The largest step took 1% of the ramp, 12.6 ps at 1.2 ns and 2 fF,
+       too coarse for a two-stage cell's sharp output. It takes 0.1% now,
+       and char/step_check.tcl, run by ``make check``, compares inv_4 and
+       buf_8 with ten times finer steps.

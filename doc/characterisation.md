@@ -66,7 +66,7 @@ Every other output, the tie's included, keeps 0.2 pF at every corner. The figure
 
 ### Edges
 
-Each measured ramp starts at 20 ps, from the operating point of the state before it. The window runs to 0.3 ns plus 12.5 ns/pF times the load after the end of the ramp (0.6 ns plus the same for pg_2, whose H settles two stages after PN, set by `settle` in char/cells.tcl), and the output must be within 2% of its rail at the window's end. So must every other output, at the level that the cell's logic gives after the edge, whether it moved with the measured one or held still. The largest time step is 0.5 ps plus 40 ps/pF times the load plus 1% of the ramp. This keeps delays within 0.6 ps and transitions within 1.3 ps of a run with steps five to ten times smaller and reltol at 1e-4 (gray_aoi_2 at tt).
+Each measured ramp starts at 20 ps, from the operating point of the state before it. The window runs to 0.3 ns plus 12.5 ns/pF times the load after the end of the ramp (0.6 ns plus the same for pg_2, whose H settles two stages after PN, set by `settle` in char/cells.tcl), and the output must be within 2% of its rail at the window's end. So must every other output, at the level that the cell's logic gives after the edge, whether it moved with the measured one or held still. The largest time step is 0.5 ps plus 40 ps/pF times the load plus 0.1% of the ramp. A cell of two stages turns a slow ramp into a sharp output edge, so the ramp's share is small: with 1% of it, the step at a 1.2 ns ramp and 2 fF was 12.6 ps, and buf_8's rise_transition at ff_hot came out 65.0 ps against 58.9 ps with every term of the step ten times smaller. char/step_check.tcl characterises inv_4 (one stage) and buf_8 (two stages) at the ends of the index (0.01 and 1.2 ns, 2 fF and 0.2 pF) at every corner with the step and with one ten times finer, and every delay and transition must agree within 5% or 2 ps, whichever is larger. `make check` runs it (build/step_check/CELL_CORNER.txt). `make step-check` on the build of the change (commit 773918c) passed all 128 figures, the largest difference +1.1% (buf_8's fall_transition at ff_hot, 1.2 ns and 0.2 pF), and buf_8's rise_transition at ff_hot, 1.2 ns and 2 fF is 59.0 ps against 58.8 ps.
 
 Every combinational input is characterised in every sensitising state of the side inputs that affect its output. Inputs that do not affect the output are held at the first levels, counting up from all low, that keep the cell's other outputs still while the input switches (PL = 0 on the GN arcs of black_aoi_2, GU = GL = 0 on its PN arcs, PLN = 1 on the PUN to G arc of black_oai_2). Every output carries the load of the grid point, as in signoff's own runs. In pg_2 no input is free. The AOI21 that gives H takes its PN input from a NOR2 of its own, which drives nothing else, so H's arcs do not depend on the loads on GN and PN. char/load_check.tcl checks that at every corner (Checks against a second simulation). The swept load on every output moved entries of the black cells' tables by up to 1.2% at tt and 1.9% at ss (compared number by number with the Liberty files of commit c219255), whose other output is held still but carries the swept load.
 
