@@ -132,7 +132,7 @@ proc deck::clock_to_q {cell stored vdd} {
         {*}[deck::clocked_start slew $vdd] \
         "let shift = edge_start - [deck::number $start]" \
         "let tstop = edge_start + slew + $deck::settle + $deck::settle_per_farad * load" \
-        "let tmax = $deck::step + $deck::step_per_farad * load + slew / $deck::step_share" \
+        {*}[deck::step_limit] \
         "let tend = tstop - 1e-13" \
         "alter @[deck::source $clock]\[pulse\] = \[ 0 $vdd \$&edge_start \$&slew \$&slew 1 2 \]" \
         "alter @[deck::source $data]\[pulse\] = \[ [expr {$stored * $vdd}] [expr {(1 - $stored) * $vdd}] \$&data_move [deck::number $flipflop::data_ramp] [deck::number $flipflop::data_ramp] 1 2 \]" \
