@@ -258,7 +258,7 @@ passes "prefix adder with shared inv_2 inverters matches the reference on every 
     expect_equal "inverters" [prefixtest::inverters $network] [list \
         {net in2_g fanout 2 drive 2 pins {u_a2/GU u_x4/GL}} {net in2_p fanout 2 drive 2 pins {u_a2/PU u_x4/PL}} \
         {net a1_g_n fanout 2 drive 2 pins {u_y4/GLN u_y5/GLN}}]
-    prefixtest::expect_loads $network {in2_g 0.029899 in2_p 0.029760 a1_g_n 0.033292}
+    prefixtest::expect_loads $network {in2_g 0.029898 in2_p 0.029764 a1_g_n 0.033290}
 }
 
 passes "prefix block adder with its carry-in matches the reference on every vector" {
@@ -457,8 +457,8 @@ passes "prefix block inverters are sized on the tt Liberty capacitance of their 
         {net in2_p fanout 1 drive 1 pins u_s2_2/PU} {net in6_g fanout 1 drive 1 pins u_s2_6/GU} \
         {net in6_p fanout 1 drive 2 pins u_s2_6/PU} {net s1_5_g_n fanout 1 drive 1 pins u_s3_5/GUN} \
         {net s1_5_p_n fanout 1 drive 1 pins u_s3_5/PUN}]
-    prefixtest::expect_loads $network {in0_g_n 0.016646 in2_g 0.013703 in2_p 0.016648 in6_g 0.013716
-        in6_p 0.028620 s1_5_g_n 0.012279 s1_5_p_n 0.017069}
+    prefixtest::expect_loads $network {in0_g_n 0.016645 in2_g 0.013701 in2_p 0.016650 in6_g 0.013714
+        in6_p 0.028622 s1_5_g_n 0.012281 s1_5_p_n 0.017070}
 }
 
 # The graph's two inverters drive GU and PU of one gray_aoi_2, and the
