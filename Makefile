@@ -22,7 +22,7 @@ LIB_ff_hot := build/lib/$(LIBRARY)__ff_100C_1v95.lib
 LIBS      := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
 # The characteriser's own scripts. The checks of its tables are left out,
 # so a change to a check does not characterise every cell again.
-CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl char/pulse_check.tcl char/flop_check.tcl char/load_check.tcl char/step_check.tcl,$(wildcard char/*.tcl))
+CHAR      := $(filter-out char/liberty.tcl char/libread.tcl char/specify.tcl char/checks.tcl char/pulse_check.tcl char/flop_check.tcl char/load_check.tcl char/step_check.tcl,$(wildcard char/*.tcl))
 
 .PHONY: all gds lef extract lib verilog study copy-views test pulse-check flop-check load-check step-check check clean
 .DELETE_ON_ERROR:
@@ -161,7 +161,7 @@ PULSE_CHECKS := $(CORNERS:%=build/pulse_check/%.txt)
 pulse-check: $(PULSE_CHECKS)
 
 define pulse_check
-build/pulse_check/$(1).txt: $(LIB_$(1)) build/extracted/.done char/pulse_check.tcl $(CHAR) char/libread.tcl char/liberty.tcl tests/cases/char/mpw_check.sp
+build/pulse_check/$(1).txt: $(LIB_$(1)) build/extracted/.done char/pulse_check.tcl char/checks.tcl $(CHAR) char/libread.tcl char/liberty.tcl tests/cases/char/mpw_check.sp
 	@mkdir -p build/pulse_check/$(1)
 	tclsh char/pulse_check.tcl $(LIB_$(1)) build/pulse_check/$(1) >$$@.part || { cat $$@.part; exit 1; }
 	mv $$@.part $$@
@@ -181,7 +181,7 @@ COMMITTED_ff_hot := lib/$(LIBRARY)__ff_100C_1v95.lib
 flop-check: $(FLOP_CHECKS)
 
 define flop_check
-build/flop_check/$(1).txt: $(COMMITTED_$(1)) build/extracted/.done char/flop_check.tcl char/pulse_check.tcl $(CHAR) char/libread.tcl char/liberty.tcl
+build/flop_check/$(1).txt: $(COMMITTED_$(1)) build/extracted/.done char/flop_check.tcl char/checks.tcl $(CHAR) char/libread.tcl char/liberty.tcl
 	@mkdir -p build/flop_check/$(1)
 	tclsh char/flop_check.tcl $(COMMITTED_$(1)) build/flop_check/$(1) >$$@.part || { cat $$@.part; exit 1; }
 	mv $$@.part $$@
@@ -197,7 +197,7 @@ LOAD_CHECKS := $(CORNERS:%=build/load_check/%.txt)
 load-check: $(LOAD_CHECKS)
 
 define load_check
-build/load_check/$(1).txt: $(COMMITTED_$(1)) build/extracted/.done char/load_check.tcl char/pulse_check.tcl $(CHAR) char/libread.tcl char/liberty.tcl
+build/load_check/$(1).txt: $(COMMITTED_$(1)) build/extracted/.done char/load_check.tcl char/checks.tcl $(CHAR) char/libread.tcl char/liberty.tcl
 	@mkdir -p build/load_check/$(1)
 	tclsh char/load_check.tcl $(COMMITTED_$(1)) $(LIBRARY)__pg_2 H build/load_check/$(1) >$$@.part || { cat $$@.part; exit 1; }
 	mv $$@.part $$@
@@ -214,7 +214,7 @@ STEP_CHECKS := $(foreach corner,$(CORNERS),$(STEP_CELLS:%=build/step_check/%_$(c
 step-check: $(STEP_CHECKS)
 
 define step_check
-build/step_check/$(1)_$(2).txt: build/extracted/.done char/step_check.tcl $(CHAR)
+build/step_check/$(1)_$(2).txt: build/extracted/.done char/step_check.tcl char/checks.tcl $(CHAR) char/libread.tcl char/liberty.tcl
 	@mkdir -p build/step_check
 	tclsh char/step_check.tcl $(LIBRARY)__$(1) $(2) build/step_check/$(1)_$(2) >$$@.part || { cat $$@.part; exit 1; }
 	mv $$@.part $$@
@@ -348,7 +348,7 @@ build/compare/table.md: $(COMPARE_REPORTS) block/compare_table.tcl
 worst-path: build/path/tt.txt
 
 build/path/tt.txt: $(BLOCK_RESULTS)/6_final.odb build/extracted/.done lib/$(LIBRARY)__tt_025C_1v80.lib \
-                   block/path.tcl block/path_sta.tcl $(CHAR) char/libread.tcl char/liberty.tcl
+                   block/path.tcl block/path_sta.tcl char/checks.tcl $(CHAR) char/libread.tcl char/liberty.tcl
 	@mkdir -p build/path
 	tclsh block/path.tcl -results $(BLOCK_RESULTS) -liberty lib/$(LIBRARY)__tt_025C_1v80.lib \
 	  -netlists build/extracted -folder build/path/tt >$@.part || { cat $@.part; exit 1; }

@@ -9,9 +9,7 @@ namespace eval worst {
     variable settle 5e-10                   ;# s, margin added to the stop time
 }
 
-foreach part {char libread liberty} {
-    source [file join $worst::root char $part.tcl]
-}
+source [file join $worst::root char checks.tcl]
 
 # OPTIONS
 
@@ -722,18 +720,7 @@ proc worst::deck {chain corner_name corner models netlists thresholds tstop} {
 # Crossing times (s) of each measured node, {mid low high} each
 proc worst::crossings {text count} {
     set nodes {}
-    set done 0
-    foreach line [split $text \n] {
-        if {![string match "WORST*" $line]} {
-            continue
-        }
-        if {$done} {
-            error "ngspice printed after its last record: '$line'"
-        }
-        if {$line eq "WORST done"} {
-            set done 1
-            continue
-        }
+    foreach line [checks::records $text WORST] {
         set words [regexp -all -inline {\S+} $line]
         lassign $words - kind k mid low high
         if {[llength $words] != 6 || $kind ne "node" || ![string is digit -strict $k] || $k >= $count} {
@@ -748,9 +735,6 @@ proc worst::crossings {text count} {
             error "ngspice printed node $k twice"
         }
         dict set nodes $k [list $mid $low $high]
-    }
-    if {!$done} {
-        error "ngspice output ends before its last record"
     }
     for {set k 0} {$k < $count} {incr k} {
         if {![dict exists $nodes $k]} {

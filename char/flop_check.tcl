@@ -31,8 +31,6 @@ namespace eval flop_check {
     variable step 9e-13
 
     # JUDGING
-    variable share 0.05                     ;# tolerance: this share of the entry
-    variable floor 0.002                    ;# or this many ns, whichever is larger
     variable capture_share 0.1              ;# Q within this share of the supply from its rail
     variable window_share 2                 ;# capture window, in nominal CLK-to-Q delays
     variable far 0.5                        ;# ns, D this far from the edge for the nominal run
@@ -58,48 +56,9 @@ namespace eval flop_check {
     }
 }
 
-foreach part {char libread liberty pulse_check} {
-    source [file join $flop_check::folder $part.tcl]
-}
+source [file join $flop_check::folder checks.tcl]
 
 # LIBERTY
-
-proc flop_check::tolerance {value} {
-    variable share
-    variable floor
-    return [expr {max($share * abs($value), $floor)}]
-}
-
-# Entry of a table at one index point, which must lie on the index
-proc flop_check::entry {table x y what} {
-    foreach key {index_1 index_2} value [list $x $y] {
-        set at -1
-        foreach index [dict get $table $key] k [lsearch -all [dict get $table $key] *] {
-            if {abs($index - $value) <= 1e-9} {
-                set at $k
-            }
-        }
-        if {$at < 0} {
-            error "$what: $value is not on $key ([join [dict get $table $key] {, }])"
-        }
-        lappend position $at
-    }
-    lassign $position i j
-    return [lindex [dict get $table values] $i $j]
-}
-
-# A table's template must give its index variables in the order the check
-# reads them
-proc flop_check::variables {library table expected what} {
-    set template [lindex $table 2 0]
-    if {[catch {libread::named $library lu_table_template $template} found]} {
-        error "$what: no lu_table_template '$template'"
-    }
-    set given [lmap key {variable_1 variable_2} {libread::attribute $found $key}]
-    if {$given ne $expected} {
-        error "$what: template '$template' has variables [join $given {, }], not [join $expected {, }]"
-    }
-}
 
 # The Liberty figures at the check's points: thresholds, the four CLK-to-Q
 # tables and the four constraint tables
@@ -140,15 +99,10 @@ proc flop_check::figures {path} {
     set timing [lindex $found 0]
     foreach table {cell_rise rise_transition cell_fall fall_transition} {
         set what "$name $cell $table"
-        set tables [libread::groups $timing $table]
-        if {[llength $tables] != 1} {
-            error "$what: [llength $tables] tables, not 1"
-        }
-        variables $library [lindex $tables 0] {input_net_transition total_output_net_capacitance} $what
-        set values [libread::table $library [lindex $tables 0] $what]
+        set values [checks::table $library $timing $table {input_net_transition total_output_net_capacitance} $what]
         foreach slew $clock_transitions {
             foreach load $loads {
-                dict set figures $table $slew $load [entry $values $slew $load "$what"]
+                dict set figures $table $slew $load [checks::entry $values $slew $load $what]
             }
         }
     }
@@ -165,16 +119,12 @@ proc flop_check::figures {path} {
         }
         foreach edge {rise fall} {
             set what "$name $cell $type ${edge}_constraint"
-            set tables [libread::groups [lindex $found 0] ${edge}_constraint]
-            if {[llength $tables] != 1} {
-                error "$what: [llength $tables] tables, not 1"
-            }
-            variables $library [lindex $tables 0] {related_pin_transition constrained_pin_transition} $what
-            set values [libread::table $library [lindex $tables 0] $what]
+            set values [checks::table $library [lindex $found 0] ${edge}_constraint \
+                {related_pin_transition constrained_pin_transition} $what]
             foreach clock_slew $constraint_clocks {
                 foreach data_slew $constraint_data {
-                    set value [entry $values $clock_slew $data_slew $what]
-                    if {abs($value) + [tolerance $value] >= $flop_check::far} {
+                    set value [checks::entry $values $clock_slew $data_slew $what]
+                    if {abs($value) + [checks::tolerance $value] >= $flop_check::far} {
                         error "$what is $value ns at $clock_slew and $data_slew ns, so its runs reach the check's far run at $flop_check::far ns"
                     }
                     dict set figures ${kind}_$edge $clock_slew $data_slew $value
@@ -307,7 +257,7 @@ proc flop_check::constraint_moves {entry vdd cslew dslew data_mid} {
 # each outward to a whole 0.1 ps, the grid of every breakpoint (see step)
 proc flop_check::offsets {value} {
     variable far
-    set tolerance [tolerance $value]
+    set tolerance [checks::tolerance $value]
     return [list $far [expr {ceil(($value + $tolerance) * 1e4 - 1e-6) / 1e4}] \
         [expr {floor(($value - $tolerance) * 1e4 + 1e-6) / 1e4}]]
 }
@@ -384,16 +334,6 @@ proc flop_check::deck_text {corner figures netlist} {
     return [join $lines \n]\n
 }
 
-proc flop_check::run {corner figures netlist folder} {
-    if {![file isfile $netlist]} {
-        error "the netlist $netlist is missing (make extract writes it)"
-    }
-    if {[catch {char::run_ngspice $folder [deck_text $corner $figures [file normalize $netlist]]} output]} {
-        error "ngspice failed at $corner: $output"
-    }
-    return $output
-}
-
 # READING
 
 # Dict of {arc DIRECTION SLEW LOAD} to {tin tout tlower tupper qend} and of
@@ -402,18 +342,7 @@ proc flop_check::run {corner figures netlist folder} {
 proc flop_check::parse {text} {
     variable searches
     set records {}
-    set done 0
-    foreach line [split $text \n] {
-        if {![string match "FLOP*" $line]} {
-            continue
-        }
-        if {$done} {
-            error "ngspice printed after its last record: '$line'"
-        }
-        if {$line eq "FLOP done"} {
-            set done 1
-            continue
-        }
+    foreach line [checks::records $text FLOP] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 1] {
             arc {
@@ -451,9 +380,6 @@ proc flop_check::parse {text} {
             error "ngspice printed $key twice"
         }
         dict set records $key $values
-    }
-    if {!$done} {
-        error "ngspice output ends before its last record"
     }
     return $records
 }
@@ -495,7 +421,7 @@ proc flop_check::judge_arcs {records figures vdd} {
                 foreach table [list cell_$direction ${direction}_transition] value [list $delay $transition] {
                     set expected [dict get $figures $table $slew $load]
                     lappend verdict [list "$table $slew ns $load pF" $expected $value \
-                        [expr {abs($value - $expected) <= [tolerance $expected]}]]
+                        [expr {abs($value - $expected) <= [checks::tolerance $expected]}]]
                 }
             }
         }
@@ -604,28 +530,22 @@ proc flop_check::main {arguments} {
     variable root
     variable cell
     variable known_miss
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh char/flop_check.tcl LIBERTY FOLDER"
-        exit 2
-    }
+    checks::arguments $arguments "tclsh char/flop_check.tcl LIBERTY FOLDER"
     lassign $arguments path folder
-    if {[catch {
-        set corner [pulse_check::corner $path]
+    exit [checks::exit_status flop_check {
+        set corner [checks::corner $path]
         set vdd [dict get [corners::lookup $corner] vdd]
         set figures [figures $path]
         set netlist [file join $root build extracted $cell.spice]
-        set records [parse [run $corner $figures $netlist $folder]]
+        set records [parse [checks::simulate $corner $netlist $folder [list deck_text $corner $figures]]]
         set arcs [judge_arcs $records $figures $vdd]
         set constraints [judge_constraints $records $figures $vdd]
         lassign [report $corner $arcs $constraints $known_miss] lines failed
         foreach line $lines {
             puts $line
         }
-    } message]} {
-        puts stderr "flop_check: $message"
-        exit 1
-    }
-    exit $failed
+        set failed
+    }]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -18,19 +18,9 @@ namespace eval load_check {
     # on a time step of about 1e-24 s.
     variable step 5e-13
     variable settle_share 0.1               ;# the checked output ends within this share of the supply from its rail
-    variable share 0.05                     ;# tolerance: this share of the entry
-    variable floor 0.002                    ;# or this many ns, whichever is larger
 }
 
-foreach part {char libread liberty pulse_check} {
-    source [file join $load_check::folder $part.tcl]
-}
-
-proc load_check::tolerance {value} {
-    variable share
-    variable floor
-    return [expr {max($share * abs($value), $floor)}]
-}
+source [file join $load_check::folder checks.tcl]
 
 proc load_check::number {value} {
     return [format %.6g $value]
@@ -91,14 +81,10 @@ proc load_check::figures {path cell_name output} {
         }
         set tables {}
         foreach table {cell_rise rise_transition cell_fall fall_transition} {
-            set groups [libread::groups $timing $table]
             set what "$name $cell_name $related to $output when $when $table"
-            if {[llength $groups] != 1} {
-                error "$what: [llength $groups] tables, not 1"
-            }
-            set values [libread::table $library [lindex $groups 0] $what]
+            set values [checks::table $library $timing $table {input_net_transition total_output_net_capacitance} $what]
             foreach load $loads {
-                dict set tables $table $load [entry $values $slew $load $what]
+                dict set tables $table $load [checks::entry $values $slew $load $what]
             }
         }
         lappend arcs [list $related $when $sense $tables]
@@ -107,17 +93,6 @@ proc load_check::figures {path cell_name output} {
         error "$name: $cell_name $output has no conditional arc"
     }
     return [dict create arcs $arcs limits $limits]
-}
-
-proc load_check::entry {table x y what} {
-    foreach key {index_1 index_2} value [list $x $y] {
-        set at [lsearch -exact -real [dict get $table $key] $value]
-        if {$at < 0} {
-            error "$what: $value is not on $key ([join [dict get $table $key] {, }])"
-        }
-        lappend position $at
-    }
-    return [lindex [dict get $table values] {*}$position]
 }
 
 # Levels of the cell's inputs in an arc's state: WHEN is a conjunction of
@@ -227,18 +202,7 @@ proc load_check::deck_text {corner cell_name figures output netlist} {
 # {tin tout t20 t80 vend}
 proc load_check::parse {text} {
     set records {}
-    set done 0
-    foreach line [split $text \n] {
-        if {![string match "LOAD*" $line]} {
-            continue
-        }
-        if {$done} {
-            error "ngspice printed after its last record: '$line'"
-        }
-        if {$line eq "LOAD done"} {
-            set done 1
-            continue
-        }
+    foreach line [checks::records $text LOAD] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 7 || [lindex $words 0] ne "LOAD" || ![regexp {^(0|[1-9][0-9]*)$} [lindex $words 1]]} {
             error "unparsed ngspice line '$line'"
@@ -253,9 +217,6 @@ proc load_check::parse {text} {
             error "ngspice printed case $key twice"
         }
         dict set records $key [lrange $words 2 end]
-    }
-    if {!$done} {
-        error "ngspice output ends before its last record"
     }
     return $records
 }
@@ -299,7 +260,7 @@ proc load_check::judge {records figures output vdd} {
                 value [list [expr {($tout - $tin) * 1e9}] [expr {abs($t80 - $t20) / 0.6 * 1e9}]] {
             set expected [dict get $tables $table $load]
             lappend verdict [list "$what, $table" $expected $value \
-                [expr {abs($value - $expected) <= [tolerance $expected]}]]
+                [expr {abs($value - $expected) <= [checks::tolerance $expected]}]]
         }
     }
     return $verdict
@@ -316,37 +277,20 @@ proc load_check::report {corner cell verdict} {
 
 proc load_check::main {arguments} {
     variable root
-    if {[llength $arguments] != 4} {
-        puts stderr "usage: tclsh char/load_check.tcl LIBERTY CELL OUTPUT FOLDER"
-        exit 2
-    }
+    checks::arguments $arguments "tclsh char/load_check.tcl LIBERTY CELL OUTPUT FOLDER"
     lassign $arguments path cell output folder
-    set failed 0
-    if {[catch {
-        set corner [pulse_check::corner $path]
+    exit [checks::exit_status load_check {
+        set corner [checks::corner $path]
         set vdd [dict get [corners::lookup $corner] vdd]
         set figures [figures $path $cell $output]
-        set netlist [file normalize [file join $root build extracted $cell.spice]]
-        if {![file isfile $netlist]} {
-            error "the netlist $netlist is missing (make extract writes it)"
-        }
-        if {[catch {char::run_ngspice $folder [deck_text $corner $cell $figures $output $netlist]} text]} {
-            error "ngspice failed at $corner: $text"
-        }
+        set netlist [file join $root build extracted $cell.spice]
+        set text [checks::simulate $corner $netlist $folder [list deck_text $corner $cell $figures $output]]
         set verdict [judge [parse $text] $figures $output $vdd]
         foreach line [report $corner $cell $verdict] {
             puts $line
         }
-        foreach line $verdict {
-            if {![lindex $line 3]} {
-                set failed 1
-            }
-        }
-    } message]} {
-        puts stderr "load_check: $message"
-        exit 1
-    }
-    exit $failed
+        checks::failed $verdict
+    }]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -10,21 +10,9 @@ namespace eval pulse_check {
     variable wide 1.0                       ;# ns, the reference pulse, printed as scale 0
 }
 
-foreach part {char libread liberty} {
-    source [file join $pulse_check::folder $part.tcl]
-}
+source [file join $pulse_check::folder checks.tcl]
 
 # LIBERTY
-
-# Corner of a Liberty file, from its name
-proc pulse_check::corner {path} {
-    dict for {corner conditions} $liberty::corners {
-        if {[file tail $path] eq "${liberty::library}__[dict get $conditions conditions].lib"} {
-            return $corner
-        }
-    }
-    error "[file tail $path] is not the Liberty file of any corner"
-}
 
 # Minimum pulse widths (ns) of the flop's clock pin, as the library states them
 proc pulse_check::widths {path} {
@@ -59,36 +47,13 @@ proc pulse_check::deck_text {corner widths netlist} {
         LOW [dict get $widths low]] $text]
 }
 
-# Runs the deck through char's runner, which fails on ngspice's exit
-# status and on its error lines
-proc pulse_check::run {corner widths netlist folder} {
-    if {![file isfile $netlist]} {
-        error "the netlist $netlist is missing (make extract writes it)"
-    }
-    if {[catch {char::run_ngspice $folder [deck_text $corner $widths [file normalize $netlist]]} output]} {
-        error "ngspice failed at $corner: $output"
-    }
-    return $output
-}
-
 # READING
 
 # Dict of {phase stored scale} to {width delay qend}, from the MPW lines
 proc pulse_check::parse {text} {
     variable scales
     set records {}
-    set done 0
-    foreach line [split $text \n] {
-        if {![string match "MPW*" $line]} {
-            continue
-        }
-        if {$done} {
-            error "ngspice printed after its last record: '$line'"
-        }
-        if {$line eq "MPW done"} {
-            set done 1
-            continue
-        }
+    foreach line [checks::records $text MPW] {
         set words [regexp -all -inline {\S+} $line]
         lassign $words tag phase stored scale width delay final
         if {[llength $words] != 7 || $phase ni {high low} || $stored ni {0 1} || $scale ni [list 0 {*}$scales]} {
@@ -104,9 +69,6 @@ proc pulse_check::parse {text} {
             error "ngspice printed $key twice"
         }
         dict set records $key [list $width $delay $final]
-    }
-    if {!$done} {
-        error "ngspice output ends before its last record"
     }
     return $records
 }
@@ -197,31 +159,19 @@ proc pulse_check::report {corner widths verdict} {
 proc pulse_check::main {arguments} {
     variable root
     variable cell
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh char/pulse_check.tcl LIBERTY FOLDER"
-        exit 2
-    }
+    checks::arguments $arguments "tclsh char/pulse_check.tcl LIBERTY FOLDER"
     lassign $arguments path folder
-    set failed 0
-    if {[catch {
-        set corner [corner $path]
+    exit [checks::exit_status pulse_check {
+        set corner [checks::corner $path]
         set widths [widths $path]
         set netlist [file join $root build extracted $cell.spice]
-        set records [parse [run $corner $widths $netlist $folder]]
+        set records [parse [checks::simulate $corner $netlist $folder [list deck_text $corner $widths]]]
         set verdict [judge $records $widths [dict get [corners::lookup $corner] vdd]]
         foreach line [report $corner $widths $verdict] {
             puts $line
         }
-        foreach phase {high low} {
-            if {![dict get $verdict $phase bracketed]} {
-                set failed 1
-            }
-        }
-    } message]} {
-        puts stderr "pulse_check: $message"
-        exit 1
-    }
-    exit $failed
+        expr {![dict get $verdict high bracketed] || ![dict get $verdict low bracketed]}
+    }]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

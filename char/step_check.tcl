@@ -10,18 +10,10 @@ namespace eval step_check {
     variable transitions {0.01 1.2}         ;# ns, the ends of the index
     variable loads {0.002 0.2}              ;# pF
     variable fineness 10                    ;# the finer run's steps are this many times smaller
-    variable share 0.05                     ;# tolerance: this share of the finer entry
-    variable floor 0.002                    ;# or this many ns, whichever is larger
     variable tables {cell_rise rise_transition cell_fall fall_transition}
 }
 
-source [file join $step_check::folder char.tcl]
-
-proc step_check::tolerance {value} {
-    variable share
-    variable floor
-    return [expr {max($share * abs($value), $floor)}]
-}
+source [file join $step_check::folder checks.tcl]
 
 # Characterises CELL at CORNER into FOLDER on the index ends, with the step
 # rule of char/deck.tcl divided by DIVISOR, and returns the result
@@ -105,7 +97,7 @@ proc step_check::compare {coarse fine} {
                         }
                     }
                     lappend verdict [list "$name $table $slew ns $load pF" $value $reference \
-                        [expr {abs($value - $reference) <= [tolerance $reference]}]]
+                        [expr {abs($value - $reference) <= [checks::tolerance $reference]}]]
                 }
             }
         }
@@ -126,29 +118,17 @@ proc step_check::report {cell corner verdict} {
 
 proc step_check::main {arguments} {
     variable fineness
-    if {[llength $arguments] != 3} {
-        puts stderr "usage: tclsh char/step_check.tcl CELL CORNER FOLDER"
-        exit 2
-    }
+    checks::arguments $arguments "tclsh char/step_check.tcl CELL CORNER FOLDER"
     lassign $arguments cell corner folder
-    set failed 0
-    if {[catch {
+    exit [checks::exit_status step_check {
         set coarse [characterise $cell $corner [file join $folder rule] 1]
         set fine [characterise $cell $corner [file join $folder fine] $fineness]
         set verdict [compare $coarse $fine]
         foreach line [report $cell $corner $verdict] {
             puts $line
         }
-        foreach line $verdict {
-            if {![lindex $line 3]} {
-                set failed 1
-            }
-        }
-    } message]} {
-        puts stderr "step_check: $message"
-        exit 1
-    }
-    exit $failed
+        checks::failed $verdict
+    }]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

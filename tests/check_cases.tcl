@@ -1,5 +1,4 @@
-# Helpers shared by the tests of the checks of our Liberty tables,
-# tests/test_flop_check.tcl and tests/test_load_check.tcl
+# Helpers shared by the tests of the checks of our Liberty tables
 
 namespace eval checkcase {
     variable folders {}                     ;# scratch folder to the count made in it

@@ -189,20 +189,6 @@ proc floptest::without_group {text pattern header} {
     return [join [lreplace $lines $first $last] \n]
 }
 
-# TOLERANCE
-
-foreach {name value expected} {
-    "200 ps entry" 0.2 0.01
-    "-200 ps entry" -0.2 0.01
-    "entry just under 40 ps" 0.0399 0.002
-    "entry just past 40 ps" 0.0401 0.002005
-    "entry just under -40 ps" -0.0399 0.002
-    "entry just past -40 ps" -0.0401 0.002005
-    "zero entry" 0 0.002
-} {
-    passes "flop check tolerance of the $name" [list expect_near "tolerance" [flop_check::tolerance $value] $expected 1e-12]
-}
-
 # OFFSETS
 
 foreach {name value expected} {
@@ -222,23 +208,6 @@ foreach {name value expected} {
             expect_near "$what offset" $offset $wanted 1e-12
         }
     }]
-}
-
-# ENTRY
-
-set floptest::table {index_1 {0.01000 0.10000} index_2 {0.002 0.025 0.2} values {{1.1 1.2 1.3} {2.1 2.2 2.3}}}
-
-passes "flop check entry on the index" {
-    expect_equal "0.1 ns, 0.025 pF" [flop_check::entry $floptest::table 0.1 0.025 table] 2.2
-    expect_equal "0.01 ns, 0.2 pF" [flop_check::entry $floptest::table 0.01 0.2 table] 1.3
-}
-
-refuses "flop check entry off index_1" {table: 0.05 is not on index_1 (0.01000, 0.10000)} {
-    flop_check::entry $floptest::table 0.05 0.025 table
-}
-
-refuses "flop check entry off index_2" {table: 0.02 is not on index_2 (0.002, 0.025, 0.2)} {
-    flop_check::entry $floptest::table 0.1 0.02 table
 }
 
 # LIBERTY FIGURES
@@ -605,10 +574,6 @@ passes "flop check deck echoes records the reader takes" {
             }
         }
     }
-}
-
-refuses "flop check netlist missing" {the netlist */missing.spice is missing*} {
-    flop_check::run tt [floptest::figures] [file join [floptest::folder] missing.spice] [floptest::folder]
 }
 
 # Times of every PWL in the alter lines of the runs whose headers match

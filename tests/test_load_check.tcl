@@ -193,19 +193,6 @@ proc loadtest::misses {verdict {except {}}} {
     return [checkcase::misses $verdict $except]
 }
 
-# TOLERANCE
-
-foreach {name value expected} {
-    "200 ps entry" 0.2 0.01
-    "-200 ps entry" -0.2 0.01
-    "entry just under 40 ps" 0.0399 0.002
-    "entry just past 40 ps" 0.0401 0.002005
-    "entry just under -40 ps" -0.0399 0.002
-    "entry just past -40 ps" -0.0401 0.002005
-} {
-    passes "load check tolerance of the $name" [list expect_near "tolerance" [load_check::tolerance $value] $expected 1e-12]
-}
-
 # ARC STATES
 
 foreach {when expected} {
@@ -296,6 +283,13 @@ refuses "load check load off the index" {*A to H when !B cell_rise: 0.04 is not 
     loadtest::with ::load_check::loads {0.005 0.04} {
         load_check::figures $loadtest::liberty sky130_bl_sc_t16__pg_2 H
     }
+}
+
+refuses "load check library whose delay template swaps its variables" {*A to H when !B cell_rise: template 'delay_template_7x7' has variables total_output_net_capacitance, input_net_transition, not input_net_transition, total_output_net_capacitance} {
+    load_check::figures [loadtest::library {
+        set text [checkcase::replace $text "variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;" \
+            "variable_1 : total_output_net_capacitance;\n        variable_2 : input_net_transition;" swapped]
+    }] sky130_bl_sc_t16__pg_2 H
 }
 
 refuses "load check cell with no output but the checked one" {sky130_bl_sc_t16__tt_025C_1v80.lib: sky130_bl_sc_t16__pg_2 has no output but H, so no other load to vary} {

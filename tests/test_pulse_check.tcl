@@ -156,17 +156,7 @@ refuses "pulse check output cut short" {ngspice output ends before its last reco
     pulse_check::parse "MPW high 0 0.9 0.1 0.2 1.8"
 }
 
-# LIBERTY AND RUN
-
-refuses "pulse check Liberty file of no corner" {nokit.lib is not the Liberty file of any corner} {
-    pulse_check::corner [file join [pulsetest::folder] nokit.lib]
-}
-
-passes "pulse check Liberty files of every corner" {
-    foreach {corner name} {tt tt_025C_1v80 ss ss_100C_1v60 ff ff_n40C_1v95 ff_hot ff_100C_1v95} {
-        expect_equal $corner [pulse_check::corner sky130_bl_sc_t16__$name.lib] $corner
-    }
-}
+# LIBERTY
 
 # The made-up flop's result, as the Liberty tests build it, named as
 # dff_tspc_2 so the check finds it
@@ -206,22 +196,6 @@ refuses "pulse check library without the flop" {no cell 'sky130_bl_sc_t16__dff_t
 
 refuses "pulse check Liberty file missing" {Liberty file */sky130_bl_sc_t16__tt_025C_1v80.lib does not exist} {
     pulse_check::widths [file join [pulsetest::folder] sky130_bl_sc_t16__tt_025C_1v80.lib]
-}
-
-refuses "pulse check netlist missing" {the netlist */missing.spice is missing*} {
-    pulse_check::run tt {high 0.1 low 0.06} [file join [pulsetest::folder] missing.spice] [pulsetest::folder]
-}
-
-refuses "pulse check without ngspice on the PATH" {ngspice failed at tt*} {
-    set netlist [file join [pulsetest::folder] flop.spice]
-    close [open $netlist w]
-    set path $::env(PATH)
-    set ::env(PATH) /nonexistent
-    try {
-        pulse_check::run tt {high 0.1 low 0.06} $netlist [pulsetest::folder]
-    } finally {
-        set ::env(PATH) $path
-    }
 }
 
 file delete -force $pulsetest::scratch

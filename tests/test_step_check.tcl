@@ -24,15 +24,6 @@ proc steptest::held {coarse fine} {
     return [lmap line [step_check::compare $coarse $fine] {lindex $line 3}]
 }
 
-foreach {name value expected} {
-    "100 ps entry" 0.1 0.005
-    "entry just under 40 ps" 0.0399 0.002
-    "entry just past 40 ps" 0.0401 0.002005
-    "negative entry" -0.1 0.005
-} {
-    passes "step check tolerance of the $name" [list expect_near "tolerance" [step_check::tolerance $value] $expected 1e-12]
-}
-
 passes "step check equal runs hold everywhere" {
     expect_equal "held" [lsort -unique [steptest::held [steptest::result] [steptest::result]]] 1
     expect_equal "entries" [llength [steptest::held [steptest::result] [steptest::result]]] 16
