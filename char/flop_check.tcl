@@ -186,10 +186,9 @@ proc flop_check::data_move {slew} {
 proc flop_check::head {corner netlist} {
     variable cell
     set settings [corners::lookup $corner]
-    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     return [list \
         "* Clocked check of $cell at $corner, written by char/flop_check.tcl" \
-        ".lib \"[file join $kit sky130A libs.tech combined sky130.lib.spice]\" [dict get $settings process]" \
+        {*}[char::models [dict get $settings process]] \
         ".include \"$netlist\"" \
         ".temp [dict get $settings temp]" \
         ".option method=gear" \

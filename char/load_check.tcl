@@ -147,14 +147,8 @@ proc load_check::deck_text {corner cell_name figures output netlist} {
     set vdd [dict get $settings vdd]
     set cell [cells::lookup $cell_name]
     set half [number [expr {$vdd / 2}]]
-    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set lines [list "* Load check of $cell_name $output at $corner, written by char/load_check.tcl" \
-        ".lib \"[file join $kit sky130A libs.tech combined sky130.lib.spice]\" [dict get $settings process]" \
-        ".include \"$netlist\"" ".temp [dict get $settings temp]" ".option method=gear" "" "VDD vdd 0 $vdd"]
-    foreach pin [dict get $cell inputs] {
-        lappend lines "[deck::source $pin] [deck::node $pin] 0 PULSE(0 0 0 1 1 1 4)"
-    }
-    lappend lines [deck::instance XDUT $cell_name $cell]
+    set lines [deck::head "* Load check of $cell_name $output at $corner, written by char/load_check.tcl" \
+        $cell_name $settings $netlist [char::models [dict get $settings process]] $cell]
     foreach pin [dict keys [dict get $cell outputs]] {
         lappend lines "[deck::load $pin] [deck::node $pin] 0 1e-15"
     }
@@ -162,7 +156,9 @@ proc load_check::deck_text {corner cell_name figures output netlist} {
     set ramp [expr {$slew * 1e-9}]
     set stop [expr {$start + $ramp + round($run_after / $step) * $step}]
     set out [deck::node $output]
-    foreach case [cases $figures $output] k [lsearch -all [cases $figures $output] *] {
+    set k -1
+    foreach case [cases $figures $output] {
+        incr k
         dict with case {}
         set levels [state $when]
         if {[dict exists $levels $related]} {

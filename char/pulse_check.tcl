@@ -36,9 +36,8 @@ proc pulse_check::deck_text {corner widths netlist} {
     set channel [open $deck]
     set text [read $channel]
     close $channel
-    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     return [string map [list \
-        MODELS [file join $kit sky130A libs.tech combined sky130.lib.spice] \
+        MODELS [char::model_library] \
         PROCESS [dict get $settings process] \
         NETLIST $netlist \
         TEMP [dict get $settings temp] \
