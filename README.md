@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make sizing` | the sizing study of the four prefix cells: draws, extracts and runs the FO4 bench of each variant at every corner in build/sizing and writes doc/sizing.md (not part of `make` or `make check`, about 25 minutes on 8 cores) |
 | `make compare` | places and routes the same adder on the kit's own sky130hd platform (a behavioural RTL and a structural Sklansky of sky130_fd_sc_hd cells) into build/kit and writes the comparison table of the three into build/compare/table.md (not part of `make` or `make check`, about 4 minutes) |
 | `make worst-path` | sets OpenSTA's worst register-to-register path of the routed adder at tt beside one ngspice run of the same chain of extracted cells (build/path/tt.txt) |
-| `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`), the pulse-width check of dff_tspc_2 at every corner (`char/pulse_check.tcl`), the check of its CLK to Q, setup and hold tables against a clocked run at every corner (`char/flop_check.tcl`) the check that pg_2's H arcs hold with GN and PN at the least load and at their limit (`char/load_check.tcl`) and the check of the characteriser's time step on inv_4 and buf_8 at the ends of the index (`char/step_check.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml and the abutment check on each configuration in signoff/abut/, simulates the routed adder over every input, runs `make worst-path`, and prints signoff/pending |
+| `make check` | rebuilds everything, runs our unit tests (`tests/run.tcl`), the pulse-width check of dff_tspc_2 at every corner (`char/pulse_check.tcl`), the check of its CLK to Q, setup and hold tables against a clocked run at every corner (`char/flop_check.tcl`), the check that pg_2's H arcs hold with GN and PN at the least load and at their limit (`char/load_check.tcl`) and the check of the characteriser's time step on inv_4 and buf_8 at the ends of the index (`char/step_check.tcl`), runs `signoff run` on signoff/sky130_bl_sc_t16.toml and signoff/pcell.toml and the abutment check on each configuration in signoff/abut/, simulates the routed adder over every input, runs `make worst-path`, and prints signoff/pending |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
